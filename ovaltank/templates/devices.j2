@@ -1,0 +1,33 @@
+{% macro pin_labels(symbol, name, x, y, nets) -%}
+{% for pin, net in nets.items() -%}
+{% set at = pin_at(symbol, pin) -%}
+C {lab_pin.sym} {{ x + at[0] }} {{ y + at[1] }} 0 0 {name=l_{{ name }}_{{ pin }} sig_type=std_logic lab={{ net }}}
+{% endfor -%}
+{%- endmacro %}
+
+{% macro mos(symbol, name, x, y, width, length, fingers, nets) -%}
+C {sg13g2_pr/{{ symbol }}.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+l={{ length | um }}
+w={{ width | um }}
+ng={{ fingers }}
+m=1
+model={{ symbol }}
+spiceprefix=X
+}
+{{ pin_labels(symbol, name, x, y, nets) }}
+{%- endmacro %}
+
+{% macro mim(name, x, y, width, length, nets) -%}
+C {sg13g2_pr/cap_cmim.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+model=cap_cmim
+w={{ width | um }}
+l={{ length | um }}
+m=1
+spiceprefix=X
+}
+{{ pin_labels("cap_cmim", name, x, y, nets) }}
+{%- endmacro %}
+
+{% macro port(kind, name, x, y) -%}
+C {{ '{' }}{{ kind }}.sym{{ '}' }} {{ x }} {{ y }} 0 0 {name=p_{{ name }} lab={{ name }}}
+{%- endmacro %}

@@ -1,0 +1,41 @@
+# ovaltank
+
+ovaltank sizes, draws and signs off vco10g, a 10 GHz NMOS-only cross-coupled LC-VCO on IHP SG13G2 with 1.2 V devices. It evaluates the equivalent-Q model of a tank whose inductor and capacitor banks reach the pair through interconnect resistance, writes the xschem schematics from templates, draws the layout with klayout.db from its own primitives, and hands every cell to `signoff`.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh checkout.
+
+```
+make test    # installs the Python package and its dependencies into .venv, then runs the unit tests
+make         # builds every schematic, netlist and layout from source, then runs signoff run signoff/vco10g.toml
+```
+
+`make` prints signoff/pending, the list of open items, before it runs signoff. Only a last line of SIGNOFF PASS means that vco10g is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and no release is made while that list holds a row.
+
+`make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/.
+
+## What the project needs
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off command: DRC, LVS, extraction and the specification rows |
+| Python 3.11 with venv | the ovaltank package; numpy, scipy, spicelib, jinja2, klayout and pytest come from the package index |
+| xschem | netlists the schematics with the kit's xschemrc |
+| Magic, Netgen, KLayout, ngspice | run by signoff |
+| IHP SG13G2 kit | in $PDK_ROOT/ihp-sg13g2 |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| ovaltank/ | the Python package: tank model, FoM, schematic writer, layout primitives and cells |
+| design/ | vco10g.toml, the sizes of the cells |
+| xschem/, netlist/ | generated schematics and their netlists |
+| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| doc/ | reference documents and the design review table |
+| tests/ | unit tests, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ |
+
+## Development notes
+
+CI runs .ci/run on a clean clone. It installs its system packages, runs `make test` with an empty home folder, builds everything from source and runs `signoff run signoff/vco10g.toml` whole.
