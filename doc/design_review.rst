@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of vco10g was reviewed before any design work, and every finding below was folded into the plan. This table says, for each finding, what failed, what the plan now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 26 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR1
+     - Two 100 fF capacitors of Q 50 in parallel have Q 50, but the unweighted reciprocal sum of equation (3) gives 25. Over the 13 capacitor groups of the 10 GHz code it predicts a tank Q near 2 instead of near 10.
+     - high
+     - Equations (1) and (2) are kept exactly. The tank Q is the reciprocal sum over the terms (C_k/C)/Q_eqC,k, which is the printed equation (3) for one group. The printed form is kept beside it for the floorplan study.
+     - tests/test_tank.py, with one group against the printed form, two equal groups, one group split in two, and unequal groups in both orders. The tank bench at three codes is not built yet.
+     - covered by unit tests
+   * - DR2
+     - A pair of about 100 um per device adds 138 fF differential, so the fixed capacitance is about 175 fF and f_high at tt falls to about 10.5 GHz. No pair width reaches a loop gain of 3 near 4 mA.
+     - high
+     - The pair's large-signal capacitance is counted from the first sizing step, the pair is sized from t90 at slow_hot, and `ovaltank size` exits non-zero naming the conflict.
+     - `ovaltank size` with a conflicting case in tests/cases/, the tuning bench on the schematic at tt, and start-up at slow_hot. None is built yet.
+     - not built yet
+   * - DR3
+     - A PMOS capacitor with its gate at VDD gives 11.9 fF with the bit at 0 V and 3.1 fF at 1.2 V, so a set bit would remove capacitance, against the port table.
+     - high
+     - A set FINE bit adds capacitance, because the fine cell inverts the bit.
+     - A unit case of the fine cell's capacitance at both bit states, and the tuning bench's check of the sense of every step. The fine cell is not built yet.
+     - not built yet
+   * - DR4
+     - The tank node peaks near 2.1 V at fast_cold in the highest band. A fine PMOS capacitor with its channel side at 0 V, bank A at VTUNEP of 0.3 V and the pair's drain all exceed the kit's 1.6 V.
+     - high
+     - The voltage check reads the kit's limits from the model card. The fine cell's low drive level and the lowest VTUNEP are set from VDD_max + A_max - 1.6 V, or the amplitude is bounded per band.
+     - The voltage check on the extracted netlist at fast_cold, highest band, both tuning ends and both fine extremes, with a case just past the limit. Not built yet. See also the second review, case 1.
+     - not built yet
+   * - DR5
+     - A core that never starts passes a t90 taken against its own settled amplitude, uic chaining starts every piece of an "rc" net at 0 V, and 1 ns of settling reads the frequency 1.7 % low at slow_hot.
+     - high
+     - An amplitude floor of 0.2 V peak differential for t90 and every frequency figure, no uic chaining, and one PWL-stepped transient per corner with settled windows.
+     - TAIL at 0000 must fail the start-up and tuning benches, and doubling the settling may move no band edge by more than 10 MHz. The benches are not built yet.
+     - not built yet
+   * - DR6
+     - Halving a 100 um pair leaves t90 at 16.1 ns, a pass. A 5 um wide Metal1 feed costs only about 5 dB. Shorting the LSB coarse bit is a marginal catch.
+     - high
+     - Start-up at the lowest supported tail code and lowest band at slow_hot, no sizing in a fault build, a 1.5 um wide Metal1 feed and a shorted MSB switch, each fault run early on a copy with its hand estimate printed beside it.
+     - `signoff run --only faults` with all five entries. The faults need the core and the benches, so all five stand in signoff/pending.
+     - not built yet
+   * - DR7
+     - With the shorted bit, the core fails LVS and the top's own netlist no longer matches, so the coverage row cannot be simulated and the fault crashes.
+     - high
+     - The benches instantiate vco10g_core's Magic netlist and vco10g_spiral side by side.
+     - The shorted-bit fault failing both lvs and spec:coverage_high. Not built yet.
+     - not built yet
+   * - DR8
+     - Repeated short runs add up to about 148 CPU-minutes against a 60 minute CI on 2 cores.
+     - high
+     - One PWL-stepped transient per corner for tuning and for kvco, with faults and mismatch rows reusing the short forms.
+     - `taskset -c 0,1 signoff run signoff/vco10g.toml -j 2` under 45 minutes, with per-bench times in the budget table. The CI time of the present cells is in the README's development notes.
+     - partly covered
+   * - DR9
+     - A tail sized for 4.0 mA static at tt draws 5.56 mA running at fast_cold, failing core_current.
+     - medium
+     - One nominal tail code for every bench, sized for at most 4.5 mA running at fast_cold in the lowest band.
+     - The supply bench at fast_cold, printing its tail code. Not built yet.
+     - not built yet
+   * - DR10
+     - A fine-plus-varactor span of 1.33 coarse steps gives 24.8 % at tt and about 17 % at slow_hot, where the MIM step grows 10 %.
+     - medium
+     - A span of at least 1.5 coarse steps at tt, checked against the slow_hot step.
+     - The tuning bench at slow_hot, printing every adjacent pair including the 0111 to 1000 carry. Not built yet.
+     - not built yet
+   * - DR11
+     - With the tail off the pair loads the tank with about 114 fF instead of 138 fF, which moves the predicted resonance by about 2.9 %.
+     - low
+     - The model takes the pair's state, and the tank bench's prediction uses the tail-off value.
+     - The tank bench at three codes. Not built yet.
+     - not built yet
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan raised two cases. Both were run with the shortest simulations that show them, an ideal-tank oscillator around kit devices, and both held. The decks and figures are in the study of device voltages and spiral temperature (doc/study_device_voltages.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 22 8
+
+   * - case
+     - what held
+     - what the design does
+     - test or run
+     - status
+   * - 1
+     - With bodies on VSS, the pair's gate-to-body and drain-to-body voltages and bank A's gate-to-body voltage equal the tank peak, 1.88 V at fast_cold in the highest band with a 4 mA tail, against the kit's 1.6 V. Raising the lowest VTUNEP does not change them. The ideal tank peaked lower than the case claimed, so bounding the amplitude would cost 5 to 6 dB rather than 7.
+     - vco10g_pair sits in an isolated p-well tied to TAIL, inside an NWell and nBuLay ring tied to VDD. Bank A goes into an isolated p-well tied to VTUNEP. Its gate-to-source voltage then becomes the tightest, which needs the lowest VTUNEP near 0.36 V at 4.5 mA. The pair's gate-to-drain voltage equals the differential peak and caps it at 1.6 V.
+     - benches/study/device_voltages_fast_cold.cir. The voltage check on the schematic and on the extracted netlist is not built yet and stands in signoff/pending, as does the varactor cell.
+     - fixed for the pair, open for bank A
+   * - 2
+     - The spiral's resistance had no temperature term. TopMetal2 is 37 % more resistive at 125 C than at 27 C. With 40 % of a Q 7 tank's loss in the spiral, a 2.0 mA tail that starts in 15.8 ns with a room-temperature spiral does not start with the hot one.
+     - The tank model raises every feed resistance by its metal's first-order coefficient from the kit's process specification. The spiral model and the choice of the lowest supported tail code are to take the same coefficient.
+     - tests/test_tank.py for the feed resistances, and benches/study/startup_metal_temperature.cir. The spiral and the sizing are not built yet and stand in signoff/pending.
+     - fixed in the model, open for the spiral and sizing
