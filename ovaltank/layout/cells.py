@@ -1,0 +1,262 @@
+import klayout.db as db
+
+from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, landing, mim_cap, mos, mos_width,
+                         pin, ring_region, strip_width, tap, via_stack, wire)
+from .tech import DBU, metal_space, metal_width, rule, um
+
+TRACK = um(1.5)
+TRACK_GAP = um(0.5)
+TAP = um(0.36)
+TIE = um(0.70)
+RAIL = um(0.60)
+LINE = um(0.30)
+
+
+def unit_order(units):
+    """A B B A ... for `units` two-finger units, which puts both devices on one centroid."""
+    return ["ABBA"[index % 4] for index in range(units)]
+
+
+def new_cell(name):
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout, layout.create_cell(name)
+
+
+def column(box, bottom, top, width=None):
+    """Box from `bottom` to `top` over the middle of `box`, `width` wide or as wide as `box`."""
+    if width is None:
+        return db.Box(box.left, bottom, box.right, top)
+    left = box.center().x - floor_grid(width // 2)
+    return db.Box(left, bottom, left + width, top)
+
+
+def pair(sizes):
+    """Cross-coupled pair: MA drain OUTP gate OUTN, MB drain OUTN gate OUTP, both on TAIL."""
+    layout, cell = new_cell("vco10g_pair")
+    canvas = Canvas(layout, cell)
+    fingers = sizes["fingers"]
+    order = unit_order(fingers)
+    row = mos(canvas, "nmos", sizes["finger_width"], sizes["length"], 2 * fingers,
+              heads=("top",), groups=[(2 * unit, 2 * unit + 1) for unit in range(fingers)])
+    active = row.active
+
+    # isolated p-well ties under the sources, joined to TAIL
+    tie_top = active.bottom - rule("pSD.j") - rule("pSD.c1")
+    tie = tap(canvas, "ptap", db.Box(active.left, tie_top - TIE, active.right, tie_top))
+    for strip in row.sources:
+        canvas.box("Metal1", column(strip, tie.top - um(0.05), strip.bottom + um(0.05)))
+        via_stack(canvas, "Metal1", "Metal4", column(strip, tie.bottom, tie.top, LANDING[0]))
+    tail = canvas.box("Metal4", db.Box(active.left, tie.bottom, active.right, tie.top))
+
+    # isolating ring: NWell over nBuLay, tapped to VDD
+    isolated = active + tie
+    head_top = max(head.top for head in row.heads)
+    gap = max(rule("nmosi.c"), rule("M1.e") + rule("NW.e"),
+              head_top + rule("M1.b") - rule("NW.e") - isolated.top)
+    well_width = max(TAP + 2 * rule("NW.e"), rule("nmosi.b") - gap, rule("nmosi.d"))
+    well_inner = isolated.enlarged(gap, gap)
+    well_outer = well_inner.enlarged(well_width, well_width)
+    canvas.region("NWell", ring_region(well_outer, well_width))
+    canvas.box("nBuLay", well_outer)
+    ntap_outer = well_inner.enlarged(rule("NW.e") + TAP, rule("NW.e") + TAP)
+    guard_ring(canvas, "ntap", ntap_outer, TAP)
+
+    # substrate ring on VSS
+    spacing = max(rule("NBL.f"), rule("NW.f"))
+    ptap_outer = well_outer.enlarged(spacing + TAP, spacing + TAP)
+    guard_ring(canvas, "ptap", ptap_outer, TAP)
+
+    # drain and gate tracks: A's near and B's far, so OUTP (DA, GB) and OUTN (DB, GA) match in length
+    near_drain = db.Box(0, tie.bottom - um(0.30) - TRACK, 0, tie.bottom - um(0.30))
+    far_drain = near_drain.moved(0, -(TRACK + TRACK_GAP))
+    near_gate = db.Box(0, head_top + um(0.25), 0, head_top + um(0.25) + TRACK)
+    far_gate = near_gate.moved(0, TRACK + TRACK_GAP)
+    riser = TRACK
+    left = active.left - um(0.50) - riser
+    right = active.right + um(0.50) + riser
+    tracks = {
+        "DA": db.Box(left, near_drain.bottom, active.right, near_drain.top),
+        "DB": db.Box(active.left, far_drain.bottom, right, far_drain.top),
+        "GA": db.Box(active.left, near_gate.bottom, right, near_gate.top),
+        "GB": db.Box(left, far_gate.bottom, active.right, far_gate.top),
+    }
+    for box in tracks.values():
+        canvas.box("Metal3", box)
+
+    for unit, device in enumerate(order):
+        drain = row.drains[unit]
+        head = row.heads[unit]
+        drain_track = tracks["D" + device]
+        gate_track = tracks["G" + device]
+        foot = via_stack(canvas, "Metal1", "Metal2", landing(drain, "bottom"))
+        canvas.box("Metal2", column(foot, drain_track.bottom, foot.top))
+        via_stack(canvas, "Metal2", "Metal3", column(foot, drain_track.bottom, drain_track.top))
+        middle = head.center().x
+        stub = db.Box(middle - um(0.15), head.bottom, middle + um(0.15), head.top)
+        via_stack(canvas, "Metal1", "Metal2", stub)
+        canvas.box("Metal2", column(stub, stub.bottom, gate_track.top))
+        via_stack(canvas, "Metal2", "Metal3", column(stub, gate_track.bottom, gate_track.top))
+
+    # cross-coupling risers at the ends
+    outp = db.Box(left, tracks["DA"].bottom, left + riser, tracks["GB"].top)
+    outn = db.Box(right - riser, tracks["DB"].bottom, right, tracks["GA"].top)
+    for riser_box, track in ((outp, "DA"), (outp, "GB"), (outn, "DB"), (outn, "GA")):
+        box = tracks[track]
+        via_stack(canvas, "Metal3", "Metal4", db.Box(riser_box.left, box.bottom, riser_box.right, box.top))
+
+    # ports
+    pin(canvas, "Metal4", outp, "OUTP")
+    pin(canvas, "Metal4", outn, "OUTN")
+    pin(canvas, "Metal4", tail, "TAIL")
+    pin(canvas, "Metal1", db.Box(ntap_outer.left, ntap_outer.bottom, ntap_outer.right, ntap_outer.bottom + TAP), "VDD")
+    pin(canvas, "Metal1", db.Box(ptap_outer.left, ptap_outer.bottom, ptap_outer.right, ptap_outer.bottom + TAP), "VSS")
+
+    corner = cell.bbox().p1
+    cell.transform(db.Trans(-corner.x, -corner.y))
+    return layout
+
+
+def coarse_unit(sizes):
+    """Coarse bank unit: C1 (P, BP1) and C2 (N, BP2) with switch M0 between the bottom plates."""
+    layout, cell = new_cell("vco10g_coarse_unit")
+    canvas = Canvas(layout, cell)
+    plate = sizes["mim_width"] + 2 * rule("MIM.c")
+    plate_gap = um(0.30)
+    width = 2 * plate + 2 * plate_gap
+    middle = floor_grid(width // 2)
+    rail, line = RAIL, LINE
+    half_strip = strip_width() // 2
+
+    def left_of(device_width, side, drain_x):
+        """Left Activ edge that puts the outer strip of a one-finger device on `drain_x`."""
+        return drain_x - half_strip if side == "left" else drain_x + half_strip - device_width
+
+    drain_x = {"left": um(1.0), "right": width - um(1.0)}
+
+    # VDD rail and pull-ups M3, M4 in one NWell
+    ntap = tap(canvas, "ntap", db.Box(rule("NW.e"), rule("NW.e"), width - rule("NW.e"), rule("NW.e") + rail))
+    vdd = canvas.box("Metal1", db.Box(0, ntap.bottom, width, ntap.top))
+    pullup_bottom = ntap.top + rule("pSD.d1") + rule("pSD.i")
+    pullup_width = mos_width(sizes["pullup_length"], 1)
+    pullups = {}
+    for side in ("left", "right"):
+        x = left_of(pullup_width, side, drain_x[side])
+        pullups[side] = mos(canvas, "pmos", sizes["pullup_width"], sizes["pullup_length"], 1,
+                            (x, pullup_bottom), heads=("top",), strip_metal=LANDING[0])
+    well_top = max(device.active.top for device in pullups.values()) + rule("NW.c")
+    canvas.box("NWell", db.Box(0, 0, width, well_top))
+
+    # VSS rail
+    head_top = max(device.heads[0].top for device in pullups.values())
+    implant_top = max(device.active.top for device in pullups.values()) + rule("pSD.i")
+    vss_bottom = max(well_top + rule("NW.f"), head_top + rule("M1.e"), implant_top + rule("pSD.b") + rule("pSD.c1"))
+    ptap = tap(canvas, "ptap", db.Box(um(0.20), vss_bottom, width - um(0.20), vss_bottom + rail))
+    vss = canvas.box("Metal1", db.Box(0, ptap.bottom, width, ptap.top))
+
+    # pull-downs M1, M2 with heads up, switch M0 with heads down, all heads in one row
+    pulldown_bottom = ptap.top + rule("pSD.c1") + rule("pSD.j")
+    pulldown_width = mos_width(sizes["pulldown_length"], 1)
+    pulldowns = {}
+    for side in ("left", "right"):
+        x = left_of(pulldown_width, side, drain_x[side])
+        pulldowns[side] = mos(canvas, "nmos", sizes["pulldown_width"], sizes["pulldown_length"], 1,
+                              (x, pulldown_bottom), heads=("top",), strip_metal=LANDING[0])
+    pulldown_bar, _ = head_bar(pulldowns["left"].active.top, 1)
+    switch_bar, _ = head_bar(0, -1)
+    switch_bottom = pulldown_bar[0] - switch_bar[0]
+    switch_width = mos_width(sizes["switch_length"], sizes["switch_fingers"])
+    switch = mos(canvas, "nmos", sizes["switch_finger_width"], sizes["switch_length"], sizes["switch_fingers"],
+                 (middle - floor_grid(switch_width // 2), switch_bottom), heads=("bottom",))
+
+    # gate line B: Metal2 to the bias gates, the switch's Metal1 head strap across the switch
+    # The strap reaches past the switch so that its Via1 clears the landings of the sources.
+    strap = switch.heads[0]
+    reach = um(1.10)
+    strap = canvas.box("Metal1", db.Box(strap.left - reach, strap.bottom, strap.right + reach, strap.top))
+    gate_y = strap.center().y
+    ends = {"left": db.Box(strap.left, strap.bottom, strap.left + um(0.30), strap.top),
+            "right": db.Box(strap.right - um(0.30), strap.bottom, strap.right, strap.top)}
+    for side in ("left", "right"):
+        head = pulldowns[side].heads[0]
+        via_stack(canvas, "Metal1", "Metal2", head)
+        via_stack(canvas, "Metal1", "Metal2", ends[side])
+        wire(canvas, "Metal2", (head.center().x, gate_y), (ends[side].center().x, gate_y), metal_width("Metal2"))
+    spine_x = ends["left"].center().x
+    for side, device in pullups.items():
+        head = device.heads[0]
+        if side == "left":
+            foot = db.Box(head.right - um(0.30), head.bottom, head.right, head.top)
+        else:
+            foot = db.Box(head.left, head.bottom, head.left + um(0.30), head.top)
+        via_stack(canvas, "Metal1", "Metal2", foot)
+        wire(canvas, "Metal2", (foot.center().x, foot.center().y), (spine_x, foot.center().y), metal_width("Metal2"))
+    spine = wire(canvas, "Metal2", (spine_x, 0), (spine_x, gate_y), um(0.30))
+
+    # sources of the bias devices to the rails
+    for side in ("left", "right"):
+        source = pullups[side].strips[1 if side == "left" else 0]
+        canvas.box("Metal1", column(source, vdd.top - um(0.05), source.top))
+        source = pulldowns[side].strips[1 if side == "left" else 0]
+        canvas.box("Metal1", column(source, vss.top - um(0.05), source.top))
+
+    # switch drains up to BP1, sources down to BP2, both on Metal2
+    bp1_bar = canvas.box("Metal2", db.Box(drain_x["left"] - line // 2, switch.active.top - um(0.10),
+                                          switch.drains[-1].right + um(0.05), switch.active.top + um(0.90)))
+    for strip in switch.drains:
+        via_stack(canvas, "Metal1", "Metal2", landing(strip, "top"))
+    bp2_top = min(head.bottom for head in (pulldowns["left"].heads[0], strap)) - metal_space("Metal2")
+    bp2_bar = canvas.box("Metal2", db.Box(switch.sources[0].left - um(0.05), bp2_top - um(0.70),
+                                          drain_x["right"] + line // 2, bp2_top))
+    for strip in switch.sources:
+        foot = via_stack(canvas, "Metal1", "Metal2", landing(strip, "bottom"))
+        canvas.box("Metal2", column(foot, bp2_bar.bottom, foot.top))
+
+    # bias drains to BP1 and BP2 on Metal3
+    for side, bar in (("left", bp1_bar), ("right", bp2_bar)):
+        up = pullups[side].strips[0 if side == "left" else 1]
+        down = pulldowns[side].strips[0 if side == "left" else 1]
+        via_stack(canvas, "Metal1", "Metal3", landing(up, "top"))
+        foot = via_stack(canvas, "Metal1", "Metal3", landing(down, "bottom"))
+        wire(canvas, "Metal3", (drain_x[side], up.top - LANDING[1]), (drain_x[side], bar.top), line)
+        if side == "right":
+            canvas.box("Metal2", column(foot, foot.bottom, bar.top))
+
+    # capacitors over the switch, half a plate gap in from each side so that units abut
+    plate_bottom = bp1_bar.bottom - um(0.10)
+    caps = []
+    for left in (plate_gap // 2, plate + plate_gap * 3 // 2):
+        caps.append(mim_cap(canvas, sizes["mim_width"], sizes["mim_length"],
+                            (left + rule("MIM.c"), plate_bottom + rule("MIM.c"))))
+    via_stack(canvas, "Metal2", "Metal5", db.Box(bp1_bar.left, bp1_bar.bottom, switch.active.left - um(0.40),
+                                                 bp1_bar.top))
+    riser = db.Box(switch.active.right + um(0.40), bp2_bar.bottom, switch.active.right + um(1.40),
+                   bp1_bar.top)
+    via_stack(canvas, "Metal2", "Metal3", db.Box(riser.left, bp2_bar.bottom, riser.right, bp2_bar.top))
+    via_stack(canvas, "Metal3", "Metal4", riser)
+    via_stack(canvas, "Metal4", "Metal5", db.Box(riser.left, plate_bottom + um(0.10), riser.right, riser.top))
+
+    # ports
+    top = caps[0].bottom.top
+    for cap, name in zip(caps, ("P", "N")):
+        centre = cap.top.center().x
+        feed = db.Box(centre - um(1.0), cap.top.top - um(1.0), centre + um(1.0), top)
+        canvas.box("TopMetal1", feed)
+        pin(canvas, "TopMetal1", db.Box(feed.left, top - um(1.0), feed.right, top), name)
+    pin(canvas, "Metal2", db.Box(spine.left, 0, spine.right, um(0.50)), "B")
+    pin(canvas, "Metal1", vdd, "VDD")
+    pin(canvas, "Metal1", vss, "VSS")
+    return layout
+
+
+CELLS = {
+    "vco10g_pair": ("pair", pair),
+    "vco10g_coarse_unit": ("coarse_unit", coarse_unit),
+}
+
+
+def build(name, sizes):
+    if name not in CELLS:
+        raise ValueError(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
+    section, builder = CELLS[name]
+    return builder(sizes[section])

@@ -1,0 +1,340 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .tech import CUT_ABOVE, GRID, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, area_rule, metal_area, metal_width, rule
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def index(self, name, datatype=None):
+        layer, drawing = LAYERS[name]
+        return self.layout.layer(layer, drawing if datatype is None else datatype)
+
+    def box(self, name, box, datatype=None):
+        if box.empty() or box.width() <= 0 or box.height() <= 0:
+            raise ValueError(f"empty {name} box {box}")
+        self.cell.shapes(self.index(name, datatype)).insert(box)
+        return box
+
+    def region(self, name, region):
+        self.cell.shapes(self.index(name)).insert(region)
+        return region
+
+    def text(self, name, text, point, datatype=TEXT_DATATYPE):
+        self.cell.shapes(self.index(name, datatype)).insert(db.Text(text, db.Trans(point)))
+
+
+def floor_grid(value):
+    return value // GRID * GRID
+
+
+def ceil_grid(value):
+    return -(-value // GRID) * GRID
+
+
+def ceil_div(numerator, denominator):
+    return -(-numerator // denominator)
+
+
+def centred(low, high, size):
+    """Lower edge of a span of `size` centred in [low, high], on the grid."""
+    return low + floor_grid((high - low - size) // 2)
+
+
+def cut_array(canvas, layer, area, size, space, array_space=None, array_rows=None):
+    """Fill `area` with square cuts; gives the cut boxes."""
+    def count(span, gap):
+        return (span + gap) // (size + gap) if span >= size else 0
+
+    columns = count(area.width(), space)
+    rows = count(area.height(), space)
+    if array_space is not None and columns > array_rows and rows > array_rows:
+        columns = count(area.width(), array_space)
+        rows = count(area.height(), array_space)
+        space = array_space
+    if not columns or not rows:
+        raise ValueError(f"no room for a {layer} cut in {area}")
+    x0 = centred(area.left, area.right, columns * size + (columns - 1) * space)
+    y0 = centred(area.bottom, area.top, rows * size + (rows - 1) * space)
+    cuts = []
+    for row in range(rows):
+        for column in range(columns):
+            x = x0 + column * (size + space)
+            y = y0 + row * (size + space)
+            cuts.append(canvas.box(layer, db.Box(x, y, x + size, y + size)))
+    return cuts
+
+
+def enclosed_area(box, side, endcap):
+    """Area left for cuts in `box` with the side enclosure along the long edges and the endcap at the ends."""
+    if box.width() >= box.height():
+        return db.Box(box.left + endcap, box.bottom + side, box.right - endcap, box.top - side)
+    return db.Box(box.left + side, box.bottom + endcap, box.right - side, box.top - endcap)
+
+
+def contacts(canvas, box, enclosure):
+    area = box.enlarged(-enclosure, -enclosure)
+    return cut_array(canvas, "Cont", area, rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.b1"), 4)
+
+
+def via_stack(canvas, bottom, top, box):
+    """Metal on every level from `bottom` to `top` over `box`, joined by as many vias as fit."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    if low >= high:
+        raise ValueError(f"a via stack runs upwards, not from {bottom} to {top}")
+    for name in METALS[low:high + 1]:
+        if min(box.width(), box.height()) < metal_width(name):
+            raise ValueError(f"{box} is narrower than {name} may be")
+        canvas.box(name, with_area(box, metal_area(name)))
+    for name in METALS[low:high]:
+        cut = CUT_ABOVE[name]
+        side = max(cut.enclose_below, cut.enclose_above)
+        endcap = max(cut.endcap_below, cut.endcap_above)
+        cut_array(canvas, cut.layer, enclosed_area(box, side, endcap), cut.size, cut.space,
+                  cut.array_space, cut.array_rows)
+    return box
+
+
+def with_area(box, area):
+    """`box`, stretched evenly along its longer side until it has `area`."""
+    if box.width() * box.height() >= area:
+        return box
+    if box.width() >= box.height():
+        grow = ceil_grid(ceil_div(ceil_div(area, box.height()) - box.width(), 2))
+        return box.enlarged(grow, 0)
+    grow = ceil_grid(ceil_div(ceil_div(area, box.width()) - box.height(), 2))
+    return box.enlarged(0, grow)
+
+
+def wire(canvas, name, start, end, width):
+    """Straight horizontal or vertical wire of `width` between two centre points."""
+    (x0, y0), (x1, y1) = start, end
+    half = width // 2
+    if y0 == y1:
+        box = db.Box(min(x0, x1), y0 - half, max(x0, x1), y0 - half + width)
+    elif x0 == x1:
+        box = db.Box(x0 - half, min(y0, y1), x0 - half + width, max(y0, y1))
+    else:
+        raise ValueError(f"wire from {start} to {end} is not straight")
+    return canvas.box(name, box)
+
+
+def pin(canvas, name, box, text):
+    """Port on metal: drawing, pin shape and the text that names it."""
+    canvas.box(name, box)
+    canvas.box(name, box, PIN_DATATYPE)
+    canvas.text(name, text, box.center())
+    return box
+
+
+@dataclass
+class Mos:
+    kind: str
+    width: int
+    length: int
+    active: db.Box
+    gates: list = field(default_factory=list)
+    strips: list = field(default_factory=list)
+    heads: list = field(default_factory=list)
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]
+
+
+LANDING = (260, 400)
+
+
+def strip_width():
+    return 2 * rule("Cnt.f") + rule("Cnt.a")
+
+
+def mos_width(length, fingers):
+    return fingers * (strip_width() + length) + strip_width()
+
+
+def head_bar(active_edge, outward):
+    """Lower and upper edge of a gate contact bar beside an Activ edge, and of its contact."""
+    gap = max(rule("Gat.d"), rule("Cnt.e") - rule("Cnt.d"))
+    height = rule("Cnt.a") + 2 * rule("Cnt.d")
+    if outward > 0:
+        bar = (active_edge + gap, active_edge + gap + height)
+    else:
+        bar = (active_edge - gap - height, active_edge - gap)
+    cont = (bar[0] + rule("Cnt.d"), bar[1] - rule("Cnt.d"))
+    return bar, cont
+
+
+def mos(canvas, kind, width, length, fingers, origin=(0, 0), heads=("top",), groups=None, strip_metal=None):
+    """A row of `fingers` gates over one Activ, diffusion strips alternating source and drain.
+
+    Adjacent fingers share their diffusion strip. `groups` lists (first, last) finger
+    ranges whose gates join in one poly bar with contacts on each side named in `heads`;
+    the default joins all fingers. Strips get Metal1 `strip_metal` wide, by default the
+    narrowest, which keeps the coupling between source and drain low; `landing` gives
+    room for a Via1 at a strip's end.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"unknown transistor kind {kind!r}")
+    if fingers < 1:
+        raise ValueError(f"a transistor needs a finger, not {fingers}")
+    if length < rule("Gat.a"):
+        raise ValueError(f"gate length {length} dbu is under Gat.a")
+    if width < rule("Act.a"):
+        raise ValueError(f"finger width {width} dbu is under Act.a")
+    for side in heads:
+        if side not in ("top", "bottom"):
+            raise ValueError(f"gate heads go top or bottom, not {side!r}")
+    groups = groups or [(0, fingers - 1)]
+
+    x0, y0 = origin
+    strip = strip_width()
+    pitch = strip + length
+    active = canvas.box("Activ", db.Box(x0, y0, x0 + mos_width(length, fingers), y0 + width))
+    device = Mos(kind, width, length, active)
+
+    # gate contact bars
+    bars = {}
+    need = rule("Cnt.a") + 2 * rule("Cnt.d")
+    for side in heads:
+        outward = 1 if side == "top" else -1
+        bar, cont = head_bar(active.top if side == "top" else active.bottom, outward)
+        bars[side] = (bar, cont)
+        for first, last in groups:
+            left = x0 + strip + first * pitch
+            right = x0 + strip + last * pitch + length
+            if right - left < need:
+                left = centred(left, right, need)
+                right = left + need
+            canvas.box("GatPoly", db.Box(left, bar[0], right, bar[1]))
+            row = db.Box(left + rule("Cnt.d"), cont[0], right - rule("Cnt.d"), cont[1])
+            span = db.Box()
+            for cut in cut_array(canvas, "Cont", row, rule("Cnt.a"), rule("Cnt.b")):
+                span += cut
+            metal = db.Box(min(left, span.left - rule("M1.c1")), cont[0] - rule("M1.c1"),
+                           max(right, span.right + rule("M1.c1")), cont[1] + rule("M1.c1"))
+            device.heads.append(canvas.box("Metal1", lengthened(metal, area_rule("M1.d"), outward)))
+
+    # gate fingers
+    bottom = bars["bottom"][0][0] if "bottom" in bars else active.bottom - rule("Gat.c")
+    top = bars["top"][0][1] if "top" in bars else active.top + rule("Gat.c")
+    for index in range(fingers):
+        left = x0 + strip + index * pitch
+        canvas.box("GatPoly", db.Box(left, bottom, left + length, top))
+        device.gates.append(db.Box(left, active.bottom, left + length, active.top))
+
+    # source and drain strips
+    clearance = rule("M1.b") + rule("M1.c1")
+    inset = {"top": rule("Cnt.c"), "bottom": rule("Cnt.c")}
+    if "top" in bars:
+        inset["top"] = max(inset["top"], clearance + rule("M1.c1") - (bars["top"][1][0] - active.top))
+    if "bottom" in bars:
+        inset["bottom"] = max(inset["bottom"], clearance + rule("M1.c1") - (active.bottom - bars["bottom"][1][1]))
+    strip_metal = strip_metal or rule("M1.a")
+    for index in range(fingers + 1):
+        left = x0 + index * pitch
+        cut_left = centred(left, left + strip, rule("Cnt.a"))
+        column = db.Box(cut_left, active.bottom + inset["bottom"], cut_left + rule("Cnt.a"), active.top - inset["top"])
+        cuts = cut_array(canvas, "Cont", column, rule("Cnt.a"), rule("Cnt.b"))
+        middle = centred(left, left + strip, strip_metal)
+        metal = db.Box(middle, cuts[0].bottom - rule("M1.c1"), middle + strip_metal, cuts[-1].top + rule("M1.c1"))
+        if len(bars) < 2:
+            metal = lengthened(metal, area_rule("M1.d"), -1 if "top" in bars else 1)
+        elif metal.width() * metal.height() < area_rule("M1.d"):
+            raise ValueError(f"finger width {width} dbu leaves too little Metal1 between gate heads on both sides")
+        device.strips.append(canvas.box("Metal1", metal))
+
+    if kind == "pmos":
+        canvas.box("pSD", active.enlarged(rule("pSD.c"), rule("pSD.i")))
+        canvas.box("NWell", active.enlarged(rule("NW.c"), rule("NW.c")))
+    return device
+
+
+def landing(strip, end):
+    """Metal1 box at the `end` of a strip, wide and long enough to take a Via1."""
+    width, length = LANDING
+    left = strip.center().x - floor_grid(width // 2)
+    if end == "top":
+        return db.Box(left, strip.top - length, left + width, strip.top)
+    if end == "bottom":
+        return db.Box(left, strip.bottom, left + width, strip.bottom + length)
+    raise ValueError(f"a strip ends at the top or the bottom, not {end!r}")
+
+
+def lengthened(box, area, outward):
+    """`box` stretched away from the device until it has `area`."""
+    if box.width() * box.height() >= area:
+        return box
+    height = ceil_grid(ceil_div(area, box.width()))
+    if outward > 0:
+        return db.Box(box.left, box.bottom, box.right, box.bottom + height)
+    return db.Box(box.left, box.top - height, box.right, box.top)
+
+
+def tap(canvas, kind, box):
+    """Substrate tap (ptap) or well tap (ntap) over the Activ `box`; the caller draws an ntap's NWell."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"unknown tap kind {kind!r}")
+    canvas.box("Activ", box)
+    contacts(canvas, box, rule("Cnt.c"))
+    canvas.box("Metal1", box)
+    if kind == "ptap":
+        canvas.box("pSD", box.enlarged(rule("pSD.c1"), rule("pSD.c1")))
+    return box
+
+
+def ring_region(outer, width):
+    return db.Region(outer) - db.Region(outer.enlarged(-width, -width))
+
+
+def guard_ring(canvas, kind, outer, width):
+    """Closed ring of ptap or ntap inside `outer`, `width` wide, with Metal1 over it; gives the inner box."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"unknown tap kind {kind!r}")
+    inner = outer.enlarged(-width, -width)
+    if inner.empty() or inner.width() <= 0 or inner.height() <= 0:
+        raise ValueError(f"guard ring {outer} is too small for a width of {width}")
+    canvas.region("Activ", ring_region(outer, width))
+    canvas.region("Metal1", ring_region(outer, width))
+    enclosure = rule("Cnt.c")
+    for bottom in (outer.bottom, inner.top):
+        contacts(canvas, db.Box(outer.left, bottom, outer.right, bottom + width), enclosure)
+    for left in (outer.left, inner.right):
+        side = db.Box(left, inner.bottom + rule("Cnt.b"), left + width, inner.top - rule("Cnt.b"))
+        cut_array(canvas, "Cont", side.enlarged(-enclosure, 0), rule("Cnt.a"), rule("Cnt.b"))
+    if kind == "ptap":
+        grow = rule("pSD.c1")
+        canvas.region("pSD", ring_region(outer.enlarged(grow, grow), width + 2 * grow))
+    return inner
+
+
+@dataclass
+class MimCap:
+    mim: db.Box
+    bottom: db.Box
+    top: db.Box
+
+
+def mim_cap(canvas, width, length, origin=(0, 0)):
+    """cap_cmim: Metal5 bottom plate, MIM, Vmim cuts to a TopMetal1 top plate."""
+    if min(width, length) < rule("MIM.a"):
+        raise ValueError(f"MIM {width} x {length} dbu is under MIM.a")
+    x0, y0 = origin
+    mim = canvas.box("MIM", db.Box(x0, y0, x0 + width, y0 + length))
+    bottom = canvas.box("Metal5", mim.enlarged(rule("MIM.c"), rule("MIM.c")))
+    # Vmim sits at least TV1.d inside the MIM edge, so the top plate around it stays on the MIM
+    inset = max(rule("MIM.d"), rule("TV1.d"))
+    cuts = cut_array(canvas, "Vmim", mim.enlarged(-inset, -inset), rule("TV1.a"), rule("TV1.b"))
+    span = db.Box()
+    for cut in cuts:
+        span += cut
+    top = canvas.box("TopMetal1", span.enlarged(rule("TV1.d"), rule("TV1.d")))
+    return MimCap(mim, bottom, top)

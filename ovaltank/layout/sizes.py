@@ -1,0 +1,70 @@
+import tomllib
+from pathlib import Path
+
+from .tech import um
+
+LENGTHS = {
+    "pair": ("finger_width", "length"),
+    "coarse_unit": ("mim_width", "mim_length", "switch_finger_width", "switch_length",
+                    "pulldown_width", "pulldown_length", "pullup_width", "pullup_length"),
+}
+COUNTS = {
+    "pair": ("fingers",),
+    "coarse_unit": ("switch_fingers",),
+}
+
+
+class SizeError(ValueError):
+    pass
+
+
+def _section(design, path, name):
+    if name not in design:
+        raise SizeError(f"{path}: no [{name}] section")
+    return design[name]
+
+
+def _length(section, name, key, path):
+    if key not in section:
+        raise SizeError(f"{path}: [{name}] {key} is missing")
+    value = section[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizeError(f"{path}: [{name}] {key} is not a length in um: {value!r}")
+    if not value > 0:
+        raise SizeError(f"{path}: [{name}] {key} must be positive, not {value}")
+    try:
+        return um(value)
+    except ValueError as error:
+        raise SizeError(f"{path}: [{name}] {key}: {error}") from None
+
+
+def _count(section, name, key, path):
+    if key not in section:
+        raise SizeError(f"{path}: [{name}] {key} is missing")
+    value = section[key]
+    if isinstance(value, float) and value.is_integer():
+        value = int(value)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizeError(f"{path}: [{name}] {key} is not a whole number: {value!r}")
+    if value < 1:
+        raise SizeError(f"{path}: [{name}] {key} must be at least 1, not {value}")
+    return value
+
+
+def load(path):
+    """Sizes of the drawn cells from the design file, lengths in database units."""
+    path = Path(path)
+    try:
+        design = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {error}") from None
+    sizes = {}
+    for name in LENGTHS:
+        section = _section(design, path, name)
+        values = {key: _length(section, name, key, path) for key in LENGTHS[name]}
+        values.update({key: _count(section, name, key, path) for key in COUNTS[name]})
+        sizes[name] = values
+    if sizes["pair"]["fingers"] % 4:
+        raise SizeError(f"{path}: [pair] fingers must be a multiple of 4 for the A B B A order "
+                        f"of two-finger units, not {sizes['pair']['fingers']}")
+    return sizes

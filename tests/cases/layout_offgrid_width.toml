@@ -1,0 +1,17 @@
+# design/vco10g.toml with [pair] finger_width off the 5 nm grid
+
+[pair]
+finger_width = 5.0013
+fingers = 20
+length = 0.13
+
+[coarse_unit]
+mim_width = 5.8
+mim_length = 5.8
+switch_finger_width = 3.0
+switch_fingers = 8
+switch_length = 0.13
+pulldown_width = 1.0
+pulldown_length = 0.13
+pullup_width = 0.5
+pullup_length = 1.0

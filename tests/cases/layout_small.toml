@@ -1,0 +1,18 @@
+# Sizes unlike design/vco10g.toml, to show that the drawn cells follow the design file.
+# Lengths in um.
+
+[pair]
+finger_width = 2.0
+fingers = 8
+length = 0.15
+
+[coarse_unit]
+mim_width = 4.0
+mim_length = 5.0
+switch_finger_width = 2.0
+switch_fingers = 4
+switch_length = 0.15
+pulldown_width = 1.5
+pulldown_length = 0.2
+pullup_width = 0.6
+pullup_length = 0.8

@@ -1,0 +1,164 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ovaltank.layout import cells, sizes
+from ovaltank.layout.__main__ import main
+from ovaltank.layout.primitives import Canvas, mim_cap, via_stack
+from ovaltank.layout.tech import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, rule
+
+DESIGN = "design/vco10g.toml"
+CASES = Path(__file__).parent / "cases"
+PORTS = {
+    "vco10g_pair": {"OUTP": "Metal4", "OUTN": "Metal4", "TAIL": "Metal4", "VDD": "Metal1", "VSS": "Metal1"},
+    "vco10g_coarse_unit": {"P": "TopMetal1", "N": "TopMetal1", "B": "Metal2", "VDD": "Metal1", "VSS": "Metal1"},
+}
+STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1")
+
+
+def layer(layout, name, datatype=None):
+    number, drawing = LAYERS[name]
+    return layout.layer(number, drawing if datatype is None else datatype)
+
+
+def region(layout, name, datatype=None):
+    return db.Region(layout.top_cell().begin_shapes_rec(layer(layout, name, datatype))).merged()
+
+
+def gates_by_net(layout):
+    """Each gate (GatPoly over Activ) of the drawn cell under the name of the net its poly reaches."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
+    layers = {name: extractor.make_layer(layer(layout, name), name) for name in STACK}
+    for name in STACK:
+        extractor.connect(layers[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    for name in METALS[:6]:
+        text = extractor.make_text_layer(layer(layout, name, TEXT_DATATYPE), name + "_text")
+        extractor.connect(layers[name], text)
+    extractor.extract_netlist()
+
+    gates = {}
+    for gate in (region(layout, "GatPoly") & region(layout, "Activ")).each():
+        box = gate.bbox()
+        net = extractor.probe_net(layers["GatPoly"], box.center())
+        gates.setdefault(net.expanded_name() if net else None, []).append(box)
+    return gates
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizes.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def drawn(design):
+    return {name: cells.build(name, design) for name in cells.CELLS}
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_cell_builds_with_its_name(drawn, name):
+    layout = drawn[name]
+    assert layout.top_cell().name == name
+    assert len(layout.top_cells()) == 1
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_every_port_is_labelled_on_metal(drawn, name):
+    layout = drawn[name]
+    top = layout.top_cell()
+    for port, metal in PORTS[name].items():
+        texts = [shape.text for shape in top.shapes(layer(layout, metal, TEXT_DATATYPE)).each()
+                 if shape.is_text() and shape.text.string == port]
+        assert len(texts) == 1, f"{port} has {len(texts)} labels on {metal}"
+        point = texts[0].trans.disp
+        assert region(layout, metal, PIN_DATATYPE).interacting(db.Region(db.Box(point, point).enlarged(1))), port
+        assert region(layout, metal).interacting(db.Region(db.Box(point, point).enlarged(1))), port
+
+
+def test_pair_is_common_centroid(drawn, design):
+    gates = gates_by_net(drawn["vco10g_pair"])
+    assert set(gates) == {"OUTN", "OUTP"}
+    centroid = {net: sum(box.center().x for box in boxes) / len(boxes) for net, boxes in gates.items()}
+    assert centroid["OUTN"] == pytest.approx(centroid["OUTP"], abs=1)
+
+
+@pytest.mark.parametrize("path", [DESIGN, CASES / "layout_small.toml"])
+def test_pair_gate_area_follows_the_design(path):
+    pair = sizes.load(path)["pair"]
+    gates = gates_by_net(cells.build("vco10g_pair", sizes.load(path)))
+    for boxes in gates.values():
+        assert len(boxes) == pair["fingers"]
+        assert {(box.width(), box.height()) for box in boxes} == {(pair["length"], pair["finger_width"])}
+        assert sum(box.area() for box in boxes) == pair["fingers"] * pair["finger_width"] * pair["length"]
+
+
+@pytest.mark.parametrize("path", [DESIGN, CASES / "layout_small.toml"])
+def test_coarse_unit_devices_follow_the_design(path):
+    unit = sizes.load(path)["coarse_unit"]
+    layout = cells.build("vco10g_coarse_unit", sizes.load(path))
+    gates = gates_by_net(layout)
+    assert set(gates) == {"B"}
+    drawn = sorted((box.width(), box.height()) for box in gates["B"])
+    expected = sorted([(unit["switch_length"], unit["switch_finger_width"])] * unit["switch_fingers"]
+                      + [(unit["pulldown_length"], unit["pulldown_width"])] * 2
+                      + [(unit["pullup_length"], unit["pullup_width"])] * 2)
+    assert drawn == expected
+    mims = [polygon.bbox() for polygon in region(layout, "MIM").each()]
+    assert [(box.width(), box.height()) for box in mims] == [(unit["mim_width"], unit["mim_length"])] * 2
+
+
+def test_coarse_unit_feeds_reach_the_top(drawn):
+    layout = drawn["vco10g_coarse_unit"]
+    top = layout.top_cell().bbox().top
+    feeds = [polygon.bbox() for polygon in region(layout, "TopMetal1", PIN_DATATYPE).each()]
+    assert len(feeds) == 2
+    assert all(box.top == top for box in feeds)
+
+
+def test_unit_order_is_abba():
+    assert "".join(cells.unit_order(8)) == "ABBAABBA"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_missing_width.toml", r"\[pair\] finger_width is missing"),
+    ("layout_garbled_fingers.toml", r"\[pair\] fingers is not a whole number"),
+    ("layout_offgrid_width.toml", r"\[pair\] finger_width: 5.0013 um is not on the 5 nm grid"),
+    ("layout_odd_units.toml", r"\[pair\] fingers must be a multiple of 4"),
+    ("layout_missing_mim.toml", r"\[coarse_unit\] mim_length is missing"),
+])
+def test_bad_size_is_named(case, message):
+    with pytest.raises(sizes.SizeError, match=message):
+        sizes.load(CASES / case)
+
+
+def test_command_writes_each_cell(tmp_path):
+    assert main(["--design", DESIGN, "--out", str(tmp_path), *cells.CELLS]) == 0
+    for name in cells.CELLS:
+        layout = db.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        assert layout.top_cell().name == name
+
+
+def test_command_names_a_bad_size(tmp_path, capsys):
+    assert main(["--design", str(CASES / "layout_missing_width.toml"), "--out", str(tmp_path), "vco10g_pair"]) == 1
+    assert "finger_width is missing" in capsys.readouterr().err
+    assert not (tmp_path / "vco10g_pair.gds").exists()
+
+
+def test_via_stack_reaches_every_level():
+    layout, cell = cells.new_cell("stack")
+    canvas = Canvas(layout, cell)
+    via_stack(canvas, "Metal1", "TopMetal1", db.Box(0, 0, 2000, 2000))
+    for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+                 "TopMetal1"):
+        assert not region(layout, name).is_empty(), name
+
+
+def test_mim_top_plate_stays_on_the_mim(design):
+    layout, cell = cells.new_cell("cap")
+    cap = mim_cap(Canvas(layout, cell), design["coarse_unit"]["mim_width"], design["coarse_unit"]["mim_length"])
+    assert cap.mim.contains(cap.top.p1) and cap.mim.contains(cap.top.p2)
+    assert cap.bottom == cap.mim.enlarged(rule("MIM.c"), rule("MIM.c"))
