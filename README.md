@@ -39,3 +39,13 @@ make         # builds every schematic, netlist and layout from source, then runs
 ## Development notes
 
 CI runs .ci/run on a clean clone. It installs its system packages, runs `make test` with an empty home folder, builds everything from source and runs `signoff run signoff/vco10g.toml` whole.
+
+`taskset -c 0,1 bash .ci/run` on a clean clone took 45 s of wall time with the pair and the coarse unit, which leaves nearly all of the 60 minute CI budget to the cells and benches still to come.
+
+### Listed misses
+
+These test cases fail and stay in as strict expected failures, so that they are seen on every run.
+
+| case | what fails | why |
+|---|---|---|
+| tests/test_fom.py, column [3] of Table I | FoM and FoM_T are 0.20 and 0.17 dB away from the printed values, against a 0.1 dB tolerance | The printed FoM_T follows from the printed FoM, so the difference lies in the printed inputs. The printed FoM would need a 20.38 GHz carrier or 8.48 mW, and the cited work is not in the paper's references to settle which. |
