@@ -11,37 +11,20 @@ tuning range in percent. Frequencies are in Hz, power in W, results in dBc/Hz.
 """
 
 import math
-from numbers import Real
 
-
-def _number(name: str, value) -> float:
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, Real):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    return value
-
-
-def _positive(name: str, value) -> float:
-    value = _number(name, value)
-    if value <= 0.0:
-        raise ValueError(f"{name} must be positive, got {value!r}")
-    return value
+from ovaltank.inputs import number, positive
 
 
 def fom(phase_noise: float, carrier: float, offset: float, power: float) -> float:
     """FOM in dBc/Hz from phase noise (dBc/Hz) at offset (Hz), carrier (Hz) and power (W)."""
-    phase_noise = _number("phase_noise", phase_noise)
+    phase_noise = number("phase_noise", phase_noise)
     if phase_noise >= 0.0:
         raise ValueError(f"phase_noise must be below 0 dBc/Hz, got {phase_noise!r}")
-    carrier = _positive("carrier", carrier)
-    offset = _positive("offset", offset)
+    carrier = positive("carrier", carrier)
+    offset = positive("offset", offset)
     if offset >= carrier:
         raise ValueError(f"offset {offset!r} Hz must be below the carrier {carrier!r} Hz")
-    power = _positive("power", power)
+    power = positive("power", power)
     return phase_noise - 20.0 * math.log10(carrier / offset) + 10.0 * math.log10(power / 1e-3)
 
 
@@ -49,7 +32,7 @@ def fom_t(
     phase_noise: float, carrier: float, offset: float, power: float, tuning_range: float
 ) -> float:
     """FOM_T in dBc/Hz; tuning_range is FTR in percent."""
-    tuning_range = _positive("tuning_range", tuning_range)
+    tuning_range = positive("tuning_range", tuning_range)
     if tuning_range > 200.0:
         raise ValueError(f"tuning_range must be at most 200 %, got {tuning_range!r}")
     return fom(phase_noise, carrier, offset, power) - 20.0 * math.log10(tuning_range / 10.0)
@@ -62,8 +45,8 @@ def tuning_range_percent(low: float, high: float) -> float:
     17.6 to 24.3 GHz as 32 %, as section 4 states, where the range over the
     lowest or the highest frequency would give 38 % or 28 %.
     """
-    low = _positive("low", low)
-    high = _positive("high", high)
+    low = positive("low", low)
+    high = positive("high", high)
     if high <= low:
         raise ValueError(f"high {high!r} Hz must be above low {low!r} Hz")
     return 200.0 * (high - low) / (high + low)

@@ -11,7 +11,8 @@ counts as C/2.
 import math
 from collections.abc import Mapping
 from dataclasses import dataclass, field
-from numbers import Real
+
+from ovaltank.inputs import not_negative, number, positive
 
 REFERENCE_TEMPERATURE = 27.0
 
@@ -88,31 +89,6 @@ CORNER_FACTORS: dict[str, CornerFactors] = {
 }
 
 
-def _number(name: str, value) -> float:
-    if value is None:
-        raise ValueError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, Real):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    return value
-
-
-def _positive(name: str, value) -> float:
-    value = _number(name, value)
-    if value <= 0.0:
-        raise ValueError(f"{name} must be positive, got {value!r}")
-    return value
-
-
-def _not_negative(name: str, value) -> float:
-    value = _number(name, value)
-    if value < 0.0:
-        raise ValueError(f"{name} must not be negative, got {value!r}")
-    return value
-
-
 def _corner(kind: str, name) -> CornerFactors:
     if name is None:
         raise ValueError(f"{kind} is missing")
@@ -130,7 +106,7 @@ def _feed(name: str, feed) -> dict[str, float]:
     for layer, resistance in feed.items():
         if layer not in METAL_TEMPERATURE_COEFFICIENTS:
             raise ValueError(f"{name} layer {layer!r} is not a layer of the kit")
-        checked[layer] = _positive(f"{name} {layer}", resistance)
+        checked[layer] = positive(f"{name} {layer}", resistance)
     return checked
 
 
@@ -144,10 +120,10 @@ def feed_resistance(
     1 + tc1 (T - 27) + tc2 (T - 27)^2 with the layer's coefficients.
     """
     feed = _feed("feed", feed)
-    temperature = _number("temperature", temperature)
+    temperature = number("temperature", temperature)
     if temperature <= -273.15:
         raise ValueError(f"temperature must be above -273.15 C, got {temperature!r}")
-    factor = _positive("factor", factor)
+    factor = positive("factor", factor)
     delta = temperature - REFERENCE_TEMPERATURE
     total = 0.0
     for layer, resistance in feed.items():
@@ -160,10 +136,10 @@ def inductor_equivalent_q(
     frequency: float, inductance: float, q: float, feed_resistance: float
 ) -> float:
     """Equation (1): Q_eqL = wL / (wL/Q_L + R_pL)."""
-    frequency = _positive("frequency", frequency)
-    inductance = _positive("inductance", inductance)
-    q = _positive("inductor q", q)
-    feed_resistance = _not_negative("inductor feed resistance", feed_resistance)
+    frequency = positive("frequency", frequency)
+    inductance = positive("inductance", inductance)
+    q = positive("inductor q", q)
+    feed_resistance = not_negative("inductor feed resistance", feed_resistance)
     reactance = 2.0 * math.pi * frequency * inductance
     return reactance / (reactance / q + feed_resistance)
 
@@ -172,10 +148,10 @@ def capacitor_equivalent_q(
     frequency: float, capacitance: float, q: float, feed_resistance: float
 ) -> float:
     """Equation (2): Q_eqC,k = 1 / (w C_k (1/(w C_k Q_C,k) + R_pC,k))."""
-    frequency = _positive("frequency", frequency)
-    capacitance = _positive("capacitance", capacitance)
-    q = _positive("capacitor q", q)
-    feed_resistance = _not_negative("capacitor feed resistance", feed_resistance)
+    frequency = positive("frequency", frequency)
+    capacitance = positive("capacitance", capacitance)
+    q = positive("capacitor q", q)
+    feed_resistance = not_negative("capacitor feed resistance", feed_resistance)
     susceptance = 2.0 * math.pi * frequency * capacitance
     return 1.0 / (susceptance * (1.0 / (susceptance * q) + feed_resistance))
 
@@ -188,7 +164,7 @@ def _pairs(capacitances, qs) -> list[tuple[float, float]]:
     if len(capacitances) != len(qs):
         raise ValueError(f"{len(capacitances)} capacitances against {len(qs)} q values")
     return [
-        (_positive(f"capacitance {index}", c), _positive(f"capacitor q {index}", q))
+        (positive(f"capacitance {index}", c), positive(f"capacitor q {index}", q))
         for index, (c, q) in enumerate(zip(capacitances, qs))
     ]
 
@@ -205,28 +181,28 @@ def capacitor_bank_q_printed(qs) -> float:
     qs = list(qs)
     if not qs:
         raise ValueError("capacitor q values are missing")
-    return 1.0 / sum(1.0 / _positive(f"capacitor q {index}", q) for index, q in enumerate(qs))
+    return 1.0 / sum(1.0 / positive(f"capacitor q {index}", q) for index, q in enumerate(qs))
 
 
 def tank_q(q_inductor: float, capacitances, qs) -> float:
     """Tank Q of the prediction: 1/Q = 1/Q_eqL + sum of (C_k/C)/Q_eqC,k."""
-    q_inductor = _positive("inductor q", q_inductor)
+    q_inductor = positive("inductor q", q_inductor)
     return 1.0 / (1.0 / q_inductor + 1.0 / capacitor_bank_q(capacitances, qs))
 
 
 def tank_q_printed(q_inductor: float, qs) -> float:
     """Equation (3) as printed: 1/Q = 1/Q_eqL + sum of 1/Q_eqC,k, unweighted."""
-    q_inductor = _positive("inductor q", q_inductor)
+    q_inductor = positive("inductor q", q_inductor)
     return 1.0 / (1.0 / q_inductor + 1.0 / capacitor_bank_q_printed(qs))
 
 
 def resonance(inductance: float, capacitances) -> float:
     """f0 = 1 / (2 pi sqrt(L C)) in Hz, with C the sum of the C_k."""
-    inductance = _positive("inductance", inductance)
+    inductance = positive("inductance", inductance)
     capacitances = list(capacitances)
     if not capacitances:
         raise ValueError("capacitances are missing")
-    total = sum(_positive(f"capacitance {index}", c) for index, c in enumerate(capacitances))
+    total = sum(positive(f"capacitance {index}", c) for index, c in enumerate(capacitances))
     return 1.0 / (2.0 * math.pi * math.sqrt(inductance * total))
 
 
@@ -244,7 +220,7 @@ class Inductor:
     feed: Mapping[str, float] | None = None
 
     def __post_init__(self):
-        object.__setattr__(self, "inductance", _positive("inductor inductance", self.inductance))
+        object.__setattr__(self, "inductance", positive("inductor inductance", self.inductance))
         q, series = _q_or_resistance("inductor", self.q, self.series_resistance, "series_resistance")
         object.__setattr__(self, "q", q)
         object.__setattr__(self, "series_resistance", series)
@@ -254,6 +230,29 @@ class Inductor:
         if self.q is not None:
             return self.q
         return 2.0 * math.pi * frequency * self.inductance / self.series_resistance
+
+
+def spiral_inductor(
+    spiral, extraction, frequency: float, temperature: float = REFERENCE_TEMPERATURE, *, feed
+) -> Inductor:
+    """The tank inductor of a drawn spiral: L from the spiral, Q_L = wL/R from its extraction.
+
+    spiral gives inductance in H, as ovaltank.spiral.Spiral does. extraction
+    gives resistance_at(frequency, temperature) in ohm, as
+    ovaltank.resistance.Extraction does. Q_L holds at that frequency and
+    temperature only, so the tank is evaluated there.
+    """
+    frequency = positive("frequency", frequency)
+    temperature = number("temperature", temperature)
+    inductance = getattr(spiral, "inductance", None)
+    if inductance is None:
+        raise ValueError(f"spiral must give an inductance, got {spiral!r}")
+    if not callable(getattr(extraction, "resistance_at", None)):
+        raise ValueError(f"extraction must give resistance_at(frequency, temperature), got {extraction!r}")
+    resistance = positive("spiral resistance", extraction.resistance_at(frequency, temperature))
+    inductance = positive("spiral inductance", inductance)
+    q = 2.0 * math.pi * frequency * inductance / resistance
+    return Inductor(inductance=inductance, q=q, feed=feed)
 
 
 @dataclass(frozen=True)
@@ -278,7 +277,7 @@ class CapacitorGroup:
         if not isinstance(self.name, str) or not self.name:
             raise ValueError(f"group name must be a non-empty string, got {self.name!r}")
         label = f"group {self.name!r}"
-        object.__setattr__(self, "capacitance", _positive(f"{label} capacitance", self.capacitance))
+        object.__setattr__(self, "capacitance", positive(f"{label} capacitance", self.capacitance))
         q, switch = _q_or_resistance(label, self.q, self.switch_resistance, "switch_resistance")
         object.__setattr__(self, "q", q)
         object.__setattr__(self, "switch_resistance", switch)
@@ -301,8 +300,8 @@ def _q_or_resistance(label: str, q, resistance, resistance_name: str):
     if q is not None and resistance is not None:
         raise ValueError(f"{label} takes q or {resistance_name}, not both")
     if q is not None:
-        return _positive(f"{label} q", q), None
-    return None, _positive(f"{label} {resistance_name}", resistance)
+        return positive(f"{label} q", q), None
+    return None, positive(f"{label} {resistance_name}", resistance)
 
 
 @dataclass(frozen=True)
@@ -354,12 +353,12 @@ class Tank:
         """Equivalent Q values and resonance; frequency defaults to the resonance."""
         cap_factors = _corner("cap_corner", cap_corner)
         res_factors = _corner("res_corner", res_corner)
-        temperature = _number("temperature", temperature)
+        temperature = number("temperature", temperature)
 
         # corner capacitance and resonance
         capacitances = {g.name: g.capacitance_at(cap_factors) for g in self.groups}
         f0 = resonance(self.inductor.inductance, capacitances.values())
-        frequency = f0 if frequency is None else _positive("frequency", frequency)
+        frequency = f0 if frequency is None else positive("frequency", frequency)
 
         # feed resistances at temperature
         inductor_feed = feed_resistance(self.inductor.feed, temperature, res_factors.feed)

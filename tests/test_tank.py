@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from ovaltank.resistance import Extraction
+from ovaltank.spiral import Spiral
 from ovaltank.tank import (
     CAP_CORNER_SOURCE,
     CORNER_FACTORS,
@@ -18,6 +20,7 @@ from ovaltank.tank import (
     feed_resistance,
     inductor_equivalent_q,
     resonance,
+    spiral_inductor,
     tank_q,
     tank_q_printed,
 )
@@ -350,3 +353,66 @@ def test_bad_evaluation(arguments, message):
 def test_bad_function_input(call, message):
     with pytest.raises(ValueError, match=message):
         call()
+
+
+# inductor from a spiral and its extraction
+
+
+def spiral_and_extraction():
+    # 2 turns, w 10, s 3, d_out 120 um: L = 5.94340e-10 H (tests/test_spiral.py)
+    # 0.5 ohm of TopMetal2 at DC and 27 C
+    spiral = Spiral(turns=2, width=10.0, spacing=3.0, outer_diameter=120.0)
+    extraction = Extraction(
+        resistance=0.5, shares={"TopMetal2": 0.5}, frequency=None, temperature=27.0, grid=0.25
+    )
+    return spiral, extraction
+
+
+def test_spiral_inductor():
+    # wL = 2 pi 10e9 5.94340e-10 = 37.3435 ohm
+    # skin factor of TopMetal2 at 10 GHz and 27 C: 3.40941 (tests/test_resistance.py)
+    # R = 0.5 * 3.40941 = 1.70471 ohm, Q_L = 37.3435 / 1.70471 = 21.906
+    spiral, extraction = spiral_and_extraction()
+    made = spiral_inductor(spiral, extraction, F, feed={})
+    assert made.inductance == pytest.approx(5.94340e-10, rel=1e-5)
+    assert made.q == pytest.approx(21.906, abs=1e-3)
+    result = Tank(inductor=made, groups=(group(),)).evaluate(frequency=F)
+    assert result.q_inductor == pytest.approx(21.906, abs=1e-3)
+
+
+def test_hot_spiral_inductor():
+    # at 125 C: R_sheet = 11e-3 * (1 + 3.8e-3 * 98) = 15.0964e-3 ohm
+    # delta = sqrt(15.0964e-3 * 3e-6 / (pi 10e9 4 pi 1e-7)) = 1.07107 um
+    # t/delta = 2.80094, exp(-2.80094) = 0.060753, factor = 2.80094 / 0.939247 = 2.98211
+    # R = 0.5 * 1.3724 * 2.98211 = 2.04633 ohm, Q_L = 37.3435 / 2.04633 = 18.249
+    spiral, extraction = spiral_and_extraction()
+    hot = spiral_inductor(spiral, extraction, F, 125.0, feed={"TopMetal2": 0.1})
+    cold = spiral_inductor(spiral, extraction, F, 27.0, feed={"TopMetal2": 0.1})
+    assert hot.q == pytest.approx(18.249, abs=1e-3)
+    assert hot.q < cold.q
+    assert hot.feed == {"TopMetal2": 0.1}
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        ({"spiral": object()}, "spiral must give an inductance"),
+        ({"extraction": 0.5}, "extraction must give resistance_at"),
+        ({"frequency": 0.0}, "frequency must be positive"),
+        ({"frequency": None}, "frequency is missing"),
+        ({"temperature": "hot"}, "temperature must be a number"),
+        ({"feed": None}, "inductor feed is missing"),
+    ],
+)
+def test_bad_spiral_inductor(arguments, message):
+    spiral, extraction = spiral_and_extraction()
+    values = {"spiral": spiral, "extraction": extraction, "frequency": F, "feed": {}}
+    values.update(arguments)
+    with pytest.raises(ValueError, match=message):
+        spiral_inductor(**values)
+
+
+def test_spiral_inductor_needs_feed():
+    spiral, extraction = spiral_and_extraction()
+    with pytest.raises(TypeError, match="feed"):
+        spiral_inductor(spiral, extraction, F)
