@@ -84,6 +84,12 @@ A feed is a mapping from kit layer names (``Metal1`` to ``Metal5``,
 mapping places the part at the pair, as for the pair's own capacitance and the
 output load.
 
+The tank inductor of a drawn spiral comes from ``spiral_inductor``. It takes L
+from ``ovaltank.spiral.Spiral`` and the series resistance from
+``ovaltank.resistance.Extraction`` at the evaluated frequency and temperature,
+so Q_L = wL/R follows the skin effect and the metal's temperature coefficient.
+Such a Q_L holds only at that frequency and temperature.
+
 A value given as Q is used at every frequency. A value given as a resistance
 gives a Q that follows the frequency and, for a group, the corner's
 capacitance.
