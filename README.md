@@ -49,3 +49,4 @@ These test cases fail and stay in as strict expected failures, so that they are 
 | case | what fails | why |
 |---|---|---|
 | tests/test_fom.py, column [3] of Table I | FoM and FoM_T are 0.20 and 0.17 dB away from the printed values, against a 0.1 dB tolerance | The printed FoM_T follows from the printed FoM, so the difference lies in the printed inputs. The printed FoM would need a 20.38 GHz carrier or 8.48 mW, and the cited work is not in the paper's references to settle which. |
+| tests/test_spiral.py, 48 of 218 sweep points | the modified Wheeler expression lies more than 5 % from the current-sheet expression | 31 points are single turns with a fill ratio under 0.06 and 17 are nearly full three-turn spirals with a fill ratio over 0.64, where the two expressions of the same paper part. Two-turn spirals agree within 1 % throughout. Each point is listed with its figures in the test's MISSES table. |
