@@ -1,10 +1,10 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := vco10g_pair vco10g_coarse_unit
+CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout build signoff clean
+.PHONY: all install test schematics views layout spiral build signoff clean
 
 all: signoff
 
@@ -19,9 +19,10 @@ install: $(VENV)/installed
 test: install
 	$(PY) -m pytest -q
 
-# committed views, written from their templates
-views: install
+# committed views, written from their templates and, for the spiral's model, from its drawn layout
+views: layout
 	$(PY) -m ovaltank.cli schematics --schematics xschem --netlists netlist
+	$(PY) -m ovaltank.cli spiral --model netlist/inductor3.spice
 
 # fresh views that [[rebuilt]] holds the committed ones to
 schematics: install
@@ -30,7 +31,11 @@ schematics: install
 layout: install
 	$(PY) -m ovaltank.cli layout --out build/gds $(CELLS)
 
-build: schematics layout
+# the spiral's model and its own extracted netlist, from the drawn spiral
+spiral: layout
+	$(PY) -m ovaltank.cli spiral --model build/netlist/inductor3.spice --extracted build/spiral/vco10g_spiral.spice
+
+build: schematics layout spiral
 
 signoff: build
 	cat signoff/pending

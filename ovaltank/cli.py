@@ -15,6 +15,31 @@ def layout(arguments):
     return layout_main(["--design", arguments.design, "--out", arguments.out, *arguments.cells])
 
 
+def spiral(arguments):
+    import tomllib
+    from pathlib import Path
+
+    from ovaltank import inductor
+    from ovaltank.spiral import Spiral
+
+    design = tomllib.loads(Path(arguments.design).read_text())
+    if "spiral" not in design:
+        raise ValueError(f"{arguments.design} has no [spiral] section")
+    drawn = Spiral(**{key: design["spiral"].get(key) for key in ("turns", "width", "spacing", "outer_diameter")})
+    if not Path(arguments.gds).is_file():
+        raise ValueError(f"no layout at {arguments.gds}; run `ovaltank layout vco10g_spiral` first")
+    model = inductor.characterise(drawn, arguments.gds)
+    source = f"{arguments.design} and the drawn vco10g_spiral"
+    for path, text in ((arguments.model, inductor.model_text(drawn, model, source)),
+                       (arguments.extracted, inductor.extracted_text(drawn, model, source))):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(text)
+        print(f"wrote {path}")
+    print(f"L = {model.inductance * 1e12:.2f} pH, k = {model.coupling:.4f}, "
+          f"R = {model.resistance:.4f} ohm and Q = {model.q():.2f} at {model.frequency / 1e9:g} GHz and 27 C, "
+          f"substrate {model.substrate * 1e15:.2f} fF, windings {model.winding * 1e15:.2f} fF")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovaltank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -31,6 +56,13 @@ def main(argv=None):
     command.add_argument("--out", default="build/gds")
     command.add_argument("cells", nargs="+")
     command.set_defaults(run=layout)
+
+    command = commands.add_parser("spiral", help="write the spiral's inductor3 model and its own extracted netlist")
+    command.add_argument("--design", default="design/vco10g.toml")
+    command.add_argument("--gds", default="build/gds/vco10g_spiral.gds")
+    command.add_argument("--model", default="build/netlist/inductor3.spice")
+    command.add_argument("--extracted", default="build/spiral/vco10g_spiral.spice")
+    command.set_defaults(run=spiral)
 
     arguments = parser.parse_args(argv)
     try:

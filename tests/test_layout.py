@@ -13,6 +13,7 @@ CASES = Path(__file__).parent / "cases"
 PORTS = {
     "vco10g_pair": {"OUTP": "Metal4", "OUTN": "Metal4", "TAIL": "Metal4", "VDD": "Metal1", "VSS": "Metal1"},
     "vco10g_coarse_unit": {"P": "TopMetal1", "N": "TopMetal1", "B": "Metal2", "VDD": "Metal1", "VSS": "Metal1"},
+    "vco10g_spiral": {"LA": "TopMetal1", "LB": "TopMetal1", "LC": "TopMetal2", "VSS": "Metal1"},
 }
 STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1")
@@ -116,6 +117,39 @@ def test_coarse_unit_feeds_reach_the_top(drawn):
     feeds = [polygon.bbox() for polygon in region(layout, "TopMetal1", PIN_DATATYPE).each()]
     assert len(feeds) == 2
     assert all(box.top == top for box in feeds)
+
+
+@pytest.mark.parametrize("path", [DESIGN, CASES / "layout_small.toml"])
+def test_spiral_follows_the_design(path):
+    spiral = sizes.load(path)["spiral"]
+    layout = cells.build("vco10g_spiral", sizes.load(path))
+    turns = region(layout, "TopMetal2")
+    marker = region(layout, "IND")
+    assert turns.bbox().width() == spiral["outer_diameter"]
+    assert marker.bbox().width() == spiral["outer_diameter"] + 2 * spiral["lead_length"]
+    widths = turns.width_check(spiral["width"] - 10)
+    assert widths.is_empty()
+    assert not turns.width_check(spiral["width"] + 10).is_empty()
+
+
+def test_spiral_vias_only_at_the_landings(drawn, design):
+    layout = drawn["vco10g_spiral"]
+    vias = region(layout, "TopVia2")
+    crossing = region(layout, "TopMetal1") & region(layout, "TopMetal2")
+    middle = layout.top_cell().bbox().center().x
+    run = (design["spiral"]["width"] + design["spiral"]["spacing"]) // 2
+    assert (vias - crossing).is_empty()
+    assert vias.interacting(db.Region(db.Box(middle - run, 0, middle + run, layout.top_cell().bbox().top))).is_empty()
+    assert vias.count() >= 4 * 4
+
+
+@pytest.mark.parametrize("case, message", [
+    ("layout_spiral_three_turns.toml", "drawn with 2 turns only"),
+    ("layout_spiral_small_inside.toml", "too small for the crossing"),
+])
+def test_spiral_out_of_reach_is_named(case, message):
+    with pytest.raises(ValueError, match=message):
+        cells.build("vco10g_spiral", sizes.load(CASES / case))
 
 
 def test_unit_order_is_abba():

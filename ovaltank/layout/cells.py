@@ -2,6 +2,7 @@ import klayout.db as db
 
 from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, landing, mim_cap, mos, mos_width,
                          pin, ring_region, strip_width, tap, via_stack, wire)
+from .spiral import spiral
 from .tech import DBU, metal_space, metal_width, rule, um
 
 TRACK = um(1.5)
@@ -252,6 +253,7 @@ def coarse_unit(sizes):
 CELLS = {
     "vco10g_pair": ("pair", pair),
     "vco10g_coarse_unit": ("coarse_unit", coarse_unit),
+    "vco10g_spiral": ("spiral", spiral),
 }
 
 

@@ -7,10 +7,12 @@ LENGTHS = {
     "pair": ("finger_width", "length"),
     "coarse_unit": ("mim_width", "mim_length", "switch_finger_width", "switch_length",
                     "pulldown_width", "pulldown_length", "pullup_width", "pullup_length"),
+    "spiral": ("width", "spacing", "outer_diameter", "lead_length"),
 }
 COUNTS = {
     "pair": ("fingers",),
     "coarse_unit": ("switch_fingers",),
+    "spiral": ("turns",),
 }
 
 

@@ -25,7 +25,13 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
+    "IND": (27, 0),
+    "TEXT": (63, 0),
+    "PWellBlock": (46, 21),
 }
+
+NOFILL_DATATYPE = 23
+NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25

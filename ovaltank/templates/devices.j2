@@ -31,3 +31,16 @@ spiceprefix=X
 {% macro port(kind, name, x, y) -%}
 C {{ '{' }}{{ kind }}.sym{{ '}' }} {{ x }} {{ y }} 0 0 {name=p_{{ name }} lab={{ name }}}
 {%- endmacro %}
+
+{% macro inductor(name, x, y, width, spacing, diameter, turns, nets) -%}
+C {sg13g2_pr/inductor3.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+w={{ width | um }}
+s={{ spacing | um }}
+d={{ diameter | um }}
+nr_r={{ turns }}
+m=1
+device=inductor3
+spiceprefix=X
+}
+{{ pin_labels("inductor3", name, x, y, nets) }}
+{%- endmacro %}

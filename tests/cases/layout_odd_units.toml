@@ -15,3 +15,10 @@ pulldown_width = 1.0
 pulldown_length = 0.13
 pullup_width = 0.5
 pullup_length = 1.0
+
+[spiral]
+turns = 2
+width = 6.0
+spacing = 2.5
+outer_diameter = 90.0
+lead_length = 15.0

@@ -16,3 +16,10 @@ pulldown_width = 1.5
 pulldown_length = 0.2
 pullup_width = 0.6
 pullup_length = 0.8
+
+[spiral]
+turns = 2
+width = 6.0
+spacing = 2.5
+outer_diameter = 90.0
+lead_length = 15.0

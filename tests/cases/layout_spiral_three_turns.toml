@@ -1,0 +1,25 @@
+# The sizes of layout_small.toml with a three-turn spiral, which the layout does not draw.
+# Lengths in um.
+
+[pair]
+finger_width = 2.0
+fingers = 8
+length = 0.15
+
+[coarse_unit]
+mim_width = 4.0
+mim_length = 5.0
+switch_finger_width = 2.0
+switch_fingers = 4
+switch_length = 0.15
+pulldown_width = 1.5
+pulldown_length = 0.2
+pullup_width = 0.6
+pullup_length = 0.8
+
+[spiral]
+turns = 3
+width = 6.0
+spacing = 2.5
+outer_diameter = 90.0
+lead_length = 15.0
