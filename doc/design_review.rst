@@ -104,6 +104,6 @@ A second reading of the plan raised two cases. Both were run with the shortest s
      - fixed for the pair, open for bank A
    * - 2
      - The spiral's resistance had no temperature term. TopMetal2 is 37 % more resistive at 125 C than at 27 C. With 40 % of a Q 7 tank's loss in the spiral, a 2.0 mA tail that starts in 15.8 ns with a room-temperature spiral does not start with the hot one.
-     - The tank model raises every feed resistance by its metal's first-order coefficient from the kit's process specification. The spiral model and the choice of the lowest supported tail code are to take the same coefficient.
-     - tests/test_tank.py for the feed resistances, and benches/study/startup_metal_temperature.cir. The spiral and the sizing are not built yet and stand in signoff/pending.
-     - fixed in the model, open for the spiral and sizing
+     - The tank model raises every feed resistance by its metal's first-order coefficient from the kit's process specification. The spiral's inductor3 model carries tc1 and tc2 that pass through its extracted resistance at -40, 27 and 125 C. The choice of the lowest supported tail code is to take the hot spiral too.
+     - tests/test_tank.py for the feed resistances, tests/test_inductor.py for the spiral model, and benches/study/startup_metal_temperature.cir. The sizing is not built yet and stands in signoff/pending.
+     - fixed in the models, open for sizing

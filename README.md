@@ -13,7 +13,7 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 `make` prints signoff/pending, the list of open items, before it runs signoff. Only a last line of SIGNOFF PASS means that vco10g is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and no release is made while that list holds a row.
 
-`make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/.
+`make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml, and netlist/inductor3.spice, the spiral's model, from the drawn spiral. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist.
 
 ## What the project needs
 
@@ -29,7 +29,7 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 | folder | contents |
 |---|---|
-| ovaltank/ | the Python package: tank model, FoM, schematic writer, layout primitives and cells |
+| ovaltank/ | the Python package: tank model, FoM, spiral and its model, schematic writer, layout primitives and cells |
 | design/ | vco10g.toml, the sizes of the cells |
 | xschem/, netlist/ | generated schematics and their netlists |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
