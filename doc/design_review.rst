@@ -74,7 +74,7 @@ Findings of the first review
      - A fine-plus-varactor span of 1.33 coarse steps gives 24.8 % at tt and about 17 % at slow_hot, where the MIM step grows 10 %.
      - medium
      - A span of at least 1.5 coarse steps at tt, checked against the slow_hot step.
-     - The tuning bench at slow_hot, printing every adjacent pair including the 0111 to 1000 carry. Not built yet.
+     - The tuning bench at slow_hot and at the crossings of the process corners with the passive (cap and res) corners, printing every adjacent pair including the 0111 to 1000 carry. Not built yet.
      - not built yet
    * - DR11
      - With the tail off the pair loads the tank with about 114 fF instead of 138 fF, which moves the predicted resonance by about 2.9 %.
