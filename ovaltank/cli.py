@@ -1,39 +1,66 @@
 import argparse
+import os
 import sys
+import tempfile
+from pathlib import Path
 
 from ovaltank import schematic
 
 
+def place(files):
+    """Write every file whole or none of them.
+
+    Each file is staged beside its target and renamed over it only once all
+    are staged, so that a failure part way leaves every target as it was.
+    """
+    staged = []
+    try:
+        for path, content in files.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
+            staged.append((name, path))
+            with os.fdopen(handle, "wb") as stream:
+                stream.write(content.encode() if isinstance(content, str) else content)
+            os.chmod(name, path.stat().st_mode & 0o777 if path.exists() else 0o644)
+    except BaseException:
+        for name, _ in staged:
+            Path(name).unlink(missing_ok=True)
+        raise
+    for name, path in staged:
+        os.replace(name, path)
+    return [path for _, path in staged]
+
+
 def schematics(arguments):
-    for path in schematic.write(arguments.design, arguments.schematics, arguments.cells or schematic.CELLS):
+    files = {}
+    for cell, (drawing, netlist) in schematic.views(arguments.design, arguments.cells or schematic.CELLS).items():
+        files[Path(arguments.schematics) / f"{cell}.sch"] = drawing
+        files[Path(arguments.netlists) / f"{cell}.spice"] = netlist
+    for path in place(files):
         print(f"wrote {path}")
-        print(f"wrote {schematic.netlist(path, arguments.netlists)}")
 
 
 def layout(arguments):
-    from ovaltank.layout.__main__ import main as layout_main
-    return layout_main(["--design", arguments.design, "--out", arguments.out, *arguments.cells])
+    from ovaltank.layout.__main__ import draw
+
+    drawn = draw(arguments.design, arguments.cells)
+    for path in place({Path(arguments.out) / f"{name}.gds": gds for name, gds in drawn.items()}):
+        print(f"wrote {path}")
 
 
 def spiral(arguments):
-    import tomllib
-    from pathlib import Path
-
     from ovaltank import inductor
-    from ovaltank.spiral import Spiral
+    from ovaltank.layout import sizes
 
-    design = tomllib.loads(Path(arguments.design).read_text())
-    if "spiral" not in design:
-        raise ValueError(f"{arguments.design} has no [spiral] section")
-    drawn = Spiral(**{key: design["spiral"].get(key) for key in ("turns", "width", "spacing", "outer_diameter")})
+    drawn = sizes.spiral(sizes.read(arguments.design)["spiral"], arguments.design)
     if not Path(arguments.gds).is_file():
         raise ValueError(f"no layout at {arguments.gds}; run `ovaltank layout vco10g_spiral` first")
     model = inductor.characterise(drawn, arguments.gds)
     source = f"{arguments.design} and the drawn vco10g_spiral"
-    for path, text in ((arguments.model, inductor.model_text(drawn, model, source)),
-                       (arguments.extracted, inductor.extracted_text(drawn, model, source))):
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(text)
+    files = {arguments.model: inductor.model_text(drawn, model, source),
+             arguments.extracted: inductor.extracted_text(drawn, model, source)}
+    for path in place(files):
         print(f"wrote {path}")
     print(f"L = {model.inductance * 1e12:.2f} pH, k = {model.coupling:.4f}, "
           f"R = {model.resistance:.4f} ohm and Q = {model.q():.2f} at {model.frequency / 1e9:g} GHz and 27 C, "

@@ -1,13 +1,13 @@
 import os
 import re
+import shutil
 import subprocess
 import tempfile
-import tomllib
 from pathlib import Path
 
 import jinja2
 
-from ovaltank.spiral import Spiral
+from ovaltank.layout import sizes
 
 CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral")
 SECTIONS = {"vco10g_pair": "pair", "vco10g_coarse_unit": "unit", "vco10g_spiral": "spiral"}
@@ -38,32 +38,25 @@ def symbol_pins(path):
     return pins
 
 
-def positive_number(section, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"[{section}] {key} is not a number: {value!r}")
-    if not value > 0:
-        raise ValueError(f"[{section}] {key} must be positive, not {value}")
-    return value
-
-
 def load_sizes(design_path):
-    design = tomllib.loads(Path(design_path).read_text())
-    sizes = {}
-    for name, section in DESIGN_SECTIONS.items():
-        if section not in design:
-            raise ValueError(f"{design_path} has no [{section}] section")
-        sizes[name] = {key: positive_number(section, key, value) for key, value in design[section].items()}
-    drawn = Spiral(**{key: sizes["spiral"].get(key) for key in ("turns", "width", "spacing", "outer_diameter")})
-    sizes["spiral"]["inner_diameter"] = drawn.inner_diameter
-    return sizes
+    """Checked sizes of every cell in um, by template name, with the spiral's inner diameter."""
+    checked = sizes.read(design_path)
+    loaded = {name: dict(checked[section]) for name, section in DESIGN_SECTIONS.items()}
+    loaded["spiral"]["inner_diameter"] = sizes.spiral(checked["spiral"], design_path).inner_diameter
+    return loaded
 
 
 class Sizes(dict):
+    def __init__(self, section, values):
+        super().__init__(values)
+        self.section = section
+
     def __getattr__(self, key):
         try:
             return self[key]
         except KeyError:
-            raise jinja2.UndefinedError(f"size {key} is missing from the design file") from None
+            raise sizes.SizeError(f"the template uses [{self.section}] {key}, "
+                                  f"which ovaltank.layout.sizes does not check") from None
 
 
 def environment():
@@ -84,25 +77,31 @@ def environment():
     return env
 
 
-def render(cell, sizes):
+def render(cell, loaded):
     template = environment().get_template(f"{cell}.sch.j2")
-    section = SECTIONS[cell]
-    text = template.render(**{section: Sizes(sizes[section])})
+    name = SECTIONS[cell]
+    text = template.render(**{name: Sizes(DESIGN_SECTIONS[name], loaded[name])})
     return "\n".join(line for line in text.splitlines() if line.strip()) + "\n"
 
 
-def write(design_path, folder, cells=CELLS):
-    sizes = load_sizes(design_path)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for cell in cells:
-        if cell not in SECTIONS:
-            raise ValueError(f"no schematic template for {cell}")
-        path = folder / f"{cell}.sch"
-        path.write_text(render(cell, sizes))
-        written.append(path)
-    return written
+def check_cells(cells):
+    unknown = [cell for cell in cells if cell not in SECTIONS]
+    if unknown:
+        raise ValueError(f"no schematic template for {', '.join(unknown)}; the cells are {', '.join(CELLS)}")
+
+
+def views(design_path, cells=CELLS):
+    """Schematic and netlist text of each cell, all made before any is written."""
+    check_cells(cells)
+    loaded = load_sizes(design_path)
+    drawings = {cell: render(cell, loaded) for cell in cells}
+    made = {}
+    with tempfile.TemporaryDirectory() as scratch:
+        for cell, drawing in drawings.items():
+            path = Path(scratch) / f"{cell}.sch"
+            path.write_text(drawing)
+            made[cell] = (drawing, netlist(path))
+    return made
 
 
 def xschem_command(schematic, folder, name):
@@ -112,26 +111,30 @@ def xschem_command(schematic, folder, name):
             "-o", str(folder), "-N", name, str(schematic)]
 
 
-def netlist(schematic, folder):
-    """Netlist one schematic with the kit's xschemrc and keep only what does not depend on the checkout's path."""
-    schematic, folder = Path(schematic).resolve(), Path(folder)
+def netlist(schematic):
+    """Netlist one schematic with the kit's xschemrc and keep only what does not depend on its path."""
+    schematic = Path(schematic).resolve()
     symbol_folder()
+    if not shutil.which("xschem"):
+        raise RuntimeError("xschem is not on PATH; it writes the netlists")
     home = Path(os.environ.get("HOME") or "/tmp")
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     environment_variables = dict(os.environ, PDK="ihp-sg13g2", HOME=str(home))
     name = f"{schematic.stem}.spice"
     with tempfile.TemporaryDirectory() as scratch:
-        result = subprocess.run(xschem_command(schematic, scratch, name), env=environment_variables,
-                                capture_output=True, text=True, timeout=120)
+        try:
+            result = subprocess.run(xschem_command(schematic, scratch, name), env=environment_variables,
+                                    capture_output=True, text=True, timeout=120)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"xschem did not finish {schematic.name} within 120 s") from None
         produced = Path(scratch) / name
         if result.returncode != 0 or not produced.exists():
-            raise RuntimeError(f"xschem failed on {schematic}:\n{result.stdout}\n{result.stderr}")
+            said = [line.strip() for line in (result.stderr + result.stdout).splitlines() if line.strip()]
+            last = f": {said[-1]}" if said else ""
+            raise RuntimeError(f"xschem failed on {schematic.name} with exit status {result.returncode}{last}")
         lines = produced.read_text().splitlines()
     body = [line for line in lines if not line.startswith("** sch_path:")]
     if not any(line.lower().startswith(".subckt") for line in body):
-        raise RuntimeError(f"xschem wrote no .subckt for {schematic}")
+        raise RuntimeError(f"xschem wrote no .subckt for {schematic.name}")
     template = f"{schematic.stem}.sch.j2"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / name
-    path.write_text("\n".join([GENERATED.format(template=template), *body]) + "\n")
-    return path
+    return "\n".join([GENERATED.format(template=template), *body]) + "\n"

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -177,9 +179,49 @@ def test_command_writes_each_cell(tmp_path):
 
 
 def test_command_names_a_bad_size(tmp_path, capsys):
-    assert main(["--design", str(CASES / "layout_missing_width.toml"), "--out", str(tmp_path), "vco10g_pair"]) == 1
-    assert "finger_width is missing" in capsys.readouterr().err
-    assert not (tmp_path / "vco10g_pair.gds").exists()
+    design = CASES / "layout_missing_width.toml"
+    assert main(["--design", str(design), "--out", str(tmp_path), "vco10g_pair"]) == 1
+    assert capsys.readouterr().err == f"ovaltank: {design}: [pair] finger_width is missing\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_command_draws_every_cell_before_writing_any(tmp_path, capsys):
+    design = CASES / "layout_spiral_three_turns.toml"
+    assert main(["--design", str(design), "--out", str(tmp_path), "vco10g_pair", "vco10g_spiral"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ovaltank: ") and "drawn with 2 turns only" in error and error.count("\n") == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_command_names_an_unknown_cell(tmp_path, capsys):
+    assert main(["--design", DESIGN, "--out", str(tmp_path), "vco10g_pair", "bogus"]) == 1
+    assert capsys.readouterr().err == ("ovaltank: no layout for bogus; the cells are "
+                                       "vco10g_pair, vco10g_coarse_unit, vco10g_spiral\n")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_command_needs_the_kit(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(["--design", DESIGN, "--out", str(tmp_path), "vco10g_pair"]) == 1
+    assert capsys.readouterr().err == ("ovaltank: PDK_ROOT is not set; the layout rules are those of the kit "
+                                       "at $PDK_ROOT/ihp-sg13g2\n")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_command_names_a_missing_kit(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert main(["--design", DESIGN, "--out", str(tmp_path / "gds"), "vco10g_pair"]) == 1
+    assert capsys.readouterr().err == (f"ovaltank: no kit at {tmp_path / 'nokit' / 'ihp-sg13g2'}; "
+                                       f"the layout rules are those of ihp-sg13g2\n")
+    assert not (tmp_path / "gds").exists()
+
+
+def test_command_module_reports_as_ovaltank(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "ovaltank.layout", "--out", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr.splitlines()[0].startswith("usage: ovaltank layout ")
+    assert result.stderr.splitlines()[-1] == "ovaltank layout: error: the following arguments are required: cells"
 
 
 def test_via_stack_reaches_every_level():

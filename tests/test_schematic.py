@@ -3,6 +3,8 @@ import re
 import pytest
 
 from ovaltank import schematic
+from ovaltank.layout.sizes import SizeError
+from ovaltank.spiral import Spiral
 
 DESIGN = "design/vco10g.toml"
 
@@ -37,28 +39,75 @@ def test_symbol_without_pins_fails(tmp_path):
         schematic.symbol_pins(path)
 
 
-@pytest.mark.parametrize("value, message", [("0.0", "positive"), ("-1.0", "positive"), ('"wide"', "not a number")])
+@pytest.mark.parametrize("value, message", [
+    ("0.0", "[pair] finger_width must be positive, not 0.0"),
+    ("-1.0", "[pair] finger_width must be positive, not -1.0"),
+    ('"wide"', "[pair] finger_width is not a length in um: 'wide'"),
+    ("inf", "[pair] finger_width is not a finite length: inf"),
+    ("5.0013", "[pair] finger_width: 5.0013 um is not on the 5 nm grid"),
+])
 def test_bad_size_is_named(tmp_path, value, message):
     text = open(DESIGN).read().replace("finger_width = 5.0", f"finger_width = {value}")
-    with pytest.raises(ValueError, match=rf"\[pair\] finger_width.*{message}|{message}.*finger_width"):
+    with pytest.raises(SizeError, match=re.escape(message)):
         schematic.load_sizes(write_design(tmp_path, text))
 
 
 def test_missing_section_is_named(tmp_path):
     text = open(DESIGN).read().split("[coarse_unit]")[0]
-    with pytest.raises(ValueError, match="coarse_unit"):
+    with pytest.raises(SizeError, match=r"no \[coarse_unit\] section"):
         schematic.load_sizes(write_design(tmp_path, text))
 
 
 def test_missing_size_is_named(tmp_path):
     text = re.sub(r"(?m)^switch_fingers = .*\n", "", open(DESIGN).read())
-    with pytest.raises(Exception, match="switch_fingers"):
-        schematic.render("vco10g_coarse_unit", schematic.load_sizes(write_design(tmp_path, text)))
+    with pytest.raises(SizeError, match=r"\[coarse_unit\] switch_fingers is missing"):
+        schematic.load_sizes(write_design(tmp_path, text))
 
 
-def test_netlist_of_the_coarse_unit(tmp_path):
-    written = schematic.write(DESIGN, tmp_path / "xschem", ["vco10g_coarse_unit"])
-    text = schematic.netlist(written[0], tmp_path / "netlist").read_text()
+def test_missing_design_file_is_named(tmp_path):
+    with pytest.raises(SizeError, match=r"absent\.toml: cannot read the design file: No such file or directory"):
+        schematic.load_sizes(tmp_path / "absent.toml")
+
+
+def test_garbled_design_file_is_named(tmp_path):
+    text = open(DESIGN).read().replace("[coarse_unit]", "[coarse_unit")
+    with pytest.raises(SizeError, match=r"design\.toml: Expected ']'"):
+        schematic.load_sizes(write_design(tmp_path, text))
+
+
+def test_section_that_is_a_value_is_named(tmp_path):
+    text = re.sub(r"\[pair\]\n(.+\n)+", "pair = 3\n", open(DESIGN).read(), count=1)
+    with pytest.raises(SizeError, match=r"design\.toml: pair is not a section"):
+        schematic.load_sizes(write_design(tmp_path, text))
+
+
+def test_size_the_loader_does_not_check_is_named():
+    loaded = schematic.load_sizes(DESIGN)
+    del loaded["unit"]["pullup_length"]
+    with pytest.raises(SizeError, match=r"\[coarse_unit\] pullup_length, which ovaltank.layout.sizes does not check"):
+        schematic.render("vco10g_coarse_unit", loaded)
+
+
+def test_spiral_inner_diameter_is_the_drawn_spirals():
+    spiral = schematic.load_sizes(DESIGN)["spiral"]
+    drawn = Spiral(spiral["turns"], spiral["width"], spiral["spacing"], spiral["outer_diameter"])
+    assert spiral["inner_diameter"] == drawn.inner_diameter
+    assert f"d={drawn.inner_diameter:.6g}u" in schematic.render("vco10g_spiral", schematic.load_sizes(DESIGN))
+
+
+def test_spiral_without_inside_is_named(tmp_path):
+    text = open(DESIGN).read().replace("outer_diameter = 110.0", "outer_diameter = 30.0")
+    with pytest.raises(SizeError, match=r"design\.toml: \[spiral\] spiral "):
+        schematic.load_sizes(write_design(tmp_path, text))
+
+
+def test_unknown_cell_is_named():
+    with pytest.raises(ValueError, match="no schematic template for bogus"):
+        schematic.views(DESIGN, ["vco10g_pair", "bogus"])
+
+
+def test_netlist_of_the_coarse_unit():
+    text = schematic.views(DESIGN, ["vco10g_coarse_unit"])["vco10g_coarse_unit"][1]
     devices = device_lines(text)
     assert text.splitlines()[1].split() == [".subckt", "vco10g_coarse_unit", "P", "N", "B", "VDD", "VSS"]
     assert devices["XC1"][1:4] == ["P", "BP1", "cap_cmim"]

@@ -1,29 +1,39 @@
-import argparse
+import os
 import sys
 from pathlib import Path
+
+import klayout.db as db
 
 from . import cells, sizes
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ovaltank.layout", description="draw cells into GDS")
-    parser.add_argument("--design", default="design/vco10g.toml")
-    parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="+", choices=sorted(cells.CELLS))
-    arguments = parser.parse_args(argv)
+def kit():
+    """The kit whose rules the layout is drawn to."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set; the layout rules are those of the kit at $PDK_ROOT/ihp-sg13g2")
+    folder = Path(root) / "ihp-sg13g2"
+    if not folder.is_dir():
+        raise RuntimeError(f"no kit at {folder}; the layout rules are those of ihp-sg13g2")
+    return folder
 
-    try:
-        design = sizes.load(arguments.design)
-        out = Path(arguments.out)
-        out.mkdir(parents=True, exist_ok=True)
-        for name in arguments.cells:
-            path = out / f"{name}.gds"
-            cells.build(name, design).write(str(path))
-            print(f"wrote {path}")
-    except (ValueError, OSError) as error:
-        print(f"ovaltank.layout: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+def draw(design_path, names):
+    """GDS of each named cell, all drawn before any is written."""
+    unknown = [name for name in names if name not in cells.CELLS]
+    if unknown:
+        raise ValueError(f"no layout for {', '.join(unknown)}; the cells are {', '.join(cells.CELLS)}")
+    kit()
+    design = sizes.load(design_path)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    return {name: cells.build(name, design).write_bytes(options) for name in names}
+
+
+def main(argv=None):
+    from ovaltank import cli
+
+    return cli.main(["layout", *(sys.argv[1:] if argv is None else argv)])
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
+import math
 import tomllib
 from pathlib import Path
+
+from ovaltank.spiral import Spiral
 
 from .tech import um
 
@@ -14,6 +17,7 @@ COUNTS = {
     "coarse_unit": ("switch_fingers",),
     "spiral": ("turns",),
 }
+SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
 
 
 class SizeError(ValueError):
@@ -23,6 +27,8 @@ class SizeError(ValueError):
 def _section(design, path, name):
     if name not in design:
         raise SizeError(f"{path}: no [{name}] section")
+    if not isinstance(design[name], dict):
+        raise SizeError(f"{path}: {name} is not a section")
     return design[name]
 
 
@@ -32,12 +38,15 @@ def _length(section, name, key, path):
     value = section[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizeError(f"{path}: [{name}] {key} is not a length in um: {value!r}")
+    if not math.isfinite(value):
+        raise SizeError(f"{path}: [{name}] {key} is not a finite length: {value!r}")
     if not value > 0:
         raise SizeError(f"{path}: [{name}] {key} must be positive, not {value}")
     try:
-        return um(value)
+        um(value)
     except ValueError as error:
         raise SizeError(f"{path}: [{name}] {key}: {error}") from None
+    return value
 
 
 def _count(section, name, key, path):
@@ -53,12 +62,18 @@ def _count(section, name, key, path):
     return value
 
 
-def load(path):
-    """Sizes of the drawn cells from the design file, lengths in database units."""
+def read(path):
+    """Checked sizes of every cell from the design file, lengths in um as written.
+
+    Both views take their sizes from here, so a key either of them needs is
+    checked, and named, before anything is drawn or written.
+    """
     path = Path(path)
     try:
         design = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except OSError as error:
+        raise SizeError(f"{path}: cannot read the design file: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizeError(f"{path}: {error}") from None
     sizes = {}
     for name in LENGTHS:
@@ -70,3 +85,17 @@ def load(path):
         raise SizeError(f"{path}: [pair] fingers must be a multiple of 4 for the A B B A order "
                         f"of two-finger units, not {sizes['pair']['fingers']}")
     return sizes
+
+
+def spiral(section, path):
+    """The drawn spiral of a checked [spiral] section, lengths in um."""
+    try:
+        return Spiral(**{key: section[key] for key in SPIRAL_GEOMETRY})
+    except ValueError as error:
+        raise SizeError(f"{path}: [spiral] {error}") from None
+
+
+def load(path):
+    """Sizes of the drawn cells from the design file, lengths in database units."""
+    return {name: {key: um(value) if key in LENGTHS[name] else value for key, value in values.items()}
+            for name, values in read(path).items()}
