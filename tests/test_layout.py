@@ -238,3 +238,9 @@ def test_mim_top_plate_stays_on_the_mim(design):
     cap = mim_cap(Canvas(layout, cell), design["coarse_unit"]["mim_width"], design["coarse_unit"]["mim_length"])
     assert cap.mim.contains(cap.top.p1) and cap.mim.contains(cap.top.p2)
     assert cap.bottom == cap.mim.enlarged(rule("MIM.c"), rule("MIM.c"))
+
+
+def test_command_names_the_design_of_a_spiral_out_of_reach(tmp_path, capsys):
+    case = CASES / "layout_spiral_three_turns.toml"
+    assert main(["--design", str(case), "--out", str(tmp_path), "vco10g_spiral"]) == 1
+    assert f"{case}: vco10g_spiral: the spiral is drawn with 2 turns only, not 3" in capsys.readouterr().err

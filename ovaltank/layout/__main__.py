@@ -27,7 +27,13 @@ def draw(design_path, names):
     design = sizes.load(design_path)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
-    return {name: cells.build(name, design).write_bytes(options) for name in names}
+    drawn = {}
+    for name in names:
+        try:
+            drawn[name] = cells.build(name, design).write_bytes(options)
+        except ValueError as error:
+            raise ValueError(f"{design_path}: {name}: {error}") from None
+    return drawn
 
 
 def main(argv=None):
