@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral build signoff clean
+.PHONY: all install test schematics views layout spiral build signoff voltages clean
 
 all: signoff
 
@@ -40,6 +40,18 @@ build: schematics layout spiral
 signoff: build
 	cat signoff/pending
 	signoff run signoff/vco10g.toml
+
+# the voltage check on the schematic and the extracted netlists of each bench in
+# benches/voltages, written to doc/voltages; the target fails where a device is past its limit
+VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
+
+voltages: layout
+	for cell in vco10g_pair vco10g_coarse_unit; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	status=0; for bench in $(VOLTAGE_BENCHES); do \
+	    deck=$${bench%%:*}; cell=$${bench##*:}; \
+	    PYTHON=$(PY) sh benches/voltages/run $$deck netlist/$$cell.spice schematic || status=1; \
+	    PYTHON=$(PY) sh benches/voltages/run $$deck build/extracted/$$cell.spice extracted || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -40,6 +40,11 @@ def spiral(arguments):
           f"substrate {model.substrate * 1e15:.2f} fF, windings {model.winding * 1e15:.2f} fF")
 
 
+def voltages(arguments):
+    from ovaltank import voltages as check
+    return check.main(arguments.deck, arguments.raw, arguments.models, arguments.report, arguments.from_ns * 1e-9)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovaltank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -63,6 +68,14 @@ def main(argv=None):
     command.add_argument("--model", default="build/netlist/inductor3.spice")
     command.add_argument("--extracted", default="build/spiral/vco10g_spiral.spice")
     command.set_defaults(run=spiral)
+
+    command = commands.add_parser("voltages", help="worst device voltages of an ngspice transient against the kit's limits")
+    command.add_argument("--deck", required=True, help="the simulated deck, with its includes")
+    command.add_argument("--raw", required=True, help="its ngspice transient, binary or ASCII raw")
+    command.add_argument("--models", help="the kit's ngspice models folder (default: under $PDK_ROOT)")
+    command.add_argument("--from-ns", type=float, default=0.0, help="judge the run from this time on (default: all of it)")
+    command.add_argument("--report", help="also write the table here")
+    command.set_defaults(run=voltages)
 
     arguments = parser.parse_args(argv)
     try:
