@@ -227,7 +227,8 @@ class Kit:
             if model is None:
                 continue
             kind, text = self.models[model]
-            device.models.append(model)
+            if model not in device.models:
+                device.models.append(model)
             found = LIMIT.findall(text)
             if not found:
                 continue
@@ -455,7 +456,7 @@ def check(deck_path, raw_path, folder=None, start=0.0):
             figures = ", ".join(f"{pair.upper()}_MAX {limit.volts:g} V" for pair, limit in limits.items())
             header.append(f"limits       {name}: {figures}, from the models {', '.join(models)}")
         else:
-            models = sorted(set(kit.subcircuits[name].models))
+            models = kit.subcircuits[name].models
             header.append(f"limits       {name}: none in the model card (its models: {', '.join(models) or 'none'})")
     return Result(rows, unlimited, header, early, start)
 
