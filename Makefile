@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral build signoff clean
+.PHONY: all install test schematics views layout spiral pair build signoff clean
 
 all: signoff
 
@@ -35,7 +35,11 @@ layout: install
 spiral: layout
 	$(PY) -m ovaltank.cli spiral --model build/netlist/inductor3.spice --extracted build/spiral/vco10g_spiral.spice
 
-build: schematics layout spiral
+# the pair's own extracted netlist, which holds its isolbox
+pair: layout
+	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_pair.gds --out build/pair/vco10g_pair.spice
+
+build: schematics layout spiral pair
 
 signoff: build
 	cat signoff/pending

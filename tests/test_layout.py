@@ -196,3 +196,72 @@ def test_mim_top_plate_stays_on_the_mim(design):
     cap = mim_cap(Canvas(layout, cell), design["coarse_unit"]["mim_width"], design["coarse_unit"]["mim_length"])
     assert cap.mim.contains(cap.top.p1) and cap.mim.contains(cap.top.p2)
     assert cap.bottom == cap.mim.enlarged(rule("MIM.c"), rule("MIM.c"))
+
+
+def pair_well(design_path=DESIGN):
+    import tomllib
+    return tomllib.loads(Path(design_path).read_text())["pair"]
+
+
+def test_pair_isolbox_is_drawn_as_the_schematic_sizes_it(drawn):
+    from ovaltank.layout.primitives import DIODE_RECOGNITION, KIT_TEXT
+    layout = drawn["vco10g_pair"]
+    top = layout.top_cell()
+    buried = region(layout, "nBuLay")
+    ring = region(layout, "NWell")
+    marker = db.Region(top.begin_shapes_rec(layout.layer(*DIODE_RECOGNITION))).merged()
+    assert buried.count() == 1 and ring.count() == 1
+    assert (marker ^ ring).is_empty()
+    assert ring.bbox() == buried.bbox()
+    well = pair_well()
+    box = buried.bbox()
+    assert (box.width() * layout.dbu, box.height() * layout.dbu) == pytest.approx((well["well_length"], well["well_width"]))
+    inner = (buried - ring).bbox()
+    # the kit's isolbox model takes the inner well as (l - 2.1 um) by (w - 2.1 um)
+    assert inner.width() == box.width() - 2100 and inner.height() == box.height() - 2100
+    labels = [shape.text for shape in top.shapes(layout.layer(*KIT_TEXT)).each() if shape.is_text()]
+    assert [text.string for text in labels] == ["isolbox"]
+    assert ring.interacting(db.Region(db.Box(labels[0].trans.disp, labels[0].trans.disp).enlarged(1)))
+
+
+def test_pair_well_is_tied_to_tail_and_its_ring_to_vdd(drawn, tmp_path):
+    from ovaltank.layout.extraction import Traced, isolbox
+    layout = drawn["vco10g_pair"]
+    traced = Traced(layout, layout.top_cell())
+    well, ring, outside, length, width = isolbox(traced)
+    assert (well, ring, outside) == ("TAIL", "VDD", "VSS")
+    ties = (region(layout, "Activ") & region(layout, "pSD")) & (region(layout, "nBuLay") - region(layout, "NWell"))
+    assert ties.count() >= 1
+
+
+def test_pair_extraction_holds_the_isolbox_and_the_drawn_devices(tmp_path):
+    from ovaltank.layout.extraction import main as extract_main
+    gds = tmp_path / "vco10g_pair.gds"
+    cells.build("vco10g_pair", sizes.load(DESIGN)).write(str(gds))
+    out = tmp_path / "vco10g_pair.spice"
+    assert extract_main(["--gds", str(gds), "--out", str(out)]) == 0
+    text = out.read_text()
+    well = pair_well()
+    assert f"XDW TAIL VDD VSS isolbox l={well['well_length']:.6g}u w={well['well_width']:.6g}u" in text
+    assert "XM1 OUTN OUTP TAIL TAIL sg13_lv_nmos w=100u l=0.13u ng=32" in text
+    assert "XM2 OUTP OUTN TAIL TAIL sg13_lv_nmos w=100u l=0.13u ng=32" in text
+    farads = sum(float(line.split()[3]) for line in text.splitlines() if line.startswith("C"))
+    assert 50e-15 < farads < 400e-15
+
+
+def test_pair_extraction_refuses_a_missing_layout(tmp_path, capsys):
+    from ovaltank.layout.extraction import main as extract_main
+    assert extract_main(["--gds", str(tmp_path / "none.gds"), "--out", str(tmp_path / "out.spice")]) == 1
+    assert "no layout at" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_pair_extraction_refuses_a_well_without_its_isolbox_marker(tmp_path):
+    from ovaltank.layout.extraction import ExtractionError, extract
+    from ovaltank.layout.primitives import DIODE_RECOGNITION
+    layout = cells.build("vco10g_pair", sizes.load(DESIGN))
+    layout.clear_layer(layout.layer(*DIODE_RECOGNITION))
+    gds = tmp_path / "bare.gds"
+    layout.write(str(gds))
+    with pytest.raises(ExtractionError, match="no isolbox marker"):
+        extract(gds, "vco10g_pair", ["OUTP", "OUTN", "TAIL", "VDD", "VSS"])

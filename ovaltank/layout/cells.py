@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, landing, mim_cap, mos, mos_width,
+from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isolbox_marker, landing, mim_cap, mos, mos_width,
                          pin, ring_region, strip_width, tap, via_stack, wire)
 from .spiral import spiral
 from .tech import DBU, metal_space, metal_width, rule, um
@@ -11,6 +11,15 @@ TAP = um(0.36)
 TIE = um(0.70)
 RAIL = um(0.60)
 LINE = um(0.30)
+
+# Straps that carry the tail or a drain current: 4.5 mA at most, against 2 mA/um on Metal3 and Metal4
+# (ovaltank.layout.straps), so at least 2.25 um.
+TAIL_STRAP = um(2.50)
+DRAIN_TRACK = um(2.50)
+
+# The kit's isolbox model takes the isolated p-well as (l - 2.1 um) by (w - 2.1 um), that is an NWell ring
+# 1.05 um wide, as its PCell draws by default.
+ISOLBOX_RING = um(1.05)
 
 
 def unit_order(units):
@@ -42,24 +51,28 @@ def pair(sizes):
               heads=("top",), groups=[(2 * unit, 2 * unit + 1) for unit in range(fingers)])
     active = row.active
 
-    # isolated p-well ties under the sources, joined to TAIL
+    # isolated p-well tie under the row, on TAIL through stacks of its own
     tie_top = active.bottom - rule("pSD.j") - rule("pSD.c1")
     tie = tap(canvas, "ptap", db.Box(active.left, tie_top - TIE, active.right, tie_top))
     for strip in row.sources:
-        canvas.box("Metal1", column(strip, tie.top - um(0.05), strip.bottom + um(0.05)))
         via_stack(canvas, "Metal1", "Metal4", column(strip, tie.bottom, tie.top, LANDING[0]))
-    tail = canvas.box("Metal4", db.Box(active.left, tie.bottom, active.right, tie.top))
 
-    # isolating ring: NWell over nBuLay, tapped to VDD
+    # sources straight up to the TAIL strap, which lies over the tie and the foot of the row
+    for strip in row.sources:
+        via_stack(canvas, "Metal1", "Metal4", landing(strip, "bottom"))
+    tail = canvas.box("Metal4", db.Box(active.left, tie.bottom, active.right, tie.bottom + TAIL_STRAP))
+
+    # isolating ring: NWell over nBuLay, tapped to VDD, marked as the kit's isolbox
     isolated = active + tie
     head_top = max(head.top for head in row.heads)
     gap = max(rule("nmosi.c"), rule("M1.e") + rule("NW.e"),
               head_top + rule("M1.b") - rule("NW.e") - isolated.top)
-    well_width = max(TAP + 2 * rule("NW.e"), rule("nmosi.b") - gap, rule("nmosi.d"))
+    well_width = max(TAP + 2 * rule("NW.e"), rule("nmosi.b") - gap, rule("nmosi.d"), ISOLBOX_RING)
     well_inner = isolated.enlarged(gap, gap)
     well_outer = well_inner.enlarged(well_width, well_width)
-    canvas.region("NWell", ring_region(well_outer, well_width))
+    ring = canvas.region("NWell", ring_region(well_outer, well_width))
     canvas.box("nBuLay", well_outer)
+    isolbox_marker(canvas, ring, db.Point(well_outer.center().x, well_outer.bottom + well_width // 2))
     ntap_outer = well_inner.enlarged(rule("NW.e") + TAP, rule("NW.e") + TAP)
     guard_ring(canvas, "ntap", ntap_outer, TAP)
 
@@ -69,11 +82,11 @@ def pair(sizes):
     guard_ring(canvas, "ptap", ptap_outer, TAP)
 
     # drain and gate tracks: A's near and B's far, so OUTP (DA, GB) and OUTN (DB, GA) match in length
-    near_drain = db.Box(0, tie.bottom - um(0.30) - TRACK, 0, tie.bottom - um(0.30))
-    far_drain = near_drain.moved(0, -(TRACK + TRACK_GAP))
+    near_drain = db.Box(0, tie.bottom - um(0.30) - DRAIN_TRACK, 0, tie.bottom - um(0.30))
+    far_drain = near_drain.moved(0, -(DRAIN_TRACK + TRACK_GAP))
     near_gate = db.Box(0, head_top + um(0.25), 0, head_top + um(0.25) + TRACK)
     far_gate = near_gate.moved(0, TRACK + TRACK_GAP)
-    riser = TRACK
+    riser = DRAIN_TRACK
     left = active.left - um(0.50) - riser
     right = active.right + um(0.50) + riser
     tracks = {

@@ -338,3 +338,23 @@ def mim_cap(canvas, width, length, origin=(0, 0)):
         span += cut
     top = canvas.box("TopMetal1", span.enlarged(rule("TV1.d"), rule("TV1.d")))
     return MimCap(mim, bottom, top)
+
+
+# The kit's LVS deck (rule_decks/diode_derivations.lvs) finds an isolbox where nBuLay, an NWell ring and the diode
+# recognition layer meet under a TEXT label that reads isolbox. The layer is not in tech.LAYERS, so it is kept here.
+DIODE_RECOGNITION = (99, 31)
+KIT_TEXT = (63, 0)
+
+
+def isolbox_marker(canvas, ring, label):
+    """Diode recognition over the isolating NWell `ring` (a Region) and the isolbox label at `label`.
+
+    The recognition stays on the ring, because over the isolated p-well it would turn the well's own
+    ties into something other than ptap for the deck.
+    """
+    if not ring.interacting(db.Region(db.Box(label, label).enlarged(1, 1))).count():
+        raise ValueError(f"the isolbox label at {label} is off the ring")
+    layout = canvas.layout
+    canvas.cell.shapes(layout.layer(*DIODE_RECOGNITION)).insert(ring)
+    canvas.cell.shapes(layout.layer(*KIT_TEXT)).insert(db.Text("isolbox", db.Trans(label)))
+    return ring

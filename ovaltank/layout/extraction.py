@@ -1,0 +1,305 @@
+"""The pair's own extracted netlist: devices traced from the drawn GDS, its isolbox, and wiring capacitance.
+
+signoff extracts a cell with Magic unless its schematic holds a device that Magic cannot extract, such as the
+kit's isolbox; then it takes the project's netlist and requires that it match the schematic and hold at least
+half of the wiring capacitance that Magic finds. Capacitance figures are the nominal section of the kit's Magic
+extraction file, libs.tech/magic/ihp-sg13g2-extract.tech: area and perimeter to the well or substrate below,
+overlap to a lower conductor of another net, and sidewall coupling a / (spacing + b) between nets on one layer,
+in aF/um^2 and aF/um. Resistance is not extracted.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .primitives import DIODE_RECOGNITION, KIT_TEXT
+from .tech import LAYERS, PIN_DATATYPE, TEXT_DATATYPE
+
+CAPACITANCE_SOURCE = "libs.tech/magic/ihp-sg13g2-extract.tech, nominal section"
+
+# conductor to well or substrate: area (aF/um^2) and perimeter (aF/um)
+SUBSTRATE = {
+    "GatPoly": (87.433, 44.537),
+    "Metal1": (35.015, 39.585),
+    "Metal2": (18.180, 34.798),
+    "Metal3": (11.994, 31.352),
+    "Metal4": (8.948, 29.083),
+}
+# upper conductor over a lower one of another net (aF/um^2)
+OVERLAP = {
+    ("Metal1", "GatPoly"): 78.653,
+    ("Metal1", "Diffusion"): 58.168,
+    ("Metal2", "GatPoly"): 25.537,
+    ("Metal2", "Diffusion"): 22.916,
+    ("Metal2", "Metal1"): 67.225,
+    ("Metal3", "GatPoly"): 14.808,
+    ("Metal3", "Diffusion"): 13.887,
+    ("Metal3", "Metal1"): 23.122,
+    ("Metal3", "Metal2"): 67.225,
+    ("Metal4", "GatPoly"): 10.427,
+    ("Metal4", "Diffusion"): 9.962,
+    ("Metal4", "Metal1"): 13.962,
+    ("Metal4", "Metal2"): 23.122,
+    ("Metal4", "Metal3"): 67.225,
+}
+# sidewall coupling on one layer, a (aF) and b (um) of a / (spacing + b) per um of facing length
+SIDEWALL = {
+    "GatPoly": (11.722, -0.023),
+    "Metal1": (28.735, -0.057),
+    "Metal2": (40.981, -0.033),
+    "Metal3": (37.679, -0.045),
+    "Metal4": (49.526, 0.004),
+}
+SIDEWALL_REACH = 2.0
+
+CONDUCTORS = ("Diffusion", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4")
+CUTS = (("Cont", "Metal1"), ("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"), ("Via3", "Metal3", "Metal4"))
+PIN_METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+class Traced:
+    """Nets of one drawn cell, with its NMOS devices, wells and labels."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.dbu = layout.dbu
+        l2n = self.l2n
+
+        def drawn(name):
+            number, datatype = LAYERS[name]
+            return l2n.make_layer(layout.layer(number, datatype), name)
+
+        def derived(region, name):
+            l2n.register(region, name)
+            return region
+
+        active, poly, psd = drawn("Activ"), drawn("GatPoly"), drawn("pSD")
+        self.nwell, self.buried = drawn("NWell"), drawn("nBuLay")
+        self.metals = {name: drawn(name) for name in PIN_METALS}
+        cuts = {name: drawn(name) for name in ("Cont", "Via1", "Via2", "Via3")}
+        if self.buried.is_empty():
+            raise ExtractionError(f"{cell.name} has no nBuLay")
+        self.gate = derived(active & poly, "gate")
+        diffusion = active - poly
+        self.ndiff = derived(diffusion - psd - self.nwell, "ndiff")
+        ptap = derived((diffusion & psd) - self.nwell, "ptap")
+        ntap = derived((diffusion - psd) & self.nwell, "ntap")
+        self.poly = poly
+        self.isolated = derived(self.buried - self.nwell, "isolated")
+        self.substrate = derived(db.Region(cell.bbox()) - self.buried - self.nwell, "substrate")
+        self.diffusion = self.ndiff + ptap + ntap
+
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor("sg13_lv_nmos"),
+                            {"SD": self.ndiff, "G": self.gate, "P": poly, "W": self.isolated})
+
+        for region in (self.ndiff, ptap, ntap, poly):
+            l2n.connect(region, cuts["Cont"])
+        l2n.connect(cuts["Cont"], self.metals["Metal1"])
+        for cut, below, above in CUTS[1:]:
+            l2n.connect(self.metals[below], cuts[cut])
+            l2n.connect(cuts[cut], self.metals[above])
+        l2n.connect(self.gate, poly)
+        l2n.connect(self.isolated, ptap)
+        l2n.connect(self.nwell, ntap)
+        l2n.connect(self.substrate, ptap)
+        self.labels = {}
+        for name in PIN_METALS:
+            number, _ = LAYERS[name]
+            texts = l2n.make_text_layer(layout.layer(number, TEXT_DATATYPE), f"{name}_text")
+            l2n.connect(self.metals[name], texts)
+        for region in (*self.metals.values(), *cuts.values(), self.ndiff, ptap, ntap, poly, self.gate,
+                       self.isolated, self.nwell, self.substrate):
+            l2n.connect(region)
+        l2n.extract_netlist()
+        self.netlist = l2n.netlist()
+        self.circuit = self.netlist.circuit_by_name(cell.name)
+        self.names = self._names()
+
+    def _names(self):
+        """{net cluster id: port name} from the pin texts."""
+        names = {}
+        for name in PIN_METALS:
+            number, _ = LAYERS[name]
+            for shape in self.cell.shapes(self.layout.layer(number, TEXT_DATATYPE)).each():
+                if not shape.is_text():
+                    continue
+                point = shape.text.trans.disp
+                net = self.l2n.probe_net(self.metals[name], db.DPoint(point.x * self.dbu, point.y * self.dbu))
+                if net is None:
+                    raise ExtractionError(f"the label {shape.text.string} is on no {name}")
+                names.setdefault(net.cluster_id, shape.text.string)
+        return names
+
+    def name(self, net):
+        return self.names.get(net.cluster_id, f"n{net.cluster_id}")
+
+    def net_of(self, region):
+        """Name of the net that holds the largest polygon of `region`, a registered layer.
+
+        Device extraction adds each transistor's body terminal to the well layer, hence the largest.
+        """
+        polygons = sorted(region.merged().each(), key=lambda polygon: polygon.area())
+        if not polygons:
+            raise ExtractionError("no polygon to name a net by")
+        inside = polygons[-1].decompose_trapezoids()[0].bbox().center()
+        net = self.l2n.probe_net(region, db.DPoint(inside.x * self.dbu, inside.y * self.dbu))
+        if net is None:
+            raise ExtractionError(f"nothing to probe at {inside}")
+        return self.name(net)
+
+    def regions(self, layer_name):
+        """{net name: merged Region} of one conductor."""
+        layer = {"Diffusion": self.diffusion, "GatPoly": self.poly}.get(layer_name) or self.metals[layer_name]
+        found = {}
+        for net in self.circuit.each_net():
+            shapes = self.l2n.shapes_of_net(net, layer, True)
+            if not shapes.is_empty():
+                found.setdefault(self.name(net), db.Region()).insert(shapes)
+        return {name: region.merged() for name, region in found.items()}
+
+
+def devices(traced):
+    """{(drain, gate, source, bulk): (total width um, length um, fingers)} of the drawn NMOS."""
+    found = {}
+    for device in traced.circuit.each_device():
+        nets = tuple(traced.name(device.net_for_terminal(terminal)) for terminal in (2, 1, 0, 3))
+        # source and drain are interchangeable; the lower name goes first
+        if nets[0] > nets[2]:
+            nets = (nets[2], nets[1], nets[0], nets[3])
+        width, length = device.parameter("W"), device.parameter("L")
+        total, known, count = found.get(nets, (0.0, length, 0))
+        if abs(known - length) > 1e-6:
+            raise ExtractionError(f"gates of {nets} differ in length: {known} and {length} um")
+        found[nets] = (total + width, length, count + 1)
+    if not found:
+        raise ExtractionError(f"no transistor in {traced.cell.name}")
+    return found
+
+
+def isolbox(traced):
+    """(isolated well net, ring net, substrate net, l um, w um) of the marked isolbox."""
+    recognition = db.Region(traced.cell.begin_shapes_rec(traced.layout.layer(*DIODE_RECOGNITION)))
+    labels = [shape.text for shape in traced.cell.shapes(traced.layout.layer(*KIT_TEXT)).each()
+              if shape.is_text() and shape.text.string.lower() == "isolbox"]
+    buried = traced.buried.merged()
+    if recognition.is_empty() or not labels:
+        raise ExtractionError("the nBuLay carries no isolbox marker and label")
+    if buried.count() != 1 or not recognition.inside(buried).count():
+        raise ExtractionError("the isolbox must be one nBuLay with its marker on it")
+    box = buried.bbox()
+    if any(region.is_empty() for region in (traced.isolated, traced.nwell, traced.substrate)):
+        raise ExtractionError("the isolbox needs an isolated well, its NWell ring and substrate around it")
+    nets = [traced.net_of(region) for region in (traced.isolated, traced.nwell, traced.substrate)]
+    return (*nets, box.width() * traced.dbu, box.height() * traced.dbu)
+
+
+def _below(traced, region):
+    """(area in um^2, perimeter in um) of `region` over each of the isolated well, the NWell and the substrate."""
+    dbu = traced.dbu
+    parts = []
+    for under in (traced.isolated, traced.nwell, traced.substrate):
+        inside = region & under
+        edges = region.edges().inside_part(under)
+        parts.append((inside.area() * dbu**2, edges.length() * dbu))
+    return parts
+
+
+def capacitances(traced):
+    """{(net, net): F} of the wiring, the well and substrate nets named as the nets that tie them."""
+    dbu = traced.dbu
+    wells = [traced.net_of(region) for region in (traced.isolated, traced.nwell, traced.substrate)]
+    nets = {name: traced.regions(name) for name in CONDUCTORS}
+    found = {}
+
+    def add(first, second, attofarads):
+        if first != second and attofarads > 0:
+            key = tuple(sorted((first, second)))
+            found[key] = found.get(key, 0.0) + attofarads * 1e-18
+
+    for upper in CONDUCTORS[1:]:
+        lowers = [name for name in CONDUCTORS[:CONDUCTORS.index(upper)]][::-1]
+        for net, region in nets[upper].items():
+            # The gate over its channel is the transistor's own capacitance, which the model holds.
+            open_area = region - traced.gate if upper == "GatPoly" else region.dup()
+            for lower in lowers:
+                for other, shape in nets[lower].items():
+                    overlap = open_area & shape
+                    if other != net and (upper, lower) in OVERLAP:
+                        add(net, other, OVERLAP[upper, lower] * overlap.area() * dbu**2)
+                for shape in nets[lower].values():
+                    open_area -= shape
+            area, perimeter = SUBSTRATE[upper]
+            for well, (under_area, under_edges) in zip(wells, _below(traced, open_area)):
+                add(net, well, area * under_area)
+            for well, (_, under_edges) in zip(wells, _below(traced, region)):
+                add(net, well, perimeter * under_edges)
+        a, b = SIDEWALL[upper]
+        names = sorted(nets[upper])
+        for index, net in enumerate(names):
+            for other in names[index + 1:]:
+                pairs = nets[upper][net].separation_check(nets[upper][other], round(SIDEWALL_REACH / dbu))
+                for pair in pairs.each():
+                    length = min(pair.first.length(), pair.second.length()) * dbu
+                    add(net, other, a / (pair.distance() * dbu + b) * length)
+    return found
+
+
+def netlist_text(traced, ports, source):
+    lines = [f"* {traced.cell.name}, extracted by ovaltank.layout.extraction from {source}",
+             f"* capacitance from {CAPACITANCE_SOURCE}",
+             f".subckt {traced.cell.name} {' '.join(ports)}"]
+    for index, ((drain, gate, source_net, bulk), (width, length, count)) in enumerate(sorted(devices(traced).items())):
+        lines.append(f"XM{index + 1} {drain} {gate} {source_net} {bulk} sg13_lv_nmos w={width:.6g}u l={length:.6g}u "
+                     f"ng={count} m=1 pre_layout=0")
+    well, ring, outside, length, width = isolbox(traced)
+    lines.append(f"XDW {well} {ring} {outside} isolbox l={length:.6g}u w={width:.6g}u")
+    for index, ((first, second), farads) in enumerate(sorted(capacitances(traced).items())):
+        lines.append(f"C{index + 1} {first} {second} {farads:.6g}")
+    lines.append(f".ends {traced.cell.name}")
+    missing = [port for port in ports if not any(f" {port} " in f" {line} " for line in lines[3:])]
+    if missing:
+        raise ExtractionError(f"the ports {', '.join(missing)} are on no extracted net")
+    return "\n".join(lines) + "\n"
+
+
+def extract(gds, cell_name, ports):
+    path = Path(gds)
+    if not path.is_file():
+        raise ExtractionError(f"no layout at {path}")
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise ExtractionError(f"{path} has no cell {cell_name}")
+    return netlist_text(Traced(layout, cell), ports, path.name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ovaltank.layout.extraction",
+                                     description="write a cell's own extracted netlist from its GDS")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--cell", default="vco10g_pair")
+    parser.add_argument("--ports", default="OUTP OUTN TAIL VDD VSS")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        text = extract(arguments.gds, arguments.cell, arguments.ports.split())
+        out = Path(arguments.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except (ExtractionError, OSError, RuntimeError) as error:
+        print(f"ovaltank.layout.extraction: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+import klayout.db as db
+import pytest
+
+from ovaltank.layout import cells, sizes
+from ovaltank.layout.straps import Row, StrapError, check, cut_limit, line_limit, rows, worst
+
+TAIL_MA = 4.5
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    """The drawn pair, read back from its GDS."""
+    design = sizes.load("design/vco10g.toml")
+    gds = tmp_path_factory.mktemp("pair") / "vco10g_pair.gds"
+    cells.build("vco10g_pair", design).write(str(gds))
+    layout = db.Layout()
+    layout.read(str(gds))
+    yield layout.top_cell(), design["pair"]["fingers"]
+    del layout
+
+
+def currents(total):
+    return {"TAIL": total, "OUTP": total, "OUTN": total}
+
+
+def test_pair_straps_carry_the_tail_current(pair):
+    cell, fingers = pair
+    found = check(cell, currents(TAIL_MA), TAIL_MA / fingers)
+    strap = {(row.net, row.layer): row for row in found if row.current == TAIL_MA}
+    assert strap["TAIL", "Metal4"].size >= 2.25
+    assert strap["OUTP", "Metal3"].size >= 2.25 and strap["OUTN", "Metal3"].size >= 2.25
+    assert strap["OUTP", "Metal4"].size >= 2.25 and strap["OUTN", "Metal4"].size >= 2.25
+    assert strap["OUTP", "Via3"].size * 0.4 >= TAIL_MA
+    least = worst(found)
+    assert least.layer == "Metal1" and least.current == pytest.approx(2 * TAIL_MA / fingers)
+
+
+def test_pair_fails_just_past_its_tail_strap(pair):
+    cell, fingers = pair
+    check(cell, currents(5.0), 5.0 / fingers)
+    with pytest.raises(StrapError, match="TAIL Metal4"):
+        check(cell, currents(5.05), 5.05 / fingers)
+
+
+def test_a_missing_pin_fails(pair):
+    cell, fingers = pair
+    with pytest.raises(StrapError, match="no pin text for BOGUS"):
+        rows(cell, {"TAIL": TAIL_MA, "BOGUS": 1.0}, TAIL_MA / fingers)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0])
+def test_garbled_currents_fail(pair, value):
+    cell, fingers = pair
+    with pytest.raises(StrapError, match="positive"):
+        rows(cell, currents(value), TAIL_MA / fingers)
+
+
+def test_a_cell_without_transistors_fails():
+    layout = db.Layout()
+    cell = layout.create_cell("empty")
+    with pytest.raises(StrapError, match="no transistor"):
+        rows(cell, currents(TAIL_MA), 0.1)
+
+
+def test_line_limits_at_their_bounds():
+    assert line_limit("Metal1", 0.16) == 0.36
+    assert line_limit("Metal1", 0.36) == 0.36
+    assert line_limit("Metal1", 0.50) == pytest.approx(0.50)
+    assert line_limit("Metal4", 0.30) == 0.6
+    assert line_limit("Metal4", 2.25) == pytest.approx(4.5)
+    assert line_limit("TopMetal2", 2.0) == pytest.approx(32.0)
+    with pytest.raises(StrapError, match="narrower"):
+        line_limit("Metal2", 0.19)
+    with pytest.raises(StrapError, match="no line current"):
+        line_limit("Activ", 1.0)
+
+
+def test_cut_limits():
+    assert cut_limit("Via3", 12) == pytest.approx(4.8)
+    assert cut_limit("Cont", 1) == 0.3
+    assert cut_limit("TopVia2", 1) == 10.0
+    with pytest.raises(StrapError, match="no cut current"):
+        cut_limit("Vmim", 1)
+
+
+def test_worst_picks_the_least_margin_in_either_order():
+    box = db.Box(0, 0, 1, 1)
+    wide = Row("TAIL", "Metal4", box, 2.5, 4.5, 5.0)
+    narrow = Row("OUTP", "Metal1", box, 0.16, 0.3, 0.36)
+    assert worst([wide, narrow]) is narrow
+    assert worst([narrow, wide]) is narrow
+    with pytest.raises(StrapError):
+        worst([])
