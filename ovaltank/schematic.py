@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from ovaltank.layout import sizes
+from ovaltank.layout import cells, sizes
 
 CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral")
 SECTIONS = {"vco10g_pair": "pair", "vco10g_coarse_unit": "unit", "vco10g_spiral": "spiral"}
@@ -43,6 +43,8 @@ def load_sizes(design_path):
     checked = sizes.read(design_path)
     loaded = {name: dict(checked[section]) for name, section in DESIGN_SECTIONS.items()}
     loaded["spiral"]["inner_diameter"] = sizes.spiral(checked["spiral"], design_path).inner_diameter
+    length, width = cells.isolated_well(sizes.load(design_path)["pair"])
+    loaded["pair"].update(well_length=length, well_width=width)
     return loaded
 
 

@@ -30,7 +30,7 @@ def design(tmp_path, text):
 
 
 def wider_pair():
-    return DESIGN.read_text().replace("fingers = 20", "fingers = 24")
+    return re.sub(r"(?m)^fingers = \d+$", "fingers = 24", DESIGN.read_text(), count=1)
 
 
 def schematics(views, design_path, *cells):

@@ -47,7 +47,7 @@ def test_symbol_without_pins_fails(tmp_path):
     ("5.0013", "[pair] finger_width: 5.0013 um is not on the 5 nm grid"),
 ])
 def test_bad_size_is_named(tmp_path, value, message):
-    text = open(DESIGN).read().replace("finger_width = 5.0", f"finger_width = {value}")
+    text = re.sub(r"(?m)^finger_width = \S+$", f"finger_width = {value}", open(DESIGN).read(), count=1)
     with pytest.raises(SizeError, match=re.escape(message)):
         schematic.load_sizes(write_design(tmp_path, text))
 
