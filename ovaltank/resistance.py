@@ -88,6 +88,15 @@ DEFAULT_GRID = 0.25
 # cells covered by less than this fraction carry no node
 MIN_COVERAGE = 1e-3
 
+# A track with slanted edges reads high when it spans few cells; at 10 cells
+# across, 2 um and 5 um TopMetal2 bars at angles from 10 to 60 degrees read
+# between -0.1 % and +0.7 % of their squares.
+MIN_CELLS_ACROSS = 10
+
+# The cell count sets the solve's time and memory; a 12 um square plate on a
+# 0.01 um grid, 1.44 million nodes, took 37 s and 3.2 GB here.
+MAX_CELLS = 1_000_000
+
 
 def _temperature(value) -> float:
     value = number("temperature", value)
@@ -311,6 +320,17 @@ class _Grid:
         pixels = region.rasterize(self.origin, kdb.Vector(self.step, self.step), columns, rows)
         return np.asarray(pixels, dtype=float) / float(self.step * self.step)
 
+    def face_coverage(self, region: kdb.Region, down: int, across: int) -> np.ndarray:
+        """Covered fraction of the square centred on the face between each cell and its neighbour.
+
+        The neighbour lies one cell up (down 1) or one cell to the right
+        (across 1). The fraction is the link's conductance in squares.
+        """
+        rows, columns = self.shape
+        shift = kdb.Vector(across * (self.step // 2), down * (self.step // 2))
+        shifted = _Grid(self.origin + shift, self.step, (rows - down, columns - across))
+        return shifted.coverage(region)
+
 
 def _grid(regions, step: int) -> _Grid:
     bounds = kdb.Box()
@@ -417,6 +437,43 @@ def _solve(count: int, first, second, conductance, high, low) -> tuple[np.ndarra
     return potential, current
 
 
+def _facing(first: kdb.Edge, second: kdb.Edge) -> bool:
+    """The two edges run within 10 degrees of parallel."""
+    cross = abs(first.dx() * second.dy() - first.dy() * second.dx())
+    return cross <= math.sin(math.radians(10.0)) * first.length() * second.length()
+
+
+def _narrowest_slant(region: kdb.Region, reach: int) -> int | None:
+    """Least width in database units, below reach, between facing edges of which one is slanted."""
+    pairs = region.width_check(reach, False, kdb.Region.Projection)
+    widths = [
+        pair.distance()
+        for pair in pairs.each()
+        if any(edge.dx() != 0 and edge.dy() != 0 for edge in (pair.first, pair.second))
+        and _facing(pair.first, pair.second)
+    ]
+    return min(widths) if widths else None
+
+
+def _step(grid: float, dbu: float, metals: dict[str, kdb.Region]) -> int:
+    """Grid pitch in database units, refined until every slanted track spans MIN_CELLS_ACROSS cells."""
+    if grid < dbu * (1.0 - 1e-9):
+        raise ValueError(f"grid {grid:g} um is finer than the layout's database unit of {dbu:g} um")
+    step = round(grid / dbu)
+    for name, region in metals.items():
+        narrowest = _narrowest_slant(region, MIN_CELLS_ACROSS * step)
+        if narrowest is None:
+            continue
+        finer = narrowest // MIN_CELLS_ACROSS
+        if finer < 1:
+            raise ValueError(
+                f"{name} is {narrowest * dbu:g} um wide across a slanted edge, which needs a grid "
+                f"finer than the layout's database unit of {dbu:g} um"
+            )
+        step = min(step, finer)
+    return step
+
+
 def extract_resistance(
     cell: kdb.Cell,
     layers,
@@ -433,13 +490,23 @@ def extract_resistance(
     metal between them. frequency None is DC; otherwise each metal's sheet
     resistance is raised by its skin factor at that frequency.
 
-    The conductor is rasterised on a square grid of pitch grid (um), each
-    cell weighted by its covered fraction, and the potential is solved on the
-    resulting network of cells, which counts squares along any path,
-    including 45-degree tracks and bends. A via cut joins the cells of its two
-    metals with the kit's resistance per cut, prorated by cut area. On the
-    10 um tracks of tests/cases the result at 0.25 um lies within 0.6 % of
-    the hand count and moves by about 0.4 % or less when the grid is halved.
+    The conductor is rasterised on a square grid of pitch grid (um), and the
+    potential is solved on the network of cells, which counts squares along
+    any path, including 45-degree tracks and bends. The link between two
+    neighbouring cells conducts in proportion to the covered fraction of the
+    square centred on their common face. A via cut joins the cells of its two
+    metals with the kit's resistance per cut, prorated by cut area. Where a
+    track with a slanted edge is narrower than MIN_CELLS_ACROSS cells, the
+    grid is refined to that count, and a track too narrow for the database
+    unit, a grid below it, or more than MAX_CELLS cells are refused.
+
+    At the default grid the result lies within 0.02 % of the hand count on
+    the straight and bent tracks of tests/cases, and within 0.2 % on the
+    45-degree bars 2 um and 5 um wide. On the mitred bend and the octagon it
+    reads 0.4 % and 1.1 % below the centreline count, about 0.08 squares for
+    each 45-degree bend, whose own correction the hand count leaves out, and
+    0.6 % below on the via case. Halving the grid moves none of these by
+    more than 0.2 %.
 
     KLayout's own extractor (klayout.pex 0.30) is not used: its square
     counting read a 45-degree bar of 9.9 squares as 5.1, and its tesselation
@@ -472,8 +539,14 @@ def extract_resistance(
 
     # cells of each metal
     dbu = cell.layout().dbu
-    raster = _grid(regions.values(), max(1, round(grid / dbu)))
+    step = _step(grid, dbu, {metal: regions[metal] for metal in metals})
+    raster = _grid(regions.values(), step)
     rows, columns = raster.shape
+    if rows * columns > MAX_CELLS:
+        raise ValueError(
+            f"a grid of {step * dbu:g} um lays {rows} x {columns} cells over the conductor, more than "
+            f"the {MAX_CELLS} the solve takes; use a coarser grid"
+        )
     coverage = {metal: raster.coverage(regions[metal]) for metal in metals}
     network = _Network()
     for metal in metals:
@@ -483,13 +556,12 @@ def extract_resistance(
     # links within each metal
     for metal in metals:
         sheet = sheet_resistance(metal, temperature) * skin_factor(metal, frequency, temperature)
-        cover, numbers = coverage[metal], network.index[metal]
+        numbers = network.index[metal]
         for down, across in ((0, 1), (1, 0)):
-            here, there = cover[: rows - down, : columns - across], cover[down:, across:]
             a, b = numbers[: rows - down, : columns - across], numbers[down:, across:]
-            linked = (a >= 0) & (b >= 0)
-            h, t = here[linked], there[linked]
-            network.add_links(a[linked], b[linked], 2.0 * h * t / (h + t) / sheet, kinds.index(metal))
+            face = raster.face_coverage(regions[metal], down, across)
+            linked = (a >= 0) & (b >= 0) & (face > 0.0)
+            network.add_links(a[linked], b[linked], face[linked] / sheet, kinds.index(metal))
 
     # links through the vias
     cell_area = (raster.step * dbu) ** 2
@@ -515,6 +587,13 @@ def extract_resistance(
         fixed.append(np.unique(numbers[chosen]))
     if np.intersect1d(fixed[0], fixed[1]).size:
         raise ValueError(f"terminals a and b share grid cells at a grid of {grid:g} um; use a finer grid")
+
+    # A fixed cell holds its potential out to its faces, not only at its
+    # centre, so a metal link leaving a terminal spans half a cell.
+    held = np.zeros(network.count, dtype=bool)
+    held[np.concatenate(fixed)] = True
+    leaving = (owner < len(metals)) & (held[first] != held[second])
+    conductance = np.where(leaving, 2.0 * conductance, conductance)
 
     potential, current = _solve(network.count, first, second, conductance, fixed[0], fixed[1])
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from ovaltank import resistance
 from ovaltank.resistance import (
     LAYERS,
     METAL_THICKNESS,
@@ -98,13 +99,52 @@ def bar(width=10.0, length=100.0, layer="TopMetal2"):
 # extraction against hand counts
 
 
+# The bends' own correction is left out of the hand counts of bend45 and
+# octagon, and the solve reads about 0.08 squares less for each 45-degree bend.
 @pytest.mark.parametrize("name", ["straight", "bent", "bend45", "octagon", "via"])
 def test_case_against_hand_count(name):
     case = load_case(CASES / f"resistance_{name}.toml")
     layout, cell = build(case)
     result = extract_resistance(cell, case["layers"], terminals(case))
-    assert result.resistance == pytest.approx(hand_resistance(case), rel=0.05)
+    assert result.resistance == pytest.approx(hand_resistance(case), rel=0.02)
     assert sum(result.shares.values()) == pytest.approx(result.resistance, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["diagonal_2um", "diagonal_5um"])
+def test_diagonal_bar_against_hand_count(name):
+    case = load_case(CASES / f"resistance_{name}.toml")
+    layout, cell = build(case)
+    result = extract_resistance(cell, case["layers"], terminals(case))
+    assert result.resistance == pytest.approx(hand_resistance(case), rel=0.01)
+
+
+@pytest.mark.parametrize("name, grid", [("diagonal_2um", 0.2), ("diagonal_5um", 0.25)])
+def test_grid_refined_for_narrow_slanted_track(name, grid):
+    # 10 cells across: 2 um needs 0.2 um, 5 um keeps the default 0.25 um
+    case = load_case(CASES / f"resistance_{name}.toml")
+    layout, cell = build(case)
+    assert extract_resistance(cell, case["layers"], terminals(case)).grid == pytest.approx(grid)
+
+
+def test_orthogonal_track_keeps_its_grid():
+    layout, cell, ends = bar(width=2.0)
+    assert extract_resistance(cell, ["TopMetal2"], ends).grid == pytest.approx(0.25)
+
+
+def test_slanted_track_too_narrow_for_the_database_unit():
+    # 45-degree bar 0.007 um across; 10 cells would need 0.7 nm against 1 nm
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("sliver")
+    cell.shapes(layout.layer(134, 0)).insert(
+        kdb.DPolygon([kdb.DPoint(0, 0), kdb.DPoint(10, 10), kdb.DPoint(9.995, 10.005), kdb.DPoint(-0.005, 0.005)])
+    )
+    ends = [
+        Terminal("TopMetal2", box=(0.0, 0.0, 1.0, 1.0)),
+        Terminal("TopMetal2", box=(9.0, 9.0, 10.0, 10.0)),
+    ]
+    with pytest.raises(ValueError, match="TopMetal2 is 0.007 um wide across a slanted edge, which needs a grid finer"):
+        extract_resistance(cell, ["TopMetal2"], ends)
 
 
 def test_straight_bar_squares():
@@ -439,6 +479,49 @@ def test_bad_extraction_arguments(arguments, message):
     layout, cell, ends = bar()
     with pytest.raises(ValueError, match=message):
         extract_resistance(cell, ["TopMetal2"], ends, **arguments)
+
+
+def small_bar():
+    # 0.4 um x 0.2 um, terminals 0.05 um deep
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("small")
+    cell.shapes(layout.layer(134, 0)).insert(kdb.DBox(0, 0, 0.4, 0.2))
+    ends = [Terminal("TopMetal2", box=(0.0, 0.0, 0.05, 0.2)), Terminal("TopMetal2", box=(0.35, 0.0, 0.4, 0.2))]
+    return layout, cell, ends
+
+
+def test_grid_of_one_database_unit():
+    # 0.3 um / 0.2 um = 1.5 squares of 11 mOhm = 0.0165 ohm
+    layout, cell, ends = small_bar()
+    result = extract_resistance(cell, ["TopMetal2"], ends, grid=0.001)
+    assert result.grid == pytest.approx(0.001)
+    assert result.resistance == pytest.approx(0.0165, rel=1e-3)
+
+
+@pytest.mark.parametrize("grid", [0.0009, 0.0004, 1e-9])
+def test_grid_below_one_database_unit(grid):
+    layout, cell, ends = small_bar()
+    with pytest.raises(ValueError, match=f"grid {grid:g} um is finer than the layout's database unit of 0.001 um"):
+        extract_resistance(cell, ["TopMetal2"], ends, grid=grid)
+
+
+def test_cell_count_limit(monkeypatch):
+    # 100 um x 10 um at 0.25 um, one empty cell on every side and one more above and right:
+    # (10 / 0.25 + 1 + 2) rows x (100 / 0.25 + 1 + 2) columns = 43 x 403 = 17329 cells
+    layout, cell, ends = bar()
+    monkeypatch.setattr(resistance, "MAX_CELLS", 17329)
+    assert extract_resistance(cell, ["TopMetal2"], ends).resistance > 0.0
+    monkeypatch.setattr(resistance, "MAX_CELLS", 17328)
+    with pytest.raises(ValueError, match="lays 43 x 403 cells over the conductor, more than the 17328"):
+        extract_resistance(cell, ["TopMetal2"], ends)
+
+
+def test_fine_grid_over_a_large_conductor_is_refused():
+    # 1 nm over a 100 um bar would be 1e10 cells
+    layout, cell, ends = bar()
+    with pytest.raises(ValueError, match="more than the 1000000 the solve takes"):
+        extract_resistance(cell, ["TopMetal2"], ends, grid=0.001)
 
 
 def test_not_a_cell():
