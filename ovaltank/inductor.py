@@ -11,9 +11,8 @@ The capacitance of the drawn metal is not in the model but in the spiral's
 extracted netlist, beside one inductor3. signoff requires that netlist to hold
 at least half of the wiring capacitance that Magic finds, as capacitors of its
 own, and a model that held the same capacitance would count it twice in every
-extracted simulation. Capacitance figures are the nominal section of the kit's
-Magic extraction file, libs.tech/magic/ihp-sg13g2-extract.tech (TopMetal1 is
-metal6 and TopMetal2 metal7 there), in aF/um^2 and aF/um.
+extracted simulation. Capacitance figures are those of ovaltank.kit, from the
+nominal section of the kit's Magic extraction file, in aF/um^2 and aF/um.
 """
 
 import math
@@ -23,29 +22,28 @@ import klayout.db as kdb
 import numpy as np
 
 from ovaltank.inputs import positive
+from ovaltank.kit import (
+    CAPACITANCE_SOURCE,
+    LAYERS,
+    MEASURED_TEMPERATURES,
+    METAL_THICKNESS,
+    OVERLAP_CAPACITANCE,
+    REFERENCE_TEMPERATURE,
+    SIDEWALL_CAPACITANCE,
+    SUBSTRATE_CAPACITANCE,
+)
 from ovaltank.resistance import Terminal, extract_resistance
-from ovaltank.tank import REFERENCE_TEMPERATURE
 
 MU0 = 4e-7 * math.pi
 MODEL_FREQUENCY = 10e9
-MODEL_TEMPERATURES = (-40.0, REFERENCE_TEMPERATURE, 125.0)
-CAPACITANCE_SOURCE = "libs.tech/magic/ihp-sg13g2-extract.tech, nominal section"
-
-# metal to substrate: area (aF/um^2) and perimeter (aF/um)
-SUBSTRATE_CAPACITANCE = {
-    "TopMetal1": (5.649, 37.383),
-    "TopMetal2": (3.233, 31.175),
-}
-# TopMetal2 over TopMetal1 (aF/um^2), and TopMetal2 sidewall a / (spacing + b) in aF/um
-OVERLAP_CAPACITANCE = 12.965
-SIDEWALL_CAPACITANCE = (227.323, 1.893)
+MODEL_TEMPERATURES = (MEASURED_TEMPERATURES[0], REFERENCE_TEMPERATURE, MEASURED_TEMPERATURES[1])
 SIDEWALL_REACH = 10.0
 
-# TopMetal2 thickness for the filament sum's self term, SG13G2 Process Specification Rev. 1.2, section 2.16
-FILAMENT_THICKNESS = 3.0
+# TopMetal2 thickness for the filament sum's self term
+FILAMENT_THICKNESS = METAL_THICKNESS["TopMetal2"]
 FILAMENT_STEP = 1.0
 
-LAYER_NUMBERS = {"TopMetal1": (126, 0), "TopMetal2": (134, 0), "TopVia2": (133, 0)}
+LAYER_NUMBERS = {name: LAYERS[name] for name in ("TopMetal1", "TopMetal2", "TopVia2")}
 
 
 def _region(cell, name):

@@ -1,12 +1,9 @@
 """Series resistance of drawn interconnect between two terminals, and the spiral's Q.
 
-Kit figures are the targets of the SG13G2 Process Specification Rev. 1.2
-(libs.doc/doc/SG13G2_os_process_spec.pdf under the kit): sheet resistances
-from section 2.13, via resistances from section 2.14 and metal thicknesses
-from section 2.16. The typical section of the kit's Magic extraction file,
-libs.tech/magic/ihp-sg13g2-extract.tech, carries the same sheet and via
-values, and the tests check the two against each other. Lengths are in um,
-resistance in ohm, frequency in Hz and temperature in deg C.
+The kit's sheet and via resistances, metal thicknesses and temperature
+coefficients are those of ovaltank.kit, from the SG13G2 Process
+Specification Rev. 1.2. Lengths are in um, resistance in ohm, frequency in
+Hz and temperature in deg C.
 """
 
 import math
@@ -18,78 +15,36 @@ import scipy.sparse as sparse
 import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as sparse_linalg
 
+from ovaltank import kit
 from ovaltank.inputs import number, positive
-from ovaltank.layout import tech
-from ovaltank.tank import METAL_TEMPERATURE_COEFFICIENTS, REFERENCE_TEMPERATURE
+from ovaltank.kit import (
+    METAL_TEMPERATURE_COEFFICIENTS,
+    METAL_THICKNESS,
+    REFERENCE_TEMPERATURE,
+    SHEET_RESISTANCE,
+    VIA_METALS,
+    VIA_RESISTANCE,
+    VIA_WIDTH,
+)
 
 MU0 = 4e-7 * math.pi
 
 CONDUCTORS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
               "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
-LAYERS: dict[str, tuple[int, int]] = {name: tech.LAYERS[name] for name in CONDUCTORS}
-PIN_DATATYPE = 2
+LAYERS: dict[str, tuple[int, int]] = {name: kit.LAYERS[name] for name in CONDUCTORS}
+PIN_DATATYPE = kit.PIN_DATATYPE
+SOURCE = kit.RESISTANCE_SOURCE
+
 LABEL_DATATYPES = (0, 1, 2, 25)
-
-# sheet resistance in ohm per square, section 2.13 (RSMET1 to RSTM2)
-SHEET_RESISTANCE: dict[str, float] = {
-    "Metal1": 0.110,
-    "Metal2": 0.088,
-    "Metal3": 0.088,
-    "Metal4": 0.088,
-    "Metal5": 0.088,
-    "TopMetal1": 0.018,
-    "TopMetal2": 0.011,
-}
-
-# metal thickness in um, section 2.16 (TMET1 to TTM2)
-METAL_THICKNESS: dict[str, float] = {
-    "Metal1": 0.42,
-    "Metal2": 0.49,
-    "Metal3": 0.49,
-    "Metal4": 0.49,
-    "Metal5": 0.49,
-    "TopMetal1": 2.0,
-    "TopMetal2": 3.0,
-}
-
-# via resistance in ohm per cut, section 2.14 (RVIA1 to RTV2)
-VIA_RESISTANCE: dict[str, float] = {
-    "Via1": 9.0,
-    "Via2": 9.0,
-    "Via3": 9.0,
-    "Via4": 9.0,
-    "TopVia1": 2.2,
-    "TopVia2": 1.1,
-}
-
-# cut width in um, SG13G2 Layout Rules Rev. 0.4 (V1.a, Vn.a, TV1.a, TV2.a)
-VIA_WIDTH: dict[str, float] = {
-    "Via1": 0.19,
-    "Via2": 0.19,
-    "Via3": 0.19,
-    "Via4": 0.19,
-    "TopVia1": 0.42,
-    "TopVia2": 0.90,
-}
-
-VIA_METALS: dict[str, tuple[str, str]] = {
-    "Via1": ("Metal1", "Metal2"),
-    "Via2": ("Metal2", "Metal3"),
-    "Via3": ("Metal3", "Metal4"),
-    "Via4": ("Metal4", "Metal5"),
-    "TopVia1": ("Metal5", "TopMetal1"),
-    "TopVia2": ("TopMetal1", "TopMetal2"),
-}
-
-SOURCE = "SG13G2 Process Specification Rev. 1.2, sections 2.13, 2.14 and 2.16"
 
 DEFAULT_GRID = 0.25
 
 # cells covered by less than this fraction carry no node
 MIN_COVERAGE = 1e-3
 
-# A track with slanted edges reads high when it spans few cells; at 10 cells
-# across, 2 um and 5 um TopMetal2 bars at angles from 10 to 60 degrees read
+# A track with slanted edges reads high when it spans few cells. With the
+# grid refined to 10 cells across, 50 um TopMetal2 bars 2 um and 5 um wide,
+# at five angles from 10 to 60 degrees and three offsets to the grid, read
 # between -0.1 % and +0.7 % of their squares.
 MIN_CELLS_ACROSS = 10
 

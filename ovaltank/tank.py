@@ -13,81 +13,15 @@ from collections.abc import Mapping
 from dataclasses import dataclass, field
 
 from ovaltank.inputs import not_negative, number, positive
-
-REFERENCE_TEMPERATURE = 27.0
-
-# metal temperature coefficients (tc1 per K, tc2 per K^2)
-# SG13G2 Process Specification Rev. 1.2, section 2.13, TC1RSMET1 to TC1RSTM2,
-# measured from -40 to 125 C (note A.af). The specification gives no tc2 for
-# any metal and no coefficient at all for contacts and vias, so none is taken.
-# Its reference temperature is 300 K; 27 C, the simulator's, is used instead.
-METAL_TEMPERATURE_COEFFICIENTS: dict[str, tuple[float, float]] = {
-    "Metal1": (3400e-6, 0.0),
-    "Metal2": (3500e-6, 0.0),
-    "Metal3": (3500e-6, 0.0),
-    "Metal4": (3500e-6, 0.0),
-    "Metal5": (3500e-6, 0.0),
-    "TopMetal1": (3700e-6, 0.0),
-    "TopMetal2": (3800e-6, 0.0),
-    "Cont": (0.0, 0.0),
-    "Via1": (0.0, 0.0),
-    "Via2": (0.0, 0.0),
-    "Via3": (0.0, 0.0),
-    "Via4": (0.0, 0.0),
-    "TopVia1": (0.0, 0.0),
-    "TopVia2": (0.0, 0.0),
-}
-TEMPERATURE_COEFFICIENT_SOURCE = "SG13G2 Process Specification Rev. 1.2, section 2.13"
-
-
-@dataclass(frozen=True)
-class CornerFactors:
-    """Factors of one kit corner against typ.
-
-    mim multiplies cap_carea, the area capacitance of cap_cmim. parasitic_capacitance
-    is cap_cpara on the kit's cparasitic. feed is res_rpara on the kit's
-    Rparasitic, the extracted interconnect resistance. rsil, rppd and rhigh
-    are the sheet-resistance ratios of the poly resistors.
-    """
-
-    mim: float
-    parasitic_capacitance: float
-    feed: float
-    rsil: float
-    rppd: float
-    rhigh: float
-
-
-CAP_CORNER_SOURCE = "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
-RES_CORNER_SOURCE = "ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib"
-
-# corner factors
-# Read from the sections cap_typ, cap_wcs, cap_bcs and res_typ, res_wcs,
-# res_bcs of the two files above, under $PDK_ROOT. res_rpara is 1.0 in all
-# three, so the model library gives metal no corner spread and feed
-# resistances keep their typ value.
-CORNER_FACTORS: dict[str, CornerFactors] = {
-    "typ": CornerFactors(
-        mim=1.0, parasitic_capacitance=1.0, feed=1.0, rsil=1.0, rppd=1.0, rhigh=1.0
-    ),
-    "wcs": CornerFactors(
-        mim=1.1,
-        parasitic_capacitance=1.1,
-        feed=1.0,
-        rsil=7.98 / 7.0,
-        rppd=286.0 / 260.0,
-        rhigh=1700.0 / 1360.0,
-    ),
-    "bcs": CornerFactors(
-        mim=0.9,
-        parasitic_capacitance=0.9,
-        feed=1.0,
-        rsil=6.02 / 7.0,
-        rppd=234.0 / 260.0,
-        rhigh=1020.0 / 1360.0,
-    ),
-}
-
+from ovaltank.kit import (
+    CAP_CORNER_SOURCE,
+    CORNER_FACTORS,
+    METAL_TEMPERATURE_COEFFICIENTS,
+    REFERENCE_TEMPERATURE,
+    RES_CORNER_SOURCE,
+    TEMPERATURE_COEFFICIENT_SOURCE,
+    CornerFactors,
+)
 
 def _corner(kind: str, name) -> CornerFactors:
     if name is None:

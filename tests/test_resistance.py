@@ -1,6 +1,4 @@
 import math
-import os
-import re
 import tomllib
 from pathlib import Path
 
@@ -8,11 +6,9 @@ import klayout.db as kdb
 import pytest
 
 from ovaltank import resistance
+from ovaltank.kit import SHEET_RESISTANCE, VIA_RESISTANCE
 from ovaltank.resistance import (
     LAYERS,
-    METAL_THICKNESS,
-    SHEET_RESISTANCE,
-    VIA_RESISTANCE,
     Extraction,
     Terminal,
     extract_resistance,
@@ -279,41 +275,6 @@ def test_series_rescale_matches_extraction():
 def test_inductor_q():
     # wL = 2 pi 10e9 0.6e-9 = 37.699 ohm, 37.699 / 2 = 18.850
     assert inductor_q(0.6e-9, 2.0, F) == pytest.approx(18.850, abs=1e-3)
-
-
-# kit figures
-
-
-def test_kit_figures_match_magic_extraction():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's figures cannot be read"
-    text = (Path(root) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
-    typical = re.split(r"^variants .*$", text.split("\nvariants (),(lvs)\n", 1)[1], maxsplit=1, flags=re.M)[0]
-    metals = {f"metal{i}": name for i, name in enumerate(SHEET_RESISTANCE, start=1)}
-    cuts = {f"via{i}": name for i, name in enumerate(VIA_RESISTANCE, start=1)}
-    found = {}
-    for magic, value in re.findall(r"^\s*resist \(allm\d\)/(metal\d)\s+(\d+)", typical, re.M):
-        found[metals[magic]] = float(value) / 1000.0
-    for magic, value in re.findall(r"^\s*contact (via\d)\s+(\d+)", typical, re.M):
-        found[cuts[magic]] = float(value) / 1000.0
-    assert found == {**SHEET_RESISTANCE, **VIA_RESISTANCE}
-
-
-def test_layer_numbers_match_layer_properties():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's layer table cannot be read"
-    text = (Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp").read_text()
-    table = dict(re.findall(r"<name>(\w+)\.drawing</name>\s*<source>(\d+/\d+)</source>", text))
-    for name, (number, datatype) in LAYERS.items():
-        assert table[name] == f"{number}/{datatype}", name
-
-
-def test_metal_thickness_gives_aluminium_resistivity():
-    # rho = R_sheet t lands near aluminium's 2.7e-8 ohm m (the specification's
-    # metals are Al), which catches a thickness in the wrong unit
-    for layer, thickness in METAL_THICKNESS.items():
-        rho = SHEET_RESISTANCE[layer] * thickness * 1e-6
-        assert 2.5e-8 < rho < 5e-8, layer
 
 
 # refused input

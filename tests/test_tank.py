@@ -7,10 +7,8 @@ import pytest
 
 from ovaltank.resistance import Extraction
 from ovaltank.spiral import Spiral
+from ovaltank.kit import CAP_CORNER_SOURCE, CORNER_FACTORS, RES_CORNER_SOURCE
 from ovaltank.tank import (
-    CAP_CORNER_SOURCE,
-    CORNER_FACTORS,
-    RES_CORNER_SOURCE,
     CapacitorGroup,
     Inductor,
     Tank,

@@ -1,0 +1,195 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ovaltank import kit
+
+
+def kit_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's files cannot be read"
+    return Path(root) / "ihp-sg13g2"
+
+
+def document(path: Path) -> str:
+    """Text of a kit PDF, with its layout kept."""
+    if not path.is_file():
+        raise ValueError(f"kit document {path} is missing")
+    tool = shutil.which("pdftotext")
+    if tool is None:
+        raise ValueError("pdftotext is missing, so the kit's documents cannot be read")
+    run = subprocess.run([tool, "-layout", str(path), "-"], capture_output=True, text=True, timeout=60)
+    if run.returncode != 0 or not run.stdout.strip():
+        raise ValueError(f"pdftotext could not read {path.name}: {run.stderr.strip()}")
+    return run.stdout
+
+
+@pytest.fixture(scope="module")
+def specification() -> str:
+    return document(kit_root() / "libs.doc/doc/SG13G2_os_process_spec.pdf")
+
+
+@pytest.fixture(scope="module")
+def rules() -> str:
+    return document(kit_root() / "libs.doc/doc/SG13G2_os_layout_rules.pdf")
+
+
+def magic_section(heading: str) -> str:
+    """Block of the Magic extraction file from a variants line to the next."""
+    text = (kit_root() / "libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
+    if heading not in text:
+        raise ValueError(f"the Magic extraction file has no line {heading.strip()!r}")
+    return re.split(r"^variants .*$", text.split(heading, 1)[1], maxsplit=1, flags=re.M)[0]
+
+
+# process specification
+
+
+def test_documents_carry_the_named_revisions(specification, rules):
+    assert kit.PROCESS_SPECIFICATION in specification
+    assert kit.LAYOUT_RULES in rules
+
+
+def test_temperature_range(specification):
+    assert re.search(r"temperature range -40°C < T < 125°C", specification)
+    assert re.search(r"Electrical mea-\s*surements are typically performed at T0 = 27°C", specification)
+    assert kit.MEASURED_TEMPERATURES == (-40.0, 125.0)
+    assert kit.REFERENCE_TEMPERATURE == 27.0
+
+
+def test_temperature_coefficients(specification):
+    found = dict(re.findall(r"TC1RS(MET\d|TM\d)\s+ppm/K\s+(\d+)", specification))
+    names = {f"MET{i}": f"Metal{i}" for i in range(1, 6)} | {"TM1": "TopMetal1", "TM2": "TopMetal2"}
+    assert {names[k]: float(v) for k, v in found.items()} == {
+        layer: pytest.approx(tc1 * 1e6)
+        for layer, (tc1, _) in kit.METAL_TEMPERATURE_COEFFICIENTS.items()
+        if layer in names.values()
+    }
+    assert all(tc2 == 0.0 for _, tc2 in kit.METAL_TEMPERATURE_COEFFICIENTS.values())
+
+
+def test_sheet_resistance_thickness_and_vias(specification):
+    metals = {f"MET{i}": f"Metal{i}" for i in range(1, 6)} | {"TM1": "TopMetal1", "TM2": "TopMetal2"}
+    sheets = dict(re.findall(r"\bRS(MET\d|TM\d)\s+m\S*\s+[\d.]+\s+([\d.]+)\s+[\d.]+\s+A\.i", specification))
+    assert {metals[k]: float(v) / 1000.0 for k, v in sheets.items()} == kit.SHEET_RESISTANCE
+    thickness = dict(re.findall(r"\bT(MET\d|TM\d)\s+nm\s+(\d+)\s+A\.ag", specification))
+    assert {metals[k]: float(v) / 1000.0 for k, v in thickness.items()} == kit.METAL_THICKNESS
+    cuts = {"VIA1": "Via1", "VIA2": "Via2", "VIA3": "Via3", "VIA4": "Via4", "TV1": "TopVia1", "TV2": "TopVia2"}
+    vias = dict(re.findall(r"\bR(VIA\d|TV\d)\s+\S*/VIA\s+[\d.]+\s+([\d.]+)", specification))
+    assert {cuts[k]: float(v) for k, v in vias.items()} == kit.VIA_RESISTANCE
+
+
+def test_metal_thickness_gives_aluminium_resistivity():
+    # rho = R_sheet t lands near aluminium's 2.7e-8 ohm m (the specification's
+    # metals are Al), which catches a thickness in the wrong unit
+    for layer, thickness in kit.METAL_THICKNESS.items():
+        rho = kit.SHEET_RESISTANCE[layer] * thickness * 1e-6
+        assert 2.5e-8 < rho < 5e-8, layer
+
+
+# layout rules
+
+
+def test_rules(rules):
+    for name, value in kit.RULES.items():
+        line = re.search(rf"^\s*{re.escape(name)}\s+(.*)$", rules, re.M)
+        assert line, f"rule {name} is not in the layout rules"
+        numbers = re.findall(r"(?<![\w.])\d+\.\d+|(?<![\w.])\d+(?![\w.])", line.group(1))
+        assert numbers and float(numbers[-1]) == value, name
+
+
+def test_via_width_by_hand():
+    # V1.a and Vn.a 0.19 um, TV1.a 0.42 um, TV2.a 0.90 um
+    assert kit.VIA_WIDTH == {
+        "Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42, "TopVia2": 0.90,
+    }
+
+
+def test_layer_table(rules):
+    table = {
+        (name, purpose): (int(number), int(datatype))
+        for name, purpose, number, datatype in re.findall(r"^\s*(\w+)\s+(\w+)\s+(\d+)\s+(\d+)\s", rules, re.M)
+    }
+    for name, numbers in kit.LAYERS.items():
+        key = ("PWell", "block") if name == "PWellBlock" else (name, "drawing")
+        assert table[key] == numbers, name
+    assert table[("Metal1", "pin")][1] == kit.PIN_DATATYPE
+    assert table[("Metal1", "text")][1] == kit.TEXT_DATATYPE
+    assert table[("Metal1", "nofill")][1] == kit.NOFILL_DATATYPE
+
+
+def test_layer_numbers_match_layer_properties():
+    text = (kit_root() / "libs.tech/klayout/tech/sg13g2.lyp").read_text()
+    table = dict(re.findall(r"<name>(\w+\.\w+)</name>\s*<source>(\d+/\d+)</source>", text))
+    for name, (number, datatype) in kit.LAYERS.items():
+        key = "PWell.block" if name == "PWellBlock" else f"{name}.drawing"
+        assert table[key] == f"{number}/{datatype}", name
+
+
+def test_database_unit_and_grid(rules):
+    text = (kit_root() / "libs.tech/klayout/tech/sg13g2.lyt").read_text()
+    assert float(re.search(r"<dbu>([\d.]+)</dbu>", text).group(1)) == kit.DBU
+    assert "All features are on a drawing grid of 5 nm" in rules
+    assert kit.GRID * kit.DBU == pytest.approx(0.005)
+
+
+def test_via_metals_follow_the_stack():
+    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    assert list(kit.METALS) == order
+    for index, via in enumerate(kit.VIA_METALS):
+        assert kit.VIA_METALS[via] == (order[index], order[index + 1])
+
+
+# Magic extraction file
+
+
+def test_sheet_and_via_resistance_match_magic_extraction():
+    typical = magic_section("\nvariants (),(lvs)\n")
+    metals = {f"metal{i}": name for i, name in enumerate(kit.SHEET_RESISTANCE, start=1)}
+    cuts = {f"via{i}": name for i, name in enumerate(kit.VIA_RESISTANCE, start=1)}
+    found = {}
+    for magic, value in re.findall(r"^\s*resist \(allm\d\)/(metal\d)\s+(\d+)", typical, re.M):
+        found[metals[magic]] = float(value) / 1000.0
+    for magic, value in re.findall(r"^\s*contact (via\d)\s+(\d+)", typical, re.M):
+        found[cuts[magic]] = float(value) / 1000.0
+    assert found == {**kit.SHEET_RESISTANCE, **kit.VIA_RESISTANCE}
+
+
+def test_capacitance_matches_magic_extraction():
+    nominal = magic_section("\nvariants ()\n# Nominal capacitances\n")
+
+    def figures(pattern):
+        found = re.findall(rf"^\s*{pattern}\s+([\d.]+)(?:\s+([\d.]+))?\s*$", nominal, re.M)
+        assert found, pattern
+        return [float(v) for v in found[0] if v]
+
+    for name, magic in (("TopMetal1", "allm6 metal6"), ("TopMetal2", "allm7 metal7")):
+        area, perimeter = kit.SUBSTRATE_CAPACITANCE[name]
+        assert figures(f"defaultareacap\\s+{magic}") == [area], name
+        assert figures(f"defaultperimeter\\s+{magic}") == [perimeter], name
+    assert figures(r"defaultoverlap\s+allm7 metal7 allm6 metal6") == [kit.OVERLAP_CAPACITANCE]
+    assert figures(r"defaultsidewall\s+allm7 metal7") == list(kit.SIDEWALL_CAPACITANCE)
+
+
+# readers
+
+
+def test_missing_document(tmp_path):
+    with pytest.raises(ValueError, match="is missing"):
+        document(tmp_path / "none.pdf")
+
+
+def test_garbled_document(tmp_path):
+    garbled = tmp_path / "garbled.pdf"
+    garbled.write_text("%PDF-1.4 not a document")
+    with pytest.raises(ValueError, match="pdftotext could not read garbled.pdf"):
+        document(garbled)
+
+
+def test_missing_magic_section():
+    with pytest.raises(ValueError, match="has no line 'variants \\(nokit\\)'"):
+        magic_section("\nvariants (nokit)\n")
