@@ -143,6 +143,18 @@ def test_slanted_track_too_narrow_for_the_database_unit():
         extract_resistance(cell, ["TopMetal2"], ends)
 
 
+@pytest.mark.parametrize(
+    "name, via", [("via1", "Via1"), ("via2", "Via2"), ("via3", "Via3"), ("via4", "Via4"), ("topvia1", "TopVia1")]
+)
+def test_via_array_against_hand_count(name, via):
+    # the cut share is the kit's resistance per cut over the hand-counted cuts
+    case = load_case(CASES / f"resistance_{name}.toml")
+    layout, cell = build(case)
+    result = extract_resistance(cell, case["layers"], terminals(case))
+    assert result.shares[via] == pytest.approx(VIA_RESISTANCE[via] / case["hand"]["cuts"][via], rel=0.005)
+    assert result.resistance == pytest.approx(hand_resistance(case), rel=0.01)
+
+
 def test_straight_bar_squares():
     # 98 um / 10 um = 9.8 squares of 11 mOhm = 0.1078 ohm
     layout, cell, ends = bar()
