@@ -88,7 +88,8 @@ The tank inductor of a drawn spiral comes from ``spiral_inductor``. It takes L
 from ``ovaltank.spiral.Spiral`` and the series resistance from
 ``ovaltank.resistance.Extraction`` at the evaluated frequency and temperature,
 so Q_L = wL/R follows the skin effect and the metal's temperature coefficient.
-Such a Q_L holds only at that frequency and temperature.
+Such a Q_L holds only at that frequency and temperature. The skin effect's
+form is described below.
 
 A value given as Q is used at every frequency. A value given as a resistance
 gives a Q that follows the frequency and, for a group, the corner's
@@ -134,7 +135,9 @@ and it does not depend on the order of the groups.
 Corner factors
 --------------
 
-The kit's corners were read from the ngspice model library of ihp-sg13g2,
+The kit's figures are gathered in ``ovaltank.kit``, each with the title and
+section of its source. The kit's corners were read from the ngspice model
+library of ihp-sg13g2,
 ``libs.tech/ngspice/models/cornerCAP.lib`` (sections cap_typ, cap_wcs,
 cap_bcs) and ``libs.tech/ngspice/models/cornerRES.lib`` (sections res_typ,
 res_wcs, res_bcs). ``CORNER_FACTORS`` holds them as ratios to typ.
@@ -191,9 +194,48 @@ At 125 C a Metal1 feed is 1.333 times its value at 27 C. The kit's
 ``Rparasitic`` carries a default tc1 of 3.53e-3 per K, which the model does not
 use.
 
+The range of -40 to 125 C is the one over which the process specification
+extracted its temperature coefficients (section 1.2 and note A.af). The
+model refuses any temperature outside it, in the tank model and in
+``ovaltank.resistance`` alike.
+
 Q_L, Q_C,k and the series and switch resistances are taken as given. Their
 own change with temperature belongs to whoever supplies them at the corner.
 The MIM capacitance's temperature coefficient (3.6 ppm/K) is not applied.
+
+Skin effect
+-----------
+
+``ovaltank.resistance.skin_factor`` raises each metal's sheet resistance by
+the one-sided effective-thickness form of Yue and Wong's spiral model
+(Physical modeling of spiral inductors on silicon, IEEE Transactions on
+Electron Devices 47(3), 2000). All of the current flows within a skin depth
+delta of one face of the track.
+
+.. code-block:: text
+
+   delta     = sqrt(rho / (pi f mu0)),  rho = R_sheet t
+   R_ac/R_dc = (t/delta) / (1 - exp(-t/delta))
+
+For an isolated strip the one-sided form is the upper bound, because such a
+strip carries current on both of its faces. The same form with half the
+thickness on each face, ``(t/2delta) / (1 - exp(-t/2delta))``, gives the
+lower figure in the table. Both figures are for TopMetal2 (t = 3 um,
+11 mohm per square) at 27 C and were computed by hand in
+``tests/test_resistance.py``.
+
+=========  =========  =================  ==================
+frequency  delta      one face (used)    both faces
+=========  =========  =================  ==================
+10 GHz     0.914 um   3.41               2.04
+=========  =========  =================  ==================
+
+Q_L from the one-sided form is about 40 % lower than from the two-face
+form. Neither form holds the crowding of current toward the edges of a
+track or between adjacent turns of the spiral. The model keeps the
+one-sided form, the larger of the two, so that Q_L is the lower of the two
+estimates, until a field solve of the drawn spiral settles the choice. Vias
+get no skin factor.
 
 Input checks
 ------------
@@ -203,9 +245,9 @@ missing, non-numeric, infinite, zero or negative value raises ``ValueError``
 with the name of the input, for example ``group 'coarse' capacitance must be
 positive``. A feed layer with zero resistance is refused as well. A zero feed
 resistance is accepted only as an empty feed mapping, or as the total passed
-to the equation functions. The temperature may be zero or negative but must
-lie above -273.15 C. Unknown corners and layers, duplicate group names, and a
-Q given together with its resistance are refused.
+to the equation functions. A temperature outside -40 to 125 C is refused.
+Unknown corners and layers, duplicate group names, and a Q given together
+with its resistance are refused.
 
 Figures of merit
 ----------------

@@ -9,6 +9,8 @@ kit's own files where they are text and fails where a figure differs.
 
 from dataclasses import dataclass
 
+from ovaltank.inputs import number
+
 PROCESS_SPECIFICATION = "SG13G2 Process Specification Rev. 1.2"
 LAYOUT_RULES = "SG13G2 Layout Rules Rev. 0.4"
 MODEL_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models"
@@ -20,6 +22,18 @@ MAGIC_EXTRACTION = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 REFERENCE_TEMPERATURE = 27.0
 MEASURED_TEMPERATURES = (-40.0, 125.0)
 TEMPERATURE_SOURCE = f"{PROCESS_SPECIFICATION}, section 1.2 and note A.af"
+
+
+def measured_temperature(value, name: str = "temperature") -> float:
+    """A temperature in deg C inside the range the kit's coefficients were measured over."""
+    value = number(name, value)
+    low, high = MEASURED_TEMPERATURES
+    if not low <= value <= high:
+        raise ValueError(
+            f"{name} {value:g} C is outside {low:g} to {high:g} C, the range the kit's "
+            f"temperature coefficients were measured over"
+        )
+    return value
 
 # metal temperature coefficients (tc1 per K, tc2 per K^2)
 # Process specification, section 2.13, TC1RSMET1 to TC1RSTM2. The

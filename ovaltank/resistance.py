@@ -25,6 +25,7 @@ from ovaltank.kit import (
     VIA_METALS,
     VIA_RESISTANCE,
     VIA_WIDTH,
+    measured_temperature,
 )
 
 MU0 = 4e-7 * math.pi
@@ -53,13 +54,6 @@ MIN_CELLS_ACROSS = 10
 MAX_CELLS = 1_000_000
 
 
-def _temperature(value) -> float:
-    value = number("temperature", value)
-    if value <= -273.15:
-        raise ValueError(f"temperature must be above -273.15 C, got {value!r}")
-    return value
-
-
 def _metal(layer) -> str:
     if layer not in SHEET_RESISTANCE:
         raise ValueError(f"layer {layer!r} is not a metal of the kit ({', '.join(SHEET_RESISTANCE)})")
@@ -69,7 +63,7 @@ def _metal(layer) -> str:
 def sheet_resistance(layer: str, temperature: float = REFERENCE_TEMPERATURE) -> float:
     """DC sheet resistance in ohm per square at temperature, with the tank model's tc1 and tc2."""
     layer = _metal(layer)
-    delta = _temperature(temperature) - REFERENCE_TEMPERATURE
+    delta = measured_temperature(temperature) - REFERENCE_TEMPERATURE
     tc1, tc2 = METAL_TEMPERATURE_COEFFICIENTS[layer]
     return SHEET_RESISTANCE[layer] * (1.0 + tc1 * delta + tc2 * delta * delta)
 
@@ -84,16 +78,24 @@ def skin_depth(layer: str, frequency: float, temperature: float = REFERENCE_TEMP
 def skin_factor(layer: str, frequency: float | None, temperature: float = REFERENCE_TEMPERATURE) -> float:
     """R_ac / R_dc = (t/delta) / (1 - exp(-t/delta)); 1 at DC (frequency None).
 
-    This is the effective-thickness form of Yue and Wong's spiral model
-    ("Physical modeling of spiral inductors on silicon", IEEE Transactions on
-    Electron Devices 47(3), 2000): the current flows in a layer delta deep
-    below one face of the track, t_eff = delta (1 - exp(-t/delta)). It
-    ignores current crowding between adjacent turns, so the spiral's true
-    resistance at 10 GHz is somewhat higher. Vias get no skin factor.
+    This is the one-sided effective-thickness form of Yue and Wong's spiral
+    model ("Physical modeling of spiral inductors on silicon", IEEE
+    Transactions on Electron Devices 47(3), 2000): all of the current flows
+    within a skin depth of one face of the track, t_eff = delta (1 -
+    exp(-t/delta)). It gives 3.41 at 10 GHz and 27 C on TopMetal2.
+
+    For an isolated strip this is the upper bound. Such a strip carries
+    current on both faces, and the same form with half the thickness on each
+    face, (t/2delta) / (1 - exp(-t/2delta)), gives 2.04 there, so Q_L from
+    the one-sided form is about 40 % lower. Neither form holds the crowding
+    of current toward a track's edges or between adjacent turns of a spiral.
+    The project keeps the one-sided form, the larger of the two, so that
+    Q_L is the lower of the two estimates, until a field solve of the drawn
+    spiral settles the choice. Vias get no skin factor.
     """
     layer = _metal(layer)
     if frequency is None:
-        _temperature(temperature)
+        measured_temperature(temperature)
         return 1.0
     ratio = METAL_THICKNESS[layer] / skin_depth(layer, frequency, temperature)
     return ratio / -math.expm1(-ratio)
@@ -145,7 +147,7 @@ class Extraction:
         a spiral and its underpass do. Layers that run in parallel share the
         current differently at another frequency; extract those again.
         """
-        temperature = _temperature(temperature)
+        temperature = measured_temperature(temperature)
         if frequency is not None:
             frequency = positive("frequency", frequency)
         total = 0.0
@@ -470,7 +472,7 @@ def extract_resistance(
     if not isinstance(cell, kdb.Cell):
         raise ValueError(f"cell must be a klayout.db.Cell, got {cell!r}")
     metals, vias = _path_layers(layers)
-    temperature = _temperature(temperature)
+    temperature = measured_temperature(temperature)
     if frequency is not None:
         frequency = positive("frequency", frequency)
     grid = positive("grid", grid)

@@ -12,7 +12,7 @@ import math
 from collections.abc import Mapping
 from dataclasses import dataclass, field
 
-from ovaltank.inputs import not_negative, number, positive
+from ovaltank.inputs import not_negative, positive
 from ovaltank.kit import (
     CAP_CORNER_SOURCE,
     CORNER_FACTORS,
@@ -21,6 +21,7 @@ from ovaltank.kit import (
     RES_CORNER_SOURCE,
     TEMPERATURE_COEFFICIENT_SOURCE,
     CornerFactors,
+    measured_temperature,
 )
 
 def _corner(kind: str, name) -> CornerFactors:
@@ -54,9 +55,7 @@ def feed_resistance(
     1 + tc1 (T - 27) + tc2 (T - 27)^2 with the layer's coefficients.
     """
     feed = _feed("feed", feed)
-    temperature = number("temperature", temperature)
-    if temperature <= -273.15:
-        raise ValueError(f"temperature must be above -273.15 C, got {temperature!r}")
+    temperature = measured_temperature(temperature)
     factor = positive("factor", factor)
     delta = temperature - REFERENCE_TEMPERATURE
     total = 0.0
@@ -177,7 +176,7 @@ def spiral_inductor(
     temperature only, so the tank is evaluated there.
     """
     frequency = positive("frequency", frequency)
-    temperature = number("temperature", temperature)
+    temperature = measured_temperature(temperature)
     inductance = getattr(spiral, "inductance", None)
     if inductance is None:
         raise ValueError(f"spiral must give an inductance, got {spiral!r}")
@@ -287,7 +286,7 @@ class Tank:
         """Equivalent Q values and resonance; frequency defaults to the resonance."""
         cap_factors = _corner("cap_corner", cap_corner)
         res_factors = _corner("res_corner", res_corner)
-        temperature = number("temperature", temperature)
+        temperature = measured_temperature(temperature)
 
         # corner capacitance and resonance
         capacitances = {g.name: g.capacitance_at(cap_factors) for g in self.groups}

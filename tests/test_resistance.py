@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from ovaltank import resistance
-from ovaltank.kit import SHEET_RESISTANCE, VIA_RESISTANCE
+from ovaltank.kit import METAL_THICKNESS, SHEET_RESISTANCE, VIA_RESISTANCE
 from ovaltank.resistance import (
     LAYERS,
     Extraction,
@@ -284,6 +284,17 @@ def test_series_rescale_matches_extraction():
     assert dc.resistance_at(F, 125.0) == pytest.approx(hot_ac.resistance, rel=0.01)
 
 
+def test_two_face_skin_factor_is_below_the_one_sided():
+    # current on both faces, t/2 per face: t/(2 delta) = 3.2813 / 2 = 1.64065
+    # exp(-1.64065) = 0.193854, factor = 1.64065 / (1 - 0.193854) = 2.0352
+    # one-sided, as skin_factor: 3.4094
+    half = METAL_THICKNESS["TopMetal2"] / (2.0 * skin_depth("TopMetal2", F))
+    two_face = half / -math.expm1(-half)
+    assert two_face == pytest.approx(2.0352, rel=1e-4)
+    assert two_face < skin_factor("TopMetal2", F)
+    assert skin_factor("TopMetal2", F) / two_face == pytest.approx(3.4094 / 2.0352, rel=1e-4)
+
+
 def test_inductor_q():
     # wL = 2 pi 10e9 0.6e-9 = 37.699 ohm, 37.699 / 2 = 18.850
     assert inductor_q(0.6e-9, 2.0, F) == pytest.approx(18.850, abs=1e-3)
@@ -442,7 +453,7 @@ def test_terminal_finer_than_grid():
     [
         ({"frequency": 0.0}, "frequency must be positive"),
         ({"frequency": "10G"}, "frequency must be a number"),
-        ({"temperature": -300.0}, "temperature must be above"),
+        ({"temperature": -300.0}, "temperature -300 C is outside -40 to 125 C"),
         ({"temperature": None}, "temperature is missing"),
         ({"grid": 0.0}, "grid must be positive"),
         ({"grid": float("nan")}, "grid must be finite"),
@@ -495,6 +506,40 @@ def test_fine_grid_over_a_large_conductor_is_refused():
     layout, cell, ends = bar()
     with pytest.raises(ValueError, match="more than the 1000000 the solve takes"):
         extract_resistance(cell, ["TopMetal2"], ends, grid=0.001)
+
+
+def measured_calls():
+    layout, cell, ends = bar()
+    extraction = extract_resistance(cell, ["TopMetal2"], ends)
+    return {
+        "sheet_resistance": lambda t: sheet_resistance("TopMetal2", t),
+        "skin_depth": lambda t: skin_depth("TopMetal2", F, t),
+        "skin_factor": lambda t: skin_factor("TopMetal2", F, t),
+        "skin_factor at DC": lambda t: skin_factor("TopMetal2", None, t),
+        "resistance_at": lambda t: extraction.resistance_at(F, t),
+        # the lambda holds the layout, without which the cell is gone
+        "extract_resistance": lambda t, kept=layout: extract_resistance(cell, ["TopMetal2"], ends, temperature=t),
+    }
+
+
+@pytest.mark.parametrize("temperature", [-40.0, 125.0])
+def test_temperature_at_the_ends_of_the_measured_range(temperature):
+    for name, call in measured_calls().items():
+        assert call(temperature) is not None, name
+
+
+@pytest.mark.parametrize("temperature", [-40.001, 125.001, -250.0])
+def test_temperature_past_the_measured_range(temperature):
+    for name, call in measured_calls().items():
+        with pytest.raises(ValueError, match=f"temperature {temperature:g} C is outside -40 to 125 C"):
+            call(temperature)
+
+
+def test_extraction_made_outside_the_range():
+    # an Extraction built by hand at -250 C cannot be rescaled
+    made = Extraction(0.1, {"TopMetal2": 0.1}, None, -250.0, 0.25)
+    with pytest.raises(ValueError, match="temperature -250 C is outside"):
+        made.resistance_at(F, 27.0)
 
 
 def test_not_a_cell():

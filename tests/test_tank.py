@@ -186,6 +186,30 @@ def test_temperature_raises_feed_resistance():
     assert feed_resistance({"Metal1": 1.0, "TopMetal2": 1.0}, 27.0) == pytest.approx(2.0)
 
 
+def measured_calls():
+    tank = Tank(inductor=inductor(feed={"TopMetal2": 0.2}), groups=(group(feed={"Metal1": 0.5}),))
+    spiral, extraction = spiral_and_extraction()
+    return {
+        "feed_resistance": lambda t: feed_resistance({"TopMetal2": 1.0}, t),
+        "Tank.evaluate": lambda t: tank.evaluate(temperature=t),
+        "spiral_inductor": lambda t: spiral_inductor(spiral, extraction, F, t, feed={}),
+    }
+
+
+@pytest.mark.parametrize("temperature", [-40.0, 125.0])
+def test_temperature_at_the_ends_of_the_measured_range(temperature):
+    for name, call in measured_calls().items():
+        assert call(temperature) is not None, name
+
+
+@pytest.mark.parametrize("temperature", [-40.001, 125.001, -250.0])
+def test_temperature_past_the_measured_range(temperature):
+    # -250 C gave -0.0526 ohm for 1 ohm of TopMetal2 before the range was checked
+    for name, call in measured_calls().items():
+        with pytest.raises(ValueError, match=f"temperature {temperature:g} C is outside -40 to 125 C"):
+            call(temperature)
+
+
 def test_hot_tank_has_lower_q():
     tank = Tank(inductor=inductor(feed={"TopMetal2": 0.5}), groups=(group(feed={"Metal1": 2.0}),))
     assert tank.evaluate(temperature=125).q_tank < tank.evaluate(temperature=27).q_tank
@@ -323,7 +347,7 @@ def test_bad_tank():
         ({"frequency": "10G"}, "frequency must be a number"),
         ({"temperature": "hot"}, "temperature must be a number"),
         ({"temperature": None}, "temperature is missing"),
-        ({"temperature": -273.15}, "temperature must be above"),
+        ({"temperature": -273.15}, "temperature -273.15 C is outside -40 to 125 C"),
         ({"cap_corner": "worst"}, "cap_corner 'worst'"),
         ({"res_corner": None}, "res_corner is missing"),
     ],
