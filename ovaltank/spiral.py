@@ -19,6 +19,11 @@ WHEELER_COEFFICIENTS = (2.25, 3.55)
 
 MAX_SPACING_RATIO = 3.0
 
+# The two expressions' ratio depends on the fill ratio alone, and they part
+# by more than 5 % below 0.0589 and above 0.642.
+MIN_FILL_RATIO = 0.06
+MAX_FILL_RATIO = 0.64
+
 # perimeter of a regular octagon over its width across flats
 OCTAGON_PERIMETER_RATIO = 8.0 * math.tan(math.pi / 8.0)
 
@@ -70,13 +75,21 @@ class Spiral:
     tap sits at the middle of the track, and the inductance between the two
     ports is that of the whole spiral.
 
-    The paper states its expressions for a spacing of at most 3 times the
-    width, since the current-sheet form ignores the spacing and loses
-    accuracy as s/w grows. A spiral outside that range is refused, and so is
-    one whose turns leave no inner diameter. No bound is put on the fill
-    ratio beyond 0 < rho < 1, because no range for it from the paper was at
-    hand; the tests compare the two expressions over the sizes the sizing may
-    choose instead, and list where they part by more than 5 %.
+    The spacing is bounded to 3 times the width, because the current-sheet
+    form treats the turns as a uniform sheet of current and so loses
+    accuracy as s/w grows. The limit
+    of 3 is the project's own, kept from the first version of this module;
+    the paper is not on this machine to confirm a range of its own.
+
+    The fill ratio is bounded to MIN_FILL_RATIO to MAX_FILL_RATIO. This too
+    is the project's own bound, not one read from the paper: it lies where
+    the paper's current-sheet and modified Wheeler expressions part by 5 %.
+    Their ratio depends on the fill ratio alone, and the sweep over the sizes
+    the sizing may choose in tests/test_spiral.py lists every point where
+    they part by more, each of which is refused. At a fill ratio of 0.026
+    (one turn, w 5 um, s 2 um, d_out 200 um) the current-sheet expression
+    reads 588.9 pH against 505.3 pH from the modified Wheeler expression.
+    A spiral whose turns leave no inner diameter is refused as well.
     """
 
     turns: int | None = None
@@ -99,6 +112,13 @@ class Spiral:
                 f"spiral outer diameter {self.outer_diameter:g} um leaves no inner diameter for "
                 f"{self.turns} turns of {self.width:g} um at {self.spacing:g} um spacing "
                 f"(inner diameter {self.inner_diameter:g} um)"
+            )
+        if not MIN_FILL_RATIO <= self.fill_ratio <= MAX_FILL_RATIO:
+            raise ValueError(
+                f"spiral fill ratio {self.fill_ratio:.4g} of {self.turns} turns of {self.width:g} um at "
+                f"{self.spacing:g} um spacing and {self.outer_diameter:g} um outer diameter is outside "
+                f"{MIN_FILL_RATIO:g} to {MAX_FILL_RATIO:g}, where the current-sheet and modified Wheeler "
+                f"expressions agree within 5 %"
             )
 
     @property

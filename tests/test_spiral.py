@@ -2,7 +2,14 @@ import math
 
 import pytest
 
-from ovaltank.spiral import Spiral, current_sheet_inductance, wheeler_inductance
+from ovaltank.spiral import (
+    MAX_FILL_RATIO,
+    MAX_SPACING_RATIO,
+    MIN_FILL_RATIO,
+    Spiral,
+    current_sheet_inductance,
+    wheeler_inductance,
+)
 
 # sizes the sizing may choose
 TURNS = (1, 2, 3)
@@ -12,6 +19,20 @@ OUTER_DIAMETERS = tuple(float(d) for d in range(80, 251, 10))
 L_RANGE = (0.4e-9, 0.9e-9)
 
 
+def geometry(turns, width, spacing, outer) -> tuple[float, float] | None:
+    """Average diameter and fill ratio, or None where Spiral refuses the sizes whatever the fill ratio."""
+    inner = outer - 2 * turns * width - 2 * (turns - 1) * spacing
+    if spacing > MAX_SPACING_RATIO * width or inner <= 0.0:
+        return None
+    return (outer + inner) / 2.0, (outer - inner) / (outer + inner)
+
+
+def expressions(turns, width, spacing, outer) -> tuple[float, float]:
+    """Current-sheet and modified Wheeler L in H, without the fill ratio bound of Spiral."""
+    average, fill = geometry(turns, width, spacing, outer)
+    return current_sheet_inductance(turns, average, fill), wheeler_inductance(turns, average, fill)
+
+
 def sweep() -> list[tuple[int, float, float, float]]:
     # One turn has no spacing in its geometry, so it is swept at one spacing.
     points = []
@@ -19,12 +40,11 @@ def sweep() -> list[tuple[int, float, float, float]]:
         for width in WIDTHS:
             for spacing in SPACINGS if turns > 1 else SPACINGS[:1]:
                 for outer in OUTER_DIAMETERS:
-                    try:
-                        spiral = Spiral(turns, width, spacing, outer)
-                    except ValueError:
+                    point = (turns, width, spacing, outer)
+                    if geometry(*point) is None:
                         continue
-                    if L_RANGE[0] <= spiral.inductance <= L_RANGE[1]:
-                        points.append((turns, width, spacing, outer))
+                    if L_RANGE[0] <= expressions(*point)[0] <= L_RANGE[1]:
+                        points.append(point)
     return points
 
 
@@ -117,11 +137,11 @@ def test_hand_calculation():
 
 
 def test_one_turn_track():
-    # one turn, w = 10, d_out = 200: centreline 190 um across flats
-    # length = 3.313708 * 190 = 629.605 um
-    spiral = Spiral(turns=1, width=10.0, spacing=2.0, outer_diameter=200.0)
-    assert spiral.track_length == pytest.approx(629.605, rel=1e-6)
-    assert spiral.inner_diameter == pytest.approx(180.0)
+    # one turn, w = 10, d_out = 150: centreline 140 um across flats
+    # length = 3.313708 * 140 = 463.919 um
+    spiral = Spiral(turns=1, width=10.0, spacing=2.0, outer_diameter=150.0)
+    assert spiral.track_length == pytest.approx(463.919, rel=1e-6)
+    assert spiral.inner_diameter == pytest.approx(130.0)
 
 
 # the two expressions over the sizing range
@@ -129,16 +149,34 @@ def test_one_turn_track():
 
 @pytest.mark.parametrize("turns, width, spacing, outer", [_marked(p) for p in sweep()])
 def test_expressions_agree(turns, width, spacing, outer):
-    spiral = Spiral(turns, width, spacing, outer)
-    assert spiral.inductance_wheeler == pytest.approx(spiral.inductance, rel=0.05)
+    current_sheet, wheeler = expressions(turns, width, spacing, outer)
+    assert wheeler == pytest.approx(current_sheet, rel=0.05)
 
 
 def test_misses_are_in_the_sweep():
     assert set(MISSES) <= set(sweep())
 
 
+@pytest.mark.parametrize("turns, width, spacing, outer", list(MISSES))
+def test_spiral_refuses_each_miss(turns, width, spacing, outer):
+    with pytest.raises(ValueError, match="spiral fill ratio .* is outside 0.06 to 0.64"):
+        Spiral(turns, width, spacing, outer)
+
+
+def test_spiral_takes_every_other_point_of_the_sweep():
+    taken = set()
+    for point in sweep():
+        try:
+            spiral = Spiral(*point)
+        except ValueError:
+            continue
+        assert spiral.inductance == pytest.approx(expressions(*point)[0], rel=1e-12)
+        taken.add(point)
+    assert taken == set(sweep()) - set(MISSES)
+
+
 def test_sweep_reaches_both_ends_of_the_range():
-    values = [Spiral(*p).inductance for p in sweep()]
+    values = [Spiral(*p).inductance for p in sweep() if p not in MISSES]
     assert min(values) < 0.45e-9 and max(values) > 0.85e-9
 
 
@@ -181,6 +219,52 @@ def test_functions_take_the_same_units():
 # range and bad input
 
 
+def test_fill_ratio_bound_is_where_the_expressions_part_by_5_percent():
+    # the ratio of the two expressions depends on the fill ratio alone
+    #   at rho 0.06: ln(2.29/0.06) = 3.64206, 0.19 * 0.06^2 = 0.000684
+    #     current sheet 0.535 * 3.64275 = 1.94887, Wheeler 2.25 / (1 + 3.55 * 0.06) = 1.85491, -4.82 %
+    #   at rho 0.64: ln(2.29/0.64) = 1.27486, 0.19 * 0.64^2 = 0.077824
+    #     current sheet 0.535 * 1.35268 = 0.723686, Wheeler 2.25 / (1 + 3.55 * 0.64) = 0.687653, -4.98 %
+    for fill, part in ((MIN_FILL_RATIO, -0.0482), (MAX_FILL_RATIO, -0.0498)):
+        current_sheet, wheeler = current_sheet_inductance(1, 100.0, fill), wheeler_inductance(1, 100.0, fill)
+        assert wheeler / current_sheet - 1.0 == pytest.approx(part, abs=2e-4)
+    # just past each bound they part by more than 5 %
+    for fill in (0.0585, 0.6425):
+        assert wheeler_inductance(1, 100.0, fill) / current_sheet_inductance(1, 100.0, fill) < 0.95
+
+
+def test_fill_ratio_at_the_lower_bound():
+    # one turn: rho = 2w / (2 d_out - 2w) = 6 / (106 - 6) = 0.06
+    assert Spiral(1, 6.0, 2.0, 106.0).fill_ratio == pytest.approx(0.06)
+    with pytest.raises(ValueError, match="spiral fill ratio 0.05999 of 1 turns .* is outside 0.06 to 0.64"):
+        Spiral(1, 6.0, 2.0, 106.01)
+
+
+def test_fill_ratio_at_the_upper_bound():
+    # two turns of 10 um at 2 um: 4w + 2s = 44 um, rho = 44 / (2 d_out - 44) = 44 / 68.75 = 0.64 at 56.375 um
+    # and 44 / 68.72 = 0.6403 at 56.36 um
+    assert Spiral(2, 10.0, 2.0, 56.375).fill_ratio == pytest.approx(0.64)
+    with pytest.raises(ValueError, match="spiral fill ratio 0.6403 of 2 turns .* is outside 0.06 to 0.64"):
+        Spiral(2, 10.0, 2.0, 56.36)
+
+
+def test_review_case_is_refused():
+    # one turn, w 5, s 2, d_out 200 um: rho = 5 / 195 = 0.0256, 588.9 pH against 505.3 pH
+    current_sheet, wheeler = expressions(1, 5.0, 2.0, 200.0)
+    assert (current_sheet, wheeler) == (pytest.approx(588.9e-12, abs=0.1e-12), pytest.approx(505.3e-12, abs=0.1e-12))
+    with pytest.raises(ValueError, match="spiral fill ratio 0.02564 of 1 turns of 5 um"):
+        Spiral(1, 5.0, 2.0, 200.0)
+
+
+@pytest.mark.parametrize(
+    "sizes, fill",
+    [((2, 8.0, 3.0, 110.0), 0.2088), ((2, 6.0, 2.5, 90.0), 0.1921)],
+)
+def test_design_and_layout_case_spirals_are_inside(sizes, fill):
+    # design/vco10g.toml and tests/cases/layout_small.toml
+    assert Spiral(*sizes).fill_ratio == pytest.approx(fill, abs=1e-4)
+
+
 def test_spacing_at_three_widths_is_accepted():
     assert Spiral(2, 5.0, 15.0, 200.0).spacing == 15.0
 
@@ -191,8 +275,12 @@ def test_spacing_just_past_three_widths_fails():
 
 
 def test_no_inner_diameter_fails():
-    # 3 turns of 15 um at 5 um: 2*3*15 + 2*2*5 = 110 um of track and gaps
-    assert Spiral(3, 15.0, 5.0, 110.01).inner_diameter == pytest.approx(0.01)
+    # 3 turns of 15 um at 5 um: 2*3*15 + 2*2*5 = 110 um of track and gaps. A
+    # spiral with a small inner diameter has a fill ratio near 1, so 110.01 um
+    # now fails on the fill ratio and the inner diameter's own limit is never
+    # reached by a spiral that is taken.
+    with pytest.raises(ValueError, match="fill ratio 0.9998 of 3 turns"):
+        Spiral(3, 15.0, 5.0, 110.01)
     with pytest.raises(ValueError, match="outer diameter 110 um leaves no inner diameter"):
         Spiral(3, 15.0, 5.0, 110.0)
     with pytest.raises(ValueError, match="leaves no inner diameter"):
