@@ -49,9 +49,11 @@ MIN_COVERAGE = 1e-3
 # between -0.1 % and +0.7 % of their squares.
 MIN_CELLS_ACROSS = 10
 
-# The cell count sets the solve's time and memory; a 12 um square plate on a
+# The grid's cell count sets the memory of the rasters, and the count of
+# covered cells, the nodes, that of the solve. A 12 um square plate on a
 # 0.01 um grid, 1.44 million nodes, took 37 s and 3.2 GB here.
-MAX_CELLS = 1_000_000
+MAX_CELLS = 4_000_000
+MAX_NODES = 1_000_000
 
 
 def _metal(layer) -> str:
@@ -454,16 +456,19 @@ def extract_resistance(
     square centred on their common face. A via cut joins the cells of its two
     metals with the kit's resistance per cut, prorated by cut area. Where a
     track with a slanted edge is narrower than MIN_CELLS_ACROSS cells, the
-    grid is refined to that count, and a track too narrow for the database
-    unit, a grid below it, or more than MAX_CELLS cells are refused.
+    grid is refined to that count. A track too narrow for the database unit,
+    a grid below it, and more than MAX_CELLS cells or MAX_NODES covered cells
+    are refused.
 
     At the default grid the result lies within 0.02 % of the hand count on
     the straight and bent tracks of tests/cases, and within 0.2 % on the
     45-degree bars 2 um and 5 um wide. On the mitred bend and the octagon it
     reads 0.4 % and 1.1 % below the centreline count, about 0.08 squares for
-    each 45-degree bend, whose own correction the hand count leaves out, and
-    0.6 % below on the via case. Halving the grid moves none of these by
-    more than 0.2 %.
+    each 45-degree bend, whose own correction the hand count leaves out. On
+    the via cases it lies from 0.6 % below to 0.7 % above, where the hand
+    count simplifies the current's path through the overlap, and the cuts'
+    own share matches the kit's resistance per cut within 0.05 %. Halving
+    the grid moves none of these results by more than 0.2 %.
 
     KLayout's own extractor (klayout.pex 0.30) is not used: its square
     counting read a 45-degree bar of 9.9 squares as 5.1, and its tesselation
@@ -508,6 +513,11 @@ def extract_resistance(
     network = _Network()
     for metal in metals:
         network.add_nodes(metal, coverage[metal] >= MIN_COVERAGE)
+    if network.count > MAX_NODES:
+        raise ValueError(
+            f"a grid of {step * dbu:g} um puts {network.count} nodes on the conductor, more than "
+            f"the {MAX_NODES} the solve takes; use a coarser grid"
+        )
     kinds = metals + vias
 
     # links within each metal

@@ -501,10 +501,20 @@ def test_cell_count_limit(monkeypatch):
         extract_resistance(cell, ["TopMetal2"], ends)
 
 
+def test_node_count_limit(monkeypatch):
+    # the bar covers 10 / 0.25 = 40 rows of 100 / 0.25 = 400 cells, 16000 nodes
+    layout, cell, ends = bar()
+    monkeypatch.setattr(resistance, "MAX_NODES", 16000)
+    assert extract_resistance(cell, ["TopMetal2"], ends).nodes == 16000
+    monkeypatch.setattr(resistance, "MAX_NODES", 15999)
+    with pytest.raises(ValueError, match="puts 16000 nodes on the conductor, more than the 15999"):
+        extract_resistance(cell, ["TopMetal2"], ends)
+
+
 def test_fine_grid_over_a_large_conductor_is_refused():
     # 1 nm over a 100 um bar would be 1e10 cells
     layout, cell, ends = bar()
-    with pytest.raises(ValueError, match="more than the 1000000 the solve takes"):
+    with pytest.raises(ValueError, match="more than the 4000000 the solve takes"):
         extract_resistance(cell, ["TopMetal2"], ends, grid=0.001)
 
 
