@@ -3,8 +3,9 @@
 Each group names its source: the process specification and the layout rules
 under libs.doc/doc, the ngspice model library under libs.tech/ngspice/models,
 and the Magic extraction file under libs.tech/magic. Lengths are in um,
-resistance in ohm and temperature in deg C. tests/test_kit.py reads the
-kit's own files where they are text and fails where a figure differs.
+resistance in ohm and temperature in deg C. tests/test_kit.py, and for the
+corner factors tests/test_tank.py, read each figure back from the kit's
+documents and files and fail where one differs.
 """
 
 from dataclasses import dataclass
