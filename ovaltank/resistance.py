@@ -1,12 +1,9 @@
 """Series resistance of drawn interconnect between two terminals, and the spiral's Q.
 
-Kit figures are the targets of the SG13G2 Process Specification Rev. 1.2
-(libs.doc/doc/SG13G2_os_process_spec.pdf under the kit): sheet resistances
-from section 2.13, via resistances from section 2.14 and metal thicknesses
-from section 2.16. The typical section of the kit's Magic extraction file,
-libs.tech/magic/ihp-sg13g2-extract.tech, carries the same sheet and via
-values, and the tests check the two against each other. Lengths are in um,
-resistance in ohm, frequency in Hz and temperature in deg C.
+The kit's sheet and via resistances, metal thicknesses and temperature
+coefficients are those of ovaltank.kit, from the SG13G2 Process
+Specification Rev. 1.2. Lengths are in um, resistance in ohm, frequency in
+Hz and temperature in deg C.
 """
 
 import math
@@ -18,82 +15,45 @@ import scipy.sparse as sparse
 import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as sparse_linalg
 
+from ovaltank import kit
 from ovaltank.inputs import number, positive
-from ovaltank.layout import tech
-from ovaltank.tank import METAL_TEMPERATURE_COEFFICIENTS, REFERENCE_TEMPERATURE
+from ovaltank.kit import (
+    METAL_TEMPERATURE_COEFFICIENTS,
+    METAL_THICKNESS,
+    REFERENCE_TEMPERATURE,
+    SHEET_RESISTANCE,
+    VIA_METALS,
+    VIA_RESISTANCE,
+    VIA_WIDTH,
+    measured_temperature,
+)
 
 MU0 = 4e-7 * math.pi
 
 CONDUCTORS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
               "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
-LAYERS: dict[str, tuple[int, int]] = {name: tech.LAYERS[name] for name in CONDUCTORS}
-PIN_DATATYPE = 2
+LAYERS: dict[str, tuple[int, int]] = {name: kit.LAYERS[name] for name in CONDUCTORS}
+PIN_DATATYPE = kit.PIN_DATATYPE
+SOURCE = kit.RESISTANCE_SOURCE
+
 LABEL_DATATYPES = (0, 1, 2, 25)
-
-# sheet resistance in ohm per square, section 2.13 (RSMET1 to RSTM2)
-SHEET_RESISTANCE: dict[str, float] = {
-    "Metal1": 0.110,
-    "Metal2": 0.088,
-    "Metal3": 0.088,
-    "Metal4": 0.088,
-    "Metal5": 0.088,
-    "TopMetal1": 0.018,
-    "TopMetal2": 0.011,
-}
-
-# metal thickness in um, section 2.16 (TMET1 to TTM2)
-METAL_THICKNESS: dict[str, float] = {
-    "Metal1": 0.42,
-    "Metal2": 0.49,
-    "Metal3": 0.49,
-    "Metal4": 0.49,
-    "Metal5": 0.49,
-    "TopMetal1": 2.0,
-    "TopMetal2": 3.0,
-}
-
-# via resistance in ohm per cut, section 2.14 (RVIA1 to RTV2)
-VIA_RESISTANCE: dict[str, float] = {
-    "Via1": 9.0,
-    "Via2": 9.0,
-    "Via3": 9.0,
-    "Via4": 9.0,
-    "TopVia1": 2.2,
-    "TopVia2": 1.1,
-}
-
-# cut width in um, SG13G2 Layout Rules Rev. 0.4 (V1.a, Vn.a, TV1.a, TV2.a)
-VIA_WIDTH: dict[str, float] = {
-    "Via1": 0.19,
-    "Via2": 0.19,
-    "Via3": 0.19,
-    "Via4": 0.19,
-    "TopVia1": 0.42,
-    "TopVia2": 0.90,
-}
-
-VIA_METALS: dict[str, tuple[str, str]] = {
-    "Via1": ("Metal1", "Metal2"),
-    "Via2": ("Metal2", "Metal3"),
-    "Via3": ("Metal3", "Metal4"),
-    "Via4": ("Metal4", "Metal5"),
-    "TopVia1": ("Metal5", "TopMetal1"),
-    "TopVia2": ("TopMetal1", "TopMetal2"),
-}
-
-SOURCE = "SG13G2 Process Specification Rev. 1.2, sections 2.13, 2.14 and 2.16"
 
 DEFAULT_GRID = 0.25
 
 # cells covered by less than this fraction carry no node
 MIN_COVERAGE = 1e-3
 
+# A track with slanted edges reads high when it spans few cells. With the
+# grid refined to 10 cells across, 50 um TopMetal2 bars 2 um and 5 um wide,
+# at five angles from 10 to 60 degrees and three offsets to the grid, read
+# between -0.1 % and +0.7 % of their squares.
+MIN_CELLS_ACROSS = 10
 
-def _temperature(value) -> float:
-    value = number("temperature", value)
-    if value <= -273.15:
-        raise ValueError(f"temperature must be above -273.15 C, got {value!r}")
-    return value
+# The grid's cell count sets the memory of the rasters, and the count of
+# covered cells, the nodes, that of the solve. A 12 um square plate on a
+# 0.01 um grid, 1.44 million nodes, took 37 s and 3.2 GB here.
+MAX_CELLS = 4_000_000
+MAX_NODES = 1_000_000
 
 
 def _metal(layer) -> str:
@@ -105,7 +65,7 @@ def _metal(layer) -> str:
 def sheet_resistance(layer: str, temperature: float = REFERENCE_TEMPERATURE) -> float:
     """DC sheet resistance in ohm per square at temperature, with the tank model's tc1 and tc2."""
     layer = _metal(layer)
-    delta = _temperature(temperature) - REFERENCE_TEMPERATURE
+    delta = measured_temperature(temperature) - REFERENCE_TEMPERATURE
     tc1, tc2 = METAL_TEMPERATURE_COEFFICIENTS[layer]
     return SHEET_RESISTANCE[layer] * (1.0 + tc1 * delta + tc2 * delta * delta)
 
@@ -120,16 +80,24 @@ def skin_depth(layer: str, frequency: float, temperature: float = REFERENCE_TEMP
 def skin_factor(layer: str, frequency: float | None, temperature: float = REFERENCE_TEMPERATURE) -> float:
     """R_ac / R_dc = (t/delta) / (1 - exp(-t/delta)); 1 at DC (frequency None).
 
-    This is the effective-thickness form of Yue and Wong's spiral model
-    ("Physical modeling of spiral inductors on silicon", IEEE Transactions on
-    Electron Devices 47(3), 2000): the current flows in a layer delta deep
-    below one face of the track, t_eff = delta (1 - exp(-t/delta)). It
-    ignores current crowding between adjacent turns, so the spiral's true
-    resistance at 10 GHz is somewhat higher. Vias get no skin factor.
+    This is the one-sided effective-thickness form of Yue and Wong's spiral
+    model ("Physical modeling of spiral inductors on silicon", IEEE
+    Transactions on Electron Devices 47(3), 2000): all of the current flows
+    within a skin depth of one face of the track, t_eff = delta (1 -
+    exp(-t/delta)). It gives 3.41 at 10 GHz and 27 C on TopMetal2.
+
+    For an isolated strip this is the upper bound. Such a strip carries
+    current on both faces, and the same form with half the thickness on each
+    face, (t/2delta) / (1 - exp(-t/2delta)), gives 2.04 there, so Q_L from
+    the one-sided form is about 40 % lower. Neither form holds the crowding
+    of current toward a track's edges or between adjacent turns of a spiral.
+    The project keeps the one-sided form, the larger of the two, so that
+    Q_L is the lower of the two estimates, until a field solve of the drawn
+    spiral settles the choice. Vias get no skin factor.
     """
     layer = _metal(layer)
     if frequency is None:
-        _temperature(temperature)
+        measured_temperature(temperature)
         return 1.0
     ratio = METAL_THICKNESS[layer] / skin_depth(layer, frequency, temperature)
     return ratio / -math.expm1(-ratio)
@@ -181,7 +149,7 @@ class Extraction:
         a spiral and its underpass do. Layers that run in parallel share the
         current differently at another frequency; extract those again.
         """
-        temperature = _temperature(temperature)
+        temperature = measured_temperature(temperature)
         if frequency is not None:
             frequency = positive("frequency", frequency)
         total = 0.0
@@ -311,6 +279,17 @@ class _Grid:
         pixels = region.rasterize(self.origin, kdb.Vector(self.step, self.step), columns, rows)
         return np.asarray(pixels, dtype=float) / float(self.step * self.step)
 
+    def face_coverage(self, region: kdb.Region, down: int, across: int) -> np.ndarray:
+        """Covered fraction of the square centred on the face between each cell and its neighbour.
+
+        The neighbour lies one cell up (down 1) or one cell to the right
+        (across 1). The fraction is the link's conductance in squares.
+        """
+        rows, columns = self.shape
+        shift = kdb.Vector(across * (self.step // 2), down * (self.step // 2))
+        shifted = _Grid(self.origin + shift, self.step, (rows - down, columns - across))
+        return shifted.coverage(region)
+
 
 def _grid(regions, step: int) -> _Grid:
     bounds = kdb.Box()
@@ -417,6 +396,43 @@ def _solve(count: int, first, second, conductance, high, low) -> tuple[np.ndarra
     return potential, current
 
 
+def _facing(first: kdb.Edge, second: kdb.Edge) -> bool:
+    """The two edges run within 10 degrees of parallel."""
+    cross = abs(first.dx() * second.dy() - first.dy() * second.dx())
+    return cross <= math.sin(math.radians(10.0)) * first.length() * second.length()
+
+
+def _narrowest_slant(region: kdb.Region, reach: int) -> int | None:
+    """Least width in database units, below reach, between facing edges of which one is slanted."""
+    pairs = region.width_check(reach, False, kdb.Region.Projection)
+    widths = [
+        pair.distance()
+        for pair in pairs.each()
+        if any(edge.dx() != 0 and edge.dy() != 0 for edge in (pair.first, pair.second))
+        and _facing(pair.first, pair.second)
+    ]
+    return min(widths) if widths else None
+
+
+def _step(grid: float, dbu: float, metals: dict[str, kdb.Region]) -> int:
+    """Grid pitch in database units, refined until every slanted track spans MIN_CELLS_ACROSS cells."""
+    if grid < dbu * (1.0 - 1e-9):
+        raise ValueError(f"grid {grid:g} um is finer than the layout's database unit of {dbu:g} um")
+    step = round(grid / dbu)
+    for name, region in metals.items():
+        narrowest = _narrowest_slant(region, MIN_CELLS_ACROSS * step)
+        if narrowest is None:
+            continue
+        finer = narrowest // MIN_CELLS_ACROSS
+        if finer < 1:
+            raise ValueError(
+                f"{name} is {narrowest * dbu:g} um wide across a slanted edge, which needs a grid "
+                f"finer than the layout's database unit of {dbu:g} um"
+            )
+        step = min(step, finer)
+    return step
+
+
 def extract_resistance(
     cell: kdb.Cell,
     layers,
@@ -433,13 +449,26 @@ def extract_resistance(
     metal between them. frequency None is DC; otherwise each metal's sheet
     resistance is raised by its skin factor at that frequency.
 
-    The conductor is rasterised on a square grid of pitch grid (um), each
-    cell weighted by its covered fraction, and the potential is solved on the
-    resulting network of cells, which counts squares along any path,
-    including 45-degree tracks and bends. A via cut joins the cells of its two
-    metals with the kit's resistance per cut, prorated by cut area. On the
-    10 um tracks of tests/cases the result at 0.25 um lies within 0.6 % of
-    the hand count and moves by about 0.4 % or less when the grid is halved.
+    The conductor is rasterised on a square grid of pitch grid (um), and the
+    potential is solved on the network of cells, which counts squares along
+    any path, including 45-degree tracks and bends. The link between two
+    neighbouring cells conducts in proportion to the covered fraction of the
+    square centred on their common face. A via cut joins the cells of its two
+    metals with the kit's resistance per cut, prorated by cut area. Where a
+    track with a slanted edge is narrower than MIN_CELLS_ACROSS cells, the
+    grid is refined to that count. A track too narrow for the database unit,
+    a grid below it, and more than MAX_CELLS cells or MAX_NODES covered cells
+    are refused.
+
+    At the default grid the result lies within 0.02 % of the hand count on
+    the straight and bent tracks of tests/cases, and within 0.2 % on the
+    45-degree bars 2 um and 5 um wide. On the mitred bend and the octagon it
+    reads 0.4 % and 1.1 % below the centreline count, about 0.08 squares for
+    each 45-degree bend, whose own correction the hand count leaves out. On
+    the via cases it lies from 0.6 % below to 0.7 % above, where the hand
+    count simplifies the current's path through the overlap, and the cuts'
+    own share matches the kit's resistance per cut within 0.05 %. Halving
+    the grid moves none of these results by more than 0.2 %.
 
     KLayout's own extractor (klayout.pex 0.30) is not used: its square
     counting read a 45-degree bar of 9.9 squares as 5.1, and its tesselation
@@ -448,7 +477,7 @@ def extract_resistance(
     if not isinstance(cell, kdb.Cell):
         raise ValueError(f"cell must be a klayout.db.Cell, got {cell!r}")
     metals, vias = _path_layers(layers)
-    temperature = _temperature(temperature)
+    temperature = measured_temperature(temperature)
     if frequency is not None:
         frequency = positive("frequency", frequency)
     grid = positive("grid", grid)
@@ -472,24 +501,34 @@ def extract_resistance(
 
     # cells of each metal
     dbu = cell.layout().dbu
-    raster = _grid(regions.values(), max(1, round(grid / dbu)))
+    step = _step(grid, dbu, {metal: regions[metal] for metal in metals})
+    raster = _grid(regions.values(), step)
     rows, columns = raster.shape
+    if rows * columns > MAX_CELLS:
+        raise ValueError(
+            f"a grid of {step * dbu:g} um lays {rows} x {columns} cells over the conductor, more than "
+            f"the {MAX_CELLS} the solve takes; use a coarser grid"
+        )
     coverage = {metal: raster.coverage(regions[metal]) for metal in metals}
     network = _Network()
     for metal in metals:
         network.add_nodes(metal, coverage[metal] >= MIN_COVERAGE)
+    if network.count > MAX_NODES:
+        raise ValueError(
+            f"a grid of {step * dbu:g} um puts {network.count} nodes on the conductor, more than "
+            f"the {MAX_NODES} the solve takes; use a coarser grid"
+        )
     kinds = metals + vias
 
     # links within each metal
     for metal in metals:
         sheet = sheet_resistance(metal, temperature) * skin_factor(metal, frequency, temperature)
-        cover, numbers = coverage[metal], network.index[metal]
+        numbers = network.index[metal]
         for down, across in ((0, 1), (1, 0)):
-            here, there = cover[: rows - down, : columns - across], cover[down:, across:]
             a, b = numbers[: rows - down, : columns - across], numbers[down:, across:]
-            linked = (a >= 0) & (b >= 0)
-            h, t = here[linked], there[linked]
-            network.add_links(a[linked], b[linked], 2.0 * h * t / (h + t) / sheet, kinds.index(metal))
+            face = raster.face_coverage(regions[metal], down, across)
+            linked = (a >= 0) & (b >= 0) & (face > 0.0)
+            network.add_links(a[linked], b[linked], face[linked] / sheet, kinds.index(metal))
 
     # links through the vias
     cell_area = (raster.step * dbu) ** 2
@@ -515,6 +554,13 @@ def extract_resistance(
         fixed.append(np.unique(numbers[chosen]))
     if np.intersect1d(fixed[0], fixed[1]).size:
         raise ValueError(f"terminals a and b share grid cells at a grid of {grid:g} um; use a finer grid")
+
+    # A fixed cell holds its potential out to its faces, not only at its
+    # centre, so a metal link leaving a terminal spans half a cell.
+    held = np.zeros(network.count, dtype=bool)
+    held[np.concatenate(fixed)] = True
+    leaving = (owner < len(metals)) & (held[first] != held[second])
+    conductance = np.where(leaving, 2.0 * conductance, conductance)
 
     potential, current = _solve(network.count, first, second, conductance, fixed[0], fixed[1])
 

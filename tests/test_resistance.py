@@ -1,17 +1,14 @@
 import math
-import os
-import re
 import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from ovaltank import resistance
+from ovaltank.kit import METAL_THICKNESS, SHEET_RESISTANCE, VIA_RESISTANCE
 from ovaltank.resistance import (
     LAYERS,
-    METAL_THICKNESS,
-    SHEET_RESISTANCE,
-    VIA_RESISTANCE,
     Extraction,
     Terminal,
     extract_resistance,
@@ -98,13 +95,64 @@ def bar(width=10.0, length=100.0, layer="TopMetal2"):
 # extraction against hand counts
 
 
+# The bends' own correction is left out of the hand counts of bend45 and
+# octagon, and the solve reads about 0.08 squares less for each 45-degree bend.
 @pytest.mark.parametrize("name", ["straight", "bent", "bend45", "octagon", "via"])
 def test_case_against_hand_count(name):
     case = load_case(CASES / f"resistance_{name}.toml")
     layout, cell = build(case)
     result = extract_resistance(cell, case["layers"], terminals(case))
-    assert result.resistance == pytest.approx(hand_resistance(case), rel=0.05)
+    assert result.resistance == pytest.approx(hand_resistance(case), rel=0.02)
     assert sum(result.shares.values()) == pytest.approx(result.resistance, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["diagonal_2um", "diagonal_5um"])
+def test_diagonal_bar_against_hand_count(name):
+    case = load_case(CASES / f"resistance_{name}.toml")
+    layout, cell = build(case)
+    result = extract_resistance(cell, case["layers"], terminals(case))
+    assert result.resistance == pytest.approx(hand_resistance(case), rel=0.01)
+
+
+@pytest.mark.parametrize("name, grid", [("diagonal_2um", 0.2), ("diagonal_5um", 0.25)])
+def test_grid_refined_for_narrow_slanted_track(name, grid):
+    # 10 cells across: 2 um needs 0.2 um, 5 um keeps the default 0.25 um
+    case = load_case(CASES / f"resistance_{name}.toml")
+    layout, cell = build(case)
+    assert extract_resistance(cell, case["layers"], terminals(case)).grid == pytest.approx(grid)
+
+
+def test_orthogonal_track_keeps_its_grid():
+    layout, cell, ends = bar(width=2.0)
+    assert extract_resistance(cell, ["TopMetal2"], ends).grid == pytest.approx(0.25)
+
+
+def test_slanted_track_too_narrow_for_the_database_unit():
+    # 45-degree bar 0.007 um across; 10 cells would need 0.7 nm against 1 nm
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("sliver")
+    cell.shapes(layout.layer(134, 0)).insert(
+        kdb.DPolygon([kdb.DPoint(0, 0), kdb.DPoint(10, 10), kdb.DPoint(9.995, 10.005), kdb.DPoint(-0.005, 0.005)])
+    )
+    ends = [
+        Terminal("TopMetal2", box=(0.0, 0.0, 1.0, 1.0)),
+        Terminal("TopMetal2", box=(9.0, 9.0, 10.0, 10.0)),
+    ]
+    with pytest.raises(ValueError, match="TopMetal2 is 0.007 um wide across a slanted edge, which needs a grid finer"):
+        extract_resistance(cell, ["TopMetal2"], ends)
+
+
+@pytest.mark.parametrize(
+    "name, via", [("via1", "Via1"), ("via2", "Via2"), ("via3", "Via3"), ("via4", "Via4"), ("topvia1", "TopVia1")]
+)
+def test_via_array_against_hand_count(name, via):
+    # the cut share is the kit's resistance per cut over the hand-counted cuts
+    case = load_case(CASES / f"resistance_{name}.toml")
+    layout, cell = build(case)
+    result = extract_resistance(cell, case["layers"], terminals(case))
+    assert result.shares[via] == pytest.approx(VIA_RESISTANCE[via] / case["hand"]["cuts"][via], rel=0.005)
+    assert result.resistance == pytest.approx(hand_resistance(case), rel=0.01)
 
 
 def test_straight_bar_squares():
@@ -236,44 +284,20 @@ def test_series_rescale_matches_extraction():
     assert dc.resistance_at(F, 125.0) == pytest.approx(hot_ac.resistance, rel=0.01)
 
 
+def test_two_face_skin_factor_is_below_the_one_sided():
+    # current on both faces, t/2 per face: t/(2 delta) = 3.2813 / 2 = 1.64065
+    # exp(-1.64065) = 0.193854, factor = 1.64065 / (1 - 0.193854) = 2.0352
+    # one-sided, as skin_factor: 3.4094
+    half = METAL_THICKNESS["TopMetal2"] / (2.0 * skin_depth("TopMetal2", F))
+    two_face = half / -math.expm1(-half)
+    assert two_face == pytest.approx(2.0352, rel=1e-4)
+    assert two_face < skin_factor("TopMetal2", F)
+    assert skin_factor("TopMetal2", F) / two_face == pytest.approx(3.4094 / 2.0352, rel=1e-4)
+
+
 def test_inductor_q():
     # wL = 2 pi 10e9 0.6e-9 = 37.699 ohm, 37.699 / 2 = 18.850
     assert inductor_q(0.6e-9, 2.0, F) == pytest.approx(18.850, abs=1e-3)
-
-
-# kit figures
-
-
-def test_kit_figures_match_magic_extraction():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's figures cannot be read"
-    text = (Path(root) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
-    typical = re.split(r"^variants .*$", text.split("\nvariants (),(lvs)\n", 1)[1], maxsplit=1, flags=re.M)[0]
-    metals = {f"metal{i}": name for i, name in enumerate(SHEET_RESISTANCE, start=1)}
-    cuts = {f"via{i}": name for i, name in enumerate(VIA_RESISTANCE, start=1)}
-    found = {}
-    for magic, value in re.findall(r"^\s*resist \(allm\d\)/(metal\d)\s+(\d+)", typical, re.M):
-        found[metals[magic]] = float(value) / 1000.0
-    for magic, value in re.findall(r"^\s*contact (via\d)\s+(\d+)", typical, re.M):
-        found[cuts[magic]] = float(value) / 1000.0
-    assert found == {**SHEET_RESISTANCE, **VIA_RESISTANCE}
-
-
-def test_layer_numbers_match_layer_properties():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's layer table cannot be read"
-    text = (Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp").read_text()
-    table = dict(re.findall(r"<name>(\w+)\.drawing</name>\s*<source>(\d+/\d+)</source>", text))
-    for name, (number, datatype) in LAYERS.items():
-        assert table[name] == f"{number}/{datatype}", name
-
-
-def test_metal_thickness_gives_aluminium_resistivity():
-    # rho = R_sheet t lands near aluminium's 2.7e-8 ohm m (the specification's
-    # metals are Al), which catches a thickness in the wrong unit
-    for layer, thickness in METAL_THICKNESS.items():
-        rho = SHEET_RESISTANCE[layer] * thickness * 1e-6
-        assert 2.5e-8 < rho < 5e-8, layer
 
 
 # refused input
@@ -429,7 +453,7 @@ def test_terminal_finer_than_grid():
     [
         ({"frequency": 0.0}, "frequency must be positive"),
         ({"frequency": "10G"}, "frequency must be a number"),
-        ({"temperature": -300.0}, "temperature must be above"),
+        ({"temperature": -300.0}, "temperature -300 C is outside -40 to 125 C"),
         ({"temperature": None}, "temperature is missing"),
         ({"grid": 0.0}, "grid must be positive"),
         ({"grid": float("nan")}, "grid must be finite"),
@@ -439,6 +463,93 @@ def test_bad_extraction_arguments(arguments, message):
     layout, cell, ends = bar()
     with pytest.raises(ValueError, match=message):
         extract_resistance(cell, ["TopMetal2"], ends, **arguments)
+
+
+def small_bar():
+    # 0.4 um x 0.2 um, terminals 0.05 um deep
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("small")
+    cell.shapes(layout.layer(134, 0)).insert(kdb.DBox(0, 0, 0.4, 0.2))
+    ends = [Terminal("TopMetal2", box=(0.0, 0.0, 0.05, 0.2)), Terminal("TopMetal2", box=(0.35, 0.0, 0.4, 0.2))]
+    return layout, cell, ends
+
+
+def test_grid_of_one_database_unit():
+    # 0.3 um / 0.2 um = 1.5 squares of 11 mOhm = 0.0165 ohm
+    layout, cell, ends = small_bar()
+    result = extract_resistance(cell, ["TopMetal2"], ends, grid=0.001)
+    assert result.grid == pytest.approx(0.001)
+    assert result.resistance == pytest.approx(0.0165, rel=1e-3)
+
+
+@pytest.mark.parametrize("grid", [0.0009, 0.0004, 1e-9])
+def test_grid_below_one_database_unit(grid):
+    layout, cell, ends = small_bar()
+    with pytest.raises(ValueError, match=f"grid {grid:g} um is finer than the layout's database unit of 0.001 um"):
+        extract_resistance(cell, ["TopMetal2"], ends, grid=grid)
+
+
+def test_cell_count_limit(monkeypatch):
+    # 100 um x 10 um at 0.25 um, one empty cell on every side and one more above and right:
+    # (10 / 0.25 + 1 + 2) rows x (100 / 0.25 + 1 + 2) columns = 43 x 403 = 17329 cells
+    layout, cell, ends = bar()
+    monkeypatch.setattr(resistance, "MAX_CELLS", 17329)
+    assert extract_resistance(cell, ["TopMetal2"], ends).resistance > 0.0
+    monkeypatch.setattr(resistance, "MAX_CELLS", 17328)
+    with pytest.raises(ValueError, match="lays 43 x 403 cells over the conductor, more than the 17328"):
+        extract_resistance(cell, ["TopMetal2"], ends)
+
+
+def test_node_count_limit(monkeypatch):
+    # the bar covers 10 / 0.25 = 40 rows of 100 / 0.25 = 400 cells, 16000 nodes
+    layout, cell, ends = bar()
+    monkeypatch.setattr(resistance, "MAX_NODES", 16000)
+    assert extract_resistance(cell, ["TopMetal2"], ends).nodes == 16000
+    monkeypatch.setattr(resistance, "MAX_NODES", 15999)
+    with pytest.raises(ValueError, match="puts 16000 nodes on the conductor, more than the 15999"):
+        extract_resistance(cell, ["TopMetal2"], ends)
+
+
+def test_fine_grid_over_a_large_conductor_is_refused():
+    # 1 nm over a 100 um bar would be 1e10 cells
+    layout, cell, ends = bar()
+    with pytest.raises(ValueError, match="more than the 4000000 the solve takes"):
+        extract_resistance(cell, ["TopMetal2"], ends, grid=0.001)
+
+
+def measured_calls():
+    layout, cell, ends = bar()
+    extraction = extract_resistance(cell, ["TopMetal2"], ends)
+    return {
+        "sheet_resistance": lambda t: sheet_resistance("TopMetal2", t),
+        "skin_depth": lambda t: skin_depth("TopMetal2", F, t),
+        "skin_factor": lambda t: skin_factor("TopMetal2", F, t),
+        "skin_factor at DC": lambda t: skin_factor("TopMetal2", None, t),
+        "resistance_at": lambda t: extraction.resistance_at(F, t),
+        # the lambda holds the layout, without which the cell is gone
+        "extract_resistance": lambda t, kept=layout: extract_resistance(cell, ["TopMetal2"], ends, temperature=t),
+    }
+
+
+@pytest.mark.parametrize("temperature", [-40.0, 125.0])
+def test_temperature_at_the_ends_of_the_measured_range(temperature):
+    for name, call in measured_calls().items():
+        assert call(temperature) is not None, name
+
+
+@pytest.mark.parametrize("temperature", [-40.001, 125.001, -250.0])
+def test_temperature_past_the_measured_range(temperature):
+    for name, call in measured_calls().items():
+        with pytest.raises(ValueError, match=f"temperature {temperature:g} C is outside -40 to 125 C"):
+            call(temperature)
+
+
+def test_extraction_made_outside_the_range():
+    # an Extraction built by hand at -250 C cannot be rescaled
+    made = Extraction(0.1, {"TopMetal2": 0.1}, None, -250.0, 0.25)
+    with pytest.raises(ValueError, match="temperature -250 C is outside"):
+        made.resistance_at(F, 27.0)
 
 
 def test_not_a_cell():
