@@ -118,8 +118,8 @@ figure                                   value
 L, current-sheet expression              588.12 pH
 L, modified Wheeler expression           591.08 pH
 coupling factor k                        0.499
-R at 10 GHz and 27 C                     3.365 ohm
-Q_L at 10 GHz and 27 C                   10.98
+R at 10 GHz and 27 C                     3.342 ohm
+Q_L at 10 GHz and 27 C                   11.06
 substrate capacitance                    40.20 fF
 capacitance between windings             18.72 fF
 =======================================  ===============

@@ -304,3 +304,22 @@ OVERLAP_CAPACITANCE = 12.965
 
 # TopMetal2 sidewall a / (spacing + b) in aF/um, defaultsidewall allm7 metal7
 SIDEWALL_CAPACITANCE = (227.323, 1.893)
+
+
+# largest DC currents
+# Process specification, section 2.15 (Maximum Current Densities), for 11
+# years at 105 C (note A.v); the specification gives no figure at 125 C. A
+# line up to the bound carries the fixed current, a wider one the density
+# times its width, in mA and um.
+LINE_CURRENT = {
+    "Metal1": {"narrowest": 0.16, "bound": 0.36, "fixed": 0.36, "per_um": 1.0},
+    "Metal2": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},
+    "Metal3": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},
+    "Metal4": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},
+    "Metal5": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},
+    "TopMetal1": {"narrowest": 1.64, "bound": 0.0, "fixed": 0.0, "per_um": 15.0},
+    "TopMetal2": {"narrowest": 2.00, "bound": 0.0, "fixed": 0.0, "per_um": 16.0},
+}
+# mA per cut, same section
+CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+CURRENT_SOURCE = f"{PROCESS_SPECIFICATION}, section 2.15 Maximum Current Densities"

@@ -83,6 +83,21 @@ def test_sheet_resistance_thickness_and_vias(specification):
     assert {cuts[k]: float(v) for k, v in vias.items()} == kit.VIA_RESISTANCE
 
 
+def test_current_limits(specification):
+    metals = {f"M{i}": f"Metal{i}" for i in range(1, 8)}
+    metals.update(M6="TopMetal1", M7="TopMetal2")
+    fixed = dict(re.findall(r"\bIMAX(M\d)\s+mA\s+([\d.]+)\s+A\.v", specification))
+    density = dict(re.findall(r"\bJMAX(M\d)\s+mA/µm\s+([\d.]+)\s+A\.v", specification))
+    assert {metals[k]: float(v) for k, v in fixed.items()} == {
+        layer: limit["fixed"] for layer, limit in kit.LINE_CURRENT.items() if limit["fixed"]}
+    assert {metals[k]: float(v) for k, v in density.items()} == {
+        layer: limit["per_um"] for layer, limit in kit.LINE_CURRENT.items()}
+    cuts = {"CNT": "Cont", "VIA1": "Via1", "VIA2": "Via2", "VIA3": "Via3", "VIA4": "Via4", "TVIA1": "TopVia1",
+            "TVIA2": "TopVia2"}
+    found = dict(re.findall(r"\bJMAX(CNT|VIA\d|TVIA\d)\s+mA/(?:Cnt|Via)\s+([\d.]+)\s+A\.v", specification))
+    assert {cuts[k]: float(v) for k, v in found.items()} == kit.CUT_CURRENT
+
+
 def test_metal_thickness_gives_aluminium_resistivity():
     # rho = R_sheet t lands near aluminium's 2.7e-8 ohm m (the specification's
     # metals are Al), which catches a thickness in the wrong unit

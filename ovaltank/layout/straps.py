@@ -13,22 +13,12 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from ovaltank.kit import CURRENT_SOURCE as SOURCE
+from ovaltank.kit import CUT_CURRENT as CUT_LIMITS
+from ovaltank.kit import LINE_CURRENT as LINE_LIMITS
+
 from .tech import LAYERS, TEXT_DATATYPE
 
-# SG13G2 Process Specification Rev. 1.2, section 2.15 Maximum Current Densities (11 years at 105 C, note A.v):
-# a line of width up to the bound carries the fixed current, a wider one the density times its width (mA, um).
-LINE_LIMITS = {
-    "Metal1": {"narrowest": 0.16, "bound": 0.36, "fixed": 0.36, "per_um": 1.0},
-    "Metal2": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},
-    "Metal3": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},
-    "Metal4": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},
-    "Metal5": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},
-    "TopMetal1": {"narrowest": 1.64, "bound": 0.0, "fixed": 0.0, "per_um": 15.0},
-    "TopMetal2": {"narrowest": 2.00, "bound": 0.0, "fixed": 0.0, "per_um": 16.0},
-}
-# the same section, mA per cut
-CUT_LIMITS = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
-SOURCE = "SG13G2 Process Specification Rev. 1.2, section 2.15 Maximum Current Densities"
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUT_LAYERS = {"Cont": (None, "Metal1"), "Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),

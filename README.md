@@ -21,6 +21,7 @@ make         # builds every schematic, netlist and layout from source, then runs
 |---|---|
 | signoff | the project's sign-off command: DRC, LVS, extraction and the specification rows |
 | Python 3.11 with venv | the ovaltank package; numpy, scipy, spicelib, jinja2, klayout and pytest come from the package index |
+| pdftotext (poppler-utils) | tests/test_kit.py reads the kit's figures back from its documents |
 | xschem | netlists the schematics with the kit's xschemrc |
 | Magic, Netgen, KLayout, ngspice | run by signoff |
 | IHP SG13G2 kit | in $PDK_ROOT/ihp-sg13g2 |
@@ -49,4 +50,4 @@ These test cases fail and stay in as strict expected failures, so that they are 
 | case | what fails | why |
 |---|---|---|
 | tests/test_fom.py, column [3] of Table I | FoM and FoM_T are 0.20 and 0.17 dB away from the printed values, against a 0.1 dB tolerance | The printed FoM_T follows from the printed FoM, so the difference lies in the printed inputs. The printed FoM would need a 20.38 GHz carrier or 8.48 mW, and the cited work is not in the paper's references to settle which. |
-| tests/test_spiral.py, 48 of 218 sweep points | the modified Wheeler expression lies more than 5 % from the current-sheet expression | 31 points are single turns with a fill ratio under 0.06 and 17 are nearly full three-turn spirals with a fill ratio over 0.64, where the two expressions of the same paper part. Two-turn spirals agree within 1 % throughout. Each point is listed with its figures in the test's MISSES table. |
+| tests/test_spiral.py, 48 of 218 sweep points | the modified Wheeler expression lies more than 5 % from the current-sheet expression (strict xfails on the bare expressions) | 31 points are single turns with a fill ratio under 0.06 and 17 are nearly full three-turn spirals with a fill ratio over 0.64, where the two expressions of the same paper part. Two-turn spirals agree within 1 % throughout. `Spiral` refuses each of these by its fill ratio (0.06 to 0.64), and test_spiral_refuses_each_miss holds that. Each point is listed with its figures in the test's MISSES table. |
