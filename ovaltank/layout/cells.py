@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, landing, mim_cap, mos, mos_width,
-                         pin, ring_region, strip_width, tap, via_stack, wire)
+                         narrow_mos, narrow_mos_width, pin, ring_region, strip_width, tap, via_stack, wire)
 from .spiral import spiral
 from .tech import DBU, metal_space, metal_width, rule, um
 
@@ -11,6 +11,8 @@ TAP = um(0.36)
 TIE = um(0.70)
 RAIL = um(0.60)
 LINE = um(0.30)
+NWELL_TO_ACTIV = um(0.31)
+ROW_GAP = um(0.25)
 
 
 def unit_order(units):
@@ -30,6 +32,13 @@ def column(box, bottom, top, width=None):
         return db.Box(box.left, bottom, box.right, top)
     left = box.center().x - floor_grid(width // 2)
     return db.Box(left, bottom, left + width, top)
+
+
+def narrow_extent(width, length, heads=False):
+    """Box that a narrow nmos drawn at the origin covers, on every layer or only its gate head's."""
+    layout, cell = new_cell("extent")
+    device = narrow_mos(Canvas(layout, cell), "nmos", width, length)
+    return device.heads[0] if heads else cell.bbox()
 
 
 def pair(sizes):
@@ -135,18 +144,47 @@ def coarse_unit(sizes):
 
     drain_x = {"left": um(1.0), "right": width - um(1.0)}
 
-    # VDD rail and pull-ups M3, M4 in one NWell
+    # VDD rail and pull-ups M3, M4 in one NWell, drains outward
     ntap = tap(canvas, "ntap", db.Box(rule("NW.e"), rule("NW.e"), width - rule("NW.e"), rule("NW.e") + rail))
     vdd = canvas.box("Metal1", db.Box(0, ntap.bottom, width, ntap.top))
     pullup_bottom = ntap.top + rule("pSD.d1") + rule("pSD.i")
-    pullup_width = mos_width(sizes["pullup_length"], 1)
+    pullup_span = narrow_mos_width(sizes["pullup_length"])
     pullups = {}
     for side in ("left", "right"):
-        x = left_of(pullup_width, side, drain_x[side])
-        pullups[side] = mos(canvas, "pmos", sizes["pullup_width"], sizes["pullup_length"], 1,
-                            (x, pullup_bottom), heads=("top",), strip_metal=LANDING[0])
+        x = drain_x[side] - half_strip if side == "left" else drain_x[side] + half_strip - pullup_span
+        pullups[side] = narrow_mos(canvas, "pmos", sizes["pullup_width"], sizes["pullup_length"],
+                                   (x, pullup_bottom), drain=side)
     well_top = max(device.active.top for device in pullups.values()) + rule("NW.c")
     canvas.box("NWell", db.Box(0, 0, width, well_top))
+
+    # off-state divider legs M5 (BP1) and M6 (BP2) under the NWell, gates on VDD, on their own VSS rail
+    leg_span = narrow_mos_width(sizes["divider_length"])
+    upper_origin = (drain_x["left"] - half_strip, -NWELL_TO_ACTIV - narrow_extent(sizes["divider_width"],
+                                                                                  sizes["divider_length"]).top)
+    upper = narrow_mos(canvas, "nmos", sizes["divider_width"], sizes["divider_length"], upper_origin, drain="left")
+    upper_bottom = min(upper.active.bottom - rule("Gat.c"), min(strip.bottom for strip in upper.strips))
+    lower_top = narrow_extent(sizes["divider_width"], sizes["divider_length"], heads=True).top
+    lower = narrow_mos(canvas, "nmos", sizes["divider_width"], sizes["divider_length"],
+                       (drain_x["right"] + half_strip - leg_span, upper_bottom - ROW_GAP - lower_top), drain="right")
+    legs = {"left": upper, "right": lower}
+    lower_bottom = min(lower.active.bottom - rule("Gat.c") - rule("Gat.d"),
+                       min(strip.bottom for strip in lower.strips) - rule("M1.b"),
+                       lower.active.bottom - rule("pSD.c1") - rule("pSD.j"))
+    leg_tap = tap(canvas, "ptap", db.Box(um(0.20), lower_bottom - rail, width - um(0.20), lower_bottom))
+    leg_vss = canvas.box("Metal1", db.Box(0, leg_tap.bottom, width, leg_tap.top))
+    head = upper.heads[0]
+    canvas.box("Metal1", db.Box(head.left, head.top - um(0.05), head.left + um(0.30), vdd.top))
+    canvas.box("Metal1", column(lower.strips[0], leg_vss.top - um(0.05), lower.strips[0].top))
+    head = lower.heads[0]
+    tie_x = floor_grid((head.left + head.right) // 2)
+    tie = db.Box(tie_x, head.bottom, tie_x + um(0.30), head.top)
+    via_stack(canvas, "Metal1", "Metal2", tie)
+    via_stack(canvas, "Metal1", "Metal2", db.Box(tie.left, vdd.bottom, tie.right, vdd.top))
+    canvas.box("Metal2", db.Box(tie.left, tie.bottom, tie.right, vdd.top))
+    source = upper.strips[0]
+    foot = via_stack(canvas, "Metal1", "Metal2", source)
+    via_stack(canvas, "Metal1", "Metal2", column(source, leg_vss.bottom, leg_vss.top))
+    canvas.box("Metal2", column(source, leg_vss.bottom, foot.top))
 
     # VSS rail
     head_top = max(device.heads[0].top for device in pullups.values())
@@ -192,12 +230,18 @@ def coarse_unit(sizes):
             foot = db.Box(head.left, head.bottom, head.left + um(0.30), head.top)
         via_stack(canvas, "Metal1", "Metal2", foot)
         wire(canvas, "Metal2", (foot.center().x, foot.center().y), (spine_x, foot.center().y), metal_width("Metal2"))
-    spine = wire(canvas, "Metal2", (spine_x, 0), (spine_x, gate_y), um(0.30))
+    spine = wire(canvas, "Metal2", (spine_x, leg_vss.bottom), (spine_x, gate_y), um(0.30))
+
+    # both VSS rails joined at the left edge
+    joint = db.Box(um(0.10), leg_vss.bottom, um(0.40), vss.top)
+    for rail_box in (leg_vss, vss):
+        via_stack(canvas, "Metal1", "Metal2", db.Box(joint.left, rail_box.bottom, joint.right, rail_box.top))
+    canvas.box("Metal2", joint)
 
     # sources of the bias devices to the rails
     for side in ("left", "right"):
-        source = pullups[side].strips[1 if side == "left" else 0]
-        canvas.box("Metal1", column(source, vdd.top - um(0.05), source.top))
+        source = pullups[side].strips[0]
+        canvas.box("Metal1", column(source, vdd.bottom + um(0.05), source.top))
         source = pulldowns[side].strips[1 if side == "left" else 0]
         canvas.box("Metal1", column(source, vss.top - um(0.05), source.top))
 
@@ -215,11 +259,13 @@ def coarse_unit(sizes):
 
     # bias drains to BP1 and BP2 on Metal3
     for side, bar in (("left", bp1_bar), ("right", bp2_bar)):
-        up = pullups[side].strips[0 if side == "left" else 1]
+        up = pullups[side].strips[1]
+        leg = legs[side].strips[1]
         down = pulldowns[side].strips[0 if side == "left" else 1]
         via_stack(canvas, "Metal1", "Metal3", landing(up, "top"))
+        via_stack(canvas, "Metal1", "Metal3", landing(leg, "top"))
         foot = via_stack(canvas, "Metal1", "Metal3", landing(down, "bottom"))
-        wire(canvas, "Metal3", (drain_x[side], up.top - LANDING[1]), (drain_x[side], bar.top), line)
+        wire(canvas, "Metal3", (drain_x[side], leg.top - LANDING[1]), (drain_x[side], bar.top), line)
         if side == "right":
             canvas.box("Metal2", column(foot, foot.bottom, bar.top))
 
@@ -244,9 +290,12 @@ def coarse_unit(sizes):
         feed = db.Box(centre - um(1.0), cap.top.top - um(1.0), centre + um(1.0), top)
         canvas.box("TopMetal1", feed)
         pin(canvas, "TopMetal1", db.Box(feed.left, top - um(1.0), feed.right, top), name)
-    pin(canvas, "Metal2", db.Box(spine.left, 0, spine.right, um(0.50)), "B")
+    pin(canvas, "Metal2", db.Box(spine.left, spine.bottom, spine.right, spine.bottom + um(0.50)), "B")
     pin(canvas, "Metal1", vdd, "VDD")
     pin(canvas, "Metal1", vss, "VSS")
+
+    corner = cell.bbox().p1
+    cell.transform(db.Trans(-corner.x, -corner.y))
     return layout
 
 

@@ -338,3 +338,72 @@ def mim_cap(canvas, width, length, origin=(0, 0)):
         span += cut
     top = canvas.box("TopMetal1", span.enlarged(rule("TV1.d"), rule("TV1.d")))
     return MimCap(mim, bottom, top)
+
+
+def narrow_mos(canvas, kind, width, length, origin=(0, 0), drain="left"):
+    """One gate across a horizontal channel, down to Act.a wide, with contact pads at both ends.
+
+    The pads are at least one contact wide, so a channel narrower than that is drawn
+    as a dogbone. The gate poly keeps Gat.d from the pads and its contact bar lies
+    above the taller of channel and pad. `drain` names the pad that is the drain;
+    strips gives the Metal1 of source and drain in that order, heads the gate's.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"unknown transistor kind {kind!r}")
+    if drain not in ("left", "right"):
+        raise ValueError(f"the drain pad is left or right, not {drain!r}")
+    if length < rule("Gat.a"):
+        raise ValueError(f"gate length {length} dbu is under Gat.a")
+    if width < rule("Act.a"):
+        raise ValueError(f"channel width {width} dbu is under Act.a")
+
+    x0, y0 = origin
+    pad_width = strip_width()
+    pad_height = max(width, rule("Cnt.a") + 2 * rule("Cnt.c"))
+    middle = y0 + pad_height // 2
+    channel = db.Box(x0 + pad_width, middle - width // 2, x0 + pad_width + 2 * rule("Gat.d") + length,
+                     middle - width // 2 + width)
+    pads = [db.Box(x0, y0, x0 + pad_width, y0 + pad_height),
+            db.Box(channel.right, y0, channel.right + pad_width, y0 + pad_height)]
+    canvas.region("Activ", (db.Region(channel) + db.Region(pads[0]) + db.Region(pads[1])).merged())
+    gate = db.Box(channel.left + rule("Gat.d"), channel.bottom, channel.right - rule("Gat.d"), channel.top)
+    device = Mos(kind, width, length, db.Box(x0, y0, pads[1].right, y0 + pad_height))
+    device.gates.append(gate)
+
+    # gate poly and its contact bar above the pads
+    bar, cont = head_bar(pads[0].top, 1)
+    canvas.box("GatPoly", db.Box(gate.left, min(channel.bottom - rule("Gat.c"), pads[0].bottom), gate.right, bar[1]))
+    need = rule("Cnt.a") + 2 * rule("Cnt.d")
+    inset = rule("M1.b") + LANDING[0] // 2 - pad_width // 2 + rule("M1.c1")
+    left, right = gate.left + inset, gate.right - inset
+    if right - left < need:
+        left = centred(gate.left, gate.right, need)
+        right = left + need
+    canvas.box("GatPoly", db.Box(min(left, gate.left), bar[0], max(right, gate.right), bar[1]))
+    row = db.Box(left + rule("Cnt.d"), cont[0], right - rule("Cnt.d"), cont[1])
+    span = db.Box()
+    for cut in cut_array(canvas, "Cont", row, rule("Cnt.a"), rule("Cnt.b")):
+        span += cut
+    metal = db.Box(span.left - rule("M1.c1"), cont[0] - rule("M1.c1"), span.right + rule("M1.c1"), cont[1] + rule("M1.c1"))
+    device.heads.append(canvas.box("Metal1", lengthened(metal, area_rule("M1.d"), 1)))
+
+    # contact pads, source first
+    if drain == "left":
+        pads.reverse()
+    for pad in pads:
+        cuts = contacts(canvas, pad, rule("Cnt.c"))
+        span = db.Box()
+        for cut in cuts:
+            span += cut
+        strip = db.Box(pad.center().x - LANDING[0] // 2, span.bottom - rule("M1.c1"),
+                       pad.center().x - LANDING[0] // 2 + LANDING[0], span.top + rule("M1.c1"))
+        device.strips.append(canvas.box("Metal1", lengthened(strip, area_rule("M1.d"), -1)))
+
+    if kind == "pmos":
+        canvas.box("pSD", device.active.enlarged(rule("pSD.c"), rule("pSD.i")))
+        canvas.box("NWell", device.active.enlarged(rule("NW.c"), rule("NW.c")))
+    return device
+
+
+def narrow_mos_width(length):
+    return 2 * strip_width() + 2 * rule("Gat.d") + length

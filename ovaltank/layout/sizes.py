@@ -6,7 +6,8 @@ from .tech import um
 LENGTHS = {
     "pair": ("finger_width", "length"),
     "coarse_unit": ("mim_width", "mim_length", "switch_finger_width", "switch_length",
-                    "pulldown_width", "pulldown_length", "pullup_width", "pullup_length"),
+                    "pulldown_width", "pulldown_length", "pullup_width", "pullup_length",
+                    "divider_width", "divider_length"),
     "spiral": ("width", "spacing", "outer_diameter", "lead_length"),
 }
 COUNTS = {
