@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral build signoff clean
+.PHONY: all install test schematics views layout spiral build signoff clean coarse-unit-ac coarse-unit-voltages
 
 all: signoff
 
@@ -40,6 +40,16 @@ build: schematics layout spiral
 signoff: build
 	cat signoff/pending
 	signoff run signoff/vco10g.toml
+
+# the coarse unit alone, schematic and extracted
+build/extracted/vco10g_coarse_unit.spice: layout
+	signoff extract signoff/vco10g.toml vco10g_coarse_unit
+
+coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
+	$(PY) benches/coarse_unit/run.py ac
+
+coarse-unit-voltages: build/extracted/vco10g_coarse_unit.spice
+	$(PY) benches/coarse_unit/run.py voltages
 
 clean:
 	rm -rf build

@@ -101,12 +101,14 @@ def test_coarse_unit_devices_follow_the_design(path):
     unit = sizes.load(path)["coarse_unit"]
     layout = cells.build("vco10g_coarse_unit", sizes.load(path))
     gates = gates_by_net(layout)
-    assert set(gates) == {"B"}
+    assert set(gates) == {"B", "VDD"}
     drawn = sorted((box.width(), box.height()) for box in gates["B"])
     expected = sorted([(unit["switch_length"], unit["switch_finger_width"])] * unit["switch_fingers"]
                       + [(unit["pulldown_length"], unit["pulldown_width"])] * 2
                       + [(unit["pullup_length"], unit["pullup_width"])] * 2)
     assert drawn == expected
+    assert [(box.width(), box.height()) for box in gates["VDD"]] == [(unit["divider_length"],
+                                                                       unit["divider_width"])] * 2
     mims = [polygon.bbox() for polygon in region(layout, "MIM").each()]
     assert [(box.width(), box.height()) for box in mims] == [(unit["mim_width"], unit["mim_length"])] * 2
 

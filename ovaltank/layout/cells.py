@@ -132,7 +132,7 @@ def coarse_unit(sizes):
     layout, cell = new_cell("vco10g_coarse_unit")
     canvas = Canvas(layout, cell)
     plate = sizes["mim_width"] + 2 * rule("MIM.c")
-    plate_gap = um(0.30)
+    plate_gap = um(1.5)
     width = 2 * plate + 2 * plate_gap
     middle = floor_grid(width // 2)
     rail, line = RAIL, LINE

@@ -14,3 +14,5 @@ pulldown_width = 1.0
 pulldown_length = 0.13
 pullup_width = 0.5
 pullup_length = 1.0
+divider_width = 0.15
+divider_length = 10.0

@@ -16,6 +16,8 @@ pulldown_width = 1.5
 pulldown_length = 0.2
 pullup_width = 0.6
 pullup_length = 0.8
+divider_width = 0.15
+divider_length = 10.0
 
 [spiral]
 turns = 3
