@@ -9,8 +9,6 @@ import pytest
 from ovaltank.layout import cells, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models")
-CASES = Path(__file__).parent / "cases"
 
 
 def bench():
@@ -22,6 +20,7 @@ def bench():
 
 
 run = bench()
+KIT = run.KIT / "models"
 
 
 def cmim_constants():
