@@ -27,9 +27,9 @@ from ovaltank.kit import (
     LAYERS,
     MEASURED_TEMPERATURES,
     METAL_THICKNESS,
-    OVERLAP_CAPACITANCE,
+    OVERLAP,
     REFERENCE_TEMPERATURE,
-    SIDEWALL_CAPACITANCE,
+    SIDEWALL,
     SUBSTRATE_CAPACITANCE,
 )
 from ovaltank.resistance import Terminal, extract_resistance
@@ -144,8 +144,8 @@ def winding_capacitance(cell):
     dbu = cell.layout().dbu
     vias = _region(cell, "TopVia2")
     overlap = (top & under).not_interacting(vias)
-    total = OVERLAP_CAPACITANCE * overlap.area() * dbu**2
-    a, b = SIDEWALL_CAPACITANCE
+    total = OVERLAP["TopMetal2", "TopMetal1"] * overlap.area() * dbu**2
+    a, b = SIDEWALL["TopMetal2"]
     for pair in _facing(top, dbu):
         length = min(pair.first.length(), pair.second.length()) * dbu
         total += a / (pair.distance() * dbu + b) * length

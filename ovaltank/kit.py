@@ -292,18 +292,60 @@ CORNER_FACTORS: dict[str, CornerFactors] = {
 # sheet and via resistances above, in milliohm.
 CAPACITANCE_SOURCE = f"{MAGIC_EXTRACTION}, nominal section"
 
-# metal to substrate: area (aF/um^2) and perimeter (aF/um), defaultareacap
+# conductor to substrate: area (aF/um^2) and perimeter (aF/um), defaultareacap
 # and defaultperimeter
 SUBSTRATE_CAPACITANCE = {
+    "GatPoly": (87.433, 44.537),
+    "Metal1": (35.015, 39.585),
+    "Metal2": (18.180, 34.798),
+    "Metal3": (11.994, 31.352),
+    "Metal4": (8.948, 29.083),
     "TopMetal1": (5.649, 37.383),
     "TopMetal2": (3.233, 31.175),
 }
 
-# TopMetal2 over TopMetal1 in aF/um^2, defaultoverlap allm7 metal7 allm6 metal6
-OVERLAP_CAPACITANCE = 12.965
+# upper conductor over a lower one in aF/um^2, defaultoverlap; Diffusion is
+# alldifflvnonfet there
+OVERLAP = {
+    ("Metal1", "GatPoly"): 78.653,
+    ("Metal1", "Diffusion"): 58.168,
+    ("Metal2", "GatPoly"): 25.537,
+    ("Metal2", "Diffusion"): 22.916,
+    ("Metal2", "Metal1"): 67.225,
+    ("Metal3", "GatPoly"): 14.808,
+    ("Metal3", "Diffusion"): 13.887,
+    ("Metal3", "Metal1"): 23.122,
+    ("Metal3", "Metal2"): 67.225,
+    ("Metal4", "GatPoly"): 10.427,
+    ("Metal4", "Diffusion"): 9.962,
+    ("Metal4", "Metal1"): 13.962,
+    ("Metal4", "Metal2"): 23.122,
+    ("Metal4", "Metal3"): 67.225,
+    ("TopMetal2", "TopMetal1"): 12.965,
+}
 
-# TopMetal2 sidewall a / (spacing + b) in aF/um, defaultsidewall allm7 metal7
-SIDEWALL_CAPACITANCE = (227.323, 1.893)
+# sidewall coupling on one layer, a / (spacing + b) in aF per um of facing
+# length, defaultsidewall
+SIDEWALL = {
+    "GatPoly": (11.722, -0.023),
+    "Metal1": (28.735, -0.057),
+    "Metal2": (40.981, -0.033),
+    "Metal3": (37.679, -0.045),
+    "Metal4": (49.526, 0.004),
+    "TopMetal2": (227.323, 1.893),
+}
+
+# Magic's names of the conductors above
+MAGIC_CONDUCTORS = {
+    "GatPoly": "allpoly active",
+    "Diffusion": "alldifflvnonfet active",
+    "Metal1": "allm1 metal1",
+    "Metal2": "allm2 metal2",
+    "Metal3": "allm3 metal3",
+    "Metal4": "allm4 metal4",
+    "TopMetal1": "allm6 metal6",
+    "TopMetal2": "allm7 metal7",
+}
 
 
 # largest DC currents

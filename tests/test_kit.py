@@ -182,12 +182,16 @@ def test_capacitance_matches_magic_extraction():
         assert found, pattern
         return [float(v) for v in found[0] if v]
 
-    for name, magic in (("TopMetal1", "allm6 metal6"), ("TopMetal2", "allm7 metal7")):
-        area, perimeter = kit.SUBSTRATE_CAPACITANCE[name]
+    for name, (area, perimeter) in kit.SUBSTRATE_CAPACITANCE.items():
+        magic = kit.MAGIC_CONDUCTORS[name]
         assert figures(f"defaultareacap\\s+{magic}") == [area], name
         assert figures(f"defaultperimeter\\s+{magic}") == [perimeter], name
-    assert figures(r"defaultoverlap\s+allm7 metal7 allm6 metal6") == [kit.OVERLAP_CAPACITANCE]
-    assert figures(r"defaultsidewall\s+allm7 metal7") == list(kit.SIDEWALL_CAPACITANCE)
+    for (upper, lower), value in kit.OVERLAP.items():
+        pattern = f"defaultoverlap\\s+{kit.MAGIC_CONDUCTORS[upper]}\\s+{kit.MAGIC_CONDUCTORS[lower]}"
+        assert figures(pattern) == [value], (upper, lower)
+    for name, (a, b) in kit.SIDEWALL.items():
+        found = re.findall(rf"^\s*defaultsidewall\s+{kit.MAGIC_CONDUCTORS[name]}\s+([\d.]+)\s+(-?[\d.]+)\s*$", nominal, re.M)
+        assert [tuple(map(float, pair)) for pair in found[:1]] == [(a, b)], name
 
 
 # readers

@@ -14,44 +14,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ovaltank.kit import CAPACITANCE_SOURCE, OVERLAP, SIDEWALL
+from ovaltank.kit import SUBSTRATE_CAPACITANCE as SUBSTRATE
+
 from .primitives import DIODE_RECOGNITION, KIT_TEXT
 from .tech import LAYERS, PIN_DATATYPE, TEXT_DATATYPE
 
-CAPACITANCE_SOURCE = "libs.tech/magic/ihp-sg13g2-extract.tech, nominal section"
-
-# conductor to well or substrate: area (aF/um^2) and perimeter (aF/um)
-SUBSTRATE = {
-    "GatPoly": (87.433, 44.537),
-    "Metal1": (35.015, 39.585),
-    "Metal2": (18.180, 34.798),
-    "Metal3": (11.994, 31.352),
-    "Metal4": (8.948, 29.083),
-}
-# upper conductor over a lower one of another net (aF/um^2)
-OVERLAP = {
-    ("Metal1", "GatPoly"): 78.653,
-    ("Metal1", "Diffusion"): 58.168,
-    ("Metal2", "GatPoly"): 25.537,
-    ("Metal2", "Diffusion"): 22.916,
-    ("Metal2", "Metal1"): 67.225,
-    ("Metal3", "GatPoly"): 14.808,
-    ("Metal3", "Diffusion"): 13.887,
-    ("Metal3", "Metal1"): 23.122,
-    ("Metal3", "Metal2"): 67.225,
-    ("Metal4", "GatPoly"): 10.427,
-    ("Metal4", "Diffusion"): 9.962,
-    ("Metal4", "Metal1"): 13.962,
-    ("Metal4", "Metal2"): 23.122,
-    ("Metal4", "Metal3"): 67.225,
-}
-# sidewall coupling on one layer, a (aF) and b (um) of a / (spacing + b) per um of facing length
-SIDEWALL = {
-    "GatPoly": (11.722, -0.023),
-    "Metal1": (28.735, -0.057),
-    "Metal2": (40.981, -0.033),
-    "Metal3": (37.679, -0.045),
-    "Metal4": (49.526, 0.004),
-}
 SIDEWALL_REACH = 2.0
 
 CONDUCTORS = ("Diffusion", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4")
