@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac coarse-unit-voltages clean
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac coarse-unit-voltages unit-cell-netlists characterise unit-cells clean
 
 all: signoff
 
@@ -39,7 +39,7 @@ spiral: layout
 pair: layout
 	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_pair.gds --out build/pair/vco10g_pair.spice
 
-build: schematics layout spiral pair
+build: schematics layout spiral pair unit-cells
 
 signoff: build
 	cat signoff/pending
@@ -66,6 +66,20 @@ coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 
 coarse-unit-voltages: build/extracted/vco10g_coarse_unit.spice
 	$(PY) benches/coarse_unit/run.py voltages
+
+# the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
+# cell alone in ngspice, schematic and extracted, at the locked corners
+UNIT_CELLS := vco10g_coarse_unit vco10g_pair
+
+unit-cell-netlists: layout pair
+	for cell in $(UNIT_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+
+characterise: unit-cell-netlists
+	$(PY) -m ovaltank.cli characterise --out design/unit_cells.csv --about design/unit_cells.txt
+
+# a fresh table that [[rebuilt]] holds the committed one to
+unit-cells: unit-cell-netlists
+	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt
 
 clean:
 	rm -rf build

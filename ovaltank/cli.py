@@ -72,6 +72,19 @@ def voltages(arguments):
     return check.main(arguments.deck, arguments.raw, arguments.models, arguments.report, arguments.from_ns * 1e-9)
 
 
+def characterise(arguments):
+    from ovaltank import characterise as unit_cells
+
+    corners = unit_cells.corners(arguments.limits)
+    netlists = {"schematic": arguments.schematic, "extracted": arguments.extracted}
+    rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs)
+    files = {arguments.out: unit_cells.table_text(rows),
+             arguments.about: unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists)}
+    for path in place(files):
+        print(f"wrote {path}")
+    print(unit_cells.summary(rows))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovaltank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -103,6 +116,16 @@ def main(argv=None):
     command.add_argument("--from-ns", type=float, default=0.0, help="judge the run from this time on (default: all of it)")
     command.add_argument("--report", help="also write the table here")
     command.set_defaults(run=voltages)
+
+    command = commands.add_parser("characterise", help="run ngspice on each unit cell alone and write the unit-cell table")
+    command.add_argument("--schematic", default="netlist/{cell}.spice")
+    command.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    command.add_argument("--limits", default="signoff/vco10g.limits.toml")
+    command.add_argument("--runs", default="build/characterise/runs")
+    command.add_argument("--jobs", type=int, choices=(1, 2), default=2)
+    command.add_argument("--out", default="design/unit_cells.csv")
+    command.add_argument("--about", default="design/unit_cells.txt")
+    command.set_defaults(run=characterise)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,0 +1,365 @@
+"""The unit-cell table: each unit cell alone in ngspice, schematic and extracted, at the locked corners.
+
+Each run holds the cell's tank ports P and N (OUTP and OUTN of the pair) at VDD through two sources
+of 0.5 V each in antiphase, takes the bias at .op and then the differential admittance Y at each
+frequency of the table. Y is the mean of the current into P and the current out of N per volt between
+them, so C = Im(Y) / w is the capacitance between P and N and Q = Im(Y) / Re(Y). Pins that set the
+cell's state are held by sources of their own, whose currents are bias figures like the supply's.
+"""
+
+import csv
+import io
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "characterise" / "unit.cir.j2"
+FREQUENCIES_GHZ = (8.5, 10.0, 11.7)
+VIEWS = ("schematic", "extracted")
+COLUMNS = ("cell", "view", "corner", "state", "frequency_ghz", "c_diff_ff", "q", "i_vdd_ua", "bias")
+TIMEOUT = 600
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    cell: str
+    state: str
+    pins: dict
+    held: dict = field(default_factory=dict)
+    nodes: tuple = ()
+    about: str = ""
+
+
+# the cells of the table; the fine unit is one more pair of entries once it is drawn
+ENTRIES = (
+    Entry("vco10g_coarse_unit", "on", {"P": "p", "N": "n", "B": "b", "VDD": "vdd", "VSS": "0"},
+          held={"b": "vdd"}, nodes=("bp1", "bp2"), about="B at VDD, bit set"),
+    Entry("vco10g_coarse_unit", "off", {"P": "p", "N": "n", "B": "b", "VDD": "vdd", "VSS": "0"},
+          held={"b": "0"}, nodes=("bp1", "bp2"), about="B at 0 V, bit clear"),
+    Entry("vco10g_pair", "tail_off", {"OUTP": "p", "OUTN": "n", "TAIL": "tail", "VDD": "vdd", "VSS": "0"},
+          held={"tail": "vdd"},
+          about="TAIL held at VDD, so that gates, drains and sources of the pair all sit at VDD and it carries no "
+                "current; the running (large-signal) capacitance needs a transient and is not in this table"),
+)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    cap: str
+    res: str
+    dio: str
+    temp: float
+    vdd: float
+
+    def text(self):
+        return (f".lib cornerMOSlv.lib {self.mos}\n"
+                f".lib cornerCAP.lib {self.cap}\n"
+                f".lib cornerRES.lib {self.res}\n"
+                f".lib cornerDIO.lib {self.dio}\n"
+                f".temp {self.temp:g}\n"
+                f".param vdd={self.vdd:g}\n")
+
+
+def kit_models():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def sections(path):
+    if not Path(path).is_file():
+        raise CharacteriseError(f"no kit library at {path}")
+    return set(re.findall(r"(?im)^\.lib\s+(\S+)\s*$", Path(path).read_text()))
+
+
+def corners(limits, models=None, names=("tt", "slow_hot", "fast_cold")):
+    """The named corners of the locked limits file, each with the kit library sections it selects."""
+    models = Path(models or kit_models()) / "models"
+    try:
+        text = Path(limits).read_text()
+    except OSError:
+        raise CharacteriseError(f"no limits file at {limits}") from None
+    try:
+        found = {corner.get("name"): corner for corner in tomllib.loads(text).get("corner", [])}
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{limits}: {error}") from None
+    libraries = {"mos": models / "cornerMOSlv.lib", "cap": models / "cornerCAP.lib", "res": models / "cornerRES.lib",
+                 "dio": models / "cornerDIO.lib"}
+    available = {kind: sections(path) for kind, path in libraries.items()}
+    result = []
+    for name in names:
+        if name not in found:
+            raise CharacteriseError(f"{limits}: no corner {name}")
+        corner = found[name]
+        missing = [key for key in ("process", "cap", "res", "temp", "vdd") if key not in corner]
+        if missing:
+            raise CharacteriseError(f"{limits}: corner {name} has no {', '.join(missing)}")
+        # the kit's diode corners are tt, ss and ff only, and signoff takes tt for the skewed ones as here
+        diode = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
+        chosen = {"mos": f"mos_{corner['process']}", "cap": f"cap_{corner['cap']}", "res": f"res_{corner['res']}",
+                  "dio": f"dio_{diode}"}
+        for kind, section in chosen.items():
+            if section not in available[kind]:
+                raise CharacteriseError(f"corner {name}: no section {section} in {libraries[kind]}")
+        result.append(Corner(name, chosen["mos"], chosen["cap"], chosen["res"], chosen["dio"], float(corner["temp"]),
+                             float(corner["vdd"])))
+    return result
+
+
+def subcircuit_ports(path, cell):
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            for follow in lines[index + 1:]:
+                if not follow.startswith("+"):
+                    break
+                ports += follow[1:].split()
+            return ports
+    raise CharacteriseError(f"{path}: no .subckt {cell}")
+
+
+def frequency_name(ghz):
+    return f"{ghz:g}".replace(".", "p")
+
+
+def deck_text(entry, ports, corner):
+    unknown = [port for port in ports if port not in entry.pins]
+    if unknown:
+        raise CharacteriseError(f"{entry.cell} {entry.state}: no bench net for port {', '.join(unknown)}")
+    unused = [port for port in entry.pins if port not in ports]
+    if unused:
+        raise CharacteriseError(f"{entry.cell} {entry.state}: the netlist has no port {', '.join(unused)}")
+    template = jinja2.Template(BENCH.read_text(), trim_blocks=True, lstrip_blocks=True,
+                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    frequencies = [(frequency_name(ghz), f"{ghz:g}e9") for ghz in FREQUENCIES_GHZ]
+    return template.render(cell=entry.cell, state=entry.state, corner=corner.name, held=entry.held,
+                           nets=[entry.pins[port] for port in ports], nodes=entry.nodes, frequencies=frequencies)
+
+
+def figure_names(entry):
+    names = ["i_vdd_ua"] + [f"i_{net}_ua" for net in entry.held] + [f"v_{node}_v" for node in entry.nodes]
+    for ghz in FREQUENCIES_GHZ:
+        names += [f"c_diff_ff_{frequency_name(ghz)}", f"q_{frequency_name(ghz)}"]
+    return names
+
+
+def figures(text, names, run):
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", text)
+        if not found:
+            raise CharacteriseError(f"{run}: ngspice printed no {name}")
+        if len(found) > 1:
+            raise CharacteriseError(f"{run}: ngspice printed {name} {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise CharacteriseError(f"{run}: {name} is not a number: {found[0].strip()!r}") from None
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{run}: {name} is {value}")
+        if name.startswith(("c_diff_ff_", "q_")) and value <= 0:
+            raise CharacteriseError(f"{run}: {name} is {value:g}, where a passive cell gives a positive figure")
+        values[name] = value
+    return values
+
+
+def simulate(entry, view, netlist, corner, folder, models=None):
+    """The figures of one ngspice run of one entry, in its own folder."""
+    run = f"{entry.cell} {view} {corner.name} {entry.state}"
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"{run}: no netlist at {netlist}")
+    spiceinit = Path(models or kit_models()) / ".spiceinit"
+    if not spiceinit.is_file():
+        raise CharacteriseError(f"{run}: no kit .spiceinit at {spiceinit}")
+    deck = deck_text(entry, subcircuit_ports(netlist, entry.cell), corner)
+
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(netlist, folder / "cell.spice")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "corner.inc").write_text(corner.text())
+    (folder / "bench.cir").write_text(deck)
+
+    # the kit's .spiceinit reads $PDK, which other tools on this machine point elsewhere
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, env=env, capture_output=True,
+                                text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise CharacteriseError(f"{run}: ngspice is not on the path") from None
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{run}: ngspice ran past {TIMEOUT} s in {folder}") from None
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    errors = re.findall(r"(?im)^.*\berror\b.*$", log)
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise CharacteriseError(f"{run}: ngspice failed ({first}); see {folder / 'ngspice.log'}")
+    return figures(result.stdout, figure_names(entry), run)
+
+
+def fixed(value, decimals):
+    """The value to a fixed number of decimals, with no negative zero, so that leakage noise cannot flip a sign."""
+    text = f"{value:.{decimals}f}"
+    return text[1:] if float(text) == 0 and text.startswith("-") else text
+
+
+def rows_of(entry, view, corner, values):
+    # currents to 0.1 nA and voltages to 0.1 mV, which is far above the solver's noise and keeps rebuilds equal
+    bias = [f"i_{net}_ua={fixed(values[f'i_{net}_ua'], 4)}" for net in entry.held]
+    bias += [f"v_{node}_v={fixed(values[f'v_{node}_v'], 4)}" for node in entry.nodes]
+    return [{"cell": entry.cell, "view": view, "corner": corner.name, "state": entry.state,
+             "frequency_ghz": f"{ghz:g}", "c_diff_ff": fixed(values[f"c_diff_ff_{frequency_name(ghz)}"], 3),
+             "q": fixed(values[f"q_{frequency_name(ghz)}"], 2), "i_vdd_ua": fixed(values["i_vdd_ua"], 4),
+             "bias": " ".join(bias)} for ghz in FREQUENCIES_GHZ]
+
+
+def characterise(entries, corners, netlists, runs, jobs=2, models=None):
+    """Rows of the table for every entry, view and corner, in that order.
+
+    netlists maps each view to a path pattern with {cell}. Every run is made before the first failure
+    is raised, so that one bad netlist does not hide another.
+    """
+    if jobs not in (1, 2):
+        raise CharacteriseError(f"at most 2 ngspice runs at once, not {jobs}")
+    missing = [view for view in VIEWS if view not in netlists]
+    if missing:
+        raise CharacteriseError(f"no netlist pattern for the {', '.join(missing)} view")
+    plan = [(entry, view, corner) for entry in entries for view in VIEWS for corner in corners]
+
+    def one(item):
+        entry, view, corner = item
+        folder = Path(runs) / f"{entry.cell}-{view}-{corner.name}-{entry.state}"
+        try:
+            return simulate(entry, view, netlists[view].format(cell=entry.cell), corner, folder, models)
+        except CharacteriseError as error:
+            return error
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(one, plan))
+    failures = [str(result) for result in results if isinstance(result, CharacteriseError)]
+    if failures:
+        raise CharacteriseError("\n".join(failures))
+    rows = []
+    for (entry, view, corner), values in zip(plan, results):
+        rows += rows_of(entry, view, corner, values)
+    return rows
+
+
+def table_text(rows):
+    stream = io.StringIO()
+    writer = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(rows)
+    return stream.getvalue()
+
+
+def about_text(table, entries, corners, netlists):
+    lines = [f"generated by `ovaltank characterise` (make characterise) with {Path(table).name}; edit ovaltank/characterise.py "
+             "and benches/characterise/unit.cir.j2, not these files",
+             "",
+             "Each unit cell alone in ngspice, one thread per run: .op for the bias, then .ac at "
+             + ", ".join(f"{ghz:g}" for ghz in FREQUENCIES_GHZ) + " GHz with P and N (OUTP and OUTN) at VDD"
+             " and 0.5 V in antiphase on each.",
+             "c_diff_ff = Im(Y)/w and q = Im(Y)/Re(Y), where Y = (I into P - I into N)/2 per volt between P and N.",
+             "i_vdd_ua is the current into the VDD pin; bias holds the current into each held pin (i_NET_ua) and the"
+             " .op voltage of inner nets (v_NET_v).",
+             "",
+             "views: " + ", ".join(f"{view} {netlists[view]}" for view in VIEWS),
+             "corners (the locked corners of signoff/vco10g.limits.toml):"]
+    for corner in corners:
+        lines.append(f"  {corner.name}: {corner.mos} {corner.cap} {corner.res} {corner.dio}, {corner.temp:g} C, "
+                     f"VDD {corner.vdd:g} V")
+    lines.append("states:")
+    for entry in entries:
+        lines.append(f"  {entry.cell} {entry.state}: {entry.about}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_bias(text, where):
+    values = {}
+    for word in text.split():
+        name, equals, value = word.partition("=")
+        if not equals or not re.fullmatch(r"(i|v)_\w+_(ua|v)", name):
+            raise CharacteriseError(f"{where}: bias figure {word!r} is not NAME=VALUE")
+        values[name] = number(value, f"{where}: bias {name}")
+    return values
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharacteriseError(f"{where} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{where} is {value}")
+    return value
+
+
+def read_table(path):
+    """The rows of a unit-cell table, with numbers as floats and the bias as a dict; any bad field fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise CharacteriseError(f"no unit-cell table at {path}") from None
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, None)
+    if header != list(COLUMNS):
+        raise CharacteriseError(f"{path}: the header is {header}, not {list(COLUMNS)}")
+    rows, seen = [], set()
+    for line, fields in enumerate(reader, start=2):
+        if len(fields) != len(COLUMNS):
+            raise CharacteriseError(f"{path}:{line}: {len(fields)} fields, not {len(COLUMNS)}")
+        row = dict(zip(COLUMNS, fields))
+        for name in ("cell", "view", "corner", "state"):
+            if not row[name]:
+                raise CharacteriseError(f"{path}:{line}: {name} is empty")
+        for name in ("frequency_ghz", "c_diff_ff", "q", "i_vdd_ua"):
+            row[name] = number(row[name], f"{path}:{line}: {name}")
+        for name in ("c_diff_ff", "q"):
+            if row[name] <= 0:
+                raise CharacteriseError(f"{path}:{line}: {name} is {row[name]:g}, not positive")
+        row["bias"] = parse_bias(row["bias"], f"{path}:{line}")
+        key = (row["cell"], row["view"], row["corner"], row["state"], row["frequency_ghz"])
+        if key in seen:
+            raise CharacteriseError(f"{path}:{line}: a second row for {' '.join(map(str, key))}")
+        seen.add(key)
+        rows.append(row)
+    if not rows:
+        raise CharacteriseError(f"{path}: no rows")
+    return rows
+
+
+def lookup(rows, cell, view, corner, state, frequency_ghz):
+    for row in rows:
+        if (row["cell"], row["view"], row["corner"], row["state"]) == (cell, view, corner, state) \
+                and math.isclose(row["frequency_ghz"], frequency_ghz):
+            return row
+    raise CharacteriseError(f"no row for {cell} {view} {corner} {state} at {frequency_ghz:g} GHz")
+
+
+def summary(rows, frequency_ghz=FREQUENCIES_GHZ[0]):
+    lines = [f"at {frequency_ghz:g} GHz",
+             f"{'cell':20} {'view':10} {'corner':9} {'state':8} {'C fF':>8} {'Q':>8} {'I_VDD uA':>9}  bias"]
+    for row in rows:
+        if math.isclose(float(row["frequency_ghz"]), frequency_ghz):
+            lines.append(f"{row['cell']:20} {row['view']:10} {row['corner']:9} {row['state']:8} "
+                         f"{float(row['c_diff_ff']):8.3f} {float(row['q']):8.2f} {float(row['i_vdd_ua']):9.4f}  "
+                         f"{row['bias']}")
+    return "\n".join(lines)
