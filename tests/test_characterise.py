@@ -65,7 +65,13 @@ def test_hand_figures_of_the_mim():
     assert cap_section("cap_wcs") == pytest.approx(1.65e-15)
     assert cap_section("cap_bcs") == pytest.approx(1.35e-15)
     assert cmim_perimeter() == pytest.approx(40e-18)
-    assert drawn_mims() == [(5.8, 5.8), (5.8, 5.8)]
+
+    # the simulated schematic holds the same MIMs as the drawing that the hand figure takes
+    text = (ROOT / "netlist" / "vco10g_coarse_unit.spice").read_text()
+    netlist = [(float(width), float(length)) for width, length in re.findall(r"cap_cmim w=(\S+)u l=(\S+)u", text)]
+    assert len(netlist) == 2
+    for drawn, simulated in zip(sorted(drawn_mims()), sorted(netlist)):
+        assert drawn == pytest.approx(simulated)
 
 
 # the committed table
@@ -102,10 +108,37 @@ def test_a_run_of_the_schematic_gives_the_committed_rows(tmp_path):
     assert fresh == committed
 
 
+def test_set_bit_adds_capacitance_in_every_view_corner_and_frequency():
+    rows = unit_cells.read_table(TABLE)
+    for row in rows:
+        if (row["cell"], row["state"]) == ("vco10g_coarse_unit", "on"):
+            off = unit_cells.lookup(rows, row["cell"], row["view"], row["corner"], "off", row["frequency_ghz"])
+            assert row["c_diff_ff"] > 2 * off["c_diff_ff"]
+
+
 def test_pair_held_tail_carries_no_current():
     for row in unit_cells.read_table(TABLE):
         if row["cell"] == "vco10g_pair":
             assert abs(row["bias"]["i_tail_ua"]) < 1e-3
+
+
+# the bench's figures on ideal cases, series loss and shunt loss
+
+def ideal(nodes=()):
+    return unit_cells.Entry("characterise_rc", "only", {"P": "p", "N": "n", "VDD": "vdd", "VSS": "0"}, nodes=nodes)
+
+
+@pytest.mark.parametrize("case, nodes, capacitance, q", [
+    ("characterise_series_rc.spice", ("mid1",), 197.74, 9.362),
+    ("characterise_parallel_rc.spice", (), 100.0, 53.41),
+])
+def test_ideal_cells_give_their_hand_figures(tmp_path, case, nodes, capacitance, q):
+    values = unit_cells.simulate(ideal(nodes), "schematic", CASES / case, corner("tt"), tmp_path / "run")
+    assert values["c_diff_ff_8p5"] == pytest.approx(capacitance, rel=1e-3)
+    assert values["q_8p5"] == pytest.approx(q, rel=1e-3)
+    assert values["i_vdd_ua"] == 0
+    if nodes:
+        assert values["v_mid1_v"] == pytest.approx(1.2)
 
 
 # corners
