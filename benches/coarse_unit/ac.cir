@@ -20,8 +20,8 @@ xoff poff noff 0 vdd 0 vco10g_coarse_unit
 set num_threads=1
 ac lin 1 8.5g 8.5g
 let w = 2*pi*8.5e9
-let yon = -i(vpon)
-let yoff = -i(vpoff)
+let yon = (i(vnon) - i(vpon))/2
+let yoff = (i(vnoff) - i(vpoff))/2
 let c_on_ff = imag(yon)/w*1e15
 let c_off_ff = imag(yoff)/w*1e15
 let q_on = imag(yon)/real(yon)
