@@ -14,6 +14,9 @@ LINE = um(0.30)
 NWELL_TO_ACTIV = um(0.31)
 ROW_GAP = um(0.25)
 
+# Via1 on each end of a switch strip; one cut is 9 ohm, the largest part of a finger's feed
+FEED_CUTS = 3
+
 # Straps that carry the tail or a drain current: 4.5 mA at most, against 2 mA/um on Metal3 and Metal4
 # (ovaltank.layout.straps), so at least 2.25 um.
 TAIL_STRAP = um(2.50)
@@ -41,6 +44,18 @@ def column(box, bottom, top, width=None):
         return db.Box(box.left, bottom, box.right, top)
     left = box.center().x - floor_grid(width // 2)
     return db.Box(left, bottom, left + width, top)
+
+
+def feed_landing(strip, end, cuts=None):
+    """Metal1 at the `end` of a switch strip, long enough for `cuts` Via1 in a column."""
+    cuts = cuts or FEED_CUTS
+    length = cuts * rule("V1.a") + (cuts - 1) * rule("V1.b") + 2 * rule("V1.c1")
+    left = strip.center().x - floor_grid(LANDING[0] // 2)
+    if length > strip.height():
+        raise ValueError(f"a strip of {strip.height()} dbu has no room for {cuts} Via1")
+    if end == "top":
+        return db.Box(left, strip.top - length, left + LANDING[0], strip.top)
+    return db.Box(left, strip.bottom, left + LANDING[0], strip.bottom + length)
 
 
 def narrow_extent(width, length, heads=False):
@@ -265,16 +280,18 @@ def coarse_unit(sizes):
         source = pulldowns[side].strips[1 if side == "left" else 0]
         canvas.box("Metal1", column(source, vss.top - um(0.05), source.top))
 
-    # switch drains up to BP1, sources down to BP2, both on Metal2
-    bp1_bar = canvas.box("Metal2", db.Box(drain_x["left"] - line // 2, switch.active.top - um(0.10),
+    # switch drains up to BP1, sources down to BP2, both on Metal2, each strip through FEED_CUTS vias
+    feeds = {"top": [feed_landing(strip, "top") for strip in switch.drains],
+             "bottom": [feed_landing(strip, "bottom") for strip in switch.sources]}
+    bp1_bar = canvas.box("Metal2", db.Box(drain_x["left"] - line // 2, feeds["top"][0].bottom,
                                           switch.drains[-1].right + um(0.05), switch.active.top + um(0.90)))
-    for strip in switch.drains:
-        via_stack(canvas, "Metal1", "Metal2", landing(strip, "top"))
+    for box in feeds["top"]:
+        via_stack(canvas, "Metal1", "Metal2", box)
     bp2_top = min(head.bottom for head in (pulldowns["left"].heads[0], strap)) - metal_space("Metal2")
     bp2_bar = canvas.box("Metal2", db.Box(switch.sources[0].left - um(0.05), bp2_top - um(0.70),
                                           drain_x["right"] + line // 2, bp2_top))
-    for strip in switch.sources:
-        foot = via_stack(canvas, "Metal1", "Metal2", landing(strip, "bottom"))
+    for box in feeds["bottom"]:
+        foot = via_stack(canvas, "Metal1", "Metal2", box)
         canvas.box("Metal2", column(foot, bp2_bar.bottom, foot.top))
 
     # bias drains to BP1 and BP2 on Metal3
