@@ -281,30 +281,23 @@ def coarse_unit(sizes):
         canvas.box("Metal1", column(source, vss.top - um(0.05), source.top))
 
     # switch drains up to BP1, sources down to BP2, both on Metal2, each strip through FEED_CUTS vias
+    # The BP1 bar stays above the Activ and takes the drains on columns, so no BP1 metal lies over a source strip.
     feeds = {"top": [feed_landing(strip, "top") for strip in switch.drains],
              "bottom": [feed_landing(strip, "bottom") for strip in switch.sources]}
-    bp1_bar = canvas.box("Metal2", db.Box(drain_x["left"] - line // 2, feeds["top"][0].bottom,
-                                          switch.drains[-1].right + um(0.05), switch.active.top + um(0.90)))
+    bp1_bottom = switch.active.top + um(0.10)
+    bp1_bar = canvas.box("Metal2", db.Box(drain_x["left"] - line // 2, bp1_bottom,
+                                          switch.drains[-1].right + um(0.05), bp1_bottom + um(0.80)))
     for box in feeds["top"]:
-        via_stack(canvas, "Metal1", "Metal2", box)
+        foot = via_stack(canvas, "Metal1", "Metal2", box)
+        canvas.box("Metal2", column(foot, foot.bottom, bp1_bar.bottom + um(0.10)))
+    # BP2 climbs past the switch in a riser two um wide, with as many cuts on each level as fit
+    riser = db.Box(switch.active.right + um(0.40), 0, switch.active.right + um(2.40), 0)
     bp2_top = min(head.bottom for head in (pulldowns["left"].heads[0], strap)) - metal_space("Metal2")
     bp2_bar = canvas.box("Metal2", db.Box(switch.sources[0].left - um(0.05), bp2_top - um(0.70),
-                                          drain_x["right"] + line // 2, bp2_top))
+                                          riser.right, bp2_top))
     for box in feeds["bottom"]:
         foot = via_stack(canvas, "Metal1", "Metal2", box)
         canvas.box("Metal2", column(foot, bp2_bar.bottom, foot.top))
-
-    # bias drains to BP1 and BP2 on Metal3
-    for side, bar in (("left", bp1_bar), ("right", bp2_bar)):
-        up = pullups[side].strips[1]
-        leg = legs[side].strips[1]
-        down = pulldowns[side].strips[0 if side == "left" else 1]
-        via_stack(canvas, "Metal1", "Metal3", landing(up, "top"))
-        via_stack(canvas, "Metal1", "Metal3", landing(leg, "top"))
-        foot = via_stack(canvas, "Metal1", "Metal3", landing(down, "bottom"))
-        wire(canvas, "Metal3", (drain_x[side], leg.top - LANDING[1]), (drain_x[side], bar.top), line)
-        if side == "right":
-            canvas.box("Metal2", column(foot, foot.bottom, bar.top))
 
     # capacitors over the switch, half a plate gap in from each side so that units abut
     plate_bottom = bp1_bar.bottom - um(0.10)
@@ -314,11 +307,24 @@ def coarse_unit(sizes):
                             (left + rule("MIM.c"), plate_bottom + rule("MIM.c"))))
     via_stack(canvas, "Metal2", "Metal5", db.Box(bp1_bar.left, bp1_bar.bottom, switch.active.left - um(0.40),
                                                  bp1_bar.top))
-    riser = db.Box(switch.active.right + um(0.40), bp2_bar.bottom, switch.active.right + um(1.40),
-                   bp1_bar.top)
+    riser = db.Box(riser.left, bp2_bar.bottom, riser.right, plate_bottom + um(2.00))
     via_stack(canvas, "Metal2", "Metal3", db.Box(riser.left, bp2_bar.bottom, riser.right, bp2_bar.top))
     via_stack(canvas, "Metal3", "Metal4", riser)
     via_stack(canvas, "Metal4", "Metal5", db.Box(riser.left, plate_bottom + um(0.10), riser.right, riser.top))
+
+    # bias drains to BP1 and BP2 on Metal3, the right ones straight up into the bottom plate of C2
+    for side in ("left", "right"):
+        up = pullups[side].strips[1]
+        leg = legs[side].strips[1]
+        down = pulldowns[side].strips[0 if side == "left" else 1]
+        via_stack(canvas, "Metal1", "Metal3", landing(up, "top"))
+        via_stack(canvas, "Metal1", "Metal3", landing(leg, "top"))
+        via_stack(canvas, "Metal1", "Metal3", landing(down, "bottom"))
+        top = bp1_bar.top if side == "left" else plate_bottom + um(1.20)
+        wire(canvas, "Metal3", (drain_x[side], leg.top - LANDING[1]), (drain_x[side], top), line)
+        if side == "right":
+            via_stack(canvas, "Metal3", "Metal5", db.Box(drain_x[side] - line // 2 - um(0.35), plate_bottom + um(0.20),
+                                                         drain_x[side] + line // 2, top))
 
     # ports
     top = caps[0].bottom.top
