@@ -110,7 +110,7 @@ def test_coarse_unit_devices_follow_the_design(path):
                       + [(unit["pullup_length"], unit["pullup_width"])] * 2)
     assert drawn == expected
     assert [(box.width(), box.height()) for box in gates["VDD"]] == [(unit["divider_length"],
-                                                                       unit["divider_width"])] * 2
+                                                                       unit["divider_width"])] * 2 * unit["divider_segments"]
     mims = [polygon.bbox() for polygon in region(layout, "MIM").each()]
     assert [(box.width(), box.height()) for box in mims] == [(unit["mim_width"], unit["mim_length"])] * 2
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isolbox_marker, landing, mim_cap, mos,
-                         mos_width, narrow_mos, narrow_mos_width, pin, ring_region, strip_width, tap, via_stack, wire)
+                         mos_width, narrow_mos, narrow_mos_width, narrow_stack, narrow_stack_width, pin, ring_region, strip_width, tap, via_stack, wire)
 from .spiral import spiral
 from .tech import DBU, LAYERS, metal_space, metal_width, rule, um
 
@@ -58,10 +58,10 @@ def feed_landing(strip, end, cuts=None):
     return db.Box(left, strip.bottom, left + LANDING[0], strip.bottom + length)
 
 
-def narrow_extent(width, length, heads=False):
-    """Box that a narrow nmos drawn at the origin covers, on every layer or only its gate head's."""
+def narrow_extent(width, length, heads=False, segments=1):
+    """Box that a narrow nmos stack drawn at the origin covers, on every layer or only its gate head's."""
     layout, cell = new_cell("extent")
-    device = narrow_mos(Canvas(layout, cell), "nmos", width, length)
+    device = narrow_stack(Canvas(layout, cell), "nmos", width, length, segments)
     return device.heads[0] if heads else cell.bbox()
 
 
@@ -192,15 +192,16 @@ def coarse_unit(sizes):
     well_top = max(device.active.top for device in pullups.values()) + rule("NW.c")
     canvas.box("NWell", db.Box(0, 0, width, well_top))
 
-    # off-state divider legs M5 (BP1) and M6 (BP2) under the NWell, gates on VDD, on their own VSS rail
-    leg_span = narrow_mos_width(sizes["divider_length"])
-    upper_origin = (drain_x["left"] - half_strip, -NWELL_TO_ACTIV - narrow_extent(sizes["divider_width"],
-                                                                                  sizes["divider_length"]).top)
-    upper = narrow_mos(canvas, "nmos", sizes["divider_width"], sizes["divider_length"], upper_origin, drain="left")
+    # off-state divider legs under the NWell, each a stack of short gates on VDD, on their own VSS rail
+    divider = (sizes["divider_width"], sizes["divider_length"])
+    segments = sizes["divider_segments"]
+    leg_span = narrow_stack_width(sizes["divider_length"], segments)
+    upper_origin = (drain_x["left"] - half_strip, -NWELL_TO_ACTIV - narrow_extent(*divider, segments=segments).top)
+    upper = narrow_stack(canvas, "nmos", *divider, segments, upper_origin, drain="left")
     upper_bottom = min(upper.active.bottom - rule("Gat.c"), min(strip.bottom for strip in upper.strips))
-    lower_top = narrow_extent(sizes["divider_width"], sizes["divider_length"], heads=True).top
-    lower = narrow_mos(canvas, "nmos", sizes["divider_width"], sizes["divider_length"],
-                       (drain_x["right"] + half_strip - leg_span, upper_bottom - ROW_GAP - lower_top), drain="right")
+    lower_top = narrow_extent(*divider, heads=True, segments=segments).top
+    lower = narrow_stack(canvas, "nmos", *divider, segments,
+                         (drain_x["right"] + half_strip - leg_span, upper_bottom - ROW_GAP - lower_top), drain="right")
     legs = {"left": upper, "right": lower}
     lower_bottom = min(lower.active.bottom - rule("Gat.c") - rule("Gat.d"),
                        min(strip.bottom for strip in lower.strips) - rule("M1.b"),

@@ -427,3 +427,77 @@ def narrow_mos(canvas, kind, width, length, origin=(0, 0), drain="left"):
 
 def narrow_mos_width(length):
     return 2 * strip_width() + 2 * rule("Gat.d") + length
+
+
+def narrow_stack(canvas, kind, width, length, segments, origin=(0, 0), drain="left"):
+    """`segments` gates of `length` in series across one narrow channel, joined by one contact bar above.
+
+    Drawn as narrow_mos, with the channel split into gates Gat.b apart; the diffusion between
+    two gates has no contact. A stack of short gates keeps a long device's gate capacitance
+    off its drain in a quasi-static model, where one long gate puts about half of it there.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"unknown transistor kind {kind!r}")
+    if drain not in ("left", "right"):
+        raise ValueError(f"the drain pad is left or right, not {drain!r}")
+    if segments < 1:
+        raise ValueError(f"a stack needs a gate, not {segments}")
+    if length < rule("Gat.a"):
+        raise ValueError(f"gate length {length} dbu is under Gat.a")
+    if width < rule("Act.a"):
+        raise ValueError(f"channel width {width} dbu is under Act.a")
+
+    x0, y0 = origin
+    pad_width = strip_width()
+    pad_height = max(width, rule("Cnt.a") + 2 * rule("Cnt.c"))
+    middle = y0 + pad_height // 2
+    span = segments * length + (segments - 1) * rule("Gat.b")
+    channel = db.Box(x0 + pad_width, middle - width // 2, x0 + pad_width + 2 * rule("Gat.d") + span,
+                     middle - width // 2 + width)
+    pads = [db.Box(x0, y0, x0 + pad_width, y0 + pad_height),
+            db.Box(channel.right, y0, channel.right + pad_width, y0 + pad_height)]
+    canvas.region("Activ", (db.Region(channel) + db.Region(pads[0]) + db.Region(pads[1])).merged())
+    device = Mos(kind, width, length, db.Box(x0, y0, pads[1].right, y0 + pad_height))
+
+    # gates and their contact bar above the pads
+    bar, cont = head_bar(pads[0].top, 1)
+    for index in range(segments):
+        left = channel.left + rule("Gat.d") + index * (length + rule("Gat.b"))
+        gate = db.Box(left, channel.bottom, left + length, channel.top)
+        device.gates.append(gate)
+        canvas.box("GatPoly", db.Box(gate.left, min(channel.bottom - rule("Gat.c"), pads[0].bottom), gate.right,
+                                     bar[1]))
+    first, last = device.gates[0], device.gates[-1]
+    need = rule("Cnt.a") + 2 * rule("Cnt.d")
+    inset = rule("M1.b") + LANDING[0] // 2 - pad_width // 2 + rule("M1.c1")
+    left, right = first.left + inset, last.right - inset
+    if right - left < need:
+        left = centred(first.left, last.right, need)
+        right = left + need
+    canvas.box("GatPoly", db.Box(min(left, first.left), bar[0], max(right, last.right), bar[1]))
+    row = db.Box(left + rule("Cnt.d"), cont[0], right - rule("Cnt.d"), cont[1])
+    cuts = db.Box()
+    for cut in cut_array(canvas, "Cont", row, rule("Cnt.a"), rule("Cnt.b")):
+        cuts += cut
+    metal = db.Box(cuts.left - rule("M1.c1"), cont[0] - rule("M1.c1"), cuts.right + rule("M1.c1"), cont[1] + rule("M1.c1"))
+    device.heads.append(canvas.box("Metal1", lengthened(metal, area_rule("M1.d"), 1)))
+
+    # contact pads, source first
+    if drain == "left":
+        pads.reverse()
+    for pad in pads:
+        found = db.Box()
+        for cut in contacts(canvas, pad, rule("Cnt.c")):
+            found += cut
+        strip = db.Box(pad.center().x - LANDING[0] // 2, found.bottom - rule("M1.c1"),
+                       pad.center().x - LANDING[0] // 2 + LANDING[0], found.top + rule("M1.c1"))
+        device.strips.append(canvas.box("Metal1", lengthened(strip, area_rule("M1.d"), -1)))
+
+    if kind == "pmos":
+        canvas.box("pSD", device.active.enlarged(rule("pSD.c"), rule("pSD.i")))
+        canvas.box("NWell", device.active.enlarged(rule("NW.c"), rule("NW.c")))
+    return device
+
+
+def narrow_stack_width(length, segments):
+    return 2 * strip_width() + 2 * rule("Gat.d") + segments * length + (segments - 1) * rule("Gat.b")

@@ -15,7 +15,7 @@ LENGTHS = {
 }
 COUNTS = {
     "pair": ("fingers",),
-    "coarse_unit": ("switch_fingers",),
+    "coarse_unit": ("switch_fingers", "divider_segments"),
     "spiral": ("turns",),
 }
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")

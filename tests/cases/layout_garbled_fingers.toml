@@ -16,4 +16,5 @@ pulldown_length = 0.13
 pullup_width = 0.5
 pullup_length = 1.0
 divider_width = 0.15
-divider_length = 10.0
+divider_length = 2.5
+divider_segments = 4

@@ -17,7 +17,8 @@ pulldown_length = 0.2
 pullup_width = 0.6
 pullup_length = 0.8
 divider_width = 0.3
-divider_length = 6.0
+divider_length = 3.0
+divider_segments = 2
 
 [spiral]
 turns = 2

@@ -17,7 +17,8 @@ pulldown_length = 0.2
 pullup_width = 0.6
 pullup_length = 0.8
 divider_width = 0.15
-divider_length = 10.0
+divider_length = 2.5
+divider_segments = 4
 
 [spiral]
 turns = 3
