@@ -8,7 +8,7 @@ import pytest
 from ovaltank.layout import cells, sizes
 from ovaltank.layout.__main__ import main
 from ovaltank.layout.primitives import Canvas, mim_cap, via_stack
-from ovaltank.layout.tech import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, rule
+from ovaltank.layout.tech import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, rule, um
 
 DESIGN = "design/vco10g.toml"
 CASES = Path(__file__).parent / "cases"
@@ -315,3 +315,31 @@ def test_pair_extraction_refuses_a_well_without_its_isolbox_marker(tmp_path):
     layout.write(str(gds))
     with pytest.raises(ExtractionError, match="no isolbox marker"):
         extract(gds, "vco10g_pair", ["OUTP", "OUTN", "TAIL", "VDD", "VSS"])
+
+
+def label_nets(layout):
+    """Net of each port label of the drawn cell, joined through the wiring from GatPoly to TopMetal1."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.top_cell(), []))
+    stack = STACK
+    layers = {name: extractor.make_layer(layer(layout, name), name) for name in stack}
+    for name in stack:
+        extractor.connect(layers[name])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+    nets = {}
+    for name in METALS[:6]:
+        for shape in layout.top_cell().shapes(layer(layout, name, TEXT_DATATYPE)).each():
+            if shape.is_text():
+                net = extractor.probe_net(layers[name], shape.text.trans.disp)
+                nets[shape.text.string] = net.cluster_id if net else None
+    return nets
+
+
+# a plate gap of 2.0 um once put the divider's VDD tie on its VSS column; MIMs of 6.5 um gave the same widths
+@pytest.mark.parametrize("mim", [5.8, 6.3, 6.5, 7.0])
+def test_coarse_unit_keeps_its_supplies_apart_at_any_width(design, mim):
+    sized = {**design, "coarse_unit": {**design["coarse_unit"], "mim_width": um(mim), "mim_length": um(mim)}}
+    nets = label_nets(cells.build("vco10g_coarse_unit", sized))
+    assert set(nets) == {"P", "N", "B", "VDD", "VSS"}
+    assert len(set(nets.values())) == 5

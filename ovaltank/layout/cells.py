@@ -211,13 +211,23 @@ def coarse_unit(sizes):
     head = upper.heads[0]
     canvas.box("Metal1", db.Box(head.left, head.top - um(0.05), head.left + um(0.30), vdd.top))
     canvas.box("Metal1", column(lower.strips[0], leg_vss.top - um(0.05), lower.strips[0].top))
+
+    # The lower leg's VDD tie and the upper leg's VSS column both run up on Metal2; a tie in the middle of
+    # the head lands on the column for some cell widths (a plate gap of 2.0 um), which shorts VDD to VSS.
+    source = upper.strips[0]
     head = lower.heads[0]
+    tie_width = um(0.30)
+    clearance = metal_space("Metal2")
     tie_x = floor_grid((head.left + head.right) // 2)
-    tie = db.Box(tie_x, head.bottom, tie_x + um(0.30), head.top)
+    if tie_x < source.right + clearance and tie_x + tie_width > source.left - clearance:
+        tie_x = floor_grid(source.left - clearance - tie_width)
+    if tie_x < head.left or tie_x + tie_width > head.right:
+        raise ValueError("the lower divider leg's VDD tie has no room on its gate head clear of the upper leg's "
+                         "VSS column")
+    tie = db.Box(tie_x, head.bottom, tie_x + tie_width, head.top)
     via_stack(canvas, "Metal1", "Metal2", tie)
     via_stack(canvas, "Metal1", "Metal2", db.Box(tie.left, vdd.bottom, tie.right, vdd.top))
     canvas.box("Metal2", db.Box(tie.left, tie.bottom, tie.right, vdd.top))
-    source = upper.strips[0]
     foot = via_stack(canvas, "Metal1", "Metal2", source)
     via_stack(canvas, "Metal1", "Metal2", column(source, leg_vss.bottom, leg_vss.top))
     canvas.box("Metal2", column(source, leg_vss.bottom, foot.top))
