@@ -26,9 +26,9 @@ off and the plates follow the tank swing through the MIM.
    * - M3, M4
      - sg13_lv_pmos, 0.15 um / 2.5 um
      - upper legs of the off-state divider, gate on B
-   * - M5, M6
-     - sg13_lv_nmos, 0.15 um / 10 um
-     - lower legs of the off-state divider, gate on VDD
+   * - M5 to M8, M9 to M12
+     - sg13_lv_nmos, 0.15 um / 2.5 um, four in series per plate
+     - lower legs of the off-state divider, gates on VDD
 
 Off-state bias
 --------------
@@ -37,17 +37,23 @@ An off plate swings by about 0.4 to 0.5 V around its bias at the fast_cold
 tank swing. Held at VDD, as the unit first was, it peaked at 1.71 V and broke
 the model card's 1.6 V on M0, M1 and M2, and forward-biased the pull-ups'
 drain junctions. Each plate is now biased near VDD/2 by a divider of two
-long, narrow devices. M3 (gate on B) pulls up, M5 (gate on VDD, always on)
-pulls down, and both sit near the edge of saturation, so the rectified
+long, narrow devices. M3 (gate on B) pulls up, the stack M5 to M8 (gates on
+VDD, always on) pulls down, and both sit near the edge of saturation, so the rectified
 currents of the swing nearly cancel. The bias is 0.634 V at tt, 0.640 V at
-slow_hot and 0.653 V at fast_cold in a DC run of one divider alone. The
-channel width of 0.15 um keeps the added off capacitance near 0.9 fF per unit
-differential. The devices are drawn as dogbones by narrow_mos in
-ovaltank/layout/primitives.py.
+slow_hot and 0.653 V at fast_cold in a DC run of one divider alone, with the
+lower leg drawn then as one gate of 10 um. The lower leg is now four gates of
+2.5 um in series. In the quasi-static device model a single long gate in its
+linear region puts about half of its gate capacitance on the drain (cgd of
+4.2 fF in an operating point at tt), and the stack keeps all but the first
+gate's share off the plate. The stack lowered the schematic C off from 7.00 fF
+to 6.38 fF at tt. The pull-ups are drawn as dogbones by narrow_mos and the
+stacks by narrow_stack, both in ovaltank/layout/primitives.py.
 
 The cost is a static current of 3.4 uA per plate at fast_cold and 2.1 uA at
 tt in the off state only, that is 6.8 uA per off unit at fast_cold, and 0.9 fF
-of off capacitance. The bias depends on the current ratio of M3 and M5, and a
+of off capacitance. The stack lowers the Q of an off unit to about 100 at tt
+in the schematic, which costs the tank little against the on units' Q near 20.
+The bias depends on the current ratio of M3 and the lower stack, and a
 shift of 10 % in that ratio moves it by about 70 mV. No mismatch run was made.
 
 Voltages
@@ -85,16 +91,50 @@ is doc/coarse_unit_voltages.txt.
      - -0.037 V (plates at VSS, not judged)
 
 In the schematic the off plate BP1 swings from 0.16 V to 1.15 V, so M0's VGD
-is 1.146 V against 1.71 V before.
+is 1.146 V against 1.71 V before. The table above was taken with the lower
+legs drawn as one gate of 10 um.
+
+After the redraw with the stacked legs, ``make voltages`` (benches/voltages,
+10 ns at the same case swing, judged from 8 ns) gives the figures below. In
+the off state M0's VGD and VDB peak at 1.160 V in the schematic.
+
+.. list-table:: make voltages after the redraw, coarse unit
+   :header-rows: 1
+   :widths: 22 22 20 36
+
+   * - bench
+     - netlist
+     - limited pairs
+     - least margin
+   * - B at 0 V
+     - schematic
+     - 78, none past
+     - 0.340 V (M3 VGS)
+   * - B at 0 V
+     - extracted
+     - 120, none past
+     - 0.339 V (VGS of a pull-up)
+   * - B at VDD
+     - schematic
+     - 78, none past
+     - 0.314 V (M0 VGD)
+   * - B at VDD
+     - extracted
+     - 120, none past
+     - 0.307 V (VDB of a pull-up)
 
 Capacitance and Q
 -----------------
 
 ``make coarse-unit-ac`` runs a differential .ac at 8.5 GHz with the common
-mode at VDD on both netlists at tt and slow_hot. Its table is
-doc/coarse_unit_ac.txt.
+mode at VDD on both netlists at tt and slow_hot. It drives P and N in
+antiphase and takes the unit's differential admittance from the difference of
+the two port currents, so that an unsymmetrical parasitic on the BP2 side
+counts as much as one on the BP1 side. The bench first read the P current
+alone, which gave 10.11 fF off and a ratio of 2.62 for the drawing that now
+reads 10.37 fF and 2.55. Its table is doc/coarse_unit_ac.txt.
 
-.. list-table:: Unit at 8.5 GHz (make coarse-unit-ac)
+.. list-table:: Unit at 8.5 GHz (make coarse-unit-ac, drawn now)
    :header-rows: 1
    :widths: 16 14 12 12 10 10
 
@@ -106,64 +146,196 @@ doc/coarse_unit_ac.txt.
      - Q on
    * - schematic
      - tt
-     - 25.64 fF
-     - 6.88 fF
-     - 3.73
-     - 27.5
+     - 25.65 fF
+     - 6.38 fF
+     - 4.02
+     - 27.7
    * - schematic
      - slow_hot
-     - 28.10 fF
-     - 6.99 fF
-     - 4.02
-     - 18.3
+     - 28.11 fF
+     - 6.53 fF
+     - 4.30
+     - 18.4
    * - extracted
      - tt
      - 26.48 fF
-     - 10.11 fF
-     - 2.62
-     - 19.8
+     - 10.03 fF
+     - 2.64
+     - 22.7
    * - extracted
      - slow_hot
-     - 28.89 fF
-     - 10.42 fF
-     - 2.77
-     - 14.2
+     - 28.92 fF
+     - 10.38 fF
+     - 2.78
+     - 15.9
 
-The extracted unit does not reach the plan's ratio of 3.4 or its Q near 23.
-The recorded attempts are below, each with the extracted figures at tt.
+The extracted unit does not reach the plan's ratio of 3.4, and its Q of 22.7
+at tt is just short of 23.
 
-.. list-table:: Attempts
+Where the off capacitance and the on loss come from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the .ac bench run on copies of the extracted
+netlist with one group of wiring capacitors removed or one net's wire
+resistors shorted, at tt.
+
+In the schematic the off capacitance is set by the switch. At the off bias
+each of its terminals carries 9.3 fF of gate overlap and 4.4 fF of junction at
+tt (operating point of the 24 um device), and its on resistance is 26.8 ohm,
+so Ron times Coff is 0.37 ps. At ss and 125 C the same figures are 36.8 ohm
+and 13.9 fF, that is 0.51 ps. These agree with the plan's 0.36 ps and 0.52 ps.
+
+With every wiring capacitor removed, the extracted unit reads 7.41 fF off
+against 7.00 fF for the schematic it was drawn from, so the drawn devices add
+about 0.4 fF and the wiring the rest, about 3 fF of differential off
+capacitance. A ratio of 3.4 at the present on capacitance needs C off below
+7.8 fF, which leaves the wiring well under 1 fF. Each femtofarad from a plate
+to an AC ground adds about 0.13 fF to C off, and each femtofarad between BP1
+and BP2 about 0.42 fF. Before the redraw the largest terms were 2.90 fF from BP1
+to BP2 (removing it lowered C off by 1.21 fF), about 3 fF from each plate to VSS
+(0.32 fF each) and 2.16 fF from B to BP2 (0.20 fF).
+
+The on loss is the switch's own Ron plus the feed. With every wire resistor of
+BP1, BP2, VSS, B and VDD shorted the extracted Q is 28.1, the schematic's.
+Before the redraw each switch strip reached its Metal2 through one Via1 of
+9 ohm, which made 11 to 12 ohm per strip, and BP2 climbed to its plate through
+a riser 1 um wide that the extraction gave 5.5 ohm.
+
+Attempts
+~~~~~~~~
+
+Each attempt below was extracted with ``signoff extract`` and measured with
+the differential bench. Every drawing listed passed drc and lvs in
+``signoff run signoff/vco10g.toml --only drc,lvs,pex -j 2``.
+
+.. list-table:: Extracted unit, tt and slow_hot
    :header-rows: 1
-   :widths: 50 16 16 18
+   :widths: 40 10 10 8 8 10 8 8
 
    * - layout
+     - C on tt
+     - C off tt
+     - ratio tt
+     - Q tt
+     - C off slow_hot
+     - ratio slow_hot
+     - Q slow_hot
+   * - plate gap 1.5 um, start of this work
+     - 26.44 fF
+     - 10.37 fF
+     - 2.55
+     - 19.1
+     - 10.71 fF
+     - 2.69
+     - 13.9
+   * - 1, three Via1 at the end of each switch strip
+     - 26.47 fF
+     - 10.61 fF
+     - 2.49
+     - 22.0
+     - 10.96 fF
+     - 2.64
+     - 15.5
+   * - 2a, BP1 bar off the source strips, BP2 bar ended at its riser, right
+       bias devices straight into C2
+     - 26.45 fF
+     - 10.42 fF
+     - 2.54
+     - 20.6
+     - 10.76 fF
+     - 2.68
+     - 14.8
+   * - 2b, as 2a with the BP2 riser 2 um wide and reaching 2 um into C2
+     - 26.47 fF
+     - 10.47 fF
+     - 2.53
+     - 22.7
+     - 10.82 fF
+     - 2.67
+     - 15.9
+   * - 3, divider legs as four gates of 2.5 um in series (drawn now)
+     - 26.48 fF
+     - 10.03 fF
+     - 2.64
+     - 22.7
+     - 10.38 fF
+     - 2.78
+     - 15.9
+
+Attempt 1 cut the strip feed to about 6 ohm, but the longer landings first
+put the BP1 bar over the source strips and raised BP1 to BP2 from 2.90 fF to
+3.47 fF. Attempt 2 took the bar off the strips (3.16 fF) and cut B to BP2 from
+2.18 fF to 1.37 fF by ending the BP2 bar at its riser. Attempt 3 is the only
+change of the device capacitance.
+
+The switch size was swept on the drawing of attempt 3 with the extraction.
+Every point gives about the same product of (ratio - 1) and Q at tt, so the
+switch size only trades one for the other.
+
+.. list-table:: Switch and MIM sweep, extracted, tt
+   :header-rows: 1
+   :widths: 40 12 12 10 10
+
+   * - sizes
+     - C on
      - C off
      - ratio
      - Q on
-   * - off-state divider added, plate gap 0.3 um
-     - 10.61 fF
-     - 2.51
-     - 19.7
-   * - plate gap 1.0 um
-     - 10.20 fF
-     - 2.60
-     - 19.8
-   * - plate gap 1.5 um (drawn now)
-     - 10.11 fF
-     - 2.62
-     - 19.8
+   * - 6 x 3.5 um
+     - 26.46 fF
+     - 9.53 fF
+     - 2.78
+     - 20.3
+   * - 8 x 3 um (drawn)
+     - 26.48 fF
+     - 10.03 fF
+     - 2.64
+     - 22.7
+   * - 8 x 3.5 um
+     - 26.49 fF
+     - 10.78 fF
+     - 2.46
+     - 25.9
+   * - 10 x 3 um
+     - 26.50 fF
+     - 11.04 fF
+     - 2.40
+     - 27.3
+   * - MIM 6.5 um, 8 x 3 um
+     - 33.06 fF
+     - 10.94 fF
+     - 3.02
+     - 18.2
 
-A plate gap of 2.0 um shorts VDD to VSS in the drawn cell and was not
-measured. The extracted coupling of the drawn cell, summed over the pieces of
-each net, is 3.03 fF from BP1 to BP2, 2.04 fF from B to BP2 and about 3 fF from
-each plate to VSS. The switch's interleaved Metal1 strips, the BP2 Metal2 bar
-beside the B line and the BP2 riser beside the BP1 bar are the places left to
-redraw. The Q on is limited by the feed of the switch fingers through 0.16 um
-Metal1, which was not redrawn.
+A larger MIM raises the ratio at the cost of Q and of the coarse step. A ratio
+of 3.4 at this parasitic level needs a MIM near 7.5 um, with a Q near 15 and an
+on capacitance near 40 fF, against the plan's step of about 17 fF. The MIM was
+left at 5.8 um.
+
+To reach both figures the product of (ratio - 1) and Q must reach 55 at tt.
+The schematic gives 82, the extracted unit 38. The wiring left to redraw is
+the BP1 to BP2 coupling of 3.2 fF, of which the interleaved strips of the
+switch are a part that no routing removes, about 3 fF from each plate to VSS
+along the long Metal3 risers from the bias devices at the foot of the cell,
+and 1.65 fF from B to BP2. At slow_hot the schematic itself gives a Q of 18.4
+at a ratio of 4.30, and 25 at a ratio of 3.4 if the MIM were made smaller. The
+switch's Ron times Coff of 0.51 ps at ss and 125 C bounds Q at a ratio of 3.4
+to about 30 before any other device or any wiring, so a Q near 23 at slow_hot
+is out of reach with the present wiring.
+
+Supplies at other cell widths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A plate gap of 2.0 um, or MIMs of 6.5 um, shorted VDD to VSS. The VDD tie of
+the lower divider leg runs up on Metal2 from the middle of its gate head, and
+at those cell widths it landed on the upper leg's Metal2 column to VSS. The
+tie now moves clear of the column, and the cell refuses by name a width where
+no place on the head is clear. tests/test_layout.py checks the supplies apart
+at MIMs of 5.8, 6.3, 6.5 and 7.0 um.
 
 Hand check
 ----------
 
 tests/test_coarse_unit.py compares the on capacitance of the schematic .ac at
 tt with two drawn MIMs in series at the kit's cap_typ figures, 1.5 fF/um2 and
-0.04 fF/um of perimeter. The hand figure is 25.69 fF against 25.64 fF.
+0.04 fF/um of perimeter. The hand figure is 25.69 fF against 25.65 fF.
