@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isolbox_marker, landing, mim_cap, mos,
-                         mos_width, narrow_mos, narrow_mos_width, pin, ring_region, strip_width, tap, via_stack, wire)
+                         mos_width, narrow_mos, narrow_mos_width, narrow_stack, narrow_stack_width, pin, ring_region, strip_width, tap, via_stack, wire)
 from .spiral import spiral
 from .tech import DBU, LAYERS, metal_space, metal_width, rule, um
 
@@ -13,6 +13,9 @@ RAIL = um(0.60)
 LINE = um(0.30)
 NWELL_TO_ACTIV = um(0.31)
 ROW_GAP = um(0.25)
+
+# Via1 on each end of a switch strip; one cut is 9 ohm, the largest part of a finger's feed
+FEED_CUTS = 3
 
 # Straps that carry the tail or a drain current: 4.5 mA at most, against 2 mA/um on Metal3 and Metal4
 # (ovaltank.layout.straps), so at least 2.25 um.
@@ -43,10 +46,22 @@ def column(box, bottom, top, width=None):
     return db.Box(left, bottom, left + width, top)
 
 
-def narrow_extent(width, length, heads=False):
-    """Box that a narrow nmos drawn at the origin covers, on every layer or only its gate head's."""
+def feed_landing(strip, end, cuts=None):
+    """Metal1 at the `end` of a switch strip, long enough for `cuts` Via1 in a column."""
+    cuts = cuts or FEED_CUTS
+    length = cuts * rule("V1.a") + (cuts - 1) * rule("V1.b") + 2 * rule("V1.c1")
+    left = strip.center().x - floor_grid(LANDING[0] // 2)
+    if length > strip.height():
+        raise ValueError(f"a strip of {strip.height()} dbu has no room for {cuts} Via1")
+    if end == "top":
+        return db.Box(left, strip.top - length, left + LANDING[0], strip.top)
+    return db.Box(left, strip.bottom, left + LANDING[0], strip.bottom + length)
+
+
+def narrow_extent(width, length, heads=False, segments=1):
+    """Box that a narrow nmos stack drawn at the origin covers, on every layer or only its gate head's."""
     layout, cell = new_cell("extent")
-    device = narrow_mos(Canvas(layout, cell), "nmos", width, length)
+    device = narrow_stack(Canvas(layout, cell), "nmos", width, length, segments)
     return device.heads[0] if heads else cell.bbox()
 
 
@@ -177,15 +192,16 @@ def coarse_unit(sizes):
     well_top = max(device.active.top for device in pullups.values()) + rule("NW.c")
     canvas.box("NWell", db.Box(0, 0, width, well_top))
 
-    # off-state divider legs M5 (BP1) and M6 (BP2) under the NWell, gates on VDD, on their own VSS rail
-    leg_span = narrow_mos_width(sizes["divider_length"])
-    upper_origin = (drain_x["left"] - half_strip, -NWELL_TO_ACTIV - narrow_extent(sizes["divider_width"],
-                                                                                  sizes["divider_length"]).top)
-    upper = narrow_mos(canvas, "nmos", sizes["divider_width"], sizes["divider_length"], upper_origin, drain="left")
+    # off-state divider legs under the NWell, each a stack of short gates on VDD, on their own VSS rail
+    divider = (sizes["divider_width"], sizes["divider_length"])
+    segments = sizes["divider_segments"]
+    leg_span = narrow_stack_width(sizes["divider_length"], segments)
+    upper_origin = (drain_x["left"] - half_strip, -NWELL_TO_ACTIV - narrow_extent(*divider, segments=segments).top)
+    upper = narrow_stack(canvas, "nmos", *divider, segments, upper_origin, drain="left")
     upper_bottom = min(upper.active.bottom - rule("Gat.c"), min(strip.bottom for strip in upper.strips))
-    lower_top = narrow_extent(sizes["divider_width"], sizes["divider_length"], heads=True).top
-    lower = narrow_mos(canvas, "nmos", sizes["divider_width"], sizes["divider_length"],
-                       (drain_x["right"] + half_strip - leg_span, upper_bottom - ROW_GAP - lower_top), drain="right")
+    lower_top = narrow_extent(*divider, heads=True, segments=segments).top
+    lower = narrow_stack(canvas, "nmos", *divider, segments,
+                         (drain_x["right"] + half_strip - leg_span, upper_bottom - ROW_GAP - lower_top), drain="right")
     legs = {"left": upper, "right": lower}
     lower_bottom = min(lower.active.bottom - rule("Gat.c") - rule("Gat.d"),
                        min(strip.bottom for strip in lower.strips) - rule("M1.b"),
@@ -195,13 +211,23 @@ def coarse_unit(sizes):
     head = upper.heads[0]
     canvas.box("Metal1", db.Box(head.left, head.top - um(0.05), head.left + um(0.30), vdd.top))
     canvas.box("Metal1", column(lower.strips[0], leg_vss.top - um(0.05), lower.strips[0].top))
+
+    # The lower leg's VDD tie and the upper leg's VSS column both run up on Metal2; a tie in the middle of
+    # the head lands on the column for some cell widths (a plate gap of 2.0 um), which shorts VDD to VSS.
+    source = upper.strips[0]
     head = lower.heads[0]
+    tie_width = um(0.30)
+    clearance = metal_space("Metal2")
     tie_x = floor_grid((head.left + head.right) // 2)
-    tie = db.Box(tie_x, head.bottom, tie_x + um(0.30), head.top)
+    if tie_x < source.right + clearance and tie_x + tie_width > source.left - clearance:
+        tie_x = floor_grid(source.left - clearance - tie_width)
+    if tie_x < head.left or tie_x + tie_width > head.right:
+        raise ValueError("the lower divider leg's VDD tie has no room on its gate head clear of the upper leg's "
+                         "VSS column")
+    tie = db.Box(tie_x, head.bottom, tie_x + tie_width, head.top)
     via_stack(canvas, "Metal1", "Metal2", tie)
     via_stack(canvas, "Metal1", "Metal2", db.Box(tie.left, vdd.bottom, tie.right, vdd.top))
     canvas.box("Metal2", db.Box(tie.left, tie.bottom, tie.right, vdd.top))
-    source = upper.strips[0]
     foot = via_stack(canvas, "Metal1", "Metal2", source)
     via_stack(canvas, "Metal1", "Metal2", column(source, leg_vss.bottom, leg_vss.top))
     canvas.box("Metal2", column(source, leg_vss.bottom, foot.top))
@@ -265,29 +291,24 @@ def coarse_unit(sizes):
         source = pulldowns[side].strips[1 if side == "left" else 0]
         canvas.box("Metal1", column(source, vss.top - um(0.05), source.top))
 
-    # switch drains up to BP1, sources down to BP2, both on Metal2
-    bp1_bar = canvas.box("Metal2", db.Box(drain_x["left"] - line // 2, switch.active.top - um(0.10),
-                                          switch.drains[-1].right + um(0.05), switch.active.top + um(0.90)))
-    for strip in switch.drains:
-        via_stack(canvas, "Metal1", "Metal2", landing(strip, "top"))
+    # switch drains up to BP1, sources down to BP2, both on Metal2, each strip through FEED_CUTS vias
+    # The BP1 bar stays above the Activ and takes the drains on columns, so no BP1 metal lies over a source strip.
+    feeds = {"top": [feed_landing(strip, "top") for strip in switch.drains],
+             "bottom": [feed_landing(strip, "bottom") for strip in switch.sources]}
+    bp1_bottom = switch.active.top + um(0.10)
+    bp1_bar = canvas.box("Metal2", db.Box(drain_x["left"] - line // 2, bp1_bottom,
+                                          switch.drains[-1].right + um(0.05), bp1_bottom + um(0.80)))
+    for box in feeds["top"]:
+        foot = via_stack(canvas, "Metal1", "Metal2", box)
+        canvas.box("Metal2", column(foot, foot.bottom, bp1_bar.bottom + um(0.10)))
+    # BP2 climbs past the switch in a riser two um wide, with as many cuts on each level as fit
+    riser = db.Box(switch.active.right + um(0.40), 0, switch.active.right + um(2.40), 0)
     bp2_top = min(head.bottom for head in (pulldowns["left"].heads[0], strap)) - metal_space("Metal2")
     bp2_bar = canvas.box("Metal2", db.Box(switch.sources[0].left - um(0.05), bp2_top - um(0.70),
-                                          drain_x["right"] + line // 2, bp2_top))
-    for strip in switch.sources:
-        foot = via_stack(canvas, "Metal1", "Metal2", landing(strip, "bottom"))
+                                          riser.right, bp2_top))
+    for box in feeds["bottom"]:
+        foot = via_stack(canvas, "Metal1", "Metal2", box)
         canvas.box("Metal2", column(foot, bp2_bar.bottom, foot.top))
-
-    # bias drains to BP1 and BP2 on Metal3
-    for side, bar in (("left", bp1_bar), ("right", bp2_bar)):
-        up = pullups[side].strips[1]
-        leg = legs[side].strips[1]
-        down = pulldowns[side].strips[0 if side == "left" else 1]
-        via_stack(canvas, "Metal1", "Metal3", landing(up, "top"))
-        via_stack(canvas, "Metal1", "Metal3", landing(leg, "top"))
-        foot = via_stack(canvas, "Metal1", "Metal3", landing(down, "bottom"))
-        wire(canvas, "Metal3", (drain_x[side], leg.top - LANDING[1]), (drain_x[side], bar.top), line)
-        if side == "right":
-            canvas.box("Metal2", column(foot, foot.bottom, bar.top))
 
     # capacitors over the switch, half a plate gap in from each side so that units abut
     plate_bottom = bp1_bar.bottom - um(0.10)
@@ -297,11 +318,24 @@ def coarse_unit(sizes):
                             (left + rule("MIM.c"), plate_bottom + rule("MIM.c"))))
     via_stack(canvas, "Metal2", "Metal5", db.Box(bp1_bar.left, bp1_bar.bottom, switch.active.left - um(0.40),
                                                  bp1_bar.top))
-    riser = db.Box(switch.active.right + um(0.40), bp2_bar.bottom, switch.active.right + um(1.40),
-                   bp1_bar.top)
+    riser = db.Box(riser.left, bp2_bar.bottom, riser.right, plate_bottom + um(2.00))
     via_stack(canvas, "Metal2", "Metal3", db.Box(riser.left, bp2_bar.bottom, riser.right, bp2_bar.top))
     via_stack(canvas, "Metal3", "Metal4", riser)
     via_stack(canvas, "Metal4", "Metal5", db.Box(riser.left, plate_bottom + um(0.10), riser.right, riser.top))
+
+    # bias drains to BP1 and BP2 on Metal3, the right ones straight up into the bottom plate of C2
+    for side in ("left", "right"):
+        up = pullups[side].strips[1]
+        leg = legs[side].strips[1]
+        down = pulldowns[side].strips[0 if side == "left" else 1]
+        via_stack(canvas, "Metal1", "Metal3", landing(up, "top"))
+        via_stack(canvas, "Metal1", "Metal3", landing(leg, "top"))
+        via_stack(canvas, "Metal1", "Metal3", landing(down, "bottom"))
+        top = bp1_bar.top if side == "left" else plate_bottom + um(1.20)
+        wire(canvas, "Metal3", (drain_x[side], leg.top - LANDING[1]), (drain_x[side], top), line)
+        if side == "right":
+            via_stack(canvas, "Metal3", "Metal5", db.Box(drain_x[side] - line // 2 - um(0.35), plate_bottom + um(0.20),
+                                                         drain_x[side] + line // 2, top))
 
     # ports
     top = caps[0].bottom.top
