@@ -107,3 +107,53 @@ A second reading of the plan raised two cases. Both were run with the shortest s
      - The tank model raises every feed resistance by its metal's first-order coefficient from the kit's process specification. The spiral's inductor3 model carries tc1 and tc2 that pass through its extracted resistance at -40, 27 and 125 C. The choice of the lowest supported tail code is to take the hot spiral too.
      - tests/test_tank.py for the feed resistances, tests/test_inductor.py for the spiral model, and benches/study/startup_metal_temperature.cir. The sizing is not built yet and stands in signoff/pending.
      - fixed in the models, open for sizing
+
+Findings of the review of the first landing
+-------------------------------------------
+
+The landed pair, coarse unit and models were reviewed by running the cells' netlists in ngspice, reading the GDS, mutating the model code and feeding the command line bad input. The ids are those of the review in the plan's design review. The figures below were printed by the runs named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 30 30 8
+
+   * - id
+     - failing case
+     - what the design does now
+     - test or run
+     - status
+   * - L1
+     - With B at 0 the pull-ups held the off bottom plates at VDD. At the fast_cold case swing (P and N at 1.26 V +/- 0.694 V, 11.62 GHz) BP1 peaked at 1.71 V on the schematic and 1.65 V extracted, past 1.6 V on M0, M1 and M2.
+     - Each off plate is held near VDD/2 by a divider of kit devices, the pull-up M3 or M4 with its gate on B and a leg of four 0.15 um by 2.5 um NMOS in series with their gates on VDD. It costs a few uA per off unit and about 0.9 fF of off capacitance (doc/coarse_unit.rst).
+     - `make voltages`, benches/voltages/vco10g_coarse_unit_b0.cir and _bvdd.cir, schematic and extracted, reports in doc/voltages/. The run on the extracted core stands in signoff/pending.
+     - fixed for the unit cell
+   * - L2
+     - The extracted coarse unit had an on/off ratio of 2.68 and an on Q of 19.7 at tt and 14.1 at slow_hot, against 3.4 and about 23.
+     - The switch strips take three Via1 at each end, the BP1 bar is off the source strips, the BP2 riser is 2 um wide and the divider legs are stacked. The wiring still adds about 3 fF of off capacitance, mostly between BP1 and BP2.
+     - `make coarse-unit-ac`, doc/coarse_unit_ac.txt, with the attempts in doc/coarse_unit.rst. Extracted ratio 2.64 and Q 22.7 at tt, 2.78 and 15.9 at slow_hot.
+     - open, in signoff/pending
+   * - L3
+     - The pair's nBuLay formed a junction from TAIL to VDD that neither the schematic nor the extraction held, and nothing checked the well tie.
+     - The schematic holds the kit's isolbox from TAIL to VDD, sized from the drawn well, and the pair's own extracted netlist carries it. signoff's LVS has no isolbox device, so the pair's LVS stands in signoff/pending as a tool row.
+     - tests/test_layout.py reads the well, its marker and its ties to TAIL, VDD and VSS from the GDS.
+     - open for LVS
+   * - L4
+     - TAIL was one Metal4 bar 0.70 um wide for up to 4.5 mA, against 1.4 mA.
+     - Every strap that carries the tail or a drain current is drawn to section 2.15 of the process specification. The pair is now 32 fingers of 3.125 um, so that each Metal1 strip stays under 0.36 mA. The specification gives these limits at 105 C only, which stands in signoff/pending.
+     - tests/test_straps.py reads the drawn widths and cuts from the GDS against the current each carries.
+     - fixed to the 105 C figures
+   * - L5 to L9
+     - Diagonal metal read up to 7 % high, via resistance below TopVia2 was untested, the skin factor's bound was stated backwards, temperatures outside -40 to 125 C were taken, and the current-sheet expression was used at fill ratios where it runs high.
+     - The resistance solve refines its grid for narrow slanted tracks, every via has a hand-counted case, the skin factor's docstring and doc/tank_model.rst state its one-sided form and bound, temperatures outside the measured range are refused by name, and the spiral refuses fill ratios outside 0.06 to 0.64.
+     - tests/test_resistance.py, tests/test_tank.py, tests/test_spiral.py and tests/test_kit.py.
+     - fixed
+   * - L10
+     - A missing size crashed `ovaltank schematics` and left the committed views out of step.
+     - Every cell's sizes are checked before anything is written, and each command writes all its files or none.
+     - tests/test_cli.py and tests/test_schematic.py.
+     - fixed
+   * - L11
+     - signoff/pending lacked rows for the stretch figures, the crossings run and the tools and tables still to come.
+     - The rows are in signoff/pending.
+     - signoff/pending, printed by CI.
+     - fixed
