@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac coarse-unit-voltages clean
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac clean
 
 all: signoff
 
@@ -57,15 +57,12 @@ voltages: layout
 	    PYTHON=$(PY) sh benches/voltages/run $$deck build/extracted/$$cell.spice extracted || status=1; \
 	done; exit $$status
 
-# the coarse unit alone, schematic and extracted
+# the coarse unit's .ac, schematic and extracted
 build/extracted/vco10g_coarse_unit.spice: layout
 	signoff extract signoff/vco10g.toml vco10g_coarse_unit
 
 coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 	$(PY) benches/coarse_unit/run.py ac
-
-coarse-unit-voltages: build/extracted/vco10g_coarse_unit.spice
-	$(PY) benches/coarse_unit/run.py voltages
 
 clean:
 	rm -rf build

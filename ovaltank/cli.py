@@ -69,7 +69,8 @@ def spiral(arguments):
 
 def voltages(arguments):
     from ovaltank import voltages as check
-    return check.main(arguments.deck, arguments.raw, arguments.models, arguments.report, arguments.from_ns * 1e-9)
+    return check.main(arguments.deck, arguments.raw, arguments.models, arguments.report, arguments.from_ns * 1e-9,
+                      arguments.exempt_junctions or ())
 
 
 def main(argv=None):
@@ -102,6 +103,8 @@ def main(argv=None):
     command.add_argument("--models", help="the kit's ngspice models folder (default: under $PDK_ROOT)")
     command.add_argument("--from-ns", type=float, default=0.0, help="judge the run from this time on (default: all of it)")
     command.add_argument("--report", help="also write the table here")
+    command.add_argument("--exempt-junctions", nargs=2, action="append", metavar=("NETS", "REASON"),
+                         help="print the junctions on nets matching this pattern with the reason, and don't judge them")
     command.set_defaults(run=voltages)
 
     arguments = parser.parse_args(argv)

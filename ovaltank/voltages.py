@@ -17,9 +17,17 @@ own samples, so the transient needs a step small against the signal period.
 
 The devices and their terminal nodes come from the deck that was simulated: its X lines of kit
 subcircuits, with the project's subcircuits flattened to ngspice's node names (xdut.bp1).
+
+The drain-to-body and source-to-body junctions of every MOS device must stay reverse-biased: for a
+model of TYPE +1 (sg13_lv_nmos) V(D) - V(B) >= 0 and V(S) - V(B) >= 0, for TYPE -1 (sg13_lv_pmos)
+V(B) - V(D) >= 0 and V(B) - V(S) >= 0, with no tolerance. The sense is read from the model's TYPE.
+A drain or source on the body's own net is tied and not judged. Magic names the pieces of an "rc"
+extraction NET__*, which differ only by wire drops, so a node is taken as part of the net named
+before its first "__". Junctions on nets that the caller exempts, with a reason, are printed but
+not judged.
 """
 
-import math
+import fnmatch
 import os
 import re
 from dataclasses import dataclass, field
@@ -31,6 +39,8 @@ import numpy as np
 TERMINALS = {"psp103va": "dgsb", "pspnqs103va": "dgsb"}
 
 LIMIT = re.compile(r"\bv([dgsb])([dgsb])_max\s*=\s*'?([-+0-9.eE]+)'?", re.IGNORECASE)
+PAIRS = ("vgs", "vgd", "vgb", "vds", "vdb", "vsb")
+TYPE = re.compile(r"\btype\s*=\s*'?([-+0-9.eE]+)'?", re.IGNORECASE)
 GROUND = "0"
 
 
@@ -47,6 +57,15 @@ class Limit:
 
 
 @dataclass
+class Junction:
+    end: str
+    terminal: int
+    body: int
+    sense: int
+    models: list = field(default_factory=list)
+
+
+@dataclass
 class KitDevice:
     name: str
     ports: list
@@ -54,6 +73,7 @@ class KitDevice:
     source: Path
     limits: dict = field(default_factory=dict)
     models: list = field(default_factory=list)
+    junctions: list = None
 
 
 @dataclass
@@ -61,6 +81,7 @@ class Device:
     name: str
     model: str
     nodes: list
+    nets: list = None
 
 
 @dataclass
@@ -83,16 +104,62 @@ class Row:
 
 
 @dataclass
+class JunctionRow:
+    device: str
+    model: str
+    end: str
+    sense: int
+    nodes: tuple
+    least: float = None
+    time: float = None
+    tied: bool = False
+    reason: str = None
+
+    @property
+    def pair(self):
+        """The voltage that must stay at or above 0 V, as VDB for an NMOS and VBD for a PMOS."""
+        return f"v{self.end}b" if self.sense > 0 else f"vb{self.end}"
+
+    @property
+    def judged(self):
+        return not self.tied and self.reason is None
+
+    @property
+    def passed(self):
+        return self.least >= 0.0
+
+    @property
+    def status(self):
+        if self.tied:
+            return "tied"
+        if self.reason is not None:
+            return "not judged"
+        return "pass" if self.passed else "FAIL"
+
+
+@dataclass
 class Result:
     rows: list
     unlimited: list
     header: list
     early: list = field(default_factory=list)
     start: float = 0.0
+    junctions: list = field(default_factory=list)
+    early_junctions: list = field(default_factory=list)
+    exempt: list = field(default_factory=list)
+    unjoined: list = field(default_factory=list)
 
     @property
     def failures(self):
         return [row for row in self.rows if not row.passed]
+
+    @property
+    def forward(self):
+        return [row for row in self.junctions if row.judged and not row.passed]
+
+    @property
+    def passed(self):
+        return not self.failures and not self.forward
 
 
 def models_folder():
@@ -234,12 +301,68 @@ class Kit:
                 continue
             if kind not in TERMINALS:
                 raise VoltageError(f"model {model} ({kind}) carries limits, but its terminal order is not known here")
+            named = {f"v{first}{second}".lower() for first, second, _ in found}
+            missing = [pair for pair in PAIRS if pair not in named]
+            if missing:
+                raise VoltageError(f"model {model} limits some terminal pairs but sets no "
+                                   f"{', '.join(pair.upper() + '_MAX' for pair in missing)}")
             nodes = tokens[1:tokens.index(model)]
             for first, second, volts in found:
                 order = TERMINALS[kind]
                 terminals = [nodes[order.index(first.lower())], nodes[order.index(second.lower())]]
                 self.merge(device, f"v{first}{second}".lower(), terminals, float(volts), [model], card)
         return device.limits
+
+    def junctions(self, name, seen=()):
+        """Drain-to-body and source-to-body junctions of a kit subcircuit, as port indices and sense."""
+        device = self.subcircuits[name]
+        if device.junctions is not None:
+            return device.junctions
+        if name in seen:
+            raise VoltageError(f"kit subcircuit {name} calls itself")
+        found = {}
+        for card in device.lines:
+            if card.startswith("."):
+                continue
+            if card[0].lower() == "x":
+                _, nodes, inner = instance(card)
+                if inner in self.subcircuits:
+                    for junction in self.junctions(inner, (*seen, name)):
+                        self.join(device, found, junction.end, nodes[junction.terminal], nodes[junction.body],
+                                  junction.sense, junction.models, card)
+                continue
+            tokens = [word.lower() for word in words(card) if "=" not in word]
+            model = next((token for token in tokens[1:] if token in self.models), None)
+            if model is None:
+                continue
+            kind, text = self.models[model]
+            if kind not in TERMINALS:
+                continue
+            sense = TYPE.findall(text)
+            if len(sense) != 1 or float(sense[0]) not in (1.0, -1.0):
+                raise VoltageError(f"model {model} ({kind}) sets no single TYPE of +1 or -1, so the sense of its "
+                                   f"junctions is not known")
+            nodes = tokens[1:tokens.index(model)]
+            order = TERMINALS[kind]
+            for end in "ds":
+                self.join(device, found, end, nodes[order.index(end)], nodes[order.index("b")], int(float(sense[0])),
+                          [model], card)
+        device.junctions = list(found.values())
+        return device.junctions
+
+    @staticmethod
+    def join(device, found, end, terminal, body, sense, models, card):
+        for node in (terminal, body):
+            if node not in device.ports:
+                raise VoltageError(f"the junction {end}b of {device.name} falls on its inner node {node} ({card})")
+        junction = Junction(end, device.ports.index(terminal), device.ports.index(body), sense, list(models))
+        known = found.get(end)
+        if known is None:
+            found[end] = junction
+        elif (known.terminal, known.body, known.sense) != (junction.terminal, junction.body, junction.sense):
+            raise VoltageError(f"the models of {device.name} put the junction {end}b on different terminals or senses")
+        else:
+            known.models = sorted(set(known.models) | set(models))
 
     @staticmethod
     def merge(device, pair, terminals, volts, models, card):
@@ -320,6 +443,11 @@ class Deck:
         self.flatten(self.top, "", {}, kit, found, ())
         return found
 
+    @staticmethod
+    def piece(node):
+        """The net of a node, without the NET__* suffix of an rc extraction's wire pieces."""
+        return node.split("__", 1)[0] or node
+
     def flatten(self, cards, prefix, ports, kit, found, stack):
         for card in cards:
             letter = card[0].lower()
@@ -331,8 +459,9 @@ class Deck:
                 raise VoltageError(f"'{card}' names a device model directly; only X cards of kit subcircuits are checked")
             if letter != "x":
                 continue
-            name, nodes, subcircuit = instance(card)
-            nodes = [self.node(node, prefix, ports) for node in nodes]
+            name, local, subcircuit = instance(card)
+            nodes = [self.node(node, prefix, ports) for node in local]
+            nets = [self.node(self.piece(node), prefix, ports, net=True) for node in local]
             path = prefix + name
             if subcircuit in self.subcircuits:
                 if subcircuit in stack:
@@ -340,17 +469,19 @@ class Deck:
                 inner, body = self.subcircuits[subcircuit]
                 if len(inner) != len(nodes):
                     raise VoltageError(f"{path} gives {len(nodes)} nodes to {subcircuit}, which has {len(inner)} ports")
-                self.flatten(body, path + ".", dict(zip(inner, nodes)), kit, found, (*stack, subcircuit))
+                self.flatten(body, path + ".", dict(zip(inner, zip(nodes, nets))), kit, found, (*stack, subcircuit))
             elif subcircuit in kit.subcircuits:
                 if len(kit.subcircuits[subcircuit].ports) != len(nodes):
                     raise VoltageError(f"{path} gives {len(nodes)} nodes to the kit's {subcircuit}")
-                found.append(Device(path, subcircuit, nodes))
+                found.append(Device(path, subcircuit, nodes, nets))
             else:
                 raise VoltageError(f"{path} calls {subcircuit}, which neither the netlist nor the kit's sections define")
 
-    def node(self, node, prefix, ports):
+    def node(self, node, prefix, ports, net=False):
         if node in ports:
-            return ports[node]
+            return ports[node][1 if net else 0]
+        if not prefix and net:
+            return self.piece(node)
         if node in self.globals or not prefix:
             return node
         return prefix + node
@@ -406,8 +537,13 @@ def shown(path):
         return path
 
 
-def check(deck_path, raw_path, folder=None, start=0.0):
-    """Worst voltage of every limited pair from time start to the end of the run."""
+def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
+    """Worst voltage of every limited pair and least reverse bias of every junction, from time start on.
+
+    exempt holds (net pattern, reason) pairs: junctions whose drain or source lies on a net that
+    matches the pattern are printed with the reason and not judged. A pattern that matches no
+    junction is an error, so that a stale exemption can't stand unseen.
+    """
     deck = Deck(deck_path)
     kit = Kit(folder or models_folder())
     if not kit.folder.is_dir():
@@ -439,6 +575,32 @@ def check(deck_path, raw_path, folder=None, start=0.0):
                     kept.append(Row(device.name, device.model, pair, (first, second), float(difference[index]),
                                     limit.volts, float(waveform.time[index])))
 
+    # junctions
+    exempt = [(pattern.lower(), reason) for pattern, reason in exempt]
+    used = set()
+    junctions, early_junctions = [], []
+    for device in devices:
+        for junction in kit.junctions(device.model):
+            nodes = (device.nodes[junction.terminal], device.nodes[junction.body])
+            net, body = device.nets[junction.terminal], device.nets[junction.body]
+            if junction.sense < 0:
+                nodes = nodes[::-1]
+            entry = dict(device=device.name, model=device.model, end=junction.end, sense=junction.sense, nodes=nodes)
+            if net == body:
+                junctions.append(JunctionRow(**entry, tied=True))
+                continue
+            reason = next((reason for pattern, reason in exempt if fnmatch.fnmatchcase(net, pattern)), None)
+            used.update(pattern for pattern, _ in exempt if fnmatch.fnmatchcase(net, pattern))
+            reverse = waveform.voltage(nodes[0]) - waveform.voltage(nodes[1])
+            for part, kept in ((judged, junctions), (~judged, early_junctions)):
+                if part.any():
+                    index = int(np.flatnonzero(part)[np.argmin(reverse[part])])
+                    kept.append(JunctionRow(**entry, least=float(reverse[index]), time=float(waveform.time[index]),
+                                            reason=reason))
+    unused = [pattern for pattern, _ in exempt if pattern not in used]
+    if unused:
+        raise VoltageError(f"the exemption {', '.join(unused)} matches no junction's drain or source net")
+
     steps = np.diff(waveform.time)
     header = [
         f"deck         {shown(deck.path)}: {deck.title}",
@@ -458,7 +620,8 @@ def check(deck_path, raw_path, folder=None, start=0.0):
         else:
             models = kit.subcircuits[name].models
             header.append(f"limits       {name}: none in the model card (its models: {', '.join(models) or 'none'})")
-    return Result(rows, unlimited, header, early, start)
+    unjoined = [device for device in devices if not kit.junctions(device.model)]
+    return Result(rows, unlimited, header, early, start, junctions, early_junctions, exempt, unjoined)
 
 
 def table(result):
@@ -481,20 +644,66 @@ def table(result):
         early = min(result.early, key=lambda row: row.margin)
         lines.append(f"not judged, before {result.start * 1e9:g} ns: least margin {early.margin:+.4f} V at {early.device} "
                      f"{early.pair.upper()}, {early.worst:.4f} V at {early.time * 1e9:.3f} ns")
+    lines.append("")
+    lines += junction_table(result)
+    lines.append("")
+
     worst = min(result.rows, key=lambda row: row.margin)
     verdict = "FAIL" if result.failures else "PASS"
     lines.append(f"{verdict}: {len(result.failures)} of {len(result.rows)} limited pairs past their limit, "
                  f"least margin {worst.margin:+.4f} V at {worst.device} {worst.pair.upper()}")
+    judged = [row for row in result.junctions if row.judged]
+    tied = sum(row.tied for row in result.junctions)
+    verdict = "FAIL" if result.forward else "PASS"
+    least = ""
+    if judged:
+        row = min(judged, key=lambda row: row.least)
+        least = f", least reverse bias {row.least:+.4f} V at {row.device} {row.pair.upper()}"
+    lines.append(f"{verdict}: {len(result.forward)} of {len(judged)} judged junctions forward-biased{least}, "
+                 f"{tied} tied, {len(result.junctions) - len(judged) - tied} not judged by exemption")
     return "\n".join(lines) + "\n"
 
 
-def main(deck, raw, folder=None, report=None, start=0.0):
+def junction_table(result):
+    lines = []
+    columns = ("device", "model", "junction", "nodes", "least V", "at ns", "")
+    cells = []
+    for row in result.junctions:
+        value = "" if row.tied else f"{row.least:+.4f}"
+        at = "" if row.tied else f"{row.time * 1e9:.3f}"
+        cells.append((row.device, row.model, row.pair.upper(), f"{row.nodes[0]} - {row.nodes[1]}", value, at,
+                      row.status))
+    widths = [max(len(text) for text in column) for column in zip(columns, *cells)]
+    for entry in (columns, *cells):
+        lines.append("  ".join(text.ljust(width) for text, width in zip(entry, widths)).rstrip())
+    lines.append("")
+    lines.append("reverse bias is the first node less the second and passes at or above 0 V; a drain or source on "
+                 "its body's net is tied")
+    for device in result.unjoined:
+        lines.append(f"no MOS junction: {device.name} ({device.model}), not judged")
+    for pattern, reason in result.exempt:
+        rows = [row for row in result.junctions if row.reason == reason and not row.tied]
+        least = min(rows, key=lambda row: row.least)
+        count = f"{len(rows)} junction{'s' if len(rows) > 1 else ''}"
+        lines.append(f"not judged, {reason}: {count} on nets {pattern}, least reverse bias "
+                     f"{least.least:+.4f} V at {least.device} {least.pair.upper()}")
+    for row in result.forward:
+        lines.append(f"forward-biased: {row.device} ({row.model}) {row.pair.upper()} {row.least:+.4f} V, "
+                     f"between {row.nodes[0]} and {row.nodes[1]} at {row.time * 1e9:.3f} ns")
+    if result.early_junctions:
+        early = min(result.early_junctions, key=lambda row: row.least)
+        lines.append(f"not judged, before {result.start * 1e9:g} ns: least reverse bias {early.least:+.4f} V at "
+                     f"{early.device} {early.pair.upper()}, at {early.time * 1e9:.3f} ns")
+    return lines
+
+
+def main(deck, raw, folder=None, report=None, start=0.0, exempt=()):
     if report:
         Path(report).unlink(missing_ok=True)
-    result = check(deck, raw, folder, start)
+    result = check(deck, raw, folder, start, exempt)
     text = table(result)
     print(text, end="")
     if report:
         Path(report).parent.mkdir(parents=True, exist_ok=True)
         Path(report).write_text("generated by ovaltank voltages; make voltages runs it again\n" + text)
-    return 1 if result.failures else 0
+    return 0 if result.passed else 1

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -53,6 +54,18 @@ def test_kit_limits_of_the_lv_devices():
         assert (limits["vsb"].first, limits["vsb"].second) == (2, 3)
 
 
+def test_kit_junctions_of_the_lv_devices():
+    kit = voltages.Kit(KIT / "models")
+    kit.load_section(KIT / "models" / "cornerMOSlv.lib", "mos_ff")
+    # ports d g s b
+    for name, sense in (("sg13_lv_nmos", 1), ("sg13_lv_pmos", -1)):
+        junctions = {junction.end: junction for junction in kit.junctions(name)}
+        assert sorted(junctions) == ["d", "s"]
+        assert (junctions["d"].terminal, junctions["d"].body, junctions["d"].sense) == (0, 3, sense)
+        assert (junctions["s"].terminal, junctions["s"].body, junctions["s"].sense) == (2, 3, sense)
+        assert len(junctions["d"].models) == 2
+
+
 def test_kit_capacitor_has_no_limit():
     kit = voltages.Kit(KIT / "models")
     kit.load_section(KIT / "models" / "cornerCAP.lib", "cap_bcs")
@@ -93,15 +106,18 @@ def test_just_past_the_limit_fails(tmp_path, capsys):
     assert voltages.main(TWO, raw, KIT / "models") == 1
     printed = capsys.readouterr().out
     assert "past the limit: xdut.xm1 (sg13_lv_nmos) VDB 1.6001 V against 1.6 V, between d1 and 0 at 1.000 ns" in printed
-    assert "xdut.xm2" not in printed.split("past the limit", 1)[1]
-    assert printed.strip().splitlines()[-1].startswith("FAIL: 3 of 12 limited pairs")
+    assert [line for line in printed.splitlines() if line.startswith("past the limit: xdut.xm2")] == []
+    assert printed.strip().splitlines()[-2].startswith("FAIL: 3 of 12 limited pairs")
+    assert printed.strip().splitlines()[-1].startswith("PASS: 0 of 4 judged junctions forward-biased")
 
 
 def test_at_the_limit_passes(tmp_path, capsys):
-    raw = two_devices(tmp_path, d1=[0.0, 1.6, 0.0, 0.0], d2=[0.0, 0.0, -1.6, 0.0])
+    raw = two_devices(tmp_path, d1=[0.0, 1.6, 0.0, 0.0], d2=[0.0, 0.0, 1.6, 0.0])
     assert voltages.main(TWO, raw, KIT / "models") == 0
-    assert capsys.readouterr().out.strip().splitlines()[-1] == (
-        "PASS: 0 of 12 limited pairs past their limit, least margin +0.0000 V at xdut.xm1 VGD")
+    assert capsys.readouterr().out.strip().splitlines()[-2:] == [
+        "PASS: 0 of 12 limited pairs past their limit, least margin +0.0000 V at xdut.xm1 VGD",
+        "PASS: 0 of 4 judged junctions forward-biased, least reverse bias +0.0000 V at xdut.xm1 VDB, 0 tied, "
+        "0 not judged by exemption"]
 
 
 def test_a_negative_swing_counts(tmp_path):
@@ -154,7 +170,173 @@ def test_device_without_limit_is_listed(tmp_path):
     assert "limits       cap_cmim: none in the model card (its models: cmim_core)" in text
 
 
+def test_two_instances_of_one_subcircuit_are_kept_apart(tmp_path):
+    deck = tmp_path / "deck.cir"
+    deck.write_text(TWO.read_text().replace("xdut d1 d2 g two_devices", "xdut d1 d2 g two_devices\nxoff e1 e2 g two_devices")
+                    .replace(".include ", f".include {CASES}/"))
+    time = [0.0, 1e-9, 2e-9]
+    raw = write_raw(tmp_path / "two.raw", time, {"d1": [0.0, 1.2, 0.0], "d2": [0.0] * 3, "e1": [0.0, 0.0, 1.5],
+                                                   "e2": [0.0] * 3, "g": [0.0] * 3, "xdut.inner": [0.0] * 3,
+                                                   "xoff.inner": [0.0] * 3})
+    result = voltages.check(deck, raw, KIT / "models")
+    assert row(result, "xdut.xm1", "vdb").worst == 1.2
+    assert row(result, "xoff.xm1", "vdb").worst == 1.5
+    assert row(result, "xoff.xm1", "vdb").nodes == ("e1", "0")
+    assert row(result, "xoff.xm1", "vsb").nodes == ("xoff.inner", "0")
+
+
+# junctions
+
+JUNCTIONS = CASES / "voltages_junctions.cir"
+JUNCTION_NODES = ("dn", "sn", "nb", "dp", "sp", "pb", "dt", "dw", "dx", "g", "xdut.g", "nb__a_1t0", "nb__a_1t1",
+                  "xdut.vss__a_1t2", "xdut.vss__a_1t3")
+
+
+def junction_case(tmp_path, levels, time=(0.0, 1e-9, 2e-9)):
+    """Every node at 0 V but those given, each as its samples."""
+    waves = {node: [0.0] * len(time) for node in JUNCTION_NODES}
+    waves.update(levels)
+    return write_raw(tmp_path / "junctions.raw", list(time), waves)
+
+
+def junction(result, device, pair):
+    found = [entry for entry in result.junctions if entry.device == device and entry.pair == pair]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("device, pairs, node, step", [
+    ("xdut.xmn", ["vdb"], "dn", -1), ("xdut.xmn", ["vsb"], "sn", -1), ("xdut.xmn", ["vdb", "vsb"], "nb", 1),
+    ("xdut.xmp", ["vbd"], "dp", 1), ("xdut.xmp", ["vbs"], "sp", 1), ("xdut.xmp", ["vbd", "vbs"], "pb", -1)])
+@pytest.mark.parametrize("past", [False, True])
+def test_junction_just_past_zero_fails(tmp_path, device, pairs, node, step, past):
+    # the step moves the node towards forward bias: an NMOS drain below its body, a PMOS drain above it
+    level = step * 0.001 if past else 0.0
+    raw = junction_case(tmp_path, {node: [0.0, level, 0.0]})
+    result = voltages.check(JUNCTIONS, raw, KIT / "models")
+    for pair in pairs:
+        entry = junction(result, device, pair)
+        assert entry.least == pytest.approx(-0.001 if past else 0.0, abs=1e-12)
+        assert entry.status == ("FAIL" if past else "pass")
+    assert [(row.device, row.pair) for row in result.forward] == ([(device, pair) for pair in pairs] if past else [])
+    assert result.passed is not past
+
+
+@pytest.mark.parametrize("level", [0.5, -0.5])
+def test_junction_senses_of_nmos_and_pmos(tmp_path, level):
+    # drains of both devices 0.5 V from their bodies the same way: one of the two is forward-biased
+    raw = junction_case(tmp_path, {"dn": [level] * 3, "dp": [level] * 3})
+    result = voltages.check(JUNCTIONS, raw, KIT / "models")
+    assert junction(result, "xdut.xmn", "vdb").least == level
+    assert junction(result, "xdut.xmp", "vbd").least == -level
+    assert junction(result, "xdut.xmp", "vbd").nodes == ("pb", "dp")
+    forward = "xdut.xmp" if level > 0 else "xdut.xmn"
+    assert [row.device for row in result.forward] == [forward]
+
+
+@pytest.mark.parametrize("nmos, pmos", [(-0.2, 0.3), (-0.3, 0.2)])
+def test_least_junction_in_both_orders(tmp_path, capsys, nmos, pmos):
+    raw = junction_case(tmp_path, {"sn": [0.0, nmos, 0.0], "sp": [0.0, 0.0, pmos], "dn": [0.5] * 3,
+                                   "dp": [-0.5] * 3, "pb": [0.0] * 3})
+    assert voltages.main(JUNCTIONS, raw, KIT / "models") == 1
+    printed = capsys.readouterr().out
+    least = ("xdut.xmn VSB", nmos) if nmos < -pmos else ("xdut.xmp VBS", -pmos)
+    assert f"least reverse bias {least[1]:+.4f} V at {least[0]}," in printed
+    assert "forward-biased: xdut.xmn (sg13_lv_nmos) VSB" in printed
+    assert "forward-biased: xdut.xmp (sg13_lv_pmos) VBS" in printed
+
+
+@pytest.mark.parametrize("early, late", [(-0.1, -0.2), (-0.2, -0.1)])
+def test_least_moment_in_both_orders(tmp_path, early, late):
+    raw = junction_case(tmp_path, {"sn": [0.0, early, late]})
+    entry = junction(voltages.check(JUNCTIONS, raw, KIT / "models"), "xdut.xmn", "vsb")
+    assert entry.least == min(early, late)
+    assert entry.time == (1e-9 if early < late else 2e-9)
+
+
+def test_terminal_on_its_body_net_is_tied(tmp_path, capsys):
+    # the pieces of one net differ by a wire drop, here 0.3 V, and are still tied
+    raw = junction_case(tmp_path, {"xdut.vss__a_1t2": [0.0, -0.3, 0.0], "nb__a_1t0": [0.0, 0.3, 0.0],
+                                   "nb__a_1t1": [0.2] * 3})
+    result = voltages.check(JUNCTIONS, raw, KIT / "models")
+    tied = sorted((row.device, row.pair) for row in result.junctions if row.tied)
+    assert tied == [("xdut.xmt", "vsb"), ("xdut.xmw", "vsb"), ("xtop", "vsb")]
+    assert junction(result, "xdut.xmw", "vdb").least == 0.0
+    assert junction(result, "xdut.xmw", "vdb").nodes == ("dw", "xdut.vss__a_1t3")
+    assert junction(result, "xtop", "vdb").least == -0.2
+    assert junction(result, "xtop", "vdb").nodes == ("dx", "nb__a_1t1")
+    assert [(row.device, row.pair) for row in result.forward] == [("xtop", "vdb")]
+    assert voltages.main(JUNCTIONS, raw, KIT / "models") == 1
+    printed = capsys.readouterr().out
+    assert re.search(r"^xtop +sg13_lv_nmos +VSB +nb__a_1t0 - nb__a_1t1 +tied$", printed, re.M)
+    assert "FAIL: 1 of 7 judged junctions forward-biased, least reverse bias -0.2000 V at xtop VDB, 3 tied, " \
+        "0 not judged by exemption" in printed
+
+
+def test_exempt_junctions_are_printed_and_not_judged(tmp_path, capsys):
+    raw = junction_case(tmp_path, {"sn": [0.0, -0.03, 0.0], "dn": [0.0, -0.02, 0.0]})
+    reason = "case: the drain and source dip below the body"
+    assert voltages.main(JUNCTIONS, raw, KIT / "models", exempt=[("[SD]N", reason)]) == 0
+    printed = capsys.readouterr().out
+    assert f"not judged, {reason}: 2 junctions on nets [sd]n, least reverse bias -0.0300 V at xdut.xmn VSB" in printed
+    assert re.search(r"^xdut.xmn +sg13_lv_nmos +VSB +sn - nb +-0.0300 +1.000 +not judged$", printed, re.M)
+    assert printed.strip().splitlines()[-1] == ("PASS: 0 of 5 judged junctions forward-biased, least reverse bias "
+                                                "+0.0000 V at xdut.xmp VBD, 3 tied, 2 not judged by exemption")
+
+    # an exemption of the source alone leaves the drain judged
+    assert voltages.main(JUNCTIONS, raw, KIT / "models", exempt=[("sn", reason)]) == 1
+    assert "forward-biased: xdut.xmn (sg13_lv_nmos) VDB -0.0200 V, between dn and nb at 1.000 ns" in capsys.readouterr().out
+
+
+def test_exemption_that_matches_nothing_fails(tmp_path):
+    raw = junction_case(tmp_path, {})
+    with pytest.raises(voltages.VoltageError, match="the exemption xdut.bp1 matches no junction"):
+        voltages.check(JUNCTIONS, raw, KIT / "models", exempt=[("xdut.bp1", "stale")])
+
+
+def test_exemption_does_not_reach_a_tied_terminal(tmp_path):
+    raw = junction_case(tmp_path, {})
+    with pytest.raises(voltages.VoltageError, match="the exemption 0 matches no junction"):
+        voltages.check(JUNCTIONS, raw, KIT / "models", exempt=[("0", "tied only")])
+
+
+@pytest.mark.parametrize("sense", ["", "type = 0", "type = +1 type = -1"])
+def test_model_without_a_single_type_fails(tmp_path, sense):
+    shutil.copytree(NOKIT, tmp_path / "models")
+    card = tmp_path / "models" / "nokit_parm.lib"
+    card.write_text(card.read_text().replace("nokit_psp_rf pspnqs103va type = +1", f"nokit_psp_rf pspnqs103va {sense}"))
+    raw = write_raw(tmp_path / "one.raw", [0.0, 1e-9], {node: [0.0, 0.0] for node in "gdsb"})
+    with pytest.raises(voltages.VoltageError, match="sets no single TYPE"):
+        voltages.check(NOKIT_DECK, raw, tmp_path / "models")
+
+
+def test_models_of_opposite_type_fail(tmp_path):
+    shutil.copytree(NOKIT, tmp_path / "models")
+    card = tmp_path / "models" / "nokit_parm.lib"
+    card.write_text(card.read_text().replace("nokit_psp_rf pspnqs103va type = +1", "nokit_psp_rf pspnqs103va type = -1"))
+    raw = write_raw(tmp_path / "one.raw", [0.0, 1e-9], {node: [0.0, 0.0] for node in "gdsb"})
+    with pytest.raises(voltages.VoltageError, match="different terminals or senses"):
+        voltages.check(NOKIT_DECK, raw, tmp_path / "models")
+
+
 # inputs that must fail
+
+def test_model_with_only_some_limits_fails(tmp_path):
+    shutil.copytree(NOKIT, tmp_path / "models")
+    card = tmp_path / "models" / "nokit_parm.lib"
+    card.write_text(card.read_text().replace("+ VGS_MAX = 1.0 VGD_MAX = 1.2 VGB_MAX = 1.4\n", "+ VGS_MAX = 1.0\n", 1))
+    raw = write_raw(tmp_path / "one.raw", [0.0, 1e-9], {node: [0.0, 0.0] for node in "gdsb"})
+    with pytest.raises(voltages.VoltageError, match="nokit_psp limits some terminal pairs but sets no VGD_MAX, VGB_MAX"):
+        voltages.check(NOKIT_DECK, raw, tmp_path / "models")
+
+
+def test_deck_without_devices_fails(tmp_path):
+    deck = tmp_path / "deck.cir"
+    deck.write_text(f"empty\n.lib {KIT / 'models' / 'cornerMOSlv.lib'} mos_tt\nr1 a 0 1k\n.end\n")
+    raw = two_devices(tmp_path, d1=[0.0] * 4, d2=[0.0] * 4)
+    with pytest.raises(voltages.VoltageError, match="holds no kit device"):
+        voltages.check(deck, raw, KIT / "models")
+
 
 def test_missing_model_folder_fails(tmp_path):
     raw = two_devices(tmp_path, d1=[0.0] * 4, d2=[0.0] * 4)
@@ -256,6 +438,25 @@ def test_command_fails_past_the_limit_and_writes_its_report(tmp_path, capsys):
     assert report.read_text().startswith("generated by ovaltank voltages")
 
 
+def test_command_exempts_junctions_by_net_with_its_reason(tmp_path, capsys):
+    raw = junction_case(tmp_path, {"sn": [0.0, -0.03, 0.0]})
+    report = tmp_path / "report.txt"
+    arguments = ["voltages", "--deck", str(JUNCTIONS), "--raw", str(raw), "--models", str(KIT / "models"),
+                 "--report", str(report)]
+    assert cli.main(arguments) == 1
+    assert "forward-biased: xdut.xmn (sg13_lv_nmos) VSB -0.0300 V" in capsys.readouterr().out
+    assert cli.main([*arguments, "--exempt-junctions", "sn", "the case's source dips"]) == 0
+    assert "not judged, the case's source dips: 1 junction on nets sn" in report.read_text()
+
+
+def test_command_with_a_stale_exemption_fails(tmp_path, capsys):
+    raw = junction_case(tmp_path, {})
+    code = cli.main(["voltages", "--deck", str(JUNCTIONS), "--raw", str(raw), "--models", str(KIT / "models"),
+                     "--exempt-junctions", "xdut.bp*", "stale"])
+    assert code == 1
+    assert "ovaltank: the exemption xdut.bp* matches no junction" in capsys.readouterr().err
+
+
 def test_command_on_a_bad_input_fails_and_leaves_no_report(tmp_path, capsys):
     report = tmp_path / "report.txt"
     report.write_text("stale\n")
@@ -303,6 +504,16 @@ def test_figures_match_a_hand_reading_of_an_ngspice_run(tmp_path):
     # by hand: gate and drain swing in antiphase, 0.4 V - 1.0 V against 0.6 V + 0.5 V, so VGD peaks at 1.7 V
     assert 1.6999 < row(result, "xdut.xm1", "vgd").worst <= 1.7
     assert [(entry.pair) for entry in result.failures] == ["vgd"]
+
+    # junctions against the same samples; by hand the drain's trough of 0.1 V stands 0.3 V above the body at -0.2 V
+    for pair, end in (("vdb", "d"), ("vsb", "s")):
+        reverse = nodes[end] - nodes["b"]
+        index = np.argmin(reverse)
+        entry = junction(result, "xdut.xm1", pair)
+        assert (entry.least, entry.time) == (reverse[index], time[index])
+    assert 0.3 <= junction(result, "xdut.xm1", "vdb").least < 0.3001
+    assert junction(result, "xdut.xm1", "vsb").least > 0.0
+    assert not result.forward
 
     # the same run cut short
     cut = tmp_path / "cut.raw"
