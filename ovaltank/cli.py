@@ -103,8 +103,9 @@ def main(argv=None):
     command.add_argument("--models", help="the kit's ngspice models folder (default: under $PDK_ROOT)")
     command.add_argument("--from-ns", type=float, default=0.0, help="judge the run from this time on (default: all of it)")
     command.add_argument("--report", help="also write the table here")
-    command.add_argument("--exempt-junctions", nargs=2, action="append", metavar=("NETS", "REASON"),
-                         help="print the junctions on nets matching this pattern with the reason, and don't judge them")
+    command.add_argument("--exempt-junctions", nargs=2, action="append", metavar=("NET:BODY", "REASON"),
+                         help="print the junctions whose drain or source net and body net match this pattern "
+                              "with the reason, and don't judge them")
     command.set_defaults(run=voltages)
 
     arguments = parser.parse_args(argv)

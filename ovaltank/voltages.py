@@ -23,8 +23,8 @@ model of TYPE +1 (sg13_lv_nmos) V(D) - V(B) >= 0 and V(S) - V(B) >= 0, for TYPE 
 V(B) - V(D) >= 0 and V(B) - V(S) >= 0, with no tolerance. The sense is read from the model's TYPE.
 A drain or source on the body's own net is tied and not judged. Magic names the pieces of an "rc"
 extraction NET__*, which differ only by wire drops, so a node is taken as part of the net named
-before its first "__". Junctions on nets that the caller exempts, with a reason, are printed but
-not judged.
+before its first "__". Junctions whose drain or source net and body net the caller exempts, with a
+reason, are printed but not judged.
 """
 
 import fnmatch
@@ -540,8 +540,8 @@ def shown(path):
 def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
     """Worst voltage of every limited pair and least reverse bias of every junction, from time start on.
 
-    exempt holds (net pattern, reason) pairs: junctions whose drain or source lies on a net that
-    matches the pattern are printed with the reason and not judged. A pattern that matches no
+    exempt holds (pattern, reason) pairs. A junction whose drain or source net and body net, written
+    NET:BODY, match the pattern is printed with the reason and not judged. A pattern that matches no
     junction is an error, so that a stale exemption can't stand unseen.
     """
     deck = Deck(deck_path)
@@ -589,8 +589,9 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
             if net == body:
                 junctions.append(JunctionRow(**entry, tied=True))
                 continue
-            reason = next((reason for pattern, reason in exempt if fnmatch.fnmatchcase(net, pattern)), None)
-            used.update(pattern for pattern, _ in exempt if fnmatch.fnmatchcase(net, pattern))
+            matched = [(pattern, reason) for pattern, reason in exempt if fnmatch.fnmatchcase(f"{net}:{body}", pattern)]
+            reason = matched[0][1] if matched else None
+            used.update(pattern for pattern, _ in matched)
             reverse = waveform.voltage(nodes[0]) - waveform.voltage(nodes[1])
             for part, kept in ((judged, junctions), (~judged, early_junctions)):
                 if part.any():
@@ -599,7 +600,7 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
                                             reason=reason))
     unused = [pattern for pattern, _ in exempt if pattern not in used]
     if unused:
-        raise VoltageError(f"the exemption {', '.join(unused)} matches no junction's drain or source net")
+        raise VoltageError(f"the exemption {', '.join(unused)} matches no junction's NET:BODY")
 
     steps = np.diff(waveform.time)
     header = [
@@ -685,13 +686,14 @@ def junction_table(result):
         rows = [row for row in result.junctions if row.reason == reason and not row.tied]
         least = min(rows, key=lambda row: row.least)
         count = f"{len(rows)} junction{'s' if len(rows) > 1 else ''}"
-        lines.append(f"not judged, {reason}: {count} on nets {pattern}, least reverse bias "
+        lines.append(f"not judged, {reason}: {count} matching {pattern}, least reverse bias "
                      f"{least.least:+.4f} V at {least.device} {least.pair.upper()}")
     for row in result.forward:
         lines.append(f"forward-biased: {row.device} ({row.model}) {row.pair.upper()} {row.least:+.4f} V, "
                      f"between {row.nodes[0]} and {row.nodes[1]} at {row.time * 1e9:.3f} ns")
-    if result.early_junctions:
-        early = min(result.early_junctions, key=lambda row: row.least)
+    early = [row for row in result.early_junctions if row.reason is None]
+    if early:
+        early = min(early, key=lambda row: row.least)
         lines.append(f"not judged, before {result.start * 1e9:g} ns: least reverse bias {early.least:+.4f} V at "
                      f"{early.device} {early.pair.upper()}, at {early.time * 1e9:.3f} ns")
     return lines

@@ -276,28 +276,36 @@ def test_terminal_on_its_body_net_is_tied(tmp_path, capsys):
 def test_exempt_junctions_are_printed_and_not_judged(tmp_path, capsys):
     raw = junction_case(tmp_path, {"sn": [0.0, -0.03, 0.0], "dn": [0.0, -0.02, 0.0]})
     reason = "case: the drain and source dip below the body"
-    assert voltages.main(JUNCTIONS, raw, KIT / "models", exempt=[("[SD]N", reason)]) == 0
+    assert voltages.main(JUNCTIONS, raw, KIT / "models", exempt=[("[SD]N:NB", reason)]) == 0
     printed = capsys.readouterr().out
-    assert f"not judged, {reason}: 2 junctions on nets [sd]n, least reverse bias -0.0300 V at xdut.xmn VSB" in printed
+    assert f"not judged, {reason}: 2 junctions matching [sd]n:nb, least reverse bias -0.0300 V at xdut.xmn VSB" in printed
     assert re.search(r"^xdut.xmn +sg13_lv_nmos +VSB +sn - nb +-0.0300 +1.000 +not judged$", printed, re.M)
     assert printed.strip().splitlines()[-1] == ("PASS: 0 of 5 judged junctions forward-biased, least reverse bias "
                                                 "+0.0000 V at xdut.xmp VBD, 3 tied, 2 not judged by exemption")
 
     # an exemption of the source alone leaves the drain judged
-    assert voltages.main(JUNCTIONS, raw, KIT / "models", exempt=[("sn", reason)]) == 1
+    assert voltages.main(JUNCTIONS, raw, KIT / "models", exempt=[("sn:*", reason)]) == 1
     assert "forward-biased: xdut.xmn (sg13_lv_nmos) VDB -0.0200 V, between dn and nb at 1.000 ns" in capsys.readouterr().out
 
 
 def test_exemption_that_matches_nothing_fails(tmp_path):
     raw = junction_case(tmp_path, {})
-    with pytest.raises(voltages.VoltageError, match="the exemption xdut.bp1 matches no junction"):
-        voltages.check(JUNCTIONS, raw, KIT / "models", exempt=[("xdut.bp1", "stale")])
+    with pytest.raises(voltages.VoltageError, match="the exemption xdut.bp1:0 matches no junction"):
+        voltages.check(JUNCTIONS, raw, KIT / "models", exempt=[("xdut.bp1:0", "stale")])
 
 
 def test_exemption_does_not_reach_a_tied_terminal(tmp_path):
     raw = junction_case(tmp_path, {})
-    with pytest.raises(voltages.VoltageError, match="the exemption 0 matches no junction"):
-        voltages.check(JUNCTIONS, raw, KIT / "models", exempt=[("0", "tied only")])
+    with pytest.raises(voltages.VoltageError, match="the exemption 0:0 matches no junction"):
+        voltages.check(JUNCTIONS, raw, KIT / "models", exempt=[("0:0", "tied only")])
+
+
+def test_exemption_names_the_body_net(tmp_path):
+    # the drain of the PMOS faces pb and stays judged under an exemption of the nets towards nb
+    raw = junction_case(tmp_path, {"dn": [0.0, -0.01, 0.0], "dp": [0.0, 0.01, 0.0]})
+    result = voltages.check(JUNCTIONS, raw, KIT / "models", exempt=[("d?:nb", "case")])
+    assert junction(result, "xdut.xmn", "vdb").status == "not judged"
+    assert [(row.device, row.pair) for row in result.forward] == [("xdut.xmp", "vbd")]
 
 
 @pytest.mark.parametrize("sense", ["", "type = 0", "type = +1 type = -1"])
@@ -445,16 +453,16 @@ def test_command_exempts_junctions_by_net_with_its_reason(tmp_path, capsys):
                  "--report", str(report)]
     assert cli.main(arguments) == 1
     assert "forward-biased: xdut.xmn (sg13_lv_nmos) VSB -0.0300 V" in capsys.readouterr().out
-    assert cli.main([*arguments, "--exempt-junctions", "sn", "the case's source dips"]) == 0
-    assert "not judged, the case's source dips: 1 junction on nets sn" in report.read_text()
+    assert cli.main([*arguments, "--exempt-junctions", "sn:nb", "the case's source dips"]) == 0
+    assert "not judged, the case's source dips: 1 junction matching sn:nb" in report.read_text()
 
 
 def test_command_with_a_stale_exemption_fails(tmp_path, capsys):
     raw = junction_case(tmp_path, {})
     code = cli.main(["voltages", "--deck", str(JUNCTIONS), "--raw", str(raw), "--models", str(KIT / "models"),
-                     "--exempt-junctions", "xdut.bp*", "stale"])
+                     "--exempt-junctions", "xdut.bp*:0", "stale"])
     assert code == 1
-    assert "ovaltank: the exemption xdut.bp* matches no junction" in capsys.readouterr().err
+    assert "ovaltank: the exemption xdut.bp*:0 matches no junction" in capsys.readouterr().err
 
 
 def test_command_on_a_bad_input_fails_and_leaves_no_report(tmp_path, capsys):

@@ -18,7 +18,7 @@ xdut p n b vdd 0 vco10g_coarse_unit
 
 .control
 set num_threads=1
-tran 0.5p 10n 0 0.5p
+tran 0.5p 60n 0 0.5p
 write bench.raw
 .endc
 .end

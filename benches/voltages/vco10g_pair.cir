@@ -3,6 +3,7 @@ vco10g_pair device voltages, case swing, fast_cold
 .lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_bcs
 .lib cornerRES.lib res_bcs
+.lib cornerDIO.lib dio_ff
 .include dut.spice
 .temp -40
 
@@ -23,7 +24,7 @@ xdut outp outn tail vdd 0 vco10g_pair
 
 .control
 set num_threads=1
-tran 0.5p 10n 0 0.5p
+tran 0.5p 60n 0 0.5p
 write bench.raw
 .endc
 .end

@@ -4,10 +4,12 @@ Voltage check
 ``ovaltank voltages`` reads an ngspice transient of a deck and prints, for
 every terminal pair of every kit device that the kit's model card limits, the
 largest magnitude of that voltage over the run, the limit, the margin and the
-time of the worst sample. It exits non-zero and names the device and pair
-when any voltage is past its limit. signoff does not judge device voltages,
-so this check is the project's own, and ``make voltages`` runs it on the
-cells built so far.
+time of the worst sample. It also prints, for the drain and the source of
+every MOS device, the least reverse bias of its junction to the body. It
+exits non-zero and names the device when any voltage is past its limit or
+any judged junction is forward-biased. signoff does not judge device
+voltages, so this check is the project's own, and ``make voltages`` runs it
+on the cells built so far.
 
 Limits
 ------
@@ -43,6 +45,53 @@ of each pair. A voltage equal to its limit passes. The kit sets SWSOA = 0, so
 ngspice itself never warns of a breach.
 
 Devices without a limit in the card are listed in the report as not checked.
+A MOS model that sets some of the six limits but not all of them stops the
+check with an error.
+
+Junctions
+---------
+
+The drain and the source of each MOS device form a junction with its body,
+which must stay reverse-biased over the judged window. The sense comes from
+the TYPE of the device's models in the same card, +1 for sg13_lv_nmos and -1
+for sg13_lv_pmos.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - kit device
+     - TYPE
+     - judged voltages, each at or above 0 V
+   * - sg13_lv_nmos
+     - +1
+     - VDB = V(D) - V(B) and VSB = V(S) - V(B)
+   * - sg13_lv_pmos
+     - -1
+     - VBD = V(B) - V(D) and VBS = V(B) - V(S)
+
+The report gives the least value of each, the time of that sample, and pass
+or FAIL. A value of 0 V passes and any value below it fails, without a
+tolerance. A model that sets no TYPE, or models of one device with different
+senses, stop the check with an error.
+
+A drain or source on the body's own net is tied. Its row says so and carries
+no value. Magic names the wire pieces of a net in an "rc" extraction
+NET__*, and these differ from each other only by wire drops, so a node is
+taken as part of the net named before its first "__". A source on
+VSS__label4xt11 with its body on VSS__label4xt10 is tied.
+
+A bench may exempt junctions whose forward bias belongs to a known state.
+The option ``--exempt-junctions NET:BODY REASON`` matches a shell-style
+pattern against the flattened drain or source net and the body net, such as
+``xdut.bp[12]:0``. The matched rows still show their value, marked not
+judged, and a line under the table gives the reason, the number of
+junctions and the least of them. An exemption that matches no junction
+stops the check, so that a stale one can't stand unseen. Tied junctions are
+never matched.
+
+Devices with no MOS model, such as cap_cmim and the pair's isolbox, are
+listed under the junction table as not judged.
 
 Devices and nodes
 -----------------
@@ -63,8 +112,8 @@ Each run has its own folder under build/voltages with the kit's .spiceinit
 and one thread. The tables go to doc/voltages/DECK-VIEW.txt. The target
 fails when any table fails, after writing all of them.
 
-All benches run at fast_cold (mos_ff, cap_bcs, res_bcs, -40 C, VDD 1.26 V)
-with the swing of the first review's case. Each tank node is driven by an
+All benches run at fast_cold (mos_ff, cap_bcs, res_bcs, dio_ff for the
+pair's isolbox, -40 C, VDD 1.26 V) with the swing of the first review's case. Each tank node is driven by an
 ideal source at 1.26 V plus or minus 0.694 V in antiphase at 11.62 GHz, which
 is the tank swing of the 4.5 mA run of the device-voltage study.
 
@@ -83,28 +132,113 @@ is the tank swing of the 4.5 mA run of the device-voltage study.
      - P and N driven; B at 0 V, the unit off
    * - vco10g_coarse_unit_bvdd.cir
      - vco10g_coarse_unit
-     - P and N driven; B at VDD, the unit on
+     - P and N driven; B at VDD, the unit on; the plates' junctions to VSS
+       exempt
 
 The pair's tail sink is the plan's running maximum at fast_cold. Without the
 tail array's capacitance, TAIL follows the conducting side down to its
 deepest trough, which gives the pair its largest VGS and VDS.
 
-The swing reaches its amplitude over a 2 ns ramp, and each run lasts 10 ns
-with a step of at most 0.5 ps. The off unit's bottom plates shift down
-through the pull-up's drain junction over several nanoseconds before they
-settle, so the check judges each run from 8 ns on. The report adds one line
-with the least margin before that time, which includes the ramp and is not
-judged.
+The swing reaches its amplitude over a 2 ns ramp, and each run lasts 60 ns
+with a step of at most 0.5 ps. The off unit's bottom plates settle on their
+divider of M3 and M5 (M4 and M6) with a time constant near 10 ns, so the
+check judges each run from 40 ns on. In one 80 ns run of the B at 0 deck on
+the schematic netlist, not committed, the plates' mean and peak moved by
+0.6 mV after 40 ns. The report adds one
+line with the least margin and one with the least reverse bias before that
+time, which include the ramp and are not judged.
+
+In the on state M1 and M2 hold the plates at VSS, and the switch M0 carries
+the swing's current between them, so each plate dips below VSS by the
+channel drop for part of the cycle. The bench for B at VDD exempts the
+plates' junctions to the VSS body (``xdut.bp[12]:0``) with that reason. The
+junctions of M3 and M4 on the plates face VDD and stay judged.
 
 Reports
 -------
 
 Each report starts with the deck, the netlist it included, the kit sections,
 the temperature, the waveform and the judged window, and the limits read for
-each kit device. The table follows with one row for each device and limited
-pair. The lines below it list the devices without a limit, each pair past
-its limit, the least margin before the window, and a last line that gives
-PASS or FAIL with the least margin.
+each kit device. The table of limits follows with one row for each device
+and limited pair. The lines below it list the devices without a limit, each
+pair past its limit and the least margin before the window. The junction
+table follows with one row for each drain and source, and the lines below
+it list the devices without a junction, each exemption, each forward-biased
+junction and the least reverse bias before the window. The last two lines
+give PASS or FAIL for the limits, with the least margin, and for the
+judged junctions, with the least reverse bias and the counts of tied and
+exempt junctions. The command fails when either line says FAIL.
+
+Results
+-------
+
+The figures below are from ``make voltages`` on this tree, schematic
+netlists from netlist/ and extracted ones from ``signoff extract``, and are
+the last lines of the six reports in doc/voltages. The extracted devices are
+named in the schematic's terms: X4 is M3, X8 is M5 and X11 is M6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 11 22 24 17 10
+
+   * - bench
+     - netlist
+     - worst \|V\| of all pairs
+     - least judged reverse bias
+     - least exempt
+     - result
+   * - pair
+     - schematic
+     - 1.4024 V, MA VGS
+     - -0.0376 V, MB VDB
+     - none
+     - FAIL
+   * - pair
+     - extracted
+     - 1.4002 V, M1 VDS
+     - -0.0412 V, M1 VDB
+     - none
+     - FAIL
+   * - unit, B at 0
+     - schematic
+     - 1.2600 V, M3 VGS
+     - +0.1143 V, M3 VBD
+     - none
+     - PASS
+   * - unit, B at 0
+     - extracted
+     - 1.2657 V, M6 VGS
+     - +0.1854 V, M3 VBS
+     - none
+     - PASS
+   * - unit, B at VDD
+     - schematic
+     - 1.2859 V, M0 VGD
+     - +1.2336 V, M3 VBD
+     - -0.0259 V, M0 VDB
+     - PASS
+   * - unit, B at VDD
+     - extracted
+     - 1.2969 V, M3 VGS
+     - +1.2222 V, M3 VBS
+     - -0.0368 V, M5 VSB
+     - PASS
+
+In the off unit the bottom plate BP1 now peaks at 1.1457 V on the schematic
+netlist and 1.0746 V extracted, so the largest voltage that involves a
+plate is 1.1457 V, on VGD of M0 and M3. The worst of each off row is VDD
+itself, across the gate and source of M3 or M6. The least reverse bias of
+the off unit is that of M3's drain against its NWell at VDD when the plate
+peaks. The extracted value is the least at the window's start, where the
+plates are still settling and rising away from forward bias.
+
+The pair's drains fall 38 to 41 mV below TAIL, their body, for a moment on
+each falling edge, and the pair fails its junctions. The drain of the
+conducting device is near TAIL in deep triode, and TAIL, held by an ideal
+sink with the isolbox's junction capacitance on it, lags the falling drain.
+A 10 ns run of the same deck without the isolbox, judged from 8 ns, which
+was made once for this reading and is not committed, gave -0.0154 V. No
+bench exempts the pair.
 
 Limitations
 -----------
@@ -117,3 +251,8 @@ Limitations
   ends, both fine extremes and the off coarse bottom plates, is not run yet.
 * Mismatch and start-up are not run. The ramp is a stimulus of the bench and
   not the core's own start-up.
+* Only MOS junctions are judged. The isolbox's diodes, TAIL to VDD and VDD to
+  the substrate, are not.
+* A net whose own name holds "__" would be joined with the net named before
+  it. Neither the templates nor Magic's extraction of these cells write such
+  a name.
