@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac coarse-unit-voltages unit-cell-netlists characterise unit-cells clean
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells clean
 
 all: signoff
 
@@ -47,9 +47,10 @@ signoff: build
 
 # the voltage check on the schematic and the extracted netlists of each bench in
 # benches/voltages, written to doc/voltages; the target fails where a device is past its limit
+# or a junction that no bench exempts is forward-biased
 VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
 
-voltages: layout
+voltages: layout pair
 	for cell in vco10g_pair vco10g_coarse_unit; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 	status=0; for bench in $(VOLTAGE_BENCHES); do \
 	    deck=$${bench%%:*}; cell=$${bench##*:}; \
@@ -57,15 +58,12 @@ voltages: layout
 	    PYTHON=$(PY) sh benches/voltages/run $$deck build/extracted/$$cell.spice extracted || status=1; \
 	done; exit $$status
 
-# the coarse unit alone, schematic and extracted
+# the coarse unit's .ac, schematic and extracted
 build/extracted/vco10g_coarse_unit.spice: layout
 	signoff extract signoff/vco10g.toml vco10g_coarse_unit
 
 coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 	$(PY) benches/coarse_unit/run.py ac
-
-coarse-unit-voltages: build/extracted/vco10g_coarse_unit.spice
-	$(PY) benches/coarse_unit/run.py voltages
 
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell alone in ngspice, schematic and extracted, at the locked corners
