@@ -59,69 +59,45 @@ shift of 10 % in that ratio moves it by about 70 mV. No mismatch run was made.
 Voltages
 --------
 
-``make coarse-unit-voltages`` drives P and N at 1.26 V +/- 0.694 V, 11.62 GHz,
-at fast_cold (mos_ff, cap_bcs, res_bcs, -40 C, 1.26 V) for 60 ns and prints
-the worst |V| of each terminal pair of each MOS over the last 20 ns, for the
-schematic and the extracted netlist, with the bit on and off. The full output
-is doc/coarse_unit_voltages.txt.
+``make voltages`` runs the project's voltage check on the unit alone
+(benches/voltages/vco10g_coarse_unit_b0.cir and _bvdd.cir), schematic and
+extracted. P and N are driven at 1.26 V +/- 0.694 V, 11.62 GHz, at fast_cold
+(mos_ff, cap_bcs, res_bcs, -40 C, 1.26 V) for 60 ns, and the check judges
+every limited terminal pair and every drain and source junction over the last
+20 ns. The reports are doc/voltages/vco10g_coarse_unit_b0-*.txt and
+doc/voltages/vco10g_coarse_unit_bvdd-*.txt.
 
-.. list-table:: Worst |V| over all pairs of all devices, and least junction reverse bias
+.. list-table:: make voltages, coarse unit
    :header-rows: 1
-   :widths: 22 14 28 36
+   :widths: 14 16 30 40
 
-   * - netlist
-     - bit
+   * - bit
+     - netlist
      - worst |V|
      - least reverse bias, drain or source to body
-   * - schematic
-     - off
-     - 1.260 V (M6 VGS)
-     - 0.114 V (M3, plate peak against the NWell)
-   * - schematic
-     - on
-     - 1.286 V (M6 VGD)
-     - -0.026 V (plates at VSS, not judged)
-   * - extracted
-     - off
-     - 1.266 V
-     - 0.184 V
-   * - extracted
-     - on
-     - 1.297 V
-     - -0.037 V (plates at VSS, not judged)
-
-In the schematic the off plate BP1 swings from 0.16 V to 1.15 V, so M0's VGD
-is 1.146 V against 1.71 V before. The table above was taken with the lower
-legs drawn as one gate of 10 um.
-
-After the redraw with the stacked legs, ``make voltages`` (benches/voltages,
-10 ns at the same case swing, judged from 8 ns) gives the figures below. In
-the off state M0's VGD and VDB peak at 1.160 V in the schematic.
-
-.. list-table:: make voltages after the redraw, coarse unit
-   :header-rows: 1
-   :widths: 22 22 20 36
-
-   * - bench
-     - netlist
-     - limited pairs
-     - least margin
-   * - B at 0 V
+   * - off
      - schematic
-     - 78, none past
-     - 0.340 V (M3 VGS)
-   * - B at 0 V
+     - 1.2600 V (M3 VGS)
+     - 0.1143 V (M3, plate peak against its NWell)
+   * - off
      - extracted
-     - 120, none past
-     - 0.339 V (VGS of a pull-up)
-   * - B at VDD
+     - 1.2657 V (M6 VGS)
+     - 0.1854 V (M3)
+   * - on
      - schematic
-     - 78, none past
-     - 0.314 V (M0 VGD)
-   * - B at VDD
+     - 1.2859 V (M0 VGD)
+     - 1.2336 V judged; the plates dip 0.0259 V below VSS, not judged
+   * - on
      - extracted
-     - 120, none past
-     - 0.307 V (VDB of a pull-up)
+     - 1.2969 V (M3 VGS)
+     - 1.2222 V judged; the plates dip 0.0368 V below VSS, not judged
+
+In the off state BP1 now peaks at 1.1457 V on the schematic netlist and
+1.0746 V extracted, against 1.71 V and 1.65 V with the plates held at VDD. In
+the on state the plates sit at VSS through M1 and M2 and dip below it by the
+switch's channel drop, so the bench exempts the junctions of the plates to
+VSS by name. The junctions of M3 and M4 on the plates face VDD and stay
+judged.
 
 Capacitance and Q
 -----------------
