@@ -12,11 +12,14 @@ LENGTHS = {
                     "pulldown_width", "pulldown_length", "pullup_width", "pullup_length",
                     "divider_width", "divider_length"),
     "spiral": ("width", "spacing", "outer_diameter", "lead_length"),
+    "fine_unit": ("cap_width", "cap_length", "pullup_width", "pullup_length", "pulldown_width", "pulldown_length",
+                  "upper_width", "upper_length", "middle_width", "middle_length", "diode_width", "diode_length"),
 }
 COUNTS = {
     "pair": ("fingers",),
     "coarse_unit": ("switch_fingers",),
     "spiral": ("turns",),
+    "fine_unit": (),
 }
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
 

@@ -24,3 +24,17 @@ width = 6.0
 spacing = 2.5
 outer_diameter = 90.0
 lead_length = 15.0
+
+[fine_unit]
+cap_width = 0.6
+cap_length = 0.7
+pullup_width = 0.5
+pullup_length = 0.13
+pulldown_width = 0.5
+pulldown_length = 0.13
+upper_width = 0.4
+upper_length = 0.65
+middle_width = 0.4
+middle_length = 0.65
+diode_width = 2.0
+diode_length = 1.0

@@ -25,3 +25,17 @@ width = 6.0
 spacing = 2.5
 outer_diameter = 90.0
 lead_length = 15.0
+
+[fine_unit]
+cap_width = 0.8
+cap_length = 0.5
+pullup_width = 0.6
+pullup_length = 0.15
+pulldown_width = 0.4
+pulldown_length = 0.15
+upper_width = 0.45
+upper_length = 0.8
+middle_width = 0.35
+middle_length = 0.6
+diode_width = 1.5
+diode_length = 1.2
