@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac coarse-unit-voltages clean
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac coarse-unit-voltages fine-ac clean
 
 all: signoff
 
@@ -47,10 +47,10 @@ signoff: build
 
 # the voltage check on the schematic and the extracted netlists of each bench in
 # benches/voltages, written to doc/voltages; the target fails where a device is past its limit
-VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
+VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit vco10g_fine_all_set:vco10g_fine vco10g_fine_all_clear:vco10g_fine
 
 voltages: layout
-	for cell in vco10g_pair vco10g_coarse_unit; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	for cell in vco10g_pair vco10g_coarse_unit vco10g_fine; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 	status=0; for bench in $(VOLTAGE_BENCHES); do \
 	    deck=$${bench%%:*}; cell=$${bench##*:}; \
 	    PYTHON=$(PY) sh benches/voltages/run $$deck netlist/$$cell.spice schematic || status=1; \
@@ -69,3 +69,12 @@ coarse-unit-voltages: build/extracted/vco10g_coarse_unit.spice
 
 clean:
 	rm -rf build
+
+# the fine bank's .ac, levels and one-capacitor comparison, schematic and extracted
+build/extracted/vco10g_fine.spice: layout
+	signoff extract signoff/vco10g.toml vco10g_fine
+
+fine-ac: build/extracted/vco10g_fine.spice
+	$(PY) benches/fine/run.py ac
+	$(PY) benches/fine/run.py levels
+	$(PY) benches/fine/run.py device

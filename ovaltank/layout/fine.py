@@ -88,8 +88,19 @@ def bit_rows(canvas, sizes, units, left):
     return {"lower": lower, "upper": upper, "tie": tie, "drop": drop, "channel_x": channel_x, "right": right}
 
 
+def narrowest():
+    """Least channel width of a device with its gate head on one side: a contact and its space from the head."""
+    head_gap = max(rule("Gat.d"), rule("Cnt.e") - rule("Cnt.d")) + rule("Cnt.d")
+    inset = max(rule("Cnt.c"), rule("M1.b") + 2 * rule("M1.c1") - head_gap)
+    return inset + rule("Cnt.a") + rule("Cnt.c")
+
+
 def fine(sizes):
     """Fine bank: bit i is 2**i units of two PMOS capacitors on its channel node, driven from FINE<i>."""
+    for name in ("cap", "pullup", "pulldown", "upper", "middle", "diode"):
+        if sizes[f"{name}_width"] < narrowest():
+            raise ValueError(f"[fine_unit] {name}_width of {sizes[f'{name}_width'] * DBU:g} um is under the "
+                             f"{narrowest() * DBU:g} um that a contact needs beside the gate head")
     layout, cell = new_cell("vco10g_fine")
     canvas = Canvas(layout, cell)
 
@@ -145,7 +156,7 @@ def fine(sizes):
     canvas.box("NWell", db.Box(0, pmos_bottom - rule("NW.c"), right, vdd_tap.top + rule("NW.e")))
     nmos_bottom = min(devices[name].active.bottom for name in devices if devices[name].kind == "nmos")
     vss_top = nmos_bottom - rule("pSD.j") - rule("pSD.c1") - um(0.40)
-    vss_tap = tap(canvas, "ptap", db.Box(0, vss_top - RAIL, right, vss_top))
+    vss_tap = tap(canvas, "ptap", db.Box(rule("pSD.c1"), vss_top - RAIL, right, vss_top))
 
     # HIGH over the pmos landings and LOW over the pull-down landings, on Metal3
     spans = [shifted_landing(device.strips[0], "top", -1) for device in devices.values() if device.kind == "pmos"]

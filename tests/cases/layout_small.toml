@@ -35,7 +35,7 @@ pulldown_width = 0.4
 pulldown_length = 0.15
 upper_width = 0.45
 upper_length = 0.8
-middle_width = 0.35
+middle_width = 0.45
 middle_length = 0.6
 diode_width = 1.5
 diode_length = 1.2

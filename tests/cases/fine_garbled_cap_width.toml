@@ -1,0 +1,43 @@
+# design/vco10g.toml with a [fine_unit] cap_width that is no number
+[pair]
+finger_width = 3.125
+fingers = 32
+length = 0.13
+
+[coarse_unit]
+mim_width = 5.8
+mim_length = 5.8
+switch_finger_width = 3.0
+switch_fingers = 8
+switch_length = 0.13
+pulldown_width = 1.0
+pulldown_length = 0.13
+pullup_width = 0.15
+pullup_length = 2.5
+divider_width = 0.15
+divider_length = 10.0
+
+[spiral]
+turns = 2
+width = 8.0
+spacing = 3.0
+outer_diameter = 110.0
+lead_length = 20.0
+
+# The fine bank: each unit is two PMOS capacitors (cap_*), gates on P and on N,
+# whose channel side each bit's inverter (pullup_*, pulldown_*) drives between
+# the levels HIGH and LOW. The upper and middle legs and the diode make those
+# levels from VDD (doc/fine_bank.rst).
+[fine_unit]
+cap_width = "wide"
+cap_length = 0.7
+pullup_width = 0.5
+pullup_length = 0.13
+pulldown_width = 0.5
+pulldown_length = 0.13
+upper_width = 0.4
+upper_length = 0.65
+middle_width = 0.4
+middle_length = 0.65
+diode_width = 2.0
+diode_length = 1.0
