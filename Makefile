@@ -78,3 +78,4 @@ fine-ac: build/extracted/vco10g_fine.spice
 	$(PY) benches/fine/run.py ac
 	$(PY) benches/fine/run.py levels
 	$(PY) benches/fine/run.py device
+	$(PY) benches/fine/run.py step

@@ -25,6 +25,7 @@ CORNERS = {
 STATES = ("clear", "bit0", "bit1", "bit2", "bit3", "bit4", "set")
 AC_FIGURES = tuple(f"c_{state}_ff" for state in STATES) + tuple(f"q_{state}" for state in STATES)
 LEVEL_FIGURES = ("high_v", "low_v", "idd_clear_ua", "idd_set_ua", "low_set_v")
+STEP_FIGURES = ("set_ns", "clear_ns", "low_step_mv", "high_step_mv")
 DEVICE_FIGURES = ("c_zero_ff", "c_low_ff", "c_low_up_ff", "c_high_ff", "c_vdd_ff")
 
 
@@ -134,6 +135,19 @@ def device_table(design):
               f"{values['c_vdd_ff']:7.3f} {step:13.4f} {rail:10.4f} {step / rail:5.2f} {slope:12.3f}")
 
 
+def step_table(jobs):
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(lambda corner: figures(run_deck("step.cir", BUILD / f"step_{corner}",
+                                                                NETLISTS["schematic"], corner), STEP_FIGURES),
+                                CORNERS))
+    print("MSB channel node within 5 mV of its end value, schematic, other bits set (benches/fine/step.cir)")
+    print(f"{'corner':9} {'set ns':>7} {'clear ns':>8} {'LOW rise mV':>11} {'HIGH dip mV':>11}")
+    for corner, values in zip(CORNERS, results):
+        print(f"{corner:9} {values['set_ns']:7.2f} {values['clear_ns']:8.2f} {values['low_step_mv']:11.1f} "
+              f"{values['high_step_mv']:11.1f}")
+    return results
+
+
 def ac_table(jobs, netlists):
     runs = [(netlist, corner) for netlist in netlists for corner in CORNERS]
     with ThreadPoolExecutor(jobs) as pool:
@@ -167,13 +181,15 @@ def level_table(jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/fine/run.py")
-    parser.add_argument("bench", choices=("ac", "levels", "device"))
+    parser.add_argument("bench", choices=("ac", "levels", "device", "step"))
     parser.add_argument("--netlists", nargs="+", choices=tuple(NETLISTS), default=list(NETLISTS))
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
         if args.bench == "ac":
             ac_table(args.jobs, args.netlists)
+        elif args.bench == "step":
+            step_table(args.jobs)
         elif args.bench == "device":
             device_table(ROOT / "design" / "vco10g.toml")
         else:
