@@ -32,14 +32,14 @@ Findings of the first review
      - A PMOS capacitor with its gate at VDD gives 11.9 fF with the bit at 0 V and 3.1 fF at 1.2 V, so a set bit would remove capacitance, against the port table.
      - high
      - A set FINE bit adds capacitance, because the fine cell inverts the bit.
-     - A unit case of the fine cell's capacitance at both bit states, and the tuning bench's check of the sense of every step. The fine cell is not built yet.
-     - not built yet
+     - tests/test_fine.py shows that each FINE bit adds capacitance and doubles the bit below it, within 1 % on the schematic and 2 % extracted at tt (benches/fine/ac.cir). The tuning bench's check of the sense of every step is not built yet.
+     - covered for the cell, open for the tuning bench
    * - DR4
      - The tank node peaks near 2.1 V at fast_cold in the highest band. A fine PMOS capacitor with its channel side at 0 V, bank A at VTUNEP of 0.3 V and the pair's drain all exceed the kit's 1.6 V.
      - high
      - The voltage check reads the kit's limits from the model card. The fine cell's low drive level and the lowest VTUNEP are set from VDD_max + A_max - 1.6 V, or the amplitude is bounded per band.
-     - The voltage check on the extracted netlist at fast_cold, highest band, both tuning ends and both fine extremes, with a case just past the limit. Not built yet. See also the second review, case 1.
-     - not built yet
+     - `make voltages` runs the pair, the coarse unit with its bit set and clear, and the fine bank with every bit set and every bit clear, schematic and extracted, at the fast_cold case swing (doc/voltages/). The fine bank's LOW level (0.419 V at fast_cold) and HIGH level (about VDD - 0.24 V) are made on chip, and its least margin is +0.138 V. tests/test_voltages.py holds the cases just past the limit. The run on the extracted core, both tuning ends and bank A stand in signoff/pending. See also the second review, case 1.
+     - covered for the unit cells and the fine bank, open for the core
    * - DR5
      - A core that never starts passes a t90 taken against its own settled amplitude, uic chaining starts every piece of an "rc" net at 0 V, and 1 ns of settling reads the frequency 1.7 % low at slow_hot.
      - high
