@@ -2,6 +2,7 @@ import klayout.db as db
 
 from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isolbox_marker, landing, mim_cap, mos,
                          mos_width, narrow_mos, narrow_mos_width, narrow_stack, narrow_stack_width, pin, ring_region, strip_width, tap, via_stack, wire)
+from . import varactor
 from .spiral import spiral
 from .tech import DBU, LAYERS, metal_space, metal_width, rule, um
 
@@ -357,6 +358,8 @@ CELLS = {
     "vco10g_pair": ("pair", pair),
     "vco10g_coarse_unit": ("coarse_unit", coarse_unit),
     "vco10g_spiral": ("spiral", spiral),
+    "vco10g_varactor": ("varactor", varactor.varactor),
+    "vco10g_varactor_b": ("varactor", varactor.bank_b),
 }
 
 

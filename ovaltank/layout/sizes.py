@@ -12,11 +12,14 @@ LENGTHS = {
                     "pulldown_width", "pulldown_length", "pullup_width", "pullup_length",
                     "divider_width", "divider_length"),
     "spiral": ("width", "spacing", "outer_diameter", "lead_length"),
+    "varactor": ("a_finger_width", "a_length", "b_finger_width", "b_length", "mim_width", "mim_length",
+                 "resistor_width", "resistor_length"),
 }
 COUNTS = {
     "pair": ("fingers",),
     "coarse_unit": ("switch_fingers", "divider_segments"),
     "spiral": ("turns",),
+    "varactor": ("a_fingers", "b_fingers"),
 }
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
 

@@ -54,3 +54,27 @@ spiceprefix=X
 }
 {{ pin_labels("isolbox", name, x, y, nets) }}
 {%- endmacro %}
+
+{% macro rhigh(name, x, y, width, length, body, nets) -%}
+C {sg13g2_pr/rhigh.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+w={{ width | um }}
+l={{ length | um }}
+model=rhigh
+body={{ body }}
+spiceprefix=X
+b=0
+m=1
+}
+{{ pin_labels("rhigh", name, x, y, nets) }}
+{%- endmacro %}
+
+{% macro varactor_bank_b(varactor) -%}
+{{ mos("sg13_lv_nmos", "MB1", 100, 0, varactor.b_finger_width * varactor.b_fingers, varactor.b_length,
+       varactor.b_fingers, {"D": "VSS", "G": "GP", "S": "VSS", "B": "VSS"}) }}
+{{ mos("sg13_lv_nmos", "MB2", 200, 0, varactor.b_finger_width * varactor.b_fingers, varactor.b_length,
+       varactor.b_fingers, {"D": "VSS", "G": "GN", "S": "VSS", "B": "VSS"}) }}
+{{ mim("CB1", 100, -200, varactor.mim_width, varactor.mim_length, {"c0": "OUTP", "c1": "GP"}) }}
+{{ mim("CB2", 200, -200, varactor.mim_width, varactor.mim_length, {"c0": "OUTN", "c1": "GN"}) }}
+{{ rhigh("RB1", 300, -200, varactor.resistor_width, varactor.resistor_length, "VSS", {"P": "GP", "M": "VTUNEN"}) }}
+{{ rhigh("RB2", 400, -200, varactor.resistor_width, varactor.resistor_length, "VSS", {"P": "GN", "M": "VTUNEN"}) }}
+{%- endmacro %}
