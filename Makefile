@@ -1,10 +1,10 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
+CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_varactor vco10g_varactor_b
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells clean
+.PHONY: all install test schematics views layout spiral pair varactor build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells clean
 
 all: signoff
 
@@ -39,7 +39,14 @@ spiral: layout
 pair: layout
 	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_pair.gds --out build/pair/vco10g_pair.spice
 
-build: schematics layout spiral pair unit-cells
+# the varactor's own extracted netlist: bank A and its isolbox traced here, bank B from Magic
+varactor: layout
+	signoff extract signoff/vco10g.toml vco10g_varactor_b
+	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_varactor.gds --cell vco10g_varactor \
+	    --ports "OUTP OUTN VTUNEP VTUNEN VDD VSS" \
+	    --subcell vco10g_varactor_b=build/extracted/vco10g_varactor_b.spice --out build/varactor/vco10g_varactor.spice
+
+build: schematics layout spiral pair varactor unit-cells
 
 signoff: build
 	cat signoff/pending

@@ -1,4 +1,4 @@
-"""The pair's own extracted netlist: devices traced from the drawn GDS, its isolbox, and wiring capacitance.
+"""A cell's own extracted netlist: devices traced from the drawn GDS, its isolbox, and wiring capacitance.
 
 signoff extracts a cell with Magic unless its schematic holds a device that Magic cannot extract, such as the
 kit's isolbox; then it takes the project's netlist and requires that it match the schematic and hold at least
@@ -6,9 +6,14 @@ half of the wiring capacitance that Magic finds. Capacitance figures are the nom
 extraction file, libs.tech/magic/ihp-sg13g2-extract.tech: area and perimeter to the well or substrate below,
 overlap to a lower conductor of another net, and sidewall coupling a / (spacing + b) between nets on one layer,
 in aF/um^2 and aF/um. Resistance is not extracted.
+
+A cell that places other cells, such as vco10g_varactor with bank B, is traced from its own shapes only. Each
+placed cell comes from its own extracted netlist (Magic's, from signoff extract), flattened into the text and
+joined to the nets that the cell's own metal holds at the placed cell's pin labels.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -219,7 +224,103 @@ def capacitances(traced):
     return found
 
 
-def netlist_text(traced, ports, source):
+def own_shapes(layout, cell):
+    """A copy of `cell` with its own shapes and none of the cells it places."""
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    target = copy.create_cell(cell.name)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = cell.shapes(index)
+        if not shapes.is_empty():
+            target.shapes(copy.layer(info)).insert(shapes)
+    return copy, target
+
+
+def placed(layout, cell):
+    """[(cell name, {pin name: (metal, point)})] of the cells that `cell` places, points in its own frame."""
+    found = []
+    for instance in cell.each_inst():
+        if instance.is_regular_array():
+            raise ExtractionError(f"{cell.name} places {instance.cell.name} as an array")
+        child = instance.cell
+        if child.child_cells():
+            raise ExtractionError(f"{child.name} places cells of its own")
+        pins = {}
+        for name in PIN_METALS:
+            number, _ = LAYERS[name]
+            for shape in child.shapes(layout.layer(number, TEXT_DATATYPE)).each():
+                if shape.is_text():
+                    pins[shape.text.string] = (name, shape.text.transformed(instance.trans).trans.disp)
+        found.append((child.name, pins))
+    return found
+
+
+def subcircuit(path, name):
+    """(ports, element lines) of the .subckt `name` in a SPICE file, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise ExtractionError(f"no netlist of {name} at {path}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    start = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(start) != 1:
+        raise ExtractionError(f"{path} holds {len(start)} .subckt {name}")
+    ports = lines[start[0]].split()[2:]
+    body = []
+    for line in lines[start[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return ports, body
+        body.append(line)
+    raise ExtractionError(f"{path}: .subckt {name} has no .ends")
+
+
+def flattened(path, name, nets, prefix):
+    """The element lines of a placed cell's netlist, its ports on `nets` and everything else under `prefix`.
+
+    A node that Magic names after a port, such as VSS__label3xt2, keeps the top net's name before its "__",
+    so that it stays a piece of that net.
+    """
+    ports, body = subcircuit(path, name)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ExtractionError(f"the pins {', '.join(missing)} of {name} are on no metal of the cell that places it")
+
+    def node(word):
+        if word in nets:
+            return nets[word]
+        head, joint, tail = word.partition("__")
+        if joint and head in ports:
+            return f"{nets[head]}__{prefix}_{tail}"
+        return f"{prefix}_{word}"
+
+    lines = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind in "RC":
+            count = 2
+        elif kind == "X":
+            count = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 2
+        else:
+            raise ExtractionError(f"{path}: no rule to flatten the element {words[0]}")
+        if count < 1 or len(words) < count + 2:
+            raise ExtractionError(f"{path}: {line!r} is too short")
+        renamed = [f"{words[0][0]}{prefix}_{words[0][1:]}"] + [node(word) for word in words[1:count + 1]]
+        lines.append(" ".join(renamed + words[count + 1:]))
+    return lines
+
+
+def prefix_of(parent, child):
+    return child[len(parent) + 1:] if child.startswith(parent + "_") else child
+
+
+def netlist_text(traced, ports, source, subcells=None):
     lines = [f"* {traced.cell.name}, extracted by ovaltank.layout.extraction from {source}",
              f"* capacitance from {CAPACITANCE_SOURCE}",
              f".subckt {traced.cell.name} {' '.join(ports)}"]
@@ -230,14 +331,25 @@ def netlist_text(traced, ports, source):
     lines.append(f"XDW {well} {ring} {outside} isolbox l={length:.6g}u w={width:.6g}u")
     for index, ((first, second), farads) in enumerate(sorted(capacitances(traced).items())):
         lines.append(f"C{index + 1} {first} {second} {farads:.6g}")
+    for child, pins, path in subcells or ():
+        nets = {}
+        for pin, (metal, point) in pins.items():
+            net = traced.l2n.probe_net(traced.metals[metal], db.DPoint(point.x * traced.dbu, point.y * traced.dbu))
+            if net is None:
+                raise ExtractionError(f"the pin {pin} of {child} is on no {metal} of {traced.cell.name}")
+            nets[pin] = traced.name(net)
+        lines.insert(2, f"* {child} from {path}")
+        lines += flattened(path, child, nets, prefix_of(traced.cell.name, child))
     lines.append(f".ends {traced.cell.name}")
-    missing = [port for port in ports if not any(f" {port} " in f" {line} " for line in lines[3:])]
+    body = [line for line in lines if not line.startswith(("*", ".subckt"))]
+    missing = [port for port in ports if not any(f" {port} " in f" {line} " for line in body)]
     if missing:
         raise ExtractionError(f"the ports {', '.join(missing)} are on no extracted net")
     return "\n".join(lines) + "\n"
 
 
-def extract(gds, cell_name, ports):
+def extract(gds, cell_name, ports, netlists=None):
+    """The cell's own extracted netlist; `netlists` maps each cell it places to that cell's extracted netlist."""
     path = Path(gds)
     if not path.is_file():
         raise ExtractionError(f"no layout at {path}")
@@ -246,7 +358,17 @@ def extract(gds, cell_name, ports):
     cell = layout.cell(cell_name)
     if cell is None:
         raise ExtractionError(f"{path} has no cell {cell_name}")
-    return netlist_text(Traced(layout, cell), ports, path.name)
+    netlists = netlists or {}
+    children = placed(layout, cell)
+    if not children:
+        return netlist_text(Traced(layout, cell), ports, path.name)
+    subcells = []
+    for child, pins in children:
+        if child not in netlists:
+            raise ExtractionError(f"{cell_name} places {child}; give its extracted netlist with --subcell")
+        subcells.append((child, pins, netlists[child]))
+    own, top = own_shapes(layout, cell)
+    return netlist_text(Traced(own, top), ports, path.name, subcells)
 
 
 def main(argv=None):
@@ -255,10 +377,18 @@ def main(argv=None):
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", default="vco10g_pair")
     parser.add_argument("--ports", default="OUTP OUTN TAIL VDD VSS")
+    parser.add_argument("--subcell", action="append", default=[], metavar="CELL=NETLIST",
+                        help="the extracted netlist of a cell that the cell places")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        text = extract(arguments.gds, arguments.cell, arguments.ports.split())
+        netlists = {}
+        for item in arguments.subcell:
+            name, equals, netlist = item.partition("=")
+            if not equals or not name or not netlist:
+                raise ExtractionError(f"--subcell {item!r} is not CELL=NETLIST")
+            netlists[name] = netlist
+        text = extract(arguments.gds, arguments.cell, arguments.ports.split(), netlists)
         out = Path(arguments.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
