@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_varactor vco10g_varactor_b
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair varactor build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells clean
+.PHONY: all install test schematics views layout spiral pair varactor build signoff voltages coarse-unit-ac varactor-resonance unit-cell-netlists characterise unit-cells clean
 
 all: signoff
 
@@ -55,10 +55,11 @@ signoff: build
 # the voltage check on the schematic and the extracted netlists of each bench in
 # benches/voltages, written to doc/voltages; the target fails where a device is past its limit
 # or a junction that no bench exempts is forward-biased
-VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
+VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit \
+	vco10g_varactor_low:vco10g_varactor vco10g_varactor_high:vco10g_varactor
 
-voltages: layout pair
-	for cell in vco10g_pair vco10g_coarse_unit; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+voltages: layout pair varactor
+	for cell in vco10g_pair vco10g_coarse_unit vco10g_varactor; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 	status=0; for bench in $(VOLTAGE_BENCHES); do \
 	    deck=$${bench%%:*}; cell=$${bench##*:}; \
 	    PYTHON=$(PY) sh benches/voltages/run $$deck netlist/$$cell.spice schematic || status=1; \
@@ -72,11 +73,15 @@ build/extracted/vco10g_coarse_unit.spice: layout
 coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 	$(PY) benches/coarse_unit/run.py ac
 
+# the varactor's predicted gain against the .ac resonance of the schematic varactor across a bench tank
+varactor-resonance: install
+	$(PY) benches/varactor/resonance.py
+
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell alone in ngspice, schematic and extracted, at the locked corners
-UNIT_CELLS := vco10g_coarse_unit vco10g_pair
+UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor
 
-unit-cell-netlists: layout pair
+unit-cell-netlists: layout pair varactor
 	for cell in $(UNIT_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 characterise: unit-cell-netlists
@@ -84,7 +89,8 @@ characterise: unit-cell-netlists
 
 # a fresh table that [[rebuilt]] holds the committed one to
 unit-cells: unit-cell-netlists
-	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt
+	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt \
+	    --gain build/characterise/varactor_gain.txt
 
 clean:
 	rm -rf build

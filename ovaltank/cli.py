@@ -80,7 +80,8 @@ def characterise(arguments):
     netlists = {"schematic": arguments.schematic, "extracted": arguments.extracted}
     rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs)
     files = {arguments.out: unit_cells.table_text(rows),
-             arguments.about: unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists)}
+             arguments.about: unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists),
+             arguments.gain: unit_cells.gain_text(rows, arguments.out)}
     for path in place(files):
         print(f"wrote {path}")
     print(unit_cells.summary(rows))
@@ -129,6 +130,7 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, choices=(1, 2), default=2)
     command.add_argument("--out", default="design/unit_cells.csv")
     command.add_argument("--about", default="design/unit_cells.txt")
+    command.add_argument("--gain", default="design/varactor_gain.txt", help="the varactor's predicted tuning gain")
     command.set_defaults(run=characterise)
 
     arguments = parser.parse_args(argv)

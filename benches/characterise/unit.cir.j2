@@ -5,7 +5,7 @@
 
 vdd vdd 0 dc {vdd}
 {% for net, level in held.items() %}
-vhold_{{ net }} {{ net }} 0 dc {{ "{vdd}" if level == "vdd" else "0" }}
+vhold_{{ net }} {{ net }} 0 dc {{ "{vdd}" if level == "vdd" else level }}
 {% endfor %}
 
 * common mode at VDD, 1 V differential
