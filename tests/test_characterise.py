@@ -89,7 +89,7 @@ def test_table_reads_with_the_csv_module_alone():
         reader = csv.DictReader(stream)
         rows = list(reader)
     assert tuple(reader.fieldnames) == unit_cells.COLUMNS
-    assert len(rows) == 54
+    assert len(rows) == len(unit_cells.ENTRIES) * len(unit_cells.VIEWS) * 3 * len(unit_cells.FREQUENCIES_GHZ)
 
 
 def test_conditions_file_names_its_generator_first():

@@ -287,9 +287,9 @@ def flattened(path, name, nets, prefix):
     so that it stays a piece of that net.
     """
     ports, body = subcircuit(path, name)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise ExtractionError(f"the pins {', '.join(missing)} of {name} are on no metal of the cell that places it")
+    if sorted(ports) != sorted(nets):
+        raise ExtractionError(f"{path}: the ports {' '.join(ports)} of {name} differ from its labelled pins "
+                              f"{' '.join(sorted(nets))}")
 
     def node(word):
         if word in nets:

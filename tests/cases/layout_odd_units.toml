@@ -25,3 +25,15 @@ width = 6.0
 spacing = 2.5
 outer_diameter = 90.0
 lead_length = 15.0
+
+[varactor]
+a_finger_width = 0.5
+a_fingers = 2
+a_length = 0.4
+b_finger_width = 1.0
+b_fingers = 2
+b_length = 0.5
+mim_width = 7.0
+mim_length = 7.0
+resistor_width = 0.5
+resistor_length = 20.0
