@@ -156,7 +156,7 @@ unchanged. The figures below are the 10 GHz rows of that run.
      - tt
      - 14.01
      - 11.53
-     - 2.48
+     - 2.47
      - 62.1
    * - extracted
      - slow_hot
