@@ -1,10 +1,10 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine
+CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells clean
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells clean varactor varactor-resonance
 
 all: signoff
 
@@ -39,7 +39,14 @@ spiral: layout
 pair: layout
 	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_pair.gds --out build/pair/vco10g_pair.spice
 
-build: schematics layout spiral pair unit-cells
+# the varactor's own extracted netlist: bank A and its isolbox traced here, bank B from Magic
+varactor: layout
+	signoff extract signoff/vco10g.toml vco10g_varactor_b
+	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_varactor.gds --cell vco10g_varactor \
+	    --ports "OUTP OUTN VTUNEP VTUNEN VDD VSS" \
+	    --subcell vco10g_varactor_b=build/extracted/vco10g_varactor_b.spice --out build/varactor/vco10g_varactor.spice
+
+build: schematics layout spiral pair varactor unit-cells
 
 signoff: build
 	cat signoff/pending
@@ -51,9 +58,10 @@ signoff: build
 VOLTAGE_BENCHES := vco10g_pair:vco10g_pair
 VOLTAGE_BENCHES += vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
 VOLTAGE_BENCHES += vco10g_fine_all_set:vco10g_fine vco10g_fine_all_clear:vco10g_fine
+VOLTAGE_BENCHES += vco10g_varactor_low:vco10g_varactor vco10g_varactor_high:vco10g_varactor
 VOLTAGE_CELLS = $(sort $(foreach bench,$(VOLTAGE_BENCHES),$(lastword $(subst :, ,$(bench)))))
 
-voltages: layout pair
+voltages: layout pair varactor
 	for cell in $(VOLTAGE_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 	status=0; for bench in $(VOLTAGE_BENCHES); do \
 	    deck=$${bench%%:*}; cell=$${bench##*:}; \
@@ -68,11 +76,15 @@ build/extracted/vco10g_coarse_unit.spice: layout
 coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 	$(PY) benches/coarse_unit/run.py ac
 
+# the varactor's predicted gain against the .ac resonance of the schematic varactor across a bench tank
+varactor-resonance: install
+	$(PY) benches/varactor/resonance.py
+
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell alone in ngspice, schematic and extracted, at the locked corners
-UNIT_CELLS := vco10g_coarse_unit vco10g_pair
+UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor
 
-unit-cell-netlists: layout pair
+unit-cell-netlists: layout pair varactor
 	for cell in $(UNIT_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 characterise: unit-cell-netlists
@@ -80,7 +92,8 @@ characterise: unit-cell-netlists
 
 # a fresh table that [[rebuilt]] holds the committed one to
 unit-cells: unit-cell-netlists
-	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt
+	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt \
+	    --gain build/characterise/varactor_gain.txt
 
 clean:
 	rm -rf build

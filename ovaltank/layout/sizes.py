@@ -14,12 +14,15 @@ LENGTHS = {
     "spiral": ("width", "spacing", "outer_diameter", "lead_length"),
     "fine_unit": ("cap_width", "cap_length", "pullup_width", "pullup_length", "pulldown_width", "pulldown_length",
                   "upper_width", "upper_length", "middle_width", "middle_length", "diode_width", "diode_length"),
+    "varactor": ("a_finger_width", "a_length", "b_finger_width", "b_length", "mim_width", "mim_length",
+                 "resistor_width", "resistor_length"),
 }
 COUNTS = {
     "pair": ("fingers",),
     "coarse_unit": ("switch_fingers", "divider_segments"),
     "spiral": ("turns",),
     "fine_unit": (),
+    "varactor": ("a_fingers", "b_fingers"),
 }
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
 

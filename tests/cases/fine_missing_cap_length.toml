@@ -41,3 +41,15 @@ middle_width = 0.4
 middle_length = 0.65
 diode_width = 2.0
 diode_length = 1.0
+
+[varactor]
+a_finger_width = 0.5
+a_fingers = 2
+a_length = 0.4
+b_finger_width = 1.0
+b_fingers = 2
+b_length = 0.5
+mim_width = 7.0
+mim_length = 7.0
+resistor_width = 0.5
+resistor_length = 20.0

@@ -40,3 +40,15 @@ middle_width = 0.45
 middle_length = 0.6
 diode_width = 1.5
 diode_length = 1.2
+
+[varactor]
+a_finger_width = 0.5
+a_fingers = 2
+a_length = 0.4
+b_finger_width = 1.0
+b_fingers = 2
+b_length = 0.5
+mim_width = 7.0
+mim_length = 7.0
+resistor_width = 0.5
+resistor_length = 20.0
