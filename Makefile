@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral build signoff clean
+.PHONY: all install test schematics views layout spiral em build signoff clean
 
 all: signoff
 
@@ -34,6 +34,10 @@ layout: install
 # the spiral's model and its own extracted netlist, from the drawn spiral
 spiral: layout
 	$(PY) -m ovaltank.cli spiral --model build/netlist/inductor3.spice --extracted build/spiral/vco10g_spiral.spice
+
+# the spiral's 3D EM solve, the second simulation of its L and Q; about an hour on 2 cores, outside CI
+em: layout
+	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table design/spiral_em.csv
 
 build: schematics layout spiral
 

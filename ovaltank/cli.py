@@ -67,6 +67,20 @@ def spiral(arguments):
           f"substrate {model.substrate * 1e15:.2f} fF, windings {model.winding * 1e15:.2f} fF")
 
 
+def em(arguments):
+    from ovaltank import em as field
+
+    points = field.spiral_runs(arguments.gds, arguments.runs, arguments.sizes)
+    source = f"{arguments.gds} and the kit's typical ITF file, Palace runs in {arguments.runs}"
+    for path in place({arguments.table: field.table_text(points, source)}):
+        print(f"wrote {path}")
+    for frequency, (inductance, resistance) in field.convergence(points).items():
+        print(f"{frequency / 1e9:g} GHz: L moves {inductance:.2%} and R {resistance:.2%} between the mesh sizes")
+    failures = field.converged(points)
+    if failures:
+        raise RuntimeError("the EM runs are not converged: " + ", ".join(failures))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovaltank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -90,6 +104,13 @@ def main(argv=None):
     command.add_argument("--model", default="build/netlist/inductor3.spice")
     command.add_argument("--extracted", default="build/spiral/vco10g_spiral.spice")
     command.set_defaults(run=spiral)
+
+    command = commands.add_parser("em", help="solve the drawn spiral with gmsh and Palace and write its L, R and Q")
+    command.add_argument("--gds", default="build/gds/vco10g_spiral.gds")
+    command.add_argument("--runs", default="build/em")
+    command.add_argument("--table", default="design/spiral_em.csv")
+    command.add_argument("--sizes", type=float, nargs="+", default=[2.0, 1.5])
+    command.set_defaults(run=em)
 
     arguments = parser.parse_args(argv)
     try:
