@@ -70,7 +70,8 @@ def spiral(arguments):
 def em(arguments):
     from ovaltank import em as field
 
-    points = field.spiral_runs(arguments.gds, arguments.runs, arguments.sizes)
+    points = field.spiral_runs(arguments.gds, arguments.runs, arguments.sizes,
+                               substrate_loss=not arguments.lossless_substrate)
     source = f"{arguments.gds} and the kit's typical ITF file, Palace runs in {arguments.runs}"
     for path in place({arguments.table: field.table_text(points, source)}):
         print(f"wrote {path}")
@@ -110,6 +111,8 @@ def main(argv=None):
     command.add_argument("--runs", default="build/em")
     command.add_argument("--table", default="design/spiral_em.csv")
     command.add_argument("--sizes", type=float, nargs="+", default=[2.0, 1.5])
+    command.add_argument("--lossless-substrate", action="store_true",
+                         help="a diagnostic run with the silicon's conductivity set to zero")
     command.set_defaults(run=em)
 
     arguments = parser.parse_args(argv)

@@ -293,11 +293,14 @@ def read_spiral(gds):
     return layout
 
 
-def spiral_structure(layout, itf=None):
+def spiral_structure(layout, itf=None, substrate_loss=True):
     """Blocks and port of the drawn spiral over the kit's back end and substrate.
 
     The port spans the gap between the LA and LB pins of TopMetal1 where the
-    leads end, across TopMetal1's thickness. LC is left floating.
+    leads end, across TopMetal1's thickness. LC is left floating. Without
+    substrate_loss the silicon keeps its permittivity but conducts nothing,
+    which leaves the metal as the only loss; that run is a diagnostic, never
+    the spiral's figure.
     """
     kit = stack(itf)
     cell = layout.top_cell()
@@ -321,9 +324,10 @@ def spiral_structure(layout, itf=None):
     domain = ((((x1, y1), (x2, y1), (x2, y2), (x1, y2)),),)
     top = kit.dielectric_top
     blocks = [
-        Block("bulk", Material(SILICON_PERMITTIVITY, BULK_CONDUCTIVITY), domain,
+        Block("bulk", Material(SILICON_PERMITTIVITY, BULK_CONDUCTIVITY if substrate_loss else 0.0), domain,
               -EPI_THICKNESS - BULK_THICKNESS, -EPI_THICKNESS),
-        Block("epi", Material(SILICON_PERMITTIVITY, EPI_CONDUCTIVITY), domain, -EPI_THICKNESS, 0.0),
+        Block("epi", Material(SILICON_PERMITTIVITY, EPI_CONDUCTIVITY if substrate_loss else 0.0), domain,
+              -EPI_THICKNESS, 0.0),
         Block("dielectric", Material(kit.permittivity), domain, 0.0, top),
         Block("air", Material(1.0), domain, top, top + AIR_HEIGHT),
     ]
@@ -654,11 +658,12 @@ def solve(structure, folder, size, frequencies=FREQUENCIES, ranks=RANKS):
 # spiral runs and their table
 
 
-def spiral_runs(gds, folder, sizes=MESH_SIZES, frequencies=FREQUENCIES, itf=None, report=print):
-    structure, _ = spiral_structure(read_spiral(gds), itf)
+def spiral_runs(gds, folder, sizes=MESH_SIZES, frequencies=FREQUENCIES, itf=None, substrate_loss=True,
+                report=print):
+    structure, _ = spiral_structure(read_spiral(gds), itf, substrate_loss)
     points = []
     for size in sizes:
-        run = Path(folder) / f"spiral_h{size:g}"
+        run = Path(folder) / f"spiral{'' if substrate_loss else '_lossless'}_h{size:g}"
         report(f"meshing and solving {run} at {size:g} um")
         found = solve(structure, run, size, frequencies)
         for point in found:
