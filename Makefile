@@ -35,9 +35,10 @@ layout: install
 spiral: layout
 	$(PY) -m ovaltank.cli spiral --model build/netlist/inductor3.spice --extracted build/spiral/vco10g_spiral.spice
 
-# the spiral's 3D EM solve, the second simulation of its L and Q; about an hour on 2 cores, outside CI
+# the spiral's 3D EM solve, the second simulation of its L and Q: about 25 minutes and 10 GB on 2 cores
+EM_TABLE ?= design/spiral_em.csv
 em: layout
-	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table design/spiral_em.csv
+	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table $(EM_TABLE)
 
 build: schematics layout spiral
 

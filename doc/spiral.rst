@@ -144,3 +144,83 @@ tests/test_inductor.py holds the model's own checks.
 
 The second simulation of L and Q, a 3D EM solve of the drawn spiral, is not
 built yet and stands in signoff/pending.
+
+Second simulation of the spiral
+-------------------------------
+
+``ovaltank em`` (``make em``) solves the drawn spiral in 3D with the
+finite-element solver Palace on a mesh made by gmsh, and writes
+design/spiral_em.csv. It extrudes the TopMetal2, TopVia2 and TopMetal1 shapes
+of build/gds/vco10g_spiral.gds into the back end of the kit's typical ITF
+file, libs.tech/parasitics/itf/sg13g2_typ.itf, where TopMetal1 starts 6.83 um
+and TopMetal2 11.63 um above the substrate. The dielectrics up to the top of
+TopMetal2 are merged into one layer with their series permittivity of 4.16,
+and the passivation above TopMetal2 is left out. The substrate is that of
+Fig. 1.1.2 of the SG13G2 Process Specification Rev. 1.2, 3.75 um of epitaxial
+silicon at 20 ohm cm over 750 um of bulk at 50 ohm cm. The metal is meshed as
+a volume with the conductivity 1 / (R_sheet t) of ``ovaltank.resistance``,
+3.03e7 S/m for TopMetal2 and 2.78e7 S/m for TopMetal1, and each of the 64
+TopVia2 cuts carries 1.1 ohm. A first-order absorbing boundary closes the
+domain 200 um beyond the cell and 300 um above the metal.
+
+A 50 ohm lumped port spans the 14 um gap between the LA and LB pins, where the
+TopMetal1 leads end, and LC floats. The impedance comes from the port's S11
+as Z = 50 (1 + S11) / (1 - S11), with L = Im Z / w, R = Re Z and
+Q = Im Z / Re Z. Palace runs second-order elements on 2 MPI ranks.
+
+==========  ===========  ===========  ===========  ===========  ===========
+frequency   L, h2        L, h1.5      R, h2        R, h1.5      Q, h1.5
+==========  ===========  ===========  ===========  ===========  ===========
+1 GHz       571.82 pH    572.02 pH    1.4017 ohm   1.4032 ohm   2.56
+8.5 GHz     556.25 pH    556.96 pH    2.3497 ohm   2.3157 ohm   12.85
+10 GHz      557.81 pH    558.62 pH    2.5453 ohm   2.5034 ohm   14.02
+11.7 GHz    560.67 pH    561.59 pH    2.7758 ohm   2.7256 ohm   15.15
+==========  ===========  ===========  ===========  ===========  ===========
+
+The run spiral_h2 meshes the metal at 2 um with 110086 tetrahedra and took
+529 s and 6.89 GB; spiral_h1.5 meshes it at 1.5 um with 154882 tetrahedra and
+took 937 s and 9.73 GB. Between them L moves by 0.16 % at most and R by
+1.84 % at most, inside the 1 % and 3 % that ``ovaltank em`` requires. R falls
+as the mesh is refined, so the finer figure is still an upper bound.
+
+The comparison takes the EM figures of spiral_h1.5. The closed-form L and the
+extracted R with the one-sided skin correction are those of ``make spiral``
+(``ovaltank.resistance.extract_resistance`` between the LA and LB pins), and
+the model's impedance is an ngspice .ac run of netlist/inductor3.spice with
+LA driven, LB grounded and LC open.
+
+=================================  ====================  =================  ==========
+figure                             design                EM, spiral_h1.5    design/EM
+=================================  ====================  =================  ==========
+L at 1 GHz, closed form            588.12 pH             572.02 pH          +2.8 %
+R at 1 GHz, extracted              1.786 ohm             1.403 ohm          +27 %
+R at 8.5 GHz, extracted            3.164 ohm             2.316 ohm          +37 %
+R at 10 GHz, extracted             3.365 ohm             2.503 ohm          +34 %
+R at 11.7 GHz, extracted           3.580 ohm             2.726 ohm          +31 %
+Z at 10 GHz, inductor3 .ac         3.365 + j36.95 ohm    2.503 + j35.10
+Q at 10 GHz, inductor3 .ac         10.98                 14.02              -22 %
+=================================  ====================  =================  ==========
+
+The L at the pins agrees within 3 %, but the EM figure holds the leads from
+the pins to the inner turn, which the closed form leaves out. Two parallel
+leads 39.4 um long at a 22 um pitch give about 28 pH by hand, so the turns
+alone come to about 544 pH in the EM run, 7.5 % below the closed form.
+
+The one-sided skin correction puts R 31 to 37 % above the EM from 8.5 to
+11.7 GHz, and the model's Q at 10 GHz 22 % below it, so the EM does not
+support it. Current on both faces of the track, t_eff = 2 delta
+(1 - exp(-t / (2 delta))), gives 2.162 ohm at 10 GHz, 14 % below the EM. The
+EM lies between the two because the current also crowds towards the track
+edges and the neighbouring turn, and the capacitance between LA and LB,
+about 10 fF in the extracted netlist, raises the apparent R by about 4 % at
+10 GHz. The substrate adds little. A diagnostic
+run without silicon conductivity, spiral_lossless_h2
+(``ovaltank em --lossless-substrate --sizes 2``), gives 2.531 ohm at 10 GHz
+against 2.545 ohm in spiral_h2.
+
+The DC extraction of the drawn spiral is 1.249 ohm, of which 0.974 ohm lies
+in TopMetal2 and TopMetal1 and 0.275 ohm in the TopVia2 cuts. The factor by
+which the EM raises the metal's share, (R_EM - 0.275 ohm) / 0.974 ohm, is
+1.16 at 1 GHz, 2.10 at 8.5 GHz, 2.29 at 10 GHz and 2.52 at 11.7 GHz, against
+3.41 for TopMetal2 in the one-sided form and 2.03 in the two-sided form at
+10 GHz.

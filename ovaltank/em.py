@@ -645,7 +645,8 @@ def solve(structure, folder, size, frequencies=FREQUENCIES, ranks=RANKS):
     found = sorted(f for f, _ in rows)
     if len(found) != len(frequencies) or any(not math.isclose(a, b, rel_tol=1e-6)
                                              for a, b in zip(found, sorted(frequencies))):
-        raise RuntimeError(f"Palace solved {[f / 1e9 for f in found]} GHz, not {[f / 1e9 for f in frequencies]}")
+        asked = [f / 1e9 for f in frequencies]
+        raise RuntimeError(f"Palace solved {[f / 1e9 for f in found]} GHz, not {asked} GHz")
     points = []
     for frequency, s11 in rows:
         if abs(s11) > 1.0 + 1e-9:

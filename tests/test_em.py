@@ -159,6 +159,7 @@ from pathlib import Path
 config = json.loads(Path(sys.argv[-1]).read_text())
 output = Path(config["Problem"]["Output"])
 output.mkdir(parents=True, exist_ok=True)
+header = "f (GHz), |S[1][1]| (dB), arg(S[1][1]) (deg.)"
 {body}
 """
 
@@ -166,11 +167,9 @@ BODIES = {
     "exit": ('print("Error: the mesh is broken"); sys.exit(3)', "exit code 3"),
     "silent": ("pass", "wrote no port-S.csv"),
     "unconverged": ('print("Linear solver did not converge, norm(Ax-b)/norm(b) = 1e-2"); '
-                    '(output / "port-S.csv").write_text("f (GHz), |S[1][1]| (dB), arg(S[1][1]) (deg.)\\n1, -0.1, 170\\n")',
-                    "did not converge"),
-    "active": ('(output / "port-S.csv").write_text("f (GHz), |S[1][1]| (dB), arg(S[1][1]) (deg.)\\n1, 0.5, 170\\n")',
-               "not passive"),
-    "other_frequency": ('(output / "port-S.csv").write_text("f (GHz), |S[1][1]| (dB), arg(S[1][1]) (deg.)\\n2, -0.1, 170\\n")',
+                    '(output / "port-S.csv").write_text(header + "\\n1, -0.1, 170\\n")', "did not converge"),
+    "active": ('(output / "port-S.csv").write_text(header + "\\n1, 0.5, 170\\n")', "not passive"),
+    "other_frequency": ('(output / "port-S.csv").write_text(header + "\\n2, -0.1, 170\\n")',
                         "not \\[1.0\\] GHz"),
 }
 
