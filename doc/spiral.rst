@@ -177,11 +177,13 @@ frequency   L, h2        L, h1.5      R, h2        R, h1.5      Q, h1.5
 11.7 GHz    560.67 pH    561.59 pH    2.7758 ohm   2.7256 ohm   15.15
 ==========  ===========  ===========  ===========  ===========  ===========
 
-The run spiral_h2 meshes the metal at 2 um with 110086 tetrahedra and took
-529 s and 6.89 GB; spiral_h1.5 meshes it at 1.5 um with 154882 tetrahedra and
-took 937 s and 9.73 GB. Between them L moves by 0.16 % at most and R by
-1.84 % at most, inside the 1 % and 3 % that ``ovaltank em`` requires. R falls
-as the mesh is refined, so the finer figure is still an upper bound.
+The run spiral_h2 meshes the metal at 2 um with 110086 tetrahedra, and
+Palace took 529 s and 6.89 GB for it. The run spiral_h1.5 meshes it at 1.5 um
+with 154882 tetrahedra, and Palace took 937 s and 9.73 GB. Between them L
+moves by 0.16 % at most and R by 1.84 % at most, inside the 1 % and 3 % that
+``ovaltank em`` requires. R falls by 1.7 % at 10 GHz from the coarser to the
+finer mesh, so the finer figure may still lie a little above the converged
+one.
 
 The comparison takes the EM figures of spiral_h1.5. The closed-form L and the
 extracted R with the one-sided skin correction are those of ``make spiral``

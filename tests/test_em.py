@@ -243,3 +243,17 @@ def test_convergence_just_outside_fails(order):
 def test_convergence_needs_two_sizes():
     with pytest.raises(ValueError, match="two mesh sizes"):
         em.convergence(points(1.0, 1.0)[:1])
+
+
+# the command
+
+
+def test_command_without_layout_fails_and_writes_nothing(tmp_path, capsys):
+    from ovaltank import cli
+
+    table = tmp_path / "spiral_em.csv"
+    code = cli.main(["em", "--gds", str(tmp_path / "vco10g_spiral.gds"), "--runs", str(tmp_path / "runs"),
+                     "--table", str(table)])
+    assert code == 1
+    assert "no layout at" in capsys.readouterr().err
+    assert not table.exists()
