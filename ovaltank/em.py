@@ -713,3 +713,27 @@ def table_text(points, source):
                                f"{p.impedance.real:.4f}", f"{p.impedance.imag:.4f}",
                                f"{p.seconds:.0f}", f"{p.memory:.2f}", p.run]))
     return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    """Points of a table written by table_text."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no EM table at {path}; run `make em` first")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != HEADER:
+        raise ValueError(f"{path} does not start with the header {','.join(HEADER)}")
+    points = []
+    for line in lines[1:]:
+        values = line.split(",")
+        try:
+            row = dict(zip(HEADER, values, strict=True))
+            points.append(Point(float(row["frequency_ghz"]) * 1e9,
+                                complex(float(row["impedance_real_ohm"]), float(row["impedance_imaginary_ohm"])),
+                                float(row["mesh_um"]), int(row["elements"]), float(row["run_s"]),
+                                float(row["memory_gb"]), row["run"]))
+        except ValueError:
+            raise ValueError(f"{path} has an unparsed line: {line!r}") from None
+    if not points:
+        raise ValueError(f"{path} holds no run")
+    return points

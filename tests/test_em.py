@@ -1,6 +1,7 @@
 import cmath
 import math
 import shutil
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -10,6 +11,7 @@ import pytest
 
 from ovaltank import em
 from ovaltank.layout import cells, sizes
+from ovaltank.spiral import Spiral
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = "design/vco10g.toml"
@@ -257,3 +259,69 @@ def test_command_without_layout_fails_and_writes_nothing(tmp_path, capsys):
     assert code == 1
     assert "no layout at" in capsys.readouterr().err
     assert not table.exists()
+
+
+# the committed table against the closed form and the model
+
+
+def spiral_em():
+    return em.read_table("design/spiral_em.csv")
+
+
+def finest(points, frequency):
+    return min((p for p in points if p.frequency == frequency), key=lambda p: p.mesh)
+
+
+def model_impedance(frequency):
+    deck = "\n".join([
+        "inductor3 alone, LA driven, LB grounded, LC open",
+        ".include netlist/inductor3.spice",
+        "X1 la lc 0 0 inductor3",
+        "V1 la 0 dc 0 ac 1",
+        f".ac lin 1 {frequency:g} {frequency:g}",
+        ".control",
+        "run",
+        "let z = -v(la) / i(v1)",
+        "let real_part = real(z)",
+        "let imaginary_part = imag(z)",
+        "echo impedance $&real_part $&imaginary_part",
+        ".endc",
+        ".end",
+    ])
+    result = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, timeout=60)
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "impedance":
+            return complex(float(words[1]), float(words[2]))
+    raise AssertionError(f"ngspice printed no impedance:\n{result.stdout}\n{result.stderr}")
+
+
+def test_committed_table_is_converged():
+    assert em.converged(spiral_em()) == []
+
+
+def test_closed_form_inductance_within_3_percent_of_em_at_1ghz():
+    design = sizes.load(DESIGN)["spiral"]
+    spiral = Spiral(turns=design["turns"], width=design["width"] / 1000, spacing=design["spacing"] / 1000,
+                    outer_diameter=design["outer_diameter"] / 1000)
+    assert spiral.inductance == pytest.approx(finest(spiral_em(), 1e9).inductance, rel=0.03)
+
+
+@pytest.mark.xfail(strict=True, reason="the one-sided skin correction puts the model's Q at 10 GHz 22 % below the EM")
+def test_model_q_within_10_percent_of_em_at_10ghz():
+    model = model_impedance(10e9)
+    assert model.imag / model.real == pytest.approx(finest(spiral_em(), 10e9).q, rel=0.10)
+
+
+def test_model_inductance_within_10_percent_of_em_at_10ghz():
+    model = model_impedance(10e9)
+    assert model.imag / (2 * math.pi * 10e9) == pytest.approx(finest(spiral_em(), 10e9).inductance, rel=0.10)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "spiral_em.csv"
+    path.write_text(",".join(em.HEADER) + "\n1,2,3\n")
+    with pytest.raises(ValueError, match="unparsed line"):
+        em.read_table(path)
+    with pytest.raises(ValueError, match="no EM table"):
+        em.read_table(tmp_path / "none.csv")
