@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells clean varactor varactor-resonance
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor varactor-resonance
 
 all: signoff
 
@@ -45,6 +45,11 @@ varactor: layout
 	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_varactor.gds --cell vco10g_varactor \
 	    --ports "OUTP OUTN VTUNEP VTUNEN VDD VSS" \
 	    --subcell vco10g_varactor_b=build/extracted/vco10g_varactor_b.spice --out build/varactor/vco10g_varactor.spice
+
+# the spiral's 3D EM solve, the second simulation of its L and Q: about 25 minutes and 10 GB on 2 cores
+EM_TABLE ?= design/spiral_em.csv
+em: layout
+	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table $(EM_TABLE)
 
 build: schematics layout spiral pair varactor unit-cells
 

@@ -87,6 +87,21 @@ def characterise(arguments):
     print(unit_cells.summary(rows))
 
 
+def em(arguments):
+    from ovaltank import em as field
+
+    points = field.spiral_runs(arguments.gds, arguments.runs, arguments.sizes,
+                               substrate_loss=not arguments.lossless_substrate)
+    source = f"{arguments.gds} and the kit's typical ITF file, Palace runs in {arguments.runs}"
+    for path in place({arguments.table: field.table_text(points, source)}):
+        print(f"wrote {path}")
+    for frequency, (inductance, resistance) in field.convergence(points).items():
+        print(f"{frequency / 1e9:g} GHz: L moves {inductance:.2%} and R {resistance:.2%} between the mesh sizes")
+    failures = field.converged(points)
+    if failures:
+        raise RuntimeError("the EM runs are not converged: " + ", ".join(failures))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovaltank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -132,6 +147,15 @@ def main(argv=None):
     command.add_argument("--about", default="design/unit_cells.txt")
     command.add_argument("--gain", default="design/varactor_gain.txt", help="the varactor's predicted tuning gain")
     command.set_defaults(run=characterise)
+
+    command = commands.add_parser("em", help="solve the drawn spiral with gmsh and Palace and write its L, R and Q")
+    command.add_argument("--gds", default="build/gds/vco10g_spiral.gds")
+    command.add_argument("--runs", default="build/em")
+    command.add_argument("--table", default="design/spiral_em.csv")
+    command.add_argument("--sizes", type=float, nargs="+", default=[2.0, 1.5])
+    command.add_argument("--lossless-substrate", action="store_true",
+                         help="a diagnostic run with the silicon's conductivity set to zero")
+    command.set_defaults(run=em)
 
     arguments = parser.parse_args(argv)
     try:
