@@ -128,6 +128,9 @@ LAYERS = {
     "IND": (27, 0),
     "TEXT": (63, 0),
     "PWellBlock": (46, 21),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 # datatypes of the pin, text and filler exclusion purposes, same table
@@ -148,7 +151,7 @@ VIA_METALS: dict[str, tuple[str, str]] = {
 }
 
 # rule values in um, by the rule names of the layout rules, sections 5.1 to
-# 5.25 and 6.11 (MIM)
+# 5.25, 6.3 (Rppd) and 6.11 (MIM)
 RULES = {
     "NW.a": 0.62,
     "NW.b": 0.62,
@@ -224,6 +227,12 @@ RULES = {
     "MIM.d": 0.36,
     "MIM.e": 0.60,
     "MIM.f": 1.30,
+    "Sal.c": 0.20,
+    "Rppd.a": 0.50,
+    "Rppd.b": 0.18,
+    "Rppd.c": 0.20,
+    "Rppd.d": 0.18,
+    "Rppd.e": 0.50,
 }
 
 # cut width in um, rules V1.a, Vn.a, TV1.a and TV2.a
@@ -365,3 +374,5 @@ LINE_CURRENT = {
 # mA per cut, same section
 CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 CURRENT_SOURCE = f"{PROCESS_SPECIFICATION}, section 2.15 Maximum Current Densities"
+# mA per um of resistor width, section 2.8 (IMRPPD), for 11 years at 105 C
+RESISTOR_CURRENT = {"rppd": 1.2}

@@ -8,7 +8,7 @@ import pytest
 from ovaltank import cli
 
 DESIGN = Path("design/vco10g.toml")
-CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral")
+CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral", "vco10g_tail")
 
 
 def contents(folder):
@@ -56,7 +56,7 @@ def test_missing_size_leaves_every_view(views, capsys):
 def test_unknown_cell_leaves_every_view(views, capsys):
     assert schematics(views, design(views, wider_pair()), "vco10g_pair", "bogus") == 1
     assert capsys.readouterr().err == ("ovaltank: no schematic template for bogus; the cells are "
-                                       "vco10g_pair, vco10g_coarse_unit, vco10g_spiral\n")
+                                       "vco10g_pair, vco10g_coarse_unit, vco10g_spiral, vco10g_tail\n")
     assert_untouched(views)
 
 

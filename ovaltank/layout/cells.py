@@ -3,6 +3,7 @@ import klayout.db as db
 from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isolbox_marker, landing, mim_cap, mos,
                          mos_width, narrow_mos, narrow_mos_width, narrow_stack, narrow_stack_width, pin, ring_region, strip_width, tap, via_stack, wire)
 from .spiral import spiral
+from .tail import tail_array
 from .tech import DBU, LAYERS, metal_space, metal_width, rule, um
 
 TRACK = um(1.5)
@@ -357,6 +358,7 @@ CELLS = {
     "vco10g_pair": ("pair", pair),
     "vco10g_coarse_unit": ("coarse_unit", coarse_unit),
     "vco10g_spiral": ("spiral", spiral),
+    "vco10g_tail": ("tail", tail_array),
 }
 
 

@@ -501,3 +501,43 @@ def narrow_stack(canvas, kind, width, length, segments, origin=(0, 0), drain="le
 
 def narrow_stack_width(length, segments):
     return 2 * strip_width() + 2 * rule("Gat.d") + segments * length + (segments - 1) * rule("Gat.b")
+
+
+@dataclass
+class Rppd:
+    body: db.Box
+    ends: list
+    heads: list
+
+
+def rppd(canvas, width, length, origin=(0, 0)):
+    """rppd: a straight unsalicided p+ poly body `length` long upwards from `origin`, a contact head at each end.
+
+    The body is drawn on PolyRes and the heads on GatPoly, which is what the kit's decks recognise; SalBlock covers
+    the body alone, so its length is the device's l, and pSD and EXTBlock cover the whole resistor. Each head takes
+    one row of square contacts, Rppd.c from the SalBlock edge, and no contact bar. ends gives the GatPoly of the
+    heads and heads their Metal1, the low end first.
+    """
+    if width < rule("Rppd.a"):
+        raise ValueError(f"rppd width {width} dbu is under Rppd.a")
+    if length < rule("Rppd.e"):
+        raise ValueError(f"rppd length {length} dbu is under Rppd.e")
+
+    x0, y0 = origin
+    body = canvas.box("PolyRes", db.Box(x0, y0, x0 + width, y0 + length))
+    block = canvas.box("SalBlock", body.enlarged(rule("Sal.c"), 0))
+    head = rule("Rppd.c") + rule("Cnt.a") + rule("Cnt.d")
+    device = Rppd(body, [], [])
+    for bottom, inner in ((y0 - head, y0 - rule("Rppd.c") - rule("Cnt.a")), (body.top, body.top + rule("Rppd.c"))):
+        device.ends.append(canvas.box("GatPoly", db.Box(x0, bottom, x0 + width, bottom + head)))
+        row = db.Box(x0 + rule("Cnt.d"), inner, x0 + width - rule("Cnt.d"), inner + rule("Cnt.a"))
+        span = db.Box()
+        for cut in cut_array(canvas, "Cont", row, rule("Cnt.a"), rule("Cnt.b")):
+            span += cut
+        device.heads.append(canvas.box("Metal1", span.enlarged(rule("M1.c1"), rule("M1.c1"))))
+
+    whole = db.Box(x0, device.ends[0].bottom, x0 + width, device.ends[1].top)
+    canvas.box("pSD", whole.enlarged(rule("Rppd.b"), rule("Rppd.b")))
+    canvas.box("EXTBlock", whole.enlarged(rule("Rppd.d"), rule("Rppd.d")))
+    canvas.box("EXTBlock", block)
+    return device

@@ -12,11 +12,13 @@ LENGTHS = {
                     "pulldown_width", "pulldown_length", "pullup_width", "pullup_length",
                     "divider_width", "divider_length"),
     "spiral": ("width", "spacing", "outer_diameter", "lead_length"),
+    "tail": ("resistor_width", "resistor_length", "switch_finger_width", "switch_length"),
 }
 COUNTS = {
     "pair": ("fingers",),
     "coarse_unit": ("switch_fingers", "divider_segments"),
     "spiral": ("turns",),
+    "tail": ("switch_fingers",),
 }
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
 

@@ -6,7 +6,8 @@ strip beside k gates gives at most k times the current of one gate, and no condu
 net's whole current. A conductor other than the pin carries at most the current of the strips that it reaches
 without passing the pin, since current runs downhill from the pin and can not climb back through it. The width
 of a conductor is its narrowest, and a set of cuts between two conductors carries at most what the lesser of
-the two carries.
+the two carries. An rppd resistor, its body and both heads, is one conductor that contacts join to Metal1, held
+to the specification's current per um of its width.
 """
 
 from dataclasses import dataclass
@@ -16,6 +17,7 @@ import klayout.db as db
 from ovaltank.kit import CURRENT_SOURCE as SOURCE
 from ovaltank.kit import CUT_CURRENT as CUT_LIMITS
 from ovaltank.kit import LINE_CURRENT as LINE_LIMITS
+from ovaltank.kit import RESISTOR_CURRENT as RESISTOR_LIMITS
 
 from .tech import LAYERS, TEXT_DATATYPE
 
@@ -42,6 +44,13 @@ def line_limit(layer, width):
     return limit["per_um"] * width
 
 
+def resistor_limit(kind, width):
+    """Largest DC current in mA of a `kind` resistor `width` um wide."""
+    if kind not in RESISTOR_LIMITS:
+        raise StrapError(f"{SOURCE} gives no current for a {kind} resistor")
+    return RESISTOR_LIMITS[kind] * width
+
+
 def cut_limit(layer, count):
     if layer not in CUT_LIMITS:
         raise StrapError(f"{SOURCE} gives no cut current for {layer}")
@@ -62,7 +71,8 @@ class Row:
         return self.allowed - self.current
 
     def __str__(self):
-        what = f"{self.size:.3f} um" if self.layer in LINE_LIMITS else f"{self.size:.0f} cuts"
+        what = f"{self.size:.3f} um" if self.layer in LINE_LIMITS or self.layer in RESISTOR_LIMITS \
+            else f"{self.size:.0f} cuts"
         return (f"{self.net} {self.layer} at {self.where}: {what}, {self.current:.3f} mA of "
                 f"{self.allowed:.3f} mA allowed")
 
@@ -103,6 +113,16 @@ def rows(cell, currents, gate_current):
         beside = gates.interacting(db.Region(polygon)).count()
         pieces.append({"layer": "Diffusion", "polygon": polygon, "sink": beside * gate_current})
     by_layer = {"Diffusion": list(range(len(pieces)))}
+
+    # rppd: PolyRes under SalBlock and pSD, joined to the GatPoly of its heads
+    bodies = _region(cell, "PolyRes")
+    rppd = bodies & _region(cell, "SalBlock") & _region(cell, "pSD")
+    if not (other := bodies - rppd).is_empty():
+        raise StrapError(f"the resistor at {other.bbox()} is no rppd, and {SOURCE} limits only rppd here")
+    by_layer["rppd"] = []
+    for polygon in ((poly - active) + bodies).merged().interacting(bodies).each():
+        by_layer["rppd"].append(len(pieces))
+        pieces.append({"layer": "rppd", "polygon": polygon, "sink": 0.0})
     for name in METALS:
         by_layer[name] = []
         for polygon in _region(cell, name).each():
@@ -118,10 +138,11 @@ def rows(cell, currents, gate_current):
 
     links = {}
     for cut, (below, above) in CUT_LAYERS.items():
-        below = below or "Diffusion"
+        below = (below,) if below else ("Diffusion", "rppd")
         for shape in _region(cell, cut).each():
             box = shape.bbox()
-            low, high = under(below, box), under(above, box)
+            low = next((found for layer in below if (found := under(layer, box)) is not None), None)
+            high = under(above, box)
             if low is None or high is None:
                 continue
             key = (cut, min(low, high), max(low, high))
@@ -187,8 +208,8 @@ def rows(cell, currents, gate_current):
         if piece["layer"] == "Diffusion" or current <= 0:
             continue
         width = narrowest(piece["polygon"], dbu)
-        found.append(Row(net, piece["layer"], piece["polygon"].bbox(), width, current,
-                         line_limit(piece["layer"], width)))
+        limit = resistor_limit if piece["layer"] == "rppd" else line_limit
+        found.append(Row(net, piece["layer"], piece["polygon"].bbox(), width, current, limit(piece["layer"], width)))
     for (cut, low, high), count in sorted(links.items()):
         if low not in carried or high not in carried:
             continue

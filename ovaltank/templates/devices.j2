@@ -54,3 +54,16 @@ spiceprefix=X
 }
 {{ pin_labels("isolbox", name, x, y, nets) }}
 {%- endmacro %}
+
+{% macro rppd(name, x, y, width, length, body, nets) -%}
+C {sg13g2_pr/rppd.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+w={{ width | um }}
+l={{ length | um }}
+model=rppd
+body={{ body }}
+spiceprefix=X
+b=0
+m=1
+}
+{{ pin_labels("rppd", name, x, y, nets) }}
+{%- endmacro %}

@@ -17,3 +17,10 @@ pullup_length = 1.0
 divider_width = 0.15
 divider_length = 2.5
 divider_segments = 4
+
+[tail]
+resistor_width = 2.0
+resistor_length = 15.5
+switch_finger_width = 1.5
+switch_fingers = 4
+switch_length = 0.13

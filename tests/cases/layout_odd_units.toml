@@ -25,3 +25,10 @@ width = 6.0
 spacing = 2.5
 outer_diameter = 90.0
 lead_length = 15.0
+
+[tail]
+resistor_width = 2.0
+resistor_length = 15.5
+switch_finger_width = 1.5
+switch_fingers = 4
+switch_length = 0.13
