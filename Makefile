@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_tail
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells clean
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells tail-netlists tail-currents tail-table clean
 
 all: signoff
 
@@ -39,7 +39,7 @@ spiral: layout
 pair: layout
 	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_pair.gds --out build/pair/vco10g_pair.spice
 
-build: schematics layout spiral pair unit-cells
+build: schematics layout spiral pair unit-cells tail-table
 
 signoff: build
 	cat signoff/pending
@@ -78,6 +78,18 @@ characterise: unit-cell-netlists
 # a fresh table that [[rebuilt]] holds the committed one to
 unit-cells: unit-cell-netlists
 	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt
+
+# the tail's DC current at every code with the pair on TAIL, schematic and extracted, at the locked corners,
+# written to design/tail_currents.txt; the target fails where a code draws no more than the one below it
+tail-netlists: layout pair
+	for cell in vco10g_pair vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+
+tail-currents: tail-netlists
+	$(PY) benches/tail/run.py --out design/tail_currents.txt
+
+# a fresh table that [[rebuilt]] holds the committed one to
+tail-table: tail-netlists
+	$(PY) benches/tail/run.py --out build/tail/tail_currents.txt
 
 clean:
 	rm -rf build
