@@ -48,14 +48,18 @@ signoff: build
 # the voltage check on the schematic and the extracted netlists of each bench in
 # benches/voltages, written to doc/voltages; the target fails where a device is past its limit
 # or a junction that no bench exempts is forward-biased
-VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
+# An entry DECK:CELL:OTHER also hands the deck the netlist of OTHER.
+VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit \
+    vco10g_tail_1111:vco10g_tail:vco10g_pair vco10g_tail_0001:vco10g_tail:vco10g_pair
 
 voltages: layout pair
-	for cell in vco10g_pair vco10g_coarse_unit; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	for cell in vco10g_pair vco10g_coarse_unit vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 	status=0; for bench in $(VOLTAGE_BENCHES); do \
-	    deck=$${bench%%:*}; cell=$${bench##*:}; \
-	    PYTHON=$(PY) sh benches/voltages/run $$deck netlist/$$cell.spice schematic || status=1; \
-	    PYTHON=$(PY) sh benches/voltages/run $$deck build/extracted/$$cell.spice extracted || status=1; \
+	    deck=$${bench%%:*}; rest=$${bench#*:}; cell=$${rest%%:*}; other=$${rest#$$cell}; other=$${other#:}; \
+	    PYTHON=$(PY) sh benches/voltages/run $$deck netlist/$$cell.spice schematic \
+	        $${other:+netlist/$$other.spice} || status=1; \
+	    PYTHON=$(PY) sh benches/voltages/run $$deck build/extracted/$$cell.spice extracted \
+	        $${other:+build/extracted/$$other.spice} || status=1; \
 	done; exit $$status
 
 # the coarse unit's .ac, schematic and extracted
