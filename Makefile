@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_tail
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells tail-netlists tail-currents tail-table clean
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells tail-netlists tail-currents tail-table tail-running clean
 
 all: signoff
 
@@ -94,6 +94,17 @@ tail-currents: tail-netlists
 # a fresh table that [[rebuilt]] holds the committed one to
 tail-table: tail-netlists
 	$(PY) benches/tail/run.py --out build/tail/tail_currents.txt
+
+# the schematic tail and pair in an ideal tank of the lowest band, at 1010 and 1111, for the running current
+tail-running:
+	for corner in tt fast_cold; do \
+	    folder=build/tail/running-$$corner; rm -rf $$folder; mkdir -p $$folder; \
+	    cp benches/tail/running_$$corner.cir netlist/vco10g_pair.spice netlist/vco10g_tail.spice $$folder/; \
+	    cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
+	    (cd $$folder && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b running_$$corner.cir > ngspice.log 2>&1) || exit 1; \
+	    ! grep -i error $$folder/ngspice.log || exit 1; \
+	    grep "^code" $$folder/ngspice.log; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,445 @@
+Tail array
+==========
+
+vco10g_tail sets the current of the cross-coupled pair in place of a tail
+transistor. It is fifteen equal units, each an rppd resistor from TAIL in series
+with an sg13_lv_nmos switch to VSS, grouped in four legs of 1, 2, 4 and 8 units.
+The switch of every unit in leg k has its gate on TAILk, so the code TAIL3 to
+TAIL0 turns on that many units and sets the current in sixteen steps. Code 0000
+turns every switch off and stops the core.
+
+The pair's sources and its isolated p-well sit on TAIL, one gate-source voltage
+below VDD, because the spiral's centre tap holds the pair's drains and gates at
+VDD. Each unit then carries that voltage, less the switch's drop, across its
+resistor. The resistor sets the current, so the switch is drawn wide enough that
+its drop stays near 5 % of the unit's.
+
+Design
+------
+
+The unit is sized so that the full code reaches the planned static current of
+about 3.4 mA with the pair's gate-source drop at slow_hot. One nominal code then
+serves every corner and every bench. The plan asks for at most 4.5 mA running at
+fast_cold in the lowest band, and the common source adds a rectified share of
+about a sixth to the static current while the core runs. The nominal code is
+1010. It draws 3.66 mA static at fast_cold, 2.97 mA at tt and 2.43 mA at
+slow_hot (schematic, design/tail_currents.txt). The next code, 1011, draws 3.98
+mA static at fast_cold, which would run near 4.6 mA.
+
+The current spreads by a factor of 1.5 from slow_hot to fast_cold at every
+code. About 1.2 of it is the rppd sheet resistance, 234 to 286 ohm per square
+at res_bcs and res_wcs, and the rest is the pair's gate-source voltage, from
+0.56 V at slow_hot to 0.67 V at fast_cold at 1111. The plan's tt figure of 3.8
+to 4.0 mA running can therefore not be met together with 4.5 mA at fast_cold by
+any one code. The nominal code keeps the fast_cold limit and runs 3.3 mA at tt
+(see below).
+
+.. list-table:: Devices of one unit
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - device
+     - size (design/vco10g.toml, [tail])
+     - function
+   * - Rk_j
+     - rppd, w = 2.0 um, l = 15.5 um, straight, b = 0
+     - sets the unit's current, about 2.04 kohm at tt and 27 C
+   * - Mk_j
+     - sg13_lv_nmos, 4 fingers of 1.5 um, 0.13 um
+     - switch, gate on TAILk, source and body on VSS
+
+The resistor is 2 um wide, the width that the process specification recommends
+for precision rppd resistors. Its head resistance of 35 ohm um per head is
+included in the 2.04 kohm.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - port
+     - direction
+     - function
+   * - TAIL
+     - inout
+     - the pair's common source and isolated p-well; Metal4 strap 3.5 um wide
+       along the top of the cell
+   * - TAIL3 to TAIL0
+     - input
+     - 1.2 V logic, a set bit turns on its leg of 8, 4, 2 or 1 units; Metal3
+       lines at the left edge
+   * - VSS
+     - supply
+     - ground and substrate; Metal2 strap 3.5 um wide along the bottom of the cell
+
+The bus is written TAIL3 to TAIL0 in the port list, as the coarse bank writes
+COARSE3 to COARSE0.
+
+Codes and currents
+------------------
+
+The table gives the DC current of the tail at every code with vco10g_pair on
+TAIL and OUTP and OUTN held at VDD, in mA. It is design/tail_currents.txt,
+written by ``make tail-currents`` (benches/tail/run.py), one .op per code at the
+locked corners of signoff/vco10g.limits.toml. The schematic columns use
+netlist/vco10g_pair.spice and netlist/vco10g_tail.spice, the extracted ones the
+netlists of ``signoff extract`` for both cells. The current at 0000 is the
+switches' leakage, in uA.
+
+.. list-table::
+   :header-rows: 2
+   :widths: 10 15 15 15 15 15 15
+
+   * - code
+     - tt
+     -
+     - slow_hot
+     -
+     - fast_cold
+     -
+   * -
+     - schematic
+     - extracted
+     - schematic
+     - extracted
+     - schematic
+     - extracted
+   * - 0000
+     - 0.0026 uA
+     - 0.0026 uA
+     - 0.0186 uA
+     - 0.0185 uA
+     - 0.0007 uA
+     - 0.0006 uA
+   * - 0001
+     - 0.357
+     - 0.354
+     - 0.298
+     - 0.296
+     - 0.433
+     - 0.430
+   * - 0010
+     - 0.685
+     - 0.679
+     - 0.569
+     - 0.564
+     - 0.834
+     - 0.826
+   * - 0011
+     - 0.998
+     - 0.989
+     - 0.826
+     - 0.819
+     - 1.218
+     - 1.206
+   * - 0100
+     - 1.300
+     - 1.289
+     - 1.073
+     - 1.066
+     - 1.590
+     - 1.576
+   * - 0101
+     - 1.593
+     - 1.581
+     - 1.313
+     - 1.304
+     - 1.952
+     - 1.934
+   * - 0110
+     - 1.880
+     - 1.864
+     - 1.547
+     - 1.535
+     - 2.306
+     - 2.285
+   * - 0111
+     - 2.160
+     - 2.142
+     - 1.774
+     - 1.761
+     - 2.653
+     - 2.627
+   * - 1000
+     - 2.435
+     - 2.415
+     - 1.997
+     - 1.982
+     - 2.993
+     - 2.965
+   * - 1001
+     - 2.705
+     - 2.682
+     - 2.215
+     - 2.199
+     - 3.328
+     - 3.297
+   * - 1010
+     - 2.970
+     - 2.945
+     - 2.429
+     - 2.412
+     - 3.657
+     - 3.624
+   * - 1011
+     - 3.231
+     - 3.204
+     - 2.640
+     - 2.620
+     - 3.982
+     - 3.946
+   * - 1100
+     - 3.488
+     - 3.460
+     - 2.846
+     - 2.826
+     - 4.302
+     - 4.264
+   * - 1101
+     - 3.741
+     - 3.711
+     - 3.050
+     - 3.028
+     - 4.618
+     - 4.577
+   * - 1110
+     - 3.991
+     - 3.959
+     - 3.250
+     - 3.227
+     - 4.930
+     - 4.886
+   * - 1111
+     - 4.238
+     - 4.203
+     - 3.448
+     - 3.423
+     - 5.238
+     - 5.191
+
+Every step raises the current, and 0000 stays under 0.02 uA.
+``make tail-currents`` fails where a code draws no more than the one below it
+or 0000 draws more than 1 uA, and tests/test_tail.py holds the committed table
+to the same rule at every corner and view.
+
+The unit's resistance was compared once with a hand calculation from the
+model card, rsh l / (w + 6 nm) plus 35 ohm um / w at each head, with its
+temperature coefficients. The simulated unit, the TAIL voltage over the unit's
+current at 0001 and at 1111, lies 5 to 7 % above the hand figure at all three
+corners, which is the switch.
+
+Running current
+---------------
+
+signoff's supply bench needs the core, so the running current was estimated
+with ``make tail-running``: the schematic pair and tail in an ideal tank of
+0.3 nH a side near 8.5 GHz with a Q of 7 (benches/tail/running_tt.cir and
+running_fast_cold.cir), started by a current kick and averaged from 30 to 40 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 18 22 16
+
+   * - corner
+     - code
+     - static mA
+     - running mA
+     - differential peak V
+     - plan
+   * - tt
+     - 1010
+     - 2.97
+     - 3.34
+     - 0.54
+     - 3.8 to 4.0
+   * - fast_cold
+     - 1010
+     - 3.66
+     - 4.17
+     - 0.66
+     - at most 4.5
+   * - tt
+     - 1111
+     - 4.24
+     - 4.93
+     - 0.76
+     -
+   * - fast_cold
+     - 1111
+     - 5.24
+     - 5.97
+     - 0.89
+     -
+
+The ideal tank is no signed-off figure. The code 1111 is above the 5 mA
+limit of the core at fast_cold and is not a supported setting there.
+
+Layout
+------
+
+The fifteen units stand in one row of columns 3 um apart, the MSB's eight on
+the left and the LSB's one on the right. From the bottom up a column holds
+the ptap row, the switch with its gate head on top, the four gate lines
+TAIL0 (lowest) to TAIL3 on Metal3, the resistor standing upright, and the
+TAIL strap on Metal4 over its upper head. Each switch source drops through
+one Via1 into the VSS strap on Metal2, which also covers the ptap row. Each
+drain rises on Metal2 and joins the others of its unit in a bar under the
+resistor's lower head, with six Via1 into the head's Metal1. A Metal2 stub
+from the middle of the gate head reaches the unit's gate line through one Via2.
+
+The rppd is drawn by ``rppd`` in ovaltank/layout/primitives.py, as the kit's
+decks recognise it. The body is PolyRes under SalBlock and pSD, and each head
+is GatPoly with one row of square contacts Rppd.c from the SalBlock edge and
+no contact bar. pSD and EXTBlock cover the whole resistor. The body is
+straight, because a bent resistor not drawn by the kit's PCell extracts with a
+different length. Magic writes rppd without EXTBlock, but the cell's GDS is
+written by KLayout and carries it, which tests/test_tail.py checks. signoff's
+LVS does not compare resistor bodies, so the same test reads each drawn body
+from the GDS and compares its width and length with the schematic's.
+
+Straps
+------
+
+Every strap carries its current within the process specification's DC limits
+of section 2.15, and the resistors within its 1.2 mA per um of rppd width of
+section 2.8. Both are given for 11 years at 105 C only. The straps are drawn
+for 6.5 mA in all, the full code at fast_cold with its rectified share, and
+0.5 mA per unit, above the 0.43 mA of code 0001 at fast_cold. tests/test_tail.py
+reads the drawn widths and cuts from the GDS with ovaltank.layout.straps and
+fails just past 7.0 mA in all and 0.6 mA per unit.
+
+.. list-table:: Straps at 6.5 mA in all and 0.5 mA a unit
+   :header-rows: 1
+   :widths: 30 18 18 17 17
+
+   * - strap
+     - drawn
+     - current mA
+     - allowed mA
+     - per cell
+   * - TAIL strap, Metal4
+     - 3.50 um
+     - 6.5
+     - 7.0
+     - 1
+   * - VSS strap, Metal2
+     - 3.50 um
+     - 6.5
+     - 7.0
+     - 1
+   * - upper head stack, Via1, Via2, Via3
+     - 10 cuts each
+     - 0.5
+     - 4.0
+     - 15
+   * - upper head stack, Metal2 and Metal3
+     - 0.96 um
+     - 0.5
+     - 1.92
+     - 15
+   * - upper and lower head, Metal1
+     - 0.96 and 0.98 um
+     - 0.5
+     - 0.96 and 0.98
+     - 15 each
+   * - head contacts
+     - 6 cuts
+     - 0.5
+     - 1.8
+     - 30
+   * - resistor body, rppd
+     - 2.00 um
+     - 0.5
+     - 2.4
+     - 15
+   * - drain risers and bar, Metal2
+     - 0.26 um
+     - 0.5
+     - 0.6
+     - 15
+   * - lower head to drain bar, Via1
+     - 6 cuts
+     - 0.5
+     - 2.4
+     - 15
+   * - drain strip, Metal1, Via1 and contacts
+     - 0.16 um, 1 and 4 cuts
+     - 0.25
+     - 0.36, 0.4 and 1.2
+     - 30
+   * - source strip, Metal1, Via1 and contacts
+     - 0.16 um, 1 and 4 cuts
+     - 0.125 or 0.25
+     - 0.36, 0.4 and 1.2
+     - 45
+
+The least margin is that of the drain risers, 0.6 mA against 0.5 mA. The
+pair's own TAIL strap is drawn for 5.0 mA, which the full code passes at
+fast_cold.
+
+Voltages
+--------
+
+``make voltages`` runs benches/voltages/vco10g_tail_1111.cir and
+vco10g_tail_0001.cir, the tail at codes 1111 and 0001 under vco10g_pair at the
+fast_cold case swing of doc/voltages/voltage_check.rst, schematic and
+extracted. They are the pair's bench with the tail array in place of its
+ideal 4.5 mA sink. The reports are doc/voltages/vco10g_tail_*.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 30 30 16
+
+   * - code
+     - netlist
+     - worst \|V\| of all pairs
+     - least judged reverse bias
+     - result
+   * - 1111
+     - schematic
+     - 1.4008 V, pair VDS
+     - -0.0292 V, pair VDB
+     - FAIL
+   * - 1111
+     - extracted
+     - 1.3981 V, pair VDS
+     - -0.0339 V, pair VDB
+     - FAIL
+   * - 0001
+     - schematic
+     - see report
+     - see report
+     - see report
+   * - 0001
+     - extracted
+     - see report
+     - see report
+     - see report
+
+No device is past its limit. The switches' drain junctions stay reverse-biased.
+The pair's drain junctions to TAIL are still forward-biased at 1111, by 29 mV
+(schematic) and 34 mV (extracted) against 38 and 41 mV with the ideal sink.
+The trough of the case swing, 0.566 V, lies below the 0.67 V that the tail
+holds at 1111 and fast_cold, and the tail array does not pull TAIL down far
+enough to follow it. The rppd resistors have no limits in the model card and
+are listed as not checked.
+
+Verification
+------------
+
+``signoff run signoff/vco10g.toml --only drc,lvs,pex -j 2`` on this tree gave
+vco10g_tail zero DRC errors on the kit's deck, an LVS match with its pins and
+device sizes (netgen: circuits match uniquely), and pex with parasitics "rc",
+142 fF and 376 resistors of wiring, on a cell of 1328 um2.
+
+Limitations
+-----------
+
+* The running currents are from an ideal tank, not from the core.
+* The current limits are the specification's figures at 105 C. It gives none
+  at 125 C.
+* The tail current's spread over the corners is that of rppd and of the
+  pair's gate-source voltage, and no code holds the plan's tt current
+  together with its fast_cold limit.
