@@ -409,22 +409,26 @@ ideal 4.5 mA sink. The reports are doc/voltages/vco10g_tail_*.txt.
      - FAIL
    * - 0001
      - schematic
-     - see report
-     - see report
-     - see report
+     - 1.3880 V, pair VGD
+     - -0.0822 V, pair VDB
+     - FAIL
    * - 0001
      - extracted
-     - see report
-     - see report
-     - see report
+     - 1.3880 V, pair VGD
+     - -0.0838 V, pair VDB
+     - FAIL
 
-No device is past its limit. The switches' drain junctions stay reverse-biased.
-The pair's drain junctions to TAIL are still forward-biased at 1111, by 29 mV
-(schematic) and 34 mV (extracted) against 38 and 41 mV with the ideal sink.
-The trough of the case swing, 0.566 V, lies below the 0.67 V that the tail
-holds at 1111 and fast_cold, and the tail array does not pull TAIL down far
-enough to follow it. The rppd resistors have no limits in the model card and
-are listed as not checked.
+No device is past its limit, and the switches' drain junctions stay
+reverse-biased. The pair's drain junctions to TAIL are still forward-biased
+with the real tail, by 29 mV (schematic) and 34 mV (extracted) at 1111 and by
+82 and 84 mV at 0001, against 38 and 41 mV with the ideal sink. The trough of
+the case swing, 0.566 V, lies below the 0.67 V that the tail holds at 1111 and
+fast_cold in DC, and the tail array, a resistance rather than a sink, lets TAIL
+stay higher still at 0001. The mean tail current under the swing from 40 to
+60 ns is 5.30 mA (schematic) and 5.24 mA (extracted) at 1111, and 0.382 and
+0.377 mA at 0001. The case swing is forced by ideal sources, so a code as low
+as 0001 would not hold it in the core. The rppd resistors have no limits in
+the model card and are listed as not checked.
 
 Verification
 ------------

@@ -134,6 +134,16 @@ is the tank swing of the 4.5 mA run of the device-voltage study.
      - vco10g_coarse_unit
      - P and N driven; B at VDD, the unit on; the plates' junctions to VSS
        exempt
+   * - vco10g_tail_1111.cir
+     - vco10g_tail under vco10g_pair
+     - OUTP and OUTN driven; TAIL held by the tail array at code 1111
+   * - vco10g_tail_0001.cir
+     - vco10g_tail under vco10g_pair
+     - OUTP and OUTN driven; TAIL held by the tail array at code 0001
+
+The tail benches take the pair's netlist as a second one (an entry
+DECK:CELL:OTHER in the Makefile's VOLTAGE_BENCHES), and their results are in
+doc/tail.rst.
 
 The pair's tail sink is the plan's running maximum at fast_cold. Without the
 tail array's capacitance, TAIL follows the conducting side down to its
