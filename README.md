@@ -15,6 +15,8 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 `make characterise` runs each unit cell alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. `make` builds the same table under build/characterise/, and signoff's rebuilt check holds the committed one equal to it.
 
+`make tail-currents` runs the tail array vco10g_tail with the pair at every code, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/tail_currents.txt. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. doc/tail.rst describes the tail array.
+
 `make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml, and netlist/inductor3.spice, the spiral's model, from the drawn spiral. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist.
 
 ## What the project needs
