@@ -376,8 +376,8 @@ fails just past 7.0 mA in all and 0.6 mA per unit.
      - 45
 
 The least margin is that of the drain risers, 0.6 mA against 0.5 mA. The
-pair's own TAIL strap is drawn for 5.0 mA, which codes from 1101 up pass at
-fast_cold (4.62 mA static at 1101, 5.24 mA at 1111), as they pass the core's
+pair's own TAIL strap is drawn for 5.0 mA, which codes from 1101 up exceed at
+fast_cold (4.62 mA static at 1101, 5.24 mA at 1111), as they exceed the core's
 5 mA limit. The nominal code stays under both.
 
 Voltages
