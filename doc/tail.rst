@@ -376,9 +376,10 @@ fails just past 7.0 mA in all and 0.6 mA per unit.
      - 45
 
 The least margin is that of the drain risers, 0.6 mA against 0.5 mA. The
-pair's own TAIL strap is drawn for 5.0 mA, which codes from 1101 up exceed at
-fast_cold (4.62 mA static at 1101, 5.24 mA at 1111), as they exceed the core's
-5 mA limit. The nominal code stays under both.
+pair's own TAIL strap is drawn for 5.0 mA. At fast_cold the code 1111 runs
+5.97 mA in the ideal tank, and 1101 (4.62 mA static) would run near 5.3 mA
+with the same rectified share, past that strap and past the core's 5 mA limit.
+The nominal code runs 4.17 mA there.
 
 Voltages
 --------
