@@ -1,10 +1,10 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b
+CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b vco10g_tail
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor varactor-resonance
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor varactor-resonance tail-netlists tail-currents tail-table tail-running
 
 all: signoff
 
@@ -51,7 +51,7 @@ EM_TABLE ?= design/spiral_em.csv
 em: layout
 	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table $(EM_TABLE)
 
-build: schematics layout spiral pair varactor unit-cells
+build: schematics layout spiral pair varactor unit-cells tail-table
 
 signoff: build
 	cat signoff/pending
@@ -60,18 +60,22 @@ signoff: build
 # the voltage check on the schematic and the extracted netlists of each bench in
 # benches/voltages, written to doc/voltages; the target fails where a device is past its limit
 # or a junction that no bench exempts is forward-biased
+# An entry DECK:CELL:OTHER also hands the deck the netlist of OTHER.
 VOLTAGE_BENCHES := vco10g_pair:vco10g_pair
 VOLTAGE_BENCHES += vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
 VOLTAGE_BENCHES += vco10g_fine_all_set:vco10g_fine vco10g_fine_all_clear:vco10g_fine
 VOLTAGE_BENCHES += vco10g_varactor_low:vco10g_varactor vco10g_varactor_high:vco10g_varactor
-VOLTAGE_CELLS = $(sort $(foreach bench,$(VOLTAGE_BENCHES),$(lastword $(subst :, ,$(bench)))))
+VOLTAGE_BENCHES += vco10g_tail_1111:vco10g_tail:vco10g_pair vco10g_tail_0001:vco10g_tail:vco10g_pair
+VOLTAGE_CELLS = $(sort $(foreach bench,$(VOLTAGE_BENCHES),$(wordlist 2,3,$(subst :, ,$(bench)))))
 
 voltages: layout pair varactor
 	for cell in $(VOLTAGE_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 	status=0; for bench in $(VOLTAGE_BENCHES); do \
-	    deck=$${bench%%:*}; cell=$${bench##*:}; \
-	    PYTHON=$(PY) sh benches/voltages/run $$deck netlist/$$cell.spice schematic || status=1; \
-	    PYTHON=$(PY) sh benches/voltages/run $$deck build/extracted/$$cell.spice extracted || status=1; \
+	    deck=$${bench%%:*}; rest=$${bench#*:}; cell=$${rest%%:*}; other=$${rest#$$cell}; other=$${other#:}; \
+	    PYTHON=$(PY) sh benches/voltages/run $$deck netlist/$$cell.spice schematic \
+	        $${other:+netlist/$$other.spice} || status=1; \
+	    PYTHON=$(PY) sh benches/voltages/run $$deck build/extracted/$$cell.spice extracted \
+	        $${other:+build/extracted/$$other.spice} || status=1; \
 	done; exit $$status
 
 # the coarse unit's .ac, schematic and extracted
@@ -99,6 +103,29 @@ characterise: unit-cell-netlists
 unit-cells: unit-cell-netlists
 	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt \
 	    --gain build/characterise/varactor_gain.txt
+
+# the tail's DC current at every code with the pair on TAIL, schematic and extracted, at the locked corners,
+# written to design/tail_currents.txt; the target fails where a code draws no more than the one below it
+tail-netlists: layout pair
+	for cell in vco10g_pair vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+
+tail-currents: tail-netlists
+	$(PY) benches/tail/run.py --out design/tail_currents.txt
+
+# a fresh table that [[rebuilt]] holds the committed one to
+tail-table: tail-netlists
+	$(PY) benches/tail/run.py --out build/tail/tail_currents.txt
+
+# the schematic tail and pair in an ideal tank of the lowest band, at 1010 and 1111, for the running current
+tail-running:
+	for corner in tt fast_cold; do \
+	    folder=build/tail/running-$$corner; rm -rf $$folder; mkdir -p $$folder; \
+	    cp benches/tail/running_$$corner.cir netlist/vco10g_pair.spice netlist/vco10g_tail.spice $$folder/; \
+	    cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
+	    (cd $$folder && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b running_$$corner.cir > ngspice.log 2>&1) || exit 1; \
+	    ! grep -i error $$folder/ngspice.log || exit 1; \
+	    grep "^code" $$folder/ngspice.log; \
+	done
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isol
 from .fine import fine
 from . import varactor
 from .spiral import spiral
+from .tail import tail_array
 from .tech import DBU, LAYERS, metal_space, metal_width, rule, um
 
 TRACK = um(1.5)
@@ -362,6 +363,7 @@ CELLS = {
     "vco10g_fine": ("fine_unit", fine),
     "vco10g_varactor": ("varactor", varactor.varactor),
     "vco10g_varactor_b": ("varactor", varactor.bank_b),
+    "vco10g_tail": ("tail", tail_array),
 }
 
 

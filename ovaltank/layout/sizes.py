@@ -16,6 +16,7 @@ LENGTHS = {
                   "upper_width", "upper_length", "middle_width", "middle_length", "diode_width", "diode_length"),
     "varactor": ("a_finger_width", "a_length", "b_finger_width", "b_length", "mim_width", "mim_length",
                  "resistor_width", "resistor_length"),
+    "tail": ("resistor_width", "resistor_length", "switch_finger_width", "switch_length"),
 }
 COUNTS = {
     "pair": ("fingers",),
@@ -23,6 +24,7 @@ COUNTS = {
     "spiral": ("turns",),
     "fine_unit": (),
     "varactor": ("a_fingers", "b_fingers"),
+    "tail": ("switch_fingers",),
 }
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
 

@@ -55,17 +55,25 @@ spiceprefix=X
 {{ pin_labels("isolbox", name, x, y, nets) }}
 {%- endmacro %}
 
-{% macro rhigh(name, x, y, width, length, body, nets) -%}
-C {sg13g2_pr/rhigh.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+{% macro resistor(model, name, x, y, width, length, body, nets) -%}
+C {sg13g2_pr/{{ model }}.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
 w={{ width | um }}
 l={{ length | um }}
-model=rhigh
+model={{ model }}
 body={{ body }}
 spiceprefix=X
 b=0
 m=1
 }
-{{ pin_labels("rhigh", name, x, y, nets) }}
+{{ pin_labels(model, name, x, y, nets) }}
+{%- endmacro %}
+
+{% macro rhigh(name, x, y, width, length, body, nets) -%}
+{{ resistor("rhigh", name, x, y, width, length, body, nets) }}
+{%- endmacro %}
+
+{% macro rppd(name, x, y, width, length, body, nets) -%}
+{{ resistor("rppd", name, x, y, width, length, body, nets) }}
 {%- endmacro %}
 
 {% macro varactor_bank_b(varactor) -%}

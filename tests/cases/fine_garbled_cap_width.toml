@@ -54,3 +54,10 @@ mim_width = 7.0
 mim_length = 7.0
 resistor_width = 0.5
 resistor_length = 20.0
+
+[tail]
+resistor_width = 2.0
+resistor_length = 15.5
+switch_finger_width = 1.5
+switch_fingers = 4
+switch_length = 0.13

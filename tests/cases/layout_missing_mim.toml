@@ -17,3 +17,48 @@ pullup_length = 1.0
 divider_width = 0.15
 divider_length = 2.5
 divider_segments = 4
+
+[tail]
+resistor_width = 2.0
+resistor_length = 15.5
+switch_finger_width = 1.5
+switch_fingers = 4
+switch_length = 0.13
+
+[spiral]
+turns = 2
+width = 8.0
+spacing = 3.0
+outer_diameter = 110.0
+lead_length = 20.0
+
+# The fine bank: each unit is two PMOS capacitors (cap_*), gates on P and on N,
+# whose channel side each bit's inverter (pullup_*, pulldown_*) drives between
+# the levels HIGH and LOW. The upper and middle legs and the diode make those
+# levels from VDD (doc/fine_bank.rst).
+
+[fine_unit]
+cap_width = 0.6
+cap_length = 0.7
+pullup_width = 0.5
+pullup_length = 0.13
+pulldown_width = 0.5
+pulldown_length = 0.13
+upper_width = 0.4
+upper_length = 0.65
+middle_width = 0.4
+middle_length = 0.65
+diode_width = 2.0
+diode_length = 1.0
+
+[varactor]
+a_finger_width = 0.5
+a_fingers = 2
+a_length = 0.4
+b_finger_width = 1.0
+b_fingers = 2
+b_length = 0.5
+mim_width = 7.0
+mim_length = 7.0
+resistor_width = 0.5
+resistor_length = 20.0
