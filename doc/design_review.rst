@@ -68,8 +68,8 @@ Findings of the first review
      - A tail sized for 4.0 mA static at tt draws 5.56 mA running at fast_cold, failing core_current.
      - medium
      - One nominal tail code for every bench, sized for at most 4.5 mA running at fast_cold in the lowest band.
-     - The supply bench at fast_cold, printing its tail code. Not built yet.
-     - not built yet
+     - The nominal tail code is 1010 (doc/tail.rst). design/tail_currents.txt (make tail-currents) gives 3.66 mA static at fast_cold, and make tail-running gives 4.17 mA running at fast_cold and 3.34 mA at tt in an ideal tank of Q 7 at 8.5 GHz. The supply bench at fast_cold, printing its code, needs vco10g_core and is not built yet.
+     - partly covered
    * - DR10
      - A fine-plus-varactor span of 1.33 coarse steps gives 24.8 % at tt and about 17 % at slow_hot, where the MIM step grows 10 %.
      - medium
