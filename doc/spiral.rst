@@ -76,8 +76,8 @@ half is a series inductance and resistance, and K1 couples the halves.
   expression's L exactly.
 * The resistance between LA and LB is extracted from the drawn TopMetal2,
   TopVia2 and TopMetal1 by ``ovaltank.resistance`` at 10 GHz, with its skin
-  correction, and split equally between the halves. Its temperature
-  coefficients tc1 and tc2 pass exactly through the extracted resistance at
+  correction fitted to the EM solve below, and split equally between the
+  halves. Its temperature coefficients tc1 and tc2 pass exactly through the extracted resistance at
   -40, 27 and 125 C. The resistance is that of 10 GHz at every frequency of a
   simulation.
 
@@ -118,8 +118,8 @@ figure                                   value
 L, current-sheet expression              588.12 pH
 L, modified Wheeler expression           591.08 pH
 coupling factor k                        0.499
-R at 10 GHz and 27 C                     3.342 ohm
-Q_L at 10 GHz and 27 C                   11.06
+R at 10 GHz and 27 C                     2.502 ohm
+Q_L at 10 GHz and 27 C                   14.77
 substrate capacitance                    40.20 fF
 capacitance between windings             18.72 fF
 =======================================  ===============
@@ -142,8 +142,8 @@ tests/test_inductor.py holds the model's own checks.
 * A missing or garbled layout, a layout without TopMetal1 and a negative
   frequency each fail by name.
 
-The second simulation of L and Q, a 3D EM solve of the drawn spiral, is not
-built yet and stands in signoff/pending.
+The second simulation of L and Q, a 3D EM solve of the drawn spiral, is
+described below.
 
 Second simulation of the spiral
 -------------------------------
@@ -186,7 +186,7 @@ finer mesh, so the finer figure may still lie a little above the converged
 one.
 
 The comparison takes the EM figures of spiral_h1.5. The closed-form L and the
-extracted R with the one-sided skin correction are those of ``make spiral``
+extracted R with the project's skin correction are those of ``make spiral``
 (``ovaltank.resistance.extract_resistance`` between the LA and LB pins), and
 the model's impedance is an ngspice .ac run of netlist/inductor3.spice with
 LA driven, LB grounded and LC open.
@@ -195,34 +195,46 @@ LA driven, LB grounded and LC open.
 figure                             design                EM, spiral_h1.5    design/EM
 =================================  ====================  =================  ==========
 L at 1 GHz, closed form            588.12 pH             572.02 pH          +2.8 %
-R at 1 GHz, extracted              1.786 ohm             1.403 ohm          +27 %
-R at 8.5 GHz, extracted            3.164 ohm             2.316 ohm          +37 %
-R at 10 GHz, extracted             3.365 ohm             2.503 ohm          +34 %
-R at 11.7 GHz, extracted           3.580 ohm             2.726 ohm          +31 %
-Z at 10 GHz, inductor3 .ac         3.365 + j36.95 ohm    2.503 + j35.10
-Q at 10 GHz, inductor3 .ac         10.98                 14.02              -22 %
+R at 1 GHz, extracted              1.588 ohm             1.403 ohm          +13 %
+R at 8.5 GHz, extracted            2.388 ohm             2.316 ohm          +3.1 %
+R at 10 GHz, extracted             2.502 ohm             2.503 ohm          0.0 %
+R at 11.7 GHz, extracted           2.627 ohm             2.726 ohm          -3.6 %
+Z at 10 GHz, inductor3 .ac         2.502 + j36.95 ohm    2.503 + j35.10
+Q at 10 GHz, inductor3 .ac         14.77                 14.02              +5.4 %
 =================================  ====================  =================  ==========
 
 The L at the pins agrees within 3 %, but the EM figure holds the leads from
 the pins to the inner turn, which the closed form leaves out. Two parallel
 leads 39.4 um long at a 22 um pitch give about 28 pH by hand, so the turns
-alone come to about 544 pH in the EM run, 7.5 % below the closed form.
+alone come to about 544 pH in the EM run, 7.5 % below the closed form. The
+model's Q lies 5.4 % above the EM's mostly through this difference in L.
 
-The one-sided skin correction puts R 31 to 37 % above the EM from 8.5 to
-11.7 GHz, and the model's Q at 10 GHz 22 % below it, so the EM does not
-support it. Current on both faces of the track, t_eff = 2 delta
-(1 - exp(-t / (2 delta))), gives 2.162 ohm at 10 GHz, 14 % below the EM. The
-EM lies between the two because the current also crowds towards the track
-edges and the neighbouring turn, and the capacitance between LA and LB,
-about 10 fF in the extracted netlist, raises the apparent R by about 4 % at
-10 GHz. The substrate adds little. A diagnostic
-run without silicon conductivity, spiral_lossless_h2
-(``ovaltank em --lossless-substrate --sizes 2``), gives 2.531 ohm at 10 GHz
-against 2.545 ohm in spiral_h2.
+Skin correction
+---------------
 
-The DC extraction of the drawn spiral is 1.249 ohm, of which 0.974 ohm lies
-in TopMetal2 and TopMetal1 and 0.275 ohm in the TopVia2 cuts. The factor by
-which the EM raises the metal's share, (R_EM - 0.275 ohm) / 0.974 ohm, is
-1.16 at 1 GHz, 2.10 at 8.5 GHz, 2.29 at 10 GHz and 2.52 at 11.7 GHz, against
-3.41 for TopMetal2 in the one-sided form and 2.03 in the two-sided form at
-10 GHz.
+The DC extraction of the drawn spiral is 1.249 ohm, of which 0.743 ohm lies
+in TopMetal2, 0.224 ohm in TopMetal1 and 0.275 ohm in the TopVia2 cuts. The
+skin correction first used, the one-sided effective-thickness form (3.41 for
+TopMetal2 at 10 GHz), put the extracted R 31 to 37 % above the EM from 8.5 to
+11.7 GHz and the model's Q at 10 GHz 22 % below it, 10.98 against 14.02. The
+form with current on both faces of the track, F = (t/2delta) /
+(1 - exp(-t/2delta)), read 14 % below the EM at 10 GHz. The EM lies between
+the two because the current also crowds towards the track edges and the
+neighbouring turn.
+
+``ovaltank.resistance.skin_factor`` therefore takes R_ac/R_dc = 1 + k (F - 1)
+with k = 1.39 on TopMetal1 and TopMetal2, the value at which the extracted R
+of the drawn spiral equals the EM's at 10 GHz. It then lies within 4 % of the
+EM from 8.5 to 11.7 GHz and 13 % above it at 1 GHz, which the tank does not
+use. The thin metals were not solved and keep k = 1.
+
+The capacitance between LA and LB, about 10 fF in the extracted netlist,
+raises the apparent R of the EM run by about 4 % at 10 GHz by estimate, and
+the extracted netlist carries that capacitance too, so the fitted k is that
+much pessimistic there. The substrate adds little. A diagnostic run without
+silicon conductivity, spiral_lossless_h2 (``ovaltank em --lossless-substrate
+--sizes 2``), gives 2.531 ohm at 10 GHz against 2.545 ohm in spiral_h2.
+
+Neither run is part of CI. ``make em`` takes about 25 minutes and up to 10 GB
+on 2 cores, and tests/test_em.py holds the committed table converged and the
+closed form and the model within their bounds of it.

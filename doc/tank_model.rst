@@ -207,35 +207,34 @@ Skin effect
 -----------
 
 ``ovaltank.resistance.skin_factor`` raises each metal's sheet resistance by
-the one-sided effective-thickness form of Yue and Wong's spiral model
-(Physical modeling of spiral inductors on silicon, IEEE Transactions on
-Electron Devices 47(3), 2000). All of the current flows within a skin depth
-delta of one face of the track.
+the effective-thickness form of Yue and Wong's spiral model (Physical
+modeling of spiral inductors on silicon, IEEE Transactions on Electron
+Devices 47(3), 2000) with current on both faces of the track, raised further
+on the thick metals for the crowding of current toward a track's edges and
+the neighbouring turn.
 
 .. code-block:: text
 
    delta     = sqrt(rho / (pi f mu0)),  rho = R_sheet t
-   R_ac/R_dc = (t/delta) / (1 - exp(-t/delta))
+   F         = (t/2delta) / (1 - exp(-t/2delta))
+   R_ac/R_dc = 1 + k (F - 1)
 
-For an isolated strip the one-sided form is the upper bound, because such a
-strip carries current on both of its faces. The same form with half the
-thickness on each face, ``(t/2delta) / (1 - exp(-t/2delta))``, gives the
-lower figure in the table. Both figures are for TopMetal2 (t = 3 um,
-11 mohm per square) at 27 C and were computed by hand in
-``tests/test_resistance.py``.
+k is 1.39 on TopMetal1 and TopMetal2, fitted so that the extracted resistance
+of the drawn spiral equals that of the 3D EM solve at 10 GHz, and 1 on the
+thin metals, which were not solved. doc/spiral.rst, section Skin correction,
+gives the EM figures and how far the form lies from them at other
+frequencies. The figures below are for TopMetal2 (t = 3 um, 11 mohm per
+square) at 27 C and were computed by hand in ``tests/test_resistance.py``.
 
-=========  =========  =================  ==================
-frequency  delta      one face (used)    both faces
-=========  =========  =================  ==================
-10 GHz     0.914 um   3.41               2.04
-=========  =========  =================  ==================
+=========  =========  ==========  ===========  =============
+frequency  delta      one face    both faces   used, k 1.39
+=========  =========  ==========  ===========  =============
+10 GHz     0.914 um   3.41        2.04         2.44
+=========  =========  ==========  ===========  =============
 
-Q_L from the one-sided form is about 40 % lower than from the two-face
-form. Neither form holds the crowding of current toward the edges of a
-track or between adjacent turns of the spiral. The model keeps the
-one-sided form, the larger of the two, so that Q_L is the lower of the two
-estimates, until a field solve of the drawn spiral settles the choice. Vias
-get no skin factor.
+The one-sided form, the upper bound for an isolated strip, read the spiral's
+resistance 34 % above the EM solve at 10 GHz and is not used. Vias get no
+skin factor.
 
 Input checks
 ------------

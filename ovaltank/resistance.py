@@ -77,30 +77,32 @@ def skin_depth(layer: str, frequency: float, temperature: float = REFERENCE_TEMP
     return math.sqrt(resistivity / (math.pi * frequency * MU0)) * 1e6
 
 
+# Current crowding toward a thick track's edges and the neighbouring turn, fitted to the 3D EM solve of the
+# drawn spiral at 10 GHz (design/spiral_em.csv, run spiral_h1.5, doc/spiral.rst). The thin metals were not
+# solved and keep the two-face form alone.
+CROWDING = {"TopMetal1": 1.39, "TopMetal2": 1.39}
+
+
 def skin_factor(layer: str, frequency: float | None, temperature: float = REFERENCE_TEMPERATURE) -> float:
-    """R_ac / R_dc = (t/delta) / (1 - exp(-t/delta)); 1 at DC (frequency None).
+    """R_ac / R_dc = 1 + k (F - 1) with F = (t/2delta) / (1 - exp(-t/2delta)); 1 at DC (frequency None).
 
-    This is the one-sided effective-thickness form of Yue and Wong's spiral
-    model ("Physical modeling of spiral inductors on silicon", IEEE
-    Transactions on Electron Devices 47(3), 2000): all of the current flows
-    within a skin depth of one face of the track, t_eff = delta (1 -
-    exp(-t/delta)). It gives 3.41 at 10 GHz and 27 C on TopMetal2.
-
-    For an isolated strip this is the upper bound. Such a strip carries
-    current on both faces, and the same form with half the thickness on each
-    face, (t/2delta) / (1 - exp(-t/2delta)), gives 2.04 there, so Q_L from
-    the one-sided form is about 40 % lower. Neither form holds the crowding
-    of current toward a track's edges or between adjacent turns of a spiral.
-    The project keeps the one-sided form, the larger of the two, so that
-    Q_L is the lower of the two estimates, until a field solve of the drawn
-    spiral settles the choice. Vias get no skin factor.
+    F is the effective-thickness form of Yue and Wong's spiral model
+    ("Physical modeling of spiral inductors on silicon", IEEE Transactions on
+    Electron Devices 47(3), 2000) with current on both faces of the track,
+    each carrying it within a skin depth delta of half the thickness. It gives
+    2.04 at 10 GHz and 27 C on TopMetal2. k is CROWDING, 1.39 on the thick
+    metals, which gives 2.44 there. With it the spiral's extracted resistance
+    lies within 4 % of the EM solve from 8.5 to 11.7 GHz and 13 % above it at
+    1 GHz. The one-sided form, (t/delta) / (1 - exp(-t/delta)), 3.41 at
+    10 GHz, read the spiral's resistance 34 % above the EM solve and is not
+    used. Vias get no skin factor.
     """
     layer = _metal(layer)
     if frequency is None:
         measured_temperature(temperature)
         return 1.0
-    ratio = METAL_THICKNESS[layer] / skin_depth(layer, frequency, temperature)
-    return ratio / -math.expm1(-ratio)
+    ratio = METAL_THICKNESS[layer] / (2.0 * skin_depth(layer, frequency, temperature))
+    return 1.0 + CROWDING.get(layer, 1.0) * (ratio / -math.expm1(-ratio) - 1.0)
 
 
 def inductor_q(inductance: float, resistance: float, frequency: float) -> float:

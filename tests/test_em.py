@@ -307,7 +307,6 @@ def test_closed_form_inductance_within_3_percent_of_em_at_1ghz():
     assert spiral.inductance == pytest.approx(finest(spiral_em(), 1e9).inductance, rel=0.03)
 
 
-@pytest.mark.xfail(strict=True, reason="the one-sided skin correction puts the model's Q at 10 GHz 22 % below the EM")
 def test_model_q_within_10_percent_of_em_at_10ghz():
     model = model_impedance(10e9)
     assert model.imag / model.real == pytest.approx(finest(spiral_em(), 10e9).q, rel=0.10)

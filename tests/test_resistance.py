@@ -252,10 +252,16 @@ def test_skin_factor_at_10ghz():
     # rho = 11e-3 ohm * 3e-6 m = 3.3e-8 ohm m
     # pi f mu0 = pi * 10e9 * 4 pi 1e-7 = 39478.4
     # delta = sqrt(3.3e-8 / 39478.4) = 9.1428e-7 m = 0.91428 um
-    # t/delta = 3.0 / 0.91428 = 3.2813, exp(-3.2813) = 0.037580
-    # factor = 3.2813 / (1 - 0.037580) = 3.4094
+    # two faces, t/(2 delta) = 1.64065, exp(-1.64065) = 0.193854, F = 1.64065 / (1 - 0.193854) = 2.0352
+    # with the crowding of 1.39: 1 + 1.39 x 1.0352 = 2.4389
     assert skin_depth("TopMetal2", F) == pytest.approx(0.91428, rel=1e-4)
-    assert skin_factor("TopMetal2", F) == pytest.approx(3.4094, rel=1e-4)
+    assert skin_factor("TopMetal2", F) == pytest.approx(2.4389, rel=1e-4)
+
+
+def test_thin_metal_takes_no_crowding():
+    # Metal1, t 0.42 um, rho = 0.11 * 0.42e-6 = 4.62e-8 ohm m, delta = 1.08179 um
+    # t/(2 delta) = 0.194121, exp(-0.194121) = 0.823559, F = 0.194121 / 0.176441 = 1.10020
+    assert skin_factor("Metal1", F) == pytest.approx(1.10020, rel=1e-4)
 
 
 def test_skin_factor_sense():
@@ -284,15 +290,14 @@ def test_series_rescale_matches_extraction():
     assert dc.resistance_at(F, 125.0) == pytest.approx(hot_ac.resistance, rel=0.01)
 
 
-def test_two_face_skin_factor_is_below_the_one_sided():
-    # current on both faces, t/2 per face: t/(2 delta) = 3.2813 / 2 = 1.64065
-    # exp(-1.64065) = 0.193854, factor = 1.64065 / (1 - 0.193854) = 2.0352
-    # one-sided, as skin_factor: 3.4094
+def test_skin_factor_lies_between_the_two_face_and_the_one_sided_forms():
+    # two faces: 2.0352 (above); one face, t/delta = 3.2813: 3.2813 / (1 - exp(-3.2813)) = 3.4094
     half = METAL_THICKNESS["TopMetal2"] / (2.0 * skin_depth("TopMetal2", F))
     two_face = half / -math.expm1(-half)
+    one_sided = 2.0 * half / -math.expm1(-2.0 * half)
     assert two_face == pytest.approx(2.0352, rel=1e-4)
-    assert two_face < skin_factor("TopMetal2", F)
-    assert skin_factor("TopMetal2", F) / two_face == pytest.approx(3.4094 / 2.0352, rel=1e-4)
+    assert one_sided == pytest.approx(3.4094, rel=1e-4)
+    assert two_face < skin_factor("TopMetal2", F) < one_sided
 
 
 def test_inductor_q():

@@ -392,25 +392,26 @@ def spiral_and_extraction():
 
 def test_spiral_inductor():
     # wL = 2 pi 10e9 5.94340e-10 = 37.3435 ohm
-    # skin factor of TopMetal2 at 10 GHz and 27 C: 3.40941 (tests/test_resistance.py)
-    # R = 0.5 * 3.40941 = 1.70471 ohm, Q_L = 37.3435 / 1.70471 = 21.906
+    # skin factor of TopMetal2 at 10 GHz and 27 C: 2.43890 (tests/test_resistance.py)
+    # R = 0.5 * 2.43890 = 1.21945 ohm, Q_L = 37.3435 / 1.21945 = 30.623
     spiral, extraction = spiral_and_extraction()
     made = spiral_inductor(spiral, extraction, F, feed={})
     assert made.inductance == pytest.approx(5.94340e-10, rel=1e-5)
-    assert made.q == pytest.approx(21.906, abs=1e-3)
+    assert made.q == pytest.approx(30.623, abs=1e-3)
     result = Tank(inductor=made, groups=(group(),)).evaluate(frequency=F)
-    assert result.q_inductor == pytest.approx(21.906, abs=1e-3)
+    assert result.q_inductor == pytest.approx(30.623, abs=1e-3)
 
 
 def test_hot_spiral_inductor():
     # at 125 C: R_sheet = 11e-3 * (1 + 3.8e-3 * 98) = 15.0964e-3 ohm
     # delta = sqrt(15.0964e-3 * 3e-6 / (pi 10e9 4 pi 1e-7)) = 1.07107 um
-    # t/delta = 2.80094, exp(-2.80094) = 0.060753, factor = 2.80094 / 0.939247 = 2.98211
-    # R = 0.5 * 1.3724 * 2.98211 = 2.04633 ohm, Q_L = 37.3435 / 2.04633 = 18.249
+    # t/(2 delta) = 1.40047, exp(-1.40047) = 0.246481, F = 1.40047 / 0.753519 = 1.85857
+    # factor = 1 + 1.39 * 0.85857 = 2.19342, R = 0.5 * 1.3724 * 2.19342 = 1.50512 ohm
+    # Q_L = 37.3435 / 1.50512 = 24.811
     spiral, extraction = spiral_and_extraction()
     hot = spiral_inductor(spiral, extraction, F, 125.0, feed={"TopMetal2": 0.1})
     cold = spiral_inductor(spiral, extraction, F, 27.0, feed={"TopMetal2": 0.1})
-    assert hot.q == pytest.approx(18.249, abs=1e-3)
+    assert hot.q == pytest.approx(24.811, abs=1e-3)
     assert hot.q < cold.q
     assert hot.feed == {"TopMetal2": 0.1}
 
