@@ -144,7 +144,7 @@ The landed pair, coarse unit and models were reviewed by running the cells' netl
      - fixed to the 105 C figures
    * - L5 to L9
      - Diagonal metal read up to 7 % high, via resistance below TopVia2 was untested, the skin factor's bound was stated backwards, temperatures outside -40 to 125 C were taken, and the current-sheet expression was used at fill ratios where it runs high.
-     - The resistance solve refines its grid for narrow slanted tracks, every via has a hand-counted case, the skin factor's docstring and doc/tank_model.rst state its one-sided form and bound, temperatures outside the measured range are refused by name, and the spiral refuses fill ratios outside 0.06 to 0.64.
+     - The resistance solve refines its grid for narrow slanted tracks, every via has a hand-counted case, the skin factor takes the two-face form with a crowding factor that the spiral's 3D EM solve supports (doc/spiral.rst), temperatures outside the measured range are refused by name, and the spiral refuses fill ratios outside 0.06 to 0.64.
      - tests/test_resistance.py, tests/test_tank.py, tests/test_spiral.py and tests/test_kit.py.
      - fixed
    * - L10

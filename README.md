@@ -17,6 +17,10 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 `make tail-currents` runs the tail array vco10g_tail with the pair at every code, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/tail_currents.txt. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. doc/tail.rst describes the tail array.
 
+`make em` solves the drawn spiral in 3D with gmsh and Palace and writes design/spiral_em.csv, the second simulation of the spiral's L and Q (doc/spiral.rst). It takes about 25 minutes and up to 10 GB on 2 cores, so CI does not run it, and [[rebuilt]] does not cover the table, whose run times and memory vary from run to run. `make test` installs gmsh and palace-solver with the test extra and solves a small strip case.
+
+`make voltages` runs the project's voltage check, `ovaltank voltages`, on each unit cell and bank at the fast_cold case swing, schematic and extracted, and writes its reports to doc/voltages/.
+
 `make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml, and netlist/inductor3.spice, the spiral's model, from the drawn spiral. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist.
 
 ## What the project needs
