@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral
+CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_coarse
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells clean

@@ -37,6 +37,9 @@ def schematics(arguments):
     for cell, (drawing, netlist) in schematic.views(arguments.design, arguments.cells or schematic.CELLS).items():
         files[Path(arguments.schematics) / f"{cell}.sch"] = drawing
         files[Path(arguments.netlists) / f"{cell}.spice"] = netlist
+    if not arguments.cells:
+        for cell, symbol in schematic.symbols(arguments.design).items():
+            files[Path(arguments.schematics) / f"{cell}.sym"] = symbol
     for path in place(files):
         print(f"wrote {path}")
 

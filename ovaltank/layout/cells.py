@@ -2,6 +2,7 @@ import klayout.db as db
 
 from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isolbox_marker, landing, mim_cap, mos,
                          mos_width, narrow_mos, narrow_mos_width, narrow_stack, narrow_stack_width, pin, ring_region, strip_width, tap, via_stack, wire)
+from . import coarse
 from .spiral import spiral
 from .tech import DBU, LAYERS, metal_space, metal_width, rule, um
 
@@ -356,6 +357,7 @@ def coarse_unit(sizes):
 CELLS = {
     "vco10g_pair": ("pair", pair),
     "vco10g_coarse_unit": ("coarse_unit", coarse_unit),
+    "vco10g_coarse": ("coarse_unit", coarse.bank),
     "vco10g_spiral": ("spiral", spiral),
 }
 
