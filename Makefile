@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_coarse
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac unit-cell-netlists characterise unit-cells clean
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac coarse-feeds coarse-ac unit-cell-netlists characterise unit-cells clean
 
 all: signoff
 
@@ -64,6 +64,10 @@ build/extracted/vco10g_coarse_unit.spice: layout
 
 coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 	$(PY) benches/coarse_unit/run.py ac
+
+# the drawn feed resistance of each coarse bit, from the GDS
+coarse-feeds: layout
+	$(PY) -m ovaltank.layout.coarse --gds build/gds/vco10g_coarse.gds --report doc/coarse_feeds.txt
 
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell alone in ngspice, schematic and extracted, at the locked corners
