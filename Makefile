@@ -48,10 +48,11 @@ signoff: build
 # the voltage check on the schematic and the extracted netlists of each bench in
 # benches/voltages, written to doc/voltages; the target fails where a device is past its limit
 # or a junction that no bench exempts is forward-biased
-VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
+VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit \
+    vco10g_coarse_all_set:vco10g_coarse vco10g_coarse_all_clear:vco10g_coarse
 
 voltages: layout pair
-	for cell in vco10g_pair vco10g_coarse_unit; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	for cell in vco10g_pair vco10g_coarse_unit vco10g_coarse; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 	status=0; for bench in $(VOLTAGE_BENCHES); do \
 	    deck=$${bench%%:*}; cell=$${bench##*:}; \
 	    PYTHON=$(PY) sh benches/voltages/run $$deck netlist/$$cell.spice schematic || status=1; \
