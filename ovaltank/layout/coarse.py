@@ -7,8 +7,10 @@ from .tech import LAYERS, PIN_DATATYPE, um
 BITS = (3, 2, 1, 0)
 
 STUB_REACH = um(1.0)
-BAR_WIDTH = um(6.0)
-BAR_GAP = um(4.0)
+# Narrow bars far apart: with bars 6 um wide and 4 um apart, and feeds 4 um wide under the other bar, the
+# extracted bank's differential capacitance with all bits clear was 16.0 fF higher at tt than with these.
+BAR_WIDTH = um(3.0)
+BAR_GAP = um(12.0)
 BAR_CLEARANCE = um(1.5)
 LINE_WIDTH = um(0.70)
 LINE_DROP = um(1.50)
@@ -65,17 +67,18 @@ def bank(sizes):
         for slot in range(len(slots)):
             cell.shapes(target).insert(region.moved(slot * width, 0))
 
-    # P and N bars on TopMetal2 above the row, each unit's feed rising to its bar on TopMetal1
+    # P and N bars on TopMetal2 above the row, each unit's feed rising to its bar on TopMetal1 and
+    # widening only where its vias land
     p_bar = db.Box(0, height + BAR_CLEARANCE, 0, height + BAR_CLEARANCE + BAR_WIDTH)
     n_bar = p_bar.moved(0, BAR_WIDTH + BAR_GAP)
     right = {"P": 0, "N": 0}
     for slot in range(len(slots)):
         for name, bar in (("P", p_bar), ("N", n_bar)):
             feed = pins[name][1].moved(slot * width, 0)
-            stub = db.Box(feed.left - STUB_REACH, feed.bottom, feed.right + STUB_REACH, bar.top)
-            canvas.box("TopMetal1", stub)
-            via_stack(canvas, "TopMetal1", "TopMetal2", db.Box(stub.left, bar.bottom, stub.right, bar.top))
-            right[name] = stub.right
+            canvas.box("TopMetal1", db.Box(feed.left, feed.bottom, feed.right, bar.top))
+            landing = db.Box(feed.left - STUB_REACH, bar.bottom, feed.right + STUB_REACH, bar.top)
+            via_stack(canvas, "TopMetal1", "TopMetal2", landing)
+            right[name] = landing.right
     for name, bar in (("P", p_bar), ("N", n_bar)):
         canvas.box("TopMetal2", db.Box(0, bar.bottom, right[name], bar.top))
         pin(canvas, "TopMetal2", db.Box(0, bar.bottom, PIN_LENGTH, bar.top), name)
