@@ -70,6 +70,12 @@ coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 coarse-feeds: layout
 	$(PY) -m ovaltank.layout.coarse --gds build/gds/vco10g_coarse.gds --report doc/coarse_feeds.txt
 
+# the coarse bank's differential C at tt with each bit set alone, schematic and extracted, into
+# benches/coarse/ac_tt.txt, which tests/test_coarse_bank.py reads
+coarse-ac: layout
+	signoff extract signoff/vco10g.toml vco10g_coarse
+	$(PY) benches/coarse/run.py
+
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell alone in ngspice, schematic and extracted, at the locked corners
 UNIT_CELLS := vco10g_coarse_unit vco10g_pair

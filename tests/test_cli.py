@@ -8,7 +8,8 @@ import pytest
 from ovaltank import cli
 
 DESIGN = Path("design/vco10g.toml")
-CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral")
+CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral", "vco10g_coarse")
+SYMBOLS = ("vco10g_coarse_unit",)
 
 
 def contents(folder):
@@ -56,7 +57,7 @@ def test_missing_size_leaves_every_view(views, capsys):
 def test_unknown_cell_leaves_every_view(views, capsys):
     assert schematics(views, design(views, wider_pair()), "vco10g_pair", "bogus") == 1
     assert capsys.readouterr().err == ("ovaltank: no schematic template for bogus; the cells are "
-                                       "vco10g_pair, vco10g_coarse_unit, vco10g_spiral\n")
+                                       "vco10g_pair, vco10g_coarse_unit, vco10g_spiral, vco10g_coarse\n")
     assert_untouched(views)
 
 
@@ -87,11 +88,12 @@ def test_schematics_write_both_views_of_a_change(views, capsys):
     assert schematics(views, design(views, wider_pair())) == 0
     written = [line.removeprefix("wrote ") for line in capsys.readouterr().out.splitlines()]
     assert sorted(Path(path).name for path in written) == sorted([f"{cell}.sch" for cell in CELLS]
-                                                                 + [f"{cell}.spice" for cell in CELLS])
+                                                                 + [f"{cell}.spice" for cell in CELLS]
+                                                                 + [f"{cell}.sym" for cell in SYMBOLS])
     assert "ng=24" in (views / "xschem" / "vco10g_pair.sch").read_text()
     assert "ng=24" in (views / "netlist" / "vco10g_pair.spice").read_text()
     changed = {name for name, text in {**contents(views / "xschem"), **contents(views / "netlist")}.items()
-               if text != (Path("xschem" if name.endswith(".sch") else "netlist") / name).read_bytes()}
+               if text != (Path("xschem" if name.endswith((".sch", ".sym")) else "netlist") / name).read_bytes()}
     assert changed == {"vco10g_pair.sch", "vco10g_pair.spice"}
 
 

@@ -16,6 +16,8 @@ PORTS = {
     "vco10g_pair": {"OUTP": "Metal4", "OUTN": "Metal4", "TAIL": "Metal4", "VDD": "Metal1", "VSS": "Metal1"},
     "vco10g_coarse_unit": {"P": "TopMetal1", "N": "TopMetal1", "B": "Metal2", "VDD": "Metal1", "VSS": "Metal1"},
     "vco10g_spiral": {"LA": "TopMetal1", "LB": "TopMetal1", "LC": "TopMetal2", "VSS": "Metal1"},
+    "vco10g_coarse": {"P": "TopMetal2", "N": "TopMetal2", "COARSE3": "Metal2", "COARSE2": "Metal2",
+                      "COARSE1": "Metal2", "COARSE0": "Metal2", "VDD": "Metal1", "VSS": "Metal1"},
 }
 STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1")
@@ -198,7 +200,7 @@ def test_command_draws_every_cell_before_writing_any(tmp_path, capsys):
 def test_command_names_an_unknown_cell(tmp_path, capsys):
     assert main(["--design", DESIGN, "--out", str(tmp_path), "vco10g_pair", "bogus"]) == 1
     assert capsys.readouterr().err == ("ovaltank: no layout for bogus; the cells are "
-                                       "vco10g_pair, vco10g_coarse_unit, vco10g_spiral\n")
+                                       "vco10g_pair, vco10g_coarse_unit, vco10g_coarse, vco10g_spiral\n")
     assert list(tmp_path.iterdir()) == []
 
 
