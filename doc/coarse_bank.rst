@@ -155,6 +155,66 @@ extraction adds, the units' own wiring takes 54.8 fF (15 times 10.03 less
 6.38 fF, from the unit-cell table) and the bank's bars and feeds the other
 29.8 fF.
 
+Device voltages
+---------------
+
+``make voltages`` runs benches/voltages/vco10g_coarse_all_set.cir (every
+COARSE bit at VDD) and vco10g_coarse_all_clear.cir (every bit at 0 V) at
+fast_cold, with P and N driven by ideal sources at 1.26 V +/- 0.694 V in
+antiphase at 11.62 GHz, on the schematic netlist and on the one
+`signoff extract` writes. Each run lasts 60 ns and is judged from 40 ns on by
+``ovaltank voltages``, and the tables are in doc/voltages/.
+
+With every bit set, the plates and the divider nodes of each unit sit at VSS
+through M1 and M2 and dip below it by the switch's channel drop, as in the
+unit's own on-state run. Their junctions to VSS are printed but not judged.
+The extracted bank names the nets of its repeated units by position only, so
+the exemption, xdut.*:0, takes every drain and source to VSS in the bank. In
+the bank these are the plates and the divider nodes alone.
+
+.. list-table:: Device voltages at fast_cold, case swing, judged from 40 ns
+   :header-rows: 1
+
+   * - code
+     - view
+     - pairs judged
+     - least margin to 1.6 V
+     - junctions judged
+     - least reverse bias
+     - junctions exempted, least reverse bias
+   * - all set
+     - schematic
+     - 1170
+     - +0.3141 V, M0 VGD
+     - 30
+     - +1.2336 V
+     - 270, -0.0259 V
+   * - all set
+     - extracted
+     - 1800
+     - +0.3072 V, pull-up VSB
+     - 30
+     - +1.2265 V
+     - 480, -0.0327 V
+   * - all clear
+     - schematic
+     - 1170
+     - +0.3400 V, M3 VGS
+     - 300
+     - +0.0954 V
+     - none
+   * - all clear
+     - extracted
+     - 1800
+     - +0.3373 V, divider VGB
+     - 510
+     - +0.0989 V
+     - none
+
+No device is past its limit and no judged junction is forward-biased. The
+least margins are those of the static supply and bit levels, 1.26 V across a
+gate, and the same as in the unit's own runs.
+
 Sign-off
 --------
 
