@@ -212,8 +212,8 @@ the bank these are the plates and the divider nodes alone.
      - none
 
 No device is past its limit and no judged junction is forward-biased. The
-least margins are those of the static supply and bit levels, 1.26 V across a
-gate, and the same as in the unit's own runs.
+least margins are set by the static levels, VDD of 1.26 V across a gate, or
+from VDD to an on plate held just below VSS.
 
 Sign-off
 --------
