@@ -1,10 +1,10 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b vco10g_tail
+CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b vco10g_tail vco10g_coarse
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor varactor-resonance tail-netlists tail-currents tail-table tail-running
+.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac
 
 all: signoff
 
@@ -66,6 +66,7 @@ VOLTAGE_BENCHES += vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_b
 VOLTAGE_BENCHES += vco10g_fine_all_set:vco10g_fine vco10g_fine_all_clear:vco10g_fine
 VOLTAGE_BENCHES += vco10g_varactor_low:vco10g_varactor vco10g_varactor_high:vco10g_varactor
 VOLTAGE_BENCHES += vco10g_tail_1111:vco10g_tail:vco10g_pair vco10g_tail_0001:vco10g_tail:vco10g_pair
+VOLTAGE_BENCHES += vco10g_coarse_all_set:vco10g_coarse vco10g_coarse_all_clear:vco10g_coarse
 VOLTAGE_CELLS = $(sort $(foreach bench,$(VOLTAGE_BENCHES),$(wordlist 2,3,$(subst :, ,$(bench)))))
 
 voltages: layout pair varactor
@@ -88,6 +89,16 @@ coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 # the varactor's predicted gain against the .ac resonance of the schematic varactor across a bench tank
 varactor-resonance: install
 	$(PY) benches/varactor/resonance.py
+
+# the drawn feed resistance of each coarse bit, from the GDS
+coarse-feeds: layout
+	$(PY) -m ovaltank.layout.coarse --gds build/gds/vco10g_coarse.gds --report doc/coarse_feeds.txt
+
+# the coarse bank's differential C at tt with each bit set alone, schematic and extracted, into
+# benches/coarse/ac_tt.txt, which tests/test_coarse_bank.py reads
+coarse-ac: layout
+	signoff extract signoff/vco10g.toml vco10g_coarse
+	$(PY) benches/coarse/run.py
 
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell alone in ngspice, schematic and extracted, at the locked corners

@@ -4,6 +4,7 @@ from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isol
                          mos_width, narrow_mos, narrow_mos_width, narrow_stack, narrow_stack_width, pin, ring_region, strip_width, tap, via_stack, wire)
 from .fine import fine
 from . import varactor
+from . import coarse
 from .spiral import spiral
 from .tail import tail_array
 from .tech import DBU, LAYERS, metal_space, metal_width, rule, um
@@ -359,6 +360,7 @@ def coarse_unit(sizes):
 CELLS = {
     "vco10g_pair": ("pair", pair),
     "vco10g_coarse_unit": ("coarse_unit", coarse_unit),
+    "vco10g_coarse": ("coarse_unit", coarse.bank),
     "vco10g_spiral": ("spiral", spiral),
     "vco10g_fine": ("fine_unit", fine),
     "vco10g_varactor": ("varactor", varactor.varactor),
