@@ -50,14 +50,14 @@ Findings of the first review
      - Halving a 100 um pair leaves t90 at 16.1 ns, a pass. A 5 um wide Metal1 feed costs only about 5 dB. Shorting the LSB coarse bit is a marginal catch.
      - high
      - Start-up at the lowest supported tail code and lowest band at slow_hot, no sizing in a fault build, a 1.5 um wide Metal1 feed and a shorted MSB switch, each fault run early on a copy with its hand estimate printed beside it.
-     - `signoff run --only faults` with all five entries. The faults need the core and the benches, so all five stand in signoff/pending.
-     - not built yet
+     - `signoff run --only faults` with all five entries. msb_short_lvs is an entry, and lvs of vco10g_coarse catches it. The other four need the core and the benches and stand in signoff/pending.
+     - partly built
    * - DR7
      - With the shorted bit, the core fails LVS and the top's own netlist no longer matches, so the coverage row cannot be simulated and the fault crashes.
      - high
      - The benches instantiate vco10g_core's Magic netlist and vco10g_spiral side by side.
-     - The shorted-bit fault failing both lvs and spec:coverage_high. Not built yet.
-     - not built yet
+     - The shorted-bit fault failing both lvs and spec:coverage_high. The lvs half, msb_short_lvs, fails lvs of vco10g_coarse in `signoff run --only faults`. The coverage half waits for the tuning bench.
+     - partly built
    * - DR8
      - Repeated short runs add up to about 148 CPU-minutes against a 60 minute CI on 2 cores.
      - high
