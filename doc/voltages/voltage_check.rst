@@ -132,8 +132,27 @@ is the tank swing of the 4.5 mA run of the device-voltage study.
      - P and N driven; B at 0 V, the unit off
    * - vco10g_coarse_unit_bvdd.cir
      - vco10g_coarse_unit
-     - P and N driven; B at VDD, the unit on; the plates' junctions to VSS
+     - P and N driven; B at VDD, the unit on; the on-state junctions to VSS
        exempt
+   * - vco10g_coarse_all_set.cir
+     - vco10g_coarse
+     - P and N driven; every COARSE bit at VDD; the on-state junctions to VSS
+       exempt
+   * - vco10g_coarse_all_clear.cir
+     - vco10g_coarse
+     - P and N driven; every COARSE bit at 0 V
+   * - vco10g_fine_all_set.cir
+     - vco10g_fine
+     - P and N driven; every FINE bit at VDD
+   * - vco10g_fine_all_clear.cir
+     - vco10g_fine
+     - P and N driven; every FINE bit at 0 V
+   * - vco10g_varactor_low.cir
+     - vco10g_varactor
+     - OUTP and OUTN driven; VTUNEP at 0.4 V and VTUNEN at 1.0 V
+   * - vco10g_varactor_high.cir
+     - vco10g_varactor
+     - OUTP and OUTN driven; VTUNEP at 1.0 V and VTUNEN at 0.4 V
    * - vco10g_tail_1111.cir
      - vco10g_tail under vco10g_pair
      - OUTP and OUTN driven; TAIL held by the tail array at code 1111
@@ -160,9 +179,13 @@ time, which include the ramp and are not judged.
 
 In the on state M1 and M2 hold the plates at VSS, and the switch M0 carries
 the swing's current between them, so each plate dips below VSS by the
-channel drop for part of the cycle. The bench for B at VDD exempts the
-plates' junctions to the VSS body (``xdut.bp[12]:0``) with that reason. The
-junctions of M3 and M4 on the plates face VDD and stay judged.
+channel drop for part of the cycle, and so do the inner nodes of the divider
+legs below the plates. The benches of the coarse unit with B at VDD and of
+the coarse bank with every bit set exempt the junctions of every net to the
+VSS body (``xdut.*:0``) with that reason, because the extracted netlists
+name the divider's inner nodes by position only and in these cells every
+NMOS drain or source off VSS is a plate or such a node. The junctions of M3
+and M4 on the plates face VDD and stay judged.
 
 Reports
 -------
@@ -182,73 +205,137 @@ exempt junctions. The command fails when either line says FAIL.
 Results
 -------
 
-The figures below are from ``make voltages`` on this tree, schematic
-netlists from netlist/ and extracted ones from ``signoff extract``, and are
-the last lines of the six reports in doc/voltages. The extracted devices are
-named in the schematic's terms: X4 is M3, X8 is M5 and X11 is M6.
+The figures below are the last lines of the 22 reports in doc/voltages,
+written by ``make voltages`` on this tree. The coarse bank's extracted runs
+take about 30 minutes each. Device names are those of each netlist.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 11 22 24 17 10
+   :widths: 22 11 30 27 10
 
    * - bench
      - netlist
-     - worst \|V\| of all pairs
+     - least margin to a limit
      - least judged reverse bias
-     - least exempt
      - result
    * - pair
      - schematic
-     - 1.4024 V, MA VGS
+     - +0.1976 V, MA VGS
      - -0.0376 V, MB VDB
-     - none
      - FAIL
    * - pair
      - extracted
-     - 1.4002 V, M1 VDS
+     - +0.1998 V, M1 VDS
      - -0.0412 V, M1 VDB
-     - none
      - FAIL
-   * - unit, B at 0
+   * - coarse unit, B at 0
      - schematic
-     - 1.2600 V, M3 VGS
-     - +0.1143 V, M3 VBD
-     - none
+     - +0.3400 V, M3 VGS
+     - +0.0954 V, M7 VSB
      - PASS
-   * - unit, B at 0
+   * - coarse unit, B at 0
      - extracted
-     - 1.2657 V, M6 VGS
-     - +0.1854 V, M3 VBS
-     - none
+     - +0.3391 V
+     - +0.1012 V
      - PASS
-   * - unit, B at VDD
+   * - coarse unit, B at VDD
      - schematic
-     - 1.2859 V, M0 VGD
-     - +1.2336 V, M3 VBD
-     - -0.0259 V, M0 VDB
+     - +0.3141 V, M0 VGD
+     - +1.2336 V, M3 VBD, 18 exempt
      - PASS
-   * - unit, B at VDD
+   * - coarse unit, B at VDD
      - extracted
-     - 1.2969 V, M3 VGS
-     - +1.2222 V, M3 VBS
-     - -0.0368 V, M5 VSB
+     - +0.3074 V
+     - +1.2267 V, 32 exempt
      - PASS
+   * - coarse bank, all set
+     - schematic
+     - +0.3141 V
+     - +1.2336 V, 270 exempt
+     - PASS
+   * - coarse bank, all set
+     - extracted
+     - +0.3072 V
+     - +1.2265 V, 480 exempt
+     - PASS
+   * - coarse bank, all clear
+     - schematic
+     - +0.3400 V
+     - +0.0954 V
+     - PASS
+   * - coarse bank, all clear
+     - extracted
+     - +0.3373 V
+     - +0.0989 V
+     - PASS
+   * - fine bank, all set
+     - schematic
+     - +0.1626 V, a bit-0 capacitor VGS
+     - +0.2417 V
+     - PASS
+   * - fine bank, all set
+     - extracted
+     - +0.1370 V
+     - +0.1367 V
+     - PASS
+   * - fine bank, all clear
+     - schematic
+     - +0.3400 V
+     - +0.2207 V
+     - PASS
+   * - fine bank, all clear
+     - extracted
+     - +0.3398 V
+     - +0.1882 V
+     - PASS
+   * - varactor, low end
+     - schematic
+     - +0.0292 V, MB2 VGS
+     - none judged, all tied
+     - PASS
+   * - varactor, low end
+     - extracted
+     - +0.0460 V, bank A VGS
+     - none judged, all tied
+     - PASS
+   * - varactor, high end
+     - schematic
+     - +0.6073 V
+     - none judged, all tied
+     - PASS
+   * - varactor, high end
+     - extracted
+     - +0.6292 V
+     - none judged, all tied
+     - PASS
+   * - tail 1111 with the pair
+     - schematic
+     - +0.1992 V, pair VDS
+     - -0.0292 V, pair MB VDB
+     - FAIL
+   * - tail 1111 with the pair
+     - extracted
+     - +0.2019 V
+     - -0.0339 V, pair VDB
+     - FAIL
+   * - tail 0001 with the pair
+     - schematic
+     - +0.2120 V, pair VGD
+     - -0.0822 V, pair MB VDB
+     - FAIL
+   * - tail 0001 with the pair
+     - extracted
+     - +0.2120 V
+     - -0.0838 V, pair VDB
+     - FAIL
 
-In the off unit the bottom plate BP1 now peaks at 1.1457 V on the schematic
-netlist and 1.0746 V extracted, so the largest voltage that involves a
-plate is 1.1457 V, on VGD of M0 and M3. The worst of each off row is VDD
-itself, across the gate and source of M3 or M6. The least reverse bias of
-the off unit is that of M3's drain against its NWell at VDD when the plate
-peaks. The extracted value is the least at the window's start, where the
-plates are still settling and rising away from forward bias.
-
-The pair's drains fall 38 to 41 mV below TAIL, their body, for a moment on
-each falling edge, and the pair fails its junctions. The drain of the
-conducting device is near TAIL in deep triode, and TAIL, held by an ideal
-sink with the isolbox's junction capacitance on it, lags the falling drain.
-A 10 ns run of the same deck without the isolbox, judged from 8 ns, which
-was made once for this reading and is not committed, gave -0.0154 V. No
-bench exempts the pair.
+No device is past its limit. The least margins are those of the varactor at
+its low tuning end. The pair's drains fall below TAIL, their body, for a
+moment on each falling edge, with an ideal sink on TAIL and with the tail
+array alike, and the pair fails its junctions. The drain of the conducting
+device is near TAIL in deep triode, and TAIL, with the isolbox's junction
+capacitance on it, lags the falling drain. No bench exempts the pair, and
+the finding stands in signoff/pending.
 
 Limitations
 -----------
