@@ -102,7 +102,7 @@ coarse-ac: layout
 
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell alone in ngspice, schematic and extracted, at the locked corners
-UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor
+UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor vco10g_fine
 
 unit-cell-netlists: layout pair varactor
 	for cell in $(UNIT_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done

@@ -42,7 +42,7 @@ class Entry:
     about: str = ""
 
 
-# the cells of the table; the fine unit is one more pair of entries once it is drawn
+# the cells of the table
 ENTRIES = (
     Entry("vco10g_coarse_unit", "on", {"P": "p", "N": "n", "B": "b", "VDD": "vdd", "VSS": "0"},
           held={"b": "vdd"}, nodes=("bp1", "bp2"), about="B at VDD, bit set"),
@@ -78,7 +78,16 @@ VARACTOR_ENTRIES = tuple(
           about=f"VTUNEP - VTUNEN = {tuning:+.1f} V around {TUNING_COMMON_MODE:g} V")
     for tuning in TUNING)
 
-ENTRIES = ENTRIES + VARACTOR_ENTRIES
+# the fine bank: every bit clear, the LSB alone set, and every bit set
+FINE_PORTS = {"P": "p", "N": "n", **{f"FINE{bit}": f"fine{bit}" for bit in range(5)}, "VDD": "vdd", "VSS": "0"}
+FINE_ENTRIES = tuple(
+    Entry("vco10g_fine", state, FINE_PORTS, held={f"fine{bit}": ("vdd" if bit in set_bits else "0") for bit in range(5)},
+          about=about)
+    for state, set_bits, about in (("clear", (), "every FINE bit at 0 V"),
+                                   ("lsb", (0,), "FINE0 alone at VDD"),
+                                   ("all", tuple(range(5)), "every FINE bit at VDD")))
+
+ENTRIES = ENTRIES + VARACTOR_ENTRIES + FINE_ENTRIES
 
 
 @dataclass(frozen=True)

@@ -116,6 +116,19 @@ def test_set_bit_adds_capacitance_in_every_view_corner_and_frequency():
             assert row["c_diff_ff"] > 2 * off["c_diff_ff"]
 
 
+def test_fine_bits_add_capacitance_in_every_view_corner_and_frequency():
+    # the LSB step is about 0.65 fF (doc/fine_bank.rst); every bit together is 31 of them
+    rows = unit_cells.read_table(TABLE)
+    clears = [row for row in rows if (row["cell"], row["state"]) == ("vco10g_fine", "clear")]
+    assert len(clears) == 2 * 3 * 3
+    for clear in clears:
+        keys = clear["cell"], clear["view"], clear["corner"]
+        lsb = unit_cells.lookup(rows, *keys, "lsb", clear["frequency_ghz"])["c_diff_ff"] - clear["c_diff_ff"]
+        every = unit_cells.lookup(rows, *keys, "all", clear["frequency_ghz"])["c_diff_ff"] - clear["c_diff_ff"]
+        assert 0.5 < lsb < 0.8
+        assert every == pytest.approx(31 * lsb, rel=0.05)
+
+
 def test_pair_held_tail_carries_no_current():
     for row in unit_cells.read_table(TABLE):
         if row["cell"] == "vco10g_pair":
