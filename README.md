@@ -38,8 +38,9 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 | folder | contents |
 |---|---|
-| ovaltank/ | the Python package: tank model, FoM, spiral and its model, schematic writer, layout primitives and cells |
-| design/ | vco10g.toml, the sizes of the cells |
+| ovaltank/ | the Python package: tank model, FoM, spiral and its model, EM solve, voltage check, characterisation, schematic writer, layout primitives, cells and own extraction |
+| design/ | vco10g.toml (the sizes of the cells) and the generated tables: unit_cells.csv, varactor_gain.txt, tail_currents.txt, spiral_em.csv |
+| benches/ | ngspice decks and bench scripts of the cells, the voltage benches and the study |
 | xschem/, netlist/ | generated schematics and their netlists |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | doc/ | reference documents and the design review table |
@@ -49,7 +50,7 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 CI runs .ci/run on a clean clone. It installs its system packages, runs `make test` with an empty home folder, builds everything from source and runs `signoff run signoff/vco10g.toml` whole.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone took 45 s of wall time with the pair and the coarse unit, which leaves nearly all of the 60 minute CI budget to the cells and benches still to come.
+`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 2 min 34 s of wall time with the eight cells, the unit-cell and tail tables and the shorted-MSB fault, and ended SIGNOFF OPEN. The unit tests took 69 s of it, including the EM strip case. That leaves most of the 60 minute CI budget to the core and its benches. `make voltages` (about an hour, most of it the coarse bank's extracted runs) and `make em` (about 25 minutes) are not part of CI.
 
 ### Listed misses
 
