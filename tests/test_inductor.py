@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 
 import klayout.db as db
@@ -68,7 +67,6 @@ def ac_impedance(model_text, frequency):
     raise AssertionError(f"ngspice printed no impedance:\n{result.stdout}\n{result.stderr}")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for the model's .ac run")
 def test_model_recovers_inductance_and_q(drawn, model):
     spiral, _ = drawn
     frequency = 10e9
