@@ -3,9 +3,11 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from ovaltank import ngspice
+from ovaltank.ngspice import NgspiceError as BenchError
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -24,8 +26,6 @@ BITS = 4
 TOLERANCE = 0.10
 
 
-class BenchError(RuntimeError):
-    pass
 
 
 def run_deck(folder, netlist):
@@ -39,17 +39,7 @@ def run_deck(folder, netlist):
     (folder / "corner.inc").write_text(CORNER)
     shutil.copy(KIT / ".spiceinit", folder)
 
-    # the kit's .spiceinit reads $PDK, which other tools on this machine may point elsewhere
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "ac.cir"], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=600)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the path") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder}; see ngspice.log")
-    return result.stdout
+    return ngspice.run(folder, "ac.cir")
 
 
 def number(text, where):

@@ -1,13 +1,13 @@
 import argparse
 import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+from ovaltank import ngspice
+from ovaltank.ngspice import NgspiceError as BenchError
+from ovaltank.ngspice import figures
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -26,8 +26,6 @@ CORNERS = {
 AC_FIGURES = ("c_on_ff", "c_off_ff", "ratio", "q_on", "q_off")
 
 
-class BenchError(RuntimeError):
-    pass
 
 
 def corner_text(name, vdd=None):
@@ -50,32 +48,7 @@ def run_deck(deck, folder, netlist, corner):
     (folder / "corner.inc").write_text(corner_text(corner))
     shutil.copy(KIT / ".spiceinit", folder)
 
-    # the kit's .spiceinit reads $PDK, which other tools on this machine may point elsewhere
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=900)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the path") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder}; see ngspice.log")
-    return result.stdout
-
-
-def figures(text, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^{name} = (\S+)", text, re.M)
-        if not match:
-            raise BenchError(f"ngspice printed no {name}")
-        try:
-            values[name] = float(match.group(1))
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {match.group(1)}") from None
-        if not np.isfinite(values[name]):
-            raise BenchError(f"{name} is {values[name]}")
-    return values
+    return ngspice.run(folder, deck)
 
 
 def ac(jobs):

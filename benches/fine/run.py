@@ -1,11 +1,13 @@
 import argparse
 import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from ovaltank import ngspice
+from ovaltank.ngspice import NgspiceError as BenchError
+from ovaltank.ngspice import figures
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -29,8 +31,6 @@ STEP_FIGURES = ("set_ns", "clear_ns", "low_step_mv", "high_step_mv")
 DEVICE_FIGURES = ("c_zero_ff", "c_low_ff", "c_low_up_ff", "c_high_ff", "c_vdd_ff")
 
 
-class BenchError(RuntimeError):
-    pass
 
 
 def corner_text(name):
@@ -55,34 +55,7 @@ def run_deck(deck, folder, netlist, corner, extra=None):
         (folder / name).write_text(text)
     shutil.copy(KIT / ".spiceinit", folder)
 
-    # the kit's .spiceinit reads $PDK, which other tools on this machine may point elsewhere
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=900)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish {deck} in {folder} within 900 s") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder}; see ngspice.log")
-    return result.stdout
-
-
-def figures(text, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^{name} = (\S+)", text, re.M)
-        if not match:
-            raise BenchError(f"ngspice printed no {name}")
-        try:
-            values[name] = float(match.group(1))
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {match.group(1)}") from None
-        if values[name] != values[name] or abs(values[name]) == float("inf"):
-            raise BenchError(f"{name} is {values[name]}")
-    return values
+    return ngspice.run(folder, deck)
 
 
 def steps(values):
