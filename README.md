@@ -50,7 +50,7 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 CI runs .ci/run on a clean clone. It installs its system packages, runs `make test` with an empty home folder, builds everything from source and runs `signoff run signoff/vco10g.toml` whole.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 2 min 34 s of wall time with the eight cells, the unit-cell and tail tables and the shorted-MSB fault, and ended SIGNOFF OPEN. The unit tests took 69 s of it, including the EM strip case. That leaves most of the 60 minute CI budget to the core and its benches. `make voltages` (about an hour, most of it the coarse bank's extracted runs) and `make em` (about 25 minutes) are not part of CI.
+`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 2 min 45 s of wall time with the eight cells, the unit-cell and tail tables and the shorted-MSB fault, and ended SIGNOFF OPEN. The unit tests took 69 s of it, including the EM strip case. That leaves most of the 60 minute CI budget to the core and its benches. `make voltages` (about an hour, most of it the coarse bank's extracted runs) and `make em` (about 25 minutes) are not part of CI.
 
 ### Listed misses
 
