@@ -1,7 +1,8 @@
 import klayout.db as db
 
-from .primitives import (LANDING, Canvas, floor_grid, guard_ring, head_bar, isolbox_marker, landing, mim_cap, mos,
-                         mos_width, narrow_mos, narrow_mos_width, narrow_stack, narrow_stack_width, pin, ring_region, strip_width, tap, via_stack, wire)
+from .primitives import (LANDING, Canvas, floor_grid, head_bar, isolating_ring, landing, mim_cap, mos,
+                         mos_width, narrow_mos, narrow_mos_width, narrow_stack, narrow_stack_width, pin, strip_width,
+                         tap, via_stack, wire)
 from .fine import fine
 from . import varactor
 from . import coarse
@@ -90,24 +91,9 @@ def pair(sizes):
         via_stack(canvas, "Metal1", "Metal4", landing(strip, "bottom"))
     tail = canvas.box("Metal4", db.Box(active.left, tie.bottom, active.right, tie.bottom + TAIL_STRAP))
 
-    # isolating ring: NWell over nBuLay, tapped to VDD, marked as the kit's isolbox
-    isolated = active + tie
+    # isolating ring on VDD and substrate ring on VSS
     head_top = max(head.top for head in row.heads)
-    gap = max(rule("nmosi.c"), rule("M1.e") + rule("NW.e"),
-              head_top + rule("M1.b") - rule("NW.e") - isolated.top)
-    well_width = max(TAP + 2 * rule("NW.e"), rule("nmosi.b") - gap, rule("nmosi.d"), ISOLBOX_RING)
-    well_inner = isolated.enlarged(gap, gap)
-    well_outer = well_inner.enlarged(well_width, well_width)
-    ring = canvas.region("NWell", ring_region(well_outer, well_width))
-    canvas.box("nBuLay", well_outer)
-    isolbox_marker(canvas, ring, db.Point(well_outer.center().x, well_outer.bottom + well_width // 2))
-    ntap_outer = well_inner.enlarged(rule("NW.e") + TAP, rule("NW.e") + TAP)
-    guard_ring(canvas, "ntap", ntap_outer, TAP)
-
-    # substrate ring on VSS
-    spacing = max(rule("NBL.f"), rule("NW.f"))
-    ptap_outer = well_outer.enlarged(spacing + TAP, spacing + TAP)
-    guard_ring(canvas, "ptap", ptap_outer, TAP)
+    ntap_outer, ptap_outer, _ = isolating_ring(canvas, active + tie, head_top, TAP, ISOLBOX_RING)
 
     # drain and gate tracks: A's near and B's far, so OUTP (DA, GB) and OUTN (DB, GA) match in length
     near_drain = db.Box(0, tie.bottom - um(0.30) - DRAIN_TRACK, 0, tie.bottom - um(0.30))

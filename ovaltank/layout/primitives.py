@@ -541,3 +541,26 @@ def rppd(canvas, width, length, origin=(0, 0)):
     canvas.box("EXTBlock", whole.enlarged(rule("Rppd.d"), rule("Rppd.d")))
     canvas.box("EXTBlock", block)
     return device
+
+
+def isolating_ring(canvas, isolated, head_top, tap_width, ring_width):
+    """NWell ring over nBuLay around the p-well box `isolated`, marked as the kit's isolbox, with an ntap ring
+    inside it and a ptap ring on the substrate outside; gives the outer boxes of the ntap and ptap rings and of the
+    nBuLay.
+
+    `head_top` is the top of the gate heads inside the well, which sets the gap to the ring above them.
+    """
+    gap = max(rule("nmosi.c"), rule("M1.e") + rule("NW.e"), head_top + rule("M1.b") - rule("NW.e") - isolated.top)
+    well_width = max(tap_width + 2 * rule("NW.e"), rule("nmosi.b") - gap, rule("nmosi.d"), ring_width)
+    well_inner = isolated.enlarged(gap, gap)
+    well_outer = well_inner.enlarged(well_width, well_width)
+    ring = canvas.region("NWell", ring_region(well_outer, well_width))
+    canvas.box("nBuLay", well_outer)
+    isolbox_marker(canvas, ring, db.Point(well_outer.center().x, well_outer.bottom + well_width // 2))
+    ntap_outer = well_inner.enlarged(rule("NW.e") + tap_width, rule("NW.e") + tap_width)
+    guard_ring(canvas, "ntap", ntap_outer, tap_width)
+
+    spacing = max(rule("NBL.f"), rule("NW.f"))
+    ptap_outer = well_outer.enlarged(spacing + tap_width, spacing + tap_width)
+    guard_ring(canvas, "ptap", ptap_outer, tap_width)
+    return ntap_outer, ptap_outer, well_outer

@@ -1,7 +1,6 @@
 import klayout.db as db
 
-from .primitives import (LANDING, Canvas, guard_ring, isolbox_marker, landing, mim_cap, mos, pin, ring_region, tap,
-                         via_stack)
+from .primitives import LANDING, Canvas, guard_ring, isolating_ring, landing, mim_cap, mos, pin, tap, via_stack
 from .tech import LAYERS, PIN_DATATYPE, TEXT_DATATYPE, rule, um
 
 # layers of the kit's rhigh that tech.LAYERS does not hold (layer table of the layout rules)
@@ -196,23 +195,9 @@ def isolated_bank(canvas, sizes):
         canvas.box("Metal1", db.Box(strip.left, tie.top - um(0.05), strip.right, strip.bottom + um(0.05)))
     tune = via_stack(canvas, "Metal1", "Metal3", tie)
 
-    # isolating ring: NWell over nBuLay, tapped to VDD, marked as the kit's isolbox
-    isolated = active + tie
+    # isolating ring on VDD and substrate ring on VSS
     head_top = max(head.top for head in row.heads)
-    gap = max(rule("nmosi.c"), rule("M1.e") + rule("NW.e"), head_top + rule("M1.b") - rule("NW.e") - isolated.top)
-    well_width = max(TAP + 2 * rule("NW.e"), rule("nmosi.b") - gap, rule("nmosi.d"), ISOLBOX_RING)
-    well_inner = isolated.enlarged(gap, gap)
-    well_outer = well_inner.enlarged(well_width, well_width)
-    ring = canvas.region("NWell", ring_region(well_outer, well_width))
-    canvas.box("nBuLay", well_outer)
-    isolbox_marker(canvas, ring, db.Point(well_outer.center().x, well_outer.bottom + well_width // 2))
-    ntap_outer = well_inner.enlarged(rule("NW.e") + TAP, rule("NW.e") + TAP)
-    guard_ring(canvas, "ntap", ntap_outer, TAP)
-
-    # substrate ring on VSS
-    spacing = max(rule("NBL.f"), rule("NW.f"))
-    ptap_outer = well_outer.enlarged(spacing + TAP, spacing + TAP)
-    guard_ring(canvas, "ptap", ptap_outer, TAP)
+    ntap_outer, ptap_outer, well_outer = isolating_ring(canvas, active + tie, head_top, TAP, ISOLBOX_RING)
 
     # gate tracks over the ring: OUTP near, OUTN far
     near = head_top + um(0.40)
