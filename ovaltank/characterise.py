@@ -13,13 +13,14 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
+
+from ovaltank import ngspice
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "characterise" / "unit.cir.j2"
 FREQUENCIES_GHZ = (8.5, 10.0, 11.7)
@@ -231,22 +232,11 @@ def simulate(entry, view, netlist, corner, folder, models=None):
     (folder / "corner.inc").write_text(corner.text())
     (folder / "bench.cir").write_text(deck)
 
-    # the kit's .spiceinit reads $PDK, which other tools on this machine point elsewhere
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, env=env, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise CharacteriseError(f"{run}: ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{run}: ngspice ran past {TIMEOUT} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = re.findall(r"(?im)^.*\berror\b.*$", log)
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise CharacteriseError(f"{run}: ngspice failed ({first}); see {folder / 'ngspice.log'}")
-    return figures(result.stdout, figure_names(entry), run)
+        printed = ngspice.run(folder, "bench.cir", TIMEOUT, run)
+    except ngspice.NgspiceError as error:
+        raise CharacteriseError(str(error)) from None
+    return figures(printed, figure_names(entry), run)
 
 
 def fixed(value, decimals):

@@ -2,26 +2,34 @@ import math
 import os
 import re
 import subprocess
+from pathlib import Path
 
 
 class NgspiceError(RuntimeError):
     pass
 
 
-def run(folder, deck, timeout=900):
-    """Output of ngspice -b on `deck` in `folder`, one thread; the log goes to folder/ngspice.log."""
+def run(folder, deck, timeout=900, label=None):
+    """Output of ngspice -b on `deck` in `folder`, one thread; the log goes to folder/ngspice.log.
+
+    Any line of the log that holds the word error fails the run, as does a non-zero exit.
+    """
+    where = f"{label}: " if label else ""
     # the kit's .spiceinit reads $PDK, which other tools on this machine may point elsewhere
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True,
                                 text=True, timeout=timeout)
     except FileNotFoundError:
-        raise NgspiceError("ngspice is not on the path") from None
+        raise NgspiceError(f"{where}ngspice is not on the path") from None
     except subprocess.TimeoutExpired:
-        raise NgspiceError(f"ngspice did not finish {deck} in {folder} within {timeout} s") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
-        raise NgspiceError(f"ngspice failed in {folder}; see ngspice.log")
+        raise NgspiceError(f"{where}ngspice did not finish {deck} in {folder} within {timeout} s") from None
+    log = result.stdout + result.stderr
+    (Path(folder) / "ngspice.log").write_text(log)
+    errors = re.findall(r"(?im)^.*\berror\b.*$", log)
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise NgspiceError(f"{where}ngspice failed ({first}); see {Path(folder) / 'ngspice.log'}")
     return result.stdout
 
 

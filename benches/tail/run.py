@@ -1,9 +1,7 @@
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
+from ovaltank import ngspice  # noqa: E402
 from ovaltank.characterise import CharacteriseError, corners, fixed, kit_models  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "vco10g.limits.toml"
@@ -87,22 +86,11 @@ def simulate(view, corner, folder, netlists=None, models=None):
     (folder / "corner.inc").write_text(corner.text())
     (folder / "bench.cir").write_text(deck_text(corner.name, corner.vdd))
 
-    # the kit's .spiceinit reads $PDK, which other tools on this machine point elsewhere
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise BenchError(f"{run}: ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{run}: ngspice ran past {TIMEOUT} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = re.findall(r"(?im)^.*\berror\b.*$", log)
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise BenchError(f"{run}: ngspice failed ({first}); see {folder / 'ngspice.log'}")
-    return figures(result.stdout, run)
+        printed = ngspice.run(folder, "bench.cir", TIMEOUT, run)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
+    return figures(printed, run)
 
 
 def table_text(results):
