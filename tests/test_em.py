@@ -1,7 +1,6 @@
 import cmath
 import math
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -12,6 +11,8 @@ import pytest
 from ovaltank import em
 from ovaltank.layout import cells, sizes
 from ovaltank.spiral import Spiral
+
+from test_inductor import ac_impedance
 
 CASES = Path(__file__).parent / "cases"
 DESIGN = "design/vco10g.toml"
@@ -273,27 +274,7 @@ def finest(points, frequency):
 
 
 def model_impedance(frequency):
-    deck = "\n".join([
-        "inductor3 alone, LA driven, LB grounded, LC open",
-        ".include netlist/inductor3.spice",
-        "X1 la lc 0 0 inductor3",
-        "V1 la 0 dc 0 ac 1",
-        f".ac lin 1 {frequency:g} {frequency:g}",
-        ".control",
-        "run",
-        "let z = -v(la) / i(v1)",
-        "let real_part = real(z)",
-        "let imaginary_part = imag(z)",
-        "echo impedance $&real_part $&imaginary_part",
-        ".endc",
-        ".end",
-    ])
-    result = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, timeout=60)
-    for line in result.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "impedance":
-            return complex(float(words[1]), float(words[2]))
-    raise AssertionError(f"ngspice printed no impedance:\n{result.stdout}\n{result.stderr}")
+    return ac_impedance(Path("netlist/inductor3.spice").read_text(), frequency)
 
 
 def test_committed_table_is_converged():
