@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b vco10g_tail vco10g_coarse
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral pair build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac
+.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac
 
 all: signoff
 
@@ -19,10 +19,12 @@ install: $(VENV)/installed
 test: install
 	$(PY) -m pytest -q
 
-# committed views, written from their templates and, for the spiral's model, from its drawn layout
+# committed views, written from their templates and, for the spiral's model and the isolated wells, from the
+# drawn layout
 views: layout
 	$(PY) -m ovaltank.cli schematics --schematics xschem --netlists netlist
 	$(PY) -m ovaltank.cli spiral --model netlist/inductor3.spice
+	$(PY) -m ovaltank.cli wells --out netlist/wells/{cell}.spice
 
 # fresh views that [[rebuilt]] holds the committed ones to
 schematics: install
@@ -35,23 +37,16 @@ layout: install
 spiral: layout
 	$(PY) -m ovaltank.cli spiral --model build/netlist/inductor3.spice --extracted build/spiral/vco10g_spiral.spice
 
-# the pair's own extracted netlist, which holds its isolbox
-pair: layout
-	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_pair.gds --out build/pair/vco10g_pair.spice
-
-# the varactor's own extracted netlist: bank A and its isolbox traced here, bank B from Magic
-varactor: layout
-	signoff extract signoff/vco10g.toml vco10g_varactor_b
-	$(PY) -m ovaltank.layout.extraction --gds build/gds/vco10g_varactor.gds --cell vco10g_varactor \
-	    --ports "OUTP OUTN VTUNEP VTUNEN VDD VSS" \
-	    --subcell vco10g_varactor_b=build/extracted/vco10g_varactor_b.spice --out build/varactor/vco10g_varactor.spice
+# the isolated wells of the drawn cells, as kit isolbox instances that every bench of those cells includes
+wells: layout
+	$(PY) -m ovaltank.cli wells --out build/netlist/wells/{cell}.spice
 
 # the spiral's 3D EM solve, the second simulation of its L and Q: about 25 minutes and 10 GB on 2 cores
 EM_TABLE ?= design/spiral_em.csv
 em: layout
 	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table $(EM_TABLE)
 
-build: schematics layout spiral pair varactor unit-cells tail-table
+build: schematics layout spiral wells unit-cells tail-table
 
 signoff: build
 	cat signoff/pending
@@ -69,7 +64,7 @@ VOLTAGE_BENCHES += vco10g_tail_1111:vco10g_tail:vco10g_pair vco10g_tail_0001:vco
 VOLTAGE_BENCHES += vco10g_coarse_all_set:vco10g_coarse vco10g_coarse_all_clear:vco10g_coarse
 VOLTAGE_CELLS = $(sort $(foreach bench,$(VOLTAGE_BENCHES),$(wordlist 2,3,$(subst :, ,$(bench)))))
 
-voltages: layout pair varactor
+voltages: layout
 	for cell in $(VOLTAGE_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 	status=0; for bench in $(VOLTAGE_BENCHES); do \
 	    deck=$${bench%%:*}; rest=$${bench#*:}; cell=$${rest%%:*}; other=$${rest#$$cell}; other=$${other#:}; \
@@ -104,7 +99,7 @@ coarse-ac: layout
 # cell alone in ngspice, schematic and extracted, at the locked corners
 UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor vco10g_fine
 
-unit-cell-netlists: layout pair varactor
+unit-cell-netlists: layout
 	for cell in $(UNIT_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 characterise: unit-cell-netlists
@@ -117,7 +112,7 @@ unit-cells: unit-cell-netlists
 
 # the tail's DC current at every code with the pair on TAIL, schematic and extracted, at the locked corners,
 # written to design/tail_currents.txt; the target fails where a code draws no more than the one below it
-tail-netlists: layout pair
+tail-netlists: layout
 	for cell in vco10g_pair vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 tail-currents: tail-netlists
@@ -132,6 +127,7 @@ tail-running:
 	for corner in tt fast_cold; do \
 	    folder=build/tail/running-$$corner; rm -rf $$folder; mkdir -p $$folder; \
 	    cp benches/tail/running_$$corner.cir netlist/vco10g_pair.spice netlist/vco10g_tail.spice $$folder/; \
+	    mkdir $$folder/wells; cp netlist/wells/vco10g_pair.spice $$folder/wells/; \
 	    cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
 	    (cd $$folder && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b running_$$corner.cir > ngspice.log 2>&1) || exit 1; \
 	    ! grep -i error $$folder/ngspice.log || exit 1; \

@@ -90,6 +90,19 @@ def characterise(arguments):
     print(unit_cells.summary(rows))
 
 
+def wells(arguments):
+    from ovaltank import wells as isolated
+
+    files = {}
+    for cell in arguments.cells or isolated.CELLS:
+        gds = arguments.gds.format(cell=cell)
+        drawn = isolated.read(gds, cell)
+        ports = isolated.ports_of(arguments.schematic.format(cell=cell), cell)
+        files[arguments.out.format(cell=cell)] = isolated.text(cell, ports, drawn, gds)
+    for path in place(files):
+        print(f"wrote {path}")
+
+
 def em(arguments):
     from ovaltank import em as field
 
@@ -150,6 +163,13 @@ def main(argv=None):
     command.add_argument("--about", default="design/unit_cells.txt")
     command.add_argument("--gain", default="design/varactor_gain.txt", help="the varactor's predicted tuning gain")
     command.set_defaults(run=characterise)
+
+    command = commands.add_parser("wells", help="write the isolated wells of drawn cells as kit isolbox instances")
+    command.add_argument("--gds", default="build/gds/{cell}.gds")
+    command.add_argument("--schematic", default="netlist/{cell}.spice", help="the netlist whose ports the file takes")
+    command.add_argument("--out", default="netlist/wells/{cell}.spice")
+    command.add_argument("cells", nargs="*", help="default: every cell drawn with isolated wells")
+    command.set_defaults(run=wells)
 
     command = commands.add_parser("em", help="solve the drawn spiral with gmsh and Palace and write its L, R and Q")
     command.add_argument("--gds", default="build/gds/vco10g_spiral.gds")

@@ -33,6 +33,27 @@ def run(folder, deck, timeout=900, label=None):
     return result.stdout
 
 
+def subcircuit_ports(path, cell):
+    """The ports of `.subckt cell` in a SPICE file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise NgspiceError(f"no netlist at {path}") from None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = words[2:]
+            # ngspice joins a continuation across comment lines, so a comment does not end the port list
+            for follow in lines[index + 1:]:
+                if follow.startswith("*"):
+                    continue
+                if not follow.startswith("+"):
+                    break
+                ports += follow[1:].split()
+            return ports
+    raise NgspiceError(f"{path}: no .subckt {cell}")
+
+
 def figures(text, names):
     """The finite numbers that ngspice printed as "name = value" for each of `names`."""
     values = {}

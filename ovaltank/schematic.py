@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from ovaltank.layout import cells, sizes, tail, varactor
+from ovaltank.layout import sizes, tail
 
 CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral", "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b",
          "vco10g_tail", "vco10g_coarse")
@@ -50,10 +50,6 @@ def load_sizes(design_path):
     checked = sizes.read(design_path)
     loaded = {name: dict(checked[section]) for name, section in DESIGN_SECTIONS.items()}
     loaded["spiral"]["inner_diameter"] = sizes.spiral(checked["spiral"], design_path).inner_diameter
-    length, width = cells.isolated_well(sizes.load(design_path)["pair"])
-    loaded["pair"].update(well_length=length, well_width=width)
-    length, width = varactor.isolated_well(sizes.load(design_path)["varactor"])
-    loaded["varactor"].update(well_length=length, well_width=width)
     loaded["tail"]["legs"] = tail.LEGS
     return loaded
 

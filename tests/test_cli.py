@@ -13,7 +13,7 @@ SYMBOLS = ("vco10g_coarse_unit",)
 
 
 def contents(folder):
-    return {path.name: path.read_bytes() for path in sorted(Path(folder).iterdir())}
+    return {path.name: path.read_bytes() for path in sorted(Path(folder).iterdir()) if path.is_file()}
 
 
 @pytest.fixture

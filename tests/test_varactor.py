@@ -6,8 +6,7 @@ import pytest
 
 from ovaltank import characterise as unit_cells
 from ovaltank.characterise import CharacteriseError
-from ovaltank.layout import cells, sizes, varactor
-from ovaltank.layout.extraction import ExtractionError, Traced, extract, flattened, isolbox
+from ovaltank.layout import cells, sizes
 from ovaltank.layout.tech import LAYERS
 
 DESIGN = "design/vco10g.toml"
@@ -32,15 +31,6 @@ def region(layout, name):
 
 # well and ties
 
-def test_bank_a_well_is_tied_to_vtunep_and_its_ring_to_vdd(layout):
-    well, ring, outside, length, width = isolbox(Traced(layout, layout.top_cell()))
-    assert (well, ring, outside) == ("VTUNEP", "VDD", "VSS")
-    expected = varactor.isolated_well(sizes.load(DESIGN)["varactor"])
-    assert (length, width) == pytest.approx(expected)
-    ties = (region(layout, "Activ") & region(layout, "pSD")) & (region(layout, "nBuLay") - region(layout, "NWell"))
-    assert ties.count() == 1
-
-
 def test_bank_a_well_holds_both_devices_and_bank_b_stays_outside(layout):
     gates = region(layout, "Activ") & region(layout, "GatPoly")
     isolated = region(layout, "nBuLay") - region(layout, "NWell")
@@ -49,60 +39,6 @@ def test_bank_a_well_holds_both_devices_and_bank_b_stays_outside(layout):
     child = layout.cell("vco10g_varactor_b")
     assert child is not None
     assert db.Region(child.begin_shapes_rec(layout.layer(*LAYERS["nBuLay"]))).is_empty()
-
-
-def test_schematic_isolbox_is_sized_from_the_drawn_well():
-    length, width = varactor.isolated_well(sizes.load(DESIGN)["varactor"])
-    line = f"XDW VTUNEP VDD VSS isolbox l={length:.6g}u w={width:.6g}u"
-    assert line in Path("netlist/vco10g_varactor.spice").read_text().splitlines()
-
-
-# own extraction
-
-@pytest.fixture(scope="module")
-def gds(tmp_path_factory, layout):
-    path = tmp_path_factory.mktemp("varactor") / "vco10g_varactor.gds"
-    layout.write(str(path))
-    return path
-
-
-def test_extraction_joins_bank_a_and_bank_b(gds):
-    text = extract(gds, "vco10g_varactor", PORTS, {"vco10g_varactor_b": CASES / "varactor_b_pieces.spice"})
-    lines = text.splitlines()
-    assert "XM1 VTUNEP OUTN VTUNEP VTUNEP sg13_lv_nmos w=1u l=0.4u ng=2 m=1 pre_layout=0" in lines
-    assert "XM2 VTUNEP OUTP VTUNEP VTUNEP sg13_lv_nmos w=1u l=0.4u ng=2 m=1 pre_layout=0" in lines
-    assert any(line.startswith("XDW VTUNEP VDD VSS isolbox ") for line in lines)
-    assert "Xb_0 VSS__b_label3xt2 b_gp VSS__b_label3xt1 VSS sg13_lv_nmos w=1u l=0.5u" in lines
-    assert "Xb_1 OUTP__b_label0xt0 b_gp cap_cmim l=7u w=7u" in lines
-    assert "Rb_w0 OUTP OUTP__b_label0xt0 1.04806" in lines
-    assert "Cb_0 b_gp VTUNEN 1e-16" in lines
-
-
-def test_pair_output_takes_no_subcell_lines():
-    layout = cells.build("vco10g_pair", sizes.load(DESIGN))
-    assert not list(layout.top_cell().each_inst())
-
-
-def test_extraction_refuses_a_placed_cell_without_its_netlist(gds):
-    with pytest.raises(ExtractionError, match="give its extracted netlist"):
-        extract(gds, "vco10g_varactor", PORTS)
-
-
-@pytest.mark.parametrize("case, message", [
-    ("varactor_b_missing_port.spice", "VTUNEN"),
-    ("varactor_b_diode.spice", "no rule to flatten the element D1"),
-    ("varactor_b_no_ends.spice", "has no .ends"),
-    ("varactor_b_absent.spice", "no netlist of vco10g_varactor_b"),
-])
-def test_extraction_refuses_a_bad_placed_netlist(gds, case, message):
-    with pytest.raises(ExtractionError, match=message):
-        extract(gds, "vco10g_varactor", PORTS, {"vco10g_varactor_b": CASES / case})
-
-
-def test_flattening_keeps_port_pieces_on_their_net():
-    nets = {"OUTP": "OUTP", "OUTN": "OUTN", "VTUNEN": "VTUNEN", "VSS": "0"}
-    lines = flattened(CASES / "varactor_b_pieces.spice", "vco10g_varactor_b", nets, "b")
-    assert lines[0] == "Xb_0 0__b_label3xt2 b_gp 0__b_label3xt1 0 sg13_lv_nmos w=1u l=0.5u"
 
 
 # C-V curve

@@ -2,6 +2,9 @@
 
 .include corner.inc
 .include cell.spice
+{% if wells %}
+.include wells.spice
+{% endif %}
 
 vdd vdd 0 dc {vdd}
 {% for net, level in held.items() %}
@@ -13,6 +16,9 @@ vp p 0 dc {vdd} ac 0.5
 vn n 0 dc {vdd} ac 0.5 180
 
 xdut {{ nets | join(" ") }} {{ cell }}
+{% if wells %}
+xwells {{ nets | join(" ") }} {{ cell }}_wells
+{% endif %}
 
 .control
 set num_threads=1

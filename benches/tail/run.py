@@ -14,9 +14,12 @@ from ovaltank import ngspice  # noqa: E402
 from ovaltank.characterise import CharacteriseError, corners, fixed, kit_models  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "vco10g.limits.toml"
+# the pair's isolated well is in neither view, so both take its wells file
+PAIR_WELLS = ROOT / "netlist" / "wells" / "vco10g_pair.spice"
 NETLISTS = {
-    "schematic": {"pair": ROOT / "netlist" / "vco10g_pair.spice", "tail": ROOT / "netlist" / "vco10g_tail.spice"},
-    "extracted": {"pair": ROOT / "build" / "extracted" / "vco10g_pair.spice",
+    "schematic": {"pair": ROOT / "netlist" / "vco10g_pair.spice", "pair_wells": PAIR_WELLS,
+                  "tail": ROOT / "netlist" / "vco10g_tail.spice"},
+    "extracted": {"pair": ROOT / "build" / "extracted" / "vco10g_pair.spice", "pair_wells": PAIR_WELLS,
                   "tail": ROOT / "build" / "extracted" / "vco10g_tail.spice"},
 }
 CODES = range(16)
@@ -31,11 +34,12 @@ class BenchError(RuntimeError):
 
 def deck_text(corner, vdd):
     lines = [f"vco10g_tail with the pair, tank nodes at VDD, every code at {corner}",
-             ".include corner.inc", ".include pair.spice", ".include tail.spice",
+             ".include corner.inc", ".include pair.spice", ".include pair_wells.spice", ".include tail.spice",
              "vdd vdd 0 dc {vdd}",
              "* the tail's own current, through a source of 0 V between the pair's common source and TAIL",
              "vsense tail tail_array 0",
-             "xpair vdd vdd tail vdd 0 vco10g_pair"]
+             "xpair vdd vdd tail vdd 0 vco10g_pair",
+             "xpairwells vdd vdd tail vdd 0 vco10g_pair_wells"]
     lines += [f"vbit{bit} b{bit} 0 0" for bit in range(4)]
     lines += ["xtail tail_array b3 b2 b1 b0 0 vco10g_tail", ".control", "set num_threads=1"]
     for code in CODES:

@@ -5,6 +5,7 @@ vco10g_tail with the pair in an ideal tank, lowest band, tt: running current at 
 .lib cornerRES.lib res_typ
 .lib cornerDIO.lib dio_tt
 .include vco10g_pair.spice
+.include wells/vco10g_pair.spice
 .include vco10g_tail.spice
 .temp 27
 .param vdd=1.2
@@ -22,6 +23,7 @@ c1 outp 0 {cside}
 c2 outn 0 {cside}
 ikick outp outn pwl(0 0 1n 0 1.01n 10u 1.02n 0)
 xpair outp outn tail vdd 0 vco10g_pair
+xpairwells outp outn tail vdd 0 vco10g_pair_wells
 vsense tail tail_array 0
 vtail3 tail3 0 {vdd}
 vtail2 tail2 0 0

@@ -5,6 +5,7 @@ vco10g_pair device voltages, case swing, fast_cold
 .lib cornerRES.lib res_bcs
 .lib cornerDIO.lib dio_ff
 .include dut.spice
+.include wells/vco10g_pair.spice
 .temp -40
 
 * case swing: each tank node at vdd +/- 0.694 V in antiphase at 11.62 GHz, reached
@@ -21,6 +22,7 @@ bp outp 0 v = {vdd} + {swing}*min(time/{ramp}, 1)*sin(2*pi*{f}*time)
 bn outn 0 v = {vdd} - {swing}*min(time/{ramp}, 1)*sin(2*pi*{f}*time)
 itail tail 0 {itail}
 xdut outp outn tail vdd 0 vco10g_pair
+xwells outp outn tail vdd 0 vco10g_pair_wells
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ vco10g_tail device voltages with the pair, code 1111, case swing, fast_cold
 .lib cornerDIO.lib dio_ff
 .include dut.spice
 .include vco10g_pair.spice
+.include wells/vco10g_pair.spice
 .temp -40
 
 * case swing: each tank node at vdd +/- 0.694 V in antiphase at 11.62 GHz, reached
@@ -21,6 +22,7 @@ vtail2 tail2 0 {vdd}
 vtail1 tail1 0 {vdd}
 vtail0 tail0 0 {vdd}
 xpair outp outn tail vdd 0 vco10g_pair
+xpairwells outp outn tail vdd 0 vco10g_pair_wells
 * the tail's current, through a source of 0 V
 vsense tail tail_array 0
 xdut tail_array tail3 tail2 tail1 tail0 0 vco10g_tail

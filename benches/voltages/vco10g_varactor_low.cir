@@ -5,6 +5,7 @@ vco10g_varactor device voltages, case swing, fast_cold, VTUNEP - VTUNEN = -0.6 V
 .lib cornerRES.lib res_bcs
 .lib cornerDIO.lib dio_ff
 .include dut.spice
+.include wells/vco10g_varactor.spice
 .temp -40
 
 * case swing: each tank node at vdd +/- 0.694 V in antiphase at 11.62 GHz, reached
@@ -20,6 +21,7 @@ bn outn 0 v = {vdd} - {swing}*min(time/{ramp}, 1)*sin(2*pi*{f}*time)
 vtp vtunep 0 {vtunep}
 vtn vtunen 0 {vtunen}
 xdut outp outn vtunep vtunen vdd 0 vco10g_varactor
+xwells outp outn vtunep vtunen vdd 0 vco10g_varactor_wells
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ from . import varactor
 from . import coarse
 from .spiral import spiral
 from .tail import tail_array
-from .tech import DBU, LAYERS, metal_space, metal_width, rule, um
+from .tech import DBU, metal_space, metal_width, rule, um
 
 TRACK = um(1.5)
 TRACK_GAP = um(0.5)
@@ -143,13 +143,6 @@ def pair(sizes):
     corner = cell.bbox().p1
     cell.transform(db.Trans(-corner.x, -corner.y))
     return layout
-
-
-def isolated_well(sizes):
-    """Length and width in um of the pair's drawn nBuLay, which size the isolbox of its schematic."""
-    layout = pair(sizes)
-    well = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS["nBuLay"]))).bbox()
-    return well.width() * layout.dbu, well.height() * layout.dbu
 
 
 def coarse_unit(sizes):

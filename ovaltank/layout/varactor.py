@@ -261,11 +261,3 @@ def varactor(sizes):
     corner = cell.bbox().p1
     cell.transform(db.Trans(-corner.x, -corner.y))
     return layout
-
-
-def isolated_well(sizes):
-    """Length and width in um of bank A's drawn nBuLay, which size the isolbox of the schematics."""
-    layout = varactor(sizes)
-    top = layout.top_cell()
-    well = db.Region(top.shapes(layout.layer(*LAYERS["nBuLay"]))).bbox()
-    return well.width() * layout.dbu, well.height() * layout.dbu

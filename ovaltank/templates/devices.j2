@@ -45,16 +45,6 @@ spiceprefix=X
 {{ pin_labels("inductor3", name, x, y, nets) }}
 {%- endmacro %}
 
-{% macro isolbox(name, x, y, length, width, nets) -%}
-C {sg13g2_pr/isolbox.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
-model=isolbox
-l={{ length | um }}
-w={{ width | um }}
-spiceprefix=X
-}
-{{ pin_labels("isolbox", name, x, y, nets) }}
-{%- endmacro %}
-
 {% macro resistor(model, name, x, y, width, length, body, nets) -%}
 C {sg13g2_pr/{{ model }}.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
 w={{ width | um }}

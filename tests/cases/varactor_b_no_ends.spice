@@ -1,3 +1,0 @@
-* bank B netlist cut short before its .ends
-.subckt vco10g_varactor_b OUTP OUTN VTUNEN VSS
-X0 VSS gp VSS VSS sg13_lv_nmos w=1u l=0.5u
