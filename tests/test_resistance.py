@@ -92,6 +92,20 @@ def bar(width=10.0, length=100.0, layer="TopMetal2"):
     return layout, cell, ends
 
 
+def bend(inner=10.0):
+    """A 10 um TopMetal2 L of two 100 um arms; inner is the x of the upward arm's inside edge."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("bend")
+    corners = [(0, 0), (100, 0), (100, 10), (inner, 10), (inner, 100), (0, 100)]
+    cell.shapes(layout.layer(*LAYERS["TopMetal2"])).insert(kdb.DPolygon([kdb.DPoint(x, y) for x, y in corners]))
+    ends = [
+        Terminal(layer="TopMetal2", box=(0.0, 99.0, inner, 100.0)),
+        Terminal(layer="TopMetal2", box=(99.0, 0.0, 100.0, 10.0)),
+    ]
+    return layout, cell, ends
+
+
 # extraction against hand counts
 
 
@@ -125,6 +139,17 @@ def test_grid_refined_for_narrow_slanted_track(name, grid):
 def test_orthogonal_track_keeps_its_grid():
     layout, cell, ends = bar(width=2.0)
     assert extract_resistance(cell, ["TopMetal2"], ends).grid == pytest.approx(0.25)
+
+
+def test_cells_of_a_sliver_carry_no_node():
+    # On a 1.25 um grid, an inside edge 1 nm past a grid line covers a column
+    # of cells by 8e-4 each. As nodes, the one in the inside corner would join
+    # the two arms and read the bend 0.2 % low, though 1 nm is 0.01 % of the
+    # arm's width.
+    on_grid, past = (bend(inner) for inner in (10.0, 10.001))
+    first, second = (extract_resistance(c, ["TopMetal2"], e, grid=1.25) for _, c, e in (on_grid, past))
+    assert second.nodes == first.nodes
+    assert second.resistance == pytest.approx(first.resistance, rel=1e-4)
 
 
 def test_slanted_track_too_narrow_for_the_database_unit():
