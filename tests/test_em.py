@@ -119,6 +119,21 @@ def test_spiral_structure_has_its_port_between_the_pins(spiral_gds):
     assert structure.port.second[2] == pytest.approx(2.0)
 
 
+def test_spiral_domain_reaches_200_um_beyond_the_cell_and_300_um_above_the_metal(spiral_gds):
+    # the domain in which design/spiral_em.csv was solved, as doc/spiral.rst states it
+    layout = em.read_spiral(spiral_gds)
+    structure, kit = em.spiral_structure(layout)
+    air = next(block for block in structure.blocks if block.name == "air")
+    assert air.bottom == pytest.approx(kit.bottom["TopMetal2"] + kit.thickness["TopMetal2"])
+    assert air.top - air.bottom == pytest.approx(300.0)
+    bounds = layout.top_cell().dbbox()
+    [[ring]] = air.polygons
+    assert min(x for x, _ in ring) == pytest.approx(bounds.left - 200.0)
+    assert max(x for x, _ in ring) == pytest.approx(bounds.right + 200.0)
+    assert min(y for _, y in ring) == pytest.approx(bounds.bottom - 200.0)
+    assert max(y for _, y in ring) == pytest.approx(bounds.top + 200.0)
+
+
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(ValueError, match="no layout at"):
         em.read_spiral(tmp_path / "vco10g_spiral.gds")
