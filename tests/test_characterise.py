@@ -229,12 +229,19 @@ def test_printed_figures_are_read():
         "c_diff_ff_8p5": 25.6, "q_8p5": 27.7}
 
 
+def test_printed_figures_below_one_are_read():
+    # a cell of one fine LSB step, 0.637 fF at tt, and a Q below 1
+    assert unit_cells.figures("c_diff_ff_8p5 = 0.637\nq_8p5 = 0.42\n", NAMES, "run") == {
+        "c_diff_ff_8p5": 0.637, "q_8p5": 0.42}
+
+
 @pytest.mark.parametrize("text, message", [
     ("c_diff_ff_8p5 = 25.6\n", "run: ngspice printed no q_8p5"),
     ("c_diff_ff_8p5 = 2x.6\nq_8p5 = 27.7\n", "run: c_diff_ff_8p5 is not a number: '2x.6'"),
     ("c_diff_ff_8p5 = nan\nq_8p5 = 27.7\n", "run: c_diff_ff_8p5 is nan"),
     ("c_diff_ff_8p5 = 25.6\nq_8p5 = -3.1\n", "run: q_8p5 is -3.1, where a passive cell gives a positive figure"),
     ("c_diff_ff_8p5 = 25.6\nq_8p5 = 0\n", "run: q_8p5 is 0, where"),
+    ("c_diff_ff_8p5 = 0\nq_8p5 = 27.7\n", "run: c_diff_ff_8p5 is 0, where"),
     ("c_diff_ff_8p5 = 25.6\nc_diff_ff_8p5 = 25.7\nq_8p5 = 27.7\n", "run: ngspice printed c_diff_ff_8p5 2 times"),
 ])
 def test_missing_or_garbled_figure_fails_by_name(text, message):
@@ -261,11 +268,17 @@ def test_least_positive_q_reads():
     assert unit_cells.read_table(CASES / "characterise_small_q.csv")[2]["q"] == 0.01
 
 
+def test_capacitance_below_one_femtofarad_reads():
+    # one fine LSB step, 0.637 fF at tt
+    assert unit_cells.read_table(CASES / "characterise_small_c.csv")[2]["c_diff_ff"] == 0.637
+
+
 @pytest.mark.parametrize("case, message", [
     ("characterise_garbled_c.csv", "characterise_garbled_c.csv:3: c_diff_ff is not a number: '6.9x5'"),
     ("characterise_nan_c.csv", "characterise_nan_c.csv:3: c_diff_ff is nan"),
     ("characterise_empty_q.csv", "characterise_empty_q.csv:4: q is not a number: ''"),
     ("characterise_zero_q.csv", "characterise_zero_q.csv:4: q is 0, not positive"),
+    ("characterise_zero_c.csv", "characterise_zero_c.csv:4: c_diff_ff is 0, not positive"),
     ("characterise_garbled_bias.csv", "characterise_garbled_bias.csv:2: bias v_bp1_v is not a number: ''"),
     ("characterise_short_row.csv", "characterise_short_row.csv:3: 8 fields, not 9"),
     ("characterise_second_row.csv", "characterise_second_row.csv:4: a second row for vco10g_coarse_unit schematic tt on"),
