@@ -528,3 +528,16 @@ def test_figures_match_a_hand_reading_of_an_ngspice_run(tmp_path):
     cut.write_bytes((tmp_path / "sources.raw").read_bytes()[:-1000])
     with pytest.raises(voltages.VoltageError, match="can't read the waveform"):
         voltages.check(tmp_path / "voltages_sources.cir", cut, KIT / "models")
+
+
+def test_comment_lines_inside_a_subcircuit_are_left_out(tmp_path):
+    # ngspice joins a continuation line to the card before a comment line between them
+    deck = tmp_path / "deck.cir"
+    deck.write_text(TWO.read_text().replace("voltages_two_devices.spice", str(CASES / "voltages_comments.spice")))
+    raw = two_devices(tmp_path, d1=[0.0, 1.2, 0.0, 0.0], d2=[0.0, 0.0, 1.5, 0.0])
+    result = voltages.check(deck, raw, KIT / "models")
+    assert len(result.rows) == 12
+    assert row(result, "xdut.xm1", "vdb").worst == 1.2
+    assert row(result, "xdut.xm1", "vsb").nodes == ("xdut.inner", "0")
+    assert row(result, "xdut.xm2", "vdb").worst == 1.5
+    assert [device.name for device in result.unlimited] == ["xdut.xc1"]
