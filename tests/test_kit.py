@@ -1,10 +1,10 @@
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from pypdf import PdfReader, PdfWriter
+from pypdf.errors import PyPdfError
 
 from ovaltank import kit
 
@@ -19,13 +19,32 @@ def document(path: Path) -> str:
     """Text of a kit PDF, with its layout kept."""
     if not path.is_file():
         raise ValueError(f"kit document {path} is missing")
-    tool = shutil.which("pdftotext")
-    if tool is None:
-        raise ValueError("pdftotext is missing, so the kit's documents cannot be read")
-    run = subprocess.run([tool, "-layout", str(path), "-"], capture_output=True, text=True, timeout=60)
-    if run.returncode != 0 or not run.stdout.strip():
-        raise ValueError(f"pdftotext could not read {path.name}: {run.stderr.strip()}")
-    return run.stdout
+    try:
+        pages = PdfReader(path, strict=True).pages
+        text = "\n".join(page.extract_text(extraction_mode="layout") for page in pages)
+    except PyPdfError as error:
+        raise ValueError(f"pypdf could not read {path.name}: {error}") from error
+    if not text.strip():
+        raise ValueError(f"pypdf found no text in {path.name}")
+    return text
+
+
+def says(text: str, phrase: str) -> bool:
+    """Whether text holds phrase, however its words are spaced.
+
+    The layout rules are typeset without space characters, so pypdf runs many
+    of their words together.
+    """
+    return re.search(r"\s*".join(map(re.escape, phrase.split())), text) is not None
+
+
+def rule(rules: str, name: str) -> float:
+    """Value of a layout rule, the last number on its line."""
+    line = re.search(rf"^\s*{re.escape(name)}\s+(.*)$", rules, re.M)
+    assert line, f"rule {name} is not in the layout rules"
+    numbers = re.findall(r"(?<![\w.])\d+\.\d+|(?<![\w.])\d+(?![\w.])", line.group(1))
+    assert numbers, f"rule {name} has no value in the layout rules"
+    return float(numbers[-1])
 
 
 @pytest.fixture(scope="module")
@@ -50,8 +69,8 @@ def magic_section(heading: str) -> str:
 
 
 def test_documents_carry_the_named_revisions(specification, rules):
-    assert kit.PROCESS_SPECIFICATION in specification
-    assert kit.LAYOUT_RULES in rules
+    assert says(specification, kit.PROCESS_SPECIFICATION)
+    assert says(rules, kit.LAYOUT_RULES)
 
 
 def test_temperature_range(specification):
@@ -111,10 +130,7 @@ def test_metal_thickness_gives_aluminium_resistivity():
 
 def test_rules(rules):
     for name, value in kit.RULES.items():
-        line = re.search(rf"^\s*{re.escape(name)}\s+(.*)$", rules, re.M)
-        assert line, f"rule {name} is not in the layout rules"
-        numbers = re.findall(r"(?<![\w.])\d+\.\d+|(?<![\w.])\d+(?![\w.])", line.group(1))
-        assert numbers and float(numbers[-1]) == value, name
+        assert rule(rules, name) == value, name
 
 
 def test_via_width_by_hand():
@@ -148,7 +164,7 @@ def test_layer_numbers_match_layer_properties():
 def test_database_unit_and_grid(rules):
     text = (kit_root() / "libs.tech/klayout/tech/sg13g2.lyt").read_text()
     assert float(re.search(r"<dbu>([\d.]+)</dbu>", text).group(1)) == kit.DBU
-    assert "All features are on a drawing grid of 5 nm" in rules
+    assert says(rules, "All features are on a drawing grid of 5 nm")
     assert kit.GRID * kit.DBU == pytest.approx(0.005)
 
 
@@ -205,8 +221,31 @@ def test_missing_document(tmp_path):
 def test_garbled_document(tmp_path):
     garbled = tmp_path / "garbled.pdf"
     garbled.write_text("%PDF-1.4 not a document")
-    with pytest.raises(ValueError, match="pdftotext could not read garbled.pdf"):
+    with pytest.raises(ValueError, match="pypdf could not read garbled.pdf"):
         document(garbled)
+
+
+def test_truncated_document(tmp_path):
+    whole = (kit_root() / "libs.doc/doc/SG13G2_os_process_spec.pdf").read_bytes()
+    truncated = tmp_path / "truncated.pdf"
+    truncated.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(ValueError, match="pypdf could not read truncated.pdf"):
+        document(truncated)
+
+
+def test_document_without_text(tmp_path):
+    blank = tmp_path / "blank.pdf"
+    writer = PdfWriter()
+    writer.add_blank_page(width=595, height=842)
+    writer.write(blank)
+    with pytest.raises(ValueError, match="pypdf found no text in blank.pdf"):
+        document(blank)
+
+
+def test_phrase_spacing():
+    assert says("SG13G2LayoutRulesRev. 0.4", "SG13G2 Layout Rules Rev. 0.4")
+    assert not says("SG13G2 Layout Rules Rev. 0.3", "SG13G2 Layout Rules Rev. 0.4")
+    assert not says("drawing grid of 50 nm", "drawing grid of 5 nm")
 
 
 def test_missing_magic_section():
