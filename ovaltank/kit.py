@@ -361,7 +361,8 @@ MAGIC_CONDUCTORS = {
 # Process specification, section 2.15 (Maximum Current Densities), for 11
 # years at 105 C (note A.v); the specification gives no figure at 125 C. A
 # line up to the bound carries the fixed current, a wider one the density
-# times its width, in mA and um.
+# times its width, in mA and um. The top metals have no width range there, so
+# their narrowest is the minimum width of the layout rules, TM1.a and TM2.a.
 LINE_CURRENT = {
     "Metal1": {"narrowest": 0.16, "bound": 0.36, "fixed": 0.36, "per_um": 1.0},
     "Metal2": {"narrowest": 0.20, "bound": 0.30, "fixed": 0.60, "per_um": 2.0},

@@ -91,6 +91,19 @@ def test_temperature_coefficients(specification):
     assert all(tc2 == 0.0 for _, tc2 in kit.METAL_TEMPERATURE_COEFFICIENTS.values())
 
 
+def test_cuts_have_no_temperature_coefficient(specification):
+    # The specification's coefficients are of the metals, the poly resistors
+    # and the MIM. Its contact and via table has none and no metal has a TC2,
+    # so each cut keeps its resistance over temperature.
+    names = set(re.findall(r"\b(TC\w+)\s+ppm/K", specification))
+    assert "TC1RSMET1" in names
+    assert not [name for name in names if re.search(r"CNT|CM1|VIA|TV|TC2RS", name)]
+    table = re.search(r"^2\.14\s+Contact & Via Resistances\s*$(.*?)^2\.15\s", specification, re.M | re.S)
+    assert table and "RVIA3" in table.group(1) and "ppm" not in table.group(1)
+    cuts = {layer: kit.METAL_TEMPERATURE_COEFFICIENTS[layer] for layer in kit.CUT_CURRENT}
+    assert cuts == dict.fromkeys(kit.CUT_CURRENT, (0.0, 0.0))
+
+
 def test_sheet_resistance_thickness_and_vias(specification):
     metals = {f"MET{i}": f"Metal{i}" for i in range(1, 6)} | {"TM1": "TopMetal1", "TM2": "TopMetal2"}
     sheets = dict(re.findall(r"\bRS(MET\d|TM\d)\s+m\S*\s+[\d.]+\s+([\d.]+)\s+[\d.]+\s+A\.i", specification))
@@ -115,6 +128,20 @@ def test_current_limits(specification):
             "TVIA2": "TopVia2"}
     found = dict(re.findall(r"\bJMAX(CNT|VIA\d|TVIA\d)\s+mA/(?:Cnt|Via)\s+([\d.]+)\s+A\.v", specification))
     assert {cuts[k]: float(v) for k, v in found.items()} == kit.CUT_CURRENT
+
+
+def test_widths_the_current_limits_cover(specification, rules):
+    metals = {f"M{i}": f"Metal{i}" for i in range(1, 6)}
+    ranges = re.findall(r"\bIMAX(M\d)\s+mA\s+[\d.]+\s+A\.v\s+w = ([\d.]+)\s*(?:\.\.\.|…)\s*([\d.]+) µm", specification)
+    wider = dict(re.findall(r"\bJMAX(M\d)\s+mA/µm\s+[\d.]+\s+A\.v\s+w > ([\d.]+) µm", specification))
+    found = {metals[k]: (float(low), float(high)) for k, low, high in ranges}
+    assert {metals[k]: float(v) for k, v in wider.items()} == {layer: high for layer, (_, high) in found.items()}
+
+    # the top metals have no width range in the specification, so their
+    # limits cover any width the layout rules allow
+    found["TopMetal1"] = (rule(rules, "TM1.a"), 0.0)
+    found["TopMetal2"] = (rule(rules, "TM2.a"), 0.0)
+    assert found == {layer: (limit["narrowest"], limit["bound"]) for layer, limit in kit.LINE_CURRENT.items()}
 
 
 def test_metal_thickness_gives_aluminium_resistivity():
