@@ -11,15 +11,23 @@ make test    # installs the Python package and its dependencies into .venv, then
 make         # builds every schematic, netlist and layout from source, then runs signoff run signoff/vco10g.toml
 ```
 
-`make` prints signoff/pending, the list of open items, before it runs signoff. Only a last line of SIGNOFF PASS means that vco10g is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and no release is made while that list holds a row.
+`make test` does all the set-up that the unit tests need, including pypdf, with which tests/test_kit.py reads the kit's documents.
 
-`make characterise` runs each unit cell alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. `make` builds the same table under build/characterise/, and signoff's rebuilt check holds the committed one equal to it.
+`make` prints signoff/pending, the list of open items, before it runs signoff. Only a last line of SIGNOFF PASS means that vco10g is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and no release is made while that list holds a row. `make` exits 0 on SIGNOFF OPEN as well as on SIGNOFF PASS, so only the last line, not the exit status, says whether vco10g is signed off.
+
+signoff's lock check compares signoff/vco10g.limits.toml with its locked original in ../shared/lock, beside the checkout. Without that folder the check is N/A and signoff prints "there is no ../shared/lock, so nothing was compared" (`signoff lock` alone prints "there is no ../shared"). An N/A check does not stop a SIGNOFF PASS, so a run that is to sign off vco10g is made with shared/ beside the checkout.
+
+`make characterise` runs each unit cell alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. It also rewrites design/varactor_gain.txt, the varactor's predicted tuning gain in the highest band (doc/varactor.rst). `make` builds the same three files under build/characterise/, and signoff's rebuilt check holds the committed ones equal to them.
 
 `make tail-currents` runs the tail array vco10g_tail with the pair at every code, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/tail_currents.txt. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. doc/tail.rst describes the tail array.
 
+`make tail-running` runs the committed schematic netlists of the pair and the tail array in an ideal tank of the lowest band, 0.3 nH a side near 8.5 GHz with a Q of 7, at tt and fast_cold. It prints the static and running current and the differential peak at codes 1010 and 1111, the figures of the ovaltank:budget:tail_tt_current row of signoff/pending.
+
+`make coarse-unit-ac` runs the coarse unit's differential .ac at 8.5 GHz, schematic and extracted, at tt and slow_hot. It prints the on and off capacitance, their ratio and the Q of each, the figures of the ovaltank:budget:vco10g_coarse_unit row of signoff/pending, and doc/coarse_unit_ac.txt keeps the table.
+
 `make em` solves the drawn spiral in 3D with gmsh and Palace and writes design/spiral_em.csv, the second simulation of the spiral's L and Q (doc/spiral.rst). It takes about 25 minutes and up to 10 GB on 2 cores, so CI does not run it, and [[rebuilt]] does not cover the table, whose run times and memory vary from run to run. `make test` installs gmsh and palace-solver with the test extra and solves a small strip case.
 
-`make voltages` runs the project's voltage check, `ovaltank voltages`, on each unit cell and bank at the fast_cold case swing, schematic and extracted, and writes its reports to doc/voltages/.
+`make voltages` runs the project's voltage check, `ovaltank voltages`, on each unit cell and bank at the fast_cold case swing, schematic and extracted, and writes its reports to doc/voltages/. It fails today on the pair's drain junctions to TAIL, which are forward-biased on the falling edge by 29 to 84 mV, both with an ideal sink and with the tail array (the ovaltank:check:device_voltages:pair_junctions row of signoff/pending).
 
 `make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml, and netlist/inductor3.spice, the spiral's model, from the drawn spiral. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist.
 
@@ -28,8 +36,8 @@ make         # builds every schematic, netlist and layout from source, then runs
 | tool | use |
 |---|---|
 | signoff | the project's sign-off command: DRC, LVS, extraction and the specification rows |
-| Python 3.11 with venv | the ovaltank package; numpy, scipy, spicelib, jinja2, klayout and pytest come from the package index |
-| pdftotext (poppler-utils) | tests/test_kit.py reads the kit's figures back from its documents |
+| Python 3.11 with venv | the ovaltank package; numpy, scipy, spicelib, jinja2, klayout, pytest and pypdf come from the package index |
+| gmsh, palace-solver | the spiral's EM solve (`make em`) and its strip test, from the package index with the test and em extras |
 | xschem | netlists the schematics with the kit's xschemrc |
 | Magic, Netgen, KLayout, ngspice | run by signoff |
 | IHP SG13G2 kit | in $PDK_ROOT/ihp-sg13g2 |
