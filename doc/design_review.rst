@@ -100,8 +100,8 @@ A second reading of the plan raised two cases. Both were run with the shortest s
    * - 1
      - With bodies on VSS, the pair's gate-to-body and drain-to-body voltages and bank A's gate-to-body voltage equal the tank peak, 1.88 V at fast_cold in the highest band with a 4 mA tail, against the kit's 1.6 V. Raising the lowest VTUNEP does not change them. The ideal tank peaked lower than the case claimed, so bounding the amplitude would cost 5 to 6 dB rather than 7.
      - vco10g_pair sits in an isolated p-well tied to TAIL, inside an NWell and nBuLay ring tied to VDD. Bank A goes into an isolated p-well tied to VTUNEP. Its gate-to-source voltage then becomes the tightest, which needs the lowest VTUNEP near 0.36 V at 4.5 mA. The pair's gate-to-drain voltage equals the differential peak and caps it at 1.6 V.
-     - benches/study/device_voltages_fast_cold.cir, an ideal-tank study with the pair's body on TAIL. `make voltages` then ran the drawn pair alone, with its isolbox, at the fast_cold case swing: the worst |V| is 1.40 V on the schematic and extracted netlists, but the drain junctions to TAIL are forward-biased by up to 41 mV on the falling edge with TAIL held by an ideal sink (doc/voltages/vco10g_pair-*.txt). The run on the extracted core and the varactor cell stand in signoff/pending.
-     - open: the pair's |V| holds, its junctions to TAIL need the core's own tail; bank A is built in an isolated p-well on VTUNEP with VTUNEP from 0.4 to 1.0 V, and `make voltages` at both tuning ends finds a worst of 1.571 V on the schematic and 1.554 V extracted (doc/voltages/vco10g_varactor_*.txt)
+     - benches/study/device_voltages_fast_cold.cir, an ideal-tank study with the pair's body on TAIL. `make voltages` then ran the drawn pair alone, with its isolbox, at the fast_cold case swing: the worst \|V\| is 1.40 V on the schematic and extracted netlists, but the drain junctions to TAIL are forward-biased by up to 41 mV on the falling edge with TAIL held by an ideal sink (``doc/voltages/vco10g_pair-*.txt``). The run on the extracted core and the varactor cell stand in signoff/pending.
+     - open: the pair's \|V\| holds, its junctions to TAIL need the core's own tail; bank A is built in an isolated p-well on VTUNEP with VTUNEP from 0.4 to 1.0 V, and `make voltages` at both tuning ends finds a worst of 1.571 V on the schematic and 1.554 V extracted (``doc/voltages/vco10g_varactor_*.txt``)
    * - 2
      - The spiral's resistance had no temperature term. TopMetal2 is 37 % more resistive at 125 C than at 27 C. With 40 % of a Q 7 tank's loss in the spiral, a 2.0 mA tail that starts in 15.8 ns with a room-temperature spiral does not start with the hot one.
      - The tank model raises every feed resistance by its metal's first-order coefficient from the kit's process specification. The spiral's inductor3 model carries tc1 and tc2 that pass through its extracted resistance at -40, 27 and 125 C. The choice of the lowest supported tail code is to take the hot spiral too.
