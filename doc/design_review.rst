@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of vco10g was reviewed before any design work, and every finding below was folded into the plan. This table says, for each finding, what failed, what the plan now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
+The plan of vco10g was reviewed before any design work, read a second time for device voltages and spiral temperature, and reviewed again when its sizing, isolated wells and tail trim were written. The landed cells were reviewed twice, and the first pair and tail were run for start-up and amplitude. The findings of each review are recorded under the review's own heading in the project's shared design review, except the two cases of the second reading, which are answered in the study of device voltages and spiral temperature. Each table says, for each finding, what failed, what the plan or the code now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -111,7 +111,7 @@ A second reading of the plan raised two cases. Both were run with the shortest s
 Findings of the review of the first landing
 -------------------------------------------
 
-The landed pair, coarse unit and models were reviewed by running the cells' netlists in ngspice, reading the GDS, mutating the model code and feeding the command line bad input. The ids are those of the review in the plan's design review. The figures below were printed by the runs named beside them.
+The landed pair, coarse unit and models were reviewed by running the cells' netlists in ngspice, reading the GDS, mutating the model code and feeding the command line bad input. The ids are those of the shared design review. The figures below were printed by the runs named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,193 @@ The landed pair, coarse unit and models were reviewed by running the cells' netl
      - The rows are in signoff/pending.
      - signoff/pending, printed by CI.
      - fixed
+
+Findings of the review of the second landing
+--------------------------------------------
+
+The landed banks, varactor, tail, spiral and EM solve were reviewed on main at 74e495e from a fresh clone with an empty HOME, by running a copy of the pair and varactor schematics without their isolbox lines through signoff's lvs and pex, running the unit-cell bench on those Magic netlists, mutating the model and check code (23 of 30 mutants killed, one equivalent) and feeding 39 bad-input cases. The review gave no severities, so they were assigned here by the yardstick of the first review's table. A finding is high where a row of the specification fails or sign-off is blind to a fault, medium where a margin or budget is thin, and low where the fault is in documentation or structure. The open work named below is that of the issues "Sizing: `ovaltank size` chooses the core from the extracted unit-cell table" (the sizing issue), "The cells redrawn at their sized values, with the sizing loop closed" (the redraw issue) and "vco10g_core schematic and the tuning, kvco, supply and startup benches at schematic" (the benches issue).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 26 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - S1
+     - The pair and the varactor failed lvs, because signoff's schematic reader refuses the isolbox line. Without it both pass lvs and rc pex, and the pair's Magic netlist holds 171.8 fF with a Q of 41 at 8.5 GHz at tt, against 143.0 fF and a Q of 625 from the project's own tracing.
+     - high
+     - The pair's and varactor's schematics hold no isolbox, and signoff's Magic rc netlist is their extracted view. `ovaltank wells CELL` reads each isolated well from the GDS and writes netlist/wells/CELL.spice with one kit isolbox per well, which every bench of those cells includes. The project's own tracing is removed, and the unit-cell, varactor gain and tail current tables are regenerated from Magic netlists.
+     - signoff's lvs and pex of both cells, and [[rebuilt]] for the regenerated tables. tests/test_wells.py holds the wells file to the GDS, and a well grown by 1 um on one side or a GDS with no nBuLay must fail. The row ovaltank:check:wells in signoff/pending names what signoff's lvs and Magic do not see.
+     - fixed, with a tool row for the wells
+   * - S2
+     - With every bank at its minimum the extracted cells sum to about 425 fF at tt before the feeds, against 356 fF for 11.0 GHz with 588 pH, so the first sizes reach about 10 GHz. No L closes it, because C_max/C_min is 1.53 at fast_cold where covering both edges with 1.5 % margin needs 1.69.
+     - high
+     - The sizing chooses the core from the extracted unit-cell table (plan, Sizing steps 1 to 3). The fixed capacitance must fall by about 110 fF, from a narrower pair with low-capacitance cross-coupling and shorter coarse bars, which the sizing issue and the redraw issue do.
+     - `ovaltank size` printing the needed and the available ratio per corner, and the tuning bench at every corner with both L's, from the sizing issue and the benches issue.
+     - open
+   * - S3
+     - The extracted coarse step at slow_hot is 18.5 fF against a fine-plus-varactor span of 23.1 fF, an overlap of about 20 % against 25 %.
+     - high
+     - The sizing makes the fine-plus-varactor span at least 1.5 coarse steps at tt and checks it against the extracted slow_hot step (plan, Sizing step 4). This is part of the sizing issue.
+     - The tuning bench at slow_hot, printing every adjacent pair of coarse codes, from the benches issue.
+     - open
+   * - S4
+     - The spiral's closed-form L is 588.1 pH against 558.6 pH from the Palace solve at its pins at 10 GHz, 5.3 % high.
+     - high
+     - Coverage is computed with both the closed-form L and the EM L, in the sizing and in the tuning bench. See R2.
+     - `ovaltank size` with both L's, from the sizing issue, and the tuning bench with netlist/inductor3_em.spice, from the benches issue.
+     - open
+   * - S5
+     - Six mutants survived. They were a comment line inside a .subckt body, MIN_COVERAGE halved, AIR_HEIGHT halved, a figure between 0 and 1 in the table reader, Metal5's narrowest width doubled and a temperature coefficient set on Via3.
+     - medium
+     - Each surviving mutant in code that remains has a test that kills it. The .subckt comment filter lived in ovaltank/layout/extraction.py, which is removed with the project's own tracing, so no code is left to mutate.
+     - tests/test_resistance.py for MIN_COVERAGE, tests/test_em.py for AIR_HEIGHT, tests/test_characterise.py for the table reader's figure check and tests/test_kit.py for Metal5's width and Via3's coefficient.
+     - fixed
+   * - S6
+     - A failed `ovaltank voltages` deleted the committed report, an empty deck gave a traceback, and --from-ns took nan and -5. `ovaltank characterise` exited 0 with the limits' kit set to nokit, and found a temperature outside the model's range only after 97 to 413 s of ngspice.
+     - medium
+     - A failed `ovaltank voltages` leaves the committed report untouched, an empty deck fails with one line, and --from-ns refuses nan and -5. `ovaltank characterise` checks the limits' kit and the corner temperatures before ngspice starts, and `ovaltank spiral` given another cell's GDS says that it found no TopMetal2 spiral.
+     - One test for each case in tests/test_cli.py, tests/test_voltages.py, tests/test_characterise.py and tests/test_inductor.py.
+     - fixed
+   * - S7
+     - The README did not say how make exits on SIGNOFF OPEN or name gmsh and palace-solver, and `make test` needed pdftotext without installing it. Targets named in signoff/pending were not described.
+     - low
+     - `make test` reads the kit's documents with pypdf, so poppler-utils is not needed. The README says that make exits 0 on SIGNOFF OPEN, names gmsh and palace-solver, and describes `make characterise` (which rewrites varactor_gain.txt), coarse-unit-ac, tail-running and what `make voltages` fails on.
+     - The tests that read the kit's documents, now through pypdf, and the README against the Makefile's targets.
+     - fixed
+   * - S8
+     - The pair's drains fall 29 to 84 mV below TAIL on the falling edge, and `make voltages` fails.
+     - high
+     - The sizing bounds the amplitude, and the voltage check then runs on the redrawn pair. Both wait for the sizing issue and the redraw issue.
+     - `make voltages` on the redrawn pair with its tail. Until then the row ovaltank:check:device_voltages:pair_junctions stands in signoff/pending.
+     - open
+   * - S9
+     - Two import cycles were hidden by imports inside functions, and voltages.py held a second class named Kit.
+     - low
+     - The model-card class in voltages.py has a name of its own. The cycles between the command line and the layout's __main__ module and between the layout's cells and coarse modules are removed, so each function has one owner.
+     - The existing tests of the command line, the layout and the voltage check.
+     - fixed
+
+Findings of the review of the sizing and wells sections
+-------------------------------------------------------
+
+One reviewer read the requirements and the plan's new Sizing and Isolated wells sections and worked the budgets in arithmetic, with no simulator. All five findings were taken into the plan, and none of the fixes is built yet. The severities were assigned here by the same yardstick as the review of the second landing. A point below the reviewer's bar, that the extracted coarse step grows about 13 % from tt to slow_hot, is in Sizing step 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 26 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R1
+     - The plan's target of 8.5 to 11.7 GHz at tt needs a C_max/C_min of 1.895, where the extracted cells give about 1.68. Only a pair of at most 30 um at 0.6 nH would meet it, and its loop gain would fall to about 0.8 to 1.0.
+     - high
+     - Sizing step 2 states the coverage condition at the corners themselves, the closed-form L at slow_hot for the top and the EM L at fast_cold for the bottom, each with a margin. Step 3 shows the needed and the available ratio, and the margin is bought first from the coarse bank's off capacitance.
+     - `ovaltank size` printing both ratios per corner, with its conflicting case in tests/cases/, from the sizing issue.
+     - plan corrected, not built yet
+   * - R2
+     - Every bench took inductor3 at the closed-form L, 5.3 % above the EM solve. The bench would pass a fast_cold bottom edge of 8.79 GHz where the EM L puts it at 9.02 GHz, past the 9.0 GHz row.
+     - high
+     - The tuning bench also runs with netlist/inductor3_em.spice, and the own rows coverage_low_em, coverage_high_em, coverage_gap_em and coarse_overlap_em hold that run to the same limits (plan, Schematics and benches).
+     - Those rows in signoff/vco10g.toml on the tuning bench, from the benches issue.
+     - plan corrected, not built yet
+   * - R3
+     - At fast_cold in the highest band, bank A at VTUNEP of 0.3 V sees 1.70 V. The pair's gate-to-drain voltage equals the differential peak of about 1.48 V, only 0.12 V inside 1.6 V.
+     - high
+     - The port table takes VTUNEP from 0.4 to 1.0 V around 0.7 V, as drawn. The sizing holds the differential peak at 1.52 V at fast_cold in the highest band, with a tail code per band where one code cannot serve. T3 then raised the lowest VTUNEP.
+     - The sizing's printed amplitude per band, from the sizing issue, and `ovaltank voltages` on the extracted core at fast_cold in the highest band at both tuning ends, which stands in signoff/pending as ovaltank:check:device_voltages.
+     - plan corrected, not built yet
+   * - R4
+     - The Metal1 fault's 300 um run at 1.5 um is about 200 squares, 27 ohm a side. In series with 262 fF at 10 GHz it drops R_p from 313 to 88 ohm, so a loop gain of 2.1 to 2.4 at slow_hot falls below 1 and the core stops, which crashes the bench instead of failing it.
+     - high
+     - The floorplan study chooses the width so that the faulted core keeps a loop gain of at least 1.5 at every corner and its phase noise moves past -100 dBc/Hz (plan, Sign-off).
+     - The fault coarse_feed_metal1 in `signoff run --only faults`, with its hand estimate printed beside it. It waits for the floorplan study and the pnoise bench, and stands in signoff/pending.
+     - plan corrected, not built yet
+   * - R5
+     - The large-signal slope goes as dC/(pi sqrt(A^2 - d^2)), so the smallest top-band swing, 0.59 to 0.67 V at slow_hot, gives 1.08 to 1.30 times the gain at fast_cold, where the plan sized the varactor.
+     - high
+     - Sizing step 5 takes the gain from the varactor's effective capacitance over one cycle at each corner's amplitude, and sizes for the worst corner.
+     - The sizing's printed gain per corner, from the sizing issue, and the kvco bench at every corner, from the benches issue.
+     - plan corrected, not built yet
+
+Findings of the start-up and amplitude probe
+--------------------------------------------
+
+The first pair, at 100 um and redrawn at 50 um with its generator, was run from signoff's Magic netlists with the first tail array in a bench tank of 0.6 nH differential and Q 7 near 8.8 GHz at slow_hot, with a 1 ns supply ramp and a 10 uA kick. The severities were assigned here by the same yardstick as the review of the second landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 26 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - P1
+     - Code 1010 runs 2.56 mA at slow_hot against 3.34 mA at tt and 4.17 mA at fast_cold. The 100 um pair then settles at 0.35 V differential with a t90 of 7.6 ns, and a 50 um pair does not start, reaching 0.7 mV after 40 ns.
+     - high
+     - The tail code is trimmed for each part to a running supply current I_trim, as T2 settled it (plan, Operating point). Start-up is measured one code below the trimmed code.
+     - `ovaltank trim` writing design/tail_trim.csv, and the startup bench at slow_hot in the lowest band one code below the trimmed code. Both wait for the tail trim and the benches issue.
+     - plan corrected, not built yet
+   * - P2
+     - The 50 um pair from its Magic netlist holds 86.7 fF at tt with the tail off, 60.2 fF of it in the devices and 26.5 fF in the wiring. The pair's capacitance scales at about 1.7 fF per um in the first drawing.
+     - medium
+     - The sizing interpolates the pair's capacitance between drawn sizes, and the redraw takes the wiring share as its target (plan, Sizing step 1).
+     - The pair's entries in the unit-cell table at the drawn sizes, read by `ovaltank size`, from the sizing issue and the redraw issue.
+     - plan corrected, not built yet
+
+Findings of the review of the tail trim
+---------------------------------------
+
+One reviewer read the requirements and the plan with the new tail trim and worked the cases in arithmetic. All five findings were taken into the plan, and none of the fixes is built yet. They wait for the tail trim (`ovaltank trim` and design/tail_trim.csv), the sizing issue and the benches issue. The severities were assigned here by the same yardstick as the review of the second landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 26 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - T1
+     - At one code the halved pair draws 15 % less, 2.18 instead of 2.56 mA, and stops, but re-trimmed it keeps at least 0.707 of the clean loop gain. It then misses 30 ns only if the clean loop gain is below about 1.7, while the Metal1 fault needs about 2.2 to keep 1.5 after a Q loss of 1.47 times.
+     - high
+     - Sizing step 6 models both faults as the benches run them, re-trimmed at each corner. A trim search that finds no code is no start-up catch, and where one clean design cannot catch both faults the design stays and one fault is listed as a miss.
+     - The sizing's printed loop gains for both faults, then pair_halved and coarse_feed_metal1 in `signoff run --only faults`. Both faults stand in signoff/pending.
+     - plan corrected, not built yet
+   * - T2
+     - Each bench trimmed on static current at its own temperature and supply, which no part does. A part trimmed at 1.2 V loses at least 6.3 % at 1.14 V, a whole code at codes 14 and 15, and draws 4.74 mA at 1.26 V.
+     - high
+     - The trim takes the running supply current at 27 C and 1.2 V for each process corner and writes design/tail_trim.csv. Every bench reads its code from that table and runs at its corner's own temperature and supply.
+     - `ovaltank trim` with design/tail_trim.csv held by [[rebuilt]], and every bench printing the code it used.
+     - plan corrected, not built yet
+   * - T3
+     - A differential peak of 1.52 V puts a tank node at 1.26 + 0.76 = 2.02 V, so bank A at VTUNEP of 0.4 V sees 1.62 V.
+     - high
+     - One rule holds every device on the tank at or below 1.52 V, and the lowest VTUNEP, bank B's coupling ratio and the amplitude are chosen together from it. Bank A then needs VTUNEP of at least 0.50 V (plan, Operating point).
+     - The sizing's printed voltages, and `ovaltank voltages` on the extracted core at fast_cold in the highest band at both tuning ends, which stands in signoff/pending as ovaltank:check:device_voltages.
+     - plan corrected, not built yet
+   * - T4
+     - With one I_trim the rectified share of the current grows with the tank resistance, 2.1 times from the lowest band to the highest, giving 4.85 to 5.27 mA at fast_cold in the highest band. The locked row measures only the 10 GHz setting.
+     - high
+     - The tuning bench prints idd_max_ma, the largest running supply current over windows that visit every band, and the own row core_current_bands holds it to 5 mA. The sizing takes the worst band.
+     - The row core_current_bands in signoff/vco10g.toml on the tuning bench, from the benches issue.
+     - plan corrected, not built yet
+   * - T5
+     - Magic's resistors are nominal, while metal is about 1.39 times as resistive at 125 C and about 0.73 times at -40 C. A design held at 1.52 V on nominal metal can reach 1.6 V at fast_cold.
+     - high
+     - Every bench scales the extracted resistors to its corner's temperature with the largest metal coefficient of the process specification, and the tank model takes the same factors (plan, Schematics and benches).
+     - The benches' scaled netlists at each corner, from the benches issue. The tank model already raises each feed resistance by its own metal's coefficient (tests/test_tank.py).
+     - plan corrected, not built yet
