@@ -134,9 +134,9 @@ The landed pair, coarse unit and models were reviewed by running the cells' netl
      - open, in signoff/pending
    * - L3
      - The pair's nBuLay formed a junction from TAIL to VDD that neither the schematic nor the extraction held, and nothing checked the well tie.
-     - The schematic holds the kit's isolbox from TAIL to VDD, sized from the drawn well, and the pair's own extracted netlist carries it. signoff's LVS has no isolbox device, so the pair's LVS stands in signoff/pending as a tool row.
-     - tests/test_layout.py reads the well, its marker and its ties to TAIL, VDD and VSS from the GDS.
-     - open for LVS
+     - The schematic holds no isolbox, so the pair passes signoff's lvs and pex. `ovaltank wells` writes the kit's isolbox from TAIL to VDD, sized from the drawn well, into netlist/wells/vco10g_pair.spice, which every bench of the pair includes (S1).
+     - tests/test_layout.py reads the well, its marker and its ties to TAIL, VDD and VSS from the GDS, and tests/test_wells.py holds the wells file to the GDS.
+     - fixed by S1, with a tool row for the wells
    * - L4
      - TAIL was one Metal4 bar 0.70 um wide for up to 4.5 mA, against 1.4 mA.
      - Every strap that carries the tail or a drain current is drawn to section 2.15 of the process specification. The pair is now 32 fingers of 3.125 um, so that each Metal1 strip stays under 0.36 mA. The specification gives these limits at 105 C only, which stands in signoff/pending.
