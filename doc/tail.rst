@@ -85,8 +85,16 @@ TAIL and OUTP and OUTN held at VDD, in mA. It is design/tail_currents.txt,
 written by ``make tail-currents`` (benches/tail/run.py), one .op per code at the
 locked corners of signoff/vco10g.limits.toml. The schematic columns use
 netlist/vco10g_pair.spice and netlist/vco10g_tail.spice, the extracted ones the
-netlists of ``signoff extract`` for both cells. The current at 0000 is the
-switches' leakage, in uA.
+netlists of ``signoff extract`` for both cells, that is Magic's rc netlists.
+Both views take the pair's isolated well from netlist/wells/vco10g_pair.spice
+(doc/wells.rst). The current at 0000 is the switches' leakage, in uA.
+
+The kit's isolbox model has a false operating point with its inner diode in
+breakdown, which ngspice accepts at its default relative tolerance of 1e-3. With
+the extracted pair it put 14 mA through the well at 1010 and tt and read the
+tail at 1.98 mA. The bench therefore runs .op with a relative tolerance of
+1e-5, measures the current through the well at every code, and fails where it
+exceeds 1 uA.
 
 .. list-table::
    :header-rows: 2
@@ -119,105 +127,105 @@ switches' leakage, in uA.
      - 0.298
      - 0.296
      - 0.433
-     - 0.430
+     - 0.429
    * - 0010
      - 0.685
-     - 0.679
+     - 0.678
      - 0.569
      - 0.564
      - 0.834
-     - 0.826
+     - 0.825
    * - 0011
      - 0.998
-     - 0.989
+     - 0.988
      - 0.826
-     - 0.819
+     - 0.818
      - 1.218
-     - 1.206
+     - 1.204
    * - 0100
      - 1.300
-     - 1.289
+     - 1.287
      - 1.073
-     - 1.066
+     - 1.064
      - 1.590
-     - 1.576
+     - 1.572
    * - 0101
      - 1.593
-     - 1.581
+     - 1.577
      - 1.313
-     - 1.304
+     - 1.301
      - 1.952
-     - 1.934
+     - 1.929
    * - 0110
      - 1.880
-     - 1.864
+     - 1.859
      - 1.547
-     - 1.535
+     - 1.531
      - 2.306
-     - 2.285
+     - 2.277
    * - 0111
      - 2.160
-     - 2.142
+     - 2.135
      - 1.774
-     - 1.761
+     - 1.756
      - 2.653
-     - 2.627
+     - 2.618
    * - 1000
      - 2.435
-     - 2.415
+     - 2.405
      - 1.997
-     - 1.982
+     - 1.976
      - 2.993
-     - 2.965
+     - 2.953
    * - 1001
      - 2.705
-     - 2.682
+     - 2.671
      - 2.215
-     - 2.199
+     - 2.191
      - 3.328
-     - 3.297
+     - 3.282
    * - 1010
      - 2.970
-     - 2.945
+     - 2.932
      - 2.429
-     - 2.412
+     - 2.402
      - 3.657
-     - 3.624
+     - 3.605
    * - 1011
      - 3.231
-     - 3.204
+     - 3.188
      - 2.640
-     - 2.620
+     - 2.609
      - 3.982
-     - 3.946
+     - 3.923
    * - 1100
      - 3.488
-     - 3.460
+     - 3.441
      - 2.846
-     - 2.826
+     - 2.813
      - 4.302
-     - 4.264
+     - 4.237
    * - 1101
      - 3.741
-     - 3.711
+     - 3.689
      - 3.050
-     - 3.028
+     - 3.012
      - 4.618
-     - 4.577
+     - 4.546
    * - 1110
      - 3.991
-     - 3.959
+     - 3.934
      - 3.250
-     - 3.227
+     - 3.209
      - 4.930
-     - 4.886
+     - 4.851
    * - 1111
      - 4.238
-     - 4.203
+     - 4.175
      - 3.448
-     - 3.423
+     - 3.402
      - 5.238
-     - 5.191
+     - 5.151
 
 Every step raises the current, and 0000 stays under 0.02 uA.
 ``make tail-currents`` fails where a code draws no more than the one below it

@@ -246,12 +246,29 @@ def test_monotonic_catches_a_step_that_does_not_rise(code, value, named):
     assert faults and faults[0].startswith(named)
 
 
+def printed(wells=3e-12):
+    return "\n".join(f"i_tail_ua_{code} = {code * 1e-4}\nv_tail_v_{code} = 0.7\ni_vdd_ua_{code} = {-code * 1e-4}\n"
+                     f"i_wells_ua_{code} = {wells}" for code in range(16))
+
+
 def test_printed_figures_are_read_or_refused():
-    text = "\n".join(f"i_tail_ua_{code} = {code * 1e-4}\nv_tail_v_{code} = 0.7\ni_vdd_ua_{code} = {-code * 1e-4}"
-                     for code in range(16))
+    text = printed()
     values = run.figures(text, "case")
     assert values[15] == pytest.approx((1500.0, 0.7, 1500.0))
     with pytest.raises(run.BenchError, match="i_tail_ua_3 1 times|not a number"):
         run.figures(text.replace("i_tail_ua_3 = 0.0003", "i_tail_ua_3 = nan0x"), "case")
     with pytest.raises(run.BenchError, match="v_tail_v_9 0 times"):
         run.figures(text.replace("v_tail_v_9 = 0.7", ""), "case")
+    with pytest.raises(run.BenchError, match="i_wells_ua_4 0 times"):
+        run.figures(text.replace("i_wells_ua_4 = 3e-12", ""), "case")
+
+
+@pytest.mark.parametrize("amperes", [0.99e-6, -0.99e-6])
+def test_well_current_just_inside_the_limit_reads(amperes):
+    assert run.figures(printed(amperes), "case")[10] == pytest.approx((1000.0, 0.7, 1000.0))
+
+
+@pytest.mark.parametrize("amperes", [1.01e-6, -1.01e-6, 14e-3])
+def test_well_current_past_the_limit_is_a_false_operating_point(amperes):
+    with pytest.raises(run.BenchError, match="through the pair's isolated well at 0000.*false one"):
+        run.figures(printed(amperes), "case")

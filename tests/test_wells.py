@@ -221,7 +221,8 @@ def test_tail_bench_places_the_wells_of_the_pair():
 
     lines = deck_text("tt", 1.2).splitlines()
     assert ".include pair_wells.spice" in lines
-    assert "xpairwells vdd vdd tail vdd 0 vco10g_pair_wells" in lines
+    assert "xpairwells vdd vdd tail_wells vdd 0 vco10g_pair_wells" in lines
+    assert "vwells tail tail_wells 0" in lines
 
 
 # the file's sizes reach the kit's model

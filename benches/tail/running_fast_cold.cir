@@ -8,6 +8,9 @@ vco10g_tail with the pair in an ideal tank, lowest band, fast_cold: running curr
 .include wells/vco10g_pair.spice
 .include vco10g_tail.spice
 .temp -40
+* The kit's isolbox has a false DC solution with its inner diode in breakdown, drawing milliamps, which
+* the default relative tolerance of 1e-3 accepts; 1e-5 rejects it.
+.option reltol=1e-5
 .param vdd=1.26
 
 * An ideal tank near 8.5 GHz with a Q of 7, the plan's lowest band: 0.3 nH a side, the parallel loss of

@@ -8,6 +8,9 @@ vco10g_tail device voltages with the pair, code 0001, case swing, fast_cold
 .include vco10g_pair.spice
 .include wells/vco10g_pair.spice
 .temp -40
+* The kit's isolbox has a false DC solution with its inner diode in breakdown, drawing milliamps, which
+* the default relative tolerance of 1e-3 accepts; 1e-5 rejects it.
+.option reltol=1e-5
 
 * case swing: each tank node at vdd +/- 0.694 V in antiphase at 11.62 GHz, reached
 * over a 2 ns ramp so that nothing starts from a step

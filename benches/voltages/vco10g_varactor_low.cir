@@ -7,6 +7,9 @@ vco10g_varactor device voltages, case swing, fast_cold, VTUNEP - VTUNEN = -0.6 V
 .include dut.spice
 .include wells/vco10g_varactor.spice
 .temp -40
+* The kit's isolbox has a false DC solution with its inner diode in breakdown, drawing milliamps, which
+* the default relative tolerance of 1e-3 accepts; 1e-5 rejects it.
+.option reltol=1e-5
 
 * case swing: each tank node at vdd +/- 0.694 V in antiphase at 11.62 GHz, reached
 * over a 2 ns ramp so that nothing starts from a step
