@@ -72,8 +72,13 @@ def spiral(arguments):
 
 def voltages(arguments):
     from ovaltank import voltages as check
-    return check.main(arguments.deck, arguments.raw, arguments.models, arguments.report, arguments.from_ns * 1e-9,
-                      arguments.exempt_junctions or ())
+
+    result = check.check(arguments.deck, arguments.raw, arguments.models, arguments.from_ns * 1e-9,
+                         arguments.exempt_junctions or ())
+    print(check.table(result), end="")
+    if arguments.report:
+        place({arguments.report: check.report_text(result)})
+    return 0 if result.passed else 1
 
 
 def characterise(arguments):

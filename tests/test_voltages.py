@@ -36,6 +36,10 @@ def two_devices(tmp_path, d1, d2, g=(0.0, 0.0, 0.0, 0.0), inner=(0.0, 0.0, 0.0, 
     return write_raw(tmp_path / "two.raw", time, {"d1": d1, "d2": d2, "g": g, "xdut.inner": inner})
 
 
+def command(deck, raw, *options):
+    return cli.main(["voltages", "--deck", str(deck), "--raw", str(raw), "--models", str(KIT / "models"), *options])
+
+
 def row(result, device, pair):
     found = [entry for entry in result.rows if entry.device == device and entry.pair == pair]
     assert len(found) == 1
@@ -103,7 +107,7 @@ def test_each_limit_of_the_made_up_card(tmp_path, pair, past):
 
 def test_just_past_the_limit_fails(tmp_path, capsys):
     raw = two_devices(tmp_path, d1=[0.0, 1.6001, 0.0, 0.0], d2=[0.0, 0.0, 0.0, 0.0])
-    assert voltages.main(TWO, raw, KIT / "models") == 1
+    assert command(TWO, raw) == 1
     printed = capsys.readouterr().out
     assert "past the limit: xdut.xm1 (sg13_lv_nmos) VDB 1.6001 V against 1.6 V, between d1 and 0 at 1.000 ns" in printed
     assert [line for line in printed.splitlines() if line.startswith("past the limit: xdut.xm2")] == []
@@ -113,7 +117,7 @@ def test_just_past_the_limit_fails(tmp_path, capsys):
 
 def test_at_the_limit_passes(tmp_path, capsys):
     raw = two_devices(tmp_path, d1=[0.0, 1.6, 0.0, 0.0], d2=[0.0, 0.0, 1.6, 0.0])
-    assert voltages.main(TWO, raw, KIT / "models") == 0
+    assert command(TWO, raw) == 0
     assert capsys.readouterr().out.strip().splitlines()[-2:] == [
         "PASS: 0 of 12 limited pairs past their limit, least margin +0.0000 V at xdut.xm1 VGD",
         "PASS: 0 of 4 judged junctions forward-biased, least reverse bias +0.0000 V at xdut.xm1 VDB, 0 tied, "
@@ -238,7 +242,7 @@ def test_junction_senses_of_nmos_and_pmos(tmp_path, level):
 def test_least_junction_in_both_orders(tmp_path, capsys, nmos, pmos):
     raw = junction_case(tmp_path, {"sn": [0.0, nmos, 0.0], "sp": [0.0, 0.0, pmos], "dn": [0.5] * 3,
                                    "dp": [-0.5] * 3, "pb": [0.0] * 3})
-    assert voltages.main(JUNCTIONS, raw, KIT / "models") == 1
+    assert command(JUNCTIONS, raw) == 1
     printed = capsys.readouterr().out
     least = ("xdut.xmn VSB", nmos) if nmos < -pmos else ("xdut.xmp VBS", -pmos)
     assert f"least reverse bias {least[1]:+.4f} V at {least[0]}," in printed
@@ -266,7 +270,7 @@ def test_terminal_on_its_body_net_is_tied(tmp_path, capsys):
     assert junction(result, "xtop", "vdb").least == -0.2
     assert junction(result, "xtop", "vdb").nodes == ("dx", "nb__a_1t1")
     assert [(row.device, row.pair) for row in result.forward] == [("xtop", "vdb")]
-    assert voltages.main(JUNCTIONS, raw, KIT / "models") == 1
+    assert command(JUNCTIONS, raw) == 1
     printed = capsys.readouterr().out
     assert re.search(r"^xtop +sg13_lv_nmos +VSB +nb__a_1t0 - nb__a_1t1 +tied$", printed, re.M)
     assert "FAIL: 1 of 7 judged junctions forward-biased, least reverse bias -0.2000 V at xtop VDB, 3 tied, " \
@@ -276,7 +280,7 @@ def test_terminal_on_its_body_net_is_tied(tmp_path, capsys):
 def test_exempt_junctions_are_printed_and_not_judged(tmp_path, capsys):
     raw = junction_case(tmp_path, {"sn": [0.0, -0.03, 0.0], "dn": [0.0, -0.02, 0.0]})
     reason = "case: the drain and source dip below the body"
-    assert voltages.main(JUNCTIONS, raw, KIT / "models", exempt=[("[SD]N:NB", reason)]) == 0
+    assert command(JUNCTIONS, raw, "--exempt-junctions", "[SD]N:NB", reason) == 0
     printed = capsys.readouterr().out
     assert f"not judged, {reason}: 2 junctions matching [sd]n:nb, least reverse bias -0.0300 V at xdut.xmn VSB" in printed
     assert re.search(r"^xdut.xmn +sg13_lv_nmos +VSB +sn - nb +-0.0300 +1.000 +not judged$", printed, re.M)
@@ -284,7 +288,7 @@ def test_exempt_junctions_are_printed_and_not_judged(tmp_path, capsys):
                                                 "+0.0000 V at xdut.xmp VBD, 3 tied, 2 not judged by exemption")
 
     # an exemption of the source alone leaves the drain judged
-    assert voltages.main(JUNCTIONS, raw, KIT / "models", exempt=[("sn:*", reason)]) == 1
+    assert command(JUNCTIONS, raw, "--exempt-junctions", "sn:*", reason) == 1
     assert "forward-biased: xdut.xmn (sg13_lv_nmos) VDB -0.0200 V, between dn and nb at 1.000 ns" in capsys.readouterr().out
 
 
@@ -403,7 +407,7 @@ def test_missing_waveform_fails(tmp_path):
 
 
 @pytest.mark.parametrize("garble, message", [
-    ("empty", "not a transient"), ("junk", "can't read the waveform"), ("truncated", "can't read the waveform"),
+    ("empty", "the waveform .* is empty"), ("junk", "can't read the waveform"), ("truncated", "can't read the waveform"),
     ("nan", "v\\(d1\\) is garbled"), ("letters", "can't read the waveform"), ("backwards", "time axis is garbled"),
     ("ac", "can't read the waveform")])
 def test_garbled_waveform_fails(tmp_path, garble, message):
@@ -465,14 +469,70 @@ def test_command_with_a_stale_exemption_fails(tmp_path, capsys):
     assert "ovaltank: the exemption xdut.bp*:0 matches no junction" in capsys.readouterr().err
 
 
-def test_command_on_a_bad_input_fails_and_leaves_no_report(tmp_path, capsys):
+@pytest.mark.parametrize("fault", ["missing deck", "empty deck", "missing raw", "empty raw", "truncated raw"])
+def test_command_that_fails_leaves_the_committed_report(tmp_path, capsys, fault):
+    deck, raw = TWO, two_devices(tmp_path, d1=[0.0, 1.0, 0.0, 0.0], d2=[0.0] * 4)
+    if fault == "missing deck":
+        deck = tmp_path / "none.cir"
+    elif fault == "empty deck":
+        deck = tmp_path / "empty.cir"
+        deck.write_text("")
+    elif fault == "missing raw":
+        raw = tmp_path / "none.raw"
+    elif fault == "empty raw":
+        raw.write_text("")
+    else:
+        raw.write_text(raw.read_text()[:raw.read_text().index(" 2\t")])
     report = tmp_path / "report.txt"
-    report.write_text("stale\n")
-    code = cli.main(["voltages", "--deck", str(TWO), "--raw", str(tmp_path / "none.raw"),
-                     "--models", str(KIT / "models"), "--report", str(report)])
+    report.write_text("committed\n")
+    code = cli.main(["voltages", "--deck", str(deck), "--raw", str(raw), "--models", str(KIT / "models"),
+                     "--report", str(report)])
     assert code == 1
-    assert "ovaltank: no waveform" in capsys.readouterr().err
-    assert not report.exists()
+    captured = capsys.readouterr()
+    assert captured.err.startswith("ovaltank: ") and captured.err.count("\n") == 1
+    assert captured.out == ""
+    assert report.read_text() == "committed\n"
+    assert not list(tmp_path.glob(".report.txt.*"))
+
+
+def test_empty_deck_fails_by_name(tmp_path):
+    deck = tmp_path / "empty.cir"
+    deck.write_text("")
+    raw = two_devices(tmp_path, d1=[0.0] * 4, d2=[0.0] * 4)
+    with pytest.raises(voltages.VoltageError, match=f"{deck} is empty"):
+        voltages.check(deck, raw, KIT / "models")
+
+
+@pytest.mark.parametrize("start", ["nan", "inf", "-inf", "-5", "-1e-6"])
+def test_window_from_a_negative_or_not_finite_time_is_refused(tmp_path, capsys, start):
+    raw = two_devices(tmp_path, d1=[0.0] * 4, d2=[0.0] * 4)
+    code = cli.main(["voltages", "--deck", str(TWO), "--raw", str(raw), "--models", str(KIT / "models"),
+                     f"--from-ns={start}"])
+    assert code == 1
+    captured = capsys.readouterr()
+    assert captured.err == (f"ovaltank: the judged window must start at a finite time of 0 ns or more, "
+                            f"not {float(start):g} ns\n")
+    assert captured.out == ""
+
+
+def test_window_from_zero_takes_the_whole_run(tmp_path):
+    raw = two_devices(tmp_path, d1=[0.0, 1.5, 0.0, 0.0], d2=[0.0] * 4)
+    result = voltages.check(TWO, raw, KIT / "models", start=0.0)
+    assert row(result, "xdut.xm1", "vdb").worst == 1.5
+    assert not result.early
+
+
+def test_bench_script_keeps_the_committed_report_when_a_run_fails(tmp_path):
+    (tmp_path / "benches" / "voltages").mkdir(parents=True)
+    shutil.copy(Path(__file__).parents[1] / "benches" / "voltages" / "run", tmp_path / "benches" / "voltages")
+    report = tmp_path / "doc" / "voltages" / "case-schematic.txt"
+    report.parent.mkdir(parents=True)
+    report.write_text("committed\n")
+    run = subprocess.run(["sh", "benches/voltages/run", "case", "none.spice", "schematic"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert run.stderr == "no netlist none.spice\n"
+    assert report.read_text() == "committed\n"
 
 
 # the check against a hand reading of an ngspice run
