@@ -21,12 +21,14 @@ from pathlib import Path
 import jinja2
 
 from ovaltank import ngspice
+from ovaltank.kit import measured_temperature
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "characterise" / "unit.cir.j2"
 FREQUENCIES_GHZ = (8.5, 10.0, 11.7)
 VIEWS = ("schematic", "extracted")
 COLUMNS = ("cell", "view", "corner", "state", "frequency_ghz", "c_diff_ff", "q", "i_vdd_ua", "bias")
 TIMEOUT = 600
+KIT = "ihp-sg13g2"
 
 
 class CharacteriseError(RuntimeError):
@@ -111,7 +113,7 @@ class Corner:
 
 
 def kit_models():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "ngspice"
 
 
 def sections(path):
@@ -121,16 +123,26 @@ def sections(path):
 
 
 def corners(limits, models=None, names=("tt", "slow_hot", "fast_cold")):
-    """The named corners of the locked limits file, each with the kit library sections it selects."""
+    """The named corners of the locked limits file, each with the kit library sections it selects.
+
+    The limits must name the kit whose models the bench runs, and each corner's temperature must lie in
+    ovaltank.kit.MEASURED_TEMPERATURES, the range that the kit's model files also state (cornerDIO.lib).
+    Both are checked here, so that a bad limits file fails before the first ngspice run.
+    """
     models = Path(models or kit_models()) / "models"
     try:
         text = Path(limits).read_text()
     except OSError:
         raise CharacteriseError(f"no limits file at {limits}") from None
     try:
-        found = {corner.get("name"): corner for corner in tomllib.loads(text).get("corner", [])}
+        document = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{limits}: {error}") from None
+    if "kit" not in document:
+        raise CharacteriseError(f"{limits}: no kit; the bench runs the models of {KIT}")
+    if document["kit"] != KIT:
+        raise CharacteriseError(f"{limits}: kit is {document['kit']!r}, but the bench runs the models of {KIT}")
+    found = {corner.get("name"): corner for corner in document.get("corner", [])}
     libraries = {"mos": models / "cornerMOSlv.lib", "cap": models / "cornerCAP.lib", "res": models / "cornerRES.lib",
                  "dio": models / "cornerDIO.lib"}
     available = {kind: sections(path) for kind, path in libraries.items()}
@@ -142,6 +154,10 @@ def corners(limits, models=None, names=("tt", "slow_hot", "fast_cold")):
         missing = [key for key in ("process", "cap", "res", "temp", "vdd") if key not in corner]
         if missing:
             raise CharacteriseError(f"{limits}: corner {name} has no {', '.join(missing)}")
+        try:
+            temperature = measured_temperature(corner["temp"], f"corner {name} temp")
+        except ValueError as error:
+            raise CharacteriseError(f"{limits}: {error}") from None
         # the kit's diode corners are tt, ss and ff only, and signoff takes tt for the skewed ones as here
         diode = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
         chosen = {"mos": f"mos_{corner['process']}", "cap": f"cap_{corner['cap']}", "res": f"res_{corner['res']}",
@@ -149,7 +165,7 @@ def corners(limits, models=None, names=("tt", "slow_hot", "fast_cold")):
         for kind, section in chosen.items():
             if section not in available[kind]:
                 raise CharacteriseError(f"corner {name}: no section {section} in {libraries[kind]}")
-        result.append(Corner(name, chosen["mos"], chosen["cap"], chosen["res"], chosen["dio"], float(corner["temp"]),
+        result.append(Corner(name, chosen["mos"], chosen["cap"], chosen["res"], chosen["dio"], temperature,
                              float(corner["vdd"])))
     return result
 

@@ -169,10 +169,32 @@ def test_corners_come_from_the_locked_limits_with_the_kit_sections():
     ("characterise_limits_unknown_process.toml", "corner fast_cold: no section mos_xx"),
     ("characterise_limits_no_vdd.toml", "corner slow_hot has no vdd"),
     ("characterise_none.toml", "no limits file"),
+    ("characterise_limits_nokit.toml", "kit is 'nokit', but the bench runs the models of ihp-sg13g2"),
+    ("characterise_limits_no_kit.toml", "no kit; the bench runs the models of ihp-sg13g2"),
+    ("characterise_limits_hot.toml", "corner slow_hot temp 126 C is outside -40 to 125 C"),
+    ("characterise_limits_cold.toml", "corner fast_cold temp -41 C is outside -40 to 125 C"),
+    ("characterise_limits_garbled_temp.toml", "corner slow_hot temp must be a number, got 'hot'"),
 ])
 def test_bad_corners_fail_by_name(case, message):
     with pytest.raises(unit_cells.CharacteriseError, match=message):
         unit_cells.corners(CASES / case)
+
+
+@pytest.mark.parametrize("case, key", [("characterise_limits_nokit.toml", "kit"),
+                                       ("characterise_limits_hot.toml", "temp")])
+def test_bad_limits_fail_before_any_ngspice_run(tmp_path, capsys, monkeypatch, case, key):
+    def simulate(*arguments, **options):
+        raise AssertionError("ngspice ran on limits that should have been refused")
+
+    monkeypatch.setattr(unit_cells, "simulate", simulate)
+    out = tmp_path / "unit_cells.csv"
+    status = cli.main(["characterise", "--limits", str(CASES / case), "--runs", str(tmp_path / "runs"),
+                       "--out", str(out), "--about", str(tmp_path / "unit_cells.txt"),
+                       "--gain", str(tmp_path / "varactor_gain.txt")])
+    assert status == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"ovaltank: {CASES / case}: ") and f" {key} " in error and error.count("\n") == 1
+    assert list(tmp_path.iterdir()) == []
 
 
 # runs that fail
