@@ -57,6 +57,25 @@ def _region(cell, name):
     return region
 
 
+def check_spiral(cell, gds):
+    """Fail unless the cell holds TopMetal2 and the ports LA and LB on TopMetal1, as the drawn spiral does."""
+    layout = cell.layout()
+    index = layout.find_layer(*LAYERS["TopMetal2"])
+    if index is None or kdb.Region(cell.begin_shapes_rec(index)).is_empty():
+        lack = "no TopMetal2"
+    else:
+        labels = set()
+        for index in layout.layer_indexes():
+            if layout.get_info(index).layer == LAYERS["TopMetal1"][0]:
+                shapes = (found.shape() for found in cell.begin_shapes_rec(index).each())
+                labels.update(shape.text_string for shape in shapes if shape.is_text())
+        missing = [name for name in ("LA", "LB") if name not in labels]
+        if not missing:
+            return
+        lack = f"no port {' or '.join(missing)} on TopMetal1"
+    raise ValueError(f"no TopMetal2 spiral in {gds}: its top cell {cell.name} has {lack}")
+
+
 def centrelines(spiral, port_offset):
     """Centreline polylines (um) of the two halves in the sense of the current, LA to LC and LC to LB.
 
@@ -194,6 +213,7 @@ def characterise(spiral, gds, frequency=MODEL_FREQUENCY):
     if len(layout.top_cells()) != 1:
         raise ValueError(f"{gds} must hold one top cell")
     cell = layout.top_cell()
+    check_spiral(cell, gds)
     ports = (Terminal("TopMetal1", label="LA"), Terminal("TopMetal1", label="LB"))
     extraction = extract_resistance(cell, ["TopMetal2", "TopVia2", "TopMetal1"], ports, frequency)
     resistances = [extraction.resistance_at(frequency, temperature) for temperature in MODEL_TEMPERATURES]

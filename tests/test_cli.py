@@ -145,6 +145,17 @@ def test_spiral_names_a_garbled_layout(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
+@pytest.mark.parametrize("cell, missing", [("vco10g_pair", "no TopMetal2"),
+                                           ("vco10g_coarse", "no port LA or LB on TopMetal1")])
+def test_spiral_names_a_layout_without_a_spiral(tmp_path, capsys, cell, missing):
+    assert cli.main(["layout", "--out", str(tmp_path / "gds"), cell]) == 0
+    capsys.readouterr()
+    gds = tmp_path / "gds" / f"{cell}.gds"
+    assert spiral(tmp_path, DESIGN, gds) == 1
+    assert capsys.readouterr().err == f"ovaltank: no TopMetal2 spiral in {gds}: its top cell {cell} has {missing}\n"
+    assert not (tmp_path / "out").exists()
+
+
 def test_spiral_writes_the_model_and_its_extraction(tmp_path, capsys):
     assert cli.main(["layout", "--out", str(tmp_path / "gds"), "vco10g_spiral"]) == 0
     assert spiral(tmp_path, DESIGN, tmp_path / "gds" / "vco10g_spiral.gds") == 0

@@ -213,6 +213,24 @@ def test_gds_without_topmetal1(tmp_path):
         inductor.substrate_capacitance(cell)
 
 
+@pytest.mark.parametrize("port", ["LA", "LB"])
+def test_spiral_without_one_port_fails(tmp_path, drawn, port):
+    spiral, path = drawn
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).layer == inductor.LAYERS["TopMetal1"][0]:
+            for shape in list(cell.shapes(index).each()):
+                if shape.is_text() and shape.text_string == port:
+                    cell.shapes(index).erase(shape)
+    changed = tmp_path / "vco10g_spiral.gds"
+    layout.write(str(changed))
+    with pytest.raises(ValueError, match=f"no TopMetal2 spiral in {changed}: its top cell vco10g_spiral has "
+                                         f"no port {port} on TopMetal1$"):
+        inductor.characterise(spiral, changed)
+
+
 def test_bad_frequency(drawn, model):
     spiral, path = drawn
     with pytest.raises(ValueError, match="frequency"):
