@@ -220,7 +220,7 @@ def lib_section(path, section):
     raise VoltageError(f"{path} has no section {section}")
 
 
-class Kit:
+class ModelCard:
     """Subcircuits and models that the deck's .lib sections reach, with their limits."""
 
     def __init__(self, folder):
@@ -442,9 +442,9 @@ class Deck:
                 self.top.append(card)
             index += 1
 
-    def devices(self, kit):
+    def devices(self, model_card):
         found = []
-        self.flatten(self.top, "", {}, kit, found, ())
+        self.flatten(self.top, "", {}, model_card, found, ())
         return found
 
     @staticmethod
@@ -452,7 +452,7 @@ class Deck:
         """The net of a node, without the NET__* suffix of an rc extraction's wire pieces."""
         return node.split("__", 1)[0] or node
 
-    def flatten(self, cards, prefix, ports, kit, found, stack):
+    def flatten(self, cards, prefix, ports, model_card, found, stack):
         for card in cards:
             letter = card[0].lower()
             if card.startswith("."):
@@ -473,9 +473,10 @@ class Deck:
                 inner, body = self.subcircuits[subcircuit]
                 if len(inner) != len(nodes):
                     raise VoltageError(f"{path} gives {len(nodes)} nodes to {subcircuit}, which has {len(inner)} ports")
-                self.flatten(body, path + ".", dict(zip(inner, zip(nodes, nets))), kit, found, (*stack, subcircuit))
-            elif subcircuit in kit.subcircuits:
-                if len(kit.subcircuits[subcircuit].ports) != len(nodes):
+                self.flatten(body, path + ".", dict(zip(inner, zip(nodes, nets))), model_card, found,
+                             (*stack, subcircuit))
+            elif subcircuit in model_card.subcircuits:
+                if len(model_card.subcircuits[subcircuit].ports) != len(nodes):
                     raise VoltageError(f"{path} gives {len(nodes)} nodes to the kit's {subcircuit}")
                 found.append(Device(path, subcircuit, nodes, nets))
             else:
@@ -553,14 +554,14 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
     if not math.isfinite(start) or start < 0:
         raise VoltageError(f"the judged window must start at a finite time of 0 ns or more, not {start * 1e9:g} ns")
     deck = Deck(deck_path)
-    kit = Kit(folder or models_folder())
-    if not kit.folder.is_dir():
-        raise VoltageError(f"no model card: {kit.folder} does not exist")
+    model_card = ModelCard(folder or models_folder())
+    if not model_card.folder.is_dir():
+        raise VoltageError(f"no model card: {model_card.folder} does not exist")
     if not deck.sections:
         raise VoltageError(f"{deck_path} loads no .lib section of the kit, so no model card gives limits")
     for base, name, section in deck.sections:
-        kit.load_section(kit.locate(name, base), section)
-    devices = deck.devices(kit)
+        model_card.load_section(model_card.locate(name, base), section)
+    devices = deck.devices(model_card)
     if not devices:
         raise VoltageError(f"{deck_path} holds no kit device")
     waveform = Waveform(raw_path)
@@ -570,7 +571,7 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
 
     rows, early, unlimited = [], [], []
     for device in devices:
-        limits = kit.limits(device.model)
+        limits = model_card.limits(device.model)
         if not limits:
             unlimited.append(device)
             continue
@@ -588,7 +589,7 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
     used = set()
     junctions, early_junctions = [], []
     for device in devices:
-        for junction in kit.junctions(device.model):
+        for junction in model_card.junctions(device.model):
             nodes = (device.nodes[junction.terminal], device.nodes[junction.body])
             net, body = device.nets[junction.terminal], device.nets[junction.body]
             if junction.sense < 0:
@@ -614,22 +615,22 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
     header = [
         f"deck         {shown(deck.path)}: {deck.title}",
         *[f"netlist      {shown(path)}" for path in deck.files[1:]],
-        *[f"models       {path.name} {section}" for path, section in kit.sections],
+        *[f"models       {path.name} {section}" for path, section in model_card.sections],
         f"temperature  {deck.temperature:g} C" if deck.temperature is not None else "temperature  not set in the deck",
         f"waveform     {shown(waveform.path)}, {len(waveform.time)} points from {waveform.time[0] * 1e9:g} to "
         f"{waveform.time[-1] * 1e9:g} ns, largest step {steps.max() * 1e12:.3g} ps",
         f"judged       from {waveform.time[judged][0] * 1e9:g} ns to the end, {judged.sum()} points",
     ]
     for name in sorted({device.model for device in devices}):
-        limits = kit.limits(name)
+        limits = model_card.limits(name)
         if limits:
             models = sorted({model for limit in limits.values() for model in limit.models})
             figures = ", ".join(f"{pair.upper()}_MAX {limit.volts:g} V" for pair, limit in limits.items())
             header.append(f"limits       {name}: {figures}, from the models {', '.join(models)}")
         else:
-            models = kit.subcircuits[name].models
+            models = model_card.subcircuits[name].models
             header.append(f"limits       {name}: none in the model card (its models: {', '.join(models) or 'none'})")
-    unjoined = [device for device in devices if not kit.junctions(device.model)]
+    unjoined = [device for device in devices if not model_card.junctions(device.model)]
     return Result(rows, unlimited, header, early, start, junctions, early_junctions, exempt, unjoined)
 
 

@@ -48,39 +48,39 @@ def row(result, device, pair):
 
 # limits from the model card
 
-def test_kit_limits_of_the_lv_devices():
-    kit = voltages.Kit(KIT / "models")
-    kit.load_section(KIT / "models" / "cornerMOSlv.lib", "mos_ff")
+def test_model_card_limits_of_the_lv_devices():
+    card = voltages.ModelCard(KIT / "models")
+    card.load_section(KIT / "models" / "cornerMOSlv.lib", "mos_ff")
     for name in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        limits = kit.limits(name)
+        limits = card.limits(name)
         assert {pair: limit.volts for pair, limit in limits.items()} == {pair: 1.6 for pair in NOKIT_LIMITS}
         assert (limits["vgd"].first, limits["vgd"].second) == (1, 0)
         assert (limits["vsb"].first, limits["vsb"].second) == (2, 3)
 
 
-def test_kit_junctions_of_the_lv_devices():
-    kit = voltages.Kit(KIT / "models")
-    kit.load_section(KIT / "models" / "cornerMOSlv.lib", "mos_ff")
+def test_model_card_junctions_of_the_lv_devices():
+    card = voltages.ModelCard(KIT / "models")
+    card.load_section(KIT / "models" / "cornerMOSlv.lib", "mos_ff")
     # ports d g s b
     for name, sense in (("sg13_lv_nmos", 1), ("sg13_lv_pmos", -1)):
-        junctions = {junction.end: junction for junction in kit.junctions(name)}
+        junctions = {junction.end: junction for junction in card.junctions(name)}
         assert sorted(junctions) == ["d", "s"]
         assert (junctions["d"].terminal, junctions["d"].body, junctions["d"].sense) == (0, 3, sense)
         assert (junctions["s"].terminal, junctions["s"].body, junctions["s"].sense) == (2, 3, sense)
         assert len(junctions["d"].models) == 2
 
 
-def test_kit_capacitor_has_no_limit():
-    kit = voltages.Kit(KIT / "models")
-    kit.load_section(KIT / "models" / "cornerCAP.lib", "cap_bcs")
-    assert kit.limits("cap_cmim") == {}
-    assert kit.subcircuits["cap_cmim"].models == ["cmim_core"]
+def test_model_card_capacitor_has_no_limit():
+    card = voltages.ModelCard(KIT / "models")
+    card.load_section(KIT / "models" / "cornerCAP.lib", "cap_bcs")
+    assert card.limits("cap_cmim") == {}
+    assert card.subcircuits["cap_cmim"].models == ["cmim_core"]
 
 
 def test_made_up_card_is_mapped_by_port_name_and_takes_the_smaller_limit():
-    kit = voltages.Kit(NOKIT)
-    kit.load_section(NOKIT / "cornerMOSlv.lib", "mos_tt")
-    limits = kit.limits("nokit_nmos")
+    card = voltages.ModelCard(NOKIT)
+    card.load_section(NOKIT / "cornerMOSlv.lib", "mos_tt")
+    limits = card.limits("nokit_nmos")
     assert {pair: limit.volts for pair, limit in limits.items()} == NOKIT_LIMITS
     # ports g d s b
     assert (limits["vgs"].first, limits["vgs"].second) == (0, 2)
