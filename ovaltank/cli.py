@@ -4,7 +4,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from ovaltank import schematic
+from ovaltank import characterise as unit_cells
+from ovaltank import em as field
+from ovaltank import inductor, schematic
+from ovaltank import voltages as check
+from ovaltank.layout import cells, sizes
 
 
 def place(files):
@@ -45,17 +49,12 @@ def schematics(arguments):
 
 
 def layout(arguments):
-    from ovaltank.layout.__main__ import draw
-
-    drawn = draw(arguments.design, arguments.cells)
+    drawn = cells.draw(arguments.design, arguments.cells)
     for path in place({Path(arguments.out) / f"{name}.gds": gds for name, gds in drawn.items()}):
         print(f"wrote {path}")
 
 
 def spiral(arguments):
-    from ovaltank import inductor
-    from ovaltank.layout import sizes
-
     drawn = sizes.spiral(sizes.read(arguments.design)["spiral"], arguments.design)
     if not Path(arguments.gds).is_file():
         raise ValueError(f"no layout at {arguments.gds}; run `ovaltank layout vco10g_spiral` first")
@@ -71,8 +70,6 @@ def spiral(arguments):
 
 
 def voltages(arguments):
-    from ovaltank import voltages as check
-
     result = check.check(arguments.deck, arguments.raw, arguments.models, arguments.from_ns * 1e-9,
                          arguments.exempt_junctions or ())
     print(check.table(result), end="")
@@ -82,8 +79,6 @@ def voltages(arguments):
 
 
 def characterise(arguments):
-    from ovaltank import characterise as unit_cells
-
     corners = unit_cells.corners(arguments.limits)
     netlists = {"schematic": arguments.schematic, "extracted": arguments.extracted}
     rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs)
@@ -96,8 +91,6 @@ def characterise(arguments):
 
 
 def em(arguments):
-    from ovaltank import em as field
-
     points = field.spiral_runs(arguments.gds, arguments.runs, arguments.sizes,
                                substrate_loss=not arguments.lossless_substrate)
     source = f"{arguments.gds} and the kit's typical ITF file, Palace runs in {arguments.runs}"

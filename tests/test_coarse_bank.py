@@ -94,7 +94,7 @@ def test_lsb_feed_against_a_hand_count(drawn, unit_sizes):
     """The P bar from the pin's end to the LSB's via landing, its two TopVia2 cuts and the short riser."""
     rows = coarse.feed_resistances(drawn.top_cell(), unit_sizes)
     solved = rows[-1][2]
-    unit = cells.coarse_unit(unit_sizes)
+    unit = coarse.coarse_unit(unit_sizes)
     width = unit.top_cell().bbox().width() / 1000
     feed = coarse.unit_pins(unit)["P"][1]
     centre = 14 * width + (feed.left + feed.right) / 2000

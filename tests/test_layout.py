@@ -7,7 +7,7 @@ import pytest
 
 from ovaltank.layout import cells, sizes
 from ovaltank.layout.__main__ import main
-from ovaltank.layout.primitives import Canvas, mim_cap, via_stack
+from ovaltank.layout.primitives import Canvas, mim_cap, new_cell, via_stack
 from ovaltank.layout.tech import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, rule, um
 
 DESIGN = "design/vco10g.toml"
@@ -236,7 +236,7 @@ def test_command_module_reports_as_ovaltank(tmp_path):
 
 
 def test_via_stack_reaches_every_level():
-    layout, cell = cells.new_cell("stack")
+    layout, cell = new_cell("stack")
     canvas = Canvas(layout, cell)
     via_stack(canvas, "Metal1", "TopMetal1", db.Box(0, 0, 2000, 2000))
     for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
@@ -245,7 +245,7 @@ def test_via_stack_reaches_every_level():
 
 
 def test_mim_top_plate_stays_on_the_mim(design):
-    layout, cell = cells.new_cell("cap")
+    layout, cell = new_cell("cap")
     cap = mim_cap(Canvas(layout, cell), design["coarse_unit"]["mim_width"], design["coarse_unit"]["mim_length"])
     assert cap.mim.contains(cap.top.p1) and cap.mim.contains(cap.top.p2)
     assert cap.bottom == cap.mim.enlarged(rule("MIM.c"), rule("MIM.c"))

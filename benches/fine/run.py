@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ovaltank import ngspice
+from ovaltank.layout import sizes
 from ovaltank.ngspice import NgspiceError as BenchError
 from ovaltank.ngspice import figures
 
@@ -93,8 +94,6 @@ def device(corner, unit, folder=None):
 
 
 def device_table(design):
-    from ovaltank.layout import sizes
-
     unit = sizes.read(design)["fine_unit"]
     print("one capacitor alone at 10 GHz, gate at VDD (benches/fine/device.cir); unit steps are half, two in series")
     print(f"{'corner':9} {'C 0 V':>7} {'C LOW':>7} {'C HIGH':>7} {'C VDD':>7} {'step LOW/HIGH':>13} "

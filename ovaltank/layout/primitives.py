@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .tech import CUT_ABOVE, GRID, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, area_rule, metal_area, metal_width, rule
+from .tech import CUT_ABOVE, DBU, GRID, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, area_rule, metal_area, metal_width, rule
 
 
 class Canvas:
@@ -26,6 +26,20 @@ class Canvas:
 
     def text(self, name, text, point, datatype=TEXT_DATATYPE):
         self.cell.shapes(self.index(name, datatype)).insert(db.Text(text, db.Trans(point)))
+
+
+def new_cell(name):
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout, layout.create_cell(name)
+
+
+def column(box, bottom, top, width=None):
+    """Box from `bottom` to `top` over the middle of `box`, `width` wide or as wide as `box`."""
+    if width is None:
+        return db.Box(box.left, bottom, box.right, top)
+    left = box.center().x - floor_grid(width // 2)
+    return db.Box(left, bottom, left + width, top)
 
 
 def floor_grid(value):
