@@ -176,7 +176,7 @@ The landed banks, varactor, tail, spiral and EM solve were reviewed on main at 7
    * - S1
      - The pair and the varactor failed lvs, because signoff's schematic reader refuses the isolbox line. Without it both pass lvs and rc pex, and the pair's Magic netlist holds 171.8 fF with a Q of 41 at 8.5 GHz at tt, against 143.0 fF and a Q of 625 from the project's own tracing.
      - high
-     - The pair's and varactor's schematics hold no isolbox, and signoff's Magic rc netlist is their extracted view. `ovaltank wells CELL` reads each isolated well from the GDS and writes netlist/wells/CELL.spice with one kit isolbox per well, which every bench of those cells includes. The project's own tracing is removed, and the unit-cell, varactor gain and tail current tables are regenerated from Magic netlists.
+     - The pair's and varactor's schematics hold no isolbox, and signoff's Magic rc netlist is their extracted view. `ovaltank wells CELL` reads each isolated well from the GDS and writes netlist/wells/CELL.spice with one kit isolbox per well, which every bench of those cells includes. The project's own tracing is removed, and the unit-cell, varactor gain and tail current tables are regenerated from Magic netlists. The kit's isolbox has a false operating point that ngspice accepts at its default tolerance, so every deck that holds a well without fixing its terminals runs at a relative tolerance of 1e-5 and the tail bench fails on more than 1 uA through the well (doc/wells.rst).
      - signoff's lvs and pex of both cells, and [[rebuilt]] for the regenerated tables. tests/test_wells.py holds the wells file to the GDS, and a well grown by 1 um on one side or a GDS with no nBuLay must fail. The row ovaltank:check:wells in signoff/pending names what signoff's lvs and Magic do not see.
      - fixed, with a tool row for the wells
    * - S2
@@ -201,7 +201,7 @@ The landed banks, varactor, tail, spiral and EM solve were reviewed on main at 7
      - Six mutants survived. They were a comment line inside a .subckt body, MIN_COVERAGE halved, AIR_HEIGHT halved, a figure between 0 and 1 in the table reader, Metal5's narrowest width doubled and a temperature coefficient set on Via3.
      - medium
      - Each surviving mutant in code that remains has a test that kills it. The .subckt comment filter lived in ovaltank/layout/extraction.py, which is removed with the project's own tracing, so no code is left to mutate.
-     - tests/test_resistance.py for MIN_COVERAGE, tests/test_em.py for AIR_HEIGHT, tests/test_characterise.py for the table reader's figure check and tests/test_kit.py for Metal5's width and Via3's coefficient.
+     - test_cells_of_a_sliver_carry_no_node (tests/test_resistance.py) for MIN_COVERAGE, and test_spiral_domain_reaches_200_um_beyond_the_cell_and_300_um_above_the_metal (tests/test_em.py) for AIR_HEIGHT. The mutant in the table reader was already killed by test_least_positive_q_reads, and the same mutant in the reader of ngspice's figures is killed by test_printed_figures_below_one_are_read (tests/test_characterise.py). test_widths_the_current_limits_cover and test_cuts_have_no_temperature_coefficient (tests/test_kit.py) hold Metal5's width and Via3's coefficient, and test_comment_lines_inside_a_subcircuit_are_left_out (tests/test_voltages.py) holds the comment filter of the voltage check.
      - fixed
    * - S6
      - A failed `ovaltank voltages` deleted the committed report, an empty deck gave a traceback, and --from-ns took nan and -5. `ovaltank characterise` exited 0 with the limits' kit set to nokit, and found a temperature outside the model's range only after 97 to 413 s of ngspice.
@@ -213,7 +213,7 @@ The landed banks, varactor, tail, spiral and EM solve were reviewed on main at 7
      - The README did not say how make exits on SIGNOFF OPEN or name gmsh and palace-solver, and `make test` needed pdftotext without installing it. Targets named in signoff/pending were not described.
      - low
      - `make test` reads the kit's documents with pypdf, so poppler-utils is not needed. The README says that make exits 0 on SIGNOFF OPEN, names gmsh and palace-solver, and describes `make characterise` (which rewrites varactor_gain.txt), coarse-unit-ac, tail-running and what `make voltages` fails on.
-     - The tests that read the kit's documents, now through pypdf, and the README against the Makefile's targets.
+     - tests/test_kit.py and the tail's resistor limit test, which read the kit's documents with pypdf. No test reads the README.
      - fixed
    * - S8
      - The pair's drains fall 29 to 84 mV below TAIL on the falling edge, and `make voltages` fails.
@@ -224,8 +224,8 @@ The landed banks, varactor, tail, spiral and EM solve were reviewed on main at 7
    * - S9
      - Two import cycles were hidden by imports inside functions, and voltages.py held a second class named Kit.
      - low
-     - The model-card class in voltages.py has a name of its own. The cycles between the command line and the layout's __main__ module and between the layout's cells and coarse modules are removed, so each function has one owner.
-     - The existing tests of the command line, the layout and the voltage check.
+     - The model-card class in voltages.py is named ModelCard. The cycles between the command line and the layout's __main__ module and between the layout's cells and coarse modules are removed, so each function has one owner.
+     - tests/test_imports.py holds every project import at the top of its module and finds no cycle, and the layout of all eight cells is unchanged by the move.
      - fixed
 
 Findings of the review of the sizing and wells sections

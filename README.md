@@ -29,7 +29,9 @@ signoff's lock check compares signoff/vco10g.limits.toml with its locked origina
 
 `make voltages` runs the project's voltage check, `ovaltank voltages`, on each unit cell and bank at the fast_cold case swing, schematic and extracted, and writes its reports to doc/voltages/. It fails today on the pair's drain junctions to TAIL, which are forward-biased on the falling edge by 29 to 84 mV, both with an ideal sink and with the tail array (the ovaltank:check:device_voltages:pair_junctions row of signoff/pending).
 
-`make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml, and netlist/inductor3.spice, the spiral's model, from the drawn spiral. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist.
+`make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml, netlist/inductor3.spice, the spiral's model, from the drawn spiral, and netlist/wells/, the isolated wells of the pair and the varactor, from their drawn layouts. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist, and doc/wells.rst the wells.
+
+signoff's LVS refuses the kit's isolbox in a schematic and Magic extracts none, so the schematics of vco10g_pair and vco10g_varactor hold no isolbox, and signoff's Magic rc netlist is their extracted view. `ovaltank wells` reads each isolated well from the GDS and writes one kit isolbox per well to netlist/wells/CELL.spice, which every bench of those cells includes beside the cell. The row ovaltank:check:wells of signoff/pending names that gap.
 
 ## What the project needs
 
@@ -46,10 +48,10 @@ signoff's lock check compares signoff/vco10g.limits.toml with its locked origina
 
 | folder | contents |
 |---|---|
-| ovaltank/ | the Python package: tank model, FoM, spiral and its model, EM solve, voltage check, characterisation, schematic writer, layout primitives, cells and own extraction |
+| ovaltank/ | the Python package: tank model, FoM, spiral and its model, EM solve, voltage check, characterisation, schematic writer, layout primitives, cells and the isolated wells |
 | design/ | vco10g.toml (the sizes of the cells) and the generated tables: unit_cells.csv, varactor_gain.txt, tail_currents.txt, spiral_em.csv |
 | benches/ | ngspice decks and bench scripts of the cells, the voltage benches and the study |
-| xschem/, netlist/ | generated schematics and their netlists |
+| xschem/, netlist/ | generated schematics and their netlists, the spiral's model and netlist/wells/ |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | doc/ | reference documents and the design review table |
 | tests/ | unit tests, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ |
