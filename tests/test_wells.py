@@ -35,6 +35,14 @@ def region(layout, name):
     return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
 
+def cut(layout, name, region):
+    """Take `region` out of the top cell's own shapes on layer `name`."""
+    shapes = layout.top_cell().shapes(layout.layer(*LAYERS[name]))
+    kept = db.Region(shapes) - region
+    shapes.clear()
+    shapes.insert(kept)
+
+
 def wells_text(cell, gds):
     return wells.text(cell, wells.ports_of(f"netlist/{cell}.spice", cell), wells.read(gds, cell), gds)
 
@@ -71,14 +79,10 @@ def test_well_grown_by_one_um_on_one_side_no_longer_matches(drawn, tmp_path):
     # from under it, as a redraw would; the ring stays whole in Metal1.
     layout, _ = drawn["vco10g_pair"]
     grown = layout.dup()
-    top = grown.top_cell()
     box = region(grown, "nBuLay").bbox()
     strip = db.Region(db.Box(box.right, box.bottom, box.right + um(1.0), box.top))
-    top.shapes(grown.layer(*LAYERS["nBuLay"])).insert(strip)
-    active = grown.layer(*LAYERS["Activ"])
-    kept = db.Region(top.shapes(active)) - strip
-    top.shapes(active).clear()
-    top.shapes(active).insert(kept)
+    grown.top_cell().shapes(grown.layer(*LAYERS["nBuLay"])).insert(strip)
+    cut(grown, "Activ", strip)
     gds = tmp_path / "vco10g_pair.gds"
     grown.write(str(gds))
     length, _ = wells.read(gds, "vco10g_pair")[0].size()
@@ -124,12 +128,7 @@ def test_gds_without_nbulay_fails_in_one_line(design, tmp_path, capsys):
 
 def test_well_without_its_tie_fails(design, tmp_path):
     layout = cells.build("vco10g_pair", design)
-    top = layout.top_cell()
-    inner = region(layout, "nBuLay") - region(layout, "NWell")
-    implant = layout.layer(*LAYERS["pSD"])
-    kept = db.Region(top.shapes(implant)) - inner
-    top.shapes(implant).clear()
-    top.shapes(implant).insert(kept)
+    cut(layout, "pSD", region(layout, "nBuLay") - region(layout, "NWell"))
     gds = tmp_path / "vco10g_pair.gds"
     layout.write(str(gds))
     with pytest.raises(wells.WellsError, match="no p-well tie in the nBuLay at"):
