@@ -20,7 +20,6 @@ set num_threads=1
 ac lin 4001 {{ start }} {{ stop }}
 let z = mag(v(outp) - v(outn))
 let peak = vecmax(z)
-meas ac f_peak when z = peak
 let k = 0
 let best = 0
 while k < length(z)

@@ -7,20 +7,21 @@ impedance, interpolated on a 4001-point sweep. The gain of the two resonances mu
 within 10 %, which catches a factor of 2 or a swapped sense.
 """
 
-import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import jinja2
 
-from ovaltank import characterise as unit_cells
-
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from ovaltank import characterise as unit_cells  # noqa: E402
+from ovaltank import ngspice  # noqa: E402
+
 TOLERANCE = 0.10
+TIMEOUT = 300
 
 
 def resonance(corner, tuning, rest_ff, folder):
@@ -36,13 +37,10 @@ def resonance(corner, tuning, rest_ff, folder):
         corner=corner.name, tuning=tuning, inductance=f"{unit_cells.HIGHEST_BAND_INDUCTANCE:g}",
         rest=f"{rest_ff:.4f}f", vtunep=f"{unit_cells.TUNING_COMMON_MODE + tuning / 2:.3f}",
         vtunen=f"{unit_cells.TUNING_COMMON_MODE - tuning / 2:.3f}", start="10g", stop="14g"))
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=300)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    found = re.findall(r"(?m)^f0_hz = (\S+)$", result.stdout)
-    if result.returncode != 0 or len(found) != 1:
-        raise RuntimeError(f"ngspice gave no resonance in {folder}; see {folder / 'ngspice.log'}")
+    printed = ngspice.run(folder, "bench.cir", TIMEOUT, f"{corner.name} at {tuning:+.1f} V")
+    found = re.findall(r"(?m)^f0_hz = (\S+)$", printed)
+    if len(found) != 1:
+        raise RuntimeError(f"ngspice gave no single resonance in {folder}; see {folder / 'ngspice.log'}")
     value = float(found[0])
     if not 10e9 < value < 14e9:
         raise RuntimeError(f"resonance {value:g} Hz in {folder} is outside the swept 10 to 14 GHz")
