@@ -57,7 +57,7 @@ The sizes are in the [varactor] section of design/vco10g.toml.
      - W 2 um, L 0.5 um
    * - CB1, CB2
      - cap_cmim
-     - 7 um by 7 um, the smallest the model card accepts
+     - 7 um by 7 um
    * - RB1, RB2
      - rhigh, straight, one contact at each end
      - w 0.5 um, l 20 um
@@ -71,6 +71,15 @@ capacitance near 8 fF/V at fast_cold, which keeps the predicted gain about
 coupling capacitors are large against bank B's gate, so that bank B keeps
 most of its range, yet they must not carry the whole tank swing onto the gate
 (see Voltages).
+
+The kit's cap_cmim takes sides from 1.14 um to 1 mm, the cmim_minLW and
+cmim_maxLW of the PCell parameters in
+libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json. The xschem check
+mim_drc in libs.tech/xschem/xschem-drc asks for a width of at least 1.14 um
+and an area from 1.3 to 5625 um2, as the DRC rules MIM.a, MIM.f and MIM.g do.
+The 7 um by 7 um of CB1 and CB2 is the default that capacitors_mod.lib gives
+cap_cmim, not a lower bound. The range of 7 um to 75 um for w and l stated in
+capacitors_mod.lib, and the rfcmim_minLW of 7 um, belong to cap_rfcmim.
 
 Ports
 -----
