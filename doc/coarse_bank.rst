@@ -169,8 +169,9 @@ With every bit set, the plates and the divider nodes of each unit sit at VSS
 through M1 and M2 and dip below it by the switch's channel drop, as in the
 unit's own on-state run. Their junctions to VSS are printed but not judged.
 The extracted bank names the nets of its repeated units by position only, so
-the exemption, xdut.*:0, takes every drain and source to VSS in the bank. In
-the bank these are the plates and the divider nodes alone.
+the exemptions take the plates as the MINUS of a cap_cmim and the divider
+nodes as a drain or source of an NMOS gated by VDD. Any other net's junction
+to VSS stays judged.
 
 .. list-table:: Device voltages at fast_cold, case swing, judged from 40 ns
    :header-rows: 1

@@ -95,9 +95,10 @@ doc/voltages/vco10g_coarse_unit_bvdd-*.txt.
 In the off state BP1 now peaks at 1.1457 V on the schematic netlist and
 1.0746 V extracted, against 1.71 V and 1.65 V with the plates held at VDD. In
 the on state the plates sit at VSS through M1 and M2 and dip below it by the
-switch's channel drop, so the bench exempts the junctions of the plates to
-VSS by name. The junctions of M3 and M4 on the plates face VDD and stay
-judged.
+switch's channel drop, so the bench exempts the junctions of the plates and
+the divider nodes to VSS, taken by terminal as the MINUS of a cap_cmim and a
+drain or source of an NMOS gated by VDD. The junctions of M3 and M4 on the
+plates face VDD and stay judged.
 
 Capacitance and Q
 -----------------

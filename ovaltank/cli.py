@@ -137,7 +137,8 @@ def main(argv=None):
     command.add_argument("--report", help="also write the table here")
     command.add_argument("--exempt-junctions", nargs=2, action="append", metavar=("NET:BODY", "REASON"),
                          help="print the junctions whose drain or source net and body net match this pattern "
-                              "with the reason, and don't judge them")
+                              "with the reason, and don't judge them; {MODEL.PORT OTHER=NET ...}:BODY takes the "
+                              "nets on a port of the kit model's devices instead of a name")
     command.set_defaults(run=voltages)
 
     command = commands.add_parser("characterise", help="run ngspice on each unit cell alone and write the unit-cell table")

@@ -24,7 +24,8 @@ V(B) - V(D) >= 0 and V(B) - V(S) >= 0, with no tolerance. The sense is read from
 A drain or source on the body's own net is tied and not judged. Magic names the pieces of an "rc"
 extraction NET__*, which differ only by wire drops, so a node is taken as part of the net named
 before its first "__". Junctions whose drain or source net and body net the caller exempts, with a
-reason, are printed but not judged.
+reason, are printed but not judged. An exemption names the drain or source net either by a shell-style
+pattern of its name or by the device terminals it sits on, for nets that an extraction names by position.
 """
 
 import fnmatch
@@ -114,6 +115,7 @@ class JunctionRow:
     time: float = None
     tied: bool = False
     reason: str = None
+    exemption: str = None
 
     @property
     def pair(self):
@@ -537,12 +539,41 @@ def shown(path):
         return path
 
 
+def terminal_nets(pattern, devices, kit):
+    """The nets that an exemption {MODEL.PORT OTHER=NET ...}:BODY picks, and its BODY.
+
+    These are the nets on the port PORT of every device of the model MODEL whose ports OTHER sit on
+    the nets NET. Each part is a shell-style pattern but OTHER, which must be a port of the model.
+    """
+    match = re.fullmatch(r"\{([^{}]*)\}:([^:{}]+)", pattern)
+    terms = match[1].split() if match else []
+    model, _, port = terms[0].partition(".") if terms else ("", "", "")
+    conditions = [term.partition("=")[::2] for term in terms[1:]]
+    if not model or not port or any(not other or not net for other, net in conditions):
+        raise VoltageError(f"can't read the exemption {pattern}; it takes NET:BODY or {{MODEL.PORT OTHER=NET ...}}:BODY")
+    nets = set()
+    for device in devices:
+        if not fnmatch.fnmatchcase(device.model, model):
+            continue
+        ports = kit.subcircuits[device.model].ports
+        for other, _ in conditions:
+            if other not in ports:
+                raise VoltageError(f"the exemption {pattern} names {other}, which is no port of {device.model}")
+        if not any(fnmatch.fnmatchcase(name, port) for name in ports):
+            raise VoltageError(f"the exemption {pattern} names {port}, which matches no port of {device.model}")
+        if all(fnmatch.fnmatchcase(device.nets[ports.index(other)], net) for other, net in conditions):
+            nets.update(device.nets[index] for index, name in enumerate(ports) if fnmatch.fnmatchcase(name, port))
+    return nets, match[2]
+
+
 def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
     """Worst voltage of every limited pair and least reverse bias of every junction, from time start on.
 
     exempt holds (pattern, reason) pairs. A junction whose drain or source net and body net, written
-    NET:BODY, match the pattern is printed with the reason and not judged. A pattern that matches no
-    junction is an error, so that a stale exemption can't stand unseen.
+    NET:BODY, match the pattern is printed with the reason and not judged. The pattern
+    {MODEL.PORT OTHER=NET ...}:BODY takes the nets of terminal_nets instead of a name. A junction
+    that several patterns match takes the first. A pattern that takes no junction is an error, so
+    that a stale exemption can't stand unseen.
     """
     deck = Deck(deck_path)
     kit = Kit(folder or models_folder())
@@ -577,6 +608,14 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
 
     # junctions
     exempt = [(pattern.lower(), reason) for pattern, reason in exempt]
+    selected = {pattern: terminal_nets(pattern, devices, kit) for pattern, _ in exempt if pattern.startswith("{")}
+
+    def matches(pattern, net, body):
+        if pattern not in selected:
+            return fnmatch.fnmatchcase(f"{net}:{body}", pattern)
+        nets, bodies = selected[pattern]
+        return net in nets and fnmatch.fnmatchcase(body, bodies)
+
     used = set()
     junctions, early_junctions = [], []
     for device in devices:
@@ -589,18 +628,19 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
             if net == body:
                 junctions.append(JunctionRow(**entry, tied=True))
                 continue
-            matched = [(pattern, reason) for pattern, reason in exempt if fnmatch.fnmatchcase(f"{net}:{body}", pattern)]
-            reason = matched[0][1] if matched else None
-            used.update(pattern for pattern, _ in matched)
+            pattern, reason = next(((pattern, reason) for pattern, reason in exempt if matches(pattern, net, body)),
+                                   (None, None))
+            used.add(pattern)
             reverse = waveform.voltage(nodes[0]) - waveform.voltage(nodes[1])
             for part, kept in ((judged, junctions), (~judged, early_junctions)):
                 if part.any():
                     index = int(np.flatnonzero(part)[np.argmin(reverse[part])])
                     kept.append(JunctionRow(**entry, least=float(reverse[index]), time=float(waveform.time[index]),
-                                            reason=reason))
+                                            reason=reason, exemption=pattern))
     unused = [pattern for pattern, _ in exempt if pattern not in used]
     if unused:
-        raise VoltageError(f"the exemption {', '.join(unused)} matches no junction's NET:BODY")
+        raise VoltageError(f"the exemption {', '.join(unused)} matches no junction's NET:BODY, or only those of an "
+                           f"earlier exemption")
 
     steps = np.diff(waveform.time)
     header = [
@@ -683,7 +723,7 @@ def junction_table(result):
     for device in result.unjoined:
         lines.append(f"no MOS junction: {device.name} ({device.model}), not judged")
     for pattern, reason in result.exempt:
-        rows = [row for row in result.junctions if row.reason == reason and not row.tied]
+        rows = [row for row in result.junctions if row.exemption == pattern]
         least = min(rows, key=lambda row: row.least)
         count = f"{len(rows)} junction{'s' if len(rows) > 1 else ''}"
         lines.append(f"not judged, {reason}: {count} matching {pattern}, least reverse bias "

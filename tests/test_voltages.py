@@ -308,6 +308,102 @@ def test_exemption_names_the_body_net(tmp_path):
     assert [(row.device, row.pair) for row in result.forward] == [("xdut.xmp", "vbd")]
 
 
+# the on-state exemption of the coarse unit and bank
+
+PLATES = CASES / "voltages_plates.cir"
+PLATE_NODES = ("b", "vdd", "xdut.bp", "xdut.dv", "xdut.x", "xdut.xside.n")
+RUN = Path(__file__).parent.parent / "benches" / "voltages" / "run"
+
+
+def bench_exemptions():
+    """The (pattern, reason) pairs that benches/voltages/run gives the on-state decks."""
+    found = re.findall(r"--exempt-junctions '([^']+)' \\\n\s*\"([^\"]+)\"", RUN.read_text())
+    assert len(found) == 2
+    return found
+
+
+def plates_case(tmp_path, levels):
+    """The on state: b and vdd at 1.2 V, every other node at 0 V but those given, each as its samples."""
+    waves = {node: [0.0] * 3 for node in PLATE_NODES}
+    waves.update(b=[1.2] * 3, vdd=[1.2] * 3)
+    waves.update(levels)
+    return write_raw(tmp_path / "plates.raw", [0.0, 1e-9, 2e-9], waves)
+
+
+ON_STATE = {"xdut.bp": [0.0, -0.03, 0.0], "xdut.dv": [0.0, -0.01, 0.0]}
+
+
+def test_bench_exemptions_take_the_plate_and_the_divider_node(tmp_path, capsys):
+    raw = plates_case(tmp_path, ON_STATE)
+    exempt = bench_exemptions()
+    result = voltages.check(PLATES, raw, KIT / "models", exempt=exempt)
+    taken = sorted((row.device, row.pair, row.exemption) for row in result.junctions if row.exemption)
+    plate, divider = (pattern for pattern, _ in exempt)
+    assert taken == [("xdut.xm1", "vdb", plate), ("xdut.xm5", "vdb", plate), ("xdut.xm5", "vsb", divider),
+                     ("xdut.xm8", "vdb", divider), ("xdut.xm9", "vsb", plate)]
+    assert result.passed
+    assert voltages.main(PLATES, raw, KIT / "models", exempt=exempt) == 0
+    printed = capsys.readouterr().out
+    assert f"3 junctions matching {plate}, least reverse bias -0.0300 V at xdut.xm1 VDB" in printed
+    assert f"2 junctions matching {divider}, least reverse bias -0.0100 V at xdut.xm5 VSB" in printed
+
+
+@pytest.mark.parametrize("node, device", [("xdut.x", "xdut.xm9"), ("xdut.xside.n", "xdut.xside.xm1")])
+def test_bench_exemptions_judge_a_net_that_is_no_plate_or_divider_node(tmp_path, node, device):
+    # the broad pattern of every net to VSS lets the switch's drain and the other cell's net through
+    raw = plates_case(tmp_path, {**ON_STATE, node: [0.0, -0.001, 0.0]})
+    broad = voltages.check(PLATES, raw, KIT / "models", exempt=[("xdut.*:0", "on state")])
+    assert broad.passed
+    narrow = voltages.check(PLATES, raw, KIT / "models", exempt=bench_exemptions())
+    assert [(row.device, row.pair, row.least) for row in narrow.forward] == [(device, "vdb", -0.001)]
+
+
+def test_exemption_by_terminal_needs_the_condition(tmp_path):
+    # the switches xm1 and xm9 are gated by b, so a drain of theirs alone is no divider node
+    kit = voltages.Kit(KIT / "models")
+    for name, section in (("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ")):
+        kit.load_section(kit.locate(name, kit.folder), section)
+    devices = voltages.Deck(PLATES).devices(kit)
+    assert voltages.terminal_nets("{sg13_lv_nmos.[ds] g=vdd}:0", devices, kit) == ({"xdut.bp", "xdut.dv", "0"}, "0")
+    assert voltages.terminal_nets("{sg13_lv_nmos.d g=b}:0", devices, kit)[0] == {"xdut.bp", "xdut.x", "xdut.xside.n"}
+
+    raw = plates_case(tmp_path, ON_STATE)
+    result = voltages.check(PLATES, raw, KIT / "models", exempt=[("{sg13_lv_nmos.s g=vdd}:0", "case")])
+    assert [(row.device, row.pair) for row in result.forward] == [("xdut.xm1", "vdb"), ("xdut.xm5", "vdb"),
+                                                                 ("xdut.xm9", "vsb")]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_first_exemption_takes_a_junction_both_match(tmp_path, reverse):
+    # every plate is also a divider's top node, so the divider's pattern ahead of the plate's leaves it nothing
+    raw = plates_case(tmp_path, ON_STATE)
+    exempt = bench_exemptions()
+    if reverse:
+        exempt = exempt[::-1]
+        with pytest.raises(voltages.VoltageError, match=r"the exemption \{cap_cmim.minus\}:0 matches no junction"):
+            voltages.check(PLATES, raw, KIT / "models", exempt=exempt)
+    else:
+        assert voltages.check(PLATES, raw, KIT / "models", exempt=exempt).passed
+
+
+@pytest.mark.parametrize("pattern", ["{cap_cmim}:0", "{cap_cmim.minus", "{cap_cmim.minus}", "{.minus}:0",
+                                     "{sg13_lv_nmos.d g}:0", "{sg13_lv_nmos.d =vdd}:0", "{}:0"])
+def test_garbled_exemption_by_terminal_fails(tmp_path, pattern):
+    raw = plates_case(tmp_path, ON_STATE)
+    with pytest.raises(voltages.VoltageError, match="can't read the exemption"):
+        voltages.check(PLATES, raw, KIT / "models", exempt=[(pattern, "case")])
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("{cap_cmim.minus g=vdd}:0", "names g, which is no port of cap_cmim"),
+    ("{cap_cmim.bottom}:0", "names bottom, which matches no port of cap_cmim"),
+    ("{cap_rfcmim.minus}:0", "matches no junction")])
+def test_exemption_by_a_terminal_the_deck_lacks_fails(tmp_path, pattern, message):
+    raw = plates_case(tmp_path, ON_STATE)
+    with pytest.raises(voltages.VoltageError, match=message):
+        voltages.check(PLATES, raw, KIT / "models", exempt=[(pattern, "case")])
+
+
 @pytest.mark.parametrize("sense", ["", "type = 0", "type = +1 type = -1"])
 def test_model_without_a_single_type_fails(tmp_path, sense):
     shutil.copytree(NOKIT, tmp_path / "models")

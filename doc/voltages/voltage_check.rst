@@ -84,11 +84,18 @@ VSS__label4xt11 with its body on VSS__label4xt10 is tied.
 A bench may exempt junctions whose forward bias belongs to a known state.
 The option ``--exempt-junctions NET:BODY REASON`` matches a shell-style
 pattern against the flattened drain or source net and the body net, such as
-``xdut.bp[12]:0``. The matched rows still show their value, marked not
-judged, and a line under the table gives the reason, the number of
-junctions and the least of them. An exemption that matches no junction
-stops the check, so that a stale one can't stand unseen. Tied junctions are
-never matched.
+``xdut.bp[12]:0``. Where an extraction names the nets by position, the
+pattern ``{MODEL.PORT OTHER=NET ...}:BODY`` takes instead every net on the
+port PORT of a device of the kit model MODEL whose ports OTHER sit on the
+nets NET. ``{cap_cmim.minus}:0`` takes the MIM capacitors' bottom plates
+towards the VSS body, and ``{sg13_lv_nmos.[ds] g=vdd}:0`` the drains and
+sources of the NMOS devices gated by vdd. MODEL, PORT, NET and BODY are
+shell-style patterns, and OTHER must be a port of the model. The matched
+rows still show their value, marked not judged, and a line under the table
+gives the reason, the number of junctions and the least of them. A junction
+that several exemptions match goes to the first. An exemption that takes no
+junction stops the check, so that a stale one can't stand unseen. Tied
+junctions are never matched.
 
 Devices with no MOS model, such as cap_cmim and the pair's isolbox, are
 listed under the junction table as not judged.
@@ -181,11 +188,14 @@ In the on state M1 and M2 hold the plates at VSS, and the switch M0 carries
 the swing's current between them, so each plate dips below VSS by the
 channel drop for part of the cycle, and so do the inner nodes of the divider
 legs below the plates. The benches of the coarse unit with B at VDD and of
-the coarse bank with every bit set exempt the junctions of every net to the
-VSS body (``xdut.*:0``) with that reason, because the extracted netlists
-name the divider's inner nodes by position only and in these cells every
-NMOS drain or source off VSS is a plate or such a node. The junctions of M3
-and M4 on the plates face VDD and stay judged.
+the coarse bank with every bit set exempt the junctions of these nets to the
+VSS body with that reason. The extracted bank names them by position only,
+so the exemptions take them by terminal, the plates as the MINUS of a
+cap_cmim (``{cap_cmim.minus}:0``) and the divider nodes as a drain or source
+of an NMOS gated by vdd (``{sg13_lv_nmos.[ds] g=vdd}:0``). The decks drive
+B from a source of its own, so no switch is gated by the net vdd. A junction
+of any other net to VSS, such as a switch's drain off the plates, stays
+judged, and so do the junctions of M3 and M4 on the plates, which face VDD.
 
 Reports
 -------
