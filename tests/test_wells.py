@@ -248,3 +248,9 @@ def test_drawn_inner_well_sets_the_junction(tmp_path):
     assert farads["drawn"] == pytest.approx(farads["plain"], rel=1e-3)
     assert 100 < farads["drawn"] < 200
     assert farads["doubled"] > 1.3 * farads["drawn"]
+
+
+def test_varactor_resonance_bench_places_the_wells():
+    lines = Path("benches/varactor/resonance.cir.j2").read_text().splitlines()
+    assert ".include wells.spice" in lines
+    assert "xwells outp outn vtunep vtunen vdd 0 vco10g_varactor_wells" in lines

@@ -2,6 +2,7 @@ vco10g_varactor across a fixed bench tank, {{ corner }}, VTUNEP - VTUNEN = {{ "%
 
 .include corner.inc
 .include dut.spice
+.include wells.spice
 
 * bench tank: the plan's 0.6 nH differential with its centre tap on VDD, and the rest of the
 * highest band's capacitance as one ideal capacitor; both belong to this bench only
@@ -14,6 +15,7 @@ vtp vtunep 0 dc {{ vtunep }}
 vtn vtunen 0 dc {{ vtunen }}
 iin outn outp dc 0 ac 1
 xdut outp outn vtunep vtunen vdd 0 vco10g_varactor
+xwells outp outn vtunep vtunen vdd 0 vco10g_varactor_wells
 
 .control
 set num_threads=1

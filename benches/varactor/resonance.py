@@ -30,6 +30,7 @@ def resonance(corner, tuning, rest_ff, folder):
     folder.mkdir(parents=True)
     shutil.copy(unit_cells.kit_models() / ".spiceinit", folder / ".spiceinit")
     shutil.copy(ROOT / "netlist" / "vco10g_varactor.spice", folder / "dut.spice")
+    shutil.copy(ROOT / "netlist" / "wells" / "vco10g_varactor.spice", folder / "wells.spice")
     (folder / "corner.inc").write_text(corner.text())
     template = jinja2.Template((ROOT / "benches" / "varactor" / "resonance.cir.j2").read_text(),
                                undefined=jinja2.StrictUndefined)
