@@ -12,8 +12,9 @@ Bank A is a pair of inversion-mode sg13_lv_nmos, MA1 with its gate on OUTP
 and MA2 with its gate on OUTN, whose sources, drains and body are all on
 VTUNEP. The two devices sit in an isolated p-well tied to VTUNEP, inside an
 NWell ring on nBuLay that is tapped to VDD and marked as the kit's isolbox.
-The schematic holds that isolbox (DW, from VTUNEP to VDD and VSS), sized from
-the drawn nBuLay, so that simulation sees the well junction. Bank A's
+The well's junctions are in netlist/wells/vco10g_varactor.spice, written from
+the drawn nBuLay by ``ovaltank wells`` and placed beside the cell by every
+bench (doc/wells.rst), not in the schematic. Bank A's
 capacitance falls as VTUNEP rises, because the channel under each gate
 empties as VDD minus VTUNEP falls towards the threshold.
 
@@ -25,17 +26,10 @@ therefore lowers both banks, and a common-mode step of the two inputs moves
 them in opposite senses.
 
 Bank B is drawn as its own cell, vco10g_varactor_b, which vco10g_varactor
-places beside bank A. signoff checks vco10g_varactor_b on its own, so its
-MIM capacitors and rhigh resistors get a full LVS match and Magic's rc
-extraction. vco10g_varactor itself holds the isolbox, which signoff's LVS
-cannot take, so its extracted netlist is the project's own
-(build/varactor/vco10g_varactor.spice, ``make varactor``). That netlist
-traces bank A, its isolbox and the cell's own wiring from the GDS with
-ovaltank.layout.extraction and flattens Magic's netlist of bank B into it at
-bank B's pins. Teaching the project's extraction the rhigh and cap_cmim
-devices instead would have needed resistor and capacitor recognition, Metal5
-and TopMetal1 capacitance figures that ovaltank.kit does not hold, and it
-would still leave bank B with no LVS match.
+places beside bank A. signoff checks both cells. vco10g_varactor passes lvs
+with 8 devices and 6 ports, and its extracted view is signoff's Magic rc
+netlist, which holds the wire resistance of bank A, of bank B and of the
+cell's own wiring.
 
 Sizes
 -----
@@ -61,7 +55,7 @@ The sizes are in the [varactor] section of design/vco10g.toml.
    * - RB1, RB2
      - rhigh, straight, one contact at each end
      - w 0.5 um, l 20 um
-   * - DW
+   * - XW1 (netlist/wells)
      - isolbox of bank A's well
      - l 6.52 um, w 4.55 um
 
@@ -129,7 +123,7 @@ C-V curve
 ``make characterise`` runs the cell alone in ngspice with OUTP and OUTN at
 VDD, VTUNEP and VTUNEN at 0.7 V plus and minus half the tuning voltage, in
 0.1 V steps, at tt, slow_hot and fast_cold, on the schematic netlist and on
-the cell's own extracted one. The rows are in design/unit_cells.csv with
+signoff's Magic rc netlist, each with the well's isolbox. The rows are in design/unit_cells.csv with
 the state vd-0.6 to vd+0.6, so the table's reader and its other cells are
 unchanged. The figures below are the 10 GHz rows of that run.
 
@@ -163,26 +157,28 @@ unchanged. The figures below are the 10 GHz rows of that run.
      - 47.9
    * - extracted
      - tt
-     - 14.01
-     - 11.53
+     - 13.72
+     - 11.25
      - 2.47
-     - 62.1
+     - 56.3
    * - extracted
      - slow_hot
-     - 13.76
-     - 11.40
+     - 13.47
+     - 11.11
      - 2.36
-     - 62.5
+     - 57.1
    * - extracted
      - fast_cold
-     - 14.22
-     - 12.12
+     - 13.93
+     - 11.83
      - 2.10
-     - 58.8
+     - 53.0
 
 The capacitance falls at every step of every corner and view
-(tests/test_varactor.py). The extraction adds about 5.7 fF, most of it the
-bottom plates of CB1 and CB2 and bank A's gate tracks over its ring.
+(tests/test_varactor.py). The extraction adds about 5.4 fF, most of it the
+bottom plates of CB1 and CB2 and bank A's gate tracks over its ring. With
+Magic's wire resistance the extracted Q at 0 V is 53 to 57, against 59 to 63
+from the project's former tracing of the cell, which held no resistance.
 
 Gain
 ----
@@ -214,15 +210,15 @@ besides the varactor, which is the plan's 310 fF at tt with the varactor at
      - +0.5 to +0.6
    * - extracted
      - tt
-     - 93.9
+     - 93.8
      - +0.4 to +0.5
    * - extracted
      - slow_hot
-     - 70.4
+     - 70.7
      - +0.3 to +0.4
    * - extracted
      - fast_cold
-     - 126.5
+     - 126.7
      - +0.5 to +0.6
 
 ``make varactor-resonance`` (benches/varactor/resonance.py) checks this
@@ -257,7 +253,7 @@ reports are doc/voltages/vco10g_varactor_*.txt.
      - PASS
    * - low
      - extracted
-     - 1.5540 V, bank A VGS
+     - 1.5539 V, bank A VGB
      - PASS
    * - high
      - schematic
@@ -265,7 +261,7 @@ reports are doc/voltages/vco10g_varactor_*.txt.
      - PASS
    * - high
      - extracted
-     - 0.9708 V, bank B VGB
+     - 0.9704 V, bank B VGB
      - PASS
 
 Every drain and source sits on its own body's net, so no junction is judged.
@@ -281,7 +277,7 @@ Limitations
 * The varactor's range is 2.3 to 2.7 fF on the schematic. The plan's
   fine-plus-varactor span of 26 fF therefore rests almost wholly on the fine
   bank.
-* The own extracted netlist holds no wire resistance for bank A and its
-  tracks, and counts sidewall coupling as the pair's does.
+* signoff's LVS and Magic do not see bank A's isolated well, which the
+  benches take from netlist/wells/ (row ovaltank:check:wells).
 * The margins at the low end are 29 mV on bank B's gate and 46 mV on bank
   A's, for ideal sources at one swing.

@@ -114,7 +114,11 @@ Benches
 
 ``make voltages`` draws the layouts, runs ``signoff extract`` for both cells
 and runs each bench in benches/voltages on the schematic netlist
-(netlist/CELL.spice) and on the extracted one (build/extracted/CELL.spice).
+(netlist/CELL.spice) and on the extracted one (build/extracted/CELL.spice),
+which for the pair and the varactor is signoff's Magic rc netlist. The
+benches of those two cells also place the wells of netlist/wells/ beside
+them (doc/wells.rst), and run at a relative tolerance of 1e-5, which rejects
+the false operating point of the kit's isolbox.
 Each run has its own folder under build/voltages with the kit's .spiceinit
 and one thread. The tables go to doc/voltages/DECK-VIEW.txt. The target
 fails when any table fails, after writing all of them.
@@ -235,8 +239,8 @@ take about 30 minutes each. Device names are those of each netlist.
      - FAIL
    * - pair
      - extracted
-     - +0.1998 V, M1 VDS
-     - -0.0412 V, M1 VDB
+     - +0.1999 V, a finger's VSB
+     - -0.0457 V, a finger's VSB
      - FAIL
    * - coarse unit, B at 0
      - schematic
@@ -305,28 +309,28 @@ take about 30 minutes each. Device names are those of each netlist.
      - PASS
    * - varactor, low end
      - extracted
-     - +0.0460 V, bank A VGS
+     - +0.0461 V, bank A VGB
      - none judged, all tied
      - PASS
    * - varactor, high end
      - schematic
-     - +0.6073 V
+     - +0.6075 V
      - none judged, all tied
      - PASS
    * - varactor, high end
      - extracted
-     - +0.6292 V
+     - +0.6296 V
      - none judged, all tied
      - PASS
    * - tail 1111 with the pair
      - schematic
      - +0.1992 V, pair VDS
-     - -0.0292 V, pair MB VDB
+     - -0.0291 V, pair MB VDB
      - FAIL
    * - tail 1111 with the pair
      - extracted
-     - +0.2019 V
-     - -0.0339 V, pair VDB
+     - +0.2029 V
+     - -0.0381 V, pair VSB
      - FAIL
    * - tail 0001 with the pair
      - schematic
@@ -335,8 +339,8 @@ take about 30 minutes each. Device names are those of each netlist.
      - FAIL
    * - tail 0001 with the pair
      - extracted
-     - +0.2120 V
-     - -0.0838 V, pair VDB
+     - +0.2098 V
+     - -0.0926 V, pair VSB
      - FAIL
 
 No device is past its limit. The least margins are those of the varactor at

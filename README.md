@@ -27,7 +27,7 @@ signoff's lock check compares signoff/vco10g.limits.toml with its locked origina
 
 `make em` solves the drawn spiral in 3D with gmsh and Palace and writes design/spiral_em.csv, the second simulation of the spiral's L and Q (doc/spiral.rst). It takes about 25 minutes and up to 10 GB on 2 cores, so CI does not run it, and [[rebuilt]] does not cover the table, whose run times and memory vary from run to run. `make test` installs gmsh and palace-solver with the test extra and solves a small strip case.
 
-`make voltages` runs the project's voltage check, `ovaltank voltages`, on each unit cell and bank at the fast_cold case swing, schematic and extracted, and writes its reports to doc/voltages/. It fails today on the pair's drain junctions to TAIL, which are forward-biased on the falling edge by 29 to 84 mV, both with an ideal sink and with the tail array (the ovaltank:check:device_voltages:pair_junctions row of signoff/pending).
+`make voltages` runs the project's voltage check, `ovaltank voltages`, on each unit cell and bank at the fast_cold case swing, schematic and extracted, and writes its reports to doc/voltages/. It fails today on the pair's drain junctions to TAIL, which are forward-biased on the falling edge by 29 to 93 mV, both with an ideal sink and with the tail array (the ovaltank:check:device_voltages:pair_junctions row of signoff/pending).
 
 `make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml, netlist/inductor3.spice, the spiral's model, from the drawn spiral, and netlist/wells/, the isolated wells of the pair and the varactor, from their drawn layouts. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist, and doc/wells.rst the wells.
 
@@ -60,7 +60,7 @@ signoff's LVS refuses the kit's isolbox in a schematic and Magic extracts none, 
 
 CI runs .ci/run on a clean clone. It installs its system packages, runs `make test` with an empty home folder, builds everything from source and runs `signoff run signoff/vco10g.toml` whole.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 2 min 45 s of wall time with the eight cells, the unit-cell and tail tables and the shorted-MSB fault, and ended SIGNOFF OPEN. The unit tests took 69 s of it, including the EM strip case. That leaves most of the 60 minute CI budget to the core and its benches. `make voltages` (about an hour, most of it the coarse bank's extracted runs) and `make em` (about 25 minutes) are not part of CI.
+`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 2 min 45 s of wall time with the eight cells, the unit-cell and tail tables and the shorted-MSB fault, and ended SIGNOFF OPEN. The unit tests took 69 s of it, including the EM strip case. That leaves most of the 60 minute CI budget to the core and its benches. `make voltages` and `make em` (about 25 minutes) are not part of CI. `make voltages` takes well over an hour on one thread a run: the pair, varactor and tail decks with the wells took 34 minutes together, and the coarse bank's all-set extracted deck alone 24 minutes.
 
 ### Listed misses
 
