@@ -73,7 +73,7 @@ doc/voltages/vco10g_coarse_unit_bvdd-*.txt.
 
    * - bit
      - netlist
-     - worst |V|
+     - worst \|V\|
      - least reverse bias, drain or source to body
    * - off
      - schematic
