@@ -546,7 +546,7 @@ def shown(path):
         return path
 
 
-def terminal_nets(pattern, devices, kit):
+def terminal_nets(pattern, devices, model_card):
     """The nets that an exemption {MODEL.PORT OTHER=NET ...}:BODY picks, and its BODY.
 
     These are the nets on the port PORT of every device of the model MODEL whose ports OTHER sit on
@@ -562,7 +562,7 @@ def terminal_nets(pattern, devices, kit):
     for device in devices:
         if not fnmatch.fnmatchcase(device.model, model):
             continue
-        ports = kit.subcircuits[device.model].ports
+        ports = model_card.subcircuits[device.model].ports
         for other, _ in conditions:
             if other not in ports:
                 raise VoltageError(f"the exemption {pattern} names {other}, which is no port of {device.model}")
@@ -617,7 +617,7 @@ def check(deck_path, raw_path, folder=None, start=0.0, exempt=()):
 
     # junctions
     exempt = [(pattern.lower(), reason) for pattern, reason in exempt]
-    selected = {pattern: terminal_nets(pattern, devices, kit) for pattern, _ in exempt if pattern.startswith("{")}
+    selected = {pattern: terminal_nets(pattern, devices, model_card) for pattern, _ in exempt if pattern.startswith("{")}
 
     def matches(pattern, net, body):
         if pattern not in selected:

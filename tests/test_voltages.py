@@ -346,7 +346,8 @@ def test_bench_exemptions_take_the_plate_and_the_divider_node(tmp_path, capsys):
     assert taken == [("xdut.xm1", "vdb", plate), ("xdut.xm5", "vdb", plate), ("xdut.xm5", "vsb", divider),
                      ("xdut.xm8", "vdb", divider), ("xdut.xm9", "vsb", plate)]
     assert result.passed
-    assert voltages.main(PLATES, raw, KIT / "models", exempt=exempt) == 0
+    options = [word for pattern, reason in exempt for word in ("--exempt-junctions", pattern, reason)]
+    assert command(PLATES, raw, *options) == 0
     printed = capsys.readouterr().out
     assert f"3 junctions matching {plate}, least reverse bias -0.0300 V at xdut.xm1 VDB" in printed
     assert f"2 junctions matching {divider}, least reverse bias -0.0100 V at xdut.xm5 VSB" in printed
@@ -364,7 +365,7 @@ def test_bench_exemptions_judge_a_net_that_is_no_plate_or_divider_node(tmp_path,
 
 def test_exemption_by_terminal_needs_the_condition(tmp_path):
     # the switches xm1 and xm9 are gated by b, so a drain of theirs alone is no divider node
-    kit = voltages.Kit(KIT / "models")
+    kit = voltages.ModelCard(KIT / "models")
     for name, section in (("cornerMOSlv.lib", "mos_tt"), ("cornerCAP.lib", "cap_typ")):
         kit.load_section(kit.locate(name, kit.folder), section)
     devices = voltages.Deck(PLATES).devices(kit)
