@@ -27,6 +27,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ovaltank.inductor import read_spiral
 from ovaltank.inputs import positive
 from ovaltank.resistance import METAL_THICKNESS, SHEET_RESISTANCE, VIA_RESISTANCE
 
@@ -277,20 +278,6 @@ def _polygons(region, dbu):
             rings.append([(p.x * dbu, p.y * dbu) for p in polygon.each_point_hole(hole)])
         shapes.append(tuple(tuple(ring) for ring in rings))
     return tuple(shapes)
-
-
-def read_spiral(gds):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise ValueError(f"no layout at {gds}; run `make layout` first")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ValueError(f"cannot read {gds}: {error}") from None
-    if len(layout.top_cells()) != 1:
-        raise ValueError(f"{gds} must hold one top cell")
-    return layout
 
 
 def spiral_structure(layout, itf=None, substrate_loss=True):

@@ -21,7 +21,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 import numpy as np
 
-from ovaltank.inputs import positive
+from ovaltank.inputs import gds_layout, positive
 from ovaltank.kit import (
     CAPACITANCE_SOURCE,
     LAYERS,
@@ -202,16 +202,19 @@ class SpiralModel:
         return 2.0 * math.pi * frequency * self.inductance / self.resistance
 
 
+def read_spiral(gds):
+    """The layout of the drawn spiral's GDS, which must hold one top cell."""
+    layout = gds_layout(gds)
+    if len(layout.top_cells()) != 1:
+        raise ValueError(f"{gds} must hold one top cell")
+    return layout
+
+
 def characterise(spiral, gds, frequency=MODEL_FREQUENCY):
     """The spiral's model figures from its closed-form inductance and its drawn GDS."""
     frequency = positive("frequency", frequency)
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ValueError(f"cannot read {gds}: {error}") from None
-    if len(layout.top_cells()) != 1:
-        raise ValueError(f"{gds} must hold one top cell")
+    # the cell lives only as long as its layout, so the layout is held here
+    layout = read_spiral(gds)
     cell = layout.top_cell()
     check_spiral(cell, gds)
     ports = (Terminal("TopMetal1", label="LA"), Terminal("TopMetal1", label="LB"))

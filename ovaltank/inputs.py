@@ -1,5 +1,8 @@
 import math
 from numbers import Real
+from pathlib import Path
+
+import klayout.db as kdb
 
 
 def number(name: str, value) -> float:
@@ -25,3 +28,16 @@ def not_negative(name: str, value) -> float:
     if value < 0.0:
         raise ValueError(f"{name} must not be negative, got {value!r}")
     return value
+
+
+def gds_layout(path):
+    """The layout of a GDS file; a missing or unreadable file fails in one line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no layout at {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    return layout

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ovaltank.inputs import gds_layout
 from ovaltank.kit import LAYERS, METALS, TEXT_DATATYPE, VIA_METALS
 from ovaltank.ngspice import NgspiceError, subcircuit_ports
 
@@ -124,13 +125,10 @@ class Tracer:
 def read(gds, cell_name):
     """[Well] of each nBuLay drawn in `cell_name` of the GDS file, its subcells included."""
     path = Path(gds)
-    if not path.is_file():
-        raise WellsError(f"no layout at {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WellsError(f"{path} is no GDS: {error}") from None
+        layout = gds_layout(path)
+    except ValueError as error:
+        raise WellsError(str(error)) from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise WellsError(f"{path} has no cell {cell_name}")

@@ -193,7 +193,7 @@ def test_model_sizes_follow_the_spiral(drawn, model):
 
 def test_missing_gds(tmp_path, drawn):
     spiral, _ = drawn
-    with pytest.raises(ValueError, match="cannot read"):
+    with pytest.raises(ValueError, match="no layout at"):
         inductor.characterise(spiral, tmp_path / "absent.gds")
 
 

@@ -143,7 +143,7 @@ def test_well_on_a_net_that_is_no_port_fails(drawn):
 
 @pytest.mark.parametrize("name, content, message", [
     ("absent.gds", None, "no layout at"),
-    ("garbled.gds", "not a layout\n", "is no GDS"),
+    ("garbled.gds", "not a layout\n", "cannot read"),
 ])
 def test_missing_or_garbled_layout_fails(tmp_path, name, content, message):
     path = tmp_path / name
