@@ -1,0 +1,7 @@
+[pair]
+finger_width = 3.125
+fingers = 32
+length = 0.13
+
+[tail]
+trim_current_ma = 3.7

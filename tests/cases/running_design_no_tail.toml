@@ -1,0 +1,3 @@
+[pair]
+finger_width = 3.125
+fingers = 32
