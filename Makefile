@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b vco10g_tail vco10g_coarse
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac
+.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running
 
 all: signoff
 
@@ -133,6 +133,11 @@ tail-running:
 	    ! grep -i error $$folder/ngspice.log || exit 1; \
 	    grep "^code" $$folder/ngspice.log; \
 	done
+
+# the pair's running state in the bench tank of the lowest band: the tail code trimmed to I_trim of
+# design/drawn.toml, then that code and one below it, extracted and schematic, at the locked corners
+pair-running: tail-netlists
+	$(PY) -m ovaltank.running --runs build/running
 
 clean:
 	rm -rf build

@@ -9,12 +9,12 @@ pair's isolated well. Last, the pair's running capacitance is the bench tank's s
 frequency: 1/(w^2 L) less the tank's own capacitance, which an .ac of the tank alone in the same deck gives.
 
 The running capacitance is an apparent one. A nonlinear oscillator runs slightly below the resonance of its
-linear tank (Groszkowski), because the harmonic currents of the pair store reactive energy in the tank, and
-the whole shift is booked here to the pair's capacitance. With the bench tank's Q of 7 the harmonics of the
-tank voltage are small, and the shift is of the order of the (n^2 - 1) (V_n/V_1)^2 / 2 summed over the
-harmonics, a few parts in 10^4 of the frequency, so about a femtofarad of the figure. The same holds for the
-trapezoidal integration, whose phase error lowers the frequency by about (w h)^2 / 12 at a step h, so the
-running transients take at most 1 ps (0.02 %, about 0.3 fF).
+linear tank (Groszkowski), because the harmonics of the pair's current store reactive energy in the tank,
+and the whole shift is booked here to the pair's capacitance. For a tank of parallel L and C the shift is
+about -(1/2) times the sum over the harmonics of (n - 1/n) (V_n/V_1)^2. With the bench tank's Q of 7 the
+third harmonic of the tank voltage is under 1 % of the fundamental, so the shift is about 1e-4 and adds at
+most 0.2 fF (extracted and schematic, every corner). The trapezoidal integration lowers the frequency
+too, by about (w h)^2 / 12 at a step h, so the running transients take at most 1 ps (0.03 %, about 0.3 fF).
 """
 
 import argparse
