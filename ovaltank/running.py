@@ -615,7 +615,7 @@ def wiring(table, corner, frequency_ghz=8.5):
     return extracted - schematic, extracted
 
 
-def report(results, corners, target, width, table):
+def report(results, target, width, table):
     lines = [f"I_trim {target / 1e3:g} mA; C per um of one device's {width:g} um width; increment over tail_off "
              "at 8.5 GHz; hand estimate (Cgs + Cdb)/2 + 2 Cgd, with the wiring for extracted",
              f"{'view':10} {'corner':9} {'state':13} {'code':4} {'I_run mA':>8} {'I_stat mA':>9} {'f GHz':>7} "
@@ -657,7 +657,7 @@ def main(argv=None):
         results, timings = run_sets(chosen, {view: NETLISTS[view] for view in args.views}, args.runs, args.jobs,
                                     target, wells_file=WELLS)
         wall = time.monotonic() - began
-        print(report(results, chosen, target, width, args.table))
+        print(report(results, target, width, args.table))
         print()
         for run, seconds in timings:
             print(f"{seconds:6.1f} s  {run}")
