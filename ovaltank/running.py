@@ -35,6 +35,7 @@ import numpy as np
 
 from ovaltank import ngspice
 from ovaltank.characterise import CharacteriseError, corners, fixed, kit_models, lookup, read_table
+from ovaltank.tail import TRIM_SUPPLY, TRIM_TEMPERATURE, trim_corner
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "running" / "running.cir.j2"
@@ -52,8 +53,6 @@ STATES = ("running", "running_below")
 TIMEOUT = 600
 
 # the trim conditions of the plan (Operating point)
-TRIM_TEMPERATURE = 27.0
-TRIM_VDD = 1.2
 CODES = range(1, 16)
 
 AMPLITUDE_FLOOR_V = 0.2
@@ -487,16 +486,12 @@ def tail_off_q(bench, corner, frequencies, folder):
     return q
 
 
-def trim_corner(corner):
-    return dataclasses.replace(corner, temp=TRIM_TEMPERATURE, vdd=TRIM_VDD)
-
-
 def one_set(bench, corner, runs, target, timings):
     """The trimmed code, its probes and the figures at the trimmed code and one below, for one view and corner."""
     folder = Path(runs) / f"{bench.view}-{corner.name}"
     trim = trim_corner(corner)
     what = (f"the trim search of {bench.view} {corner.name} ({corner.mos} {corner.cap} {corner.res} {corner.dio}, "
-            f"{TRIM_TEMPERATURE:g} C, {TRIM_VDD:g} V)")
+            f"{TRIM_TEMPERATURE:g} C, {TRIM_SUPPLY:g} V)")
     code, probes = search(lambda code: probe(bench, trim, code, folder / f"trim-{code:04b}", timings), target, what)
     if code - 1 < CODES[0]:
         raise RunningError(f"{what}: the trimmed code is {code:04b}, which has no running code below it")
@@ -583,7 +578,7 @@ def about(trim_current, netlists, wells_file=WELLS, tank=TANK):
         f"and {tank.capacitance * 1e15:g} fF differential with a parallel R for a Q of {tank.q:g} at "
         f"{tank.band_hz / 1e9:g} GHz, which puts the pair near {tank.band_hz / 1e9:g} GHz, the lowest band.",
         f"  The tail code is trimmed per view and process: the lowest code whose running supply current reaches "
-        f"I_trim = {trim_current / 1e3:g} mA at {TRIM_TEMPERATURE:g} C and {TRIM_VDD:g} V (binary search of short "
+        f"I_trim = {trim_current / 1e3:g} mA at {TRIM_TEMPERATURE:g} C and {TRIM_SUPPLY:g} V (binary search of short "
         "transients); running is that code and running_below one code below, each at the corner's own temperature "
         "and supply.",
         f"  frequency_ghz is the oscillation frequency from the rising zero crossings of v(OUTP) - v(OUTN) over at "

@@ -171,8 +171,8 @@ def test_an_odd_switch_fails(design):
 
 def test_table_rises_with_every_code_and_stops_at_0000():
     table = run.read_table(TABLE)
-    assert set(table) == {(view, corner) for view in ("schematic", "extracted")
-                          for corner in ("tt", "slow_hot", "fast_cold")}
+    assert set(table) == {(view, corner + trim) for view in ("schematic", "extracted")
+                          for corner in ("tt", "slow_hot", "fast_cold") for trim in ("", "_trim")}
     for key, codes in table.items():
         assert run.monotonic(codes) == [], key
 
