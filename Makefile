@@ -2,6 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b vco10g_tail vco10g_coarse
+# the second drawn size of each scalable cell, the other point of the unit-cell table
+CELLS += vco10g_pair_second vco10g_coarse_unit_second vco10g_coarse_second vco10g_fine_second vco10g_varactor_second
+CELLS += vco10g_varactor_b_second
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac
@@ -96,8 +99,9 @@ coarse-ac: layout
 	$(PY) benches/coarse/run.py
 
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
-# cell alone in ngspice, schematic and extracted, at the locked corners
-UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor vco10g_fine
+# cell and coarse bank alone in ngspice, at both drawn sizes, schematic and extracted, at the locked corners
+UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor vco10g_fine vco10g_coarse
+UNIT_CELLS += vco10g_coarse_unit_second vco10g_pair_second vco10g_varactor_second vco10g_fine_second vco10g_coarse_second
 
 unit-cell-netlists: layout
 	for cell in $(UNIT_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done

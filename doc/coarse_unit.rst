@@ -12,7 +12,7 @@ off and the plates follow the tank swing through the MIM.
    :widths: 12 30 58
 
    * - device
-     - size (design/vco10g.toml)
+     - size (design/drawn.toml)
      - function
    * - C1, C2
      - 5.8 um x 5.8 um

@@ -36,7 +36,7 @@ near depletion.
 Devices
 -------
 
-.. list-table:: Devices (sizes from design/vco10g.toml, [fine_unit])
+.. list-table:: Devices (sizes from design/drawn.toml, [fine_unit])
    :header-rows: 1
    :widths: 16 36 48
 

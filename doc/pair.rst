@@ -10,7 +10,7 @@ array sets the current.
 Design
 ------
 
-.. list-table:: Devices (design/vco10g.toml, [pair])
+.. list-table:: Devices (design/drawn.toml, [pair])
    :header-rows: 1
    :widths: 12 48 40
 

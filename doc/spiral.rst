@@ -5,7 +5,7 @@ vco10g_spiral is the tank inductor of vco10g, a symmetric, centre-tapped
 octagonal spiral of two turns on TopMetal2. The kit's KLayout LVS deck
 recognises it as one inductor3 device with the sizes w, s, d and nr_r. It is
 drawn by ``ovaltank.layout.spiral`` from the [spiral] section of
-design/vco10g.toml, and ``ovaltank spiral`` writes its SPICE model and its own
+design/drawn.toml, and ``ovaltank spiral`` writes its SPICE model and its own
 extracted netlist from the drawn layout.
 
 Drawing

@@ -39,7 +39,7 @@ any one code. The nominal code keeps the fast_cold limit and runs 3.3 mA at tt
    :widths: 14 36 50
 
    * - device
-     - size (design/vco10g.toml, [tail])
+     - size (design/drawn.toml, [tail])
      - function
    * - Rk_j
      - rppd, w = 2.0 um, l = 15.5 um, straight, b = 0

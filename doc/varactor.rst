@@ -34,7 +34,7 @@ cell's own wiring.
 Sizes
 -----
 
-The sizes are in the [varactor] section of design/vco10g.toml.
+The sizes are in the [varactor] section of design/drawn.toml.
 
 .. list-table::
    :header-rows: 1

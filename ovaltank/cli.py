@@ -120,20 +120,20 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("schematics", help="write xschem schematics and their netlists")
-    command.add_argument("--design", default="design/vco10g.toml")
+    command.add_argument("--design", default="design/drawn.toml")
     command.add_argument("--schematics", default="xschem")
     command.add_argument("--netlists", default="netlist")
     command.add_argument("cells", nargs="*")
     command.set_defaults(run=schematics)
 
     command = commands.add_parser("layout", help="draw cells into GDS")
-    command.add_argument("--design", default="design/vco10g.toml")
+    command.add_argument("--design", default="design/drawn.toml")
     command.add_argument("--out", default="build/gds")
     command.add_argument("cells", nargs="+")
     command.set_defaults(run=layout)
 
     command = commands.add_parser("spiral", help="write the spiral's inductor3 model and its own extracted netlist")
-    command.add_argument("--design", default="design/vco10g.toml")
+    command.add_argument("--design", default="design/drawn.toml")
     command.add_argument("--gds", default="build/gds/vco10g_spiral.gds")
     command.add_argument("--model", default="build/netlist/inductor3.spice")
     command.add_argument("--extracted", default="build/spiral/vco10g_spiral.spice")

@@ -7,9 +7,11 @@ import pytest
 
 from ovaltank import cli
 
-DESIGN = Path("design/vco10g.toml")
-CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral", "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b", "vco10g_tail", "vco10g_coarse")
-SYMBOLS = ("vco10g_coarse_unit",)
+DESIGN = Path("design/drawn.toml")
+CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral", "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b", "vco10g_tail", "vco10g_coarse",
+         "vco10g_pair_second", "vco10g_coarse_unit_second", "vco10g_coarse_second", "vco10g_fine_second",
+         "vco10g_varactor_second", "vco10g_varactor_b_second")
+SYMBOLS = ("vco10g_coarse_unit", "vco10g_coarse_unit_second")
 
 
 def contents(folder):
@@ -25,7 +27,7 @@ def views(tmp_path):
 
 
 def design(tmp_path, text):
-    path = tmp_path / "vco10g.toml"
+    path = tmp_path / "drawn.toml"
     path.write_text(text)
     return path
 
@@ -57,7 +59,8 @@ def test_missing_size_leaves_every_view(views, capsys):
 def test_unknown_cell_leaves_every_view(views, capsys):
     assert schematics(views, design(views, wider_pair()), "vco10g_pair", "bogus") == 1
     assert capsys.readouterr().err == ("ovaltank: no schematic template for bogus; the cells are "
-                                       "vco10g_pair, vco10g_coarse_unit, vco10g_spiral, vco10g_fine, vco10g_varactor, vco10g_varactor_b, vco10g_tail, vco10g_coarse\n")
+                                       "vco10g_pair, vco10g_coarse_unit, vco10g_spiral, vco10g_fine, vco10g_varactor, vco10g_varactor_b, vco10g_tail, vco10g_coarse, "
+                                       "vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second, vco10g_varactor_second, vco10g_varactor_b_second\n")
     assert_untouched(views)
 
 
@@ -94,7 +97,8 @@ def test_schematics_write_both_views_of_a_change(views, capsys):
     assert "ng=24" in (views / "netlist" / "vco10g_pair.spice").read_text()
     changed = {name for name, text in {**contents(views / "xschem"), **contents(views / "netlist")}.items()
                if text != (Path("xschem" if name.endswith((".sch", ".sym")) else "netlist") / name).read_bytes()}
-    assert changed == {"vco10g_pair.sch", "vco10g_pair.spice"}
+    # the second pair replaces only the finger width, so it follows the first pair's finger count
+    assert changed == {"vco10g_pair.sch", "vco10g_pair.spice", "vco10g_pair_second.sch", "vco10g_pair_second.spice"}
 
 
 def test_place_writes_nothing_when_one_file_fails(tmp_path):

@@ -11,7 +11,7 @@ from ovaltank.layout import cells, coarse, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-DESIGN = ROOT / "design" / "vco10g.toml"
+DESIGN = ROOT / "design" / "drawn.toml"
 
 
 def bench():

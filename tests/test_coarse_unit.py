@@ -35,7 +35,7 @@ def cmim_constants():
 
 
 def test_on_capacitance_matches_the_drawn_mim_by_hand(tmp_path):
-    design = sizes.load(ROOT / "design" / "vco10g.toml")
+    design = sizes.load(ROOT / "design" / "drawn.toml")
     layout = cells.build("vco10g_coarse_unit", design)
     from tests.test_layout import region
 

@@ -15,7 +15,7 @@ from ovaltank.spiral import Spiral
 from test_inductor import ac_impedance
 
 CASES = Path(__file__).parent / "cases"
-DESIGN = "design/vco10g.toml"
+DESIGN = "design/drawn.toml"
 C0 = 299792458.0
 ETA0 = 376.730313
 

@@ -9,7 +9,7 @@ import pytest
 from ovaltank.layout import cells, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "design" / "vco10g.toml"
+DESIGN = ROOT / "design" / "drawn.toml"
 CASES = Path(__file__).parent / "cases"
 
 # Each bit's step over the step of the bit below, as measured: the schematic gives 2.000 at every

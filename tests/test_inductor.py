@@ -9,7 +9,7 @@ from ovaltank import inductor
 from ovaltank.layout import cells, sizes
 from ovaltank.spiral import Spiral
 
-DESIGN = "design/vco10g.toml"
+DESIGN = "design/drawn.toml"
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,7 @@ from ovaltank.layout.__main__ import main
 from ovaltank.layout.primitives import Canvas, mim_cap, new_cell, via_stack
 from ovaltank.layout.tech import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, rule, um
 
-DESIGN = "design/vco10g.toml"
+DESIGN = "design/drawn.toml"
 CASES = Path(__file__).parent / "cases"
 PORTS = {
     "vco10g_pair": {"OUTP": "Metal4", "OUTN": "Metal4", "TAIL": "Metal4", "VDD": "Metal1", "VSS": "Metal1"},
@@ -26,6 +26,8 @@ PORTS = {
     "vco10g_coarse": {"P": "TopMetal2", "N": "TopMetal2", "COARSE3": "Metal2", "COARSE2": "Metal2",
                       "COARSE1": "Metal2", "COARSE0": "Metal2", "VDD": "Metal1", "VSS": "Metal1"},
 }
+PORTS.update({f"{name}_second": PORTS[name] for name in ("vco10g_pair", "vco10g_coarse_unit", "vco10g_coarse",
+                                                         "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b")})
 STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1")
 
@@ -97,20 +99,25 @@ def test_pair_is_common_centroid(drawn, design):
     assert centroid["OUTN"] == pytest.approx(centroid["OUTP"], abs=1)
 
 
-@pytest.mark.parametrize("path", [DESIGN, CASES / "layout_small.toml"])
-def test_pair_gate_area_follows_the_design(path):
-    pair = sizes.load(path)["pair"]
-    gates = gates_by_net(cells.build("vco10g_pair", sizes.load(path)))
+@pytest.mark.parametrize("path, name, section", [(DESIGN, "vco10g_pair", "pair"),
+                                                 (CASES / "layout_small.toml", "vco10g_pair", "pair"),
+                                                 (DESIGN, "vco10g_pair_second", "second.pair")])
+def test_pair_gate_area_follows_the_design(path, name, section):
+    pair = sizes.load(path)[section]
+    gates = gates_by_net(cells.build(name, sizes.load(path)))
+    assert set(gates) == {"OUTN", "OUTP"}
     for boxes in gates.values():
         assert len(boxes) == pair["fingers"]
         assert {(box.width(), box.height()) for box in boxes} == {(pair["length"], pair["finger_width"])}
         assert sum(box.area() for box in boxes) == pair["fingers"] * pair["finger_width"] * pair["length"]
 
 
-@pytest.mark.parametrize("path", [DESIGN, CASES / "layout_small.toml"])
-def test_coarse_unit_devices_follow_the_design(path):
-    unit = sizes.load(path)["coarse_unit"]
-    layout = cells.build("vco10g_coarse_unit", sizes.load(path))
+@pytest.mark.parametrize("path, name, section", [(DESIGN, "vco10g_coarse_unit", "coarse_unit"),
+                                                 (CASES / "layout_small.toml", "vco10g_coarse_unit", "coarse_unit"),
+                                                 (DESIGN, "vco10g_coarse_unit_second", "second.coarse_unit")])
+def test_coarse_unit_devices_follow_the_design(path, name, section):
+    unit = sizes.load(path)[section]
+    layout = cells.build(name, sizes.load(path))
     gates = gates_by_net(layout)
     assert set(gates) == {"B", "VDD"}
     drawn = sorted((box.width(), box.height()) for box in gates["B"])
@@ -124,8 +131,9 @@ def test_coarse_unit_devices_follow_the_design(path):
     assert [(box.width(), box.height()) for box in mims] == [(unit["mim_width"], unit["mim_length"])] * 2
 
 
-def test_coarse_unit_feeds_reach_the_top(drawn):
-    layout = drawn["vco10g_coarse_unit"]
+@pytest.mark.parametrize("name", ["vco10g_coarse_unit", "vco10g_coarse_unit_second"])
+def test_coarse_unit_feeds_reach_the_top(drawn, name):
+    layout = drawn[name]
     top = layout.top_cell().bbox().top
     feeds = [polygon.bbox() for polygon in region(layout, "TopMetal1", PIN_DATATYPE).each()]
     assert len(feeds) == 2
@@ -207,7 +215,9 @@ def test_command_draws_every_cell_before_writing_any(tmp_path, capsys):
 def test_command_names_an_unknown_cell(tmp_path, capsys):
     assert main(["--design", DESIGN, "--out", str(tmp_path), "vco10g_pair", "bogus"]) == 1
     assert capsys.readouterr().err == ("ovaltank: no layout for bogus; the cells are "
-                                       "vco10g_pair, vco10g_coarse_unit, vco10g_coarse, vco10g_spiral, vco10g_fine, vco10g_varactor, vco10g_varactor_b, vco10g_tail\n")
+                                       "vco10g_pair, vco10g_coarse_unit, vco10g_coarse, vco10g_spiral, vco10g_fine, vco10g_varactor, vco10g_varactor_b, vco10g_tail, "
+                                       "vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second, "
+                                       "vco10g_varactor_second, vco10g_varactor_b_second\n")
     assert list(tmp_path.iterdir()) == []
 
 
@@ -283,3 +293,73 @@ def test_coarse_unit_keeps_its_supplies_apart_at_any_width(design, mim):
     nets = label_nets(cells.build("vco10g_coarse_unit", sized))
     assert set(nets) == {"P", "N", "B", "VDD", "VSS"}
     assert len(set(nets.values())) == 5
+
+
+# the second drawn sizes
+
+def test_second_sizes_replace_only_their_own_keys(design):
+    checked = sizes.read(DESIGN)
+    assert checked["second.pair"] == {**checked["pair"], "finger_width": 1.56}
+    assert checked["second.coarse_unit"] == {**checked["coarse_unit"], "mim_width": 7.0, "mim_length": 7.0,
+                                             "switch_fingers": 12}
+    assert checked["second.fine_unit"] == {**checked["fine_unit"], "cap_width": 1.0}
+    assert checked["second.varactor"] == {**checked["varactor"], "a_fingers": 4, "b_fingers": 4, "mim_width": 9.9,
+                                          "mim_length": 9.9}
+
+
+def test_second_size_follows_the_first(tmp_path):
+    text = Path(DESIGN).read_text().replace("length = 0.13", "length = 0.15", 1)
+    path = tmp_path / "drawn.toml"
+    path.write_text(text)
+    assert sizes.read(path)["second.pair"]["length"] == 0.15
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("finger_width = 1.56", "fingers = 18", r"\[second.pair\] fingers must be a multiple of 4 .* not 18"),
+    ("finger_width = 1.56", "width = 1.0", r"\[second.pair\] width is no size of \[pair\]"),
+    ("[second.pair]", "[second.spiral]\nturns = 3\n\n[second.pair]", r"\[second.spiral\] is no cell with a second size"),
+    ("cap_width = 1.0", 'cap_width = "wide"', r"\[second.fine_unit\] cap_width is not a length in um: 'wide'"),
+    ("trim_current_ma = 3.7", "trim_current_ma = 0", r"\[tail\] trim_current_ma must be a positive current in mA, not 0"),
+    ("trim_current_ma = 3.7", "trim_current_ma = -3.7", r"\[tail\] trim_current_ma must be a positive current"),
+    ("trim_current_ma = 3.7", 'trim_current_ma = "3.7"', r"\[tail\] trim_current_ma is not a current in mA: '3.7'"),
+])
+def test_bad_second_size_or_trim_current_is_named(tmp_path, old, new, message):
+    text = Path(DESIGN).read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "drawn.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(sizes.SizeError, match=message):
+        sizes.read(path)
+
+
+def test_trim_current_is_read():
+    assert sizes.read(DESIGN)["tail"]["trim_current_ma"] == 3.7
+
+
+def test_design_without_second_sizes_draws_no_second_cell():
+    design = sizes.load(CASES / "layout_small.toml")
+    assert not any(name.startswith("second.") for name in design)
+    with pytest.raises(ValueError, match=r"no \[second.pair\] section for vco10g_pair_second"):
+        cells.build("vco10g_pair_second", design)
+
+
+def test_second_varactor_places_its_own_bank_b(drawn):
+    layout = drawn["vco10g_varactor_second"]
+    assert layout.cell("vco10g_varactor_b_second") is not None
+    assert layout.cell("vco10g_varactor_b") is None
+
+
+def test_second_coarse_bank_has_the_units_of_the_first(drawn, design):
+    from ovaltank.layout import coarse
+
+    for name, section in (("vco10g_coarse", "coarse_unit"), ("vco10g_coarse_second", "second.coarse_unit")):
+        unit = design[section]
+        mims = region(drawn[name], "MIM")
+        assert mims.count() == 2 * 15
+        assert {(polygon.bbox().width(), polygon.bbox().height()) for polygon in mims.each()} == {
+            (unit["mim_width"], unit["mim_length"])}
+        # the units abut, so the row is as long as the outermost unit edges
+        unit = cells.build(name.replace("coarse", "coarse_unit"), design)
+        unit_width = unit.top_cell().bbox().width()
+        assert coarse.row_length(design[section]) == pytest.approx(15 * unit_width * drawn[name].dbu)
+        assert region(drawn[name], "Activ").bbox().width() <= 15 * unit_width

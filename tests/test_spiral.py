@@ -261,7 +261,7 @@ def test_review_case_is_refused():
     [((2, 8.0, 3.0, 110.0), 0.2088), ((2, 6.0, 2.5, 90.0), 0.1921)],
 )
 def test_design_and_layout_case_spirals_are_inside(sizes, fill):
-    # design/vco10g.toml and tests/cases/layout_small.toml
+    # design/drawn.toml and tests/cases/layout_small.toml
     assert Spiral(*sizes).fill_ratio == pytest.approx(fill, abs=1e-4)
 
 

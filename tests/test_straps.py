@@ -7,15 +7,17 @@ from ovaltank.layout.straps import Row, StrapError, check, cut_limit, line_limit
 TAIL_MA = 4.5
 
 
-@pytest.fixture(scope="module")
-def pair(tmp_path_factory):
-    """The drawn pair, read back from its GDS."""
-    design = sizes.load("design/vco10g.toml")
-    gds = tmp_path_factory.mktemp("pair") / "vco10g_pair.gds"
-    cells.build("vco10g_pair", design).write(str(gds))
+@pytest.fixture(scope="module", params=[("vco10g_pair", "pair"), ("vco10g_pair_second", "second.pair")],
+                ids=["first", "second"])
+def pair(tmp_path_factory, request):
+    """The drawn pair at each drawn size, read back from its GDS."""
+    name, section = request.param
+    design = sizes.load("design/drawn.toml")
+    gds = tmp_path_factory.mktemp("pair") / f"{name}.gds"
+    cells.build(name, design).write(str(gds))
     layout = db.Layout()
     layout.read(str(gds))
-    yield layout.top_cell(), design["pair"]["fingers"]
+    yield layout.top_cell(), design[section]["fingers"]
     del layout
 
 

@@ -17,7 +17,7 @@ from test_layout import gates_by_net
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-DESIGN = ROOT / "design" / "vco10g.toml"
+DESIGN = ROOT / "design" / "drawn.toml"
 TABLE = ROOT / "design" / "tail_currents.txt"
 
 # the straps are drawn for 6.5 mA in all and 0.5 mA a unit (ovaltank.layout.tail)

@@ -10,9 +10,10 @@ from ovaltank.layout import cells, sizes
 from ovaltank.layout.primitives import DIODE_RECOGNITION, KIT_TEXT
 from ovaltank.layout.tech import LAYERS, um
 
-DESIGN = "design/vco10g.toml"
+DESIGN = "design/drawn.toml"
 CASES = Path(__file__).parent / "cases"
-NETS = {"vco10g_pair": ("TAIL", "VDD", "VSS"), "vco10g_varactor": ("VTUNEP", "VDD", "VSS")}
+NETS = {"vco10g_pair": ("TAIL", "VDD", "VSS"), "vco10g_varactor": ("VTUNEP", "VDD", "VSS"),
+        "vco10g_pair_second": ("TAIL", "VDD", "VSS"), "vco10g_varactor_second": ("VTUNEP", "VDD", "VSS")}
 
 
 @pytest.fixture(scope="module")
@@ -192,6 +193,12 @@ def test_outline_that_no_box_has_fails():
 
 
 # the benches place the wells beside the cell
+
+def test_second_pair_well_is_smaller_than_the_first(drawn):
+    first = wells.read(drawn["vco10g_pair"][1], "vco10g_pair")[0]
+    second = wells.read(drawn["vco10g_pair_second"][1], "vco10g_pair_second")[0]
+    assert second.well_area < first.well_area
+
 
 def test_unit_cell_bench_places_the_wells_beside_the_cell():
     corner = characterise.corners("signoff/vco10g.limits.toml")[0]

@@ -163,7 +163,7 @@ def main(argv=None):
         elif args.bench == "step":
             step_table(args.jobs)
         elif args.bench == "device":
-            device_table(ROOT / "design" / "vco10g.toml")
+            device_table(ROOT / "design" / "drawn.toml")
         else:
             level_table(args.jobs)
         return 0

@@ -1,4 +1,5 @@
 import os
+from functools import partial
 from pathlib import Path
 
 import klayout.db as db
@@ -31,9 +32,9 @@ def unit_order(units):
     return ["ABBA"[index % 4] for index in range(units)]
 
 
-def pair(sizes):
+def pair(sizes, cell_name="vco10g_pair"):
     """Cross-coupled pair: MA drain OUTP gate OUTN, MB drain OUTN gate OUTP, both on TAIL."""
-    layout, cell = new_cell("vco10g_pair")
+    layout, cell = new_cell(cell_name)
     canvas = Canvas(layout, cell)
     fingers = sizes["fingers"]
     order = unit_order(fingers)
@@ -115,6 +116,12 @@ CELLS = {
     "vco10g_varactor": ("varactor", varactor.varactor),
     "vco10g_varactor_b": ("varactor", varactor.bank_b),
     "vco10g_tail": ("tail", tail_array),
+    "vco10g_pair_second": ("second.pair", pair),
+    "vco10g_coarse_unit_second": ("second.coarse_unit", coarse.coarse_unit),
+    "vco10g_coarse_second": ("second.coarse_unit", coarse.bank),
+    "vco10g_fine_second": ("second.fine_unit", fine),
+    "vco10g_varactor_second": ("second.varactor", partial(varactor.varactor, bank="vco10g_varactor_b_second")),
+    "vco10g_varactor_b_second": ("second.varactor", varactor.bank_b),
 }
 
 
@@ -122,7 +129,9 @@ def build(name, sizes):
     if name not in CELLS:
         raise ValueError(f"unknown cell {name!r}; cells are {', '.join(CELLS)}")
     section, builder = CELLS[name]
-    return builder(sizes[section])
+    if section not in sizes:
+        raise ValueError(f"no [{section}] section for {name}")
+    return builder(sizes[section], name)
 
 
 def kit():

@@ -53,9 +53,9 @@ def narrow_extent(width, length, heads=False, segments=1):
     return device.heads[0] if heads else cell.bbox()
 
 
-def coarse_unit(sizes):
+def coarse_unit(sizes, cell_name="vco10g_coarse_unit"):
     """Coarse bank unit: C1 (P, BP1) and C2 (N, BP2) with switch M0 between the bottom plates."""
-    layout, cell = new_cell("vco10g_coarse_unit")
+    layout, cell = new_cell(cell_name)
     canvas = Canvas(layout, cell)
     plate = sizes["mim_width"] + 2 * rule("MIM.c")
     plate_gap = um(1.5)
@@ -267,7 +267,7 @@ def placement():
     return [bit for bit in BITS for _ in range(2 ** bit)]
 
 
-def bank(sizes):
+def bank(sizes, cell_name="vco10g_coarse"):
     """Coarse bank: units of COARSE3 to COARSE0 in one row, P and N on TopMetal2 from the left side."""
     unit = coarse_unit(sizes)
     width, height = unit.top_cell().bbox().width(), unit.top_cell().bbox().height()
@@ -276,7 +276,7 @@ def bank(sizes):
         if name not in pins:
             raise ValueError(f"the coarse unit has no {name} pin")
 
-    layout, cell = new_cell("vco10g_coarse")
+    layout, cell = new_cell(cell_name)
     canvas = Canvas(layout, cell)
     slots = placement()
 
@@ -327,6 +327,12 @@ def bank(sizes):
         pin(canvas, layer, rail, name)
 
     return layout
+
+
+def row_length(sizes):
+    """Drawn length of the bank's row of units in um: every slot one unit wide, the units abutting."""
+    unit = coarse_unit(sizes)
+    return len(placement()) * unit.top_cell().bbox().width() * unit.dbu
 
 
 FEED_LAYERS = ("TopMetal1", "TopVia2", "TopMetal2")
@@ -383,7 +389,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ovaltank.layout.coarse",
                                      description="print the drawn feed resistance of each coarse bit")
     parser.add_argument("--gds", default="build/gds/vco10g_coarse.gds")
-    parser.add_argument("--design", default="design/vco10g.toml")
+    parser.add_argument("--design", default="design/drawn.toml")
     parser.add_argument("--report")
     arguments = parser.parse_args(argv)
     layout = db.Layout()

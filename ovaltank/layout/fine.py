@@ -95,13 +95,13 @@ def narrowest():
     return inset + rule("Cnt.a") + rule("Cnt.c")
 
 
-def fine(sizes):
+def fine(sizes, cell_name="vco10g_fine"):
     """Fine bank: bit i is 2**i units of two PMOS capacitors on its channel node, driven from FINE<i>."""
     for name in ("cap", "pullup", "pulldown", "upper", "middle", "diode"):
         if sizes[f"{name}_width"] < narrowest():
             raise ValueError(f"[fine_unit] {name}_width of {sizes[f'{name}_width'] * DBU:g} um is under the "
                              f"{narrowest() * DBU:g} um that a contact needs beside the gate head")
-    layout, cell = new_cell("vco10g_fine")
+    layout, cell = new_cell(cell_name)
     canvas = Canvas(layout, cell)
 
     # capacitor rows, largest bit nearest the left side, where P and N leave the cell

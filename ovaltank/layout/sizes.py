@@ -27,6 +27,8 @@ COUNTS = {
     "tail": ("switch_fingers",),
 }
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
+# sections with a second drawn size, [second.NAME], whose keys replace the first size's
+SECOND = ("pair", "coarse_unit", "fine_unit", "varactor")
 
 
 class SizeError(ValueError):
@@ -71,11 +73,55 @@ def _count(section, name, key, path):
     return value
 
 
+def _current(section, name, key, path):
+    value = section[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizeError(f"{path}: [{name}] {key} is not a current in mA: {value!r}")
+    if not math.isfinite(value) or not value > 0:
+        raise SizeError(f"{path}: [{name}] {key} must be a positive current in mA, not {value}")
+    return value
+
+
+def _checked(section, name, kind, path):
+    values = {key: _length(section, name, key, path) for key in LENGTHS[kind]}
+    values.update({key: _count(section, name, key, path) for key in COUNTS[kind]})
+    if kind == "pair" and values["fingers"] % 4:
+        raise SizeError(f"{path}: [{name}] fingers must be a multiple of 4 for the A B B A order "
+                        f"of two-finger units, not {values['fingers']}")
+    return values
+
+
+def _second(design, first, path):
+    """{"second.NAME": sizes} of each [second.NAME] section: the first size with its keys replaced."""
+    if "second" not in design:
+        return {}
+    second = _section(design, path, "second")
+    found = {}
+    for kind, overrides in second.items():
+        name = f"second.{kind}"
+        if kind not in SECOND:
+            raise SizeError(f"{path}: [{name}] is no cell with a second size; those are "
+                            f"{', '.join(SECOND)}")
+        if not isinstance(overrides, dict):
+            raise SizeError(f"{path}: {name} is not a section")
+        unknown = [key for key in overrides if key not in LENGTHS[kind] + COUNTS[kind]]
+        if unknown:
+            raise SizeError(f"{path}: [{name}] {unknown[0]} is no size of [{kind}]")
+        found[name] = _checked({**first[kind], **overrides}, name, kind, path)
+    return found
+
+
+def kind(name):
+    """The cell section whose keys a section of the sizes holds: pair for both pair and second.pair."""
+    return name.removeprefix("second.")
+
+
 def read(path):
     """Checked sizes of every cell from the design file, lengths in um as written.
 
     Both views take their sizes from here, so a key either of them needs is
-    checked, and named, before anything is drawn or written.
+    checked, and named, before anything is drawn or written. Each [second.NAME]
+    section gives "second.NAME", the first size with that section's keys replaced.
     """
     path = Path(path)
     try:
@@ -84,15 +130,10 @@ def read(path):
         raise SizeError(f"{path}: cannot read the design file: {error.strerror}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizeError(f"{path}: {error}") from None
-    sizes = {}
-    for name in LENGTHS:
-        section = _section(design, path, name)
-        values = {key: _length(section, name, key, path) for key in LENGTHS[name]}
-        values.update({key: _count(section, name, key, path) for key in COUNTS[name]})
-        sizes[name] = values
-    if sizes["pair"]["fingers"] % 4:
-        raise SizeError(f"{path}: [pair] fingers must be a multiple of 4 for the A B B A order "
-                        f"of two-finger units, not {sizes['pair']['fingers']}")
+    sizes = {name: _checked(_section(design, path, name), name, name, path) for name in LENGTHS}
+    if "trim_current_ma" in design["tail"]:
+        sizes["tail"]["trim_current_ma"] = _current(design["tail"], "tail", "trim_current_ma", path)
+    sizes.update(_second(design, {name: design[name] for name in LENGTHS}, path))
     return sizes
 
 
@@ -106,5 +147,5 @@ def spiral(section, path):
 
 def load(path):
     """Sizes of the drawn cells from the design file, lengths in database units."""
-    return {name: {key: um(value) if key in LENGTHS[name] else value for key, value in values.items()}
+    return {name: {key: um(value) if key in LENGTHS[kind(name)] else value for key, value in values.items()}
             for name, values in read(path).items()}

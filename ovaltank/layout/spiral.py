@@ -134,7 +134,7 @@ def plan(sizes):
     return drawn
 
 
-def spiral(sizes):
+def spiral(sizes, cell_name="vco10g_spiral"):
     """Centre-tapped two-turn octagonal spiral, recognised by the kit's LVS deck as an inductor3.
 
     LA and LB leave the inner turn on TopMetal1 under the outer turn; LC leaves
@@ -144,7 +144,7 @@ def spiral(sizes):
     drawn = plan(sizes)
     layout = db.Layout()
     layout.dbu = DBU
-    cell = layout.create_cell("vco10g_spiral")
+    cell = layout.create_cell(cell_name)
     canvas = Canvas(layout, cell)
     width, big = drawn.width, 2 * drawn.guard
     outer_line, inner_line = drawn.centrelines

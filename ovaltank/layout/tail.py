@@ -25,11 +25,11 @@ def columns():
     return [bit for bit in reversed(range(len(LEGS))) for _ in range(LEGS[bit])]
 
 
-def tail_array(sizes):
+def tail_array(sizes, cell_name="vco10g_tail"):
     """Tail array: each unit an rppd from TAIL to its switch's drain, the switch's source on VSS, gate on its leg."""
     layout = db.Layout()
     layout.dbu = DBU
-    cell = layout.create_cell("vco10g_tail")
+    cell = layout.create_cell(cell_name)
     canvas = Canvas(layout, cell)
     fingers = sizes["switch_fingers"]
     if fingers % 2:

@@ -93,10 +93,10 @@ def pins_of(cell):
     return found
 
 
-def bank_b(sizes):
+def bank_b(sizes, cell_name="vco10g_varactor_b"):
     """Bank B: MB1 and MB2 with source, drain and body on VSS, gates GP and GN coupled to OUTP and OUTN
     through CB1 and CB2 and biased from VTUNEN through RB1 and RB2."""
-    layout, cell = new_cell("vco10g_varactor_b")
+    layout, cell = new_cell(cell_name)
     canvas = Canvas(layout, cell)
     fingers = sizes["b_fingers"]
     row = mos(canvas, "nmos", sizes["b_finger_width"], sizes["b_length"], 2 * fingers, heads=("top",),
@@ -214,15 +214,15 @@ def isolated_bank(canvas, sizes):
     return {"row": row, "tune": tune, "tracks": tracks, "ntap": ntap_outer, "ptap": ptap_outer, "well": well_outer}
 
 
-def varactor(sizes):
-    """vco10g_varactor: bank A drawn here in its isolated well, bank B placed as its own cell to the right."""
-    layout, cell = new_cell("vco10g_varactor")
+def varactor(sizes, cell_name="vco10g_varactor", bank="vco10g_varactor_b"):
+    """vco10g_varactor: bank A drawn here in its isolated well, bank B placed as its own cell `bank` to the right."""
+    layout, cell = new_cell(cell_name)
     canvas = Canvas(layout, cell)
     drawn = isolated_bank(canvas, sizes)
     ptap = drawn["ptap"]
 
-    drawn_b = bank_b(sizes)
-    child = layout.create_cell("vco10g_varactor_b")
+    drawn_b = bank_b(sizes, bank)
+    child = layout.create_cell(bank)
     child.copy_tree(drawn_b.top_cell())
     origin = db.Point(ptap.right + BANK_GAP, ptap.bottom)
     cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(origin.x, origin.y))))

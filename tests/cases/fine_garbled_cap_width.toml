@@ -1,4 +1,4 @@
-# design/vco10g.toml with a [fine_unit] cap_width that is no number
+# design/drawn.toml with a [fine_unit] cap_width that is no number
 [pair]
 finger_width = 3.125
 fingers = 32

@@ -1,4 +1,4 @@
-# design/vco10g.toml with [fine_unit] cap_length left out
+# design/drawn.toml with [fine_unit] cap_length left out
 [pair]
 finger_width = 3.125
 fingers = 32

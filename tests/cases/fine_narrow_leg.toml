@@ -1,4 +1,4 @@
-# design/vco10g.toml with an upper leg too narrow for a contact beside its gate head
+# design/drawn.toml with an upper leg too narrow for a contact beside its gate head
 [pair]
 finger_width = 3.125
 fingers = 32

@@ -1,4 +1,4 @@
-# design/vco10g.toml with a word for [pair] fingers
+# design/drawn.toml with a word for [pair] fingers
 
 [pair]
 finger_width = 5.0

@@ -1,4 +1,4 @@
-# design/vco10g.toml without [coarse_unit] mim_length
+# design/drawn.toml without [coarse_unit] mim_length
 
 [pair]
 finger_width = 5.0

@@ -1,4 +1,4 @@
-# design/vco10g.toml without [pair] finger_width
+# design/drawn.toml without [pair] finger_width
 
 [pair]
 fingers = 20

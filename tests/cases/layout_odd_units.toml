@@ -1,4 +1,4 @@
-# design/vco10g.toml with [pair] fingers that give an odd number of units per device
+# design/drawn.toml with [pair] fingers that give an odd number of units per device
 
 [pair]
 finger_width = 5.0

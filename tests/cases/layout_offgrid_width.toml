@@ -1,4 +1,4 @@
-# design/vco10g.toml with [pair] finger_width off the 5 nm grid
+# design/drawn.toml with [pair] finger_width off the 5 nm grid
 
 [pair]
 finger_width = 5.0013

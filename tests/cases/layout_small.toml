@@ -1,4 +1,4 @@
-# Sizes unlike design/vco10g.toml, to show that the drawn cells follow the design file.
+# Sizes unlike design/drawn.toml, to show that the drawn cells follow the design file.
 # Lengths in um.
 
 [pair]
