@@ -22,12 +22,14 @@ import jinja2
 
 from ovaltank import ngspice, wells
 from ovaltank.kit import measured_temperature
+from ovaltank.layout import coarse, sizes
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "characterise" / "unit.cir.j2"
 WELLS = "netlist/wells/{cell}.spice"
+DESIGN = "design/drawn.toml"
 FREQUENCIES_GHZ = (8.5, 10.0, 11.7)
 VIEWS = ("schematic", "extracted")
-COLUMNS = ("cell", "view", "corner", "state", "frequency_ghz", "c_diff_ff", "q", "i_vdd_ua", "bias")
+COLUMNS = ("cell", "view", "corner", "state", "drawn", "frequency_ghz", "c_diff_ff", "q", "i_vdd_ua", "bias")
 TIMEOUT = 600
 KIT = "ihp-sg13g2"
 
@@ -46,21 +48,25 @@ class Entry:
     about: str = ""
 
 
-# the cells of the table
-ENTRIES = (
-    Entry("vco10g_coarse_unit", "on", {"P": "p", "N": "n", "B": "b", "VDD": "vdd", "VSS": "0"},
-          held={"b": "vdd"}, nodes=("bp1", "bp2"), about="B at VDD, bit set"),
-    Entry("vco10g_coarse_unit", "off", {"P": "p", "N": "n", "B": "b", "VDD": "vdd", "VSS": "0"},
-          held={"b": "0"}, nodes=("bp1", "bp2"), about="B at 0 V, bit clear"),
-    Entry("vco10g_pair", "tail_off", {"OUTP": "p", "OUTN": "n", "TAIL": "tail", "VDD": "vdd", "VSS": "0"},
-          held={"tail": "vdd"},
-          about="TAIL held at VDD, so that gates, drains and sources of the pair all sit at VDD and it carries no "
-                "current; the running (large-signal) capacitance needs a transient and is not in this table"),
-)
+def coarse_unit_entries(cell):
+    pins = {"P": "p", "N": "n", "B": "b", "VDD": "vdd", "VSS": "0"}
+    return (Entry(cell, "on", pins, held={"b": "vdd"}, nodes=("bp1", "bp2"), about="B at VDD, bit set"),
+            Entry(cell, "off", pins, held={"b": "0"}, nodes=("bp1", "bp2"), about="B at 0 V, bit clear"))
 
-# the varactor's C-V curve: VTUNEP - VTUNEN in 0.1 V steps around the port table's common mode
+
+def pair_entries(cell):
+    return (Entry(cell, "tail_off", {"OUTP": "p", "OUTN": "n", "TAIL": "tail", "VDD": "vdd", "VSS": "0"},
+                  held={"tail": "vdd"},
+                  about="TAIL held at VDD, so that gates, drains and sources of the pair all sit at VDD and it carries "
+                        "no current; the running (large-signal) capacitance needs a transient and is not in this "
+                        "table"),)
+
+
+# the varactor's C-V curve: VTUNEP - VTUNEN around the port table's common mode, in 0.1 V steps over the
+# tuning range and 0.2 V steps beyond it to +-1.2 V, which a cycle of the tank swing reaches
 TUNING_COMMON_MODE = 0.7
-TUNING = tuple(round(-0.6 + 0.1 * step, 1) for step in range(13))
+TUNING_RANGE = 0.6
+TUNING = tuple(tenths / 10 for tenths in (-12, -10, -8, *range(-6, 7), 8, 10, 12))
 
 
 def tuning_state(tuning):
@@ -75,23 +81,99 @@ def tuning_of(state):
     return float(match[1])
 
 
-VARACTOR_ENTRIES = tuple(
-    Entry("vco10g_varactor", tuning_state(tuning),
-          {"OUTP": "p", "OUTN": "n", "VTUNEP": "vtunep", "VTUNEN": "vtunen", "VDD": "vdd", "VSS": "0"},
-          held={"vtunep": f"{TUNING_COMMON_MODE + tuning / 2:.2f}", "vtunen": f"{TUNING_COMMON_MODE - tuning / 2:.2f}"},
-          about=f"VTUNEP - VTUNEN = {tuning:+.1f} V around {TUNING_COMMON_MODE:g} V")
-    for tuning in TUNING)
+def varactor_entries(cell):
+    return tuple(
+        Entry(cell, tuning_state(tuning),
+              {"OUTP": "p", "OUTN": "n", "VTUNEP": "vtunep", "VTUNEN": "vtunen", "VDD": "vdd", "VSS": "0"},
+              held={"vtunep": f"{TUNING_COMMON_MODE + tuning / 2:.2f}",
+                    "vtunen": f"{TUNING_COMMON_MODE - tuning / 2:.2f}"},
+              about=f"VTUNEP - VTUNEN = {tuning:+.1f} V around {TUNING_COMMON_MODE:g} V")
+        for tuning in TUNING)
 
-# the fine bank: every bit clear, the LSB alone set, and every bit set
-FINE_PORTS = {"P": "p", "N": "n", **{f"FINE{bit}": f"fine{bit}" for bit in range(5)}, "VDD": "vdd", "VSS": "0"}
-FINE_ENTRIES = tuple(
-    Entry("vco10g_fine", state, FINE_PORTS, held={f"fine{bit}": ("vdd" if bit in set_bits else "0") for bit in range(5)},
-          about=about)
-    for state, set_bits, about in (("clear", (), "every FINE bit at 0 V"),
-                                   ("lsb", (0,), "FINE0 alone at VDD"),
-                                   ("all", tuple(range(5)), "every FINE bit at VDD")))
 
-ENTRIES = ENTRIES + VARACTOR_ENTRIES + FINE_ENTRIES
+def fine_entries(cell):
+    """Every bit clear, the LSB alone set, and every bit set."""
+    pins = {"P": "p", "N": "n", **{f"FINE{bit}": f"fine{bit}" for bit in range(5)}, "VDD": "vdd", "VSS": "0"}
+    return tuple(
+        Entry(cell, state, pins, held={f"fine{bit}": ("vdd" if bit in set_bits else "0") for bit in range(5)},
+              about=about)
+        for state, set_bits, about in (("clear", (), "every FINE bit at 0 V"),
+                                       ("lsb", (0,), "FINE0 alone at VDD"),
+                                       ("all", tuple(range(5)), "every FINE bit at VDD")))
+
+
+def bank_entries(cell):
+    """Every bit clear, each bit alone set, and every bit set; COARSE3 drives 8 units and COARSE0 one."""
+    bits = range(4)
+    pins = {"P": "p", "N": "n", **{f"COARSE{bit}": f"coarse{bit}" for bit in bits}, "VDD": "vdd", "VSS": "0"}
+    states = [("clear", (), "every COARSE bit at 0 V")]
+    states += [(f"bit{bit}", (bit,), f"COARSE{bit} alone at VDD") for bit in bits]
+    states += [("all", tuple(bits), "every COARSE bit at VDD")]
+    return tuple(
+        Entry(cell, state, pins, held={f"coarse{bit}": ("vdd" if bit in set_bits else "0") for bit in bits},
+              about=about)
+        for state, set_bits, about in states)
+
+
+# the cells of the table at both drawn sizes, the first size's first
+KINDS = (("vco10g_coarse_unit", coarse_unit_entries), ("vco10g_pair", pair_entries),
+         ("vco10g_varactor", varactor_entries), ("vco10g_fine", fine_entries), ("vco10g_coarse", bank_entries))
+ENTRIES = tuple(entry for suffix in ("", "_second") for cell, entries in KINDS for entry in entries(cell + suffix))
+VARACTOR_ENTRIES = varactor_entries("vco10g_varactor")
+# the section of the design file that each cell is drawn from
+SECTIONS = {cell + suffix: ("second." if suffix else "") + section
+            for suffix in ("", "_second")
+            for cell, section in (("vco10g_coarse_unit", "coarse_unit"), ("vco10g_pair", "pair"),
+                                  ("vco10g_varactor", "varactor"), ("vco10g_fine", "fine_unit"),
+                                  ("vco10g_coarse", "coarse_unit"))}
+
+
+def drawn_text(cell, drawn, row_um=None):
+    """The drawn size of a cell as NAME=VALUE words, from its checked section of the design file in um."""
+    kind = cell.removesuffix("_second")
+    if kind == "vco10g_pair":
+        figures = {"width_um": drawn["finger_width"] * drawn["fingers"]}
+    elif kind in ("vco10g_coarse_unit", "vco10g_coarse"):
+        figures = {"mim_um2": drawn["mim_width"] * drawn["mim_length"],
+                   "switch_um": drawn["switch_finger_width"] * drawn["switch_fingers"]}
+        if kind == "vco10g_coarse":
+            if row_um is None:
+                raise CharacteriseError(f"{cell}: no drawn row length")
+            figures["row_um"] = row_um
+    elif kind == "vco10g_fine":
+        figures = {"cap_um2": drawn["cap_width"] * drawn["cap_length"]}
+    elif kind == "vco10g_varactor":
+        figures = {"a_width_um": drawn["a_finger_width"] * drawn["a_fingers"],
+                   "b_width_um": drawn["b_finger_width"] * drawn["b_fingers"],
+                   "mim_um2": drawn["mim_width"] * drawn["mim_length"]}
+    else:
+        raise CharacteriseError(f"no drawn size for {cell}")
+    return " ".join(f"{name}={round(value, 6):g}" for name, value in figures.items())
+
+
+def drawn_sizes(design=DESIGN, cells=None):
+    """{cell: drawn text} of every cell of the table, from the design file the cells are drawn from.
+
+    The coarse bank's row_um is the layout code's own geometry: as many unit slots as the bank has units, each
+    as wide as the drawn unit, which abut.
+    """
+    try:
+        checked = sizes.read(design)
+        loaded = sizes.load(design)
+    except sizes.SizeError as error:
+        raise CharacteriseError(str(error)) from None
+    found = {}
+    for cell in cells or dict.fromkeys(entry.cell for entry in ENTRIES):
+        if cell not in SECTIONS:
+            raise CharacteriseError(f"no drawn size for {cell}")
+        section = SECTIONS[cell]
+        if section not in checked:
+            raise CharacteriseError(f"{design}: no [{section}] section for {cell}")
+        row = None
+        if cell.removesuffix("_second") == "vco10g_coarse":
+            row = coarse.row_length(loaded[section])
+        found[cell] = drawn_text(cell, checked[section], row)
+    return found
 
 
 @dataclass(frozen=True)
@@ -261,25 +343,29 @@ def fixed(value, decimals):
     return text[1:] if float(text) == 0 and text.startswith("-") else text
 
 
-def rows_of(entry, view, corner, values):
+def rows_of(entry, view, corner, values, drawn):
     # currents to 0.1 nA and voltages to 0.1 mV, which is far above the solver's noise and keeps rebuilds equal
     bias = [f"i_{net}_ua={fixed(values[f'i_{net}_ua'], 4)}" for net in entry.held]
     bias += [f"v_{node}_v={fixed(values[f'v_{node}_v'], 4)}" for node in entry.nodes]
-    return [{"cell": entry.cell, "view": view, "corner": corner.name, "state": entry.state,
+    return [{"cell": entry.cell, "view": view, "corner": corner.name, "state": entry.state, "drawn": drawn,
              "frequency_ghz": f"{ghz:g}", "c_diff_ff": fixed(values[f"c_diff_ff_{frequency_name(ghz)}"], 3),
              "q": fixed(values[f"q_{frequency_name(ghz)}"], 2), "i_vdd_ua": fixed(values["i_vdd_ua"], 4),
              "bias": " ".join(bias)} for ghz in FREQUENCIES_GHZ]
 
 
-def characterise(entries, corners, netlists, runs, jobs=2, models=None, wells_file=WELLS):
+def characterise(entries, corners, netlists, runs, jobs=2, models=None, wells_file=WELLS, drawn=None):
     """Rows of the table for every entry, view and corner, in that order.
 
-    netlists maps each view to a path pattern with {cell}, and wells_file is the pattern of the wells
-    files. Every run is made before the first failure
-    is raised, so that one bad netlist does not hide another.
+    netlists maps each view to a path pattern with {cell}, wells_file is the pattern of the wells
+    files, and drawn maps each cell to its drawn size (drawn_sizes). Every run is made before the first
+    failure is raised, so that one bad netlist does not hide another.
     """
     if jobs not in (1, 2):
         raise CharacteriseError(f"at most 2 ngspice runs at once, not {jobs}")
+    drawn = drawn or {}
+    undrawn = [cell for cell in dict.fromkeys(entry.cell for entry in entries) if cell not in drawn]
+    if undrawn:
+        raise CharacteriseError(f"no drawn size for {', '.join(undrawn)}")
     missing = [view for view in VIEWS if view not in netlists]
     if missing:
         raise CharacteriseError(f"no netlist pattern for the {', '.join(missing)} view")
@@ -300,7 +386,7 @@ def characterise(entries, corners, netlists, runs, jobs=2, models=None, wells_fi
         raise CharacteriseError("\n".join(failures))
     rows = []
     for (entry, view, corner), values in zip(plan, results):
-        rows += rows_of(entry, view, corner, values)
+        rows += rows_of(entry, view, corner, values, drawn[entry.cell])
     return rows
 
 
@@ -312,23 +398,32 @@ def table_text(rows):
     return stream.getvalue()
 
 
-def about_text(table, entries, corners, netlists, wells_file=WELLS):
+def about_text(table, entries, corners, netlists, drawn, design=DESIGN, wells_file=WELLS):
     lines = [f"generated by `ovaltank characterise` (make characterise) with {Path(table).name}; edit ovaltank/characterise.py "
              "and benches/characterise/unit.cir.j2, not these files",
              "",
-             "Each unit cell alone in ngspice, one thread per run: .op for the bias, then .ac at "
+             "Each unit cell and coarse bank alone in ngspice, one thread per run: .op for the bias, then .ac at "
              + ", ".join(f"{ghz:g}" for ghz in FREQUENCIES_GHZ) + " GHz with P and N (OUTP and OUTN) at VDD"
              " and 0.5 V in antiphase on each.",
              "c_diff_ff = Im(Y)/w and q = Im(Y)/Re(Y), where Y = (I into P - I into N)/2 per volt between P and N.",
              "i_vdd_ua is the current into the VDD pin; bias holds the current into each held pin (i_NET_ua) and the"
              " .op voltage of inner nets (v_NET_v).",
+             f"drawn is the size that the row's cell is drawn at, from {design}: the pair's width_um per device,"
+             " the area of one MIM (mim_um2) or fine PMOS capacitor (cap_um2), the switch's total width switch_um,"
+             " each varactor bank's width per device and bank B's MIM.",
+             "row_um is the length of the coarse bank's row of units, taken from the layout code's own geometry"
+             " (ovaltank.layout.coarse.row_length): 15 abutting units, each as wide as the drawn unit.",
              "",
              "views: " + ", ".join(f"{view} {netlists[view]}" for view in VIEWS),
-             f"{' and '.join(wells.CELLS)} run with their isolated wells from {wells_file} in both views",
+             f"{', '.join(wells.CELLS[:-1])} and {wells.CELLS[-1]} run with their isolated wells from {wells_file}"
+             " in both views",
              "corners (the locked corners of signoff/vco10g.limits.toml):"]
     for corner in corners:
         lines.append(f"  {corner.name}: {corner.mos} {corner.cap} {corner.res} {corner.dio}, {corner.temp:g} C, "
                      f"VDD {corner.vdd:g} V")
+    lines.append("drawn sizes:")
+    for cell in dict.fromkeys(entry.cell for entry in entries):
+        lines.append(f"  {cell}: {drawn[cell]}")
     lines.append("states:")
     for entry in entries:
         lines.append(f"  {entry.cell} {entry.state}: {entry.about}")
@@ -336,12 +431,37 @@ def about_text(table, entries, corners, netlists, wells_file=WELLS):
 
 
 def parse_bias(text, where):
+    """{name: value} of a bias field: numbers named NAME_UNIT (ua, v, ff or ms), and a tail code=DDDD kept as text."""
     values = {}
     for word in text.split():
         name, equals, value = word.partition("=")
-        if not equals or not re.fullmatch(r"(i|v)_\w+_(ua|v)", name):
+        if name in values:
+            raise CharacteriseError(f"{where}: bias {name} is given twice")
+        if equals and name == "code":
+            if not re.fullmatch(r"[01]{4}", value):
+                raise CharacteriseError(f"{where}: bias code {value!r} is not four binary digits")
+            values[name] = value
+            continue
+        if not equals or not re.fullmatch(r"[a-z]\w*_(ua|v|ff|ms)", name):
             raise CharacteriseError(f"{where}: bias figure {word!r} is not NAME=VALUE")
         values[name] = number(value, f"{where}: bias {name}")
+    return values
+
+
+def parse_drawn(text, where):
+    """{name: value} of a drawn field: positive sizes named NAME_um or NAME_um2."""
+    if not text.strip():
+        raise CharacteriseError(f"{where}: drawn is empty")
+    values = {}
+    for word in text.split():
+        name, equals, value = word.partition("=")
+        if not equals or not re.fullmatch(r"[a-z]\w*_(um|um2)", name):
+            raise CharacteriseError(f"{where}: drawn size {word!r} is not NAME_um=VALUE or NAME_um2=VALUE")
+        if name in values:
+            raise CharacteriseError(f"{where}: drawn {name} is given twice")
+        values[name] = number(value, f"{where}: drawn {name}")
+        if values[name] <= 0:
+            raise CharacteriseError(f"{where}: drawn {name} is {values[name]:g}, not positive")
     return values
 
 
@@ -378,6 +498,7 @@ def read_table(path):
         for name in ("c_diff_ff", "q"):
             if row[name] <= 0:
                 raise CharacteriseError(f"{path}:{line}: {name} is {row[name]:g}, not positive")
+        row["drawn"] = parse_drawn(row["drawn"], f"{path}:{line}")
         row["bias"] = parse_bias(row["bias"], f"{path}:{line}")
         key = (row["cell"], row["view"], row["corner"], row["state"], row["frequency_ghz"])
         if key in seen:
@@ -399,10 +520,10 @@ def lookup(rows, cell, view, corner, state, frequency_ghz):
 
 def summary(rows, frequency_ghz=FREQUENCIES_GHZ[0]):
     lines = [f"at {frequency_ghz:g} GHz",
-             f"{'cell':20} {'view':10} {'corner':9} {'state':8} {'C fF':>8} {'Q':>8} {'I_VDD uA':>9}  bias"]
+             f"{'cell':27} {'view':10} {'corner':9} {'state':8} {'C fF':>8} {'Q':>8} {'I_VDD uA':>9}  bias"]
     for row in rows:
         if math.isclose(float(row["frequency_ghz"]), frequency_ghz):
-            lines.append(f"{row['cell']:20} {row['view']:10} {row['corner']:9} {row['state']:8} "
+            lines.append(f"{row['cell']:27} {row['view']:10} {row['corner']:9} {row['state']:8} "
                          f"{float(row['c_diff_ff']):8.3f} {float(row['q']):8.2f} {float(row['i_vdd_ua']):9.4f}  "
                          f"{row['bias']}")
     return "\n".join(lines)
@@ -414,11 +535,17 @@ HIGHEST_BAND_CAPACITANCE = 310e-15
 GAIN_FREQUENCY_GHZ = 11.7
 
 
-def varactor_curve(rows, view, corner, frequency_ghz=GAIN_FREQUENCY_GHZ):
-    """[(VTUNEP - VTUNEN in V, C in fF)] of the varactor, in rising tuning voltage."""
+def varactor_curve(rows, view, corner, frequency_ghz=GAIN_FREQUENCY_GHZ, cell="vco10g_varactor", whole=False):
+    """[(VTUNEP - VTUNEN in V, C in fF)] of the varactor, in rising tuning voltage.
+
+    Only the tuning range, -0.6 to +0.6 V, unless `whole`: the points beyond it are for the swing's
+    average over a cycle, not for the gain.
+    """
     curve = sorted((tuning_of(row["state"]), float(row["c_diff_ff"])) for row in rows
-                   if (row["cell"], row["view"], row["corner"]) == ("vco10g_varactor", view, corner)
+                   if (row["cell"], row["view"], row["corner"]) == (cell, view, corner)
                    and math.isclose(float(row["frequency_ghz"]), frequency_ghz))
+    if not whole:
+        curve = [(tuning, c) for tuning, c in curve if abs(tuning) <= TUNING_RANGE + 1e-9]
     if len(curve) < 2:
         raise CharacteriseError(f"no varactor curve for {view} {corner} at {frequency_ghz:g} GHz")
     if len({tuning for tuning, _ in curve}) != len(curve):

@@ -82,9 +82,11 @@ def voltages(arguments):
 def characterise(arguments):
     corners = unit_cells.corners(arguments.limits)
     netlists = {"schematic": arguments.schematic, "extracted": arguments.extracted}
-    rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs)
+    drawn = unit_cells.drawn_sizes(arguments.design)
+    rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs, drawn=drawn)
     files = {arguments.out: unit_cells.table_text(rows),
-             arguments.about: unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists),
+             arguments.about: unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists, drawn,
+                                                    arguments.design),
              arguments.gain: unit_cells.gain_text(rows, arguments.out)}
     for path in place(files):
         print(f"wrote {path}")
@@ -155,6 +157,7 @@ def main(argv=None):
     command.add_argument("--schematic", default="netlist/{cell}.spice")
     command.add_argument("--extracted", default="build/extracted/{cell}.spice")
     command.add_argument("--limits", default="signoff/vco10g.limits.toml")
+    command.add_argument("--design", default="design/drawn.toml", help="the sizes that the cells are drawn at")
     command.add_argument("--runs", default="build/characterise/runs")
     command.add_argument("--jobs", type=int, choices=(1, 2), default=2)
     command.add_argument("--out", default="design/unit_cells.csv")

@@ -40,7 +40,7 @@ def cmim_perimeter():
 def drawn_mims():
     from tests.test_layout import region
 
-    layout = cells.build("vco10g_coarse_unit", sizes.load(ROOT / "design" / "vco10g.toml"))
+    layout = cells.build("vco10g_coarse_unit", sizes.load(ROOT / "design" / "drawn.toml"))
     boxes = [polygon.bbox() for polygon in region(layout, "MIM").each()]
     assert len(boxes) == 2
     return [(box.width() / 1000, box.height() / 1000) for box in boxes]
@@ -101,7 +101,7 @@ def test_a_run_of_the_schematic_gives_the_committed_rows(tmp_path):
     tt = corner("tt")
     values = unit_cells.simulate(COARSE_ON, "schematic", ROOT / "netlist" / "vco10g_coarse_unit.spice", tt,
                                  tmp_path / "run")
-    fresh = unit_cells.rows_of(COARSE_ON, "schematic", tt, values)
+    fresh = unit_cells.rows_of(COARSE_ON, "schematic", tt, values, unit_cells.drawn_sizes()["vco10g_coarse_unit"])
     committed = [row for row in csv.DictReader(TABLE.open(newline=""))
                  if (row["cell"], row["view"], row["corner"], row["state"])
                  == ("vco10g_coarse_unit", "schematic", "tt", "on")]
@@ -282,6 +282,7 @@ def test_good_table_reads_back_and_writes_the_same():
     rows = unit_cells.read_table(CASES / "characterise_good.csv")
     assert [row["c_diff_ff"] for row in rows] == [25.642, 6.995, 118.845]
     assert rows[1]["bias"] == {"i_b_ua": 0.0, "v_bp1_v": 0.6339, "v_bp2_v": 0.6339}
+    assert rows[1]["drawn"] == {"mim_um2": 33.64, "switch_um": 24.0}
     text = (CASES / "characterise_good.csv").read_text()
     assert unit_cells.table_text(list(csv.DictReader(text.splitlines()))) == text
 
@@ -302,7 +303,13 @@ def test_capacitance_below_one_femtofarad_reads():
     ("characterise_zero_q.csv", "characterise_zero_q.csv:4: q is 0, not positive"),
     ("characterise_zero_c.csv", "characterise_zero_c.csv:4: c_diff_ff is 0, not positive"),
     ("characterise_garbled_bias.csv", "characterise_garbled_bias.csv:2: bias v_bp1_v is not a number: ''"),
-    ("characterise_short_row.csv", "characterise_short_row.csv:3: 8 fields, not 9"),
+    ("characterise_short_row.csv", "characterise_short_row.csv:3: 9 fields, not 10"),
+    ("characterise_garbled_drawn.csv", "characterise_garbled_drawn.csv:3: drawn switch_um is not a number: '2x4'"),
+    ("characterise_missing_drawn.csv", "characterise_missing_drawn.csv:3: drawn is empty"),
+    ("characterise_drawn_unit.csv", "characterise_drawn_unit.csv:3: drawn size 'switch_ua=24' is not NAME_um=VALUE"),
+    ("characterise_drawn_zero.csv", "characterise_drawn_zero.csv:3: drawn mim_um2 is 0, not positive"),
+    ("characterise_garbled_code.csv", "characterise_garbled_code.csv:5: bias code '1012' is not four binary digits"),
+    ("characterise_short_code.csv", "characterise_short_code.csv:5: bias code '101' is not four binary digits"),
     ("characterise_second_row.csv", "characterise_second_row.csv:4: a second row for vco10g_coarse_unit schematic tt on"),
     ("characterise_no_q_column.csv", "characterise_no_q_column.csv: the header is"),
     ("characterise_header_only.csv", "characterise_header_only.csv: no rows"),
@@ -322,3 +329,115 @@ def test_missing_row_fails_by_name():
 def test_negative_zero_is_written_as_zero():
     assert unit_cells.fixed(-2e-13, 4) == "0.0000"
     assert unit_cells.fixed(-2e-4, 4) == "-0.0002"
+
+
+# the drawn sizes
+
+def test_running_pair_row_reads_its_code_and_figures():
+    row = unit_cells.read_table(CASES / "characterise_running.csv")[3]
+    assert row["bias"] == {"code": "1010", "i_tail_ua": 3650.1, "gm_ms": 41.2, "v_amplitude_v": 1.042,
+                           "c_running_ff": 125.31}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("code=0101", None),
+    ("code=01010", "bias code '01010' is not four binary digits"),
+    ("code=", "bias code '' is not four binary digits"),
+    ("code=1010 code=1011", "bias code is given twice"),
+    ("gm_ms=4x1", "bias gm_ms is not a number: '4x1'"),
+    ("gm_mA=41", "bias figure 'gm_mA=41' is not NAME=VALUE"),
+    ("Gm_ms=41", "bias figure 'Gm_ms=41' is not NAME=VALUE"),
+    ("c_running_ff", "bias figure 'c_running_ff' is not NAME=VALUE"),
+])
+def test_bias_words(text, message):
+    if message is None:
+        assert unit_cells.parse_bias(text, "here") == {"code": "0101"}
+    else:
+        with pytest.raises(unit_cells.CharacteriseError, match=re.escape(f"here: {message}")):
+            unit_cells.parse_bias(text, "here")
+
+
+def test_committed_table_holds_the_drawn_size_of_each_cell():
+    drawn = unit_cells.drawn_sizes()
+    assert drawn["vco10g_pair"] == "width_um=100"
+    assert drawn["vco10g_pair_second"] == "width_um=49.92"
+    assert drawn["vco10g_coarse_unit"] == "mim_um2=33.64 switch_um=24"
+    assert drawn["vco10g_fine"] == "cap_um2=0.42"
+    assert drawn["vco10g_varactor"] == "a_width_um=1 b_width_um=2 mim_um2=49"
+    assert drawn["vco10g_coarse"].startswith("mim_um2=33.64 switch_um=24 row_um=")
+    for row in csv.DictReader(TABLE.open(newline="")):
+        assert row["drawn"] == drawn[row["cell"]], row["cell"]
+
+
+def test_bank_row_is_fifteen_drawn_units():
+    from tests.test_layout import region
+
+    design = sizes.load(ROOT / "design" / "drawn.toml")
+    for cell, section in (("vco10g_coarse", "coarse_unit"), ("vco10g_coarse_second", "second.coarse_unit")):
+        row = unit_cells.parse_drawn(unit_cells.drawn_sizes()[cell], cell)["row_um"]
+        unit = cells.build(cell.replace("coarse", "coarse_unit"), design)
+        assert row == pytest.approx(15 * unit.top_cell().bbox().width() / 1000)
+        bank = cells.build(cell, design)
+        mims = region(bank, "MIM").bbox()
+        assert row - unit.top_cell().bbox().width() / 1000 < mims.width() / 1000 < row
+
+
+def test_missing_drawn_size_fails_before_any_run(tmp_path):
+    with pytest.raises(unit_cells.CharacteriseError, match="no drawn size for vco10g_coarse_unit, vco10g_pair"):
+        unit_cells.characterise(unit_cells.ENTRIES[:3], [], {"schematic": "", "extracted": ""}, tmp_path,
+                                drawn={"vco10g_fine": "cap_um2=0.42"})
+
+
+def test_design_without_second_sizes_has_no_drawn_second_cell():
+    with pytest.raises(unit_cells.CharacteriseError, match=r"no \[second.coarse_unit\] section for vco10g_coarse_unit_second"):
+        unit_cells.drawn_sizes(CASES / "layout_small.toml")
+
+
+# the entries
+
+def states(cell):
+    return [entry.state for entry in unit_cells.ENTRIES if entry.cell == cell]
+
+
+@pytest.mark.parametrize("cell", ["vco10g_coarse_unit", "vco10g_pair", "vco10g_varactor", "vco10g_fine", "vco10g_coarse"])
+def test_second_cell_has_the_states_of_the_first(cell):
+    assert states(cell) and states(f"{cell}_second") == states(cell)
+    first = [entry for entry in unit_cells.ENTRIES if entry.cell == cell]
+    second = [entry for entry in unit_cells.ENTRIES if entry.cell == f"{cell}_second"]
+    assert [(entry.pins, entry.held) for entry in first] == [(entry.pins, entry.held) for entry in second]
+
+
+def test_bank_states_hold_their_bits():
+    assert states("vco10g_coarse") == ["clear", "bit0", "bit1", "bit2", "bit3", "all"]
+    held = {entry.state: entry.held for entry in unit_cells.ENTRIES if entry.cell == "vco10g_coarse"}
+    assert held["clear"] == {f"coarse{bit}": "0" for bit in range(4)}
+    assert held["all"] == {f"coarse{bit}": "vdd" for bit in range(4)}
+    assert held["bit2"] == {"coarse0": "0", "coarse1": "0", "coarse2": "vdd", "coarse3": "0"}
+
+
+def test_bank_bits_add_binary_weighted_capacitance():
+    # the units' own wiring and the bars stay with every code, so each set bit adds 2**bit units' on-off step
+    rows = unit_cells.read_table(TABLE)
+    for cell in ("vco10g_coarse", "vco10g_coarse_second"):
+        for clear in (row for row in rows if (row["cell"], row["state"]) == (cell, "clear")):
+            keys = cell, clear["view"], clear["corner"]
+            added = [unit_cells.lookup(rows, *keys, f"bit{bit}", clear["frequency_ghz"])["c_diff_ff"] - clear["c_diff_ff"]
+                     for bit in range(4)]
+            every = unit_cells.lookup(rows, *keys, "all", clear["frequency_ghz"])["c_diff_ff"] - clear["c_diff_ff"]
+            for bit in range(1, 4):
+                assert added[bit] == pytest.approx(2 ** bit * added[0], rel=0.05), (keys, bit)
+            assert every == pytest.approx(sum(added), rel=0.02), keys
+
+
+def test_second_sizes_give_the_larger_capacitance():
+    rows = unit_cells.read_table(TABLE)
+    for cell, state in (("vco10g_coarse_unit", "on"), ("vco10g_fine", "all"), ("vco10g_varactor", "vd+0.0"),
+                        ("vco10g_coarse", "all")):
+        for view in unit_cells.VIEWS:
+            first = unit_cells.lookup(rows, cell, view, "tt", state, 8.5)["c_diff_ff"]
+            second = unit_cells.lookup(rows, f"{cell}_second", view, "tt", state, 8.5)["c_diff_ff"]
+            assert second > first, (cell, view)
+    for view in unit_cells.VIEWS:
+        first = unit_cells.lookup(rows, "vco10g_pair", view, "tt", "tail_off", 8.5)["c_diff_ff"]
+        second = unit_cells.lookup(rows, "vco10g_pair_second", view, "tt", "tail_off", 8.5)["c_diff_ff"]
+        assert second < first, view

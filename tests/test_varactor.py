@@ -9,7 +9,7 @@ from ovaltank.characterise import CharacteriseError
 from ovaltank.layout import cells, sizes
 from ovaltank.layout.tech import LAYERS
 
-DESIGN = "design/vco10g.toml"
+DESIGN = "design/drawn.toml"
 CASES = Path(__file__).parent / "cases"
 PORTS = ["OUTP", "OUTN", "VTUNEP", "VTUNEN", "VDD", "VSS"]
 
@@ -49,7 +49,7 @@ CORNERS = ("tt", "slow_hot", "fast_cold")
 @pytest.mark.parametrize("view", unit_cells.VIEWS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_capacitance_falls_as_the_tuning_voltage_rises(table, view, corner):
-    curve = unit_cells.varactor_curve(table, view, corner, 10.0)
+    curve = unit_cells.varactor_curve(table, view, corner, 10.0, whole=True)
     assert [tuning for tuning, _ in curve] == list(unit_cells.TUNING)
     for (_, lower), (_, higher) in zip(curve, curve[1:]):
         assert higher < lower
@@ -61,7 +61,21 @@ def test_tuning_inputs_keep_the_common_mode_of_the_port_table():
         p, n = float(entry.held["vtunep"]), float(entry.held["vtunen"])
         assert p - n == pytest.approx(tuning)
         assert (p + n) / 2 == pytest.approx(0.7)
-        assert 0.4 - 1e-9 <= min(p, n) and max(p, n) <= 1.0 + 1e-9
+        assert 0.1 - 1e-9 <= min(p, n) and max(p, n) <= 1.3 + 1e-9
+
+
+def test_tuning_steps_are_finer_inside_the_tuning_range():
+    assert unit_cells.TUNING[:4] == (-1.2, -1.0, -0.8, -0.6)
+    assert unit_cells.TUNING[-4:] == (0.6, 0.8, 1.0, 1.2)
+    inside = [tuning for tuning in unit_cells.TUNING if abs(tuning) <= 0.6]
+    assert inside == [round(-0.6 + 0.1 * step, 1) for step in range(13)]
+    assert [unit_cells.tuning_state(tuning) for tuning in (-1.2, 0.0, 1.0)] == ["vd-1.2", "vd+0.0", "vd+1.0"]
+
+
+def test_second_varactor_covers_the_same_voltages(table):
+    for view in unit_cells.VIEWS:
+        curve = unit_cells.varactor_curve(table, view, "tt", cell="vco10g_varactor_second", whole=True)
+        assert [tuning for tuning, _ in curve] == list(unit_cells.TUNING)
 
 
 @pytest.mark.parametrize("state", ["vd0.2", "vd+x", "tail_off", ""])
@@ -114,3 +128,31 @@ def test_committed_gain_stays_under_the_limit_at_every_corner(table):
         for corner in CORNERS:
             gain, _, _ = unit_cells.predicted_gain(unit_cells.varactor_curve(table, view, corner), rest)
             assert 0 < gain < 200
+
+
+# the gain takes the tuning range only
+
+def curve_rows(points):
+    return [{"cell": "vco10g_varactor", "view": view, "corner": corner, "state": unit_cells.tuning_state(tuning),
+             "frequency_ghz": 11.7, "c_diff_ff": c}
+            for view in unit_cells.VIEWS for corner in CORNERS for tuning, c in points]
+
+
+def test_gain_leaves_out_the_points_beyond_the_tuning_range():
+    inside = [(round(-0.6 + 0.1 * step, 1), 10.0 - 0.1 * step) for step in range(13)]
+    # a step of 20 fF between +0.6 and +0.8 V would give a gain far above any inside the range
+    steep = inside + [(-1.2, 12.0), (-0.8, 11.0), (0.8, -10.0), (1.2, -11.0)]
+    curve = unit_cells.varactor_curve(curve_rows(steep), "schematic", "tt")
+    assert curve == sorted(inside)
+    assert unit_cells.predicted_gain(curve, 300.0) == unit_cells.predicted_gain(sorted(inside), 300.0)
+    assert unit_cells.gain_text(curve_rows(steep), "t.csv") == unit_cells.gain_text(curve_rows(inside), "t.csv")
+    whole = unit_cells.varactor_curve(curve_rows(steep), "schematic", "tt", whole=True)
+    assert len(whole) == 17 and whole[0] == (-1.2, 12.0) and whole[-1] == (1.2, -11.0)
+
+
+def test_committed_gain_ends_at_the_tuning_range(table):
+    lines = Path("design/varactor_gain.txt").read_text().splitlines()
+    row = next(line for line in lines if line.startswith("schematic  tt "))
+    curve = unit_cells.varactor_curve(table, "schematic", "tt")
+    assert curve[0][0] == -0.6 and curve[-1][0] == 0.6
+    assert f"{curve[0][1]:15.3f} {curve[-1][1]:15.3f}" in row
