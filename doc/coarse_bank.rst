@@ -155,6 +155,65 @@ extraction adds, the units' own wiring takes 54.8 fF (15 times 10.03 less
 6.38 fF, from the unit-cell table) and the bank's bars and feeds the other
 29.8 fF.
 
+Second size
+-----------
+
+vco10g_coarse_second is the same bank of 15 units, in the same order and with
+the same bars and lines, built from vco10g_coarse_unit_second, the unit at its
+second drawn size (doc/coarse_unit.rst). Its row of units is 291 um long
+against 255 um, the 15 abutting units each as wide as the drawn unit
+(ovaltank.layout.coarse.row_length), which the drawn column of
+design/unit_cells.csv gives as row_um. The cell passes signoff's drc, lvs with
+225 devices and 8 ports, and pex, with 524.4 fF of wiring.
+
+``make characterise`` runs both banks alone with every COARSE bit at 0 V
+(clear), each bit alone at VDD (bit0 to bit3) and every bit at VDD (all). The
+extracted figures at tt and 8.5 GHz are below, each bit's as the capacitance
+it adds to the clear bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - state
+     - first, fF
+     - first, Q
+     - second, fF
+     - second, Q
+   * - clear
+     - 180.250
+     - 84.7
+     - 239.377
+     - 67.2
+   * - bit0 added
+     - 16.327
+     - 54.4
+     - 24.067
+     - 43.3
+   * - bit1 added
+     - 32.469
+     - 41.7
+     - 47.916
+     - 33.2
+   * - bit2 added
+     - 65.041
+     - 30.5
+     - 95.946
+     - 24.6
+   * - bit3 added
+     - 130.452
+     - 24.5
+     - 192.508
+     - 20.8
+   * - all
+     - 424.621
+     - 17.4
+     - 599.501
+     - 14.4
+
+The Q of each bit state is that of the whole bank in that state. With the
+schematic netlists the clear banks are 95.661 fF and 134.050 fF.
+
 Device voltages
 ---------------
 

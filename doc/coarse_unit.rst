@@ -316,3 +316,46 @@ Hand check
 tests/test_coarse_unit.py compares the on capacitance of the schematic .ac at
 tt with two drawn MIMs in series at the kit's cap_typ figures, 1.5 fF/um2 and
 0.04 fF/um of perimeter. The hand figure is 25.69 fF against 25.65 fF.
+
+Second size
+-----------
+
+vco10g_coarse_unit_second is the unit at its second drawn size, from the
+[second.coarse_unit] section of design/drawn.toml. Each MIM is 7.0 um by
+7.0 um (49 um2 against 33.64 um2) and the switch has 12 fingers of 3 um
+(36 um against 24 um), so that the MIM area and the switch grow together and
+the on/off ratio and Q stay near the first unit's. The cell passes signoff's
+drc, lvs and pex.
+
+``make characterise`` gives these figures at tt and 8.5 GHz, beside those of
+the first size from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - cell, view
+     - C on, fF
+     - Q on
+     - C off, fF
+     - on/off ratio
+   * - first, schematic
+     - 25.645
+     - 27.7
+     - 6.377
+     - 4.02
+   * - first, extracted
+     - 26.477
+     - 22.7
+     - 10.028
+     - 2.64
+   * - second, schematic
+     - 37.243
+     - 28.4
+     - 8.937
+     - 4.17
+   * - second, extracted
+     - 38.132
+     - 21.7
+     - 13.874
+     - 2.75

@@ -328,3 +328,46 @@ Limitations
   at one swing and the 10 ns benches of the project. A 30 ns scratch run of
   the all-set schematic deck, not committed, gave a worst VGS of 1.4356 V from
   8 to 10 ns and 1.4374 V from 18 to 20 ns and from 28 to 30 ns.
+
+Second size
+-----------
+
+vco10g_fine_second is the bank at its second drawn size, from the
+[second.fine_unit] section of design/drawn.toml. Each PMOS capacitor is 1.0 um
+wide in place of 0.6 um, 0.70 um2 of gate against 0.42 um2, for a larger LSB.
+The drivers and the level stack are those of the first bank. The cell passes
+signoff's drc, lvs and pex.
+
+``make characterise`` gives these figures at tt and 8.5 GHz, beside those of
+the first size from the same run. The LSB is the lsb state less the clear
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - cell, view
+     - C clear, fF
+     - C lsb, fF
+     - C all, fF
+     - LSB, fF
+   * - first, schematic
+     - 23.770
+     - 24.429
+     - 44.216
+     - 0.659
+   * - first, extracted
+     - 40.003
+     - 40.640
+     - 59.753
+     - 0.637
+   * - second, schematic
+     - 39.970
+     - 41.044
+     - 73.248
+     - 1.074
+   * - second, extracted
+     - 53.466
+     - 54.504
+     - 85.639
+     - 1.038

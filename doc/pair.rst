@@ -118,3 +118,42 @@ Open items
   (``make voltages``, row ovaltank:check:device_voltages:pair_junctions).
 * The running capacitance needs a transient of the oscillating pair (row
   ovaltank:table:unit_cells:pair_running).
+
+Second size
+-----------
+
+vco10g_pair_second is the pair at its second drawn size, from the
+[second.pair] section of design/drawn.toml: 32 fingers of 1.56 um a device,
+49.92 um in place of 100 um, with the same row, tracks and straps. The finger
+count stays at 32 because each finger's Metal1 strap and Via1 carry the tail
+current shared among the fingers. With 16 fingers of 3.125 um they would carry
+0.56 mA at 4.5 mA of tail current, against 0.36 mA allowed on Metal1
+(tests/test_straps.py runs the strap check on both sizes). Its isolated well
+is in netlist/wells/vco10g_pair_second.spice. The cell passes signoff's drc,
+lvs and pex.
+
+``make characterise`` gives these figures with the tail off, at tt and
+8.5 GHz, beside those of the first size from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - cell, view
+     - C, fF
+     - Q
+   * - first, schematic
+     - 118.845
+     - 251.3
+   * - first, extracted
+     - 171.786
+     - 41.0
+   * - second, schematic
+     - 59.659
+     - 249.9
+   * - second, extracted
+     - 100.755
+     - 72.3
+
+Halving the devices halves their own capacitance, but the wiring stays at
+about 41 fF, because the row and its tracks keep their length.

@@ -122,10 +122,13 @@ C-V curve
 
 ``make characterise`` runs the cell alone in ngspice with OUTP and OUTN at
 VDD, VTUNEP and VTUNEN at 0.7 V plus and minus half the tuning voltage, in
-0.1 V steps, at tt, slow_hot and fast_cold, on the schematic netlist and on
-signoff's Magic rc netlist, each with the well's isolbox. The rows are in design/unit_cells.csv with
-the state vd-0.6 to vd+0.6, so the table's reader and its other cells are
-unchanged. The figures below are the 10 GHz rows of that run.
+0.1 V steps from -0.6 V to +0.6 V and in 0.2 V steps beyond them to -1.2 V
+and +1.2 V, at tt, slow_hot and fast_cold, on the schematic netlist and on
+signoff's Magic rc netlist, each with the well's isolbox. The points beyond
+the tuning range are there because the sizing averages the curve over a cycle
+of the tank swing. Only the range from -0.6 V to +0.6 V enters the gain. The
+rows are in design/unit_cells.csv with the states vd-1.2 to vd+1.2. The
+figures below are the 10 GHz rows of that run.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +284,51 @@ Limitations
   benches take from netlist/wells/ (row ovaltank:check:wells).
 * The margins at the low end are 29 mV on bank B's gate and 46 mV on bank
   A's, for ideal sources at one swing.
+
+Second size
+-----------
+
+vco10g_varactor_second is the varactor at its second drawn size, from the
+[second.varactor] section of design/drawn.toml. Each bank has 4 fingers a
+device in place of 2, which doubles the width of bank A to 2 um and of bank B
+to 4 um per device. CB1 and CB2 grow to 9.9 um by 9.9 um, twice the area of
+the first, so that bank B's coupling ratio stays near the first varactor's.
+Bank B is its own cell, vco10g_varactor_b_second, and the well's junctions
+are in netlist/wells/vco10g_varactor_second.spice. Both cells pass signoff's
+drc, lvs and pex.
+
+``make characterise`` gives these figures at tt and 8.5 GHz, beside those of
+the first size from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - cell, view
+     - C at -0.6 V, fF
+     - C at 0 V, fF
+     - C at +0.6 V, fF
+     - Q at 0 V
+   * - first, schematic
+     - 8.370
+     - 7.911
+     - 5.662
+     - 48.6
+   * - first, extracted
+     - 13.721
+     - 13.306
+     - 11.246
+     - 58.5
+   * - second, schematic
+     - 16.133
+     - 15.210
+     - 10.687
+     - 69.8
+   * - second, extracted
+     - 23.885
+     - 23.042
+     - 18.869
+     - 48.3
+
+The second varactor's extracted range over the tuning voltage is 5.0 fF,
+against 2.5 fF for the first.

@@ -17,7 +17,7 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 signoff's lock check compares signoff/vco10g.limits.toml with its locked original in ../shared/lock, beside the checkout. Without that folder the check is N/A and signoff prints "there is no ../shared/lock, so nothing was compared" (`signoff lock` alone prints "there is no ../shared"). An N/A check does not stop a SIGNOFF PASS, so a run that is to sign off vco10g is made with shared/ beside the checkout.
 
-`make characterise` runs each unit cell alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. It also rewrites design/varactor_gain.txt, the varactor's predicted tuning gain in the highest band (doc/varactor.rst). `make` builds the same three files under build/characterise/, and signoff's rebuilt check holds the committed ones equal to them.
+`make characterise` runs each unit cell and the coarse bank alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. Each scalable cell is drawn at two sizes, the first sizes of design/drawn.toml and the second sizes of its [second.*] sections (vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second and vco10g_varactor_second with its bank B, vco10g_varactor_b_second), and the table's drawn column gives the size of each row, so that `ovaltank size` can interpolate between them. Its two steps, the extraction of the ten cells and `ovaltank characterise` with 2 ngspice runs at once, took 1 min 43 s of wall time. It also rewrites design/varactor_gain.txt, the varactor's predicted tuning gain in the highest band (doc/varactor.rst). `make` builds the same three files under build/characterise/, and signoff's rebuilt check holds the committed ones equal to them.
 
 `make tail-currents` runs the tail array vco10g_tail with the pair at every code, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/tail_currents.txt. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. doc/tail.rst describes the tail array.
 
@@ -29,7 +29,7 @@ signoff's lock check compares signoff/vco10g.limits.toml with its locked origina
 
 `make voltages` runs the project's voltage check, `ovaltank voltages`, on each unit cell and bank at the fast_cold case swing, schematic and extracted, and writes its reports to doc/voltages/. It fails today on the pair's drain junctions to TAIL, which are forward-biased on the falling edge by 29 to 93 mV, both with an ideal sink and with the tail array (the ovaltank:check:device_voltages:pair_junctions row of signoff/pending).
 
-`make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/vco10g.toml, netlist/inductor3.spice, the spiral's model, from the drawn spiral, and netlist/wells/, the isolated wells of the pair and the varactor, from their drawn layouts. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist, and doc/wells.rst the wells.
+`make views` rewrites the committed schematics in xschem/ and their netlists in netlist/ from the templates in ovaltank/templates/ and the sizes in design/drawn.toml, netlist/inductor3.spice, the spiral's model, from the drawn spiral, and netlist/wells/, the isolated wells of the pair and the varactor, from their drawn layouts. signoff's rebuilt check holds the committed files equal to the ones that `make` builds under build/. doc/spiral.rst describes the spiral, its model and its own extracted netlist, and doc/wells.rst the wells.
 
 signoff's LVS refuses the kit's isolbox in a schematic and Magic extracts none, so the schematics of vco10g_pair and vco10g_varactor hold no isolbox, and signoff's Magic rc netlist is their extracted view. `ovaltank wells` reads each isolated well from the GDS and writes one kit isolbox per well to netlist/wells/CELL.spice, which every bench of those cells includes beside the cell. The row ovaltank:check:wells of signoff/pending names that gap.
 
@@ -49,7 +49,7 @@ signoff's LVS refuses the kit's isolbox in a schematic and Magic extracts none, 
 | folder | contents |
 |---|---|
 | ovaltank/ | the Python package: tank model, FoM, spiral and its model, EM solve, voltage check, characterisation, schematic writer, layout primitives, cells and the isolated wells |
-| design/ | vco10g.toml (the sizes of the cells) and the generated tables: unit_cells.csv, varactor_gain.txt, tail_currents.txt, spiral_em.csv |
+| design/ | drawn.toml (the sizes the cells are drawn at, with a second size of each scalable cell) and the generated tables: unit_cells.csv, varactor_gain.txt, tail_currents.txt, spiral_em.csv |
 | benches/ | ngspice decks and bench scripts of the cells, the voltage benches and the study |
 | xschem/, netlist/ | generated schematics and their netlists, the spiral's model and netlist/wells/ |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
