@@ -82,9 +82,11 @@ def voltages(arguments):
 def characterise(arguments):
     corners = unit_cells.corners(arguments.limits)
     netlists = {"schematic": arguments.schematic, "extracted": arguments.extracted}
-    rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs)
+    drawn = unit_cells.drawn_sizes(arguments.design)
+    rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs, drawn=drawn)
     files = {arguments.out: unit_cells.table_text(rows),
-             arguments.about: unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists),
+             arguments.about: unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists, drawn,
+                                                    arguments.design),
              arguments.gain: unit_cells.gain_text(rows, arguments.out)}
     for path in place(files):
         print(f"wrote {path}")
@@ -120,20 +122,20 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("schematics", help="write xschem schematics and their netlists")
-    command.add_argument("--design", default="design/vco10g.toml")
+    command.add_argument("--design", default="design/drawn.toml")
     command.add_argument("--schematics", default="xschem")
     command.add_argument("--netlists", default="netlist")
     command.add_argument("cells", nargs="*")
     command.set_defaults(run=schematics)
 
     command = commands.add_parser("layout", help="draw cells into GDS")
-    command.add_argument("--design", default="design/vco10g.toml")
+    command.add_argument("--design", default="design/drawn.toml")
     command.add_argument("--out", default="build/gds")
     command.add_argument("cells", nargs="+")
     command.set_defaults(run=layout)
 
     command = commands.add_parser("spiral", help="write the spiral's inductor3 model and its own extracted netlist")
-    command.add_argument("--design", default="design/vco10g.toml")
+    command.add_argument("--design", default="design/drawn.toml")
     command.add_argument("--gds", default="build/gds/vco10g_spiral.gds")
     command.add_argument("--model", default="build/netlist/inductor3.spice")
     command.add_argument("--extracted", default="build/spiral/vco10g_spiral.spice")
@@ -155,6 +157,7 @@ def main(argv=None):
     command.add_argument("--schematic", default="netlist/{cell}.spice")
     command.add_argument("--extracted", default="build/extracted/{cell}.spice")
     command.add_argument("--limits", default="signoff/vco10g.limits.toml")
+    command.add_argument("--design", default="design/drawn.toml", help="the sizes that the cells are drawn at")
     command.add_argument("--runs", default="build/characterise/runs")
     command.add_argument("--jobs", type=int, choices=(1, 2), default=2)
     command.add_argument("--out", default="design/unit_cells.csv")
