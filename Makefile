@@ -7,7 +7,7 @@ CELLS += vco10g_pair_second vco10g_coarse_unit_second vco10g_coarse_second vco10
 CELLS += vco10g_varactor_b_second
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running
+.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing
 
 all: signoff
 
@@ -49,7 +49,7 @@ EM_TABLE ?= design/spiral_em.csv
 em: layout
 	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table $(EM_TABLE)
 
-build: schematics layout spiral wells unit-cells tail-table
+build: schematics layout spiral wells unit-cells tail-table sizing
 
 signoff: build
 	cat signoff/pending
@@ -99,12 +99,13 @@ coarse-ac: layout
 	$(PY) benches/coarse/run.py
 
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
-# cell and coarse bank alone in ngspice, at both drawn sizes, schematic and extracted, at the locked corners
+# cell and coarse bank alone in ngspice, at both drawn sizes, schematic and extracted, at the locked corners,
+# and the pair running on the tail array in a bench tank (ovaltank.running)
 UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor vco10g_fine vco10g_coarse
 UNIT_CELLS += vco10g_coarse_unit_second vco10g_pair_second vco10g_varactor_second vco10g_fine_second vco10g_coarse_second
 
 unit-cell-netlists: layout
-	for cell in $(UNIT_CELLS); do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	for cell in $(UNIT_CELLS) vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 characterise: unit-cell-netlists
 	$(PY) -m ovaltank.cli characterise --out design/unit_cells.csv --about design/unit_cells.txt
@@ -113,6 +114,15 @@ characterise: unit-cell-netlists
 unit-cells: unit-cell-netlists
 	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt \
 	    --gain build/characterise/varactor_gain.txt
+
+# the core's sizes from the committed unit-cell and tail tables, into design/vco10g.toml and doc/sizing.rst;
+# where no choice meets coverage and start-up together the nearest is written and the conflict stated
+size: install
+	$(PY) -m ovaltank.cli size --nearest
+
+# fresh ones that [[rebuilt]] holds the committed ones to
+sizing: install
+	$(PY) -m ovaltank.cli size --nearest --out build/sizing/vco10g.toml --doc build/sizing/sizing.rst
 
 # the tail's DC current at every code with the pair on TAIL, schematic and extracted, at the locked corners,
 # written to design/tail_currents.txt; the target fails where a code draws no more than the one below it

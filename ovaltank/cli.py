@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ovaltank import characterise as unit_cells
 from ovaltank import em as field
-from ovaltank import inductor, schematic
+from ovaltank import inductor, running, schematic, sizing
 from ovaltank import voltages as check
 from ovaltank import wells as isolated
 from ovaltank.layout import cells, sizes
@@ -84,13 +84,39 @@ def characterise(arguments):
     netlists = {"schematic": arguments.schematic, "extracted": arguments.extracted}
     drawn = unit_cells.drawn_sizes(arguments.design)
     rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs, drawn=drawn)
+
+    # the pair running on the tail array, in its bench tank
+    trim = running.trim_current(arguments.design)
+    pair_netlists = {view: {"pair": pattern.format(cell=running.CELL), "tail": pattern.format(cell="vco10g_tail")}
+                     for view, pattern in netlists.items()}
+    rows += running.characterise(corners, pair_netlists, Path(arguments.runs) / "running", arguments.jobs, trim,
+                                 running.drawn_width(arguments.design))
+    about = unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists, drawn, arguments.design)
+    about += "\n".join(running.about(trim, pair_netlists)) + "\n"
+
     files = {arguments.out: unit_cells.table_text(rows),
-             arguments.about: unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists, drawn,
-                                                    arguments.design),
+             arguments.about: about,
              arguments.gain: unit_cells.gain_text(rows, arguments.out)}
     for path in place(files):
         print(f"wrote {path}")
     print(unit_cells.summary(rows))
+
+
+def size(arguments):
+    outcome, model = sizing.size(arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em,
+                                 arguments.limits)
+    conflict = "no choice meets coverage and start-up together: " + "; ".join(outcome.conflict)
+    if outcome.conflict and not (arguments.nearest and outcome.chosen):
+        print(sizing.summary(outcome.chosen) if outcome.chosen else "no choice evaluated")
+        raise ValueError(conflict)
+    sources = (arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em)
+    files = {arguments.out: sizing.design_text(outcome.chosen.design, sources),
+             arguments.doc: sizing.doc_text(outcome, model, sources)}
+    for path in place(files):
+        print(f"wrote {path}")
+    print(sizing.summary(outcome.chosen))
+    if outcome.conflict:
+        print(f"ovaltank: {conflict}; the nearest choice is written", file=sys.stderr)
 
 
 def wells(arguments):
@@ -164,6 +190,20 @@ def main(argv=None):
     command.add_argument("--about", default="design/unit_cells.txt")
     command.add_argument("--gain", default="design/varactor_gain.txt", help="the varactor's predicted tuning gain")
     command.set_defaults(run=characterise)
+
+    command = commands.add_parser("size", help="choose the core's sizes from the unit-cell table and the tank model")
+    command.add_argument("--sizing", default="design/sizing.toml")
+    command.add_argument("--drawn", default="design/drawn.toml", help="the sizes that the table's cells are drawn at")
+    command.add_argument("--table", default="design/unit_cells.csv")
+    command.add_argument("--tail", default="design/tail_currents.txt")
+    command.add_argument("--em", default="design/spiral_em.csv")
+    command.add_argument("--limits", default="signoff/vco10g.limits.toml")
+    command.add_argument("--out", default="design/vco10g.toml")
+    command.add_argument("--doc", default="doc/sizing.rst")
+    command.add_argument("--nearest", action="store_true",
+                         help="where no choice meets coverage and start-up together, still write the nearest choice "
+                              "and state the conflict in the document")
+    command.set_defaults(run=size)
 
     command = commands.add_parser("wells", help="write the isolated wells of drawn cells as kit isolbox instances")
     command.add_argument("--gds", default="build/gds/{cell}.gds")

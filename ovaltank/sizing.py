@@ -11,6 +11,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ovaltank import characterise, inductor, tank
+from ovaltank import running as running_bench
 from ovaltank.kit import (
     CORNER_FACTORS,
     METAL_TEMPERATURE_COEFFICIENTS,
@@ -44,7 +45,7 @@ FAMILIES = {
 
 # each open choice: the design section and key it sets, and whether it is a whole number
 CHOICES = {
-    "pair_fingers": ("pair", "fingers", True),
+    "pair_finger_width_um": ("pair", "finger_width", False),
     "coarse_mim_um": ("coarse_unit", "mim_width", False),
     "fine_cap_width_um": ("fine_unit", "cap_width", False),
     "varactor_fingers": ("varactor", "a_fingers", True),
@@ -322,13 +323,9 @@ class Table:
     def _size(self, cell, name):
         if cell not in self.sizes:
             raise SizingError(f"{self.path}: no rows for {cell}")
-        words = dict(word.split("=", 1) for word in self.sizes[cell].split())
-        if name not in words:
+        if name not in self.sizes[cell]:
             raise SizingError(f"{self.path}: {cell} is drawn without {name}")
-        try:
-            return float(words[name])
-        except ValueError:
-            raise SizingError(f"{self.path}: {cell} {name} is not a number: {words[name]!r}") from None
+        return float(self.sizes[cell][name])
 
     def row(self, cell, corner, state, view="extracted"):
         rows = self.rows.get((cell, view, corner, state))
@@ -570,12 +567,6 @@ class Running:
     amplitude: float
 
 
-# The running rows come from a bench tank of 0.6 nH differential with a parallel loss for a Q of 7
-# (ovaltank.running); its resistance with the pair's own loss is the load that the row's amplitude saw.
-BENCH_INDUCTANCE = 0.6e-9
-BENCH_Q = 7.0
-
-
 class Model:
     def __init__(self, table, tail, drawn, targets, spiral_model, corners):
         self.table = table
@@ -804,7 +795,8 @@ class Model:
             raise SizingError(f"{self.table.path}: the running row at {corner} has no amplitude")
         frequency = float(row["frequency_ghz"])
         tail_off = self.table.point(cell, corner, "tail_off", frequency)
-        bench = 1 / (1 / (BENCH_Q * 2 * math.pi * frequency * 1e9 * BENCH_INDUCTANCE) + tail_off.loss * 1e-6)
+        # the bench tank's parallel loss with the pair's own is the load that the row's amplitude saw
+        bench = 1 / (1 / running_bench.TANK.resistance + tail_off.loss * 1e-6)
         efficiency = amplitude / (2 / math.pi * running * bench / 1000)
         rectified = (running - statics[0]) / amplitude
         increment = (float(row["c_diff_ff"]) - tail_off.capacitance) / width
@@ -923,6 +915,7 @@ class Prediction:
     gains: dict = field(default_factory=dict)
     q: dict = field(default_factory=dict)
     trim: dict = field(default_factory=dict)
+    band_codes: dict = field(default_factory=dict)
     currents: dict = field(default_factory=dict)
     voltages: dict = field(default_factory=dict)
     startup: dict = field(default_factory=dict)
@@ -1050,12 +1043,18 @@ def evaluate(model, design, faults=True, early=False):
     if early and failures:
         return prediction
 
-    # every band at the trimmed code
+    # every band at its trimmed code
     amplitudes = {}
+    band_codes = band_trims(model, design, codes)
+    prediction.band_codes = band_codes
     for name, condition in corners.items():
-        static, _ = model.static(condition, codes[name], capacitors.pair_width)
         worst = {}
         for band in CODES:
+            if band_codes[name][band] is None:
+                failures.append(("trim", f"no tail code reaches {design.trim_current(band):g} mA at {name}'s "
+                                         f"process for band {band:04b} (trim search)"))
+                return prediction
+            static, _ = model.static(condition, band_codes[name][band], capacitors.pair_width)
             point, running, amplitude = model.settle(capacitors, condition, band, static)
             if running is None:
                 failures.append(("current", f"the current model runs away at {name} band {band:04b}"))
@@ -1072,7 +1071,7 @@ def evaluate(model, design, faults=True, early=False):
             failures.append(("current", f"{current:.2f} mA running at fast_cold in band {band:04b}, over the budget of "
                             f"{targets['current.running_ma']:g} mA"))
 
-    voltages(model, design, codes, amplitudes, prediction)
+    voltages(model, design, band_codes, amplitudes, prediction)
     if early and failures:
         return prediction
 
@@ -1099,16 +1098,14 @@ def evaluate(model, design, faults=True, early=False):
                                      kind).capacitance
                 needed = (targets["coverage.high_ghz"] / targets["coverage.low_ghz"]) ** 2 / model.spiral_model.em_ratio
                 prediction.ratios[name] = (needed, highest / lowest)
-        code, pct = least(prediction.overlaps[name])
-        if pct < targets["overlap.coarse_pct"] + targets["overlap.margin_pct"]:
-            failures.append(("overlap", f"coarse overlap {pct:.1f} % at {name} between {code:04b} and {code + 1:04b}, under "
-                            f"{targets['overlap.coarse_pct'] + targets['overlap.margin_pct']:g} %"))
+        failure = overlap_failure(name, prediction.overlaps[name], targets)
+        if failure:
+            failures.append(("overlap", failure))
 
     if early and failures:
         return prediction
 
     # fine steps against the varactor's range, and the gain in the highest band
-    gain_limit = targets["gain.max_mhz_per_v"] / (1 + targets["gain.margin_pct"] / 100)
     for name, condition in corners.items():
         ranges = {}
         for band in CODES:
@@ -1127,14 +1124,77 @@ def evaluate(model, design, faults=True, early=False):
             curve = [(tuning / 20, model.tank(capacitors, condition, 0, 0, tuning / 20, amplitudes[name, 0],
                                               kind).frequency) for tuning in range(-12, 13)]
             prediction.gains[name, kind] = gain(curve)
-            if prediction.gains[name, kind] > gain_limit:
-                failures.append(("gain", f"gain {prediction.gains[name, kind]:.1f} MHz/V at {name} with the {kind} L, over "
-                                f"{gain_limit:.1f}"))
+            failure = gain_failure(name, kind, prediction.gains[name, kind], targets)
+            if failure:
+                failures.append(("gain", failure))
 
     prediction.margin = coverage_margin(prediction, targets)
     if faults:
         fault_estimates(model, design, codes, prediction)
     return prediction
+
+
+def band_trims(model, design, lowest):
+    """{corner: [code of each band]}: one trimmed code for every band, or each band's own I_trim's."""
+    if len(design.trim_current_ma) == 1:
+        return {name: [code] * len(CODES) for name, code in lowest.items()}
+    result = {}
+    for name, condition in model.corners.items():
+        found = {}
+        result[name] = []
+        for band in CODES:
+            current = design.trim_current(band)
+            if current not in found:
+                found[current] = model.trim(design.capacitors, condition, current)
+            result[name].append(found[current])
+    return result
+
+
+def band_schedule(model, design):
+    """I_trim for each band: the lowest band's, or below it the largest of the range that holds the band at
+    fast_cold inside the voltage rule and the running budget."""
+    targets = model.targets
+    condition = model.corners["fast_cold"]
+    capacitors = design.capacitors
+    lowest = design.trim_current(15)
+    choices = sorted((value for value in targets.ranges["trim_current_ma"] if value <= lowest), reverse=True)
+    schedule = []
+    for band in CODES:
+        if band == 15:
+            schedule.append(lowest)
+            continue
+        kept = choices[-1]
+        for current in choices:
+            code = model.trim(capacitors, condition, current)
+            if code is None:
+                continue
+            static, _ = model.static(condition, code, capacitors.pair_width)
+            _, running, amplitude = model.settle(capacitors, condition, band, static)
+            if running is None:
+                continue
+            peak = condition.vdd + amplitude / 2
+            if (amplitude <= targets["voltage.max_v"] and peak - targets["voltage.fine_low_v"] <= targets["voltage.max_v"]
+                    and peak - targets["voltage.max_v"] <= 0.4 and running <= targets["current.running_ma"]):
+                kept = current
+                break
+        schedule.append(kept)
+    return tuple(schedule)
+
+
+def overlap_failure(corner, overlaps_pct, targets):
+    """The least overlap of a corner against the target plus its margin, or None where it holds."""
+    code, pct = least(overlaps_pct)
+    floor = targets["overlap.coarse_pct"] + targets["overlap.margin_pct"]
+    if pct < floor:
+        return f"coarse overlap {pct:.1f} % at {corner} between {code:04b} and {code + 1:04b}, under {floor:g} %"
+    return None
+
+
+def gain_failure(corner, kind, value, targets):
+    limit = targets["gain.max_mhz_per_v"] / (1 + targets["gain.margin_pct"] / 100)
+    if value > limit:
+        return f"gain {value:.1f} MHz/V at {corner} with the {kind} L, over {limit:.1f}"
+    return None
 
 
 def startup(model, capacitors, condition, code, width, feeds=None):
@@ -1153,12 +1213,13 @@ def startup(model, capacitors, condition, code, width, feeds=None):
 
 
 def voltages(model, design, codes, amplitudes, prediction):
+    """Every device on the tank at fast_cold, in the band of largest swing (the highest, at one I_trim)."""
     targets = model.targets
     limit = targets["voltage.max_v"]
     condition = model.corners["fast_cold"]
-    amplitude = amplitudes["fast_cold", 0]
+    band, amplitude = greatest({band: amplitudes["fast_cold", band] for band in CODES})
     vdd = condition.vdd
-    _, v_tail = model.static(condition, codes["fast_cold"], design.capacitors.pair_width)
+    _, v_tail = model.static(condition, codes["fast_cold"][band], design.capacitors.pair_width)
     on = model.cell("coarse_unit", "fast_cold", "on", design.capacitors.coarse_mim, 11.0, condition.temperature)
     off = model.cell("coarse_unit", "fast_cold", "off", design.capacitors.coarse_mim, 11.0, condition.temperature)
     figures = {
@@ -1170,14 +1231,15 @@ def voltages(model, design, codes, amplitudes, prediction):
     }
     floor = vdd + amplitude / 2 - limit
     coupling = (limit - targets["voltage.vtunen_max_v"]) / (amplitude / 2)
-    prediction.voltages = {"amplitude": amplitude, "figures": figures, "vtunep_floor": floor,
+    prediction.voltages = {"amplitude": amplitude, "band": band, "figures": figures, "vtunep_floor": floor,
                            "coupling_ceiling": coupling, "v_tail": v_tail}
     for name, value in figures.items():
         if name != "tank node peak" and value > limit:
-            prediction.failures.append(("voltage", f"{name} reaches {value:.3f} V at fast_cold in the highest band, over {limit:g} V"))
+            prediction.failures.append(("voltage", f"{name} reaches {value:.3f} V at fast_cold in band {band:04b}, "
+                                                   f"over {limit:g} V"))
     if floor > 0.4:
-        prediction.failures.append(("voltage", f"bank A needs VTUNEP of at least {floor:.3f} V at fast_cold in the highest band, "
-                                   f"above the port table's 0.4 V"))
+        prediction.failures.append(("voltage", f"bank A needs VTUNEP of at least {floor:.3f} V at fast_cold in band "
+                                               f"{band:04b}, above the port table's 0.4 V"))
 
 
 def fault_estimates(model, design, codes, prediction):
@@ -1202,17 +1264,19 @@ def fault_estimates(model, design, codes, prediction):
     for name, condition in model.corners.items():
         faulted = startup(model, capacitors, condition, codes[name] - 1, capacitors.pair_width, feeds)
         prediction.metal1[name] = {"loop_gain": faulted[0], "t90": faulted[1],
-                                   "noise": carrier_noise(model, design, condition, codes[name], feeds),
+                                   "noise": carrier_noise(model, design, condition, prediction.band_codes[name], feeds),
                                    "resistance": SHEET_RESISTANCE["Metal1"] * squares}
-        prediction.noise[name] = carrier_noise(model, design, condition, codes[name])
+        prediction.noise[name] = carrier_noise(model, design, condition, prediction.band_codes[name])
 
 
-def carrier_noise(model, design, condition, code, feeds=None):
-    """(phase noise dBc/Hz, carrier GHz, band, fine code, Q) at the setting nearest the carrier, tuning at 0 V."""
+def carrier_noise(model, design, condition, codes, feeds=None):
+    """(phase noise dBc/Hz, carrier GHz, band, fine code, Q) at the setting nearest the carrier, tuning at 0 V.
+
+    codes holds the tail code of each band.
+    """
     targets = model.targets
     capacitors = design.capacitors
     carrier = targets["tank.carrier_ghz"]
-    static, _ = model.static(condition, code, capacitors.pair_width)
     best = None
     for band in CODES:
         for fine in (0, FINE_MIDDLE, FINE_TOP):
@@ -1221,6 +1285,7 @@ def carrier_noise(model, design, condition, code, feeds=None):
             if best is None or distance < best[0]:
                 best = (distance, band, fine)
     _, band, fine = best
+    static, _ = model.static(condition, codes[band], capacitors.pair_width)
     point, running, amplitude = model.settle(capacitors, condition, band, static, fine=fine, feeds=feeds)
     if running is None:
         return math.inf, point.frequency, band, fine, point.q
@@ -1231,7 +1296,7 @@ def carrier_noise(model, design, condition, code, feeds=None):
 
 # the search
 
-CAPACITOR_CHOICES = ("pair_fingers", "coarse_mim_um", "fine_cap_width_um", "varactor_fingers")
+CAPACITOR_CHOICES = ("pair_finger_width_um", "coarse_mim_um", "fine_cap_width_um", "varactor_fingers")
 SPIRAL_CHOICES = ("spiral_turns", "spiral_width_um", "spiral_spacing_um", "spiral_outer_diameter_um")
 KEPT_PER_WIDTH = 3
 SPIRALS_PER_CHOICE = 2
@@ -1302,9 +1367,11 @@ def screen(model, drawn, targets):
                     f_low = 1 / (2 * math.pi * math.sqrt(inductance * (largest + metal * factor) * 1e-15)) / 1e9
                     margins += [(f_high / high - 1) * 100, (1 - f_low / low) * 100]
             if min(margins) >= targets["coverage.margin_pct"]:
-                quality = 2 * math.pi * 9e9 * spiral.inductance / model.spiral_model.resistance_at(spiral, 9.0, 125.0)
-                covering.append((quality, min(margins), spiral_point))
-        # the spirals of highest Q among those that cover, since the tank's loss sets the start-up
+                reactance = 2 * math.pi * 9e9 * spiral.inductance
+                parallel = reactance**2 / model.spiral_model.resistance_at(spiral, 9.0, 125.0)
+                covering.append((parallel, min(margins), spiral_point))
+        # the spirals of highest parallel resistance among those that cover, since the tank's resistance in the
+        # lowest band at slow_hot sets the start-up
         covering.sort(key=lambda item: -item[0])
         for quality, margin, spiral_point in covering[:SPIRALS_PER_CHOICE]:
             kept.append((margin, dict(point, **spiral_point)))
@@ -1318,6 +1385,7 @@ class Outcome:
     attempts: list
     screened: int
     conflict: list
+    finalists: int = 0
 
 
 def search(model, drawn, targets):
@@ -1325,17 +1393,25 @@ def search(model, drawn, targets):
     screened = screen(model, drawn, targets)
     by_width = {}
     for margin, choice in screened:
-        by_width.setdefault(choice["pair_fingers"], []).append(choice)
-    finalists = [choice for choices in by_width.values() for choice in choices[:KEPT_PER_WIDTH]]
+        by_width.setdefault(choice["pair_finger_width_um"], []).append(choice)
+    fixed = {key: values[0] for key, values in targets.ranges.items() if len(values) == 1}
+    finalists = [dict(fixed, **choice) for choices in by_width.values() for choice in choices[:KEPT_PER_WIDTH]]
     attempts = []
     for choice in finalists:
         for trim in targets.ranges["trim_current_ma"]:
             attempts.append(evaluate(model, design_of(drawn, dict(choice, trim_current_ma=trim)), faults=False,
                                      early=True))
     met = [prediction for prediction in attempts if prediction.met]
+    if not met:
+        # one I_trim per band for the choices that only the voltage rule or the running budget stops
+        for prediction in attempts:
+            if prediction.failures and all(row in ("voltage", "current") for row, _ in prediction.failures):
+                other = scheduled(model, evaluate(model, prediction.design, faults=False))
+                if other.met:
+                    met.append(other)
     if met:
         best = max(met, key=lambda prediction: (prediction.margin, -max(prediction.currents["fast_cold"].values())))
-        return Outcome(evaluate(model, best.design), attempts, len(screened), [])
+        return Outcome(evaluate(model, best.design), attempts, len(screened), [], len(finalists))
     if not attempts:
         return Outcome(None, attempts, 0, ["no choice in [ranges] covers the span with its margin and the coarse "
                                            "overlap, before the operating point is counted"])
@@ -1346,12 +1422,33 @@ def search(model, drawn, targets):
     kept = [prediction for prediction in whole if not any(row in CONFLICT for row, _ in prediction.failures)]
     if kept:
         nearest = min(kept, key=lambda prediction: (len(prediction.failures), -prediction.margin))
-        return Outcome(evaluate(model, nearest.design), attempts, len(screened), [])
-    pool = whole or attempts
-    nearest = min(pool, key=lambda prediction: (len(prediction.failures), -prediction.margin))
-    return Outcome(evaluate(model, nearest.design), attempts, len(screened),
-                   [text for row, text in nearest.failures if row in CONFLICT] or
-                   [text for _, text in nearest.failures])
+        return Outcome(evaluate(model, nearest.design), attempts, len(screened), [], len(finalists))
+    # the nearest is the one whose weakest corner comes closest to starting, among those the trim can serve
+    served = [prediction for prediction in attempts if prediction.startup] or attempts
+    nearest = max(served, key=lambda prediction: (_weakest_loop_gain(prediction), prediction.margin))
+    chosen = scheduled(model, evaluate(model, nearest.design))
+    return Outcome(chosen, attempts, len(screened),
+                   [text for row, text in chosen.failures if row in CONFLICT] or
+                   [text for _, text in chosen.failures], len(finalists))
+
+
+def scheduled(model, prediction):
+    """The same design with an I_trim for each band, where one I_trim misses the voltage rule or the budget."""
+    if len(prediction.design.trim_current_ma) != 1:
+        return prediction
+    if not any(row in ("voltage", "current") for row, _ in prediction.failures):
+        return prediction
+    schedule = band_schedule(model, prediction.design)
+    if len(set(schedule)) == 1:
+        return prediction
+    other = evaluate(model, replace(prediction.design, trim_current_ma=schedule))
+    return other if len(other.failures) < len(prediction.failures) else prediction
+
+
+def _weakest_loop_gain(prediction):
+    if not prediction.startup:
+        return -math.inf
+    return min(entry["lowest"][0] for entry in prediction.startup.values())
 
 
 # the files it writes
@@ -1418,6 +1515,14 @@ def doc_text(outcome, model, sources):
            "corner with the planned feeds and the metal at the corner's temperature, and writes the chosen sizes "
            "to design/vco10g.toml. The cells are not yet drawn at these sizes.\n"]
 
+    if outcome.conflict:
+        out.append(_heading("Conflict", "-"))
+        out.append("No choice in the ranges of design/sizing.toml meets coverage and start-up together. The sizes "
+                   "below are the nearest choice, the one whose weakest corner comes closest to starting, written "
+                   "by ``ovaltank size --nearest``; ``ovaltank size`` alone exits non-zero. The conflict:\n")
+        out += [f"* {text}" for text in outcome.conflict]
+        out.append("")
+
     # the choice
     out.append(_heading("Chosen sizes", "-"))
     rows = []
@@ -1427,11 +1532,12 @@ def doc_text(outcome, model, sources):
         second = model.drawn.second.get(section, {}).get(name, "")
         rows.append((key, f"{chosen:g}", first if first != "" else "", second))
     out.append(rst_table(("choice", "chosen", "first drawn", "second drawn"), rows))
-    out.append(f"\nThe search screened the ranges of design/sizing.toml small-signal and kept "
-               f"{outcome.screened} choices of capacitors and spiral that cover the span and overlap with their "
-               f"margins; {len(outcome.attempts)} of them, each with every trim current of the range, were "
-               f"evaluated in full, and {sum(1 for attempt in outcome.attempts if attempt.met)} met every "
-               "requirement. The chosen one has the largest coverage margin.\n")
+    out.append(f"\nThe pair's devices are {measure('pair', design.sections['pair']):g} um wide each. The search "
+               f"screened the ranges of design/sizing.toml small-signal and kept {outcome.screened} choices of "
+               f"capacitors and spiral that cover the span and overlap with their margins. The {outcome.finalists} "
+               f"of widest margin for each pair width were evaluated with every trim current of the range, "
+               f"{len(outcome.attempts)} evaluations, of which {sum(1 for attempt in outcome.attempts if attempt.met)} "
+               "met every requirement. Where some do, the chosen one has the largest coverage margin.\n")
     if prediction.failures:
         out.append("The chosen sizes miss these rows of the prediction, which stay in signoff/pending:\n")
         out += [f"* {text}" for _, text in prediction.failures]
@@ -1490,22 +1596,31 @@ def doc_text(outcome, model, sources):
 
     # operating point
     out.append("\n" + _heading("Operating point", "-"))
-    trim = ", ".join(f"{value:g}" for value in design.trim_current_ma)
-    out.append(f"The trim rule takes the lowest code whose running supply current reaches I_trim = {trim} mA in "
-               "the lowest band at 27 C and 1.2 V with the corner's process. The running current is then taken at "
-               "the corner's own temperature and supply with that code.\n")
+    trim = f"I_trim = {design.trim_current(15):g} mA"
+    if len(design.trim_current_ma) > 1:
+        trim = f"the lowest band's I_trim of {design.trim_current(15):g} mA (each band's own in the second table)"
+    out.append(f"The trim rule takes the lowest code whose running supply current reaches {trim} in the lowest "
+               "band at 27 C and 1.2 V with the corner's process. The running current is then taken at the corner's "
+               "own temperature and supply with that code. The first table gives the lowest band's code.\n")
     rows = []
     for name in corners:
         band, worst = greatest(prediction.currents[name])
         rows.append((name, f"{prediction.trim[name]:04b}", f"{prediction.currents[name][15]:.3f}",
                      f"{worst:.3f}", f"{band:04b}"))
     out.append(rst_table(("corner", "trimmed code", "lowest band mA", "worst band mA", "worst band"), rows))
+    if len(design.trim_current_ma) > 1:
+        out.append("\nOne I_trim cannot hold both the voltage rule and start-up, so each coarse band has its own, "
+                   "and the tuning bench steps TAIL with COARSE:\n")
+        out.append(rst_table(("band", "I_trim mA") + tuple(corners),
+                             [(f"{band:04b}", f"{design.trim_current(band):g}")
+                              + tuple(f"{prediction.band_codes[name][band]:04b}" for name in corners)
+                              for band in CODES]))
 
     # voltages
     voltages = prediction.voltages
     out.append("\n" + _heading("Device voltages", "-"))
-    out.append(f"At fast_cold in the highest band, with the metal at -40 C, the differential peak is "
-               f"{voltages['amplitude']:.3f} V. Every device on the tank must stay at or below "
+    out.append(f"At fast_cold in band {voltages['band']:04b}, the band of largest swing, with the metal at -40 C, "
+               f"the differential peak is {voltages['amplitude']:.3f} V. Every device on the tank must stay at or below "
                f"{targets['voltage.max_v']:g} V.\n")
     rows = [(name, f"{value:.3f}") for name, value in voltages["figures"].items()]
     out.append(rst_table(("device", "peak V"), rows))
@@ -1587,3 +1702,36 @@ which the running rows give per volt of amplitude, and the amplitude is (2/pi) I
 running rows show in their bench tank. The loop gain is gm R/2 with gm at the static current, and the start-up
 estimate is the ramp plus the exponential growth from the kick to 90 % of the amplitude.
 """
+
+
+# the command
+
+SOURCES = ("design/sizing.toml", "design/drawn.toml", "design/unit_cells.csv", "design/tail_currents.txt",
+           "design/spiral_em.csv")
+
+
+def model_of(sizing, drawn_path, table_path, tail_path, em_path, limits):
+    targets = read_targets(sizing)
+    drawn = read_drawn(drawn_path)
+    table = Table.read(table_path)
+    try:
+        tail = read_tail_table(tail_path)
+    except RuntimeError as error:
+        raise SizingError(str(error)) from None
+    spiral_model = read_spiral_em(em_path, drawn)
+    return Model(table, tail, drawn, targets, spiral_model, conditions(limits))
+
+
+def size(sizing, drawn_path, table_path, tail_path, em_path, limits):
+    """(outcome, model); the outcome holds no chosen design where no choice covers the span and starts."""
+    model = model_of(sizing, drawn_path, table_path, tail_path, em_path, limits)
+    return search(model, model.drawn, model.targets), model
+
+
+def summary(prediction):
+    lines = ["chosen: " + ", ".join(f"{key} {value:g}" for key, value in prediction.design.choice.items()),
+             f"coverage margin {prediction.margin:.2f} %"]
+    for (corner, kind), (low, high) in prediction.coverage.items():
+        lines.append(f"  {corner:9} {kind:11} f_low {low:.3f} GHz, f_high {high:.3f} GHz")
+    lines += [f"missed: {text}" for _, text in prediction.failures]
+    return "\n".join(lines)

@@ -1,0 +1,305 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ovaltank import cli, sizing
+from ovaltank.spiral import Spiral
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+SIZING = ROOT / "design" / "sizing.toml"
+DRAWN = ROOT / "design" / "drawn.toml"
+TABLE = ROOT / "design" / "unit_cells.csv"
+TAIL = ROOT / "design" / "tail_currents.txt"
+EM = ROOT / "design" / "spiral_em.csv"
+LIMITS = ROOT / "signoff" / "vco10g.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def model():
+    return sizing.model_of(SIZING, DRAWN, TABLE, TAIL, EM, LIMITS)
+
+
+def first_sizes(model, trim=3.7):
+    """The choice that puts every scalable cell at its first drawn size, with the drawn spiral."""
+    first = model.drawn.first
+    return sizing.design_of(model.drawn, {
+        "pair_finger_width_um": first["pair"]["finger_width"], "coarse_mim_um": first["coarse_unit"]["mim_width"],
+        "fine_cap_width_um": first["fine_unit"]["cap_width"], "varactor_fingers": first["varactor"]["a_fingers"],
+        "spiral_turns": first["spiral"]["turns"], "spiral_width_um": first["spiral"]["width"],
+        "spiral_spacing_um": first["spiral"]["spacing"],
+        "spiral_outer_diameter_um": first["spiral"]["outer_diameter"],
+        "tail_resistor_length_um": first["tail"]["resistor_length"], "trim_current_ma": trim})
+
+
+# coverage against a hand calculation
+
+def test_top_of_the_first_sizes_at_tt_by_hand(model):
+    """f_high at tt with the closed-form L: every group at its smallest, summed from the table's own rows.
+
+    At the first drawn sizes no interpolation is needed. The pair holds its running capacitance, the bank its
+    clear state, the fine bank every bit clear and the varactor +0.6 V, all at 11.7 GHz where the top lies;
+    beside them the spiral's metal, the feed allowance and half the 20 fF load of each output.
+    """
+    design = first_sizes(model)
+    point = model.tank(design.capacitors, model.corners["tt"], 0, 0, 0.6, 0.0)
+    rows = {(row["cell"], row["state"], row["frequency_ghz"]): float(row["c_diff_ff"])
+            for row in sizing.characterise.read_table(TABLE) if row["view"] == "extracted" and row["corner"] == "tt"}
+    running = [row for row in sizing.characterise.read_table(TABLE)
+               if (row["cell"], row["view"], row["corner"], row["state"]) == ("vco10g_pair", "extracted", "tt",
+                                                                            "running")][0]
+    increment = float(running["c_diff_ff"]) - rows["vco10g_pair", "tail_off", 8.5]
+    hand = (rows["vco10g_pair", "tail_off", 11.7] + increment + rows["vco10g_coarse", "clear", 11.7]
+            + rows["vco10g_fine", "clear", 11.7] + rows["vco10g_varactor", "vd+0.6", 11.7]
+            + model.spiral_model.capacitance(design.capacitors.spiral) + 10.0 + 10.0)
+    inductance = Spiral(turns=2, width=8.0, spacing=3.0, outer_diameter=110.0).inductance
+    frequency = 1 / (2 * math.pi * math.sqrt(inductance * hand * 1e-15)) / 1e9
+    assert point.frequency == pytest.approx(frequency, rel=2e-3)
+    assert point.capacitance == pytest.approx(hand, rel=4e-3)
+
+
+def test_em_inductance_lifts_every_frequency_by_its_ratio(model):
+    design = first_sizes(model)
+    condition = model.corners["slow_hot"]
+    closed = model.tank(design.capacitors, condition, 15, 31, -0.6, 0.0)
+    em = model.tank(design.capacitors, condition, 15, 31, -0.6, 0.0, kind="em")
+    assert em.frequency / closed.frequency == pytest.approx(model.spiral_model.em_ratio ** -0.5, rel=1e-3)
+    assert model.spiral_model.em_ratio == pytest.approx(558.62 / 588.12, rel=1e-3)
+
+
+# overlap
+
+def test_overlap_by_hand():
+    edges = {code: (10.0 - 0.5 * code, 11.0 - 0.5 * code) for code in range(16)}
+    edges[8] = (6.2, 7.1)
+    result = sizing.overlaps(edges)
+    # 0000 to 0001: 10.5 - 10.0 over bands of 1.0 GHz each
+    assert result[0] == pytest.approx(50.0)
+    # 0111 to 1000: 7.1 - 6.5 over the narrower, 1000's 0.9 GHz
+    assert result[7] == pytest.approx(0.6 / 0.9 * 100)
+    # 1000 to 1001: 6.5 - 6.2 over 1000's 0.9 GHz, the least
+    assert sizing.least(result) == (8, pytest.approx(0.3 / 0.9 * 100))
+
+
+@pytest.mark.parametrize("pct, fails", [(24.9, True), (25.1, False)])
+def test_overlap_at_the_limit(tmp_path, pct, fails):
+    path = tmp_path / "sizing.toml"
+    path.write_text(SIZING.read_text().replace("coarse_pct = 25.0\nmargin_pct = 1.0", "coarse_pct = 25.0\nmargin_pct = 0.0"))
+    targets = sizing.read_targets(path)
+    values = {code: 40.0 for code in range(15)}
+    values[7] = pct
+    failure = sizing.overlap_failure("slow_hot", values, targets)
+    assert bool(failure) == fails
+    if fails:
+        assert "0111 and 1000" in failure and "24.9 %" in failure
+
+
+def test_overlap_margin_is_in_points(tmp_path):
+    targets = sizing.read_targets(SIZING)
+    values = {code: 40.0 for code in range(15)}
+    values[3] = 25.5
+    assert "under 26 %" in sizing.overlap_failure("tt", values, targets)
+
+
+@pytest.mark.parametrize("values, expected", [({"tt": 30.0, "slow_hot": 26.0}, "slow_hot"),
+                                              ({"tt": 26.0, "slow_hot": 30.0}, "tt")])
+def test_least_overlap_in_both_orders(values, expected):
+    assert sizing.least(values)[0] == expected
+    assert sizing.least(dict(reversed(values.items())))[0] == expected
+
+
+@pytest.mark.parametrize("values, expected", [({"0000": 4.1, "1111": 4.6}, "1111"), ({"0000": 4.6, "1111": 4.1}, "0000")])
+def test_greatest_current_in_both_orders(values, expected):
+    assert sizing.greatest(values)[0] == expected
+    assert sizing.greatest(dict(reversed(values.items())))[0] == expected
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(sizing.SizingError, match="nothing"):
+        sizing.least({})
+
+
+# gain
+
+@pytest.mark.parametrize("value, fails", [(200.1, True), (199.9, False)])
+def test_gain_at_the_limit(tmp_path, value, fails):
+    text = SIZING.read_text().replace("max_mhz_per_v = 200.0\nmargin_pct = 10.0", "max_mhz_per_v = 200.0\nmargin_pct = 0.0")
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    targets = sizing.read_targets(path)
+    assert bool(sizing.gain_failure("slow_hot", "em", value, targets)) == fails
+
+
+def test_gain_with_its_margin():
+    targets = sizing.read_targets(SIZING)
+    assert sizing.gain_failure("tt", "em", 181.9, targets)
+    assert sizing.gain_failure("tt", "em", 181.8, targets) is None
+
+
+def test_gain_takes_the_steepest_step_in_either_sense():
+    assert sizing.gain([(-0.1, 11.0), (0.0, 11.01), (0.1, 11.03)]) == pytest.approx(200.0)
+    assert sizing.gain([(-0.1, 11.03), (0.0, 11.01), (0.1, 11.0)]) == pytest.approx(200.0)
+
+
+def test_coverage_margin_takes_the_worst_corner_in_both_orders():
+    targets = sizing.read_targets(SIZING)
+    for order in ((("tt", "em"), ("slow_hot", "closed_form")), (("slow_hot", "closed_form"), ("tt", "em"))):
+        prediction = sizing.Prediction(design=None)
+        values = {("tt", "em"): (8.7, 11.5), ("slow_hot", "closed_form"): (8.8, 11.11)}
+        prediction.coverage = {key: values[key] for key in order}
+        assert sizing.coverage_margin(prediction, targets) == pytest.approx(1.0, rel=1e-6)
+
+
+# the varactor over a cycle
+
+def test_first_harmonic_of_a_flat_curve_is_the_curve(model):
+    curve = [(-1.0, sizing.Point(10.0, 1.0)), (1.0, sizing.Point(10.0, 1.0))]
+    model.cache[("varactor_curve", 1.0, "tt", 10.0, 27.0)] = curve
+    value = model.varactor(1.0, "tt", 0.0, 0.8, 10.0, 27.0)
+    assert value.capacitance == pytest.approx(10.0, rel=1e-9)
+
+
+def test_first_harmonic_of_a_step_by_hand(model):
+    """A curve of 10 fF below 0 V and 12 fF above it, swept by cos(theta) of 1 V.
+
+    About 0 V each half of the cycle sits on one side of the step: 11 fF. About +0.5 V the curve is at 12 fF
+    where cos(theta) < 0.5, for theta from pi/3 to 5 pi/3, whose weight (1/pi) times the integral of sin^2 is
+    2/3 + sqrt(3)/(4 pi), so C = 10 + 2 (2/3 + sqrt(3)/(4 pi)) = 11.609 fF.
+    """
+    curve = [(-2.0, sizing.Point(10.0, 0.0)), (-1e-6, sizing.Point(10.0, 0.0)), (1e-6, sizing.Point(12.0, 0.0)),
+             (2.0, sizing.Point(12.0, 0.0))]
+    model.cache[("varactor_curve", 2.0, "tt", 10.0, 27.0)] = curve
+    assert model.varactor(2.0, "tt", 0.0, 1.0, 10.0, 27.0).capacitance == pytest.approx(11.0, abs=0.02)
+    expected = 10 + 2 * (2 / 3 + math.sqrt(3) / (4 * math.pi))
+    assert model.varactor(2.0, "tt", 0.5, 1.0, 10.0, 27.0).capacitance == pytest.approx(expected, abs=0.02)
+
+
+# start-up and phase noise
+
+def test_t90_by_hand():
+    # G 2, R 200 ohm, C 500 fF: growth 1/(2 R C) = 5e9 /s; kick 0.1 fC on 500 fF is 0.2 mV; 90 % of 0.5 V
+    expected = 1.0 + math.log(0.45 / 0.2e-3) / 5e9 * 1e9
+    assert sizing.t90(2.0, 200.0, 500.0, 0.5, 0.1, 1.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("loop_gain", [1.0, 0.9])
+def test_t90_at_or_below_unit_loop_gain_never_starts(loop_gain):
+    assert math.isinf(sizing.t90(loop_gain, 200.0, 500.0, 0.5, 0.1, 1.0))
+
+
+def test_phase_noise_of_the_plan_budget():
+    """The plan's budget: Q 7.5 and 0.6 nH at 10 GHz, 0.65 V differential, F 4, 125 C: about -105.8 dBc/Hz."""
+    resistance = 7.5 * 2 * math.pi * 10e9 * 0.6e-9
+    assert sizing.phase_noise(7.5, resistance, 0.65, 10.0, 1.0, 4.0, 125.0) == pytest.approx(-105.8, abs=0.1)
+
+
+# inputs
+
+@pytest.mark.parametrize("key", ["margin_pct", "kick_fc", "fine_low_v", "metal1_width_um"])
+def test_sizing_file_without_a_key_names_it(tmp_path, key):
+    text = SIZING.read_text()
+    text = re.sub(rf"(?m)^{key} = .*\n", "", text, count=1)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=rf"\] {key} is missing"):
+        sizing.read_targets(path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("coarse_mim_um = [5.8, 7.0]", r"coarse_mim_um must be \[first, last, step\]"),
+    ("coarse_mim_um = [5.8, 7.05, 0.1]", "not a whole number of steps"),
+    ("coarse_mim_um = [7.0, 5.8, 0.1]", "below first"),
+    ("coarse_mim_um = [5.8, 7.0, \"0.1\"]", "not a number"),
+])
+def test_garbled_range_fails(tmp_path, line, message):
+    text = re.sub(r"(?m)^coarse_mim_um = .*$", line, SIZING.read_text())
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_targets(path)
+
+
+def test_missing_feed_group_names_it(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text(re.sub(r"(?m)^fine = \{ Metal5 = 1.0 \}\n", "", SIZING.read_text()))
+    with pytest.raises(sizing.SizingError, match=r"\[tank.feeds\] fine is missing"):
+        sizing.read_targets(path)
+
+
+def test_choice_outside_the_drawn_sizes_fails(model):
+    drawn = model.drawn
+    with pytest.raises(sizing.SizingError, match="outside the drawn sizes"):
+        sizing.section_at(drawn, "coarse_unit", "mim_width", 7.5)
+
+
+def test_choice_between_drawn_sizes_moves_the_other_keys_in_step(model):
+    section = sizing.section_at(model.drawn, "coarse_unit", "mim_width", 6.4)
+    assert section["mim_length"] == pytest.approx(6.4)
+    assert section["switch_fingers"] == 10
+
+
+def table_without(tmp_path, drop):
+    lines = TABLE.read_text().splitlines()
+    kept = [line for line in lines if not drop(line)]
+    assert len(kept) < len(lines)
+    path = tmp_path / "unit_cells.csv"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def test_missing_running_entry_names_it(tmp_path):
+    path = table_without(tmp_path, lambda line: line.startswith("vco10g_pair,extracted,slow_hot,running_below"))
+    with pytest.raises(sizing.SizingError, match="vco10g_pair running_below at slow_hot"):
+        sizing.model_of(SIZING, DRAWN, path, TAIL, EM, LIMITS)
+
+
+def test_missing_second_size_names_it(tmp_path, model):
+    path = table_without(tmp_path, lambda line: line.startswith("vco10g_fine_second,extracted,fast_cold,all,"))
+    table = sizing.Table.read(path)
+    with pytest.raises(sizing.SizingError, match="no extracted entry for vco10g_fine_second all at fast_cold"):
+        table.family("fine", "fast_cold", "all", 0.5, 10.0)
+
+
+def test_garbled_table_entry_names_its_line(tmp_path):
+    lines = TABLE.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines) if line.startswith("vco10g_coarse,extracted,tt,bit3,"))
+    fields = lines[number].split(",")
+    fields[6] = "1O.5"
+    lines[number] = ",".join(fields)
+    path = tmp_path / "unit_cells.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sizing.SizingError, match=rf":{number + 1}: c_diff_ff is not a number"):
+        sizing.Table.read(path)
+
+
+def test_missing_em_table_fails(model):
+    with pytest.raises(sizing.SizingError, match="no spiral EM table"):
+        sizing.read_spiral_em(ROOT / "design" / "nothing.csv", model.drawn)
+
+
+# the command
+
+def test_span_to_14_ghz_is_a_conflict(tmp_path, capsys):
+    out = tmp_path / "vco10g.toml"
+    doc = tmp_path / "sizing.rst"
+    status = cli.main(["size", "--sizing", str(CASES / "sizing_span_14ghz.toml"), "--out", str(out),
+                       "--doc", str(doc)])
+    assert status == 1
+    assert "no choice meets coverage and start-up together" in capsys.readouterr().err
+    assert not out.exists() and not doc.exists()
+
+
+def test_committed_design_names_its_generator():
+    text = (ROOT / "design" / "vco10g.toml").read_text()
+    assert text.startswith("# generated by `ovaltank size`")
+    assert "[tail]" in text and "trim_current_ma" in text
+
+
+def test_committed_sizes_draw(tmp_path):
+    """The chosen sizes must be drawable as they stand, for the redraw."""
+    shutil.copy(ROOT / "design" / "vco10g.toml", tmp_path / "vco10g.toml")
+    sizes = sizing.drawn_sizes.read(tmp_path / "vco10g.toml")
+    assert sizes["pair"]["fingers"] % 4 == 0

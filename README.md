@@ -17,13 +17,15 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 signoff's lock check compares signoff/vco10g.limits.toml with its locked original in ../shared/lock, beside the checkout. Without that folder the check is N/A and signoff prints "there is no ../shared/lock, so nothing was compared" (`signoff lock` alone prints "there is no ../shared"). An N/A check does not stop a SIGNOFF PASS, so a run that is to sign off vco10g is made with shared/ beside the checkout.
 
-`make characterise` runs each unit cell and the coarse bank alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. Each scalable cell is drawn at two sizes, the first sizes of design/drawn.toml and the second sizes of its [second.*] sections (vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second and vco10g_varactor_second with its bank B, vco10g_varactor_b_second), and the table's drawn column gives the size of each row, so that `ovaltank size` can interpolate between them. Its two steps, the extraction of the ten cells and `ovaltank characterise` with 2 ngspice runs at once, took 1 min 43 s of wall time. It also rewrites design/varactor_gain.txt, the varactor's predicted tuning gain in the highest band (doc/varactor.rst). `make` builds the same three files under build/characterise/, and signoff's rebuilt check holds the committed ones equal to them.
+`make characterise` runs each unit cell and the coarse bank alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. Each scalable cell is drawn at two sizes, the first sizes of design/drawn.toml and the second sizes of its [second.*] sections (vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second and vco10g_varactor_second with its bank B, vco10g_varactor_b_second), and the table's drawn column gives the size of each row, so that `ovaltank size` can interpolate between them. It also runs the pair on the tail array in a bench tank at the trimmed code and one below (ovaltank.running, doc/pair_running.rst) and enters its running state. Its two steps, the extraction of the eleven cells and `ovaltank characterise` with 2 ngspice runs at once, took 5 min 2 s of wall time (8 min 6 s of CPU). It also rewrites design/varactor_gain.txt, the varactor's predicted tuning gain in the highest band (doc/varactor.rst). `make` builds the same three files under build/characterise/, and signoff's rebuilt check holds the committed ones equal to them.
 
-`make tail-currents` runs the tail array vco10g_tail with the pair at every code, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/tail_currents.txt. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. doc/tail.rst describes the tail array.
+`make tail-currents` runs the tail array vco10g_tail with the pair at every code, schematic and extracted, at tt, slow_hot and fast_cold and at each corner's process at the trim's 27 C and 1.2 V (the corners named CORNER_trim), and rewrites design/tail_currents.txt. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. doc/tail.rst describes the tail array.
 
 `make tail-running` runs the committed schematic netlists of the pair and the tail array in an ideal tank of the lowest band, 0.3 nH a side near 8.5 GHz with a Q of 7, at tt and fast_cold. It prints the static and running current and the differential peak at codes 1010 and 1111, the figures of the ovaltank:budget:tail_tt_current row of signoff/pending.
 
 `make coarse-unit-ac` runs the coarse unit's differential .ac at 8.5 GHz, schematic and extracted, at tt and slow_hot. It prints the on and off capacitance, their ratio and the Q of each, the figures of the ovaltank:budget:vco10g_coarse_unit row of signoff/pending, and doc/coarse_unit_ac.txt keeps the table.
+
+`make size` runs `ovaltank size`, which chooses the core's sizes from design/sizing.toml, the committed unit-cell and tail tables and the spiral's EM table, and writes design/vco10g.toml and doc/sizing.rst, the prediction at every corner. The cells are still drawn from design/drawn.toml. `ovaltank size` alone exits non-zero where no choice in the ranges meets coverage and start-up together; `make size` passes `--nearest`, which writes the nearest choice and states the conflict in doc/sizing.rst, as it does today (signoff/pending, ovaltank:sizing:startup). `make` builds both files under build/sizing/ and signoff's rebuilt check holds the committed ones equal to them. `make pair-running` prints the running bench's figures.
 
 `make em` solves the drawn spiral in 3D with gmsh and Palace and writes design/spiral_em.csv, the second simulation of the spiral's L and Q (doc/spiral.rst). It takes about 25 minutes and up to 10 GB on 2 cores, so CI does not run it, and [[rebuilt]] does not cover the table, whose run times and memory vary from run to run. `make test` installs gmsh and palace-solver with the test extra and solves a small strip case.
 
@@ -49,7 +51,7 @@ signoff's LVS refuses the kit's isolbox in a schematic and Magic extracts none, 
 | folder | contents |
 |---|---|
 | ovaltank/ | the Python package: tank model, FoM, spiral and its model, EM solve, voltage check, characterisation, schematic writer, layout primitives, cells and the isolated wells |
-| design/ | drawn.toml (the sizes the cells are drawn at, with a second size of each scalable cell) and the generated tables: unit_cells.csv, varactor_gain.txt, tail_currents.txt, spiral_em.csv |
+| design/ | sizing.toml (the sizing's targets and ranges), drawn.toml (the sizes the cells are drawn at, with a second size of each scalable cell), vco10g.toml (the sizes `ovaltank size` chose) and the generated tables: unit_cells.csv, varactor_gain.txt, tail_currents.txt, spiral_em.csv |
 | benches/ | ngspice decks and bench scripts of the cells, the voltage benches and the study |
 | xschem/, netlist/ | generated schematics and their netlists, the spiral's model and netlist/wells/ |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
