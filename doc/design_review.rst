@@ -183,20 +183,20 @@ The landed banks, varactor, tail, spiral and EM solve were reviewed on main at 7
      - With every bank at its minimum the extracted cells sum to about 425 fF at tt before the feeds, against 356 fF for 11.0 GHz with 588 pH, so the first sizes reach about 10 GHz. No L closes it, because C_max/C_min is 1.53 at fast_cold where covering both edges with 1.5 % margin needs 1.69.
      - high
      - The sizing chooses the core from the extracted unit-cell table (plan, Sizing steps 1 to 3). The fixed capacitance must fall by about 110 fF, from a narrower pair with low-capacitance cross-coupling and shorter coarse bars, which the sizing issue and the redraw issue do.
-     - `ovaltank size` printing the needed and the available ratio per corner, and the tuning bench at every corner with both L's, from the sizing issue and the benches issue.
-     - open
+     - `ovaltank size` (make size) prints the needed and the available ratio per corner in doc/sizing.rst, and its chosen sizes cover 9.0 to 11.0 GHz at every corner with both L's and 1.5 % to spare in the prediction. No choice also starts at slow_hot in the lowest band (ovaltank:sizing:startup in signoff/pending). The tuning bench at every corner comes with the benches issue.
+     - sizing built, start-up open
    * - S3
      - The extracted coarse step at slow_hot is 18.5 fF against a fine-plus-varactor span of 23.1 fF, an overlap of about 20 % against 25 %.
      - high
      - The sizing makes the fine-plus-varactor span at least 1.5 coarse steps at tt and checks it against the extracted slow_hot step (plan, Sizing step 4). This is part of the sizing issue.
-     - The tuning bench at slow_hot, printing every adjacent pair of coarse codes, from the benches issue.
-     - open
+     - doc/sizing.rst prints every adjacent pair of coarse bands at every corner; the chosen sizes predict at least 28.4 % at slow_hot, between 0111 and 1000. The tuning bench at slow_hot comes with the benches issue.
+     - predicted, bench open
    * - S4
      - The spiral's closed-form L is 588.1 pH against 558.6 pH from the Palace solve at its pins at 10 GHz, 5.3 % high.
      - high
      - Coverage is computed with both the closed-form L and the EM L, in the sizing and in the tuning bench. See R2.
-     - `ovaltank size` with both L's, from the sizing issue, and the tuning bench with netlist/inductor3_em.spice, from the benches issue.
-     - open
+     - `ovaltank size` computes coverage with both L's (doc/sizing.rst). The tuning bench with netlist/inductor3_em.spice comes with the benches issue.
+     - sizing built, bench open
    * - S5
      - Six mutants survived. They were a comment line inside a .subckt body, MIN_COVERAGE halved, AIR_HEIGHT halved, a figure between 0 and 1 in the table reader, Metal5's narrowest width doubled and a temperature coefficient set on Via3.
      - medium
@@ -219,7 +219,7 @@ The landed banks, varactor, tail, spiral and EM solve were reviewed on main at 7
      - The pair's drains fall 29 to 84 mV below TAIL on the falling edge, and `make voltages` fails.
      - high
      - The sizing bounds the amplitude, and the voltage check then runs on the redrawn pair. Both wait for the sizing issue and the redraw issue.
-     - `make voltages` on the redrawn pair with its tail. Until then the row ovaltank:check:device_voltages:pair_junctions stands in signoff/pending.
+     - `make voltages` on the redrawn pair with its tail. Until then the row ovaltank:check:device_voltages:pair_junctions stands in signoff/pending. In the running bench's tank of Q 7 the drains stay at least 77 mV above TAIL at the trimmed code and one below at every corner (make characterise, doc/pair_running.rst), and the sizing bounds the swing per band (doc/sizing.rst).
      - open
    * - S9
      - Two import cycles were hidden by imports inside functions, and voltages.py held a second class named Kit.
@@ -299,8 +299,8 @@ The first pair, at 100 um and redrawn at 50 um with its generator, was run from 
      - The 50 um pair from its Magic netlist holds 86.7 fF at tt with the tail off, 60.2 fF of it in the devices and 26.5 fF in the wiring. The pair's capacitance scales at about 1.7 fF per um in the first drawing.
      - medium
      - The sizing interpolates the pair's capacitance between drawn sizes, and the redraw takes the wiring share as its target (plan, Sizing step 1).
-     - The pair's entries in the unit-cell table at the drawn sizes, read by `ovaltank size`, from the sizing issue and the redraw issue.
-     - plan corrected, not built yet
+     - The unit-cell table holds the pair at 100 um and at 49.9 um (vco10g_pair_second, 32 fingers of 1.56 um, which keeps the straps' current density), and `ovaltank size` interpolates between them. The narrower fingers keep the row's length, so the second pair's wiring does not shrink; that is the redraw's target.
+     - built
 
 Findings of the review of the tail trim
 ---------------------------------------
@@ -321,8 +321,8 @@ One reviewer read the requirements and the plan with the new tail trim and worke
      - At one code the halved pair draws 15 % less, 2.18 instead of 2.56 mA, and stops, but re-trimmed it keeps at least 0.707 of the clean loop gain. It then misses 30 ns only if the clean loop gain is below about 1.7, while the Metal1 fault needs about 2.2 to keep 1.5 after a Q loss of 1.47 times.
      - high
      - Sizing step 6 models both faults as the benches run them, re-trimmed at each corner. A trim search that finds no code is no start-up catch, and where one clean design cannot catch both faults the design stays and one fault is listed as a miss.
-     - The sizing's printed loop gains for both faults, then pair_halved and coarse_feed_metal1 in `signoff run --only faults`. Both faults stand in signoff/pending.
-     - plan corrected, not built yet
+     - doc/sizing.rst prints both faults as the benches will run them. The half-width pair, re-trimmed, still starts in the prediction at tt and fast_cold, and at slow_hot the trim finds no code. The 300 um Metal1 feed 1.5 um wide stops the core. Both stand in signoff/pending as ovaltank:sizing:fault_pair_halved and ovaltank:sizing:fault_metal1, beside the faults themselves.
+     - estimated, neither caught yet
    * - T2
      - Each bench trimmed on static current at its own temperature and supply, which no part does. A part trimmed at 1.2 V loses at least 6.3 % at 1.14 V, a whole code at codes 14 and 15, and draws 4.74 mA at 1.26 V.
      - high
@@ -333,17 +333,17 @@ One reviewer read the requirements and the plan with the new tail trim and worke
      - A differential peak of 1.52 V puts a tank node at 1.26 + 0.76 = 2.02 V, so bank A at VTUNEP of 0.4 V sees 1.62 V.
      - high
      - One rule holds every device on the tank at or below 1.52 V, and the lowest VTUNEP, bank B's coupling ratio and the amplitude are chosen together from it. Bank A then needs VTUNEP of at least 0.50 V (plan, Operating point).
-     - The sizing's printed voltages, and `ovaltank voltages` on the extracted core at fast_cold in the highest band at both tuning ends, which stands in signoff/pending as ovaltank:check:device_voltages.
-     - plan corrected, not built yet
+     - doc/sizing.rst prints the peak on every tank device at fast_cold in the band of largest swing, the lowest VTUNEP and bank B's largest coupling ratio. With an I_trim for each band the chosen sizes hold 1.52 V except bank A, which needs VTUNEP of 0.409 V (ovaltank:sizing:device_voltages). `ovaltank voltages` on the extracted core stands in signoff/pending as ovaltank:check:device_voltages.
+     - predicted, one row open
    * - T4
      - With one I_trim the rectified share of the current grows with the tank resistance, 2.1 times from the lowest band to the highest, giving 4.85 to 5.27 mA at fast_cold in the highest band. The locked row measures only the 10 GHz setting.
      - high
      - The tuning bench prints idd_max_ma, the largest running supply current over windows that visit every band, and the own row core_current_bands holds it to 5 mA. The sizing takes the worst band.
-     - The row core_current_bands in signoff/vco10g.toml on the tuning bench, from the benches issue.
-     - plan corrected, not built yet
+     - The sizing takes the worst band at every corner and writes an I_trim for each band where one cannot serve (doc/sizing.rst). The row core_current_bands on the tuning bench comes with the benches issue.
+     - sizing built, bench open
    * - T5
      - Magic's resistors are nominal, while metal is about 1.39 times as resistive at 125 C and about 0.73 times at -40 C. A design held at 1.52 V on nominal metal can reach 1.6 V at fast_cold.
      - high
      - Every bench scales the extracted resistors to its corner's temperature with the largest metal coefficient of the process specification, and the tank model takes the same factors (plan, Schematics and benches).
-     - The benches' scaled netlists at each corner, from the benches issue. The tank model already raises each feed resistance by its own metal's coefficient (tests/test_tank.py).
-     - plan corrected, not built yet
+     - The benches' scaled netlists at each corner, from the benches issue. The tank model already raises each feed resistance by its own metal's coefficient (tests/test_tank.py), and the sizing scales each cell's wiring loss and the spiral's resistance to the corner's temperature (doc/sizing.rst, Model).
+     - sizing built, benches open

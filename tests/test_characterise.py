@@ -78,10 +78,17 @@ def test_hand_figures_of_the_mim():
 
 def test_table_holds_every_entry_view_corner_and_frequency_once():
     rows = unit_cells.read_table(TABLE)
-    keys = [(row["cell"], row["view"], row["corner"], row["state"], row["frequency_ghz"]) for row in rows]
+    keys = [(row["cell"], row["view"], row["corner"], row["state"], row["frequency_ghz"]) for row in rows
+            if not row["state"].startswith("running")]
     wanted = [(entry.cell, view, name, entry.state, ghz) for entry in unit_cells.ENTRIES for view in unit_cells.VIEWS
               for name in ("tt", "slow_hot", "fast_cold") for ghz in unit_cells.FREQUENCIES_GHZ]
     assert sorted(keys) == sorted(wanted)
+
+    # the running pair, once at each view, corner and state, at its own oscillation frequency
+    running = [(row["view"], row["corner"], row["state"]) for row in rows if row["state"].startswith("running")]
+    assert sorted(running) == sorted((view, name, state) for view in unit_cells.VIEWS
+                                     for name in ("tt", "slow_hot", "fast_cold")
+                                     for state in ("running", "running_below"))
 
 
 def test_table_reads_with_the_csv_module_alone():
@@ -89,7 +96,7 @@ def test_table_reads_with_the_csv_module_alone():
         reader = csv.DictReader(stream)
         rows = list(reader)
     assert tuple(reader.fieldnames) == unit_cells.COLUMNS
-    assert len(rows) == len(unit_cells.ENTRIES) * len(unit_cells.VIEWS) * 3 * len(unit_cells.FREQUENCIES_GHZ)
+    assert len(rows) == len(unit_cells.ENTRIES) * len(unit_cells.VIEWS) * 3 * len(unit_cells.FREQUENCIES_GHZ) + 12
 
 
 def test_conditions_file_names_its_generator_first():
@@ -131,7 +138,7 @@ def test_fine_bits_add_capacitance_in_every_view_corner_and_frequency():
 
 def test_pair_held_tail_carries_no_current():
     for row in unit_cells.read_table(TABLE):
-        if row["cell"] == "vco10g_pair":
+        if row["cell"] == "vco10g_pair" and row["state"] == "tail_off":
             assert abs(row["bias"]["i_tail_ua"]) < 1e-3
 
 

@@ -303,3 +303,12 @@ def test_committed_sizes_draw(tmp_path):
     shutil.copy(ROOT / "design" / "vco10g.toml", tmp_path / "vco10g.toml")
     sizes = sizing.drawn_sizes.read(tmp_path / "vco10g.toml")
     assert sizes["pair"]["fingers"] % 4 == 0
+
+
+def test_trim_current_for_each_band_needs_all_sixteen(tmp_path):
+    text = (ROOT / "design" / "vco10g.toml").read_text()
+    text = re.sub(r"(?m)^trim_current_ma = .*$", "trim_current_ma = [" + ", ".join(["3.5"] * 15) + "]", text)
+    path = tmp_path / "vco10g.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.drawn_sizes.SizeError, match="trim_current_ma is not a current"):
+        sizing.drawn_sizes.read(path)

@@ -75,6 +75,9 @@ def _count(section, name, key, path):
 
 def _current(section, name, key, path):
     value = section[key]
+    # the sizing writes one trim current for each coarse band where one cannot serve them all
+    if isinstance(value, list) and len(value) == 16:
+        return [_current({key: item}, name, key, path) for item in value]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizeError(f"{path}: [{name}] {key} is not a current in mA: {value!r}")
     if not math.isfinite(value) or not value > 0:
