@@ -189,7 +189,7 @@ The landed banks, varactor, tail, spiral and EM solve were reviewed on main at 7
      - The extracted coarse step at slow_hot is 18.5 fF against a fine-plus-varactor span of 23.1 fF, an overlap of about 20 % against 25 %.
      - high
      - The sizing makes the fine-plus-varactor span at least 1.5 coarse steps at tt and checks it against the extracted slow_hot step (plan, Sizing step 4). This is part of the sizing issue.
-     - doc/sizing.rst prints every adjacent pair of coarse bands at every corner; the chosen sizes predict at least 28.4 % at slow_hot, between 0111 and 1000. The tuning bench at slow_hot comes with the benches issue.
+     - doc/sizing.rst prints every adjacent pair of coarse bands at every corner; the chosen sizes predict at least 25.9 % at slow_hot, between 0111 and 1000, inside 25 % but under the sizing's margin of 1 point (ovaltank:sizing:overlap). The tuning bench at slow_hot comes with the benches issue.
      - predicted, bench open
    * - S4
      - The spiral's closed-form L is 588.1 pH against 558.6 pH from the Palace solve at its pins at 10 GHz, 5.3 % high.
@@ -333,7 +333,7 @@ One reviewer read the requirements and the plan with the new tail trim and worke
      - A differential peak of 1.52 V puts a tank node at 1.26 + 0.76 = 2.02 V, so bank A at VTUNEP of 0.4 V sees 1.62 V.
      - high
      - One rule holds every device on the tank at or below 1.52 V, and the lowest VTUNEP, bank B's coupling ratio and the amplitude are chosen together from it. Bank A then needs VTUNEP of at least 0.50 V (plan, Operating point).
-     - doc/sizing.rst prints the peak on every tank device at fast_cold in the band of largest swing, the lowest VTUNEP and bank B's largest coupling ratio. With an I_trim for each band the chosen sizes hold 1.52 V except bank A, which needs VTUNEP of 0.409 V (ovaltank:sizing:device_voltages). `ovaltank voltages` on the extracted core stands in signoff/pending as ovaltank:check:device_voltages.
+     - doc/sizing.rst prints the peak on every tank device at fast_cold in the band of largest swing, the lowest VTUNEP and bank B's largest coupling ratio. With an I_trim for each band the chosen sizes hold 1.52 V except bank A, which needs VTUNEP of 0.401 V (ovaltank:sizing:device_voltages). `ovaltank voltages` on the extracted core stands in signoff/pending as ovaltank:check:device_voltages.
      - predicted, one row open
    * - T4
      - With one I_trim the rectified share of the current grows with the tank resistance, 2.1 times from the lowest band to the highest, giving 4.85 to 5.27 mA at fast_cold in the highest band. The locked row measures only the 10 GHz setting.

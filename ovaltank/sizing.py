@@ -19,6 +19,7 @@ from ovaltank.kit import (
     SHEET_RESISTANCE,
 )
 from ovaltank.layout import sizes as drawn_sizes
+from ovaltank.layout.spiral import plan as plan_spiral
 from ovaltank.layout.spiral import spiral as draw_spiral
 from ovaltank.layout.tech import um
 from ovaltank.spiral import Spiral
@@ -367,6 +368,7 @@ class SpiralModel:
     capacitance_ff: float
     lead_length: float
     path: str
+    drawn: dict = field(default_factory=dict, compare=False)
 
     def resistance_at(self, spiral, frequency, temperature):
         """Series resistance in ohm: the EM solve's, by the candidate's squares, at the metal's temperature."""
@@ -383,11 +385,19 @@ class SpiralModel:
         squares = (spiral.track_length / spiral.width) / (self.reference.track_length / self.reference.width)
         return value * squares * metal_factor(temperature, "TopMetal2")
 
-    def capacitance(self, spiral, exact=False):
-        """Differential capacitance in fF of the drawn metal: drawn in memory, or scaled by metal area."""
+    def capacitance(self, spiral, exact=True):
+        """Differential capacitance in fF of the drawn metal: drawn in memory, or for the screen scaled by area."""
         if not exact:
             return self.capacitance_ff * spiral.metal_area / self.reference.metal_area
-        return spiral_capacitance(spiral, self.lead_length)
+        if spiral not in self.drawn:
+            self.drawn[spiral] = spiral_capacitance(spiral, self.lead_length)
+        return self.drawn[spiral]
+
+
+def spiral_sizes(spiral, lead_length):
+    """The [spiral] section of a candidate in database units, as the layout takes it."""
+    return {"turns": spiral.turns, "width": um(spiral.width), "spacing": um(spiral.spacing),
+            "outer_diameter": um(spiral.outer_diameter), "lead_length": um(lead_length)}
 
 
 def spiral_capacitance(spiral, lead_length):
@@ -396,10 +406,8 @@ def spiral_capacitance(spiral, lead_length):
     That netlist puts a quarter of the substrate capacitance at LA and at LB and a quarter of the windings'
     between them; with LC at AC ground, LA to LB sees substrate/8 + windings/4.
     """
-    sizes = {"turns": spiral.turns, "width": um(spiral.width), "spacing": um(spiral.spacing),
-             "outer_diameter": um(spiral.outer_diameter), "lead_length": um(lead_length)}
     try:
-        layout = draw_spiral(sizes)
+        layout = draw_spiral(spiral_sizes(spiral, lead_length))
     except ValueError as error:
         raise SizingError(f"spiral {spiral}: {error}") from None
     cell = layout.top_cell()
@@ -699,14 +707,14 @@ class Model:
         return spiral.inductance * (self.spiral_model.em_ratio if kind == "em" else 1.0)
 
     def tank(self, capacitors, condition, code, fine, tuning, amplitude, kind="closed_form", temperature=None,
-             feeds=None, exact_spiral=False):
+             feeds=None):
         temperature = condition.temperature if temperature is None else temperature
         key = (capacitors, condition, code, fine, round(tuning, 4), round(amplitude, 2), kind, temperature,
                None if feeds is None else tuple(sorted((group, tuple(sorted(feed.items())))
-                                                       for group, feed in feeds.items())), exact_spiral)
+                                                       for group, feed in feeds.items())))
         if key not in self.cache:
             self.cache[key] = self._tank(capacitors, condition, code, fine, tuning, round(amplitude, 2), kind,
-                                         temperature, feeds or self.targets.feeds, exact_spiral)
+                                         temperature, feeds or self.targets.feeds)
         return self.cache[key]
 
     def groups(self, capacitors, corner, code, fine, tuning, amplitude, temperature, frequency):
@@ -743,12 +751,12 @@ class Model:
             }
         return self.cache[key]
 
-    def _tank(self, capacitors, condition, code, fine, tuning, amplitude, kind, temperature, feeds, exact_spiral):
+    def _tank(self, capacitors, condition, code, fine, tuning, amplitude, kind, temperature, feeds):
         corner = condition.corner
         factors = CORNER_FACTORS[condition.cap]
         resistor = CORNER_FACTORS[condition.res]
         inductance = self.inductance(capacitors.spiral, kind)
-        fixed_ff = (self.spiral_model.capacitance(capacitors.spiral, exact_spiral) + self.targets["tank.feed_ff"]) \
+        fixed_ff = (self.spiral_model.capacitance(capacitors.spiral) + self.targets["tank.feed_ff"]) \
             * factors.parasitic_capacitance + self.targets["tank.load_ff_per_side"] / 2
         frequency = 10.0
         for _ in range(3):
@@ -846,10 +854,6 @@ class Model:
             return None
         current = static / (1 - gain)
         return current, running.efficiency * 2 / math.pi * current * point.resistance / 1000
-
-    def band_point(self, capacitors, condition, band, amplitude=0.0, kind="closed_form", temperature=None,
-                   feeds=None, fine=FINE_MIDDLE, tuning=0.0):
-        return self.tank(capacitors, condition, band, fine, tuning, amplitude, kind, temperature, feeds)
 
     def settle(self, capacitors, condition, band, static, fine=FINE_MIDDLE, tuning=0.0, kind="closed_form",
                temperature=None, feeds=None):
@@ -1331,12 +1335,14 @@ def screen(model, drawn, targets):
     """
     spirals = []
     for point in _grid(targets.ranges, SPIRAL_CHOICES):
+        # a spiral outside the expression's range, or one the layout cannot draw, is no choice
         try:
             spiral = Spiral(turns=point["spiral_turns"], width=point["spiral_width_um"],
                             spacing=point["spiral_spacing_um"], outer_diameter=point["spiral_outer_diameter_um"])
+            plan_spiral(spiral_sizes(spiral, model.spiral_model.lead_length))
         except ValueError:
             continue
-        spirals.append((point, spiral, model.spiral_model.capacitance(spiral)))
+        spirals.append((point, spiral, model.spiral_model.capacitance(spiral, exact=False)))
     if not spirals:
         raise SizingError(f"{targets.path}: no spiral in [ranges] lies inside the inductance expression's range")
     high = targets["coverage.high_ghz"]
@@ -1689,8 +1695,8 @@ specification, and the planned feeds and the spiral take their own layers' coeff
 fifteen units plus a wiring term per unit and per um of row, fitted from the two drawn banks, and each bit's step
 is the drawn banks' own. The fine bank is linear in its code between its clear and full states. The pair's
 running capacitance is its tail-off capacitance plus the increment per um of device width that the running rows
-show. The spiral's capacitance is that of its drawn metal, drawn in memory for a candidate, and its resistance
-the EM solve's, scaled by the candidate's squares.
+show. The spiral's capacitance is that of its drawn metal, each candidate drawn in memory (the small-signal screen
+scales the drawn spiral's by metal area), and its resistance the EM solve's, scaled by the candidate's squares.
 
 The varactor's capacitance at an amplitude is its first-harmonic value, the table's curve weighted by
 sin^2 over one cycle of the swing, where a differential peak A sweeps VTUNEP - VTUNEN by A cos(theta). Bank B's

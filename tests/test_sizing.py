@@ -312,3 +312,21 @@ def test_trim_current_for_each_band_needs_all_sixteen(tmp_path):
     path.write_text(text)
     with pytest.raises(sizing.drawn_sizes.SizeError, match="trim_current_ma is not a current"):
         sizing.drawn_sizes.read(path)
+
+
+def test_drawn_spiral_capacitance_by_hand(model):
+    """vco10g_spiral's own netlist puts 10.05 fF from LA and from LB to VSS and 4.68 fF from LA to LB: with LC at
+    AC ground, 10.05/2 + 4.68 = 9.70 fF differential."""
+    assert model.spiral_model.capacitance_ff == pytest.approx(9.70, abs=0.02)
+    drawn = Spiral(turns=2, width=8.0, spacing=3.0, outer_diameter=110.0)
+    assert model.spiral_model.capacitance(drawn) == pytest.approx(9.70, abs=0.02)
+    assert model.spiral_model.capacitance(drawn, exact=False) == pytest.approx(9.70, abs=0.02)
+
+
+def test_screen_leaves_out_a_spiral_the_layout_cannot_draw(model):
+    """w 12, s 3, d 110 um is inside the expression's range, but its inner turn has no room for the crossing."""
+    spiral = Spiral(turns=2, width=12.0, spacing=3.0, outer_diameter=110.0)
+    with pytest.raises(ValueError, match="too small for the crossing"):
+        sizing.plan_spiral(sizing.spiral_sizes(spiral, model.spiral_model.lead_length))
+    with pytest.raises(sizing.SizingError, match="too small for the crossing"):
+        sizing.spiral_capacitance(spiral, model.spiral_model.lead_length)
