@@ -177,26 +177,21 @@ class Drawn:
 
 
 def read_drawn(path):
+    """The drawn sizes as ovaltank.layout.sizes reads them, with the keys each second size replaces."""
     try:
-        first = drawn_sizes.read(path)
+        sizes = drawn_sizes.read(path)
     except ValueError as error:
         raise SizingError(str(error)) from None
-    document = _toml(path, "design file")
-    second = _section(document, "second", path)
+    first = {name: values for name, values in sizes.items() if not name.startswith("second.")}
     overrides = {}
     for section in INTERPOLATED:
-        found = _section(second, section, f"{path} [second]")
-        overrides[section] = {}
-        for key, value in found.items():
-            if key not in first[section]:
-                raise SizingError(f"{path}: [second.{section}] {key} is not a size of [{section}]")
-            whole = isinstance(first[section][key], int)
-            overrides[section][key] = _number(value, f"{path}: [second.{section}] {key}", whole)
-    tail = _section(document, "tail", path)
-    if "trim_current_ma" not in tail:
+        second = sizes.get(f"second.{section}")
+        if second is None:
+            raise SizingError(f"{path}: no [second.{section}]; the table needs two drawn sizes of it")
+        overrides[section] = {key: value for key, value in second.items() if value != first[section][key]}
+    if "trim_current_ma" not in first["tail"]:
         raise SizingError(f"{path}: [tail] trim_current_ma is missing")
-    trim = _number(tail["trim_current_ma"], f"{path}: [tail] trim_current_ma")
-    return Drawn(first, overrides, trim, str(path))
+    return Drawn(first, overrides, first["tail"]["trim_current_ma"], str(path))
 
 
 def measure(family, values):

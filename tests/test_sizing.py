@@ -330,3 +330,11 @@ def test_screen_leaves_out_a_spiral_the_layout_cannot_draw(model):
         sizing.plan_spiral(sizing.spiral_sizes(spiral, model.spiral_model.lead_length))
     with pytest.raises(sizing.SizingError, match="too small for the crossing"):
         sizing.spiral_capacitance(spiral, model.spiral_model.lead_length)
+
+
+def test_drawn_file_without_a_second_size_names_it(tmp_path):
+    text = re.sub(r"(?ms)^\[second\.fine_unit\]\n.*?(?=^\[)", "", DRAWN.read_text())
+    path = tmp_path / "drawn.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=r"no \[second.fine_unit\]"):
+        sizing.read_drawn(path)
