@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of vco10g was reviewed before any design work, read a second time for device voltages and spiral temperature, and reviewed again when its sizing, isolated wells and tail trim were written. The landed cells were reviewed twice, and the first pair and tail were run for start-up and amplitude. The findings of each review are recorded under the review's own heading in the project's shared design review, except the two cases of the second reading, which are answered in the study of device voltages and spiral temperature. Each table says, for each finding, what failed, what the plan or the code now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
+The plan of vco10g was reviewed before any design work, read a second time for device voltages and spiral temperature, and reviewed again when its sizing, isolated wells and tail trim were written. The landed cells were reviewed twice, the first pair and tail were run for start-up and amplitude, and a third review tried the commands with bad input and mutated the code of the sizing and the running bench. The findings of each review are recorded under the review's own heading in the project's shared design review, except the two cases of the second reading, which are answered in the study of device voltages and spiral temperature. Each table says, for each finding, what failed, what the plan or the code now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -347,3 +347,58 @@ One reviewer read the requirements and the plan with the new tail trim and worke
      - Every bench scales the extracted resistors to its corner's temperature with the largest metal coefficient of the process specification, and the tank model takes the same factors (plan, Schematics and benches).
      - The benches' scaled netlists at each corner, from the benches issue. The tank model already raises each feed resistance by its own metal's coefficient (tests/test_tank.py), and the sizing scales each cell's wiring loss and the spiral's resistance to the corner's temperature (doc/sizing.rst, Model).
      - sizing built, benches open
+
+Cases of the third review
+-------------------------
+
+The third review tried 75 bad-input cases on main at b72e42b, each in a fresh clone, and drew 30 mutants at seed 20261223 from the sizing, running, tail, wells, inputs and drawn-sizes modules. Twelve cases gave no clear one-line refusal and 16 mutants died. The sizing's surviving mutants are taken with the sizing's rework. Every case below is a test that failed before its repair, and the mutants' tests were checked against the mutants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 26 8
+
+   * - id
+     - failing case
+     - fix
+     - test
+     - status
+   * - B1
+     - `ovaltank size --nearest --doc doc`, with `doc` a folder, rewrote design/vco10g.toml before it failed and left a `.doc.*.part` file. `--out` on a folder left two staged files, and `ovaltank wells vco10g_pair --out netlist/wells` one.
+     - `ovaltank size`, `characterise`, `em`, `spiral`, `voltages` and `wells` check all their outputs before their work, and every command checks them again before the first file is staged. A folder, a read-only file, a path under a file and two outputs on one path are refused by the target's name, and every staged file is removed on a failure.
+     - tests/test_cli.py: test_place_refuses_a_folder_before_staging, test_size_into_a_folder_writes_nothing (both options), test_place_names_the_target_under_a_file. tests/test_wells.py: test_wells_into_a_folder_writes_nothing.
+     - built
+   * - B2
+     - `ovaltank size --nearest --out build/same.txt --doc build/same.txt` exited 0 with one file, and `ovaltank wells --out build/w.spice` for several cells exited 0 with the last cell's wells only.
+     - Two outputs on one path are refused before anything is written.
+     - test_place_refuses_two_outputs_on_one_path and test_size_with_one_path_for_both_outputs_writes_nothing in tests/test_cli.py, test_wells_of_several_cells_into_one_file_writes_nothing in tests/test_wells.py.
+     - built
+   * - B3
+     - Outputs made read-only with chmod 444 were replaced, since the rename of a staged file ignores the mode of the file it replaces.
+     - A target without its owner's write bit is refused. The mode bits are read, because root may write over any file.
+     - test_place_refuses_a_read_only_file and test_size_keeps_a_read_only_design in tests/test_cli.py, test_wells_keep_a_read_only_file in tests/test_wells.py.
+     - built
+   * - B4
+     - `margin_pct = -5.0` in [coverage], `trim_current_ma = [-1.0, 4.4, 0.1]` and `core_ma = -5.0` in design/sizing.toml were accepted, and the first rewrote the chosen design.
+     - Every key of design/sizing.toml has a valid range, every value of a [ranges] entry is positive, and three pairs of keys are held in order (the low and high coverage edges, the running budget under the core current, the fine cell's low level under the voltage rule). A value outside fails naming its section and key.
+     - tests/test_sizing.py: test_a_target_just_past_its_range_fails_naming_it (15 cases) and test_a_target_at_the_end_of_its_range_is_read (6 cases). tests/test_cli.py: test_size_refuses_a_target_out_of_range_and_keeps_the_design.
+     - built
+   * - B5
+     - Random bytes in design/spiral_em.csv, design/unit_cells.csv, design/tail_currents.txt or the limits file gave only "'utf-8' codec can't decode byte", and the same bytes in the drawn design or the limits given to `python -m ovaltank.running` a traceback.
+     - Every reader takes its text through one function that names the file, the byte and its offset.
+     - test_size_names_an_undecodable_input (six inputs) in tests/test_cli.py and test_the_command_names_an_undecodable_input (two inputs) in tests/test_running.py, each on tests/cases/undecodable.txt.
+     - built
+   * - B6
+     - `python -m ovaltank.running --runs README.md` raised NotADirectoryError, `ovaltank wells --out 'build/w/{cel}.spice'` KeyError and `--gds 'build/gds/{}.gds'` IndexError.
+     - A runs folder that is a file or lies under one is refused before the first run, and a path pattern with any field but {cell} is refused naming its option.
+     - test_the_command_refuses_a_file_for_its_runs in tests/test_running.py, test_runs_folder_under_a_file_fails in tests/test_cli.py, test_a_path_pattern_with_another_field_fails_in_one_line (three options) in tests/test_wells.py.
+     - built
+   * - B7
+     - A GDS whose vco10g_pair held only an nBuLay box gave "no substrate tie". Errors of design/spiral_em.csv counted data rows where the other readers give file lines. A [second.pair] whose finger_width equals the first size's was reported as not setting the key.
+     - The wells reader names the cell and the file in every message, the EM table's messages give the file line, and a second size that repeats a first size's value is refused as equal to the first.
+     - test_a_cell_with_only_an_nbulay_names_the_cell_and_file in tests/test_wells.py; test_garbled_em_row_names_its_file_line, test_short_em_row_names_its_file_line and test_second_size_equal_to_the_first_says_so in tests/test_sizing.py; the equal second size in test_bad_second_size_or_trim_current_is_named in tests/test_layout.py.
+     - built
+   * - B8
+     - Five mutants of ovaltank/running.py survived: `code - 1` changed to `code + 1` in the check for a code below the trim, `main` returning None on an error, the table's frequency divided by 1000000001, `characterise`'s default jobs raised to 3 and `hand_capacitance`'s default wiring set to 1. In the sizing, `Outcome.finalists` defaulting to 1 survived.
+     - A test for each. Outcome has no default for its finalists, and the conflict with no chosen design gives 0.
+     - tests/test_running.py: test_a_trim_at_the_lowest_code_has_no_code_below_it, test_the_command_returns_1_on_a_bad_trim_current, test_a_row_gives_the_frequency_in_ghz, test_characterise_runs_with_its_default_jobs, test_hand_estimate_without_wiring_by_hand. tests/test_sizing.py: test_span_to_14_ghz_has_no_chosen_design_and_no_finalists. Each of the six mutants, applied to the repaired code, fails its test.
+     - built

@@ -21,6 +21,8 @@ from pathlib import Path
 import jinja2
 
 from ovaltank import ngspice, wells
+from ovaltank.inputs import runs_folder
+from ovaltank.inputs import text as file_text
 from ovaltank.kit import measured_temperature
 from ovaltank.layout import coarse, sizes
 
@@ -214,7 +216,7 @@ def corners(limits, models=None, names=("tt", "slow_hot", "fast_cold")):
     """
     models = Path(models or kit_models()) / "models"
     try:
-        text = Path(limits).read_text()
+        text = file_text(limits, CharacteriseError)
     except OSError:
         raise CharacteriseError(f"no limits file at {limits}") from None
     try:
@@ -369,6 +371,7 @@ def characterise(entries, corners, netlists, runs, jobs=2, models=None, wells_fi
     missing = [view for view in VIEWS if view not in netlists]
     if missing:
         raise CharacteriseError(f"no netlist pattern for the {', '.join(missing)} view")
+    runs_folder(runs, CharacteriseError)
     plan = [(entry, view, corner) for entry in entries for view in VIEWS for corner in corners]
 
     def one(item):
@@ -478,7 +481,7 @@ def number(text, where):
 def read_table(path):
     """The rows of a unit-cell table, with numbers as floats and the bias as a dict; any bad field fails."""
     try:
-        text = Path(path).read_text()
+        text = file_text(path, CharacteriseError)
     except OSError:
         raise CharacteriseError(f"no unit-cell table at {path}") from None
     reader = csv.reader(io.StringIO(text))

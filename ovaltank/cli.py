@@ -1,5 +1,6 @@
 import argparse
 import os
+import stat
 import sys
 import tempfile
 from pathlib import Path
@@ -12,18 +13,52 @@ from ovaltank import wells as isolated
 from ovaltank.layout import cells, sizes
 
 
-def place(files):
-    """Write every file whole or none of them.
+class OutputError(OSError):
+    pass
 
-    Each file is staged beside its target and renamed over it only once all
-    are staged, so that a failure part way leaves every target as it was.
+
+def check_outputs(paths):
+    """Refuse a set of output paths before anything is written to any of them.
+
+    A target must not be a folder or a read-only file, the nearest existing folder above it must be a
+    writable folder, and no two outputs may share a path. The mode bits are read, not os.access, because
+    root may write over a read-only file.
     """
+    seen = set()
+    for path in map(Path, paths):
+        key = path.resolve()
+        if key in seen:
+            raise OutputError(f"{path} is given for more than one output")
+        seen.add(key)
+        if path.is_dir():
+            raise OutputError(f"{path} is a folder, not a file")
+        if path.exists() and not path.stat().st_mode & stat.S_IWUSR:
+            raise OutputError(f"{path} is read-only")
+        above = path.parent
+        while not above.exists() and above != above.parent:
+            above = above.parent
+        if not above.is_dir():
+            raise OutputError(f"cannot write {path}: {above} is a file, not a folder")
+        if not os.access(above, os.W_OK):
+            raise OutputError(f"cannot write {path}: {above} is not writable")
+
+
+def place(files):
+    """Write every file whole or none of them, from {path: content} or (path, content) pairs.
+
+    Every target is checked first. Each file is then staged beside its target and renamed over it only
+    once all are staged, so that a failure part way leaves every target as it was and no staged file.
+    """
+    items = [(Path(path), content) for path, content in (files.items() if isinstance(files, dict) else files)]
+    check_outputs(path for path, _ in items)
     staged = []
     try:
-        for path, content in files.items():
-            path = Path(path)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
+        for path, content in items:
+            try:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
+            except OSError as error:
+                raise OutputError(f"cannot write {path}: {error.strerror}") from None
             staged.append((name, path))
             with os.fdopen(handle, "wb") as stream:
                 stream.write(content.encode() if isinstance(content, str) else content)
@@ -35,6 +70,14 @@ def place(files):
     for name, path in staged:
         os.replace(name, path)
     return [path for _, path in staged]
+
+
+def filled(pattern, option, cell):
+    """A path pattern with {cell} filled in; any other field fails naming the option."""
+    try:
+        return pattern.format(cell=cell)
+    except (KeyError, IndexError, ValueError):
+        raise ValueError(f"{option} {pattern}: a path may hold the field {{cell}} and no other") from None
 
 
 def schematics(arguments):
@@ -56,13 +99,14 @@ def layout(arguments):
 
 
 def spiral(arguments):
+    check_outputs([arguments.model, arguments.extracted])
     drawn = sizes.spiral(sizes.read(arguments.design)["spiral"], arguments.design)
     if not Path(arguments.gds).is_file():
         raise ValueError(f"no layout at {arguments.gds}; run `ovaltank layout vco10g_spiral` first")
     model = inductor.characterise(drawn, arguments.gds)
     source = f"{arguments.design} and the drawn vco10g_spiral"
-    files = {arguments.model: inductor.model_text(drawn, model, source),
-             arguments.extracted: inductor.extracted_text(drawn, model, source)}
+    files = [(arguments.model, inductor.model_text(drawn, model, source)),
+             (arguments.extracted, inductor.extracted_text(drawn, model, source))]
     for path in place(files):
         print(f"wrote {path}")
     print(f"L = {model.inductance * 1e12:.2f} pH, k = {model.coupling:.4f}, "
@@ -71,6 +115,8 @@ def spiral(arguments):
 
 
 def voltages(arguments):
+    if arguments.report:
+        check_outputs([arguments.report])
     result = check.check(arguments.deck, arguments.raw, arguments.models, arguments.from_ns * 1e-9,
                          arguments.exempt_junctions or ())
     print(check.table(result), end="")
@@ -80,29 +126,32 @@ def voltages(arguments):
 
 
 def characterise(arguments):
-    corners = unit_cells.corners(arguments.limits)
+    check_outputs([arguments.out, arguments.about, arguments.gain])
     netlists = {"schematic": arguments.schematic, "extracted": arguments.extracted}
+    pair_netlists = {view: {"pair": filled(pattern, f"--{view}", running.CELL),
+                            "tail": filled(pattern, f"--{view}", "vco10g_tail")}
+                     for view, pattern in netlists.items()}
+    corners = unit_cells.corners(arguments.limits)
     drawn = unit_cells.drawn_sizes(arguments.design)
+    trim = running.trim_current(arguments.design)
     rows = unit_cells.characterise(unit_cells.ENTRIES, corners, netlists, arguments.runs, arguments.jobs, drawn=drawn)
 
     # the pair running on the tail array, in its bench tank
-    trim = running.trim_current(arguments.design)
-    pair_netlists = {view: {"pair": pattern.format(cell=running.CELL), "tail": pattern.format(cell="vco10g_tail")}
-                     for view, pattern in netlists.items()}
     rows += running.characterise(corners, pair_netlists, Path(arguments.runs) / "running", arguments.jobs, trim,
                                  running.drawn_width(arguments.design))
     about = unit_cells.about_text(arguments.out, unit_cells.ENTRIES, corners, netlists, drawn, arguments.design)
     about += "\n".join(running.about(trim, pair_netlists)) + "\n"
 
-    files = {arguments.out: unit_cells.table_text(rows),
-             arguments.about: about,
-             arguments.gain: unit_cells.gain_text(rows, arguments.out)}
+    files = [(arguments.out, unit_cells.table_text(rows)),
+             (arguments.about, about),
+             (arguments.gain, unit_cells.gain_text(rows, arguments.out))]
     for path in place(files):
         print(f"wrote {path}")
     print(unit_cells.summary(rows))
 
 
 def size(arguments):
+    check_outputs([arguments.out, arguments.doc])
     outcome, model = sizing.size(arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em,
                                  arguments.limits)
     conflict = "no choice meets coverage and start-up together: " + "; ".join(outcome.conflict)
@@ -110,8 +159,8 @@ def size(arguments):
         print(sizing.summary(outcome.chosen) if outcome.chosen else "no choice evaluated")
         raise ValueError(conflict)
     sources = (arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em)
-    files = {arguments.out: sizing.design_text(outcome.chosen.design, sources),
-             arguments.doc: sizing.doc_text(outcome, model, sources)}
+    files = [(arguments.out, sizing.design_text(outcome.chosen.design, sources)),
+             (arguments.doc, sizing.doc_text(outcome, model, sources))]
     for path in place(files):
         print(f"wrote {path}")
     print(sizing.summary(outcome.chosen))
@@ -120,17 +169,21 @@ def size(arguments):
 
 
 def wells(arguments):
-    files = {}
-    for cell in arguments.cells or isolated.CELLS:
-        gds = arguments.gds.format(cell=cell)
-        drawn = isolated.read(gds, cell)
-        ports = isolated.ports_of(arguments.schematic.format(cell=cell), cell)
-        files[arguments.out.format(cell=cell)] = isolated.text(cell, ports, drawn, gds)
+    paths = {cell: {option: filled(getattr(arguments, option), f"--{option}", cell)
+                    for option in ("gds", "schematic", "out")}
+             for cell in arguments.cells or isolated.CELLS}
+    check_outputs(path["out"] for path in paths.values())
+    files = []
+    for cell, path in paths.items():
+        drawn = isolated.read(path["gds"], cell)
+        ports = isolated.ports_of(path["schematic"], cell)
+        files.append((path["out"], isolated.text(cell, ports, drawn, path["gds"])))
     for path in place(files):
         print(f"wrote {path}")
 
 
 def em(arguments):
+    check_outputs([arguments.table])
     points = field.spiral_runs(arguments.gds, arguments.runs, arguments.sizes,
                                substrate_loss=not arguments.lossless_substrate)
     source = f"{arguments.gds} and the kit's typical ITF file, Palace runs in {arguments.runs}"

@@ -41,3 +41,24 @@ def gds_layout(path):
     except RuntimeError as error:
         raise ValueError(f"cannot read {path}: {error}") from None
     return layout
+
+
+def text(path, error=ValueError):
+    """The text of a file; bytes that are not UTF-8 fail in one line naming the file.
+
+    An OSError passes to the caller, which names the file by its own role.
+    """
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError as failure:
+        raise error(f"{path} is not UTF-8 text: byte 0x{failure.object[failure.start]:02x} at offset "
+                    f"{failure.start}") from None
+
+
+def runs_folder(path, error=ValueError):
+    """Refuse a folder for runs that is a file or lies under one, before the first run."""
+    above = Path(path)
+    while not above.exists() and above != above.parent:
+        above = above.parent
+    if not above.is_dir():
+        raise error(f"the runs folder {path} cannot be made: {above} is a file")

@@ -36,6 +36,12 @@ def measured_temperature(value, name: str = "temperature") -> float:
         )
     return value
 
+# safe operating area of the sg13_lv devices in V
+# Model library, sg13g2_moslv_parm.lib: VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX,
+# VDB_MAX and VSB_MAX of every model. `ovaltank voltages` reads them from the
+# model card itself; the sizing bounds its voltage rule by this figure.
+DEVICE_VOLTAGE_LIMIT = 1.6
+
 # metal temperature coefficients (tc1 per K, tc2 per K^2)
 # Process specification, section 2.13, TC1RSMET1 to TC1RSTM2. The
 # specification gives no tc2 for any metal and no coefficient at all for

@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from ovaltank.inputs import text
+
 
 class NgspiceError(RuntimeError):
     pass
@@ -36,7 +38,7 @@ def run(folder, deck, timeout=900, label=None):
 def subcircuit_ports(path, cell):
     """The ports of `.subckt cell` in a SPICE file."""
     try:
-        lines = Path(path).read_text().splitlines()
+        lines = text(path, NgspiceError).splitlines()
     except OSError:
         raise NgspiceError(f"no netlist at {path}") from None
     for index, line in enumerate(lines):

@@ -35,6 +35,8 @@ import numpy as np
 
 from ovaltank import ngspice
 from ovaltank.characterise import CharacteriseError, corners, fixed, kit_models, lookup, read_table
+from ovaltank.inputs import runs_folder
+from ovaltank.inputs import text as file_text
 from ovaltank.tail import TRIM_SUPPLY, TRIM_TEMPERATURE, trim_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -121,7 +123,7 @@ def trim_current(path=DESIGN):
     """I_trim in uA, from `trim_current_ma` of the [tail] section of the drawn design file."""
     key = "[tail] trim_current_ma"
     try:
-        document = tomllib.loads(Path(path).read_text())
+        document = tomllib.loads(file_text(path, RunningError))
     except OSError:
         raise RunningError(f"no design file at {path}, which holds {key}") from None
     except tomllib.TOMLDecodeError as error:
@@ -137,7 +139,7 @@ def trim_current(path=DESIGN):
 def drawn_width(path=DESIGN):
     """The width in um of one device of the pair: finger_width times fingers of [pair]."""
     try:
-        pair = tomllib.loads(Path(path).read_text()).get("pair", {})
+        pair = tomllib.loads(file_text(path, RunningError)).get("pair", {})
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RunningError(f"{path}: {error}") from None
     values = [pair.get(key) for key in ("finger_width", "fingers")]
@@ -149,7 +151,7 @@ def drawn_width(path=DESIGN):
 def statements(path):
     """The statements of a SPICE file, continuation lines joined and comments dropped."""
     try:
-        lines = Path(path).read_text().splitlines()
+        lines = file_text(path, RunningError).splitlines()
     except OSError:
         raise RunningError(f"no netlist at {path}") from None
     joined = []
@@ -540,6 +542,7 @@ def run_sets(corners, netlists, runs, jobs=2, trim_current=None, models=None, we
         raise RunningError(f"at most 2 ngspice runs at once, not {jobs}")
     if trim_current is None:
         raise RunningError("no I_trim; give the [tail] trim_current_ma of the drawn design file")
+    runs_folder(runs, RunningError)
     prepared = benches(netlists, wells_file, models)
     plan = [(view, corner) for view in prepared for corner in corners]
     timings = []

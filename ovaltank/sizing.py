@@ -12,8 +12,10 @@ from pathlib import Path
 
 from ovaltank import characterise, inductor, tank
 from ovaltank import running as running_bench
+from ovaltank.inputs import text as file_text
 from ovaltank.kit import (
     CORNER_FACTORS,
+    DEVICE_VOLTAGE_LIMIT,
     METAL_TEMPERATURE_COEFFICIENTS,
     REFERENCE_TEMPERATURE,
     SHEET_RESISTANCE,
@@ -59,16 +61,53 @@ CHOICES = {
 }
 INTERPOLATED = {"pair": "pair", "coarse_unit": "coarse", "fine_unit": "fine", "varactor": "varactor"}
 
+@dataclass(frozen=True)
+class Bound:
+    """The valid values of a key of design/sizing.toml: above or at least `low`, below or at most `high`."""
+
+    low: float | None = None
+    high: float | None = None
+    low_open: bool = False
+    high_open: bool = False
+    whole: bool = False
+
+    def check(self, value, where):
+        value = _number(value, where, self.whole)
+        below = self.low is not None and (value <= self.low if self.low_open else value < self.low)
+        above = self.high is not None and (value >= self.high if self.high_open else value > self.high)
+        if below or above:
+            parts = []
+            if self.low is not None:
+                parts.append(f"{'above' if self.low_open else 'at least'} {self.low:g}")
+            if self.high is not None:
+                parts.append(f"{'below' if self.high_open else 'at most'} {self.high:g}")
+            raise SizingError(f"{where} is {value:g}, where it must be {' and '.join(parts)}")
+        return value
+
+
+POSITIVE = Bound(0.0, low_open=True)
+NOT_NEGATIVE = Bound(0.0)
+PERCENT = Bound(0.0, 100.0, high_open=True)
+
 TARGET_KEYS = {
-    "coverage": ("low_ghz", "high_ghz", "margin_pct"),
-    "overlap": ("coarse_pct", "margin_pct"),
-    "gain": ("max_mhz_per_v", "margin_pct"),
-    "current": ("core_ma", "running_ma", "headroom_codes"),
-    "startup": ("max_ns", "margin_pct", "kick_fc", "ramp_ns"),
-    "voltage": ("max_v", "vtunen_max_v", "fine_low_v"),
-    "tank": ("load_ff_per_side", "feed_ff", "noise_factor", "offset_mhz", "carrier_ghz"),
-    "faults": ("metal1_length_um", "metal1_width_um", "faulted_loop_gain", "phase_noise_dbc"),
+    "coverage": {"low_ghz": POSITIVE, "high_ghz": POSITIVE, "margin_pct": PERCENT},
+    "overlap": {"coarse_pct": Bound(0.0, 100.0, low_open=True, high_open=True), "margin_pct": PERCENT},
+    "gain": {"max_mhz_per_v": POSITIVE, "margin_pct": PERCENT},
+    "current": {"core_ma": POSITIVE, "running_ma": POSITIVE, "headroom_codes": Bound(0, 14, whole=True)},
+    "startup": {"max_ns": POSITIVE, "margin_pct": PERCENT, "kick_fc": POSITIVE, "ramp_ns": NOT_NEGATIVE},
+    "voltage": {"max_v": Bound(0.0, DEVICE_VOLTAGE_LIMIT, low_open=True), "vtunen_max_v": NOT_NEGATIVE,
+                "fine_low_v": NOT_NEGATIVE},
+    "tank": {"load_ff_per_side": NOT_NEGATIVE, "feed_ff": NOT_NEGATIVE, "noise_factor": Bound(1.0),
+             "offset_mhz": POSITIVE, "carrier_ghz": POSITIVE},
+    "faults": {"metal1_length_um": POSITIVE, "metal1_width_um": POSITIVE, "faulted_loop_gain": POSITIVE,
+               "phase_noise_dbc": Bound(high=0.0, high_open=True)},
 }
+# every value of a range: the design's lengths and the trim current are positive, the counts at least 1
+CHOICE_BOUNDS = {key: Bound(1, whole=True) if whole else POSITIVE for key, (_, _, whole) in CHOICES.items()}
+# keys that must not pass another key of the file
+ORDERED = (("coverage.low_ghz", "coverage.high_ghz"), ("current.running_ma", "current.core_ma"),
+           ("voltage.fine_low_v", "voltage.max_v"))
+
 FEED_GROUPS = ("inductor", "pair", "coarse", "fine", "varactor")
 
 
@@ -88,10 +127,10 @@ def _number(value, where, whole=False):
 
 def _toml(path, what):
     try:
-        return tomllib.loads(Path(path).read_text())
+        return tomllib.loads(file_text(path, SizingError))
     except OSError:
         raise SizingError(f"no {what} at {path}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+    except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
 
 
@@ -122,10 +161,14 @@ def read_targets(path):
     for section, keys in TARGET_KEYS.items():
         found = _section(document, section, path)
         values[section] = {}
-        for key in keys:
+        for key, bound in keys.items():
             if key not in found:
                 raise SizingError(f"{path}: [{section}] {key} is missing")
-            values[section][key] = _number(found[key], f"{path}: [{section}] {key}")
+            values[section][key] = bound.check(found[key], f"{path}: [{section}] {key}")
+    for lower, upper in ORDERED:
+        (low_section, low_key), (high_section, high_key) = lower.split("."), upper.split(".")
+        if values[low_section][low_key] > values[high_section][high_key]:
+            raise SizingError(f"{path}: [{low_section}] {low_key} is above [{high_section}] {high_key}")
     feeds_section = _section(_section(document, "tank", path), "feeds", path)
     feeds = {}
     for group in FEED_GROUPS:
@@ -141,11 +184,11 @@ def read_targets(path):
         if key not in ranges_section:
             raise SizingError(f"{path}: [ranges] {key} is missing")
         ranges[key] = _range(ranges_section[key], f"{path}: [ranges] {key}", whole)
+        for value in ranges[key]:
+            CHOICE_BOUNDS[key].check(value, f"{path}: [ranges] {key} value")
     unknown = sorted(set(ranges_section) - set(CHOICES))
     if unknown:
         raise SizingError(f"{path}: [ranges] has unknown keys {', '.join(unknown)}")
-    if values["current"]["headroom_codes"] < 0 or not float(values["current"]["headroom_codes"]).is_integer():
-        raise SizingError(f"{path}: [current] headroom_codes must be a whole number of codes")
     return Targets(values, feeds, ranges, str(path))
 
 
@@ -412,24 +455,25 @@ def spiral_capacitance(spiral, lead_length):
 def read_spiral_em(path, drawn):
     """The EM table's finest mesh: L over the closed form at 10 GHz, and R at each frequency."""
     try:
-        lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+        lines = [(number, line) for number, line in enumerate(file_text(path, SizingError).splitlines(), start=1)
+                 if line and not line.startswith("#")]
     except OSError:
         raise SizingError(f"no spiral EM table at {path}") from None
     if not lines:
         raise SizingError(f"{path}: no header")
-    header = lines[0].split(",")
+    header = lines[0][1].split(",")
     needed = ("frequency_ghz", "mesh_um", "inductance_ph", "resistance_ohm")
     missing = [name for name in needed if name not in header]
     if missing:
-        raise SizingError(f"{path}: no column {', '.join(missing)}")
+        raise SizingError(f"{path}:{lines[0][0]}: no column {', '.join(missing)}")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in lines[1:]:
         fields = line.split(",")
         if len(fields) != len(header):
-            raise SizingError(f"{path}: row {number} has {len(fields)} fields, not {len(header)}")
+            raise SizingError(f"{path}:{number}: {len(fields)} fields, not {len(header)}")
         values = dict(zip(header, fields))
-        rows.append({name: _number(_float(values[name], f"{path}: row {number} {name}"),
-                                   f"{path}: row {number} {name}") for name in needed})
+        rows.append({name: _number(_float(values[name], f"{path}:{number}: {name}"), f"{path}:{number}: {name}")
+                     for name in needed})
     if not rows:
         raise SizingError(f"{path}: no rows")
     finest = min(row["mesh_um"] for row in rows)
@@ -1386,7 +1430,7 @@ class Outcome:
     attempts: list
     screened: int
     conflict: list
-    finalists: int = 0
+    finalists: int
 
 
 def search(model, drawn, targets):
@@ -1415,7 +1459,7 @@ def search(model, drawn, targets):
         return Outcome(evaluate(model, best.design), attempts, len(screened), [], len(finalists))
     if not attempts:
         return Outcome(None, attempts, 0, ["no choice in [ranges] covers the span with its margin and the coarse "
-                                           "overlap, before the operating point is counted"])
+                                           "overlap, before the operating point is counted"], 0)
 
     # no choice meets every row: the nearest that still covers the span and starts, or else the conflict
     whole = [evaluate(model, prediction.design, faults=False) for prediction in attempts

@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from ovaltank.characterise import Corner, fixed
+from ovaltank.inputs import text
 
 CODES = range(16)
 COLUMNS = ("view", "corner", "code", "i_tail_ua", "v_tail_v", "i_vdd_ua")
@@ -43,7 +44,7 @@ def table_text(results):
 def read_table(path):
     """{(view, corner): {code: (i_tail_ua, v_tail_v, i_vdd_ua)}} of a committed table; any bad line fails."""
     try:
-        lines = Path(path).read_text().splitlines()
+        lines = text(path, TailError).splitlines()
     except OSError:
         raise TailError(f"no tail current table at {path}") from None
     if not lines or lines[0] != FIRST_LINE:

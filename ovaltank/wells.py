@@ -136,6 +136,13 @@ def read(gds, cell_name):
     if buried.is_empty():
         raise WellsError(f"{cell_name} in {path} has no nBuLay, so it has no isolated well")
 
+    try:
+        return _wells(layout, cell, buried)
+    except WellsError as error:
+        raise WellsError(f"{cell_name} in {path}: {error}") from None
+
+
+def _wells(layout, cell, buried):
     tracer = Tracer(layout, cell)
     dbu = layout.dbu
     substrate = tracer.net(tracer.ptap, tracer.ptap - buried, "substrate tie")

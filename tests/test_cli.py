@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from ovaltank import cli
+from ovaltank.inputs import runs_folder
 
 DESIGN = Path("design/drawn.toml")
 CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral", "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b", "vco10g_tail", "vco10g_coarse",
@@ -166,3 +167,112 @@ def test_spiral_writes_the_model_and_its_extraction(tmp_path, capsys):
     assert ".subckt inductor3 LA LC LB B" in (tmp_path / "out" / "inductor3.spice").read_text()
     assert "XL1 LA LC LB VSS inductor3" in (tmp_path / "out" / "vco10g_spiral.spice").read_text()
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["inductor3.spice", "vco10g_spiral.spice"]
+
+
+# outputs checked before anything is written
+
+def leftovers(folder):
+    return sorted(path.name for path in Path(folder).rglob("*.part"))
+
+
+def test_place_refuses_a_folder_before_staging(tmp_path):
+    kept = tmp_path / "kept.txt"
+    kept.write_text("before\n")
+    (tmp_path / "doc").mkdir()
+    with pytest.raises(cli.OutputError, match=rf"^{re.escape(str(tmp_path / 'doc'))} is a folder, not a file$"):
+        cli.place([(kept, "after\n"), (tmp_path / "doc", "text\n")])
+    assert kept.read_text() == "before\n" and leftovers(tmp_path) == []
+
+
+def test_place_refuses_two_outputs_on_one_path(tmp_path):
+    same = tmp_path / "same.txt"
+    with pytest.raises(cli.OutputError, match="same.txt is given for more than one output"):
+        cli.place([(same, "first\n"), (tmp_path / "." / "same.txt", "second\n")])
+    assert not same.exists() and leftovers(tmp_path) == []
+
+
+def test_place_refuses_a_read_only_file(tmp_path):
+    kept, other = tmp_path / "kept.txt", tmp_path / "other.txt"
+    kept.write_text("before\n")
+    other.write_text("before\n")
+    other.chmod(0o444)
+    with pytest.raises(cli.OutputError, match="other.txt is read-only"):
+        cli.place([(kept, "after\n"), (other, "after\n")])
+    assert kept.read_text() == other.read_text() == "before\n" and leftovers(tmp_path) == []
+
+
+def test_place_names_the_target_under_a_file(tmp_path):
+    (tmp_path / "blocked").write_text("a file where a folder is wanted\n")
+    target = tmp_path / "blocked" / "deeper" / "new.txt"
+    with pytest.raises(cli.OutputError, match=rf"cannot write {re.escape(str(target))}: .*blocked is a file"):
+        cli.place([(target, "new\n")])
+
+
+@pytest.fixture
+def sized(tmp_path):
+    """A copy of the chosen design and its document, which `ovaltank size` would rewrite."""
+    out, doc = tmp_path / "vco10g.toml", tmp_path / "sizing.rst"
+    out.write_text("committed design\n")
+    doc.write_text("committed document\n")
+    return out, doc
+
+
+def size(out, doc, *options):
+    return cli.main(["size", "--nearest", "--out", str(out), "--doc", str(doc), *options])
+
+
+@pytest.mark.parametrize("option", ["--out", "--doc"])
+def test_size_into_a_folder_writes_nothing(sized, tmp_path, capsys, option):
+    folder = tmp_path / "folder"
+    folder.mkdir()
+    out, doc = (folder, sized[1]) if option == "--out" else (sized[0], folder)
+    assert size(out, doc) == 1
+    assert capsys.readouterr().err == f"ovaltank: {folder} is a folder, not a file\n"
+    assert [path.read_text() for path in sized] == ["committed design\n", "committed document\n"]
+    assert leftovers(tmp_path) == []
+
+
+def test_size_with_one_path_for_both_outputs_writes_nothing(tmp_path, capsys):
+    same = tmp_path / "same.txt"
+    assert size(same, same) == 1
+    assert capsys.readouterr().err == f"ovaltank: {same} is given for more than one output\n"
+    assert not same.exists()
+
+
+def test_size_keeps_a_read_only_design(sized, capsys):
+    out, doc = sized
+    out.chmod(0o444)
+    assert size(out, doc) == 1
+    assert capsys.readouterr().err == f"ovaltank: {out} is read-only\n"
+    assert [path.read_text() for path in sized] == ["committed design\n", "committed document\n"]
+
+
+@pytest.mark.parametrize("option", ["--sizing", "--drawn", "--table", "--tail", "--em", "--limits"])
+def test_size_names_an_undecodable_input(sized, capsys, option):
+    undecodable = Path(__file__).parent / "cases" / "undecodable.txt"
+    assert size(*sized, option, str(undecodable)) == 1
+    assert capsys.readouterr().err == f"ovaltank: {undecodable} is not UTF-8 text: byte 0xff at offset 0\n"
+    assert [path.read_text() for path in sized] == ["committed design\n", "committed document\n"]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("margin_pct = 1.5", r"\[coverage\] margin_pct is -5, where it must be at least 0 and below 100"),
+    ("core_ma = 5.0", r"\[current\] core_ma is -5, where it must be above 0"),
+])
+def test_size_refuses_a_target_out_of_range_and_keeps_the_design(sized, tmp_path, capsys, line, message):
+    text = Path("design/sizing.toml").read_text()
+    assert text.count(line) == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(line, line.split(" = ")[0] + " = -5.0"))
+    assert size(*sized, "--sizing", str(path)) == 1
+    assert re.fullmatch(rf"ovaltank: {re.escape(str(path))}: {message}\n", capsys.readouterr().err)
+    assert [path.read_text() for path in sized] == ["committed design\n", "committed document\n"]
+
+
+def test_runs_folder_under_a_file_fails(tmp_path):
+    (tmp_path / "file").write_text("\n")
+    runs_folder(tmp_path / "new" / "runs")
+    runs_folder(tmp_path)
+    for path in (tmp_path / "file", tmp_path / "file" / "runs"):
+        with pytest.raises(ValueError, match=rf"the runs folder {re.escape(str(path))} cannot be made: .*file is a file"):
+            runs_folder(path)

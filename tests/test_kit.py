@@ -65,6 +65,15 @@ def magic_section(heading: str) -> str:
     return re.split(r"^variants .*$", text.split(heading, 1)[1], maxsplit=1, flags=re.M)[0]
 
 
+# model library
+
+def test_device_voltage_limit():
+    text = (kit_root() / "libs.tech/ngspice/models/sg13g2_moslv_parm.lib").read_text()
+    limits = re.findall(r"\bV(?:GS|GD|GB|DS|DB|SB)_MAX\s*=\s*([-+0-9.eE]+)", text, re.I)
+    assert len(limits) >= 12
+    assert {float(value) for value in limits} == {kit.DEVICE_VOLTAGE_LIMIT}
+
+
 # process specification
 
 

@@ -322,6 +322,7 @@ def test_second_size_follows_the_first(tmp_path):
     ("trim_current_ma = 3.7", "trim_current_ma = 0", r"\[tail\] trim_current_ma must be a positive current in mA, not 0"),
     ("trim_current_ma = 3.7", "trim_current_ma = -3.7", r"\[tail\] trim_current_ma must be a positive current"),
     ("trim_current_ma = 3.7", 'trim_current_ma = "3.7"', r"\[tail\] trim_current_ma is not a current in mA: '3.7'"),
+    ("finger_width = 1.56", "finger_width = 3.125", r"\[second.pair\] finger_width = 3.125 equals the first size's"),
 ])
 def test_bad_second_size_or_trim_current_is_named(tmp_path, old, new, message):
     text = Path(DESIGN).read_text()

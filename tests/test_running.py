@@ -247,3 +247,59 @@ def test_running_capacitance_of_the_schematic_pair_against_the_hand_estimate(tmp
     assert figures["c_diff_ff"] == pytest.approx(hand, rel=0.35)
     assert figures["v_amplitude_v"] > running.AMPLITUDE_FLOOR_V
     assert abs(figures["i_wells_ua"]) < running.WELL_CURRENT_LIMIT_UA
+
+
+def test_hand_estimate_without_wiring_by_hand():
+    # (80 + 20)/2 + 2 x 40 = 130 fF
+    assert running.hand_capacitance(80.0, 40.0, 20.0) == pytest.approx(130.0)
+
+
+# the trim, the table rows and the command, without ngspice
+
+FIGURES = {"frequency": 10.000050005e9, "c_diff_ff": 80.0, "q": 40.0, "i_vdd_ua": 4000.0, "code": 12,
+           "i_static_ua": 3500.0, "gm_ms": 20.0, "c_gs_ff": 50.0, "c_gd_ff": 10.0, "c_db_ff": 20.0,
+           "v_amplitude_v": 0.6, "v_drain_low_v": 0.1, "i_wells_ua": 0.0}
+
+
+def test_a_trim_at_the_lowest_code_has_no_code_below_it(monkeypatch, tmp_path):
+    monkeypatch.setattr(running, "probe", lambda bench, corner, code, folder, timings: running.Probe(code, 5000.0, 0.6))
+    monkeypatch.setattr(running, "measure", lambda *arguments: pytest.fail("a code below 0001 was run"))
+    bench = type("Bench", (), {"view": "schematic"})()
+    with pytest.raises(running.RunningError, match="the trimmed code is 0001, which has no running code below it"):
+        running.one_set(bench, corners(LIMITS)[0], tmp_path, 3700.0, [])
+
+
+def test_a_row_gives_the_frequency_in_ghz():
+    result = {"figures": {state: dict(FIGURES) for state in running.STATES}}
+    rows = running.rows_of("extracted", corners(LIMITS)[0], result, 3700.0, 100.0)
+    assert [row["frequency_ghz"] for row in rows] == ["10.0001", "10.0001"]
+    assert rows[0]["bias"].startswith("code=1100 i_trim_ua=3700.0 ")
+
+
+def test_characterise_runs_with_its_default_jobs(monkeypatch, tmp_path):
+    monkeypatch.setattr(running, "benches", lambda netlists, *rest: {view: view for view in netlists})
+    monkeypatch.setattr(running, "one_set", lambda bench, corner, runs, target, timings:
+                        {"figures": {state: dict(FIGURES) for state in running.STATES}})
+    chosen = corners(LIMITS)
+    rows = running.characterise(chosen, {"schematic": running.NETLISTS["schematic"]}, tmp_path, trim_current=3700.0,
+                                width=100.0)
+    assert [(row["corner"], row["state"]) for row in rows] == [(corner.name, state) for corner in chosen
+                                                               for state in running.STATES]
+
+
+def test_the_command_returns_1_on_a_bad_trim_current(capsys):
+    assert running.main(["--design", str(CASES / "running_design_zero.toml")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("pair running: ") and "[tail] trim_current_ma is 0.0" in error and error.count("\n") == 1
+
+
+@pytest.mark.parametrize("option", ["--design", "--limits"])
+def test_the_command_names_an_undecodable_input(capsys, option):
+    undecodable = CASES / "undecodable.txt"
+    assert running.main([option, str(undecodable)]) == 1
+    assert capsys.readouterr().err == f"pair running: {undecodable} is not UTF-8 text: byte 0xff at offset 0\n"
+
+
+def test_the_command_refuses_a_file_for_its_runs(capsys):
+    assert running.main(["--views", "schematic", "-j", "1", "--runs", "README.md"]) == 1
+    assert capsys.readouterr().err == "pair running: the runs folder README.md cannot be made: README.md is a file\n"

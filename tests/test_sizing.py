@@ -338,3 +338,84 @@ def test_drawn_file_without_a_second_size_names_it(tmp_path):
     path.write_text(text)
     with pytest.raises(sizing.SizingError, match=r"no \[second.fine_unit\]"):
         sizing.read_drawn(path)
+
+
+# valid ranges of the targets
+
+def targets_with(tmp_path, line, value):
+    text = SIZING.read_text()
+    assert len(re.findall(rf"(?m)^{re.escape(line)}$", text)) == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(re.sub(rf"(?m)^{re.escape(line)}$", f"{line.split(' = ')[0]} = {value}", text))
+    return path
+
+
+@pytest.mark.parametrize("line, value, message", [
+    ("margin_pct = 1.5", "-0.001", r"\[coverage\] margin_pct is -0.001, where it must be at least 0 and below 100"),
+    ("margin_pct = 1.5", "100.0", r"\[coverage\] margin_pct is 100, where it must be at least 0 and below 100"),
+    ("core_ma = 5.0", "0.0", r"\[current\] core_ma is 0, where it must be above 0"),
+    ("coarse_pct = 25.0", "100.0", r"\[overlap\] coarse_pct is 100, where it must be above 0 and below 100"),
+    ("max_v = 1.52", "1.6001", r"\[voltage\] max_v is 1.6001, where it must be above 0 and at most 1.6"),
+    ("headroom_codes = 2", "15", r"\[current\] headroom_codes is 15, where it must be at least 0 and at most 14"),
+    ("headroom_codes = 2", "1.5", r"\[current\] headroom_codes is not a whole number"),
+    ("noise_factor = 4.0", "0.999", r"\[tank\] noise_factor is 0.999, where it must be at least 1"),
+    ("phase_noise_dbc = -100.0", "0.0", r"\[faults\] phase_noise_dbc is 0, where it must be below 0"),
+    ("ramp_ns = 1.0", "-0.001", r"\[startup\] ramp_ns is -0.001, where it must be at least 0"),
+    ("running_ma = 4.5", "5.001", r"\[current\] running_ma is above \[current\] core_ma"),
+    ("high_ghz = 11.0", "8.999", r"\[coverage\] low_ghz is above \[coverage\] high_ghz"),
+    ("fine_low_v = 0.419", "1.521", r"\[voltage\] fine_low_v is above \[voltage\] max_v"),
+    ("trim_current_ma = [3.0, 4.4, 0.1]", "[-1.0, 4.4, 0.1]",
+     r"\[ranges\] trim_current_ma value is -1, where it must be above 0"),
+    ("varactor_fingers = [2, 4, 1]", "[0, 4, 1]", r"\[ranges\] varactor_fingers value is 0, where it must be at least 1"),
+])
+def test_a_target_just_past_its_range_fails_naming_it(tmp_path, line, value, message):
+    with pytest.raises(sizing.SizingError, match=rf"sizing.toml: {message}"):
+        sizing.read_targets(targets_with(tmp_path, line, value))
+
+
+@pytest.mark.parametrize("line, value, key", [
+    ("margin_pct = 1.5", "0.0", "coverage.margin_pct"), ("max_v = 1.52", "1.6", "voltage.max_v"),
+    ("headroom_codes = 2", "14", "current.headroom_codes"), ("noise_factor = 4.0", "1.0", "tank.noise_factor"),
+    ("running_ma = 4.5", "5.0", "current.running_ma"), ("ramp_ns = 1.0", "0.0", "startup.ramp_ns"),
+])
+def test_a_target_at_the_end_of_its_range_is_read(tmp_path, line, value, key):
+    assert sizing.read_targets(targets_with(tmp_path, line, value))[key] == float(value)
+
+
+# inputs named by their file line
+
+def test_garbled_em_row_names_its_file_line(tmp_path, model):
+    lines = EM.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines) if line.startswith("10,1.5,"))
+    fields = lines[number].split(",")
+    fields[3] = "55O.1"
+    lines[number] = ",".join(fields)
+    path = tmp_path / "spiral_em.csv"
+    path.write_text("\n".join(lines) + "\n")
+    assert lines[0].startswith("#")
+    with pytest.raises(sizing.SizingError, match=rf"spiral_em.csv:{number + 1}: inductance_ph is not a number"):
+        sizing.read_spiral_em(path, model.drawn)
+
+
+def test_short_em_row_names_its_file_line(tmp_path, model):
+    lines = EM.read_text().splitlines()
+    lines[3] = lines[3].rsplit(",", 1)[0]
+    path = tmp_path / "spiral_em.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sizing.SizingError, match=r"spiral_em.csv:4: 10 fields, not 11"):
+        sizing.read_spiral_em(path, model.drawn)
+
+
+def test_second_size_equal_to_the_first_says_so(tmp_path):
+    text = DRAWN.read_text()
+    assert text.count("finger_width = 1.56") == 1
+    path = tmp_path / "drawn.toml"
+    path.write_text(text.replace("finger_width = 1.56", "finger_width = 3.125"))
+    with pytest.raises(sizing.SizingError, match=r"\[second.pair\] finger_width = 3.125 equals the first size's"):
+        sizing.read_drawn(path)
+
+
+def test_span_to_14_ghz_has_no_chosen_design_and_no_finalists():
+    outcome, _ = sizing.size(CASES / "sizing_span_14ghz.toml", DRAWN, TABLE, TAIL, EM, LIMITS)
+    assert outcome.chosen is None
+    assert outcome.finalists == 0

@@ -261,3 +261,51 @@ def test_varactor_resonance_bench_places_the_wells():
     lines = Path("benches/varactor/resonance.cir.j2").read_text().splitlines()
     assert ".include wells.spice" in lines
     assert "xwells outp outn vtunep vtunen vdd 0 vco10g_varactor_wells" in lines
+
+
+# outputs and path patterns
+
+def test_wells_into_a_folder_writes_nothing(drawn, tmp_path, capsys):
+    gds = drawn["vco10g_pair"][1].parent / "{cell}.gds"
+    folder = tmp_path / "wells"
+    folder.mkdir()
+    assert main(["wells", "--gds", str(gds), "--out", str(folder), "vco10g_pair"]) == 1
+    assert capsys.readouterr().err == f"ovaltank: {folder} is a folder, not a file\n"
+    assert list(tmp_path.rglob("*")) == [folder]
+
+
+def test_wells_of_several_cells_into_one_file_writes_nothing(drawn, tmp_path, capsys):
+    gds = drawn["vco10g_pair"][1].parent / "{cell}.gds"
+    out = tmp_path / "w.spice"
+    assert main(["wells", "--gds", str(gds), "--out", str(out), "vco10g_pair", "vco10g_varactor"]) == 1
+    assert capsys.readouterr().err == f"ovaltank: {out} is given for more than one output\n"
+    assert not out.exists()
+
+
+def test_wells_keep_a_read_only_file(drawn, tmp_path, capsys):
+    gds = drawn["vco10g_pair"][1].parent / "{cell}.gds"
+    out = tmp_path / "vco10g_pair.spice"
+    out.write_text("committed\n")
+    out.chmod(0o444)
+    assert main(["wells", "--gds", str(gds), "--out", str(tmp_path / "{cell}.spice"), "vco10g_pair"]) == 1
+    assert capsys.readouterr().err == f"ovaltank: {out} is read-only\n"
+    assert out.read_text() == "committed\n"
+
+
+@pytest.mark.parametrize("option, pattern", [("--out", "build/w/{cel}.spice"), ("--gds", "build/gds/{}.gds"),
+                                             ("--schematic", "netlist/{cell.spice")])
+def test_a_path_pattern_with_another_field_fails_in_one_line(capsys, option, pattern):
+    assert main(["wells", option, pattern, "vco10g_pair"]) == 1
+    assert capsys.readouterr().err == (f"ovaltank: {option} {pattern}: a path may hold the field {{cell}} and "
+                                       "no other\n")
+
+
+def test_a_cell_with_only_an_nbulay_names_the_cell_and_file(tmp_path, capsys):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("vco10g_pair")
+    cell.shapes(layout.layer(*LAYERS["nBuLay"])).insert(db.Box(0, 0, 10000, 8000))
+    gds = tmp_path / "vco10g_pair.gds"
+    layout.write(str(gds))
+    assert main(["wells", "--gds", str(gds), "--out", str(tmp_path / "out.spice"), "vco10g_pair"]) == 1
+    assert capsys.readouterr().err == f"ovaltank: vco10g_pair in {gds}: no substrate tie\n"

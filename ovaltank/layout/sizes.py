@@ -2,6 +2,7 @@ import math
 import tomllib
 from pathlib import Path
 
+from ovaltank.inputs import text
 from ovaltank.spiral import Spiral
 
 from .tech import um
@@ -111,6 +112,11 @@ def _second(design, first, path):
         if unknown:
             raise SizeError(f"{path}: [{name}] {unknown[0]} is no size of [{kind}]")
         found[name] = _checked({**first[kind], **overrides}, name, kind, path)
+        base = _checked(first[kind], kind, kind, path)
+        same = [key for key in overrides if found[name][key] == base[key]]
+        if same:
+            raise SizeError(f"{path}: [{name}] {same[0]} = {overrides[same[0]]} equals the first size's; a second "
+                            "size sets only the keys in which it differs")
     return found
 
 
@@ -128,10 +134,10 @@ def read(path):
     """
     path = Path(path)
     try:
-        design = tomllib.loads(path.read_text())
+        design = tomllib.loads(text(path, SizeError))
     except OSError as error:
         raise SizeError(f"{path}: cannot read the design file: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+    except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: {error}") from None
     sizes = {name: _checked(_section(design, path, name), name, name, path) for name in LENGTHS}
     if "trim_current_ma" in design["tail"]:
