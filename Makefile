@@ -7,7 +7,7 @@ CELLS += vco10g_pair_second vco10g_coarse_unit_second vco10g_coarse_second vco10
 CELLS += vco10g_varactor_b_second
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing
+.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing calibrate calibration size-check
 
 all: signoff
 
@@ -49,7 +49,7 @@ EM_TABLE ?= design/spiral_em.csv
 em: layout
 	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table $(EM_TABLE)
 
-build: schematics layout spiral wells unit-cells tail-table sizing
+build: schematics layout spiral wells unit-cells tail-table calibration sizing
 
 signoff: build
 	cat signoff/pending
@@ -115,14 +115,28 @@ unit-cells: unit-cell-netlists
 	$(PY) -m ovaltank.cli characterise --out build/characterise/unit_cells.csv --about build/characterise/unit_cells.txt \
 	    --gain build/characterise/varactor_gain.txt
 
-# the core's sizes from the committed unit-cell and tail tables, into design/vco10g.toml and doc/sizing.rst;
-# where no choice meets coverage and start-up together the nearest is written and the conflict stated
+# the core's sizes from the committed unit-cell, tail and calibration tables, into design/vco10g.toml and
+# doc/sizing.rst; where no choice meets coverage and start-up together the nearest is written and the conflict
+# stated
 size: install
 	$(PY) -m ovaltank.cli size --nearest
 
 # fresh ones that [[rebuilt]] holds the committed ones to
 sizing: install
 	$(PY) -m ovaltank.cli size --nearest --out build/sizing/vco10g.toml --doc build/sizing/sizing.rst
+
+# the start-up calibration: the extracted pairs and tail at slow_hot in the predicted tank of the sizes in
+# design/vco10g.toml, into design/startup_calibration.csv
+calibrate: unit-cell-netlists
+	$(PY) -m ovaltank.cli calibrate
+
+# a fresh table that [[rebuilt]] holds the committed one to
+calibration: unit-cell-netlists
+	$(PY) -m ovaltank.cli calibrate --out build/sizing/startup_calibration.csv --runs build/calibration
+
+# the calibration again at the chosen sizes' own tank, against the ratio that the search used
+size-check: unit-cell-netlists
+	$(PY) -m ovaltank.cli size --nearest --check
 
 # the tail's DC current at every code with the pair on TAIL, schematic and extracted, at the locked corners,
 # written to design/tail_currents.txt; the target fails where a code draws no more than the one below it

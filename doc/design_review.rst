@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of vco10g was reviewed before any design work, read a second time for device voltages and spiral temperature, and reviewed again when its sizing, isolated wells and tail trim were written. The landed cells were reviewed twice, the first pair and tail were run for start-up and amplitude, and a third review tried the commands with bad input and mutated the code of the sizing and the running bench. The findings of each review are recorded under the review's own heading in the project's shared design review, except the two cases of the second reading, which are answered in the study of device voltages and spiral temperature. Each table says, for each finding, what failed, what the plan or the code now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
+The plan of vco10g was reviewed before any design work, read a second time for device voltages and spiral temperature, and reviewed again when its sizing, isolated wells and tail trim were written. The landed cells were reviewed twice, the first pair and tail were run for start-up and amplitude, a third review tried the commands with bad input and mutated the code of the sizing and the running bench, and the start-up estimate was probed and reviewed. The findings of each review are recorded under the review's own heading in the project's shared design review, except the two cases of the second reading, which are answered in the study of device voltages and spiral temperature. Each table says, for each finding, what failed, what the plan or the code now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -399,6 +399,64 @@ The third review tried 75 bad-input cases on main at b72e42b, each in a fresh cl
      - built
    * - B8
      - Five mutants of ovaltank/running.py survived: `code - 1` changed to `code + 1` in the check for a code below the trim, `main` returning None on an error, the table's frequency divided by 1000000001, `characterise`'s default jobs raised to 3 and `hand_capacitance`'s default wiring set to 1. In the sizing, `Outcome.finalists` defaulting to 1 survived.
-     - A test for each. Outcome has no default for its finalists, and the conflict with no chosen design gives 0.
-     - tests/test_running.py: test_a_trim_at_the_lowest_code_has_no_code_below_it, test_the_command_returns_1_on_a_bad_trim_current, test_a_row_gives_the_frequency_in_ghz, test_characterise_runs_with_its_default_jobs, test_hand_estimate_without_wiring_by_hand. tests/test_sizing.py: test_span_to_14_ghz_has_no_chosen_design_and_no_finalists. Each of the six mutants, applied to the repaired code, fails its test.
+     - A test for each. The sizing's Outcome no longer counts finalists: the search of the start-up rework (S11 below) keeps its candidates and its evaluated attempts as lists, with no defaults, and the conflict with no chosen design has neither.
+     - tests/test_running.py: test_a_trim_at_the_lowest_code_has_no_code_below_it, test_the_command_returns_1_on_a_bad_trim_current, test_a_row_gives_the_frequency_in_ghz, test_characterise_runs_with_its_default_jobs, test_hand_estimate_without_wiring_by_hand. tests/test_sizing.py: test_span_to_14_ghz_has_no_chosen_design_and_no_candidates. Each of the six mutants, applied to the repaired code, failed its test; the finalists count has since gone with the search rework.
      - built
+
+Findings of the start-up review
+-------------------------------
+
+`make size` found no choice that covers the span and starts at slow_hot. A transient of the extracted pair and tail was run at slow_hot in the nearest choice's lowest band, and one reviewer read the plan's new section on start-up and worked the cases in arithmetic and an envelope model. The severities were assigned here by the yardstick of the review of the second landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 26 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - S10
+     - gm R/2 gave loop gains of 0.93 and 0.97 at codes 1110 and 1111 where a transient of the extracted 100 um pair on the extracted tail at slow_hot, in an ideal tank of 0.425 nH and 120 ohm, gave 0.85 and 0.88.
+     - high
+     - The running bench prints each device's gds, and the loop gain is (gm - gds) R/2 at the static point. `ovaltank calibrate` runs both drawn pairs at slow_hot in the tank that the prediction gives for the chosen sizes' lowest band at their lowest supported code, fits the envelope to a loop gain, and the sizing scales every loop gain by the ratio, linear in width.
+     - The calibration bench reproduces the probe: 0.8455 at 1110 and 0.8785 at 1111 (tests/test_calibration.py holds the fit to synthetic envelopes). design/startup_calibration.csv gives ratios of 0.9864 at 100 um and 0.9904 at 49.9 um (make calibrate), held by [[rebuilt]]; `ovaltank size --check` (make size-check) found the ratio at the chosen sizes moved by 0.00 %. gds against a finite difference of the drain current in tests/test_running.py.
+     - built
+   * - S11
+     - The search kept the 24 choices of widest coverage margin for each pair width, which favours a larger coarse bank and a lower Q; the best loop gain among all choices was 0.90 against the kept 0.79.
+     - high
+     - Every covering choice is put at the highest I_trim that its trim, headroom and current allow, ranked by the weakest corner's calibrated loop gain at the lowest supported code and then by margin, and the first twelve are evaluated whole.
+     - test_a_larger_loop_gain_is_preferred_to_a_larger_margin and test_of_equal_loop_gains_the_larger_margin_is_preferred, each in both orders (tests/test_sizing.py). doc/sizing.rst, Chosen sizes.
+     - built
+   * - C1
+     - The three layout levers give 1.25 before and about 1.14 after calibration; 1.2 would put fast_cold at 5.0 to 5.4 mA. The plan named two outcomes for a miss.
+     - high
+     - Start-up holds where the t90 of the envelope stays within the margin and the settled peak, the current-limited one times sqrt(1 - 1/G^2), reaches 0.25 V. A miss writes the nearest choice and one own row.
+     - test_a_start_up_that_settles_under_the_floor_fails (0.24 and 0.26 V), test_a_start_up_past_the_margin_fails, test_t90_by_hand and test_t90_against_a_numerical_integral_of_the_envelope. The nearest choice reaches 0.819 at slow_hot (ovaltank:sizing:startup, attempt 1 of 3). The lever study of doc/sizing.rst gives 1.425 with all five levers.
+     - built, row open
+   * - C2
+     - A trim for every band multiplies the trim search by 16, about 108 minutes on 2 cores.
+     - medium
+     - The part is trimmed once in the lowest band; every other band runs at the trimmed code plus a signed offset that the sizing chooses at fast_cold, the one nearest 0 that keeps the running budget and the voltage rule. design/vco10g.toml holds the offsets.
+     - test_a_band_just_past_the_running_budget_does_not_hold (4.501 and 4.499 mA), test_the_offset_is_the_one_nearest_zero_whose_current_holds, test_an_offset_that_never_holds_goes_to_0001_and_says_so. The benches' check of the offsets at the three corners waits for the tuning bench.
+     - sizing built, benches open
+   * - C3
+     - The Metal1 catch was placed at tt, where no width meets it; at slow_hot the same line stops the core.
+     - high
+     - The sizing gives the faulted loop gain and phase noise at slow_hot at the 10 GHz setting and searches the widest Metal1 feed that keeps a loop gain of 1.15 there while moving the phase noise past -100 dBc/Hz.
+     - doc/sizing.rst, Faults: no width up to 20 um keeps 1.15 at slow_hot (0.959 at 20 um against a clean 1.314), so the fault cannot be caught by phase noise at these sizes (ovaltank:sizing:fault_metal1).
+     - estimated, not caught
+   * - C4
+     - Two codes of headroom cannot re-trim the half-width pair, which needs 1.176 times the current; from 1101 the top code gives 1.127.
+     - high
+     - Headroom is a current: the top code must give at least 1.25 times the trimmed static current at the slow process at the trim's conditions. The sizing prints the half-width pair's re-trimmed code at each corner.
+     - test_headroom_as_a_current_ratio (1.24 and 1.26), test_headroom_by_hand_from_the_tail_table. The drawn tail gives 1.000 at the chosen I_trim (ovaltank:sizing:headroom).
+     - built, row open
+   * - C5
+     - The phase-noise budget assumed 0.6 to 0.7 V at slow_hot, which needs 4.4 to 5.9 mA; the current cap allows 0.43 to 0.49 V.
+     - medium
+     - The budget is restated in the plan, and the slow_hot margin at the 10 GHz setting sets the Metal1 study (C3).
+     - doc/sizing.rst, Faults: -105.7 dBc/Hz at slow_hot at the 10 GHz setting with a calibrated loop gain of 1.314.
+     - predicted

@@ -77,12 +77,12 @@ fundamental at a Q of 7, so the pull adds at most 0.2 fF. The trapezoidal step
 of 1 ps lowers the frequency by about 0.03 % and adds about 0.3 fF.
 
 An .op before each transient gives the static tail current and, summed over
-the fingers of the device with its drain on OUTP, gm and the capacitances that
-the bias column names. PSP reports them with the source on the lower terminal,
-so the extracted fingers whose drain and source Magic swapped add alike. Cgs is
-the gate's capacitance to TAIL (cgs, cgb and the source overlap, because the
-well is on TAIL), Cgd is cgd and the drain overlap, and Cdb is cdb and the drain
-junction.
+the fingers of the device with its drain on OUTP, gm, the output conductance
+gds and the capacitances that the bias column names. PSP reports them with the
+source on the lower terminal, so the extracted fingers whose drain and source
+Magic swapped add alike. Cgs is the gate's capacitance to TAIL (cgs, cgb and
+the source overlap, because the well is on TAIL), Cgd is cgd and the drain
+overlap, and Cdb is cdb and the drain junction.
 
 The q column is the pair's differential Q with its tail off at the running
 frequency, from a second .ac deck (benches/running/tail_off.cir.j2). While the
@@ -325,6 +325,73 @@ extracted view and within 4.2 fF in the schematic view. The hand estimate at
 the static point is 8 to 14 % above it, because the swing turns each device
 off for part of the period. No drain falls below TAIL in this tank. The
 trimmed code runs 3.60 mA at slow_hot and 4.09 mA at fast_cold, extracted.
+
+The output conductance gds of the same device at the static point is in the
+bias column of design/unit_cells.csv as gds_ms. The table below gives it for
+the extracted running rows, as ``ovaltank characterise`` wrote them with the
+extracted netlists of ``make unit-cell-netlists``. The other figures of these
+rows are those of the table above. The schematic rows give 0.989 to 1.055 mS.
+
+.. list-table:: Output conductance at the static point, extracted
+   :header-rows: 1
+   :widths: 16 20 10 14 14 14 12
+
+   * - corner
+     - state
+     - code
+     - static mA
+     - gm mS
+     - gds mS
+     - gm/gds
+   * - tt
+     - running
+     - 1100
+     - 3.441
+     - 18.749
+     - 1.0831
+     - 17.3
+   * - tt
+     - running_below
+     - 1011
+     - 3.188
+     - 17.793
+     - 1.0405
+     - 17.1
+   * - slow_hot
+     - running
+     - 1110
+     - 3.209
+     - 15.862
+     - 1.0554
+     - 15.0
+   * - slow_hot
+     - running_below
+     - 1101
+     - 3.012
+     - 15.205
+     - 1.0218
+     - 14.9
+   * - fast_cold
+     - running
+     - 1010
+     - 3.605
+     - 20.733
+     - 1.0503
+     - 19.7
+   * - fast_cold
+     - running_below
+     - 1001
+     - 3.282
+     - 19.449
+     - 0.9973
+     - 19.5
+
+tests/test_running.py checks gds against a second deck,
+tests/cases/running_gds.cir, which holds one device of the pair's size at the
+bench's static point with its source at the static TAIL voltage. At tt and code
+1100 in the schematic view, its gds at .op is 1.0868 mS and the slope of its
+drain current over a drain step of -5 to +5 mV is 1.0876 mS, 0.07 % apart.
+The bench's own figure is 1.0868 mS.
 
 .. list-table:: Trim probes at 27 C and 1.2 V, extracted, running supply current
    :header-rows: 1

@@ -7,7 +7,8 @@ from pathlib import Path
 
 from ovaltank import characterise as unit_cells
 from ovaltank import em as field
-from ovaltank import inductor, running, schematic, sizing
+from ovaltank import calibration, inductor, prediction, running, schematic, search, sizing
+from ovaltank import sizing_report as report
 from ovaltank import voltages as check
 from ovaltank import wells as isolated
 from ovaltank.layout import cells, sizes
@@ -151,21 +152,66 @@ def characterise(arguments):
 
 
 def size(arguments):
-    check_outputs([arguments.out, arguments.doc])
-    outcome, model = sizing.size(arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em,
-                                 arguments.limits)
+    if not arguments.check:
+        check_outputs([arguments.out, arguments.doc])
+    outcome, model = search.size(arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em,
+                                 arguments.limits, arguments.calibration)
     conflict = "no choice meets coverage and start-up together: " + "; ".join(outcome.conflict)
     if outcome.conflict and not (arguments.nearest and outcome.chosen):
-        print(sizing.summary(outcome.chosen) if outcome.chosen else "no choice evaluated")
+        print(report.summary(outcome.chosen) if outcome.chosen else "no choice evaluated")
         raise ValueError(conflict)
-    sources = (arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em)
-    files = [(arguments.out, sizing.design_text(outcome.chosen.design, sources)),
-             (arguments.doc, sizing.doc_text(outcome, model, sources))]
+    if arguments.check:
+        return check_calibration(arguments, model, outcome.chosen.design)
+    sources = (arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em, arguments.calibration)
+    levers = search.study(model, model.drawn, model.targets, outcome)
+    files = [(arguments.out, report.design_text(outcome.chosen.design, outcome.chosen.offsets, sources)),
+             (arguments.doc, report.doc_text(outcome, model, sources, levers))]
     for path in place(files):
         print(f"wrote {path}")
-    print(sizing.summary(outcome.chosen))
+    print(report.summary(outcome.chosen))
     if outcome.conflict:
         print(f"ovaltank: {conflict}; the nearest choice is written", file=sys.stderr)
+
+
+def calibration_runs(arguments, model, design):
+    """The calibration bench at a design's own tanks, extracted, at slow_hot."""
+    tanks = prediction.calibration_tanks(model, design)
+    corner = next(corner for corner in unit_cells.corners(arguments.limits) if corner.name == "slow_hot")
+    netlists = {"tail": filled(arguments.extracted, "--extracted", "vco10g_tail")}
+    netlists.update({tank.cell: filled(arguments.extracted, "--extracted", tank.cell) for tank in tanks})
+    return calibration.run(tanks, netlists, corner, arguments.runs, arguments.jobs)
+
+
+def check_calibration(arguments, model, design):
+    """Fail where the ratio at the chosen design's own tank moved from the one that the search used."""
+    results = calibration_runs(arguments, model, design)
+    points = sorted((result.tank.width_um, result.transient / result.tank.estimate) for result in results)
+    fresh = sizing.Calibration(tuple(points), "this run")
+    width = design.capacitors.pair_width
+    used, found = model.calibration.ratio(width), fresh.ratio(width)
+    move = abs(found / used - 1) * 100
+    limit = model.targets["calibration.max_move_pct"]
+    print(f"calibration ratio at the chosen {width:g} um: {used:.4f} from {model.calibration.path}, {found:.4f} at the "
+          f"chosen sizes' own tank, {move:.2f} % apart against {limit:g} %")
+    if move > limit:
+        raise ValueError(f"the calibration ratio moved by {move:.2f} %, more than {limit:g} %; run `make calibrate` "
+                         "and `make size` again")
+    return 0
+
+
+def calibrate(arguments):
+    check_outputs([arguments.out])
+    model = sizing.model_of(arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em,
+                            arguments.limits)
+    design = sizing.read_chosen(arguments.design, model.drawn)
+    results = calibration_runs(arguments, model, design)
+    source = f"{arguments.design} and the extracted pairs and tail, {', '.join(sizing.SOURCES[:5])}"
+    for path in place([(arguments.out, calibration.table_text(results, source))]):
+        print(f"wrote {path}")
+    for result in results:
+        print(f"{result.tank.cell} {result.tank.code:04b}: estimate {result.tank.estimate:.4f}, transient "
+              f"{result.transient:.4f}, ratio {result.transient / result.tank.estimate:.4f} "
+              f"({result.seconds:.0f} s)")
 
 
 def wells(arguments):
@@ -253,10 +299,33 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/vco10g.limits.toml")
     command.add_argument("--out", default="design/vco10g.toml")
     command.add_argument("--doc", default="doc/sizing.rst")
+    command.add_argument("--calibration", default="design/startup_calibration.csv",
+                         help="the start-up calibration that `ovaltank calibrate` writes")
     command.add_argument("--nearest", action="store_true",
                          help="where no choice meets coverage and start-up together, still write the nearest choice "
                               "and state the conflict in the document")
+    command.add_argument("--check", action="store_true",
+                         help="write nothing; run the calibration at the chosen sizes' own tank and fail where its "
+                              "ratio moved from the one the search used")
+    command.add_argument("--extracted", default="build/extracted/{cell}.spice", help="for --check")
+    command.add_argument("--runs", default="build/calibration", help="for --check")
+    command.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="for --check")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("calibrate", help="run the start-up calibration of the loop gain at the chosen "
+                                                    "sizes' own tank")
+    command.add_argument("--design", default="design/vco10g.toml", help="the sizes that `ovaltank size` chose")
+    command.add_argument("--sizing", default="design/sizing.toml")
+    command.add_argument("--drawn", default="design/drawn.toml")
+    command.add_argument("--table", default="design/unit_cells.csv")
+    command.add_argument("--tail", default="design/tail_currents.txt")
+    command.add_argument("--em", default="design/spiral_em.csv")
+    command.add_argument("--limits", default="signoff/vco10g.limits.toml")
+    command.add_argument("--extracted", default="build/extracted/{cell}.spice")
+    command.add_argument("--runs", default="build/calibration")
+    command.add_argument("--jobs", type=int, choices=(1, 2), default=2)
+    command.add_argument("--out", default="design/startup_calibration.csv")
+    command.set_defaults(run=calibrate)
 
     command = commands.add_parser("wells", help="write the isolated wells of drawn cells as kit isolbox instances")
     command.add_argument("--gds", default="build/gds/{cell}.gds")

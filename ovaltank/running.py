@@ -65,7 +65,7 @@ WELL_CURRENT_LIMIT_UA = 1.0
 
 # the pair's device whose figures the bias gives: drain on OUTP, gate on OUTN
 DEVICE_MODEL = "sg13_lv_nmos"
-DEVICE_FIGURES = ("gm", "cgs", "cgd", "cgb", "cdb", "cgsol", "cgdol", "cjd")
+DEVICE_FIGURES = ("gm", "gds", "cgs", "cgd", "cgb", "cdb", "cgsol", "cgdol", "cjd")
 
 
 class RunningError(RuntimeError):
@@ -461,6 +461,7 @@ def measure(bench, corner, code, folder, timings):
         "i_wells_ua": well_current(run, times, wave["i(vwells)"], start, stop),
         "i_static_ua": values["i_static_ua"],
         "gm_ms": values["device_gm"] * 1e3,
+        "gds_ms": values["device_gds"] * 1e3,
         "c_gs_ff": (values["device_cgs"] + values["device_cgb"] + values["device_cgsol"]) * 1e15,
         "c_gd_ff": (values["device_cgd"] + values["device_cgdol"]) * 1e15,
         "c_db_ff": (values["device_cdb"] + values["device_cjd"]) * 1e15,
@@ -510,8 +511,9 @@ def one_set(bench, corner, runs, target, timings):
 def bias_text(values, target):
     fields = [("code", f"{values['code']:04b}"), ("i_trim_ua", fixed(target, 1)),
               ("i_static_ua", fixed(values["i_static_ua"], 1)), ("gm_ms", fixed(values["gm_ms"], 3)),
-              ("c_gs_ff", fixed(values["c_gs_ff"], 3)), ("c_gd_ff", fixed(values["c_gd_ff"], 3)),
-              ("c_db_ff", fixed(values["c_db_ff"], 3)), ("v_amplitude_v", fixed(values["v_amplitude_v"], 4)),
+              ("gds_ms", fixed(values["gds_ms"], 4)), ("c_gs_ff", fixed(values["c_gs_ff"], 3)),
+              ("c_gd_ff", fixed(values["c_gd_ff"], 3)), ("c_db_ff", fixed(values["c_db_ff"], 3)),
+              ("v_amplitude_v", fixed(values["v_amplitude_v"], 4)),
               ("v_drain_low_v", fixed(values["v_drain_low_v"], 4)), ("i_wells_ua", fixed(values["i_wells_ua"], 4))]
     return " ".join(f"{name}={value}" for name, value in fields)
 
@@ -593,10 +595,10 @@ def about(trim_current, netlists, wells_file=WELLS, tank=TANK):
         "from the oscillation, and the tail-off figure (wiring and gate resistance at the smaller tail-off "
         "capacitance) is an upper bound for it.",
         "  bias: the code, I_trim, the static tail current at that code (.op, tank nodes at VDD), for the device with "
-        "its drain on OUTP at that point gm and its capacitances (c_gs_ff gate to TAIL: cgs, cgb and the source "
-        "overlap; c_gd_ff: cgd and the drain overlap; c_db_ff: cdb and the drain junction), the differential peak "
-        "v_amplitude_v, the lowest v(OUTP or OUTN) - v(TAIL) (negative: a drain junction to the well forward), and "
-        "the mean current through the pair's isolated well.",
+        "its drain on OUTP at that point gm, its output conductance gds and its capacitances (c_gs_ff gate to TAIL: "
+        "cgs, cgb and the source overlap; c_gd_ff: cgd and the drain overlap; c_db_ff: cdb and the drain junction), "
+        "the differential peak v_amplitude_v, the lowest v(OUTP or OUTN) - v(TAIL) (negative: a drain junction to "
+        "the well forward), and the mean current through the pair's isolated well.",
         "  views: " + ", ".join(f"{view} {paths['pair']} with {paths['tail']}" for view, paths in netlists.items())
         + f", each with its isolated well from {wells_file}",
     ]
@@ -618,7 +620,7 @@ def report(results, target, width, table):
              "at 8.5 GHz; hand estimate (Cgs + Cdb)/2 + 2 Cgd, with the wiring for extracted",
              f"{'view':10} {'corner':9} {'state':13} {'code':4} {'I_run mA':>8} {'I_stat mA':>9} {'f GHz':>7} "
              f"{'C fF':>7} {'fF/um':>6} {'+tail_off':>9} {'hand fF':>7} {'q':>6} {'peak V':>6} {'drain-TAIL':>10} "
-             f"{'gm mS':>6} {'Cgs':>6} {'Cgd':>6} {'Cdb':>6} {'I_well uA':>9}"]
+             f"{'gm mS':>6} {'gds mS':>6} {'Cgs':>6} {'Cgd':>6} {'Cdb':>6} {'I_well uA':>9}"]
     for (view, name), result in results.items():
         extra, tail_off = wiring(table, name)
         if view == "schematic":
@@ -631,8 +633,8 @@ def report(results, target, width, table):
                 f"{view:10} {name:9} {state:13} {v['code']:04b} {v['i_vdd_ua'] / 1e3:8.4f} "
                 f"{v['i_static_ua'] / 1e3:9.4f} {v['frequency'] / 1e9:7.4f} {v['c_diff_ff']:7.2f} "
                 f"{v['c_diff_ff'] / width:6.3f} {v['c_diff_ff'] - tail_off:9.2f} {hand:7.2f} {v['q']:6.1f} "
-                f"{v['v_amplitude_v']:6.3f} {v['v_drain_low_v']:10.4f} {v['gm_ms']:6.2f} {v['c_gs_ff']:6.2f} "
-                f"{v['c_gd_ff']:6.2f} {v['c_db_ff']:6.2f} {v['i_wells_ua']:9.4f}")
+                f"{v['v_amplitude_v']:6.3f} {v['v_drain_low_v']:10.4f} {v['gm_ms']:6.2f} {v['gds_ms']:6.3f} "
+                f"{v['c_gs_ff']:6.2f} {v['c_gd_ff']:6.2f} {v['c_db_ff']:6.2f} {v['i_wells_ua']:9.4f}")
         probes = ", ".join(f"{code:04b} {probe.current / 1e3:.4f} mA" for code, probe in sorted(result["probes"].items()))
         lines.append(f"{'':10} {name:9} trim probes at 27 C, 1.2 V: {probes}")
     return "\n".join(lines)

@@ -247,7 +247,7 @@ def test_size_keeps_a_read_only_design(sized, capsys):
     assert [path.read_text() for path in sized] == ["committed design\n", "committed document\n"]
 
 
-@pytest.mark.parametrize("option", ["--sizing", "--drawn", "--table", "--tail", "--em", "--limits"])
+@pytest.mark.parametrize("option", ["--sizing", "--drawn", "--table", "--tail", "--em", "--limits", "--calibration"])
 def test_size_names_an_undecodable_input(sized, capsys, option):
     undecodable = Path(__file__).parent / "cases" / "undecodable.txt"
     assert size(*sized, option, str(undecodable)) == 1
@@ -276,3 +276,30 @@ def test_runs_folder_under_a_file_fails(tmp_path):
     for path in (tmp_path / "file", tmp_path / "file" / "runs"):
         with pytest.raises(ValueError, match=rf"the runs folder {re.escape(str(path))} cannot be made: .*file is a file"):
             runs_folder(path)
+
+
+# the start-up calibration's command, refusals before any run
+
+def calibrate(tmp_path, *options):
+    return cli.main(["calibrate", "--out", str(tmp_path / "calibration.csv"), "--runs", str(tmp_path / "runs"),
+                     *options])
+
+
+def test_calibrate_names_a_missing_extracted_pair(tmp_path, capsys):
+    missing = tmp_path / "extracted"
+    assert calibrate(tmp_path, "--extracted", str(missing / "{cell}.spice")) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ovaltank: vco10g_pair: no pair netlist at ") and error.count("\n") == 1
+    assert not (tmp_path / "calibration.csv").exists() and not (tmp_path / "runs").exists()
+
+
+def test_calibrate_names_an_undecodable_design(tmp_path, capsys):
+    undecodable = Path(__file__).parent / "cases" / "undecodable.txt"
+    assert calibrate(tmp_path, "--design", str(undecodable)) == 1
+    assert capsys.readouterr().err == f"ovaltank: {undecodable} is not UTF-8 text: byte 0xff at offset 0\n"
+
+
+def test_calibrate_into_a_folder_writes_nothing(tmp_path, capsys):
+    (tmp_path / "folder").mkdir()
+    assert cli.main(["calibrate", "--out", str(tmp_path / "folder")]) == 1
+    assert capsys.readouterr().err == f"ovaltank: {tmp_path / 'folder'} is a folder, not a file\n"

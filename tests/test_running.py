@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ovaltank import running
+from ovaltank import ngspice, running
 from ovaltank.characterise import corners
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -222,6 +222,13 @@ def test_the_deck_sets_the_code_on_the_tail_bits():
     assert "xpairwells outp outn tail_wells vdd 0 vco10g_pair_wells" in deck
 
 
+def test_the_deck_prints_the_output_conductance_of_the_device():
+    bench = running.benches({"schematic": running.NETLISTS["schematic"]})["schematic"]
+    deck = running.deck_text(corners(LIMITS)[0], 0b1100, bench.ports, bench.devices, running.RUN, "running")
+    assert ("let device_gds = 0\nlet device_gds = device_gds + @n.xpair.xma.nsg13_lv_nmos[gds]\n"
+            "print device_gds\n") in deck
+
+
 # the hand estimate against a run
 
 def test_running_capacitance_of_the_schematic_pair_against_the_hand_estimate(tmp_path):
@@ -249,6 +256,45 @@ def test_running_capacitance_of_the_schematic_pair_against_the_hand_estimate(tmp
     assert abs(figures["i_wells_ua"]) < running.WELL_CURRENT_LIMIT_UA
 
 
+def sizes(line):
+    return {word.split("=")[0]: word.split("=")[1] for word in line.split() if word.split("=")[0] in ("w", "l", "ng")}
+
+
+def test_output_conductance_of_the_pair_device_against_a_finite_difference(tmp_path):
+    """gds of one device of the schematic pair at the running bench's static point (tt, 1100), by a second deck.
+
+    tests/cases/running_gds.cir biases one sg13_lv_nmos of the pair's size with its gate and drain at VDD and half
+    the bench's static tail current out of its source and bulk, and holds a copy at the TAIL voltage that this
+    gives. The copy's gds at .op must lie within 5 % of (I(1.205 V) - I(1.195 V)) / 10 mV from a .dc of its drain,
+    and the bench's gds within 1 % of the copy's.
+    """
+    bench = running.benches({"schematic": running.NETLISTS["schematic"]})["schematic"]
+    corner = corners(LIMITS)[0]
+    assert corner.name == "tt"
+    figures = running.measure(bench, corner, 0b1100, tmp_path / "run", [])
+
+    # the deck's device has the pair's size
+    pair = [line for line in running.statements(ROOT / "netlist" / "vco10g_pair.spice") if line.startswith("XMA ")]
+    held = [line for line in running.statements(CASES / "running_gds.cir") if line.startswith("xheld ")]
+    assert len(pair) == 1 and len(held) == 1
+    assert sizes(held[0]) == sizes(pair[0]) and set(sizes(pair[0])) == {"w", "l", "ng"}
+
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    (folder / "bench.cir").write_text((CASES / "running_gds.cir").read_text())
+    (folder / ".spiceinit").write_text((bench.models / ".spiceinit").read_text())
+    (folder / "corner.inc").write_text(corner.text())
+    (folder / "bias.inc").write_text(f".param i_half={figures['i_static_ua'] / 2 * 1e-6:.9g}\n")
+    text = ngspice.run(folder, "bench.cir", running.TIMEOUT, "gds")
+    values = running.printed(text, ["v_tail", "i_drain", "gds_op", "gds_step"], "gds")
+
+    assert values["i_drain"] * 1e6 == pytest.approx(figures["i_static_ua"] / 2, rel=1e-3)
+    assert 0.1 < values["v_tail"] < corner.vdd
+    assert values["gds_op"] > 0
+    assert values["gds_op"] == pytest.approx(values["gds_step"], rel=0.05)
+    assert figures["gds_ms"] == pytest.approx(values["gds_op"] * 1e3, rel=0.01)
+
+
 def test_hand_estimate_without_wiring_by_hand():
     # (80 + 20)/2 + 2 x 40 = 130 fF
     assert running.hand_capacitance(80.0, 40.0, 20.0) == pytest.approx(130.0)
@@ -257,7 +303,7 @@ def test_hand_estimate_without_wiring_by_hand():
 # the trim, the table rows and the command, without ngspice
 
 FIGURES = {"frequency": 10.000050005e9, "c_diff_ff": 80.0, "q": 40.0, "i_vdd_ua": 4000.0, "code": 12,
-           "i_static_ua": 3500.0, "gm_ms": 20.0, "c_gs_ff": 50.0, "c_gd_ff": 10.0, "c_db_ff": 20.0,
+           "i_static_ua": 3500.0, "gm_ms": 20.0, "gds_ms": 1.25, "c_gs_ff": 50.0, "c_gd_ff": 10.0, "c_db_ff": 20.0,
            "v_amplitude_v": 0.6, "v_drain_low_v": 0.1, "i_wells_ua": 0.0}
 
 
@@ -274,6 +320,7 @@ def test_a_row_gives_the_frequency_in_ghz():
     rows = running.rows_of("extracted", corners(LIMITS)[0], result, 3700.0, 100.0)
     assert [row["frequency_ghz"] for row in rows] == ["10.0001", "10.0001"]
     assert rows[0]["bias"].startswith("code=1100 i_trim_ua=3700.0 ")
+    assert " gm_ms=20.000 gds_ms=1.2500 c_gs_ff=50.000 " in rows[0]["bias"]
 
 
 def test_characterise_runs_with_its_default_jobs(monkeypatch, tmp_path):

@@ -1,11 +1,13 @@
 import math
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from ovaltank import cli, sizing
+from ovaltank import cli, prediction, search, sizing
+from ovaltank import sizing_report as report
 from ovaltank.spiral import Spiral
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,11 +18,13 @@ TABLE = ROOT / "design" / "unit_cells.csv"
 TAIL = ROOT / "design" / "tail_currents.txt"
 EM = ROOT / "design" / "spiral_em.csv"
 LIMITS = ROOT / "signoff" / "vco10g.limits.toml"
+CALIBRATION = ROOT / "design" / "startup_calibration.csv"
+CHOSEN = ROOT / "design" / "vco10g.toml"
 
 
 @pytest.fixture(scope="module")
 def model():
-    return sizing.model_of(SIZING, DRAWN, TABLE, TAIL, EM, LIMITS)
+    return sizing.model_of(SIZING, DRAWN, TABLE, TAIL, EM, LIMITS, CALIBRATION)
 
 
 def first_sizes(model, trim=3.7):
@@ -75,13 +79,13 @@ def test_em_inductance_lifts_every_frequency_by_its_ratio(model):
 def test_overlap_by_hand():
     edges = {code: (10.0 - 0.5 * code, 11.0 - 0.5 * code) for code in range(16)}
     edges[8] = (6.2, 7.1)
-    result = sizing.overlaps(edges)
+    result = prediction.overlaps(edges)
     # 0000 to 0001: 10.5 - 10.0 over bands of 1.0 GHz each
     assert result[0] == pytest.approx(50.0)
     # 0111 to 1000: 7.1 - 6.5 over the narrower, 1000's 0.9 GHz
     assert result[7] == pytest.approx(0.6 / 0.9 * 100)
     # 1000 to 1001: 6.5 - 6.2 over 1000's 0.9 GHz, the least
-    assert sizing.least(result) == (8, pytest.approx(0.3 / 0.9 * 100))
+    assert prediction.least(result) == (8, pytest.approx(0.3 / 0.9 * 100))
 
 
 @pytest.mark.parametrize("pct, fails", [(24.9, True), (25.1, False)])
@@ -91,7 +95,7 @@ def test_overlap_at_the_limit(tmp_path, pct, fails):
     targets = sizing.read_targets(path)
     values = {code: 40.0 for code in range(15)}
     values[7] = pct
-    failure = sizing.overlap_failure("slow_hot", values, targets)
+    failure = prediction.overlap_failure("slow_hot", values, targets)
     assert bool(failure) == fails
     if fails:
         assert "0111 and 1000" in failure and "24.9 %" in failure
@@ -101,25 +105,25 @@ def test_overlap_margin_is_in_points(tmp_path):
     targets = sizing.read_targets(SIZING)
     values = {code: 40.0 for code in range(15)}
     values[3] = 25.5
-    assert "under 26 %" in sizing.overlap_failure("tt", values, targets)
+    assert "under 26 %" in prediction.overlap_failure("tt", values, targets)
 
 
 @pytest.mark.parametrize("values, expected", [({"tt": 30.0, "slow_hot": 26.0}, "slow_hot"),
                                               ({"tt": 26.0, "slow_hot": 30.0}, "tt")])
 def test_least_overlap_in_both_orders(values, expected):
-    assert sizing.least(values)[0] == expected
-    assert sizing.least(dict(reversed(values.items())))[0] == expected
+    assert prediction.least(values)[0] == expected
+    assert prediction.least(dict(reversed(values.items())))[0] == expected
 
 
 @pytest.mark.parametrize("values, expected", [({"0000": 4.1, "1111": 4.6}, "1111"), ({"0000": 4.6, "1111": 4.1}, "0000")])
 def test_greatest_current_in_both_orders(values, expected):
-    assert sizing.greatest(values)[0] == expected
-    assert sizing.greatest(dict(reversed(values.items())))[0] == expected
+    assert prediction.greatest(values)[0] == expected
+    assert prediction.greatest(dict(reversed(values.items())))[0] == expected
 
 
 def test_least_of_nothing_fails():
     with pytest.raises(sizing.SizingError, match="nothing"):
-        sizing.least({})
+        prediction.least({})
 
 
 # gain
@@ -130,27 +134,27 @@ def test_gain_at_the_limit(tmp_path, value, fails):
     path = tmp_path / "sizing.toml"
     path.write_text(text)
     targets = sizing.read_targets(path)
-    assert bool(sizing.gain_failure("slow_hot", "em", value, targets)) == fails
+    assert bool(prediction.gain_failure("slow_hot", "em", value, targets)) == fails
 
 
 def test_gain_with_its_margin():
     targets = sizing.read_targets(SIZING)
-    assert sizing.gain_failure("tt", "em", 181.9, targets)
-    assert sizing.gain_failure("tt", "em", 181.8, targets) is None
+    assert prediction.gain_failure("tt", "em", 181.9, targets)
+    assert prediction.gain_failure("tt", "em", 181.8, targets) is None
 
 
 def test_gain_takes_the_steepest_step_in_either_sense():
-    assert sizing.gain([(-0.1, 11.0), (0.0, 11.01), (0.1, 11.03)]) == pytest.approx(200.0)
-    assert sizing.gain([(-0.1, 11.03), (0.0, 11.01), (0.1, 11.0)]) == pytest.approx(200.0)
+    assert prediction.gain([(-0.1, 11.0), (0.0, 11.01), (0.1, 11.03)]) == pytest.approx(200.0)
+    assert prediction.gain([(-0.1, 11.03), (0.0, 11.01), (0.1, 11.0)]) == pytest.approx(200.0)
 
 
 def test_coverage_margin_takes_the_worst_corner_in_both_orders():
     targets = sizing.read_targets(SIZING)
     for order in ((("tt", "em"), ("slow_hot", "closed_form")), (("slow_hot", "closed_form"), ("tt", "em"))):
-        prediction = sizing.Prediction(design=None)
+        found = prediction.Prediction(design=None)
         values = {("tt", "em"): (8.7, 11.5), ("slow_hot", "closed_form"): (8.8, 11.11)}
-        prediction.coverage = {key: values[key] for key in order}
-        assert sizing.coverage_margin(prediction, targets) == pytest.approx(1.0, rel=1e-6)
+        found.coverage = {key: values[key] for key in order}
+        assert prediction.coverage_margin(found, targets) == pytest.approx(1.0, rel=1e-6)
 
 
 # the varactor over a cycle
@@ -180,20 +184,55 @@ def test_first_harmonic_of_a_step_by_hand(model):
 # start-up and phase noise
 
 def test_t90_by_hand():
-    # G 2, R 200 ohm, C 500 fF: growth 1/(2 R C) = 5e9 /s; kick 0.1 fC on 500 fF is 0.2 mV; 90 % of 0.5 V
-    expected = 1.0 + math.log(0.45 / 0.2e-3) / 5e9 * 1e9
-    assert sizing.t90(2.0, 200.0, 500.0, 0.5, 0.1, 1.0) == pytest.approx(expected)
+    """G 2, R 200 ohm, C 500 fF, a settled 0.5 V: the envelope integral in closed form, written out here.
+
+    With a = 0.5/sqrt(3) and s = sqrt(1 + (A/a)^2), the time is 2 R C times ln(s - 1)/2 - ln(s + 1)/6
+    - (4/3) ln(2 - s) between the kick's 0.2 mV and 0.45 V.
+    """
+    knee = 0.5 / math.sqrt(3)
+
+    def primitive(envelope):
+        s = math.sqrt(1 + (envelope / knee) ** 2)
+        return math.log(s - 1) / 2 - math.log(s + 1) / 6 - 4 / 3 * math.log(2 - s)
+
+    expected = 1.0 + 2 * 200 * 500e-15 * (primitive(0.45) - primitive(0.2e-3)) * 1e9
+    assert prediction.t90(2.0, 200.0, 500.0, 0.5, 0.1, 1.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_t90_against_a_numerical_integral_of_the_envelope():
+    # a second calculation: the envelope's equation integrated in ln A by the midpoint rule
+    loop_gain, resistance, capacitance, amplitude = 1.14, 150.0, 700.0, 0.25
+    knee = amplitude / math.sqrt(loop_gain**2 - 1)
+    low, high = math.log(0.1 / capacitance), math.log(0.9 * amplitude)
+    steps = 100000
+    width = (high - low) / steps
+    total = sum(width / (loop_gain / math.sqrt(1 + (math.exp(low + (step + 0.5) * width) / knee) ** 2) - 1)
+                for step in range(steps))
+    expected = 1.0 + 2 * resistance * capacitance * 1e-15 * total * 1e9
+    assert prediction.t90(loop_gain, resistance, capacitance, amplitude, 0.1, 1.0) == pytest.approx(expected, rel=1e-4)
+
+
+def test_t90_is_slower_than_pure_exponential_growth():
+    # the softening only slows the envelope, so the exponential of the small-signal rate is a lower bound
+    exponential = 1.0 + math.log(0.45 / 0.2e-3) * 2 * 200 * 500e-15 / (2.0 - 1) * 1e9
+    assert prediction.t90(2.0, 200.0, 500.0, 0.5, 0.1, 1.0) > exponential
 
 
 @pytest.mark.parametrize("loop_gain", [1.0, 0.9])
 def test_t90_at_or_below_unit_loop_gain_never_starts(loop_gain):
-    assert math.isinf(sizing.t90(loop_gain, 200.0, 500.0, 0.5, 0.1, 1.0))
+    assert math.isinf(prediction.t90(loop_gain, 200.0, 500.0, 0.5, 0.1, 1.0))
+    assert prediction.settled_amplitude(loop_gain, 0.5) == 0.0
+
+
+def test_settled_amplitude_by_hand():
+    # G 1.25: sqrt(1 - 1/1.5625) = 0.6 of the current-limited peak
+    assert prediction.settled_amplitude(1.25, 0.5) == pytest.approx(0.3)
 
 
 def test_phase_noise_of_the_plan_budget():
     """The plan's budget: Q 7.5 and 0.6 nH at 10 GHz, 0.65 V differential, F 4, 125 C: about -105.8 dBc/Hz."""
     resistance = 7.5 * 2 * math.pi * 10e9 * 0.6e-9
-    assert sizing.phase_noise(7.5, resistance, 0.65, 10.0, 1.0, 4.0, 125.0) == pytest.approx(-105.8, abs=0.1)
+    assert prediction.phase_noise(7.5, resistance, 0.65, 10.0, 1.0, 4.0, 125.0) == pytest.approx(-105.8, abs=0.1)
 
 
 # inputs
@@ -305,13 +344,30 @@ def test_committed_sizes_draw(tmp_path):
     assert sizes["pair"]["fingers"] % 4 == 0
 
 
-def test_trim_current_for_each_band_needs_all_sixteen(tmp_path):
-    text = (ROOT / "design" / "vco10g.toml").read_text()
-    text = re.sub(r"(?m)^trim_current_ma = .*$", "trim_current_ma = [" + ", ".join(["3.5"] * 15) + "]", text)
+@pytest.mark.parametrize("line, message", [
+    ("trim_current_ma = [" + ", ".join(["3.5"] * 16) + "]", "trim_current_ma is not a current"),
+    ("band_offsets = [" + ", ".join(["0"] * 15) + "]", "band_offsets must be 16 whole numbers"),
+    ("band_offsets = [-16" + ", 0" * 15 + "]", "band_offsets must be 16 whole numbers from -15 to 15"),
+    ("band_offsets = [0.5" + ", 0" * 15 + "]", "band_offsets must be 16 whole numbers"),
+])
+def test_chosen_tail_refuses_a_bad_trim_or_offset(tmp_path, line, message):
+    text = CHOSEN.read_text()
+    key = line.split(" = ")[0]
+    assert len(re.findall(rf"(?m)^{key} = .*$", text)) == 1
     path = tmp_path / "vco10g.toml"
-    path.write_text(text)
-    with pytest.raises(sizing.drawn_sizes.SizeError, match="trim_current_ma is not a current"):
+    path.write_text(re.sub(rf"(?m)^{key} = .*$", line, text))
+    with pytest.raises(sizing.drawn_sizes.SizeError, match=message):
         sizing.drawn_sizes.read(path)
+
+
+def test_chosen_design_reads_back_as_written(model):
+    design = sizing.read_chosen(CHOSEN, model.drawn)
+    offsets = tuple(sizing.drawn_sizes.read(CHOSEN)["tail"]["band_offsets"])
+    assert report.design_text(design, offsets, sizing.SOURCES).split("\n")[1:] == CHOSEN.read_text().split("\n")[1:]
+    written = tomllib.loads(CHOSEN.read_text())
+    for section, values in design.sections.items():
+        for key, value in values.items():
+            assert written[section][key] == pytest.approx(value), (section, key)
 
 
 def test_drawn_spiral_capacitance_by_hand(model):
@@ -356,8 +412,9 @@ def targets_with(tmp_path, line, value):
     ("core_ma = 5.0", "0.0", r"\[current\] core_ma is 0, where it must be above 0"),
     ("coarse_pct = 25.0", "100.0", r"\[overlap\] coarse_pct is 100, where it must be above 0 and below 100"),
     ("max_v = 1.52", "1.6001", r"\[voltage\] max_v is 1.6001, where it must be above 0 and at most 1.6"),
-    ("headroom_codes = 2", "15", r"\[current\] headroom_codes is 15, where it must be at least 0 and at most 14"),
-    ("headroom_codes = 2", "1.5", r"\[current\] headroom_codes is not a whole number"),
+    ("headroom_ratio = 1.25", "0.999", r"\[current\] headroom_ratio is 0.999, where it must be at least 1"),
+    ("min_amplitude_v = 0.25", "0.0", r"\[startup\] min_amplitude_v is 0, where it must be above 0"),
+    ("max_move_pct = 3.0", "-0.001", r"\[calibration\] max_move_pct is -0.001, where it must be at least 0"),
     ("noise_factor = 4.0", "0.999", r"\[tank\] noise_factor is 0.999, where it must be at least 1"),
     ("phase_noise_dbc = -100.0", "0.0", r"\[faults\] phase_noise_dbc is 0, where it must be below 0"),
     ("ramp_ns = 1.0", "-0.001", r"\[startup\] ramp_ns is -0.001, where it must be at least 0"),
@@ -375,7 +432,7 @@ def test_a_target_just_past_its_range_fails_naming_it(tmp_path, line, value, mes
 
 @pytest.mark.parametrize("line, value, key", [
     ("margin_pct = 1.5", "0.0", "coverage.margin_pct"), ("max_v = 1.52", "1.6", "voltage.max_v"),
-    ("headroom_codes = 2", "14", "current.headroom_codes"), ("noise_factor = 4.0", "1.0", "tank.noise_factor"),
+    ("headroom_ratio = 1.25", "1.0", "current.headroom_ratio"), ("noise_factor = 4.0", "1.0", "tank.noise_factor"),
     ("running_ma = 4.5", "5.0", "current.running_ma"), ("ramp_ns = 1.0", "0.0", "startup.ramp_ns"),
 ])
 def test_a_target_at_the_end_of_its_range_is_read(tmp_path, line, value, key):
@@ -415,7 +472,245 @@ def test_second_size_equal_to_the_first_says_so(tmp_path):
         sizing.read_drawn(path)
 
 
-def test_span_to_14_ghz_has_no_chosen_design_and_no_finalists():
-    outcome, _ = sizing.size(CASES / "sizing_span_14ghz.toml", DRAWN, TABLE, TAIL, EM, LIMITS)
+def test_span_to_14_ghz_has_no_chosen_design_and_no_candidates():
+    outcome, _ = search.size(CASES / "sizing_span_14ghz.toml", DRAWN, TABLE, TAIL, EM, LIMITS, CALIBRATION)
     assert outcome.chosen is None
-    assert outcome.finalists == 0
+    assert outcome.candidates == [] and outcome.attempts == [] and outcome.screened == 0
+
+
+# the search's order, start-up, offsets and headroom
+
+def candidate(loop_gain, margin):
+    return search.Candidate(loop_gain, margin, None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_larger_loop_gain_is_preferred_to_a_larger_margin(order):
+    wide, strong = candidate(1.10, 2.5), candidate(1.20, 1.6)
+    entries = [wide, strong] if order else [strong, wide]
+    assert search.ranked(entries)[0] is strong
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_of_equal_loop_gains_the_larger_margin_is_preferred(order):
+    narrow, wide = candidate(1.20, 1.6), candidate(1.20, 2.5)
+    entries = [narrow, wide] if order else [wide, narrow]
+    assert search.ranked(entries)[0] is wide
+
+
+def start(t90, amplitude, loop_gain=1.2):
+    return prediction.StartUp(13, 3.0, loop_gain, loop_gain, t90, amplitude, 0.5, 3.5, None)
+
+
+@pytest.mark.parametrize("amplitude, fails", [(0.24, True), (0.26, False)])
+def test_a_start_up_that_settles_under_the_floor_fails(model, amplitude, fails):
+    failure = prediction.startup_failure("slow_hot", start(12.0, amplitude), model.targets)
+    assert bool(failure) == fails
+    if fails:
+        assert "settles at 0.240 V" in failure and "under 0.25 V" in failure
+
+
+@pytest.mark.parametrize("t90, fails", [(15.01, True), (14.99, False)])
+def test_a_start_up_past_the_margin_fails(model, t90, fails):
+    # 30 ns less the sizing's 50 % margin
+    assert bool(prediction.startup_failure("slow_hot", start(t90, 0.3), model.targets)) == fails
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.24, True), (1.26, False)])
+def test_headroom_as_a_current_ratio(model, ratio, fails):
+    assert bool(prediction.headroom_failure(ratio, model.targets)) == fails
+
+
+def test_headroom_by_hand_from_the_tail_table(model):
+    design = sizing.read_chosen(CHOSEN, model.drawn)
+    condition = model.corners["slow_hot"]
+    trim = sizing.trim_conditions(condition)
+    width = design.capacitors.pair_width
+    assert prediction.headroom(model, design.capacitors, condition, 12) == pytest.approx(
+        model.static(trim, 15, width)[0] / model.static(trim, 12, width)[0])
+
+
+@pytest.mark.parametrize("running, holds", [(4.501, False), (4.499, True)])
+def test_a_band_just_past_the_running_budget_does_not_hold(model, running, holds):
+    assert prediction.band_holds(model, model.corners["fast_cold"], 0.8, running) == holds
+
+
+@pytest.mark.parametrize("currents, offset", [({12: 4.51, 11: 4.49, 10: 4.2}, -1), ({12: 4.49, 11: 4.3}, 0),
+                                              ({12: 4.6, 11: 4.55, 10: 4.49}, -2)])
+def test_the_offset_is_the_one_nearest_zero_whose_current_holds(currents, offset):
+    assert prediction.choose_offset(lambda code: currents.get(code, 0.0) <= 4.5, 12) == (offset, True)
+
+
+def test_an_offset_that_never_holds_goes_to_0001_and_says_so():
+    assert prediction.choose_offset(lambda code: False, 12) == (-11, False)
+
+
+# the model's own figures by hand
+
+def rows_of(cell, corner, state):
+    return [row for row in sizing.characterise.read_table(TABLE)
+            if (row["cell"], row["view"], row["corner"], row["state"]) == (cell, "extracted", corner, state)]
+
+
+def test_gm_and_gds_of_the_running_rows_by_hand(model):
+    running, below = rows_of("vco10g_pair", "slow_hot", "running")[0], rows_of("vco10g_pair", "slow_hot",
+                                                                               "running_below")[0]
+    current = running["bias"]["i_static_ua"] / 1000
+    assert model.gm("slow_hot", 100.0, current) == pytest.approx(running["bias"]["gm_ms"])
+    assert model.gds("slow_hot", current) == pytest.approx(running["bias"]["gds_ms"])
+    # the power laws through both rows, at the second row's current
+    lower = below["bias"]["i_static_ua"] / 1000
+    assert model.gm("slow_hot", 100.0, lower) == pytest.approx(below["bias"]["gm_ms"], rel=1e-9)
+    assert model.gds("slow_hot", lower) == pytest.approx(below["bias"]["gds_ms"], rel=1e-9)
+    # gm = W g(I/W): twice the width at twice the current is twice the gm
+    assert model.gm("slow_hot", 200.0, 2 * current) == pytest.approx(2 * running["bias"]["gm_ms"])
+
+
+def test_loop_gain_by_hand(model):
+    estimate = (model.gm("slow_hot", 60.0, 3.0) - model.gds("slow_hot", 3.0)) * 1e-3 * 150.0 / 2
+    calibrated, found = model.loop_gain("slow_hot", 60.0, 3.0, 150.0)
+    assert found == pytest.approx(estimate)
+    assert calibrated == pytest.approx(estimate * model.calibration.ratio(60.0))
+
+
+def test_fine_step_by_hand_at_the_first_drawn_size(model):
+    """At the first drawn fine unit no interpolation is needed; at 10 GHz the LSB step and the mean step are read
+    from the table's rows, and the larger is the fine step."""
+    values = {state: [float(row["c_diff_ff"]) for row in rows_of("vco10g_fine", "tt", state)
+                      if float(row["frequency_ghz"]) == 10.0][0] for state in ("clear", "lsb", "all")}
+    expected = max(values["lsb"] - values["clear"], (values["all"] - values["clear"]) / 31)
+    width = model.table.size("vco10g_fine", "cap_um2")
+    assert model.fine_step(width, "tt", 10.0, 27.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_screen_reads_the_bands_at_9_5_and_10_5_ghz(model):
+    """The screen's bare capacitance of the highest band at 10.5 GHz, summed by hand from the model's groups."""
+    design = first_sizes(model)
+    condition = model.corners["tt"]
+    capacitors = design.capacitors
+    by_hand = (10.0 * sizing.CORNER_FACTORS[condition.cap].parasitic_capacitance + 10.0
+               + model.pair(capacitors, "tt", 10.5, 27.0).capacitance
+               + model.coarse(capacitors.coarse_mim, "tt", 0, 10.5, 27.0).capacitance
+               + model.fine(capacitors.fine_cap, "tt", 0, 10.5, 27.0).capacitance
+               + model.varactor(capacitors.varactor_width, "tt", 0.6, 0.0, 10.5, 27.0).capacitance)
+    assert search._bare(model, capacitors, condition, 0, 0, 0.6, 10.5) == pytest.approx(by_hand)
+    assert search.SCREEN_GHZ == (9.5, 10.5)
+
+
+def test_whole_evaluation_of_the_committed_design(model):
+    design = sizing.read_chosen(CHOSEN, model.drawn)
+    found = prediction.evaluate(model, design)
+    written = sizing.drawn_sizes.read(CHOSEN)["tail"]["band_offsets"]
+    assert list(found.offsets) == written and found.offsets[15] == 0
+    for name in model.corners:
+        assert found.band_codes[name] == [found.trim[name] + offset for offset in found.offsets]
+        assert set(found.coverage) >= {(name, "closed_form"), (name, "em")}
+    point = found.startup["slow_hot"]["lowest"].point
+    assert sum(found.budget.values()) == pytest.approx(1 / point.q, rel=1e-9)
+
+    # the voltage figures by hand from the swing of the band they name
+    voltages = found.voltages
+    vdd = model.corners["fast_cold"].vdd
+    amplitude = voltages["amplitude"]
+    assert amplitude == pytest.approx(max(found.bands["fast_cold", band].limit for band in sizing.CODES))
+    assert voltages["figures"]["fine capacitor V_G to channel"] == pytest.approx(vdd + amplitude / 2 - 0.419)
+    assert voltages["figures"]["pair V_GD"] == pytest.approx(amplitude)
+    assert voltages["vtunep_floor"] == pytest.approx(vdd + amplitude / 2 - 1.52)
+
+
+def test_coarse_switch_voltage_takes_the_unit_at_11_ghz(model):
+    """The bit-clear switch's V_DS is the swing times 1 - C_off/C_on, the unit's rows at 11 GHz, between the
+    table's 10 and 11.7 GHz."""
+    design = sizing.read_chosen(CHOSEN, model.drawn)
+    found = prediction.evaluate(model, design, faults=False)
+
+    def at_11(state):
+        rows = {float(row["frequency_ghz"]): float(row["c_diff_ff"]) for row in rows_of("vco10g_coarse_unit",
+                                                                                        "fast_cold", state)}
+        second = {float(row["frequency_ghz"]): float(row["c_diff_ff"]) for row in rows_of(
+            "vco10g_coarse_unit_second", "fast_cold", state)}
+        first_x = model.table.size("vco10g_coarse_unit", "mim_um2")
+        second_x = model.table.size("vco10g_coarse_unit_second", "mim_um2")
+        fraction = (design.capacitors.coarse_mim - first_x) / (second_x - first_x)
+        values = [one[10.0] + (one[11.7] - one[10.0]) * (11.0 - 10.0) / 1.7 for one in (rows, second)]
+        return values[0] + (values[1] - values[0]) * fraction
+
+    expected = found.voltages["amplitude"] * (1 - at_11("off") / at_11("on"))
+    assert found.voltages["figures"]["coarse switch V_DS, bit clear"] == pytest.approx(expected, rel=1e-6)
+
+
+# the loss budget and the levers
+
+def test_loss_budget_of_a_group_by_hand(model):
+    """A capacitor group's own share of 1/Q is its loss conductance over w C of the whole tank."""
+    design = sizing.read_chosen(CHOSEN, model.drawn)
+    point = prediction.startup(model, design.capacitors, model.corners["slow_hot"], 14,
+                               design.capacitors.pair_width).point
+    budget = prediction.loss_budget(point)
+    omega = 2 * math.pi * point.frequency * 1e9
+    coarse = point.groups["coarse"]
+    assert budget["coarse bank"] == pytest.approx(coarse.loss * 1e-6 / (omega * point.capacitance * 1e-15), rel=1e-9)
+    assert sum(budget.values()) == pytest.approx(1 / point.q, rel=1e-9)
+
+
+def test_spiral_lever_by_hand_from_the_budget(model):
+    """The spiral's resistance at 0.8 times takes 0.2 of its own share off 1/Q and leaves the feeds, so at one
+    code the loop gain grows by (1/Q) / (1/Q - 0.2 share); the swing moves the varactor a little, hence 1 %."""
+    design = sizing.read_chosen(CHOSEN, model.drawn)
+    condition = model.corners["slow_hot"]
+    width = design.capacitors.pair_width
+    before = prediction.startup(model, design.capacitors, condition, 14, width)
+    after = prediction.startup(model.with_levers(sizing.Levers(spiral_resistance=0.8)), design.capacitors, condition,
+                               14, width)
+    share = prediction.loss_budget(before.point)["spiral"]
+    total = 1 / before.point.q
+    assert after.loop_gain == pytest.approx(before.loop_gain * total / (total - 0.2 * share), rel=0.01)
+
+
+def test_coarse_ratio_lever_by_hand(model):
+    """Narrowed to an on/off ratio of 3.4, a unit's off C is its on C over 3.4 and a step's loss grows by
+    2.4 over the drawn ratio less 1."""
+    other = model.with_levers(sizing.Levers(coarse_ratio=3.4))
+    on = model.cell("coarse_unit", "tt", "on", 49.0, 10.0, 27.0)
+    off = model.cell("coarse_unit", "tt", "off", 49.0, 10.0, 27.0)
+    ratio = on.capacitance / off.capacitance
+    assert other._narrowed(49.0, "tt", 10.0, 27.0) == (pytest.approx(ratio / 3.4), pytest.approx(2.4 / (ratio - 1)))
+    step = model.coarse_step(49.0, "tt", 2, 10.0, 27.0)
+    narrowed = other.coarse_step(49.0, "tt", 2, 10.0, 27.0)
+    assert narrowed.capacitance == pytest.approx(step.capacitance + 4 * (off.capacitance - on.capacitance / 3.4))
+
+
+# the calibration
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_calibration_ratio_is_linear_in_width_in_both_orders(order):
+    points = ((50.0, 0.99), (100.0, 0.98))
+    calibration = sizing.Calibration(points if order else points[::-1], "case")
+    calibration = sizing.Calibration(tuple(sorted(calibration.points)), "case")
+    assert calibration.ratio(75.0) == pytest.approx(0.985)
+    assert calibration.ratio(25.0) == pytest.approx(0.995)
+
+
+def test_calibration_table_without_a_pair_fails(tmp_path, model):
+    lines = CALIBRATION.read_text().splitlines()
+    path = tmp_path / "startup_calibration.csv"
+    path.write_text("\n".join(line for line in lines if not line.startswith("vco10g_pair_second,")) + "\n")
+    with pytest.raises(sizing.SizingError, match="no row for vco10g_pair_second at slow_hot"):
+        sizing.read_calibration(path, model.table)
+
+
+def test_missing_calibration_table_fails(tmp_path, model):
+    with pytest.raises(sizing.SizingError, match="nothing.csv"):
+        sizing.read_calibration(tmp_path / "nothing.csv", model.table)
+
+
+def test_calibration_tanks_take_the_pair_out_of_the_predicted_tank(model):
+    design = sizing.read_chosen(CHOSEN, model.drawn)
+    tanks = prediction.calibration_tanks(model, design)
+    assert [tank.cell for tank in tanks] == ["vco10g_pair", "vco10g_pair_second"]
+    rows = {row["cell"]: row for row in sizing.calibration.read_table(CALIBRATION)}
+    for tank in tanks:
+        # 1/R_ideal + G_pair = 1/R_whole, and the committed table was run at these tanks
+        assert tank.capacitance < tank.total_capacitance and tank.resistance > tank.total_resistance
+        assert tank.estimate == pytest.approx(rows[tank.cell]["estimate"], abs=1e-4)
+        assert tank.capacitance * 1e15 == pytest.approx(rows[tank.cell]["capacitance_ff"], abs=1e-3)

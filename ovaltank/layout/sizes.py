@@ -76,13 +76,18 @@ def _count(section, name, key, path):
 
 def _current(section, name, key, path):
     value = section[key]
-    # the sizing writes one trim current for each coarse band where one cannot serve them all
-    if isinstance(value, list) and len(value) == 16:
-        return [_current({key: item}, name, key, path) for item in value]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SizeError(f"{path}: [{name}] {key} is not a current in mA: {value!r}")
     if not math.isfinite(value) or not value > 0:
         raise SizeError(f"{path}: [{name}] {key} must be a positive current in mA, not {value}")
+    return value
+
+
+def _offsets(value, path):
+    """The sizing's signed tail code offset of each of the 16 coarse bands from the trimmed code."""
+    if (not isinstance(value, list) or len(value) != 16
+            or not all(isinstance(item, int) and not isinstance(item, bool) and -15 <= item <= 15 for item in value)):
+        raise SizeError(f"{path}: [tail] band_offsets must be 16 whole numbers from -15 to 15, not {value!r}")
     return value
 
 
@@ -142,6 +147,8 @@ def read(path):
     sizes = {name: _checked(_section(design, path, name), name, name, path) for name in LENGTHS}
     if "trim_current_ma" in design["tail"]:
         sizes["tail"]["trim_current_ma"] = _current(design["tail"], "tail", "trim_current_ma", path)
+    if "band_offsets" in design["tail"]:
+        sizes["tail"]["band_offsets"] = _offsets(design["tail"]["band_offsets"], path)
     sizes.update(_second(design, {name: design[name] for name in LENGTHS}, path))
     return sizes
 
