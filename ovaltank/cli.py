@@ -189,7 +189,7 @@ def check_calibration(arguments, model, design):
     fresh = sizing.Calibration(tuple(points), "this run")
     width = design.capacitors.pair_width
     used, found = model.calibration.ratio(width), fresh.ratio(width)
-    move = abs(found / used - 1) * 100
+    move = sizing.calibration_move(model.calibration, fresh, width)
     limit = model.targets["calibration.max_move_pct"]
     print(f"calibration ratio at the chosen {width:g} um: {used:.4f} from {model.calibration.path}, {found:.4f} at the "
           f"chosen sizes' own tank, {move:.2f} % apart against {limit:g} %")

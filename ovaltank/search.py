@@ -173,7 +173,7 @@ def search(model, drawn, targets):
     fixed = {key: values[0] for key, values in targets.ranges.items() if len(values) == 1}
     candidates = ranked(candidate(model, drawn, dict(fixed, **choice), margin) for margin, choice in screened)
     served = [entry for entry in candidates
-              if not any(row in OPERATING for row, _ in entry.prediction.failures)] or candidates
+              if not any(row in ("trim", "current") for row, _ in entry.prediction.failures)] or candidates
     attempts = [evaluate(model, entry.prediction.design, faults=False) for entry in served[:FINALISTS]]
     for attempt in attempts:
         if attempt.met:

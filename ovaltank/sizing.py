@@ -8,7 +8,6 @@ in ../shared/architecture.md give the rules; doc/sizing.rst states the model and
 import math
 import tomllib
 from dataclasses import dataclass, field, replace
-from pathlib import Path
 
 from ovaltank import calibration, characterise, inductor, tank
 from ovaltank import running as running_bench
@@ -18,10 +17,8 @@ from ovaltank.kit import (
     DEVICE_VOLTAGE_LIMIT,
     METAL_TEMPERATURE_COEFFICIENTS,
     REFERENCE_TEMPERATURE,
-    SHEET_RESISTANCE,
 )
 from ovaltank.layout import sizes as drawn_sizes
-from ovaltank.layout.spiral import plan as plan_spiral
 from ovaltank.layout.spiral import spiral as draw_spiral
 from ovaltank.layout.tech import um
 from ovaltank.spiral import Spiral
@@ -678,6 +675,11 @@ class Calibration:
 
 
 UNCALIBRATED = Calibration(((1.0, 1.0),), "no calibration")
+
+
+def calibration_move(used, fresh, width):
+    """How far in percent the ratio at `width` of a fresh calibration lies from the one in use."""
+    return abs(fresh.ratio(width) / used.ratio(width) - 1) * 100
 
 
 class Model:

@@ -383,7 +383,7 @@ def test_screen_leaves_out_a_spiral_the_layout_cannot_draw(model):
     """w 12, s 3, d 110 um is inside the expression's range, but its inner turn has no room for the crossing."""
     spiral = Spiral(turns=2, width=12.0, spacing=3.0, outer_diameter=110.0)
     with pytest.raises(ValueError, match="too small for the crossing"):
-        sizing.plan_spiral(sizing.spiral_sizes(spiral, model.spiral_model.lead_length))
+        search.plan_spiral(sizing.spiral_sizes(spiral, model.spiral_model.lead_length))
     with pytest.raises(sizing.SizingError, match="too small for the crossing"):
         sizing.spiral_capacitance(spiral, model.spiral_model.lead_length)
 
@@ -714,3 +714,10 @@ def test_calibration_tanks_take_the_pair_out_of_the_predicted_tank(model):
         assert tank.capacitance < tank.total_capacitance and tank.resistance > tank.total_resistance
         assert tank.estimate == pytest.approx(rows[tank.cell]["estimate"], abs=1e-4)
         assert tank.capacitance * 1e15 == pytest.approx(rows[tank.cell]["capacitance_ff"], abs=1e-3)
+
+
+@pytest.mark.parametrize("fresh, fails", [(1.0301, True), (1.0299, False), (0.9699, True), (0.9701, False)])
+def test_a_calibration_that_moved_past_its_limit_fails(model, fresh, fails):
+    used = sizing.Calibration(((50.0, 1.0), (100.0, 1.0)), "used")
+    moved = sizing.Calibration(((50.0, fresh), (100.0, fresh)), "fresh")
+    assert (sizing.calibration_move(used, moved, 60.0) > model.targets["calibration.max_move_pct"]) == fails
