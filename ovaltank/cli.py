@@ -242,6 +242,15 @@ def em(arguments):
         raise RuntimeError("the EM runs are not converged: " + ", ".join(failures))
 
 
+def sizing_inputs(command):
+    command.add_argument("--sizing", default="design/sizing.toml")
+    command.add_argument("--drawn", default="design/drawn.toml", help="the sizes that the table's cells are drawn at")
+    command.add_argument("--table", default="design/unit_cells.csv")
+    command.add_argument("--tail", default="design/tail_currents.txt")
+    command.add_argument("--em", default="design/spiral_em.csv")
+    command.add_argument("--limits", default="signoff/vco10g.limits.toml")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ovaltank")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -291,12 +300,7 @@ def main(argv=None):
     command.set_defaults(run=characterise)
 
     command = commands.add_parser("size", help="choose the core's sizes from the unit-cell table and the tank model")
-    command.add_argument("--sizing", default="design/sizing.toml")
-    command.add_argument("--drawn", default="design/drawn.toml", help="the sizes that the table's cells are drawn at")
-    command.add_argument("--table", default="design/unit_cells.csv")
-    command.add_argument("--tail", default="design/tail_currents.txt")
-    command.add_argument("--em", default="design/spiral_em.csv")
-    command.add_argument("--limits", default="signoff/vco10g.limits.toml")
+    sizing_inputs(command)
     command.add_argument("--out", default="design/vco10g.toml")
     command.add_argument("--doc", default="doc/sizing.rst")
     command.add_argument("--calibration", default="design/startup_calibration.csv",
@@ -315,12 +319,7 @@ def main(argv=None):
     command = commands.add_parser("calibrate", help="run the start-up calibration of the loop gain at the chosen "
                                                     "sizes' own tank")
     command.add_argument("--design", default="design/vco10g.toml", help="the sizes that `ovaltank size` chose")
-    command.add_argument("--sizing", default="design/sizing.toml")
-    command.add_argument("--drawn", default="design/drawn.toml")
-    command.add_argument("--table", default="design/unit_cells.csv")
-    command.add_argument("--tail", default="design/tail_currents.txt")
-    command.add_argument("--em", default="design/spiral_em.csv")
-    command.add_argument("--limits", default="signoff/vco10g.limits.toml")
+    sizing_inputs(command)
     command.add_argument("--extracted", default="build/extracted/{cell}.spice")
     command.add_argument("--runs", default="build/calibration")
     command.add_argument("--jobs", type=int, choices=(1, 2), default=2)

@@ -239,14 +239,20 @@ def operating_point(model, design, prediction):
         failure = startup_failure(name, prediction.startup[name]["lowest"], targets)
         if failure:
             failures.append(("startup", failure))
-        running = prediction.startup[name]["trimmed"].running
-        if running > targets["current.core_ma"]:
-            failures.append(("current", f"{running:.2f} mA running at {name} in band {LOWEST_BAND:04b}, over "
-                                        f"{targets['current.core_ma']:g} mA"))
-        if name == "fast_cold" and running > targets["current.running_ma"]:
-            failures.append(("current", f"{running:.2f} mA running at fast_cold in band {LOWEST_BAND:04b}, over "
-                                        f"the budget of {targets['current.running_ma']:g} mA"))
+        failures += current_failures(name, LOWEST_BAND, prediction.startup[name]["trimmed"].running, targets)
     return True
+
+
+def current_failures(corner, band, current, targets):
+    """The running current against the core's limit at every corner and the running budget at fast_cold."""
+    failures = []
+    if current > targets["current.core_ma"]:
+        failures.append(("current", f"{current:.2f} mA running at {corner} in band {band:04b}, over "
+                                    f"{targets['current.core_ma']:g} mA"))
+    if corner == "fast_cold" and current > targets["current.running_ma"]:
+        failures.append(("current", f"{current:.2f} mA running at fast_cold in band {band:04b}, over the budget "
+                                    f"of {targets['current.running_ma']:g} mA"))
+    return failures
 
 
 # band offsets
@@ -329,13 +335,7 @@ def bands(model, design, prediction):
                                           f"settle under the benches' floor of {AMPLITUDE_FLOOR_V:g} V, the least at "
                                           f"{prediction.bands[name, band].amplitude:.3f} V in {band:04b}"))
         prediction.currents[name] = worst
-        band, current = greatest(worst)
-        if current > targets["current.core_ma"]:
-            failures.append(("current", f"{current:.2f} mA running at {name} in band {band:04b}, over "
-                                        f"{targets['current.core_ma']:g} mA"))
-        if name == "fast_cold" and current > targets["current.running_ma"]:
-            failures.append(("current", f"{current:.2f} mA running at fast_cold in band {band:04b}, over the "
-                                        f"budget of {targets['current.running_ma']:g} mA"))
+        failures += current_failures(name, *greatest(worst), targets)
     return True
 
 

@@ -66,7 +66,7 @@ signoff's LVS refuses the kit's isolbox in a schematic and Magic extracts none, 
 
 CI runs .ci/run on a clean clone. It installs its system packages, runs `make test` with an empty home folder, builds everything from source and runs `signoff run signoff/vco10g.toml` whole.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 10 min 13 s of wall time with the fourteen cells (the eight and the six second sizes), their wells, the unit-cell table with the running pair, the tail table, the sizing and the shorted-MSB fault, and ended SIGNOFF OPEN. The unit tests took 102 s of it, including the EM strip case, and the unit-cell table about 5 minutes. That leaves most of the 60 minute CI budget to the core and its benches. `make voltages` and `make em` (about 25 minutes) are not part of CI. `make voltages` takes well over an hour on one thread a run: the pair, varactor and tail decks with the wells took 34 minutes together, and the coarse bank's all-set extracted deck alone 24 minutes.
+`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 12 min 7 s of wall time on 7129c37 with the fourteen cells (the eight and the six second sizes), their wells, the unit-cell table with the running pair, the tail table, the start-up calibration, the sizing with its lever study and the shorted-MSB fault, and ended SIGNOFF OPEN. Another `ovaltank size` ran on the other cores of the machine at the same time. The unit tests took 85 s of it, including the EM strip case, and the unit-cell table about 5 minutes; `make size` alone took 2 min 48 s on a free core. That leaves most of the 60 minute CI budget to the core and its benches. `make voltages` and `make em` (about 25 minutes) are not part of CI. `make voltages` takes well over an hour on one thread a run: the pair, varactor and tail decks with the wells took 34 minutes together, and the coarse bank's all-set extracted deck alone 24 minutes.
 
 ### Listed misses
 
