@@ -5,10 +5,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from ovaltank import sizing
 from ovaltank.layout import cells, sizes
 from ovaltank.layout.__main__ import main
 from ovaltank.layout.primitives import Canvas, mim_cap, new_cell, via_stack
+from ovaltank.layout.spiral import plan as draw_plan
 from ovaltank.layout.tech import LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, rule, um
+from ovaltank.spiral import Spiral
 
 DESIGN = "design/drawn.toml"
 CASES = Path(__file__).parent / "cases"
@@ -167,10 +170,90 @@ def test_spiral_vias_only_at_the_landings(drawn, design):
 @pytest.mark.parametrize("case, message", [
     ("layout_spiral_three_turns.toml", "drawn with 2 turns only"),
     ("layout_spiral_small_inside.toml", "too small for the crossing"),
+    ("layout_spiral_wide_small_inside.toml", "inner diameter 81 um is too small for the crossing"),
 ])
 def test_spiral_out_of_reach_is_named(case, message):
     with pytest.raises(ValueError, match=message):
         cells.build("vco10g_spiral", sizes.load(CASES / case))
+
+
+def sizing_spirals():
+    """Every spiral of design/sizing.toml's ranges that the inductance expression admits."""
+    ranges = sizing.read_targets("design/sizing.toml").ranges
+    found = []
+    for turns in ranges["spiral_turns"]:
+        for width in ranges["spiral_width_um"]:
+            for spacing in ranges["spiral_spacing_um"]:
+                for outer in ranges["spiral_outer_diameter_um"]:
+                    try:
+                        found.append(Spiral(turns, width, spacing, outer))
+                    except ValueError:
+                        pass
+    return found
+
+
+def test_every_spiral_of_the_sizing_ranges_is_planned_or_refused_by_name():
+    spirals = sizing_spirals()
+    assert max(spiral.width for spiral in spirals) == 20.0
+    assert max(spiral.outer_diameter for spiral in spirals) == 200.0
+    planned = 0
+    for spiral in spirals:
+        try:
+            draw_plan(sizing.spiral_sizes(spiral, 20.0))
+            planned += 1
+        except ValueError as error:
+            assert "is too small for the crossing" in str(error) or "is too small for the port leads" in str(error)
+    assert planned == 732
+
+
+def test_far_spiral_is_drawn():
+    """The spiral at the far end of the ranges, w 20 um and d 200 um, whose EM solve is design/spiral_em_far.csv."""
+    design = sizes.load(CASES / "em_spiral_far.toml")
+    layout = cells.build("vco10g_spiral", design)
+    turns = region(layout, "TopMetal2")
+    assert turns.bbox().width() == um(200.0)
+    assert region(layout, "IND").bbox().width() == um(240.0)
+    # the track keeps its width on the flats, away from the cuts at the crossing and the ports
+    middle = region(layout, "IND").bbox().center().y
+    flat = db.Region(db.Box(turns.bbox().left, middle - um(20.0), turns.bbox().right, middle + um(20.0)))
+    assert (turns & flat).width_check(um(20.0) - 10).is_empty()
+    assert region(layout, "TopVia2").count() >= 4 * 4
+    for name, width, space in (("TopMetal2", "TM2.a", "TM2.b"), ("TopMetal1", "TM1.a", "TM1.b")):
+        assert region(layout, name).space_check(rule(space)).is_empty()
+        assert region(layout, name).width_check(rule(width)).is_empty()
+
+
+def far_spirals():
+    """The narrowest and widest tracks of the ranges at each spacing, at 200 um and at the least drawn diameter."""
+    spirals = sizing_spirals()
+    found = []
+    for width in (min(spiral.width for spiral in spirals), max(spiral.width for spiral in spirals)):
+        for spacing in sorted({spiral.spacing for spiral in spirals}):
+            drawn = []
+            for spiral in spirals:
+                if spiral.width == width and spiral.spacing == spacing:
+                    try:
+                        draw_plan(sizing.spiral_sizes(spiral, 20.0))
+                        drawn.append(spiral)
+                    except ValueError:
+                        pass
+            found += [min(drawn, key=lambda spiral: spiral.outer_diameter),
+                      max(drawn, key=lambda spiral: spiral.outer_diameter)]
+    return found
+
+
+@pytest.mark.parametrize("spiral", far_spirals(), ids=lambda spiral: f"w{spiral.width:g}-s{spiral.spacing:g}-d"
+                                                                       f"{spiral.outer_diameter:g}")
+def test_far_spirals_keep_the_top_metal_rules(spiral):
+    # the width and space rules of the top metals, which the kit's deck failed at 2 um spacing before the facing
+    # diagonals were rounded apart
+    layout = cells.build("vco10g_spiral", {"spiral": sizing.spiral_sizes(spiral, 20.0)})
+    for name, width, space in (("TopMetal2", "TM2.a", "TM2.b"), ("TopMetal1", "TM1.a", "TM1.b")):
+        metal = region(layout, name)
+        assert metal.width_check(rule(width)).is_empty()
+        assert metal.space_check(rule(space)).is_empty()
+        assert metal.notch_check(rule(space)).is_empty()
+    assert region(layout, "TopMetal2").bbox().width() == um(spiral.outer_diameter)
 
 
 def test_unit_order_is_abba():

@@ -13,20 +13,23 @@ LEAD_BEYOND = um(2.0)
 TURNS = 2
 
 
-def grid(value):
-    return round(value / GRID) * GRID
+def grid(value, rounding=round):
+    return rounding(value / GRID) * GRID
 
 
-def octagon(apothem):
-    """Regular octagon about the origin, `apothem` from the centre to each flat."""
-    side = grid(apothem * TAN)
+def octagon(apothem, rounding=round):
+    """Regular octagon about the origin, `apothem` from the centre to each flat.
+
+    `rounding` puts the corners on the grid: math.floor moves the diagonal flats in, math.ceil out.
+    """
+    side = grid(apothem * TAN, rounding)
     points = [(side, apothem), (apothem, side), (apothem, -side), (side, -apothem),
               (-side, -apothem), (-apothem, -side), (-apothem, side), (-side, apothem)]
     return db.Polygon([db.Point(x, y) for x, y in points])
 
 
-def ring(outer, width):
-    return db.Region(octagon(outer)) - db.Region(octagon(outer - width))
+def ring(outer, width, outline=round, hole=round):
+    return db.Region(octagon(outer, outline)) - db.Region(octagon(outer - width, hole))
 
 
 def crossing(start, high, low, end, run, width):
@@ -151,13 +154,19 @@ def spiral(sizes, cell_name="vco10g_spiral"):
     gap, run = drawn.crossing_gap, drawn.diagonal
 
     # turns, cut open at the crossing and at the ports
-    top = ring(outer_line + width // 2, width) + ring(inner_line + width // 2, width)
+    # The facing diagonals round apart. Corners rounded to the nearest grid point put them up to 4 nm closer
+    # than the spacing, which fails TM2.b at the least spacing.
+    top = ring(outer_line + width // 2, width, hole=math.ceil) + ring(inner_line + width // 2, width, outline=math.floor)
     top -= db.Region(db.Box(-gap, 0, gap, big))
     top -= db.Region(db.Box(-drawn.port_gap, -(outer_line - width // 2) + drawn.spacing // 2, drawn.port_gap, 0))
 
     # crossing: outer left to inner right on TopMetal2, outer right to inner left underneath
     landing = width
-    top += crossing(-gap - width // 2, outer_line, inner_line, gap + width // 2, run, width)
+    # The crossing's end may reach past the inner turn's top flat, where its corner would stand out of the
+    # turn towards the outer one; it is cut back to the inner turn's outline.
+    beyond = db.Region(db.Box(gap, inner_line - width, big, inner_line + width))
+    beyond -= db.Region(octagon(inner_line + width // 2, math.floor))
+    top += crossing(-gap - width // 2, outer_line, inner_line, gap + width // 2, run, width) - beyond
     under = crossing(-gap - landing, outer_line, inner_line, gap + landing, run, width).transformed(db.Trans.M90)
     ends = [db.Box(gap, outer_line - width // 2, gap + landing, outer_line + width // 2),
             db.Box(-gap - landing, inner_line - width // 2, -gap, inner_line + width // 2)]
