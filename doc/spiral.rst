@@ -30,6 +30,27 @@ The layout draws two turns only and refuses any other count by name, as it
 refuses a spiral whose inner diameter leaves no room for the crossing or the
 port leads.
 
+The corners of each octagon lie on the 5 nm grid. Where the turns face each
+other, the outer turn's inner corners round outwards and the inner turn's outer
+corners inwards, so that the space across the diagonal flats never falls below
+the drawn spacing. Rounded to the nearest grid point they came up to 4 nm
+closer, and the kit's deck failed TM2.b at the least spacing of 2 um, the
+chosen spiral (w 12 um, d 110 um) among them. Where the crossing's end reaches
+past the inner turn's top flat, which happens for wide tracks, it is cut back
+to the inner turn's outline. The drawn spiral of design/drawn.toml is
+unchanged by both, shape for shape.
+
+Of the 1053 two-turn spirals in the ranges of design/sizing.toml that the
+inductance expression admits, the layout draws 732 and refuses the other 321
+because their crossing does not fit inside. ``signoff run --only drc`` passed
+on 15 of the drawn ones, the least and the largest drawable diameter at each
+end of the width and spacing ranges and three in between, each through a
+configuration that includes signoff/vco10g.limits.toml and names that
+spiral's GDS as vco10g_spiral. tests/test_layout.py checks
+the width and space rules of both top metals on the spirals at the ends of the
+ranges, draws the far spiral of tests/cases/em_spiral_far.toml and refuses the
+spiral of tests/cases/layout_spiral_wide_small_inside.toml by name.
+
 Ports
 -----
 
