@@ -7,7 +7,7 @@ CELLS += vco10g_pair_second vco10g_coarse_unit_second vco10g_coarse_second vco10
 CELLS += vco10g_varactor_b_second
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing calibrate calibration size-check
+.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em em-drawn em-far clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing calibrate calibration size-check
 
 all: signoff
 
@@ -44,10 +44,24 @@ spiral: layout
 wells: layout
 	$(PY) -m ovaltank.cli wells --out build/netlist/wells/{cell}.spice
 
-# the spiral's 3D EM solve, the second simulation of its L and Q: about 25 minutes and 10 GB on 2 cores
-EM_TABLE ?= design/spiral_em.csv
-em: layout
-	$(PY) -m ovaltank.cli em --gds build/gds/vco10g_spiral.gds --runs build/em --table $(EM_TABLE)
+# the spiral's 3D EM solves, the second simulation of its L and Q, which the sizing scales a candidate's R and L
+# from: the chosen spiral of design/vco10g.toml, the drawn one of design/drawn.toml and one at the far end of the
+# sizing's ranges. Each takes 25 minutes or more and 10 to 15 GB on 2 cores, so run one at a time.
+em: install
+	$(PY) -m ovaltank.cli layout --design design/vco10g.toml --out build/gds-chosen vco10g_spiral
+	$(PY) -m ovaltank.cli em --design design/vco10g.toml --gds build/gds-chosen/vco10g_spiral.gds \
+	    --runs build/em-chosen --table design/spiral_em.csv
+
+em-drawn: layout
+	$(PY) -m ovaltank.cli em --design design/drawn.toml --gds build/gds/vco10g_spiral.gds --runs build/em \
+	    --table design/spiral_em_drawn.csv
+
+# The far spiral's metal holds over four times the drawn one's, so its meshes of 3 and 2.5 um keep the solve
+# near 15 GB; the finer pair of the others would need about 28 GB.
+em-far: install
+	$(PY) -m ovaltank.cli layout --design tests/cases/em_spiral_far.toml --out build/gds-far vco10g_spiral
+	$(PY) -m ovaltank.cli em --design tests/cases/em_spiral_far.toml --gds build/gds-far/vco10g_spiral.gds \
+	    --runs build/em-far --sizes 3 2.5 --table design/spiral_em_far.csv
 
 build: schematics layout spiral wells unit-cells tail-table calibration sizing
 

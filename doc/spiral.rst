@@ -169,9 +169,9 @@ described below.
 Second simulation of the spiral
 -------------------------------
 
-``ovaltank em`` (``make em``) solves the drawn spiral in 3D with the
+``ovaltank em`` (``make em-drawn``) solves the drawn spiral in 3D with the
 finite-element solver Palace on a mesh made by gmsh, and writes
-design/spiral_em.csv. It extrudes the TopMetal2, TopVia2 and TopMetal1 shapes
+design/spiral_em_drawn.csv. It extrudes the TopMetal2, TopVia2 and TopMetal1 shapes
 of build/gds/vco10g_spiral.gds into the back end of the kit's typical ITF
 file, libs.tech/parasitics/itf/sg13g2_typ.itf, where TopMetal1 starts 6.83 um
 and TopMetal2 11.63 um above the substrate. The dielectrics up to the top of
@@ -256,6 +256,6 @@ much pessimistic there. The substrate adds little. A diagnostic run without
 silicon conductivity, spiral_lossless_h2 (``ovaltank em --lossless-substrate
 --sizes 2``), gives 2.531 ohm at 10 GHz against 2.545 ohm in spiral_h2.
 
-Neither run is part of CI. ``make em`` takes about 25 minutes and up to 10 GB
-on 2 cores, and tests/test_em.py holds the committed table converged and the
-closed form and the model within their bounds of it.
+Neither run is part of CI. ``make em-drawn`` takes about 25 minutes and up to
+10 GB on 2 cores, and tests/test_em.py holds the committed table converged and
+the closed form and the model within their bounds of it.

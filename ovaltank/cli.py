@@ -230,10 +230,21 @@ def wells(arguments):
 
 def em(arguments):
     check_outputs([arguments.table])
+
+    # the GDS must be the spiral of the design file, whose sizes the table names
+    section = sizes.read(arguments.design)["spiral"]
+    sizes.spiral(section, arguments.design)
+    expected = cells.build("vco10g_spiral", sizes.load(arguments.design))
+    differing = field.differing_layers(field.read_spiral(arguments.gds), expected)
+    if differing:
+        raise ValueError(f"{arguments.gds} is not the spiral of [spiral] in {arguments.design}: they differ on "
+                         f"{', '.join(differing)}")
+
     points = field.spiral_runs(arguments.gds, arguments.runs, arguments.sizes,
                                substrate_loss=not arguments.lossless_substrate)
     source = f"{arguments.gds} and the kit's typical ITF file, Palace runs in {arguments.runs}"
-    for path in place({arguments.table: field.table_text(points, source)}):
+    geometry = field.geometry_line(section, arguments.design)
+    for path in place({arguments.table: field.table_text(points, source, geometry)}):
         print(f"wrote {path}")
     for frequency, (inductance, resistance) in field.convergence(points).items():
         print(f"{frequency / 1e9:g} GHz: L moves {inductance:.2%} and R {resistance:.2%} between the mesh sizes")
@@ -333,10 +344,12 @@ def main(argv=None):
     command.add_argument("cells", nargs="*", help="default: every cell drawn with isolated wells")
     command.set_defaults(run=wells)
 
-    command = commands.add_parser("em", help="solve the drawn spiral with gmsh and Palace and write its L, R and Q")
+    command = commands.add_parser("em", help="solve a drawn spiral with gmsh and Palace and write its L, R and Q")
+    command.add_argument("--design", default="design/drawn.toml",
+                         help="the design file whose [spiral] the GDS was drawn from, which the table names")
     command.add_argument("--gds", default="build/gds/vco10g_spiral.gds")
     command.add_argument("--runs", default="build/em")
-    command.add_argument("--table", default="design/spiral_em.csv")
+    command.add_argument("--table", default="design/spiral_em_drawn.csv")
     command.add_argument("--sizes", type=float, nargs="+", default=[2.0, 1.5])
     command.add_argument("--lossless-substrate", action="store_true",
                          help="a diagnostic run with the silicon's conductivity set to zero")

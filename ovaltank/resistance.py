@@ -78,7 +78,7 @@ def skin_depth(layer: str, frequency: float, temperature: float = REFERENCE_TEMP
 
 
 # Current crowding toward a thick track's edges and the neighbouring turn, fitted to the 3D EM solve of the
-# drawn spiral at 10 GHz (design/spiral_em.csv, run spiral_h1.5, doc/spiral.rst). The thin metals were not
+# drawn spiral at 10 GHz (design/spiral_em_drawn.csv, run spiral_h1.5, doc/spiral.rst). The thin metals were not
 # solved and keep the two-face form alone.
 CROWDING = {"TopMetal1": 1.39, "TopMetal2": 1.39}
 

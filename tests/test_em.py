@@ -120,7 +120,7 @@ def test_spiral_structure_has_its_port_between_the_pins(spiral_gds):
 
 
 def test_spiral_domain_reaches_200_um_beyond_the_cell_and_300_um_above_the_metal(spiral_gds):
-    # the domain in which design/spiral_em.csv was solved, as doc/spiral.rst states it
+    # the domain in which design/spiral_em_drawn.csv was solved, as doc/spiral.rst states it
     layout = em.read_spiral(spiral_gds)
     structure, kit = em.spiral_structure(layout)
     air = next(block for block in structure.blocks if block.name == "air")
@@ -266,6 +266,37 @@ def test_convergence_needs_two_sizes():
 # the command
 
 
+def test_command_refuses_a_layout_of_another_design_and_writes_nothing(spiral_gds, tmp_path, capsys):
+    from ovaltank import cli
+
+    table = tmp_path / "spiral_em.csv"
+    far = CASES / "em_spiral_far.toml"
+    code = cli.main(["em", "--design", str(far), "--gds", str(spiral_gds), "--runs", str(tmp_path / "runs"),
+                     "--table", str(table)])
+    assert code == 1
+    assert capsys.readouterr().err == (f"ovaltank: {spiral_gds} is not the spiral of [spiral] in {far}: they differ "
+                                       "on TopMetal1, TopVia2, TopMetal2\n")
+    assert not table.exists() and not (tmp_path / "runs").exists()
+
+
+def test_table_names_its_spiral_for_the_sizing(tmp_path):
+    from ovaltank import sizing
+
+    section = sizes.read(CASES / "em_spiral_far.toml")["spiral"]
+    line = em.geometry_line(section, "tests/cases/em_spiral_far.toml")
+    assert line == ("# spiral: turns 2, width 20 um, spacing 2 um, outer diameter 200 um, lead length 20 um, drawn "
+                    "from the [spiral] of tests/cases/em_spiral_far.toml")
+    points = [em.Point(f, complex(2.0, 2 * math.pi * f * 600e-12), mesh, 10, 1.0, 1.0, f"spiral_h{mesh:g}")
+              for mesh in (3.0, 2.5) for f in (8.5e9, 10e9)]
+    path = tmp_path / "spiral_em_far.csv"
+    path.write_text(em.table_text(points, "a probe", line))
+    assert len(em.read_table(path)) == 4
+    solved = sizing.read_solved_spiral(path)
+    assert solved.spiral == Spiral(turns=2, width=20.0, spacing=2.0, outer_diameter=200.0)
+    assert solved.lead_length == 20.0
+    assert solved.em_ratio == pytest.approx(600e-12 / solved.spiral.inductance, rel=1e-5)
+
+
 def test_command_without_layout_fails_and_writes_nothing(tmp_path, capsys):
     from ovaltank import cli
 
@@ -277,11 +308,11 @@ def test_command_without_layout_fails_and_writes_nothing(tmp_path, capsys):
     assert not table.exists()
 
 
-# the committed table against the closed form and the model
+# the committed tables, and the drawn spiral's against the closed form and the model
 
 
 def spiral_em():
-    return em.read_table("design/spiral_em.csv")
+    return em.read_table("design/spiral_em_drawn.csv")
 
 
 def finest(points, frequency):
@@ -292,8 +323,17 @@ def model_impedance(frequency):
     return ac_impedance(Path("netlist/inductor3.spice").read_text(), frequency)
 
 
-def test_committed_table_is_converged():
-    assert em.converged(spiral_em()) == []
+@pytest.mark.parametrize("table", ["design/spiral_em.csv", "design/spiral_em_drawn.csv", "design/spiral_em_far.csv"])
+def test_committed_tables_are_converged(table):
+    assert em.converged(em.read_table(table)) == []
+
+
+@pytest.mark.parametrize("table, design", [("design/spiral_em.csv", "design/vco10g.toml"),
+                                           ("design/spiral_em_drawn.csv", DESIGN),
+                                           ("design/spiral_em_far.csv", "tests/cases/em_spiral_far.toml")])
+def test_committed_tables_name_the_spiral_of_their_design(table, design):
+    line = next(line for line in Path(table).read_text().splitlines() if line.startswith("# spiral:"))
+    assert line == em.geometry_line(sizes.read(design)["spiral"], design)
 
 
 def test_closed_form_inductance_within_3_percent_of_em_at_1ghz():
