@@ -155,14 +155,15 @@ def size(arguments):
     if not arguments.check:
         check_outputs([arguments.out, arguments.doc])
     outcome, model = search.size(arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em,
-                                 arguments.limits, arguments.calibration)
+                                 arguments.limits, arguments.calibration, arguments.em_drawn, arguments.em_far)
     conflict = "no choice meets coverage and start-up together: " + "; ".join(outcome.conflict)
     if outcome.conflict and not (arguments.nearest and outcome.chosen):
         print(report.summary(outcome.chosen) if outcome.chosen else "no choice evaluated")
         raise ValueError(conflict)
     if arguments.check:
         return check_calibration(arguments, model, outcome.chosen.design)
-    sources = (arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em, arguments.calibration)
+    sources = (arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em, arguments.em_drawn,
+               arguments.em_far, arguments.calibration)
     levers = search.study(model, model.drawn, model.targets, outcome)
     files = [(arguments.out, report.design_text(outcome.chosen.design, outcome.chosen.offsets, sources)),
              (arguments.doc, report.doc_text(outcome, model, sources, levers))]
@@ -202,10 +203,10 @@ def check_calibration(arguments, model, design):
 def calibrate(arguments):
     check_outputs([arguments.out])
     model = sizing.model_of(arguments.sizing, arguments.drawn, arguments.table, arguments.tail, arguments.em,
-                            arguments.limits)
+                            arguments.limits, em_drawn_path=arguments.em_drawn, em_far_path=arguments.em_far)
     design = sizing.read_chosen(arguments.design, model.drawn)
     results = calibration_runs(arguments, model, design)
-    source = f"{arguments.design} and the extracted pairs and tail, {', '.join(sizing.SOURCES[:5])}"
+    source = f"{arguments.design} and the extracted pairs and tail, {', '.join(sizing.SOURCES[:-1])}"
     for path in place([(arguments.out, calibration.table_text(results, source))]):
         print(f"wrote {path}")
     for result in results:
@@ -258,7 +259,10 @@ def sizing_inputs(command):
     command.add_argument("--drawn", default="design/drawn.toml", help="the sizes that the table's cells are drawn at")
     command.add_argument("--table", default="design/unit_cells.csv")
     command.add_argument("--tail", default="design/tail_currents.txt")
-    command.add_argument("--em", default="design/spiral_em.csv")
+    command.add_argument("--em", default="design/spiral_em.csv", help="the chosen spiral's EM table")
+    command.add_argument("--em-drawn", default=sizing.EM_DRAWN, help="the drawn spiral's EM table")
+    command.add_argument("--em-far", default=sizing.EM_FAR,
+                         help="the EM table of the spiral at the far end of the sizing's ranges")
     command.add_argument("--limits", default="signoff/vco10g.limits.toml")
 
 

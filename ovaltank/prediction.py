@@ -385,7 +385,8 @@ def evaluate(model, design, faults=True, early=False):
                 lowest = model.tank(capacitors, condition, 0, 0, TUNING[1], amplitudes[name, 0], kind).capacitance
                 highest = model.tank(capacitors, condition, 15, FINE_TOP, TUNING[0], amplitudes[name, 15],
                                      kind).capacitance
-                needed = (targets["coverage.high_ghz"] / targets["coverage.low_ghz"]) ** 2 / model.spiral_model.em_ratio
+                span = (targets["coverage.high_ghz"] / targets["coverage.low_ghz"]) ** 2
+                needed = span / model.spiral_model.em_ratio(capacitors.spiral)
                 prediction.ratios[name] = (needed, highest / lowest)
         failure = overlap_failure(name, prediction.overlaps[name], targets)
         if failure:

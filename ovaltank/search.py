@@ -18,6 +18,8 @@ from ovaltank.prediction import (
 )
 from ovaltank.sizing import (
     CODES,
+    EM_DRAWN,
+    EM_FAR,
     FINE_TOP,
     TUNING,
     Levers,
@@ -187,9 +189,11 @@ def search(model, drawn, targets):
     return Outcome(nearest, candidates, attempts, len(screened), conflict)
 
 
-def size(sizing, drawn_path, table_path, tail_path, em_path, limits, calibration_path=None):
+def size(sizing, drawn_path, table_path, tail_path, em_path, limits, calibration_path=None, em_drawn_path=EM_DRAWN,
+         em_far_path=EM_FAR):
     """(outcome, model); the outcome holds no chosen design where no choice covers the span."""
-    model = model_of(sizing, drawn_path, table_path, tail_path, em_path, limits, calibration_path)
+    model = model_of(sizing, drawn_path, table_path, tail_path, em_path, limits, calibration_path,
+                     em_drawn_path=em_drawn_path, em_far_path=em_far_path)
     return search(model, model.drawn, model.targets), model
 
 

@@ -6,6 +6,7 @@ in ../shared/architecture.md give the rules; doc/sizing.rst states the model and
 """
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field, replace
 
@@ -412,32 +413,76 @@ class Table:
 
 # the spiral
 
-@dataclass(frozen=True)
-class SpiralModel:
-    """The drawn spiral's EM figures, which scale a candidate spiral's closed-form L and its resistance."""
+EM_DRAWN = "design/spiral_em_drawn.csv"
+EM_FAR = "design/spiral_em_far.csv"
+SPIRAL_LINE = re.compile(r"# spiral: turns (\S+), width (\S+) um, spacing (\S+) um, outer diameter (\S+) um, "
+                         r"lead length (\S+) um(,|$)")
 
+
+@dataclass(frozen=True)
+class SolvedSpiral:
+    """One EM table at its finest mesh: the solved spiral, its L over the closed form at 10 GHz, and its R."""
+
+    spiral: Spiral
+    lead_length: float
     em_ratio: float
     resistance: tuple
+    path: str
+
+    @property
+    def squares(self):
+        return self.spiral.track_length / self.spiral.width
+
+    def resistance_at(self, frequency):
+        """R in ohm at 27 C: linear between the table's frequencies, and with the root of frequency beyond them."""
+        points = self.resistance
+        if frequency <= points[0][0]:
+            return points[0][1] * math.sqrt(frequency / points[0][0])
+        if frequency >= points[-1][0]:
+            return points[-1][1] * math.sqrt(frequency / points[-1][0])
+        for (f0, r0), (f1, r1) in zip(points, points[1:]):
+            if frequency <= f1:
+                return r0 + (r1 - r0) * (frequency - f0) / (f1 - f0)
+        raise SizingError(f"{frequency:g} GHz is off the table's frequencies")
+
+
+@dataclass(frozen=True)
+class SpiralModel:
+    """The solved spirals' EM figures, which set a candidate spiral's series resistance and EM L.
+
+    A candidate's R is its squares, track length over width, times the EM resistance per square, linear in width
+    between the solved spirals on either side of it and held beyond them. Width is the one axis on which the
+    solves have a point in the middle. The diameter and the spacing are not interpolated, so a width between the
+    chosen and the far spiral takes part of the far spiral's larger diameter with it (doc/spiral.rst). The EM L
+    over the closed form is interpolated in width in the same way. The drawn spiral also sets the scale of the
+    screen's estimate of a candidate's capacitance.
+    """
+
+    solved: tuple
     reference: Spiral
     capacitance_ff: float
     lead_length: float
-    path: str
     drawn: dict = field(default_factory=dict, compare=False)
 
+    def _in_width(self, spiral, figure):
+        solved = self.solved
+        if spiral.width <= solved[0].spiral.width:
+            return figure(solved[0])
+        if spiral.width >= solved[-1].spiral.width:
+            return figure(solved[-1])
+        for low, high in zip(solved, solved[1:]):
+            if spiral.width <= high.spiral.width:
+                return between(spiral.width, low.spiral.width, high.spiral.width, figure(low), figure(high))
+        raise SizingError(f"spiral width {spiral.width:g} um lies off the solved spirals")
+
+    def em_ratio(self, spiral):
+        """The EM L over the closed form at 10 GHz, linear in width between the solved spirals."""
+        return self._in_width(spiral, lambda solved: solved.em_ratio)
+
     def resistance_at(self, spiral, frequency, temperature):
-        """Series resistance in ohm: the EM solve's, by the candidate's squares, at the metal's temperature."""
-        points = self.resistance
-        if frequency <= points[0][0]:
-            value = points[0][1] * math.sqrt(frequency / points[0][0])
-        elif frequency >= points[-1][0]:
-            value = points[-1][1] * math.sqrt(frequency / points[-1][0])
-        else:
-            for (f0, r0), (f1, r1) in zip(points, points[1:]):
-                if frequency <= f1:
-                    value = r0 + (r1 - r0) * (frequency - f0) / (f1 - f0)
-                    break
-        squares = (spiral.track_length / spiral.width) / (self.reference.track_length / self.reference.width)
-        return value * squares * metal_factor(temperature, "TopMetal2")
+        """Series resistance in ohm: the candidate's squares times the EM R per square, at the metal's temperature."""
+        per_square = self._in_width(spiral, lambda solved: solved.resistance_at(frequency) / solved.squares)
+        return per_square * spiral.track_length / spiral.width * metal_factor(temperature, "TopMetal2")
 
     def capacitance(self, spiral, exact=True):
         """Differential capacitance in fF of the drawn metal: drawn in memory, or for the screen scaled by area."""
@@ -468,13 +513,14 @@ def spiral_capacitance(spiral, lead_length):
     return (inductor.substrate_capacitance(cell) / 8 + inductor.winding_capacitance(cell) / 4) * 1e15
 
 
-def read_spiral_em(path, drawn):
-    """The EM table's finest mesh: L over the closed form at 10 GHz, and R at each frequency."""
+def read_solved_spiral(path):
+    """One EM table: the sizes on its spiral line, and at its finest mesh L over the closed form at 10 GHz and R."""
     try:
-        lines = [(number, line) for number, line in enumerate(file_text(path, SizingError).splitlines(), start=1)
-                 if line and not line.startswith("#")]
+        numbered = list(enumerate(file_text(path, SizingError).splitlines(), start=1))
     except OSError:
         raise SizingError(f"no spiral EM table at {path}") from None
+    spiral, lead = _solved_sizes(path, numbered)
+    lines = [(number, line) for number, line in numbered if line and not line.startswith("#")]
     if not lines:
         raise SizingError(f"{path}: no header")
     header = lines[0][1].split(",")
@@ -497,14 +543,50 @@ def read_spiral_em(path, drawn):
     at_ten = [row for row in kept if math.isclose(row["frequency_ghz"], 10.0)]
     if not at_ten:
         raise SizingError(f"{path}: no row at 10 GHz at the finest mesh of {finest:g} um")
-    reference = drawn_sizes.spiral(drawn.first["spiral"], drawn.path)
     for row in kept:
         if row["inductance_ph"] <= 0 or row["resistance_ohm"] <= 0:
             raise SizingError(f"{path}: L and R must be positive at {row['frequency_ghz']:g} GHz")
-    ratio = at_ten[0]["inductance_ph"] * 1e-12 / reference.inductance
+    ratio = at_ten[0]["inductance_ph"] * 1e-12 / spiral.inductance
     resistance = tuple((row["frequency_ghz"], row["resistance_ohm"]) for row in kept)
+    return SolvedSpiral(spiral, lead, ratio, resistance, str(path))
+
+
+def _solved_sizes(path, numbered):
+    """The solved spiral and its lead length from the table's spiral line, which `ovaltank em` writes."""
+    found = [(number, line) for number, line in numbered if line.startswith("# spiral:")]
+    if len(found) != 1:
+        raise SizingError(f"{path}: {'no' if not found else 'more than one'} '# spiral:' line with the solved "
+                          f"spiral's sizes; `ovaltank em --design` writes it")
+    number, line = found[0]
+    match = SPIRAL_LINE.match(line)
+    if not match:
+        raise SizingError(f"{path}:{number}: the spiral line does not read '# spiral: turns N, width W um, spacing "
+                          f"S um, outer diameter D um, lead length L um': {line!r}")
+    names = ("turns", "width", "spacing", "outer_diameter", "lead_length")
+    values = {name: _number(_float(text, f"{path}:{number}: {name}"), f"{path}:{number}: {name}", name == "turns")
+              for name, text in zip(names, match.groups())}
+    try:
+        spiral = Spiral(**{name: values[name] for name in names[:4]})
+    except ValueError as error:
+        raise SizingError(f"{path}:{number}: {error}") from None
+    return spiral, POSITIVE.check(values["lead_length"], f"{path}:{number}: lead_length")
+
+
+def read_spiral_em(paths, drawn):
+    """The solved spirals of the EM tables in order of width, with the drawn spiral as the capacitance's scale."""
+    solved = sorted((read_solved_spiral(path) for path in paths), key=lambda each: each.spiral.width)
+    for low, high in zip(solved, solved[1:]):
+        if math.isclose(low.spiral.width, high.spiral.width):
+            raise SizingError(f"{low.path} and {high.path} both solve a spiral {low.spiral.width:g} um wide, and "
+                              f"the R per square is interpolated in width")
     lead = drawn.first["spiral"]["lead_length"]
-    return SpiralModel(ratio, resistance, reference, spiral_capacitance(reference, lead), lead, str(path))
+    for each in solved:
+        # the EM figures hold the leads, so a solve with other leads would not be the candidates' figures
+        if not math.isclose(each.lead_length, lead):
+            raise SizingError(f"{each.path}: the solved spiral's leads are {each.lead_length:g} um, and the sizing "
+                              f"draws its candidates with the {lead:g} um of {drawn.path}")
+    reference = drawn_sizes.spiral(drawn.first["spiral"], drawn.path)
+    return SpiralModel(tuple(solved), reference, spiral_capacitance(reference, lead), lead)
 
 
 def _float(text, where):
@@ -853,7 +935,7 @@ class Model:
     # the tank
 
     def inductance(self, spiral, kind):
-        return spiral.inductance * (self.spiral_model.em_ratio if kind == "em" else 1.0)
+        return spiral.inductance * (self.spiral_model.em_ratio(spiral) if kind == "em" else 1.0)
 
     def tank(self, capacitors, condition, code, fine, tuning, amplitude, kind="closed_form", temperature=None,
              feeds=None):
@@ -1088,7 +1170,7 @@ def _on_curve(curve, tuning):
 # the command
 
 SOURCES = ("design/sizing.toml", "design/drawn.toml", "design/unit_cells.csv", "design/tail_currents.txt",
-           "design/spiral_em.csv", "design/startup_calibration.csv")
+           "design/spiral_em.csv", EM_DRAWN, EM_FAR, "design/startup_calibration.csv")
 CALIBRATION_CORNER = "slow_hot"
 
 
@@ -1112,8 +1194,13 @@ def read_calibration(path, table):
     return Calibration(tuple(sorted(points)), str(path), tuple(rows))
 
 
-def model_of(sizing, drawn_path, table_path, tail_path, em_path, limits, calibration_path=None, levers=Levers()):
-    """The tank model; without a calibration file its loop gains are the estimates themselves."""
+def model_of(sizing, drawn_path, table_path, tail_path, em_path, limits, calibration_path=None, levers=Levers(),
+             em_drawn_path=EM_DRAWN, em_far_path=EM_FAR):
+    """The tank model; without a calibration file its loop gains are the estimates themselves.
+
+    em_path is the chosen spiral's EM table, em_drawn_path the drawn one's and em_far_path that of the spiral at
+    the far end of the ranges.
+    """
     targets = read_targets(sizing)
     drawn = read_drawn(drawn_path)
     table = Table.read(table_path)
@@ -1121,6 +1208,6 @@ def model_of(sizing, drawn_path, table_path, tail_path, em_path, limits, calibra
         tail = read_tail_table(tail_path)
     except RuntimeError as error:
         raise SizingError(str(error)) from None
-    spiral_model = read_spiral_em(em_path, drawn)
+    spiral_model = read_spiral_em((em_path, em_drawn_path, em_far_path), drawn)
     ratios = UNCALIBRATED if calibration_path is None else read_calibration(calibration_path, table)
     return Model(table, tail, drawn, targets, spiral_model, conditions(limits), ratios, levers)

@@ -133,8 +133,8 @@ def doc_text(outcome, model, sources, lever_rows=()):
     out.append(_heading("Coverage", "-"))
     out.append(f"Every corner must reach {targets['coverage.high_ghz']:g} GHz and {targets['coverage.low_ghz']:g} GHz "
                f"with {targets['coverage.margin_pct']:g} % to spare in frequency, with the closed-form L and with "
-               f"the EM L ({model.spiral_model.em_ratio:.4f} times the closed form, from the drawn spiral's EM "
-               "solve at 10 GHz).\n")
+               f"the EM L ({model.spiral_model.em_ratio(design.capacitors.spiral):.4f} times the closed form at "
+               "10 GHz, linear in width between the EM solves of the drawn, the chosen and the far spiral).\n")
     rows = []
     for name in corners:
         for kind in KINDS:
@@ -357,7 +357,8 @@ fifteen units plus a wiring term per unit and per um of row, fitted from the two
 is the drawn banks' own. The fine bank is linear in its code between its clear and full states. The pair's
 running capacitance is its tail-off capacitance plus the increment per um of device width that the running rows
 show. The spiral's capacitance is that of its drawn metal, each candidate drawn in memory (the small-signal screen
-scales the drawn spiral's by metal area), and its resistance the EM solve's, scaled by the candidate's squares.
+scales the drawn spiral's by metal area). Its resistance is the candidate's squares times the EM resistance per
+square of the solved spirals, the drawn, the chosen and the far one, linear in width between them.
 
 The varactor's capacitance at an amplitude is its first-harmonic value, the table's curve weighted by
 sin^2 over one cycle of the swing, where a differential peak A sweeps VTUNEP - VTUNEN by A cos(theta). Bank B's

@@ -247,7 +247,8 @@ def test_size_keeps_a_read_only_design(sized, capsys):
     assert [path.read_text() for path in sized] == ["committed design\n", "committed document\n"]
 
 
-@pytest.mark.parametrize("option", ["--sizing", "--drawn", "--table", "--tail", "--em", "--limits", "--calibration"])
+@pytest.mark.parametrize("option", ["--sizing", "--drawn", "--table", "--tail", "--em", "--em-drawn", "--em-far",
+                                    "--limits", "--calibration"])
 def test_size_names_an_undecodable_input(sized, capsys, option):
     undecodable = Path(__file__).parent / "cases" / "undecodable.txt"
     assert size(*sized, option, str(undecodable)) == 1

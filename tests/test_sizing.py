@@ -17,6 +17,8 @@ DRAWN = ROOT / "design" / "drawn.toml"
 TABLE = ROOT / "design" / "unit_cells.csv"
 TAIL = ROOT / "design" / "tail_currents.txt"
 EM = ROOT / "design" / "spiral_em.csv"
+EM_DRAWN = ROOT / "design" / "spiral_em_drawn.csv"
+EM_FAR = ROOT / "design" / "spiral_em_far.csv"
 LIMITS = ROOT / "signoff" / "vco10g.limits.toml"
 CALIBRATION = ROOT / "design" / "startup_calibration.csv"
 CHOSEN = ROOT / "design" / "vco10g.toml"
@@ -24,7 +26,8 @@ CHOSEN = ROOT / "design" / "vco10g.toml"
 
 @pytest.fixture(scope="module")
 def model():
-    return sizing.model_of(SIZING, DRAWN, TABLE, TAIL, EM, LIMITS, CALIBRATION)
+    return sizing.model_of(SIZING, DRAWN, TABLE, TAIL, EM, LIMITS, CALIBRATION, em_drawn_path=EM_DRAWN,
+                           em_far_path=EM_FAR)
 
 
 def first_sizes(model, trim=3.7):
@@ -70,8 +73,9 @@ def test_em_inductance_lifts_every_frequency_by_its_ratio(model):
     condition = model.corners["slow_hot"]
     closed = model.tank(design.capacitors, condition, 15, 31, -0.6, 0.0)
     em = model.tank(design.capacitors, condition, 15, 31, -0.6, 0.0, kind="em")
-    assert em.frequency / closed.frequency == pytest.approx(model.spiral_model.em_ratio ** -0.5, rel=1e-3)
-    assert model.spiral_model.em_ratio == pytest.approx(558.62 / 588.12, rel=1e-3)
+    ratio = model.spiral_model.em_ratio(design.capacitors.spiral)
+    assert em.frequency / closed.frequency == pytest.approx(ratio ** -0.5, rel=1e-3)
+    assert ratio == pytest.approx(558.62 / 588.12, rel=1e-3)
 
 
 # overlap
@@ -314,9 +318,43 @@ def test_garbled_table_entry_names_its_line(tmp_path):
         sizing.Table.read(path)
 
 
-def test_missing_em_table_fails(model):
+def solved_by_hand():
+    narrow = sizing.SolvedSpiral(Spiral(turns=2, width=8.0, spacing=3.0, outer_diameter=110.0), 20.0, 0.95,
+                                 ((10.0, 2.0),), "narrow")
+    wide = sizing.SolvedSpiral(Spiral(turns=2, width=12.0, spacing=2.0, outer_diameter=110.0), 20.0, 0.91,
+                               ((10.0, 1.2),), "wide")
+    return sizing.SpiralModel((narrow, wide), narrow.spiral, 30.0, 20.0), narrow, wide
+
+
+def test_resistance_per_square_is_linear_in_width_between_solves():
+    spiral_model, narrow, wide = solved_by_hand()
+    candidate = Spiral(turns=2, width=9.0, spacing=2.5, outer_diameter=150.0)
+    per_square = 0.75 * 2.0 / narrow.squares + 0.25 * 1.2 / wide.squares
+    squares = candidate.track_length / candidate.width
+    assert spiral_model.resistance_at(candidate, 10.0, 27.0) == pytest.approx(per_square * squares, rel=1e-9)
+    assert spiral_model.em_ratio(candidate) == pytest.approx(0.94, rel=1e-9)
+
+
+@pytest.mark.parametrize("width, solve", [(6.0, 0), (20.0, 1)])
+def test_resistance_per_square_holds_beyond_the_solves(width, solve):
+    spiral_model, *solved = solved_by_hand()
+    candidate = Spiral(turns=2, width=width, spacing=2.0, outer_diameter=200.0)
+    per_square = solved[solve].resistance[0][1] / solved[solve].squares
+    squares = candidate.track_length / candidate.width
+    assert spiral_model.resistance_at(candidate, 10.0, 27.0) == pytest.approx(per_square * squares, rel=1e-9)
+    assert spiral_model.em_ratio(candidate) == solved[solve].em_ratio
+
+
+def test_missing_em_table_fails():
     with pytest.raises(sizing.SizingError, match="no spiral EM table"):
-        sizing.read_spiral_em(ROOT / "design" / "nothing.csv", model.drawn)
+        sizing.read_solved_spiral(ROOT / "design" / "nothing.csv")
+
+
+def test_missing_far_table_fails(tmp_path):
+    missing = tmp_path / "spiral_em_far.csv"
+    with pytest.raises(sizing.SizingError, match=f"no spiral EM table at {re.escape(str(missing))}"):
+        sizing.model_of(SIZING, DRAWN, TABLE, TAIL, EM, LIMITS, CALIBRATION, em_drawn_path=EM_DRAWN,
+                        em_far_path=missing)
 
 
 # the command
@@ -441,9 +479,10 @@ def test_a_target_at_the_end_of_its_range_is_read(tmp_path, line, value, key):
 
 # inputs named by their file line
 
-def test_garbled_em_row_names_its_file_line(tmp_path, model):
-    lines = EM.read_text().splitlines()
-    number = next(index for index, line in enumerate(lines) if line.startswith("10,1.5,"))
+@pytest.mark.parametrize("table", [EM, EM_DRAWN, EM_FAR], ids=["chosen", "drawn", "far"])
+def test_garbled_em_row_names_its_file_line(tmp_path, table):
+    lines = table.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines) if line.startswith("10,"))
     fields = lines[number].split(",")
     fields[3] = "55O.1"
     lines[number] = ",".join(fields)
@@ -451,16 +490,60 @@ def test_garbled_em_row_names_its_file_line(tmp_path, model):
     path.write_text("\n".join(lines) + "\n")
     assert lines[0].startswith("#")
     with pytest.raises(sizing.SizingError, match=rf"spiral_em.csv:{number + 1}: inductance_ph is not a number"):
-        sizing.read_spiral_em(path, model.drawn)
+        sizing.read_solved_spiral(path)
 
 
-def test_short_em_row_names_its_file_line(tmp_path, model):
-    lines = EM.read_text().splitlines()
-    lines[3] = lines[3].rsplit(",", 1)[0]
+def test_short_em_row_names_its_file_line(tmp_path):
+    lines = EM_DRAWN.read_text().splitlines()
+    assert lines[1].startswith("# spiral:") and lines[2].startswith("frequency_ghz,")
+    lines[4] = lines[4].rsplit(",", 1)[0]
     path = tmp_path / "spiral_em.csv"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(sizing.SizingError, match=r"spiral_em.csv:4: 10 fields, not 11"):
-        sizing.read_spiral_em(path, model.drawn)
+    with pytest.raises(sizing.SizingError, match=r"spiral_em.csv:5: 10 fields, not 11"):
+        sizing.read_solved_spiral(path)
+
+
+def test_em_table_without_its_spiral_line_fails(tmp_path):
+    lines = [line for line in EM_DRAWN.read_text().splitlines() if not line.startswith("# spiral:")]
+    path = tmp_path / "spiral_em.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sizing.SizingError, match="no '# spiral:' line with the solved spiral's sizes"):
+        sizing.read_solved_spiral(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("width 8 um", "width 8O um", r"spiral_em.csv:2: width is not a number: '8O'"),
+    ("width 8 um", "w 8 um", r"spiral_em.csv:2: the spiral line does not read"),
+    ("turns 2,", "turns 2.5,", r"spiral_em.csv:2: turns is not a whole number: 2.5"),
+    ("outer diameter 110 um", "outer diameter 30 um", r"spiral_em.csv:2: spiral outer diameter 30 um leaves no inner"),
+])
+def test_garbled_spiral_line_names_its_file_line(tmp_path, old, new, message):
+    text = EM_DRAWN.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "spiral_em.csv"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read_solved_spiral(path)
+
+
+def test_undecodable_em_table_is_named(model):
+    undecodable = CASES / "undecodable.txt"
+    with pytest.raises(sizing.SizingError, match=f"{re.escape(str(undecodable))} is not UTF-8 text"):
+        sizing.read_spiral_em((EM, EM_DRAWN, undecodable), model.drawn)
+
+
+def test_two_solves_of_one_width_fail(model):
+    with pytest.raises(sizing.SizingError, match="both solve a spiral 8 um wide"):
+        sizing.read_spiral_em((EM, EM_DRAWN, EM_DRAWN), model.drawn)
+
+
+def test_solve_with_other_leads_fails(tmp_path, model):
+    text = EM_FAR.read_text()
+    assert text.count("lead length 20 um") == 1
+    path = tmp_path / "spiral_em_far.csv"
+    path.write_text(text.replace("lead length 20 um", "lead length 15 um"))
+    with pytest.raises(sizing.SizingError, match="the solved spiral's leads are 15 um, and the sizing draws"):
+        sizing.read_spiral_em((EM, EM_DRAWN, path), model.drawn)
 
 
 def test_second_size_equal_to_the_first_says_so(tmp_path):
