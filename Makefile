@@ -44,9 +44,10 @@ spiral: layout
 wells: layout
 	$(PY) -m ovaltank.cli wells --out build/netlist/wells/{cell}.spice
 
-# the spiral's 3D EM solves, the second simulation of its L and Q, which the sizing scales a candidate's R and L
-# from: the chosen spiral of design/vco10g.toml, the drawn one of design/drawn.toml and one at the far end of the
-# sizing's ranges. Each takes 25 minutes or more and 10 to 15 GB on 2 cores, so run one at a time.
+# the 3D EM solves of the chosen spiral of design/vco10g.toml, the drawn one of design/drawn.toml and one at the
+# far end of the sizing's ranges, the second simulation of the spiral's L and Q, from which the sizing takes each
+# candidate's R and EM L (doc/spiral.rst). Each takes 25 to 60 minutes and 10 to 15 GB on 2 cores, so run one at
+# a time.
 em: install
 	$(PY) -m ovaltank.cli layout --design design/vco10g.toml --out build/gds-chosen vco10g_spiral
 	$(PY) -m ovaltank.cli em --design design/vco10g.toml --gds build/gds-chosen/vco10g_spiral.gds \
@@ -56,8 +57,8 @@ em-drawn: layout
 	$(PY) -m ovaltank.cli em --design design/drawn.toml --gds build/gds/vco10g_spiral.gds --runs build/em \
 	    --table design/spiral_em_drawn.csv
 
-# The far spiral's metal holds over four times the drawn one's, so its meshes of 3 and 2.5 um keep the solve
-# near 15 GB; the finer pair of the others would need about 28 GB.
+# The far spiral holds over four times the drawn one's metal, so it is meshed at 3 and 2.5 um. The run at 2.5 um
+# took 14.95 GB, and one at 2 um would need about 22 GB by the growth from 3 to 2.5 um.
 em-far: install
 	$(PY) -m ovaltank.cli layout --design tests/cases/em_spiral_far.toml --out build/gds-far vco10g_spiral
 	$(PY) -m ovaltank.cli em --design tests/cases/em_spiral_far.toml --gds build/gds-far/vco10g_spiral.gds \
