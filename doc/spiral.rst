@@ -259,3 +259,94 @@ silicon conductivity, spiral_lossless_h2 (``ovaltank em --lossless-substrate
 Neither run is part of CI. ``make em-drawn`` takes about 25 minutes and up to
 10 GB on 2 cores, and tests/test_em.py holds the committed table converged and
 the closed form and the model within their bounds of it.
+
+Solved spirals and the sizing
+-----------------------------
+
+The sizing's closed forms describe the drawn spiral well and other spirals
+less so. ``ovaltank em`` therefore solves three spirals in the way described
+above, each drawn from its own design file into its own table: the drawn
+spiral, the chosen spiral of design/vco10g.toml and one at the far end of the
+sizing's ranges, with the widest track and the largest diameter. The second
+line of each table names the solved spiral's sizes and its design file, and
+``ovaltank em`` refuses a GDS that is not that design's spiral.
+
+========  ===================  ==============================  ==========  ===========================  ===============  ===============
+spiral    sizes                design file                     run         table                        coarser mesh     finer mesh
+========  ===================  ==============================  ==========  ===========================  ===============  ===============
+drawn     w 8, s 3, d 110 um   design/drawn.toml               make        design/spiral_em_drawn.csv   2 um, 529 s,     1.5 um, 937 s,
+                                                               em-drawn                                 6.89 GB          9.73 GB
+chosen    w 12, s 2, d 110 um  design/vco10g.toml              make em     design/spiral_em.csv         2 um, 963 s,     1.5 um, 1300 s,
+                                                                                                        8.35 GB          12.15 GB
+far       w 20, s 2, d 200 um  tests/cases/em_spiral_far.toml  make        design/spiral_em_far.csv     3 um, 1506 s,    2.5 um, 1967 s,
+                                                               em-far                                   10.82 GB         14.95 GB
+========  ===================  ==============================  ==========  ===========================  ===============  ===============
+
+The times and memory are Palace's, on 2 MPI ranks, on a machine shared with
+other jobs. The far spiral holds over four times the drawn one's metal, so it
+is meshed at 3 and 2.5 um instead of 2 and 1.5 um. By the growth of its mesh
+from 3 to 2.5 um, a run at 2 um would need about 22 GB of the machine's 24 GB.
+Between the two meshes of each spiral, L moves by 0.16 % at most and R by
+1.97 % at most, inside the 1 % and 3 % that ``ovaltank em`` requires. R falls
+from the coarser to the finer mesh in every run, so each finer figure may
+still lie a little above the converged one, and the far spiral's meshes are
+the coarsest.
+
+The figures below are those at 10 GHz and 27 C on the finer mesh. The
+closed-form L is the current-sheet expression of ``ovaltank.spiral.Spiral``,
+which the sizing takes. The scaled R is the one that the sizing took before,
+the drawn spiral's EM R times the spiral's squares over the drawn spiral's
+75.39, where the squares are the track length over the width. The ratios are
+the closed form's figure over the EM's, and the EM R per square is the EM R
+over the squares.
+
+========  ==========  ==========  ==========  ==========  ==========  ==========  ===============
+spiral    L, closed   L, EM       L ratio     R, scaled   R, EM       R ratio     EM R per square
+========  ==========  ==========  ==========  ==========  ==========  ==========  ===============
+drawn     588.12 pH   558.62 pH   1.053       2.503 ohm   2.503 ohm   1.000       33.2 mohm
+chosen    456.19 pH   437.49 pH   1.043       1.541 ohm   1.974 ohm   0.780       42.6 mohm
+far       920.70 pH   942.32 pH   0.977       1.739 ohm   2.938 ohm   0.592       56.1 mohm
+========  ==========  ==========  ==========  ==========  ==========  ==========  ===============
+
+The closed-form L lies within 6 % of the EM for all three. It reads 5.3 % and
+4.3 % high on the two small spirals and 2.3 % low on the far one, where the
+spiral's own capacitance lifts the L seen at the port by about 11 % at 10 GHz
+by the estimate below. The scaled R does not carry from the drawn spiral to
+the others. It reads 22 % below the EM for the chosen
+spiral and 41 % below it for the far one, because the EM R per square rises
+with the track width and the diameter.
+
+Part of the far spiral's rise is that capacitance. With the 26.4 fF that the
+sizing draws between LA and LB for it, the R at the port is about
+1 / (1 - w^2 L C)^2 times the series R, 1.23 at 10 GHz by estimate, against
+1.04 for the drawn and the chosen spiral. The sizing adds the same capacitance to the tank,
+so its R for wide, large spirals holds that lift once more than the tank does.
+
+A candidate's R
+---------------
+
+``ovaltank size`` reads the three tables, design/spiral_em.csv (``--em``),
+design/spiral_em_drawn.csv (``--em-drawn``) and design/spiral_em_far.csv
+(``--em-far``), each at its finer mesh, with the sizes on its spiral line. A
+candidate's series resistance is its squares times the EM R per square, times
+the temperature factor of TopMetal2. The R per square is linear in the track
+width between the two solved spirals on either side of the candidate's width,
+8 and 12 um or 12 and 20 um, and is held at the drawn or the far spiral's
+figure beyond them. At each solved spiral's own width it is that spiral's
+figure, so each solved spiral gets its EM R back. Each table's R is linear in
+frequency between its frequencies and goes with the square root of frequency
+beyond them. The EM L of a candidate is the closed form times the ratio of the
+EM L to the closed form, interpolated in width in the same way.
+
+Width is the one axis on which the solves have a point in the middle. The
+diameter and the spacing are not interpolated, so a candidate wider than
+12 um takes a share of the far spiral's larger diameter and capacitance with
+it, and a narrow candidate of large diameter takes the figures of a small
+spiral. A table without its spiral line, two tables of one width and a solved
+spiral whose leads differ from the candidates' each fail by name.
+
+design/vco10g.toml and doc/sizing.rst were written by the sizing with the
+scaled R, and ``make size`` has not been run since. With the chosen spiral's
+EM R, 28 % above the scaled one, the sizing finds no trim code at slow_hot for
+design/vco10g.toml, and the tests that evaluate the committed design stay in
+as expected failures until the sizing is run again.

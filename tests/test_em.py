@@ -336,6 +336,29 @@ def test_committed_tables_name_the_spiral_of_their_design(table, design):
     assert line == em.geometry_line(sizes.read(design)["spiral"], design)
 
 
+def test_doc_figures_are_those_of_the_committed_tables():
+    from ovaltank import sizing
+
+    rows = {}
+    for line in Path("doc/spiral.rst").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("drawn", "chosen", "far") and "pH" in fields:
+            rows[fields[0]] = fields[1:]
+    drawn = sizing.read_solved_spiral("design/spiral_em_drawn.csv")
+    expected = {}
+    for name, table in (("drawn", "design/spiral_em_drawn.csv"), ("chosen", "design/spiral_em.csv"),
+                        ("far", "design/spiral_em_far.csv")):
+        solved = sizing.read_solved_spiral(table)
+        closed = solved.spiral.inductance * 1e12
+        inductance = closed * solved.em_ratio
+        scaled = drawn.resistance_at(10.0) * solved.squares / drawn.squares
+        resistance = solved.resistance_at(10.0)
+        expected[name] = [f"{closed:.2f}", "pH", f"{inductance:.2f}", "pH", f"{closed / inductance:.3f}",
+                          f"{scaled:.3f}", "ohm", f"{resistance:.3f}", "ohm", f"{scaled / resistance:.3f}",
+                          f"{resistance / solved.squares * 1e3:.1f}", "mohm"]
+    assert rows == expected
+
+
 def test_closed_form_inductance_within_3_percent_of_em_at_1ghz():
     design = sizes.load(DESIGN)["spiral"]
     spiral = Spiral(turns=design["turns"], width=design["width"] / 1000, spacing=design["spacing"] / 1000,
