@@ -12,19 +12,18 @@ time by least squares.
 import csv
 import io
 import math
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from ovaltank import ngspice
 from ovaltank.characterise import fixed, kit_models
 from ovaltank.inputs import runs_folder
 from ovaltank.inputs import text as file_text
+from ovaltank.running import Bench, RunningError, nets, template
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "calibration" / "calibration.cir.j2"
@@ -140,19 +139,6 @@ def kick_charge(points=None):
     return sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
 
 
-def nets(ports, wanted, what):
-    unknown = [port for port in ports if port not in wanted]
-    unused = [port for port in wanted if port not in ports]
-    if unknown or unused:
-        raise CalibrationError(f"{what}: ports {' '.join(ports)}, where the bench has {' '.join(wanted)}")
-    return [wanted[port] for port in ports]
-
-
-def template(path):
-    return jinja2.Template(Path(path).read_text(encoding="utf-8"), trim_blocks=True, lstrip_blocks=True,
-                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-
-
 def deck_text(tank, corner, ports):
     """The calibration deck of one tank; `ports` maps pair, wells and tail to their subcircuit ports."""
     pair_nets = {"OUTP": "outp", "OUTN": "outn", "TAIL": "tail", "VDD": "vdd", "VSS": "0"}
@@ -164,13 +150,17 @@ def deck_text(tank, corner, ports):
     transient = {"step": f"{MAX_STEP:g}", "stop": f"{tank.stop:.6g}", "max_step": f"{MAX_STEP:g}",
                  "max_step_ps": f"{MAX_STEP * 1e12:g}", "periods": PERIODS,
                  "frequency_ghz": f"{tank.frequency / 1e9:.4g}"}
+    try:
+        wired = {"pair_nets": nets(ports["pair"], pair_nets, f"{tank.cell} netlist"),
+                 "wells_nets": nets(ports["wells"], dict(pair_nets, TAIL="tail_wells"), f"{tank.cell}_wells"),
+                 "tail_nets": nets(ports["tail"], tail_nets, f"{TAIL} netlist")}
+    except RunningError as error:
+        raise CalibrationError(str(error)) from None
     return template(BENCH).render(
         cell=tank.cell, corner=corner.name, code=f"{tank.code:04b}", tank=tank.values(), kick=kick,
         tolerance={"vntol": f"{VNTOL:g}", "vntol_nv": f"{VNTOL * 1e9:g}", "floor_uv": f"{FLOOR_V * 1e6:g}"},
         transient=transient,
-        pair_nets=nets(ports["pair"], pair_nets, f"{tank.cell} netlist"),
-        wells_nets=nets(ports["wells"], dict(pair_nets, TAIL="tail_wells"), f"{tank.cell}_wells"),
-        tail_nets=nets(ports["tail"], tail_nets, f"{TAIL} netlist"),
+        **wired,
         bits=[{"index": bit, "set": bool(tank.code >> bit & 1)} for bit in (3, 2, 1, 0)], waveform="waveform.txt")
 
 
@@ -303,41 +293,6 @@ class Result:
     seconds: float
 
 
-@dataclass
-class Bench:
-    """The netlists of one run and their subcircuit ports, copied into the run's folder."""
-
-    pair: Path
-    wells: Path
-    tail: Path
-    models: Path
-    cell: str
-
-    def check(self):
-        for name, path in (("pair", self.pair), ("wells", self.wells), ("tail", self.tail)):
-            if not Path(path).is_file():
-                raise CalibrationError(f"{self.cell}: no {name} netlist at {path}")
-        if not (Path(self.models) / ".spiceinit").is_file():
-            raise CalibrationError(f"no kit .spiceinit in {self.models}")
-        try:
-            self.ports = {"pair": ngspice.subcircuit_ports(self.pair, self.cell),
-                          "wells": ngspice.subcircuit_ports(self.wells, f"{self.cell}_wells"),
-                          "tail": ngspice.subcircuit_ports(self.tail, TAIL)}
-        except ngspice.NgspiceError as error:
-            raise CalibrationError(f"{self.cell}: {error}") from None
-        return self
-
-    def prepare(self, folder, corner):
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copy(self.pair, folder / "pair.spice")
-        shutil.copy(self.wells, folder / "wells.spice")
-        shutil.copy(self.tail, folder / "tail.spice")
-        shutil.copy(Path(self.models) / ".spiceinit", folder / ".spiceinit")
-        (folder / "corner.inc").write_text(corner.text())
-
-
 def benches(tanks, netlists, wells=WELLS, models=None):
     if "tail" not in netlists:
         raise CalibrationError("no extracted tail netlist; give netlists['tail']")
@@ -345,8 +300,11 @@ def benches(tanks, netlists, wells=WELLS, models=None):
     for cell in sorted({tank.cell for tank in tanks}):
         if cell not in netlists:
             raise CalibrationError(f"no extracted pair netlist for {cell}; give netlists[{cell!r}]")
-        prepared[cell] = Bench(Path(netlists[cell]), Path(wells) / f"{cell}.spice", Path(netlists["tail"]),
-                               Path(models or kit_models()), cell).check()
+        try:
+            prepared[cell] = Bench(cell, Path(netlists[cell]), Path(netlists["tail"]), Path(wells) / f"{cell}.spice",
+                                   Path(models or kit_models()), cell).check()
+        except RunningError as error:
+            raise CalibrationError(str(error)) from None
     return prepared
 
 

@@ -165,7 +165,7 @@ def statements(path):
     return joined
 
 
-def pair_devices(path):
+def pair_devices(path, cell=CELL):
     """Instance names, lower case, of the pair's device with its gate on OUTN and its drain on OUTP.
 
     The extracted view holds one instance per finger, whose nets carry Magic's suffixes (OUTN__label1xt31),
@@ -180,7 +180,7 @@ def pair_devices(path):
     for line in statements(path):
         words = line.split()
         if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL
+            inside = len(words) > 1 and words[1] == cell
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "Xx" and len(words) > 5 and words[5] == DEVICE_MODEL:
@@ -188,7 +188,7 @@ def pair_devices(path):
             if gate == "OUTN" and "OUTP" in (drain, source):
                 devices.append(words[0].lower())
     if not devices:
-        raise RunningError(f"{path}: no {DEVICE_MODEL} of {CELL} with its gate on OUTN and its drain on OUTP")
+        raise RunningError(f"{path}: no {DEVICE_MODEL} of {cell} with its gate on OUTN and its drain on OUTP")
     return devices
 
 
@@ -354,13 +354,14 @@ def search(measure, target, what):
 
 @dataclass
 class Bench:
-    """One view's netlists, copied into each run's folder."""
+    """One view's netlists of a pair on the tail array, copied into each run's folder."""
 
     view: str
     pair: Path
     tail: Path
     wells: Path
     models: Path
+    cell: str = CELL
 
     def check(self):
         for name, path in (("pair", self.pair), ("tail", self.tail), ("wells", self.wells)):
@@ -369,12 +370,12 @@ class Bench:
         if not (Path(self.models) / ".spiceinit").is_file():
             raise RunningError(f"no kit .spiceinit in {self.models}")
         try:
-            self.ports = {"pair": ngspice.subcircuit_ports(self.pair, CELL),
-                          "wells": ngspice.subcircuit_ports(self.wells, f"{CELL}_wells"),
+            self.ports = {"pair": ngspice.subcircuit_ports(self.pair, self.cell),
+                          "wells": ngspice.subcircuit_ports(self.wells, f"{self.cell}_wells"),
                           "tail": ngspice.subcircuit_ports(self.tail, "vco10g_tail")}
         except ngspice.NgspiceError as error:
             raise RunningError(f"{self.view}: {error}") from None
-        self.devices = pair_devices(self.pair)
+        self.devices = pair_devices(self.pair, self.cell)
         return self
 
     def prepare(self, folder, corner):
