@@ -383,3 +383,12 @@ CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, 
 CURRENT_SOURCE = f"{PROCESS_SPECIFICATION}, section 2.15 Maximum Current Densities"
 # mA per um of resistor width, section 2.8 (IMRPPD), for 11 years at 105 C
 RESISTOR_CURRENT = {"rppd": 1.2}
+
+# rppd resistance
+# Model library, resistors_mod.lib (subcircuit rppd and model res_rppd) and
+# cornerRES.lib (rsh_rppd of res_typ): the typ sheet resistance in ohm per
+# square, the head resistance rzspec in ohm um per head, the width bias xw in
+# um, the body's tc1 and tc2 and the heads' tc1rc. CORNER_FACTORS scales the
+# sheet resistance at the other corners.
+RPPD = {"sheet": 260.0, "head": 35.0, "width_bias": 0.006, "tc1": 170e-6, "tc2": 0.4e-6, "head_tc1": -950e-6}
+RPPD_SOURCE = f"{MODEL_LIBRARY}/resistors_mod.lib and cornerRES.lib"

@@ -74,6 +74,22 @@ def test_device_voltage_limit():
     assert {float(value) for value in limits} == {kit.DEVICE_VOLTAGE_LIMIT}
 
 
+
+def test_rppd_resistance():
+    models = kit_root() / "libs.tech/ngspice/models"
+    typical = re.search(r"^\.LIB res_typ\s*$(.*?)^\.ENDL", (models / "cornerRES.lib").read_text(), re.M | re.S)
+    assert typical and float(re.search(r"\.param rsh_rppd\s*=\s*(\S+)", typical.group(1)).group(1)) == kit.RPPD["sheet"]
+    text = (models / "resistors_mod.lib").read_text()
+    subcircuit = re.search(r"^\.subckt rppd .*?^\.ends rppd", text, re.M | re.S).group(0)
+    assert float(re.search(r"\+rzspec=(\S+)", subcircuit).group(1)) * 1e6 == pytest.approx(kit.RPPD["head"])
+    assert re.search(r"\+weff=w\+(\S+)e-6", subcircuit).group(1) == "0.006"
+    model = re.search(r"^\.model res_rppd r3_cmc(.*?)^\s*$", subcircuit, re.M | re.S).group(1)
+    figures = dict(re.findall(r"^\+(\w+)=(\S+)", model, re.M))
+    assert float(figures["xw"]) == kit.RPPD["width_bias"]
+    assert float(figures["tc1"]) == kit.RPPD["tc1"] and float(figures["tc2"]) == kit.RPPD["tc2"]
+    assert float(figures["tc1rc"]) == kit.RPPD["head_tc1"]
+    assert figures["rc"] == "rz" and re.search(r"\+rz=rzspec/w-", subcircuit)
+
 # process specification
 
 
