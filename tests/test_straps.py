@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from ovaltank.layout import cells, sizes
-from ovaltank.layout.straps import Row, StrapError, check, cut_limit, line_limit, rows, worst
+from ovaltank.layout.straps import Row, StrapError, check, cut_limit, line_limit, line_width, rows, worst
 
 TAIL_MA = 4.5
 
@@ -75,6 +75,22 @@ def test_line_limits_at_their_bounds():
         line_limit("Metal2", 0.19)
     with pytest.raises(StrapError, match="no line current"):
         line_limit("Activ", 1.0)
+
+
+@pytest.mark.parametrize("layer, current, width, narrowest", [
+    ("Metal1", 0.36, 0.16, True), ("Metal1", 0.5425, 0.5425, False), ("Metal2", 0.6, 0.20, True),
+    ("Metal2", 0.8739, 0.43695, False), ("Metal4", 10.487, 5.2435, False), ("TopMetal1", 1.0, 1.64, True),
+    ("TopMetal1", 30.0, 2.0, False)])
+def test_line_width_is_the_least_that_carries_the_current(layer, current, width, narrowest):
+    assert line_width(layer, current) == pytest.approx(width)
+    assert line_limit(layer, width) >= current - 1e-9
+    if not narrowest:
+        assert line_limit(layer, width - 0.005) < current
+
+
+def test_line_width_of_an_unknown_layer_fails():
+    with pytest.raises(StrapError, match="no line current for Activ"):
+        line_width("Activ", 1.0)
 
 
 def test_cut_limits():

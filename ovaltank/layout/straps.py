@@ -44,6 +44,16 @@ def line_limit(layer, width):
     return limit["per_um"] * width
 
 
+def line_width(layer, current):
+    """Least width in um of a `layer` line that carries `current` mA."""
+    if layer not in LINE_LIMITS:
+        raise StrapError(f"{SOURCE} gives no line current for {layer}")
+    limit = LINE_LIMITS[layer]
+    if current <= limit["fixed"]:
+        return limit["narrowest"]
+    return max(current / limit["per_um"], limit["narrowest"])
+
+
 def resistor_limit(kind, width):
     """Largest DC current in mA of a `kind` resistor `width` um wide."""
     if kind not in RESISTOR_LIMITS:

@@ -1,11 +1,18 @@
+import math
+
 import klayout.db as db
 
-from .primitives import Canvas, cut_array, floor_grid, landing, mos, mos_width, pin, rppd, tap, via_stack
-from .tech import CUT_ABOVE, DBU, rule, um
+from ovaltank import kit
+
+from .primitives import LANDING, Canvas, ceil_div, ceil_grid, cut_array, floor_grid, landing, mos, mos_width, pin, \
+    rppd, tap, via_stack
+from .straps import line_width, resistor_limit
+from .tech import CUT_ABOVE, DBU, GRID, rule, um
 
 # legs of TAIL0 to TAIL3 in repeated units, the MSB's nearest the pins' far end
 LEGS = (1, 2, 4, 8)
 
+# least column pitch; a wider switch or resistor widens it
 PITCH = um(3.0)
 TIE = um(0.70)
 LINE = um(0.30)
@@ -15,9 +22,48 @@ HEAD_REACH = um(0.70)
 BAR_GAP = um(0.40)
 PIN_LENGTH = um(1.0)
 
-# TAIL and VSS carry the whole tail: 5.24 mA at fast_cold with the full code before the common source adds its
-# rectified share (about a sixth), so they are drawn for 6.5 mA, which takes 3.25 um of Metal2 or Metal4.
-STRAP = um(3.50)
+# The straps are drawn for the most current that a unit can draw: the TAIL voltage over the unit's least rppd
+# resistance, at the lowest corner's sheet resistance and the temperature that gives the least and without the
+# switch, plus the rectified share of about a sixth that the running core adds. TAIL stays under 0.85 V with one
+# unit on (0.83 V at 0001 at fast_cold) and under 0.68 V with every unit on (0.67 V at 1111 at fast_cold for the
+# first tail, less for a stronger one); tests/test_tail.py holds design/tail_currents.txt to both.
+UNIT_VOLTAGE = 0.85
+FULL_VOLTAGE = 0.68
+RUNNING_SHARE = 7 / 6
+
+# TAIL and VSS straps are rounded up to a quarter micron
+STRAP_STEP = um(0.25)
+
+
+def least_resistance(sizes):
+    """Least resistance in ohm of a unit's rppd over the kit's corners and measured temperatures."""
+    width, length = sizes["resistor_width"] * DBU, sizes["resistor_length"] * DBU
+    sheet = kit.RPPD["sheet"] * min(factors.rppd for factors in kit.CORNER_FACTORS.values())
+    low, high = kit.MEASURED_TEMPERATURES
+    found = []
+    for temperature in range(math.floor(low), math.ceil(high) + 1):
+        heat = temperature - kit.REFERENCE_TEMPERATURE
+        body = sheet * length / (width + kit.RPPD["width_bias"]) * (1 + kit.RPPD["tc1"] * heat
+                                                                    + kit.RPPD["tc2"] * heat ** 2)
+        heads = 2 * kit.RPPD["head"] / width * (1 + kit.RPPD["head_tc1"] * heat)
+        found.append(body + heads)
+    return min(found)
+
+
+def design_currents(sizes):
+    """(unit, whole) DC current in mA that a unit's straps and the TAIL and VSS straps are drawn for."""
+    conductance = 1e3 / least_resistance(sizes) * RUNNING_SHARE
+    return UNIT_VOLTAGE * conductance, len(columns()) * FULL_VOLTAGE * conductance
+
+
+def drawn_width(layer, current, step=GRID):
+    """Least width in dbu of a `layer` line that carries `current` mA, rounded up to `step`."""
+    return ceil_div(math.ceil(round(line_width(layer, current) / DBU, 6)), step) * step
+
+
+def column_pitch(sizes):
+    switch_span = mos_width(sizes["switch_length"], sizes["switch_fingers"])
+    return max(PITCH, ceil_grid(switch_span + rule("Act.b")), sizes["resistor_width"] + um(0.80))
 
 
 def columns():
@@ -36,11 +82,19 @@ def tail_array(sizes, cell_name="vco10g_tail"):
         raise ValueError(f"the switch needs an even number of fingers, so that both outer strips are sources, "
                          f"not {fingers}")
     switch_span = mos_width(sizes["switch_length"], fingers)
-    if switch_span + rule("Act.b") > PITCH or sizes["resistor_width"] + um(0.80) > PITCH:
-        raise ValueError(f"a unit of {switch_span} dbu switch and {sizes['resistor_width']} dbu resistor does not "
-                         f"fit the {PITCH} dbu column")
+    pitch = column_pitch(sizes)
     order = columns()
-    width = len(order) * PITCH
+    width = len(order) * pitch
+
+    # strap widths from the design currents
+    unit, whole = design_currents(sizes)
+    if resistor_limit("rppd", sizes["resistor_width"] * DBU) < unit:
+        raise ValueError(f"an rppd {sizes['resistor_width'] * DBU:g} um wide carries less than the unit's "
+                         f"{unit:.3f} mA")
+    strap = max(drawn_width("Metal2", whole, STRAP_STEP), drawn_width("Metal4", whole, STRAP_STEP))
+    riser_width = max(LANDING[0], drawn_width("Metal2", unit))
+    head_height = rule("Cnt.a") + 2 * rule("M1.c1")
+    head_reach = max(HEAD_REACH, drawn_width("Metal1", unit) - head_height)
 
     # substrate tie under the switches
     ptap = tap(canvas, "ptap", db.Box(0, 0, width, TIE))
@@ -50,7 +104,7 @@ def tail_array(sizes, cell_name="vco10g_tail"):
     bottom = ptap.top + rule("pSD.c1") + rule("pSD.j")
     switches = []
     for index in range(len(order)):
-        left = index * PITCH + floor_grid((PITCH - switch_span) // 2)
+        left = index * pitch + floor_grid((pitch - switch_span) // 2)
         switches.append(mos(canvas, "nmos", sizes["switch_finger_width"], sizes["switch_length"], fingers,
                             (left, bottom), heads=("top",)))
 
@@ -62,7 +116,7 @@ def tail_array(sizes, cell_name="vco10g_tail"):
             foot = canvas.box("Metal1", landing(strip, "bottom"))
             cut_array(canvas, "Via1", foot.enlarged(-via1.enclose_below, -via1.endcap_below), via1.size, via1.space)
             feet.append(foot)
-    vss = canvas.box("Metal2", db.Box(0, max(foot.top for foot in feet) - STRAP, width,
+    vss = canvas.box("Metal2", db.Box(0, max(foot.top for foot in feet) - strap, width,
                                        max(foot.top for foot in feet)))
     for foot in feet:
         canvas.box("Metal2", foot)
@@ -89,19 +143,23 @@ def tail_array(sizes, cell_name="vco10g_tail"):
 
     # resistors above the lines
     drain_bar_bottom = lines[-1].top + BAR_GAP
-    resistor_bottom = drain_bar_bottom + HEAD_REACH + rule("Rppd.c") + rule("Cnt.a") + rule("Cnt.d")
+    resistor_bottom = drain_bar_bottom + head_reach + rule("Rppd.c") + rule("Cnt.a") + rule("Cnt.d")
     resistors = []
     for index, device in enumerate(switches):
-        left = index * PITCH + floor_grid((PITCH - sizes["resistor_width"]) // 2)
+        left = index * pitch + floor_grid((pitch - sizes["resistor_width"]) // 2)
         resistors.append(rppd(canvas, sizes["resistor_width"], sizes["resistor_length"], (left, resistor_bottom)))
 
     # drains up on Metal2 into a bar under the resistor's low head, joined to it by Via1
+    # A riser wider than its foot grows away from the gate stub, which runs up beside it from the middle source.
     for device, resistor in zip(switches, resistors):
         risers = []
+        middle = device.sources[len(device.sources) // 2].center().x
         for strip in device.drains:
             foot = canvas.box("Metal1", landing(strip, "top"))
             cut_array(canvas, "Via1", foot.enlarged(-via1.enclose_below, -via1.endcap_below), via1.size, via1.space)
-            risers.append(canvas.box("Metal2", db.Box(foot.left, foot.bottom, foot.right, drain_bar_bottom)))
+            left, right = (foot.right - riser_width, foot.right) if strip.center().x < middle else \
+                (foot.left, foot.left + riser_width)
+            risers.append(canvas.box("Metal2", db.Box(left, foot.bottom, right, drain_bar_bottom)))
         head = resistor.heads[0]
         reach = canvas.box("Metal1", db.Box(head.left, drain_bar_bottom, head.right, head.top))
         bar = canvas.box("Metal2", db.Box(min(riser.left for riser in risers), drain_bar_bottom,
@@ -112,12 +170,12 @@ def tail_array(sizes, cell_name="vco10g_tail"):
     # high heads up to the TAIL strap on Metal4
     for resistor in resistors:
         head = resistor.heads[1]
-        via_stack(canvas, "Metal1", "Metal4", db.Box(head.left, head.bottom, head.right, head.top + HEAD_REACH))
+        via_stack(canvas, "Metal1", "Metal4", db.Box(head.left, head.bottom, head.right, head.top + head_reach))
     strap_bottom = resistors[0].heads[1].bottom
-    strap = db.Box(0, strap_bottom, width, strap_bottom + STRAP)
+    tail = db.Box(0, strap_bottom, width, strap_bottom + strap)
 
     # ports
-    pin(canvas, "Metal4", strap, "TAIL")
+    pin(canvas, "Metal4", tail, "TAIL")
     pin(canvas, "Metal2", vss, "VSS")
     for bit, line in enumerate(lines):
         pin(canvas, "Metal3", db.Box(line.left, line.bottom, line.left + PIN_LENGTH, line.top), f"TAIL{bit}")
