@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b vco10g_tail vco10g_coarse
 # the second drawn size of each scalable cell, the other point of the unit-cell table
 CELLS += vco10g_pair_second vco10g_coarse_unit_second vco10g_coarse_second vco10g_fine_second vco10g_varactor_second
-CELLS += vco10g_varactor_b_second
+CELLS += vco10g_varactor_b_second vco10g_tail_second
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing calibrate calibration size-check
@@ -141,7 +141,7 @@ size-check: unit-cell-netlists
 # the tail's DC current at every code with the pair on TAIL, schematic and extracted, at the locked corners,
 # written to design/tail_currents.txt; the target fails where a code draws no more than the one below it
 tail-netlists: layout
-	for cell in vco10g_pair vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	for cell in vco10g_pair vco10g_tail vco10g_tail_second; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 tail-currents: tail-netlists
 	$(PY) benches/tail/run.py --out design/tail_currents.txt

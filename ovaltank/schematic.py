@@ -25,6 +25,7 @@ TEMPLATES = {
     "vco10g_fine_second": ("vco10g_fine", "fine", "second.fine_unit"),
     "vco10g_varactor_second": ("vco10g_varactor", "varactor", "second.varactor"),
     "vco10g_varactor_b_second": ("vco10g_varactor_b", "varactor", "second.varactor"),
+    "vco10g_tail_second": ("vco10g_tail", "tail", "second.tail"),
 }
 CELLS = tuple(TEMPLATES)
 SYMBOLS = ("vco10g_coarse_unit", "vco10g_coarse_unit_second")
@@ -60,7 +61,9 @@ def load_sizes(design_path):
     """Checked sizes of every section in um, with the spiral's inner diameter and the tail's legs."""
     loaded = {section: dict(values) for section, values in sizes.read(design_path).items()}
     loaded["spiral"]["inner_diameter"] = sizes.spiral(loaded["spiral"], design_path).inner_diameter
-    loaded["tail"]["legs"] = tail.LEGS
+    for section in ("tail", "second.tail"):
+        if section in loaded:
+            loaded[section]["legs"] = tail.LEGS
     return loaded
 
 

@@ -995,9 +995,9 @@ class Model:
         The table's pair is the first drawn one. At a fixed current, V_GS moves by -I_D/gm per unit of ln W, with
         gm going as W^(1 - slope); the tail's resistance then carries its current over the changed V_TAIL.
         """
-        key = ("extracted", condition.tail_corner)
+        key = ("vco10g_tail", "extracted", condition.tail_corner)
         if key not in self.tail:
-            raise SizingError(f"the tail table has no extracted {condition.tail_corner}")
+            raise SizingError(f"the tail table has no vco10g_tail extracted {condition.tail_corner}")
         current_ua, v_tail, _ = self.tail[key][code]
         running = self.running[condition.corner]
         current = current_ua / 1000 * self.levers.tail_current

@@ -27,7 +27,8 @@ PORTS = {
                       "COARSE1": "Metal2", "COARSE0": "Metal2", "VDD": "Metal1", "VSS": "Metal1"},
 }
 PORTS.update({f"{name}_second": PORTS[name] for name in ("vco10g_pair", "vco10g_coarse_unit", "vco10g_coarse",
-                                                         "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b")})
+                                                         "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b",
+                                                         "vco10g_tail")})
 STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1")
 
@@ -217,7 +218,7 @@ def test_command_names_an_unknown_cell(tmp_path, capsys):
     assert capsys.readouterr().err == ("ovaltank: no layout for bogus; the cells are "
                                        "vco10g_pair, vco10g_coarse_unit, vco10g_coarse, vco10g_spiral, vco10g_fine, vco10g_varactor, vco10g_varactor_b, vco10g_tail, "
                                        "vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second, "
-                                       "vco10g_varactor_second, vco10g_varactor_b_second\n")
+                                       "vco10g_varactor_second, vco10g_varactor_b_second, vco10g_tail_second\n")
     assert list(tmp_path.iterdir()) == []
 
 
@@ -305,6 +306,8 @@ def test_second_sizes_replace_only_their_own_keys(design):
     assert checked["second.fine_unit"] == {**checked["fine_unit"], "cap_width": 1.0}
     assert checked["second.varactor"] == {**checked["varactor"], "a_fingers": 4, "b_fingers": 4, "mim_width": 9.9,
                                           "mim_length": 9.9}
+    tail = {key: checked["tail"][key] for key in sizes.LENGTHS["tail"] + sizes.COUNTS["tail"]}
+    assert checked["second.tail"] == {**tail, "resistor_length": 9.5, "switch_finger_width": 2.0, "switch_fingers": 6}
 
 
 def test_second_size_follows_the_first(tmp_path):
@@ -323,6 +326,9 @@ def test_second_size_follows_the_first(tmp_path):
     ("trim_current_ma = 3.7", "trim_current_ma = -3.7", r"\[tail\] trim_current_ma must be a positive current"),
     ("trim_current_ma = 3.7", 'trim_current_ma = "3.7"', r"\[tail\] trim_current_ma is not a current in mA: '3.7'"),
     ("finger_width = 1.56", "finger_width = 3.125", r"\[second.pair\] finger_width = 3.125 equals the first size's"),
+    ("resistor_length = 9.5", "resistor_length = 9.5\ntrim_current_ma = 5.0",
+     r"\[second.tail\] trim_current_ma is no size of \[tail\]"),
+    ("switch_fingers = 6", "switch_fingers = 4", r"\[second.tail\] switch_fingers = 4 equals the first size's"),
 ])
 def test_bad_second_size_or_trim_current_is_named(tmp_path, old, new, message):
     text = Path(DESIGN).read_text()

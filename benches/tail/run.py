@@ -12,17 +12,12 @@ sys.path.insert(0, str(ROOT))
 
 from ovaltank import ngspice  # noqa: E402
 from ovaltank.characterise import CharacteriseError, corners, kit_models  # noqa: E402
-from ovaltank.tail import CODES, TailError, read_table, table_text, trim_corner  # noqa: E402,F401
+from ovaltank.tail import CODES, TAILS, TailError, read_table, table_text, trim_corner  # noqa: E402,F401
 
 LIMITS = ROOT / "signoff" / "vco10g.limits.toml"
 # the pair's isolated well is in neither view, so both take its wells file
 PAIR_WELLS = ROOT / "netlist" / "wells" / "vco10g_pair.spice"
-NETLISTS = {
-    "schematic": {"pair": ROOT / "netlist" / "vco10g_pair.spice", "pair_wells": PAIR_WELLS,
-                  "tail": ROOT / "netlist" / "vco10g_tail.spice"},
-    "extracted": {"pair": ROOT / "build" / "extracted" / "vco10g_pair.spice", "pair_wells": PAIR_WELLS,
-                  "tail": ROOT / "build" / "extracted" / "vco10g_tail.spice"},
-}
+FOLDERS = {"schematic": ROOT / "netlist", "extracted": ROOT / "build" / "extracted"}
 TIMEOUT = 300
 
 # The isolbox leaks picoamps; anything near a microamp through it is a false operating point.
@@ -37,8 +32,14 @@ OPERATING_POINT = ".option reltol=1e-5"
 BenchError = TailError
 
 
-def deck_text(corner, vdd):
-    lines = [f"vco10g_tail with the pair, tank nodes at VDD, every code at {corner}",
+def netlists(view, cell=TAILS[0]):
+    """The pair's, its wells' and the tail's netlist of a view."""
+    folder = FOLDERS[view]
+    return {"pair": folder / "vco10g_pair.spice", "pair_wells": PAIR_WELLS, "tail": folder / f"{cell}.spice"}
+
+
+def deck_text(corner, vdd, cell=TAILS[0]):
+    lines = [f"{cell} with the pair, tank nodes at VDD, every code at {corner}",
              ".include corner.inc", ".include pair.spice", ".include pair_wells.spice", ".include tail.spice",
              OPERATING_POINT,
              "vdd vdd 0 dc {vdd}",
@@ -49,7 +50,7 @@ def deck_text(corner, vdd):
              "vwells tail tail_wells 0",
              "xpairwells vdd vdd tail_wells vdd 0 vco10g_pair_wells"]
     lines += [f"vbit{bit} b{bit} 0 0" for bit in range(4)]
-    lines += ["xtail tail_array b3 b2 b1 b0 0 vco10g_tail", ".control", "set num_threads=1"]
+    lines += [f"xtail tail_array b3 b2 b1 b0 0 {cell}", ".control", "set num_threads=1"]
     for code in CODES:
         for bit in range(4):
             lines.append(f"alter vbit{bit} dc = {vdd if code >> bit & 1 else 0:g}")
@@ -88,10 +89,10 @@ def figures(text, run):
     return values
 
 
-def simulate(view, corner, folder, netlists=None, models=None):
-    run = f"{view} {corner.name}"
-    netlists = netlists or NETLISTS[view]
-    for name, path in netlists.items():
+def simulate(view, corner, folder, cell=TAILS[0], models=None):
+    run = f"{cell} {view} {corner.name}"
+    paths = netlists(view, cell)
+    for name, path in paths.items():
         if not Path(path).is_file():
             raise BenchError(f"{run}: no {name} netlist at {path}")
     spiceinit = Path(models or kit_models()) / ".spiceinit"
@@ -100,11 +101,11 @@ def simulate(view, corner, folder, netlists=None, models=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for name, path in netlists.items():
+    for name, path in paths.items():
         shutil.copy(path, folder / f"{name}.spice")
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "corner.inc").write_text(corner.text())
-    (folder / "bench.cir").write_text(deck_text(corner.name, corner.vdd))
+    (folder / "bench.cir").write_text(deck_text(corner.name, corner.vdd, cell))
 
     try:
         printed = ngspice.run(folder, "bench.cir", TIMEOUT, run)
@@ -132,15 +133,15 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args(argv)
     try:
-        # each locked corner, then its process at the trim's temperature and supply
+        # each tail and view at each locked corner, then at its process at the trim's temperature and supply
         chosen = corners(LIMITS)
         chosen += [trim_corner(corner) for corner in chosen]
-        plan = [(view, corner) for view in NETLISTS for corner in chosen]
+        plan = [(cell, view, corner) for cell in TAILS for view in FOLDERS for corner in chosen]
 
         def one(item):
-            view, corner = item
+            cell, view, corner = item
             try:
-                return simulate(view, corner, Path(args.runs) / f"{view}-{corner.name}")
+                return simulate(view, corner, Path(args.runs) / f"{cell}-{view}-{corner.name}", cell)
             except BenchError as error:
                 return error
 
@@ -149,8 +150,8 @@ def main(argv=None):
         failures = [str(result) for result in results if isinstance(result, BenchError)]
         if failures:
             raise BenchError("\n".join(failures))
-        made = [((view, corner.name), values) for (view, corner), values in zip(plan, results)]
-        faults = [f"{view} {corner}: {fault}" for (view, corner), values in made for fault in monotonic(values)]
+        made = [((cell, view, corner.name), values) for (cell, view, corner), values in zip(plan, results)]
+        faults = [f"{' '.join(key)}: {fault}" for key, values in made for fault in monotonic(values)]
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(table_text(made))

@@ -29,7 +29,7 @@ COUNTS = {
 }
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
 # sections with a second drawn size, [second.NAME], whose keys replace the first size's
-SECOND = ("pair", "coarse_unit", "fine_unit", "varactor")
+SECOND = ("pair", "coarse_unit", "fine_unit", "varactor", "tail")
 
 
 class SizeError(ValueError):
