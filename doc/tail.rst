@@ -14,6 +14,9 @@ VDD. Each unit then carries that voltage, less the switch's drop, across its
 resistor. The resistor sets the current, so the switch is drawn wide enough that
 its drop stays near 5 % of the unit's.
 
+vco10g_tail_second is the same array at its second drawn size, whose full code
+draws about 1.5 times the first's static current (see Second size below).
+
 Design
 ------
 
@@ -83,7 +86,10 @@ Codes and currents
 The table gives the DC current of the tail at every code with vco10g_pair on
 TAIL and OUTP and OUTN held at VDD, in mA. It is design/tail_currents.txt,
 written by ``make tail-currents`` (benches/tail/run.py), one .op per code at the
-locked corners of signoff/vco10g.limits.toml. The schematic columns use
+locked corners of signoff/vco10g.limits.toml. The file holds both tails, and its
+first column names the cell. This table gives the rows of vco10g_tail, and
+Second size below those of vco10g_tail_second. Both tails run with the first
+pair, vco10g_pair. The schematic columns use
 netlist/vco10g_pair.spice and netlist/vco10g_tail.spice, the extracted ones the
 netlists of ``signoff extract`` for both cells, that is Magic's rc netlists.
 Both views take the pair's isolated well from netlist/wells/vco10g_pair.spice
@@ -312,13 +318,35 @@ Straps
 
 Every strap carries its current within the process specification's DC limits
 of section 2.15, and the resistors within its 1.2 mA per um of rppd width of
-section 2.8. Both are given for 11 years at 105 C only. The straps are drawn
-for 6.5 mA in all, the full code at fast_cold with its rectified share, and
-0.5 mA per unit, above the 0.43 mA of code 0001 at fast_cold. tests/test_tail.py
-reads the drawn widths and cuts from the GDS with ovaltank.layout.straps and
-fails just past 7.0 mA in all and 0.6 mA per unit.
+section 2.8 (IMRPPD). Both are given for 11 years at 105 C only.
 
-.. list-table:: Straps at 6.5 mA in all and 0.5 mA a unit
+The layout derives the currents from the tail's sizes (design_currents in
+ovaltank/layout/tail.py). A unit's least resistance is that of its rppd alone,
+at the lowest corner's 234 ohm per square and at -40 C, which gives the least,
+with the model card's 35 ohm um at each head and its temperature coefficients
+(ovaltank/kit.py, RPPD). A unit is drawn for 0.85 V across that resistance, and
+TAIL and VSS for all fifteen units at 0.68 V, each with a sixth more for the
+rectified share of the running core. TAIL lies below 0.85 V at every code that
+draws current and below 0.68 V at 1111, at every corner of
+design/tail_currents.txt and for both tails, and tests/test_tail.py holds the
+table to both bounds. The switch's drop is left out, which errs towards more
+current.
+
+The TAIL and VSS straps take the least width that carries their current,
+rounded up to a quarter micron. The drain risers and bar take the least Metal2
+width that carries the unit's current, but no less than the 0.26 um of a Via1
+landing. The reach of each resistor head gives its Metal1 at least the width
+that the unit's current needs. The layout refuses an rppd whose width cannot
+carry the unit's current.
+
+For vco10g_tail this gives 0.54 mA a unit and 6.51 mA in all, above the 0.43 mA
+of code 0001 and the 5.24 mA of 1111 at fast_cold, both static. The widths are
+those drawn before the currents were derived. tests/test_tail.py reads the drawn
+widths and cuts from the GDS with ovaltank.layout.straps, checks both tails at
+their own currents, and fails the first just past 7.0 mA in all and 0.6 mA per
+unit.
+
+.. list-table:: Straps of vco10g_tail at 6.51 mA in all and 0.54 mA a unit
    :header-rows: 1
    :widths: 30 18 18 17 17
 
@@ -329,62 +357,62 @@ fails just past 7.0 mA in all and 0.6 mA per unit.
      - per cell
    * - TAIL strap, Metal4
      - 3.50 um
-     - 6.5
+     - 6.51
      - 7.0
      - 1
    * - VSS strap, Metal2
      - 3.50 um
-     - 6.5
+     - 6.51
      - 7.0
      - 1
    * - upper head stack, Via1, Via2, Via3
      - 10 cuts each
-     - 0.5
+     - 0.54
      - 4.0
      - 15
    * - upper head stack, Metal2 and Metal3
      - 0.96 um
-     - 0.5
+     - 0.54
      - 1.92
      - 15
    * - upper and lower head, Metal1
      - 0.96 and 0.98 um
-     - 0.5
+     - 0.54
      - 0.96 and 0.98
      - 15 each
    * - head contacts
      - 6 cuts
-     - 0.5
+     - 0.54
      - 1.8
      - 30
    * - resistor body, rppd
      - 2.00 um
-     - 0.5
+     - 0.54
      - 2.4
      - 15
    * - drain risers and bar, Metal2
      - 0.26 um
-     - 0.5
+     - 0.54
      - 0.6
      - 15
    * - lower head to drain bar, Via1
      - 6 cuts
-     - 0.5
+     - 0.54
      - 2.4
      - 15
    * - drain strip, Metal1, Via1 and contacts
      - 0.16 um, 1 and 4 cuts
-     - 0.25
+     - 0.27
      - 0.36, 0.4 and 1.2
      - 30
    * - source strip, Metal1, Via1 and contacts
      - 0.16 um, 1 and 4 cuts
-     - 0.125 or 0.25
+     - 0.14 or 0.27
      - 0.36, 0.4 and 1.2
      - 45
 
-The least margin is that of the drain risers, 0.6 mA against 0.5 mA. The
-pair's own TAIL strap is drawn for 5.0 mA. At fast_cold the code 1111 runs
+The least margin is that of the drain risers, which carry 0.54 mA of the
+0.6 mA allowed. The pair's own TAIL strap is drawn for 5.0 mA. At fast_cold the code 1111 runs
 5.97 mA in the ideal tank, and 1101 (4.62 mA static) would run near 5.3 mA
 with the same rectified share, past that strap and past the core's 5 mA limit.
 The nominal code runs 4.17 mA there.
@@ -440,13 +468,183 @@ stay higher still at 0001. The mean tail current under the swing from 40 to
 as 0001 would not hold it in the core. The rppd resistors have no limits in
 the model card and are listed as not checked.
 
+Second size
+-----------
+
+vco10g_tail_second is the tail array at its second drawn size, from the
+[second.tail] section of design/drawn.toml, whose keys replace those of [tail].
+Its full code draws about 1.5 times the first tail's static current at every
+process, so that the sizing has two tails to choose the current between. It
+has the same fifteen units, legs, ports and order of columns as vco10g_tail.
+
+.. list-table:: Devices of one unit of vco10g_tail_second
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - device
+     - size (design/drawn.toml, [second.tail])
+     - function
+   * - Rk_j
+     - rppd, w = 2.0 um, l = 9.5 um, straight, b = 0
+     - sets the unit's current, about 1.27 kohm at tt and 27 C
+   * - Mk_j
+     - sg13_lv_nmos, 6 fingers of 2.0 um, 0.13 um
+     - switch, gate on TAILk, source and body on VSS
+
+The resistor is shorter rather than wider. It keeps the 2 um width that the
+process specification recommends for precision rppd resistors, and the
+column pitch stays set by the switch. Its length sets the ratio. At 9.5 um the
+full code draws 1.51 times the first tail's current, extracted, at each trim
+corner, 8 % above the 1.4 asked for. A one-off schematic run of the same bench
+at the trim corners, with the length changed in a copy of the netlist, gave 1.46
+at 10.0 um and 1.41 at 10.5 um. Each unit carries about 1.5 times the first
+unit's current, so the switch has twice the first's gate width, 12 um in place of
+6 um. Four fingers could not carry the current, because each drain strip
+would pass half the unit's current through its 0.16 um of Metal1, against
+0.36 mA allowed, so the switch has six fingers of 2.0 um, and each drain strip
+carries a third. The simulated unit lies 4.1 to 5.0 % above the rppd's own
+resistance, against 5.1 to 6.7 % for the first tail. These are the schematic
+rows at codes 0001 and 1111 against the hand formula of tests/test_tail.py.
+
+The table gives the static current at the full code 1111 at each process at
+the trim's 27 C and 1.2 V, from design/tail_currents.txt as ``make
+tail-currents`` wrote it on this tree. tests/test_tail.py holds the extracted
+ratio to at least 1.4 at each of the three corners.
+
+.. list-table:: Static current at 1111, both tails with vco10g_pair
+   :header-rows: 1
+   :widths: 22 16 20 24 18
+
+   * - corner
+     - view
+     - vco10g_tail mA
+     - vco10g_tail_second mA
+     - ratio
+   * - tt_trim
+     - extracted
+     - 4.175
+     - 6.316
+     - 1.513
+   * - slow_hot_trim
+     - extracted
+     - 3.571
+     - 5.406
+     - 1.514
+   * - fast_cold_trim
+     - extracted
+     - 4.896
+     - 7.410
+     - 1.514
+   * - tt_trim
+     - schematic
+     - 4.238
+     - 6.444
+     - 1.521
+   * - slow_hot_trim
+     - schematic
+     - 3.620
+     - 5.505
+     - 1.521
+   * - fast_cold_trim
+     - schematic
+     - 4.978
+     - 7.576
+     - 1.522
+
+The step of one unit grows with the current. Code 0001 draws 0.561 mA at
+tt_trim, extracted, against the first tail's 0.354 mA, so a trim with the second
+tail is 1.6 times coarser in current. At the locked corners the full code draws
+6.316 mA at tt, 5.129 mA at slow_hot and 7.809 mA at fast_cold (extracted), and
+1010 at fast_cold 5.524 mA, past the core's 5 mA limit. Every step raises the
+current, and 0000 leaks at most 0.04 uA (slow_hot).
+
+The layout is that of the first tail, with the widths that its sizes give. The
+six-finger switch is 3.44 um wide, so the columns stand 3.65 um apart, the
+switch's width and the Activ space Act.b. A drain riser wider than its Via1
+landing grows away from the gate stub, which runs up beside it from the middle
+source, so that the stub keeps its Metal2 spacing. The lower head joins the
+drain bar through ten Via1. The cell is 55.78 um by 26.78 um.
+
+.. list-table:: Straps of vco10g_tail_second at 10.49 mA in all and 0.87 mA a unit
+   :header-rows: 1
+   :widths: 30 18 18 17 17
+
+   * - strap
+     - drawn
+     - current mA
+     - allowed mA
+     - per cell
+   * - TAIL strap, Metal4
+     - 5.25 um
+     - 10.49
+     - 10.5
+     - 1
+   * - VSS strap, Metal2
+     - 5.25 um
+     - 10.49
+     - 10.5
+     - 1
+   * - upper head stack, Via1, Via2, Via3
+     - 10 cuts each
+     - 0.87
+     - 4.0
+     - 15
+   * - upper head stack, Metal2 and Metal3
+     - 0.96 um
+     - 0.87
+     - 1.92
+     - 15
+   * - upper and lower head, Metal1
+     - 0.96 and 0.98 um
+     - 0.87
+     - 0.96 and 0.98
+     - 15 each
+   * - head contacts
+     - 6 cuts
+     - 0.87
+     - 1.8
+     - 30
+   * - resistor body, rppd
+     - 2.00 um
+     - 0.87
+     - 2.4
+     - 15
+   * - drain risers and bar, Metal2
+     - 0.44 um
+     - 0.87
+     - 0.88
+     - 15
+   * - lower head to drain bar, Via1
+     - 10 cuts
+     - 0.87
+     - 4.0
+     - 15
+   * - drain strip, Metal1, Via1 and contacts
+     - 0.16 um, 1 and 5 cuts
+     - 0.29
+     - 0.36, 0.4 and 1.5
+     - 45
+   * - source strip, Metal1, Via1 and contacts
+     - 0.16 um, 1 and 5 cuts
+     - 0.15 or 0.29
+     - 0.36, 0.4 and 1.5
+     - 60
+
+The 0.87 mA a unit cover the 0.69 mA of code 0001 at fast_cold with a sixth
+more, 0.80 mA, and the 10.49 mA in all cover the 7.99 mA of 1111 there with a
+sixth more, 9.32 mA (schematic). The least margin is again that of the drain
+risers. The pair's own TAIL strap is drawn for 5.0 mA, so the second tail's
+upper codes would need a pair drawn for more.
+
 Verification
 ------------
 
 ``signoff run signoff/vco10g.toml --only drc,lvs,pex -j 2`` on this tree gave
-vco10g_tail zero DRC errors on the kit's deck, an LVS match with its pins and
-device sizes (netgen: circuits match uniquely), and pex with parasitics "rc",
-142 fF and 376 resistors of wiring, on a cell of 1328 um2.
+both tails zero DRC errors on the kit's deck and an LVS match of their 30
+devices and 6 ports in the configuration's order. Its pex with parasitics "rc"
+gave 142 fF and 376 resistors of wiring for vco10g_tail, on a cell of
+1328 um2, and 147.5 fF and 500 resistors for vco10g_tail_second, on a cell of
+1494 um2.
 
 Limitations
 -----------
@@ -457,3 +655,6 @@ Limitations
 * The tail current's spread over the corners is that of rppd and of the
   pair's gate-source voltage, and no code holds the plan's tt current
   together with its fast_cold limit.
+* The second tail has no running current, voltage check or bench of its own
+  beyond the tail table, and the sizing reads only the first tail's rows.
+* Both tails are tabled with the first pair only.

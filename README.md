@@ -19,7 +19,7 @@ signoff's lock check compares signoff/vco10g.limits.toml with its locked origina
 
 `make characterise` runs each unit cell and the coarse bank alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. Each scalable cell is drawn at two sizes, the first sizes of design/drawn.toml and the second sizes of its [second.*] sections (vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second and vco10g_varactor_second with its bank B, vco10g_varactor_b_second), and the table's drawn column gives the size of each row, so that `ovaltank size` can interpolate between them. It also runs the pair on the tail array in a bench tank at the trimmed code and one below (ovaltank.running, doc/pair_running.rst) and enters its running state. Its two steps, the extraction of the eleven cells and `ovaltank characterise` with 2 ngspice runs at once, took 5 min 2 s of wall time (8 min 6 s of CPU). It also rewrites design/varactor_gain.txt, the varactor's predicted tuning gain in the highest band (doc/varactor.rst). `make` builds the same three files under build/characterise/, and signoff's rebuilt check holds the committed ones equal to them.
 
-`make tail-currents` runs the tail array vco10g_tail with the pair at every code, schematic and extracted, at tt, slow_hot and fast_cold and at each corner's process at the trim's 27 C and 1.2 V (the corners named CORNER_trim), and rewrites design/tail_currents.txt. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. doc/tail.rst describes the tail array.
+`make tail-currents` runs both tail arrays, vco10g_tail and its second drawn size vco10g_tail_second, with the first pair at every code, schematic and extracted, at tt, slow_hot and fast_cold and at each corner's process at the trim's 27 C and 1.2 V (the corners named CORNER_trim), and rewrites design/tail_currents.txt, whose first column names the tail. With the layout of every cell, the extraction of three and 24 decks of sixteen .op, 2 decks at once, it took 25 s of wall time here. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. The sizing reads only the first tail's rows. doc/tail.rst describes both tails.
 
 `make tail-running` runs the committed schematic netlists of the pair and the tail array in an ideal tank of the lowest band, 0.3 nH a side near 8.5 GHz with a Q of 7, at tt and fast_cold. It prints the static and running current and the differential peak at codes 1010 and 1111, the figures of the ovaltank:budget:tail_tt_current row of signoff/pending.
 
