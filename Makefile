@@ -105,7 +105,7 @@ UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor vco10g_fine vco10g_
 UNIT_CELLS += vco10g_coarse_unit_second vco10g_pair_second vco10g_varactor_second vco10g_fine_second vco10g_coarse_second
 
 unit-cell-netlists: layout
-	for cell in $(UNIT_CELLS) vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	for cell in $(UNIT_CELLS) vco10g_tail vco10g_tail_second; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 characterise: unit-cell-netlists
 	$(PY) -m ovaltank.cli characterise --out design/unit_cells.csv --about design/unit_cells.txt

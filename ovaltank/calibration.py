@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "calibration" / "calibration.cir.j2"
 WELLS = ROOT / "netlist" / "wells"
 CELLS = ("vco10g_pair", "vco10g_pair_second")
-TAIL = "vco10g_tail"
+TAILS = ("vco10g_tail", "vco10g_tail_second")
 CODES = range(1, 16)
 TIMEOUT = 600
 
@@ -58,7 +58,7 @@ LIMIT_V = 20e-3
 
 WELL_CURRENT_LIMIT_UA = 1.0
 WAVEFORM = ("time", "v(outp)", "v(outn)", "i(vwells)")
-COLUMNS = ("cell", "width_um", "corner", "code", "inductance_ph", "capacitance_ff", "resistance_ohm", "frequency_ghz",
+COLUMNS = ("cell", "tail", "width_um", "corner", "code", "inductance_ph", "capacitance_ff", "resistance_ohm", "frequency_ghz",
            "estimate", "transient", "ratio")
 NUMBERS = ("width_um", "inductance_ph", "capacitance_ff", "resistance_ohm", "frequency_ghz", "estimate", "transient",
            "ratio")
@@ -92,10 +92,13 @@ class Tank:
     total_resistance: float
     frequency: float
     estimate: float
+    tail: str = TAILS[0]
 
     def __post_init__(self):
         if self.cell not in CELLS:
             raise CalibrationError(f"tank cell is {self.cell!r}, not one of {', '.join(CELLS)}")
+        if self.tail not in TAILS:
+            raise CalibrationError(f"tank tail is {self.tail!r}, not one of {', '.join(TAILS)}")
         if isinstance(self.code, bool) or not isinstance(self.code, int) or self.code not in CODES:
             raise CalibrationError(f"tank code is {self.code!r}, not a tail code from {CODES[0]} to {CODES[-1]}")
         for name in ("width_um", "inductance", "capacitance", "resistance", "total_capacitance", "total_resistance",
@@ -153,11 +156,11 @@ def deck_text(tank, corner, ports):
     try:
         wired = {"pair_nets": nets(ports["pair"], pair_nets, f"{tank.cell} netlist"),
                  "wells_nets": nets(ports["wells"], dict(pair_nets, TAIL="tail_wells"), f"{tank.cell}_wells"),
-                 "tail_nets": nets(ports["tail"], tail_nets, f"{TAIL} netlist")}
+                 "tail_nets": nets(ports["tail"], tail_nets, f"{tank.tail} netlist")}
     except RunningError as error:
         raise CalibrationError(str(error)) from None
     return template(BENCH).render(
-        cell=tank.cell, corner=corner.name, code=f"{tank.code:04b}", tank=tank.values(), kick=kick,
+        cell=tank.cell, tail=tank.tail, corner=corner.name, code=f"{tank.code:04b}", tank=tank.values(), kick=kick,
         tolerance={"vntol": f"{VNTOL:g}", "vntol_nv": f"{VNTOL * 1e9:g}", "floor_uv": f"{FLOOR_V * 1e6:g}"},
         transient=transient,
         **wired,
@@ -294,15 +297,16 @@ class Result:
 
 
 def benches(tanks, netlists, wells=WELLS, models=None):
-    if "tail" not in netlists:
-        raise CalibrationError("no extracted tail netlist; give netlists['tail']")
+    """{(pair, tail): Bench} of every pair and tail that the tanks run, each netlist named by its cell."""
     prepared = {}
-    for cell in sorted({tank.cell for tank in tanks}):
-        if cell not in netlists:
-            raise CalibrationError(f"no extracted pair netlist for {cell}; give netlists[{cell!r}]")
+    for cell, tail in sorted({(tank.cell, tank.tail) for tank in tanks}):
+        for name, what in ((cell, "pair"), (tail, "tail")):
+            if name not in netlists:
+                raise CalibrationError(f"no extracted {what} netlist for {name}; give netlists[{name!r}]")
         try:
-            prepared[cell] = Bench(cell, Path(netlists[cell]), Path(netlists["tail"]), Path(wells) / f"{cell}.spice",
-                                   Path(models or kit_models()), cell).check()
+            prepared[cell, tail] = Bench(cell, Path(netlists[cell]), Path(netlists[tail]),
+                                         Path(wells) / f"{cell}.spice", Path(models or kit_models()), cell,
+                                         tail).check()
         except RunningError as error:
             raise CalibrationError(str(error)) from None
     return prepared
@@ -352,7 +356,7 @@ def run(tanks, netlists, corner, runs, jobs=2, wells=WELLS, models=None):
 
     def each(tank):
         try:
-            return one(prepared[tank.cell], tank, corner, Path(runs) / f"{tank.name}-{corner.name}")
+            return one(prepared[tank.cell, tank.tail], tank, corner, Path(runs) / f"{tank.name}-{corner.name}")
         except CalibrationError as error:
             return error
 
@@ -384,7 +388,7 @@ def table_text(results, source):
         ratio = result.transient / tank.estimate
         if not ratio > 0:
             raise CalibrationError(f"{tank.cell}: the transient loop gain is {result.transient:.4f}, not positive")
-        writer.writerow([tank.cell, fixed(tank.width_um, 3), result.corner, f"{tank.code:04b}",
+        writer.writerow([tank.cell, tank.tail, fixed(tank.width_um, 3), result.corner, f"{tank.code:04b}",
                          fixed(tank.inductance * 1e12, 3), fixed(tank.capacitance * 1e15, 3),
                          fixed(tank.resistance, 3), fixed(tank.frequency / 1e9, 4), fixed(tank.estimate, 4),
                          fixed(result.transient, 4), fixed(ratio, 4)])
@@ -412,6 +416,8 @@ def read_table(path):
         row = dict(zip(COLUMNS, fields))
         if row["cell"] not in CELLS:
             raise CalibrationError(f"{where}: cell is {row['cell']!r}, not one of {', '.join(CELLS)}")
+        if row["tail"] not in TAILS:
+            raise CalibrationError(f"{where}: tail is {row['tail']!r}, not one of {', '.join(TAILS)}")
         if not row["corner"]:
             raise CalibrationError(f"{where}: corner is empty")
         code = row["code"]

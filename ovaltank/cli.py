@@ -177,8 +177,8 @@ def calibration_runs(arguments, model, design):
     """The calibration bench at a design's own tanks, extracted, at slow_hot."""
     tanks = prediction.calibration_tanks(model, design)
     corner = next(corner for corner in unit_cells.corners(arguments.limits) if corner.name == "slow_hot")
-    netlists = {"tail": filled(arguments.extracted, "--extracted", "vco10g_tail")}
-    netlists.update({tank.cell: filled(arguments.extracted, "--extracted", tank.cell) for tank in tanks})
+    netlists = {cell: filled(arguments.extracted, "--extracted", cell)
+                for tank in tanks for cell in (tank.cell, tank.tail)}
     return calibration.run(tanks, netlists, corner, arguments.runs, arguments.jobs)
 
 

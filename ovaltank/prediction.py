@@ -16,6 +16,7 @@ from ovaltank.sizing import (
     FAMILIES,
     FINE_MIDDLE,
     FINE_TOP,
+    TAILS,
     TUNING,
     Design,
     SizingError,
@@ -165,7 +166,7 @@ def startup(model, capacitors, condition, code, width, feeds=None, band=LOWEST_B
     targets = model.targets
     if code < CODES[1]:
         return StartUp(code, 0.0, 0.0, 0.0, math.inf, 0.0, 0.0, 0.0, None)
-    static, _ = model.static(condition, code, width)
+    static, _ = model.static(condition, code, width, capacitors.tail)
     point, running, limit = model.settle(capacitors, condition, band, static, fine=fine, feeds=feeds)
     if running is None:
         return StartUp(code, static, 0.0, 0.0, math.inf, 0.0, 0.0, math.inf, point)
@@ -192,8 +193,8 @@ def startup_failure(corner, entry, targets):
 def headroom(model, capacitors, condition, code):
     """The top code's static current over the trimmed code's, at the trim's conditions with the corner's process."""
     trim = trim_conditions(condition)
-    top, _ = model.static(trim, CODES[-1], capacitors.pair_width)
-    trimmed, _ = model.static(trim, code, capacitors.pair_width)
+    top, _ = model.static(trim, CODES[-1], capacitors.pair_width, capacitors.tail)
+    trimmed, _ = model.static(trim, code, capacitors.pair_width, capacitors.tail)
     return top / trimmed
 
 
@@ -292,7 +293,7 @@ def band_offsets(model, design, codes):
             continue
 
         def holds(code):
-            static, _ = model.static(condition, code, capacitors.pair_width)
+            static, _ = model.static(condition, code, capacitors.pair_width, capacitors.tail)
             _, running, amplitude = model.settle(capacitors, condition, band, static)
             return running is not None and band_holds(model, condition, amplitude, running)
 
@@ -447,7 +448,8 @@ def voltages(model, design, amplitudes, prediction):
     condition = model.corners["fast_cold"]
     band, amplitude = greatest({band: amplitudes["fast_cold", band] for band in CODES})
     vdd = condition.vdd
-    _, v_tail = model.static(condition, prediction.band_codes["fast_cold"][band], design.capacitors.pair_width)
+    _, v_tail = model.static(condition, prediction.band_codes["fast_cold"][band], design.capacitors.pair_width,
+                             design.capacitors.tail)
     on = model.cell("coarse_unit", "fast_cold", "on", design.capacitors.coarse_mim, 11.0, condition.temperature)
     off = model.cell("coarse_unit", "fast_cold", "off", design.capacitors.coarse_mim, 11.0, condition.temperature)
     figures = {
@@ -605,19 +607,21 @@ def calibration_tanks(model, design):
     """The calibration bench's runs: each drawn pair at slow_hot in the lowest band of this design, at the design's
     lowest supported code there, in an ideal tank of the predicted L, C and R with the pair's own share taken out.
 
-    Both pairs run at the one code, so that the tail is the same and the ratio moves with the width alone.
+    Both pairs run at the one code on the drawn tail nearest the design's, so that the tail is the same and the
+    ratio moves with the width alone.
     """
     condition = model.corners["slow_hot"]
-    trimmed = model.trim(design.capacitors, condition, design.trim_current_ma)
+    nearest = round(design.capacitors.tail)
+    trimmed = model.trim(replace(design.capacitors, tail=float(nearest)), condition, design.trim_current_ma)
     if trimmed is None or trimmed - 1 < CODES[1]:
-        raise SizingError(f"the design has no lowest supported code at slow_hot with I_trim "
+        raise SizingError(f"the design has no lowest supported code at slow_hot on {TAILS[nearest]} with I_trim "
                           f"{design.trim_current_ma:g} mA, so it cannot be calibrated")
     code = trimmed - 1
     first, second, figure = FAMILIES["pair"]
     tanks = []
     for cell in (first, second):
         width = model.table.size(cell, figure)
-        capacitors = replace(design.capacitors, pair_width=width)
+        capacitors = replace(design.capacitors, pair_width=width, tail=float(nearest))
         entry = startup(model, capacitors, condition, code, width)
         point = entry.point
         if point is None or math.isinf(entry.running) or entry.estimate <= 0:
@@ -627,5 +631,6 @@ def calibration_tanks(model, design):
         ideal_conductance = 1 / point.resistance - pair_conductance
         tanks.append(Tank(cell, width, code, point.inductance,
                           (point.capacitance - point.groups["pair"].capacitance) * 1e-15, 1 / ideal_conductance,
-                          point.capacitance * 1e-15, point.resistance, point.frequency * 1e9, entry.estimate))
+                          point.capacitance * 1e-15, point.resistance, point.frequency * 1e9, entry.estimate,
+                          TAILS[nearest]))
     return tanks

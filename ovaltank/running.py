@@ -362,6 +362,7 @@ class Bench:
     wells: Path
     models: Path
     cell: str = CELL
+    tail_cell: str = "vco10g_tail"
 
     def check(self):
         for name, path in (("pair", self.pair), ("tail", self.tail), ("wells", self.wells)):
@@ -372,7 +373,7 @@ class Bench:
         try:
             self.ports = {"pair": ngspice.subcircuit_ports(self.pair, self.cell),
                           "wells": ngspice.subcircuit_ports(self.wells, f"{self.cell}_wells"),
-                          "tail": ngspice.subcircuit_ports(self.tail, "vco10g_tail")}
+                          "tail": ngspice.subcircuit_ports(self.tail, self.tail_cell)}
         except ngspice.NgspiceError as error:
             raise RunningError(f"{self.view}: {error}") from None
         self.devices = pair_devices(self.pair, self.cell)

@@ -37,6 +37,7 @@ SCREEN_GHZ = (9.5, 10.5)
 FINALISTS = 12
 # the rows that no design may miss: coverage and start-up together, and a code for the trim to find
 CONFLICT = ("coverage", "startup", "trim")
+TAIL_CHOICE = "tail_resistor_length_um"
 # the rows that the ranking's operating point holds; a candidate that misses one is no candidate
 OPERATING = ("trim", "headroom", "current")
 
@@ -134,25 +135,37 @@ def ranked(candidates):
 
 
 def candidate(model, drawn, choice, margin):
-    """The choice at the highest I_trim of the range whose trim, headroom and current hold.
+    """The choice at the tail and the I_trim of the ranges that give it the largest loop gain that its operating
+    point allows.
 
-    The loop gain at the lowest supported code rises with I_trim, and the headroom and the current fall, so
-    the first I_trim from the top that the operating point allows gives the choice its largest loop gain.
-    Where the headroom holds at no I_trim, which the drawn tail alone decides, it is left out of the rule.
+    For each tail the loop gain at the lowest supported code rises with I_trim, and the headroom and the current
+    fall, so the first I_trim from the top that the operating point allows is that tail's best. Where the headroom
+    holds at no tail and I_trim, which the drawn tails alone decide, it is left out of the rule.
     """
-    trims = sorted(model.targets.ranges["trim_current_ma"], reverse=True)
-    predictions = []
+    ranges = model.targets.ranges
+    trims = sorted(ranges["trim_current_ma"], reverse=True)
+    tails = [choice[TAIL_CHOICE]] if TAIL_CHOICE in choice else list(ranges[TAIL_CHOICE])
+    found = {}
+
+    def at(tail, trim):
+        if (tail, trim) not in found:
+            prediction = Prediction(design_of(drawn, dict(choice, **{TAIL_CHOICE: tail, "trim_current_ma": trim})))
+            operating_point(model, prediction.design, prediction)
+            found[tail, trim] = prediction
+        return found[tail, trim]
+
     for rows in (OPERATING, tuple(row for row in OPERATING if row != "headroom")):
-        for trim in trims:
-            if len(predictions) < len(trims):
-                prediction = Prediction(design_of(drawn, dict(choice, trim_current_ma=trim)))
-                operating_point(model, prediction.design, prediction)
-                predictions.append(prediction)
-            else:
-                prediction = predictions[trims.index(trim)]
-            if not any(row in rows for row, _ in prediction.failures):
-                return Candidate(weakest_loop_gain(prediction), margin, prediction)
-    return Candidate(weakest_loop_gain(predictions[-1]), margin, predictions[-1])
+        held = []
+        for tail in tails:
+            for trim in trims:
+                prediction = at(tail, trim)
+                if not any(row in rows for row, _ in prediction.failures):
+                    held.append(Candidate(weakest_loop_gain(prediction), margin, prediction))
+                    break
+        if held:
+            return ranked(held)[0]
+    last = at(tails[-1], trims[-1])
+    return Candidate(weakest_loop_gain(last), margin, last)
 
 
 @dataclass

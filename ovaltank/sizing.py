@@ -56,7 +56,9 @@ CHOICES = {
     "tail_resistor_length_um": ("tail", "resistor_length", False),
     "trim_current_ma": ("tail", "trim_current_ma", False),
 }
-INTERPOLATED = {"pair": "pair", "coarse_unit": "coarse", "fine_unit": "fine", "varactor": "varactor"}
+INTERPOLATED = {"pair": "pair", "coarse_unit": "coarse", "fine_unit": "fine", "varactor": "varactor", "tail": "tail"}
+# the two drawn tail arrays, each with its own rows in the tail table
+TAILS = ("vco10g_tail", "vco10g_tail_second")
 
 @dataclass(frozen=True)
 class Bound:
@@ -565,6 +567,7 @@ class Capacitors:
     varactor_width: float
     spiral: Spiral
     extrapolate_pair: bool = False
+    tail: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -573,6 +576,15 @@ class Design:
     sections: dict
     capacitors: Capacitors
     trim_current_ma: float
+
+
+def tail_fraction(drawn, length):
+    """How far a tail of rppd `length` lies from the first drawn tail towards the second, in conductance 1/L."""
+    first = drawn.first["tail"]["resistor_length"]
+    second = drawn.second["tail"].get("resistor_length", first)
+    if math.isclose(first, second):
+        return 0.0
+    return (1 / length - 1 / first) / (1 / second - 1 / first)
 
 
 def design_of(drawn, choice):
@@ -594,8 +606,11 @@ def design_of(drawn, choice):
         spiral = Spiral(**{name: sections["spiral"][name] for name in ("turns", "width", "spacing", "outer_diameter")})
     except ValueError as error:
         raise SizingError(f"spiral: {error}") from None
+    # a tail between the drawn ones keeps an even count of switch fingers, which its layout needs
+    sections["tail"]["switch_fingers"] = 2 * round(sections["tail"]["switch_fingers"] / 2)
     capacitors = Capacitors(measure("pair", sections["pair"]), measure("coarse", sections["coarse_unit"]),
-                            measure("fine", sections["fine_unit"]), measure("varactor", sections["varactor"]), spiral)
+                            measure("fine", sections["fine_unit"]), measure("varactor", sections["varactor"]), spiral,
+                            tail=tail_fraction(drawn, sections["tail"]["resistor_length"]))
     sections["tail"]["trim_current_ma"] = choice["trim_current_ma"]
     return Design(dict(choice), sections, capacitors, choice["trim_current_ma"])
 
@@ -989,16 +1004,24 @@ class Model:
         estimate = (self.gm(corner, width, current) - self.gds(corner, current)) * 1e-3 * resistance / 2
         return estimate * self.calibration.ratio(width), estimate
 
-    def static(self, condition, code, width):
+    def static(self, condition, code, width, tail=0.0):
         """The tail's static current in mA at a code, the pair's gate-source voltage moved for its width.
 
-        The table's pair is the first drawn one. At a fixed current, V_GS moves by -I_D/gm per unit of ln W, with
-        gm going as W^(1 - slope); the tail's resistance then carries its current over the changed V_TAIL.
+        `tail` is the fraction of the way from the first drawn tail to the second in the conductance of its rppd,
+        and the current and V_TAIL of a code are linear in it between the two tails' rows. The table's pair is
+        the first drawn one. At a fixed current, V_GS moves by -I_D/gm per unit of ln W, with gm going as
+        W^(1 - slope); the tail's resistance then carries its current over the changed V_TAIL.
         """
-        key = ("vco10g_tail", "extracted", condition.tail_corner)
-        if key not in self.tail:
-            raise SizingError(f"the tail table has no vco10g_tail extracted {condition.tail_corner}")
-        current_ua, v_tail, _ = self.tail[key][code]
+        rows = []
+        for cell, weight in zip(TAILS, (1 - tail, tail)):
+            if weight == 0:
+                continue
+            key = (cell, "extracted", condition.tail_corner)
+            if key not in self.tail:
+                raise SizingError(f"the tail table has no {cell} extracted {condition.tail_corner}")
+            rows.append((weight, self.tail[key][code]))
+        current_ua = sum(weight * row[0] for weight, row in rows)
+        v_tail = sum(weight * row[1] for weight, row in rows)
         running = self.running[condition.corner]
         current = current_ua / 1000 * self.levers.tail_current
         if math.isclose(width, running.width):
@@ -1057,7 +1080,7 @@ class Model:
             trim = trim_conditions(condition)
             currents = []
             for code in CODES[1:]:
-                static, _ = self.static(trim, code, capacitors.pair_width)
+                static, _ = self.static(trim, code, capacitors.pair_width, capacitors.tail)
                 currents.append(self.settle(capacitors, trim, 15, static, feeds=feeds)[1])
             self.cache[key] = currents
         return self.cache[key]

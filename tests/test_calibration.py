@@ -127,8 +127,9 @@ def test_a_tank_refuses_a_bad_value(changes, message):
 
 def test_the_deck_holds_the_tail_bits_the_tank_and_the_kick():
     chosen = tank(code=0b1011)
-    bench = calibration.benches([chosen], {"tail": ROOT / "netlist" / "vco10g_tail.spice",
-                                           "vco10g_pair": ROOT / "netlist" / "vco10g_pair.spice"})["vco10g_pair"]
+    bench = calibration.benches([chosen], {"vco10g_tail": ROOT / "netlist" / "vco10g_tail.spice",
+                                           "vco10g_pair": ROOT / "netlist" / "vco10g_pair.spice"})[
+        "vco10g_pair", "vco10g_tail"]
     corner, = corners(LIMITS, names=("slow_hot",))
     deck = calibration.deck_text(chosen, corner, bench.ports)
     assert "vbit3 b3 0 dc {vdd}\nvbit2 b2 0 dc 0\nvbit1 b1 0 dc {vdd}\nvbit0 b0 0 dc {vdd}\n" in deck
@@ -166,7 +167,7 @@ def test_the_table_reads_back_what_it_writes(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("calibration_garbled.csv", r":3: transient is '0.84x5', not a number"),
-    ("calibration_short_row.csv", ":3: 10 fields, not 11"),
+    ("calibration_short_row.csv", ":3: 11 fields, not 12"),
     ("calibration_missing_column.csv", ":2: the header is cell,.*,transient, not"),
     ("calibration_duplicate.csv", ":4: a second row for vco10g_pair, the first at line 3"),
     ("calibration_negative_ratio.csv", ":3: ratio is -0.8455, not positive"),

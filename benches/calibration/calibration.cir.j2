@@ -1,4 +1,4 @@
-{{ cell }} on vco10g_tail at {{ code }} in the sizing's tank, {{ corner }}: loop gain from a kick
+{{ cell }} on {{ tail }} at {{ code }} in the sizing's tank, {{ corner }}: loop gain from a kick
 
 .include corner.inc
 .include pair.spice
@@ -34,7 +34,7 @@ xpairwells {{ wells_nets | join(" ") }} {{ cell }}_wells
 {% for bit in bits %}
 vbit{{ bit.index }} b{{ bit.index }} 0 dc {{ "{vdd}" if bit.set else "0" }}
 {% endfor %}
-xtail {{ tail_nets | join(" ") }} vco10g_tail
+xtail {{ tail_nets | join(" ") }} {{ tail }}
 
 .control
 set num_threads=1
