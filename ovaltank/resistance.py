@@ -115,15 +115,17 @@ def inductor_q(inductance: float, resistance: float, frequency: float) -> float:
 
 @dataclass(frozen=True)
 class Terminal:
-    """One end of the conductor: a box (x1, y1, x2, y2), a polygon ((x, y), ...) or a pin label.
+    """One end of the conductor: a box (x1, y1, x2, y2), several boxes, a polygon ((x, y), ...) or a pin label.
 
-    Coordinates are in um in the cell's frame. A label names a text on the
+    Coordinates are in um in the cell's frame. Several boxes are one terminal, held at one potential. A label
+    names a text on the
     layer's drawing, label, pin or text datatype, and the terminal is the pin
     shape (datatype 2) under it.
     """
 
     layer: str | None = None
     box: tuple[float, float, float, float] | None = None
+    boxes: tuple[tuple[float, float, float, float], ...] | None = None
     polygon: tuple[tuple[float, float], ...] | None = None
     label: str | None = None
 
@@ -203,6 +205,15 @@ def _point(label: str, index: int, value, dbu: float) -> kdb.Point:
     return kdb.Point(round(x / dbu), round(y / dbu))
 
 
+def _box(label: str, box, dbu: float) -> kdb.Box:
+    if not isinstance(box, (tuple, list)) or len(box) != 4:
+        raise ValueError(f"{label} box must be (x1, y1, x2, y2) in um, got {box!r}")
+    x1, y1, x2, y2 = (number(f"{label} box", v) for v in box)
+    if x2 <= x1 or y2 <= y1:
+        raise ValueError(f"{label} box {tuple(box)!r} has no area")
+    return kdb.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu))
+
+
 def _terminal_region(label: str, terminal, cell: kdb.Cell) -> tuple[str, kdb.Region]:
     if terminal is None:
         raise ValueError(f"{label} is missing")
@@ -213,20 +224,21 @@ def _terminal_region(label: str, terminal, cell: kdb.Cell) -> tuple[str, kdb.Reg
     layer = _layer_name(terminal.layer)
     if layer not in SHEET_RESISTANCE:
         raise ValueError(f"{label} layer {layer} is a via; a terminal sits on a metal")
-    given = [k for k in ("box", "polygon", "label") if getattr(terminal, k) is not None]
+    given = [k for k in ("box", "boxes", "polygon", "label") if getattr(terminal, k) is not None]
     if len(given) != 1:
-        raise ValueError(f"{label} takes one of box, polygon or label, got {given or 'none'}")
+        raise ValueError(f"{label} takes one of box, boxes, polygon or label, got {given or 'none'}")
     dbu = cell.layout().dbu
 
     if terminal.box is not None:
-        box = terminal.box
-        if not isinstance(box, (tuple, list)) or len(box) != 4:
-            raise ValueError(f"{label} box must be (x1, y1, x2, y2) in um, got {box!r}")
-        x1, y1, x2, y2 = (number(f"{label} box", v) for v in box)
-        if x2 <= x1 or y2 <= y1:
-            raise ValueError(f"{label} box {tuple(box)!r} has no area")
-        shape = kdb.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu))
-        return layer, kdb.Region(shape)
+        return layer, kdb.Region(_box(label, terminal.box, dbu))
+
+    if terminal.boxes is not None:
+        if not isinstance(terminal.boxes, (tuple, list)) or not terminal.boxes:
+            raise ValueError(f"{label} boxes must be a list of (x1, y1, x2, y2) in um, got {terminal.boxes!r}")
+        region = kdb.Region()
+        for box in terminal.boxes:
+            region.insert(_box(label, box, dbu))
+        return layer, region.merged()
 
     if terminal.polygon is not None:
         points = terminal.polygon

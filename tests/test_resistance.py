@@ -437,11 +437,14 @@ def test_bad_layers(layers, message):
     [
         (Terminal(box=(99, 0, 100, 10)), "terminal b layer is missing"),
         (Terminal(layer="TopVia2", box=(99, 0, 100, 10)), "is a via"),
-        (Terminal(layer="TopMetal2"), "takes one of box, polygon or label"),
+        (Terminal(layer="TopMetal2"), "takes one of box, boxes, polygon or label"),
         (Terminal(layer="TopMetal2", box=(99, 0, 100, 10), label="LB"), "takes one of"),
         (Terminal(layer="TopMetal2", box=(100, 0, 99, 10)), "has no area"),
         (Terminal(layer="TopMetal2", box=(99, 0, 100)), "must be"),
         (Terminal(layer="TopMetal2", box=(99, 0, "x", 10)), "must be a number"),
+        (Terminal(layer="TopMetal2", boxes=()), "boxes must be a list"),
+        (Terminal(layer="TopMetal2", boxes=((99, 0, 100, 10), (98, 0, 97, 10))), "has no area"),
+        (Terminal(layer="TopMetal2", boxes=((99, 0, 100, 10),), box=(99, 0, 100, 10)), "takes one of"),
         (Terminal(layer="TopMetal2", polygon=((99, 0), (100, 0))), "at least 3 points"),
         (Terminal(layer="TopMetal2", polygon=((99, 0), (100, 0), (101, 0))), "has no area"),
         (Terminal(layer="TopMetal2", label="LB"), "label 'LB' is not on TopMetal2"),
@@ -453,6 +456,15 @@ def test_bad_terminal(terminal, message):
     layout, cell, ends = bar()
     with pytest.raises(ValueError, match=message):
         extract_resistance(cell, ["TopMetal2"], [ends[0], terminal])
+
+
+def test_boxes_are_one_terminal():
+    """Both ends of a bar held together, solved from its middle, give the two halves in parallel."""
+    layout, cell, ends = bar()
+    middle = Terminal(layer="TopMetal2", box=(49.5, 0.0, 50.5, 10.0))
+    half = extract_resistance(cell, ["TopMetal2"], [middle, ends[1]]).resistance
+    both = Terminal(layer="TopMetal2", boxes=(ends[0].box, ends[1].box))
+    assert extract_resistance(cell, ["TopMetal2"], [middle, both]).resistance == pytest.approx(half / 2, rel=1e-3)
 
 
 def test_label_without_pin_shape():

@@ -3,6 +3,7 @@ import pytest
 
 from ovaltank.layout import cells, sizes
 from ovaltank.layout.straps import Row, StrapError, check, cut_limit, line_limit, rows, worst
+from ovaltank.layout.tech import LAYERS, TEXT_DATATYPE
 
 TAIL_MA = 4.5
 
@@ -93,3 +94,41 @@ def test_worst_picks_the_least_margin_in_either_order():
     assert worst([narrow, wide]) is narrow
     with pytest.raises(StrapError):
         worst([])
+
+
+def plate_cell():
+    """A Metal2 strap with its pin P at the left end over two Metal1 plates, and one gate far from both."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("plates")
+    shapes = {name: cell.shapes(layout.layer(*LAYERS[name])) for name in ("Metal1", "Metal2", "Via1", "Activ",
+                                                                          "GatPoly")}
+    shapes["Metal2"].insert(db.DBox(0, 0, 10, 1))
+    cell.shapes(layout.layer(LAYERS["Metal2"][0], TEXT_DATATYPE)).insert(db.DText("P", 0.5, 0.5))
+    for left in (2, 7):
+        shapes["Metal1"].insert(db.DBox(left, 0, left + 1, 1))
+        for x in (left + 0.2, left + 0.6):
+            shapes["Via1"].insert(db.DBox(x, 0.4, x + 0.19, 0.59))
+    shapes["Activ"].insert(db.DBox(20, 0, 21, 1))
+    shapes["GatPoly"].insert(db.DBox(20.4, -0.2, 20.53, 1.2))
+    return layout, cell
+
+
+def test_sinks_draw_from_their_own_plate():
+    layout, cell = plate_cell()
+    sinks = [("Metal1", db.Box(2500, 500, 2500, 500), 0.2), ("Metal1", db.Box(7500, 500, 7500, 500), 0.3)]
+    found = {(row.layer, row.where.left): row.current for row in rows(cell, {"P": 0.5}, 0.1, sinks)}
+    assert found == {("Metal2", 0): 0.5, ("Metal1", 2000): pytest.approx(0.2), ("Metal1", 7000): pytest.approx(0.3),
+                     ("Via1", 2000): pytest.approx(0.2), ("Via1", 7000): pytest.approx(0.3)}
+
+
+@pytest.mark.parametrize("sink, message", [
+    (("Metal1", db.Box(5000, 500, 5000, 500), 0.2), "lies on no Metal1"),
+    (("Metal3", db.Box(2500, 500, 2500, 500), 0.2), "lies on no Metal3"),
+    (("MIM", db.Box(2500, 500, 2500, 500), 0.2), "no conductor here"),
+    (("Metal1", db.Box(2500, 500, 2500, 500), -0.2), "positive"),
+])
+def test_bad_sink_fails(sink, message):
+    with pytest.raises(StrapError, match=message):
+        layout, cell = plate_cell()
+        rows(cell, {"P": 0.5}, 0.1, [sink])

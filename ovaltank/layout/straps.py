@@ -92,15 +92,18 @@ def narrowest(polygon, dbu):
     return (min(distances) if distances else min(box.width(), box.height())) * dbu
 
 
-def rows(cell, currents, gate_current):
+def rows(cell, currents, gate_current, sinks=()):
     """A Row for every conductor and set of cuts that carries current.
 
     `currents` gives each pin's net name and its whole current in mA, `gate_current` the current of one gate
     in mA. Diffusion strips are Activ less GatPoly; a strip beside k gates gives at most k gate currents.
+    `sinks` names other places where current leaves, such as a capacitor's plate, as (layer, box, mA): the
+    conductor of that layer under the box's centre gives that current.
     """
     layout = cell.layout()
     dbu = layout.dbu
-    if gate_current <= 0 or not currents or any(value <= 0 for value in currents.values()):
+    if gate_current <= 0 or not currents or any(value <= 0 for value in currents.values()) \
+            or any(value <= 0 for _, _, value in sinks):
         raise StrapError("currents must be positive")
     active, poly = _region(cell, "Activ"), _region(cell, "GatPoly")
     if active.is_empty() or poly.is_empty():
@@ -135,6 +138,14 @@ def rows(cell, currents, gate_current):
             if bound.overlaps(box) and pieces[n]["polygon"].inside(box.center()):
                 return n
         return None
+
+    for name, box, current in sinks:
+        if name not in indexes:
+            raise StrapError(f"a sink on {name}, which is no conductor here")
+        found = under(name, box)
+        if found is None:
+            raise StrapError(f"the sink at {box} lies on no {name}")
+        pieces[found]["sink"] += current
 
     links = {}
     for cut, (below, above) in CUT_LAYERS.items():
@@ -184,7 +195,7 @@ def rows(cell, currents, gate_current):
             number += 1
         return label
 
-    def sinks(label, number):
+    def sunk(label, number):
         return sum(pieces[n]["sink"] for n, found in label.items() if found == number)
 
     carried = {}
@@ -196,10 +207,10 @@ def rows(cell, currents, gate_current):
             # On a loop the current may come round either way; off one, only what lies beyond can draw it.
             around = components({n})
             if len({around[other] for other in neighbours[n]}) < len(neighbours[n]):
-                bound = sinks(apart, apart[n])
+                bound = sunk(apart, apart[n])
             else:
                 beyond = {around[other] for other in neighbours[n]} - {around.get(root)}
-                bound = pieces[n]["sink"] + sum(sinks(around, number) for number in beyond)
+                bound = pieces[n]["sink"] + sum(sunk(around, number) for number in beyond)
             carried[n] = (net, min(currents[net], bound))
 
     found = []
@@ -228,9 +239,9 @@ def worst(found):
     return min(found, key=lambda row: row.margin)
 
 
-def check(cell, currents, gate_current):
+def check(cell, currents, gate_current, sinks=()):
     """Rows of every strap; raises StrapError naming each one over its limit."""
-    found = rows(cell, currents, gate_current)
+    found = rows(cell, currents, gate_current, sinks)
     over = [row for row in found if row.margin < 0]
     if over:
         raise StrapError("over the kit's current limit: " + "; ".join(map(str, over)))
