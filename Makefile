@@ -88,9 +88,9 @@ coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
 varactor-resonance: install
 	$(PY) benches/varactor/resonance.py
 
-# the drawn feed resistance of each coarse bit, from the GDS
+# the drawn feed resistance of each coarse bit of each bank, from the GDS
 coarse-feeds: layout
-	$(PY) -m ovaltank.layout.coarse --gds build/gds/vco10g_coarse.gds --report doc/coarse_feeds.txt
+	$(PY) -m ovaltank.layout.coarse --gds 'build/gds/{cell}.gds' --report doc/coarse_feeds.txt
 
 # the coarse bank's differential C at tt with each bit set alone, schematic and extracted, into
 # benches/coarse/ac_tt.txt, which tests/test_coarse_bank.py reads

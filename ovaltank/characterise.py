@@ -156,8 +156,8 @@ def drawn_text(cell, drawn, row_um=None):
 def drawn_sizes(design=DESIGN, cells=None):
     """{cell: drawn text} of every cell of the table, from the design file the cells are drawn from.
 
-    The coarse bank's row_um is the layout code's own geometry: as many unit slots as the bank has units, each
-    as wide as the drawn unit, which abut.
+    The coarse bank's row_um is the layout code's own geometry: as many unit slots as one of its two rows holds,
+    each as wide as the drawn unit, which abut.
     """
     try:
         checked = sizes.read(design)
@@ -414,8 +414,8 @@ def about_text(table, entries, corners, netlists, drawn, design=DESIGN, wells_fi
              f"drawn is the size that the row's cell is drawn at, from {design}: the pair's width_um per device,"
              " the area of one MIM (mim_um2) or fine PMOS capacitor (cap_um2), the switch's total width switch_um,"
              " each varactor bank's width per device and bank B's MIM.",
-             "row_um is the length of the coarse bank's row of units, taken from the layout code's own geometry"
-             " (ovaltank.layout.coarse.row_length): 15 abutting units, each as wide as the drawn unit.",
+             "row_um is the length of each of the coarse bank's two rows of units, taken from the layout code's own"
+             " geometry (ovaltank.layout.coarse.row_length): 8 abutting unit slots, each as wide as the drawn unit.",
              "",
              "views: " + ", ".join(f"{view} {netlists[view]}" for view in VIEWS),
              f"{', '.join(wells.CELLS[:-1])} and {wells.CELLS[-1]} run with their isolated wells from {wells_file}"

@@ -376,14 +376,14 @@ def test_committed_table_holds_the_drawn_size_of_each_cell():
         assert row["drawn"] == drawn[row["cell"]], row["cell"]
 
 
-def test_bank_row_is_fifteen_drawn_units():
+def test_bank_row_is_eight_drawn_units():
     from tests.test_layout import region
 
     design = sizes.load(ROOT / "design" / "drawn.toml")
     for cell, section in (("vco10g_coarse", "coarse_unit"), ("vco10g_coarse_second", "second.coarse_unit")):
         row = unit_cells.parse_drawn(unit_cells.drawn_sizes()[cell], cell)["row_um"]
         unit = cells.build(cell.replace("coarse", "coarse_unit"), design)
-        assert row == pytest.approx(15 * unit.top_cell().bbox().width() / 1000)
+        assert row == pytest.approx(8 * unit.top_cell().bbox().width() / 1000)
         bank = cells.build(cell, design)
         mims = region(bank, "MIM").bbox()
         assert row - unit.top_cell().bbox().width() / 1000 < mims.width() / 1000 < row

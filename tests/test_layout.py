@@ -359,8 +359,8 @@ def test_second_coarse_bank_has_the_units_of_the_first(drawn, design):
         assert mims.count() == 2 * 15
         assert {(polygon.bbox().width(), polygon.bbox().height()) for polygon in mims.each()} == {
             (unit["mim_width"], unit["mim_length"])}
-        # the units abut, so the row is as long as the outermost unit edges
+        # the units abut in two rows of eight slots, so each row is as long as the outermost unit edges
         unit = cells.build(name.replace("coarse", "coarse_unit"), design)
         unit_width = unit.top_cell().bbox().width()
-        assert coarse.row_length(design[section]) == pytest.approx(15 * unit_width * drawn[name].dbu)
-        assert region(drawn[name], "Activ").bbox().width() <= 15 * unit_width
+        assert coarse.row_length(design[section]) == pytest.approx(8 * unit_width * drawn[name].dbu)
+        assert region(drawn[name], "Activ").bbox().width() <= 8 * unit_width

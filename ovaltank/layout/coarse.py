@@ -1,4 +1,5 @@
 import argparse
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -23,14 +24,17 @@ FEED_CUTS = 3
 BITS = (3, 2, 1, 0)
 
 STUB_REACH = um(1.0)
-# Narrow bars far apart: with bars 6 um wide and 4 um apart, and feeds 4 um wide under the other bar, the
-# extracted bank's differential capacitance with all bits clear was 16.0 fF higher at tt than with these.
-BAR_WIDTH = um(3.0)
-BAR_GAP = um(12.0)
+ROWS = 2
+BAR_WIDTH = um(4.0)
+BAR_GAP = um(8.0)
 BAR_CLEARANCE = um(1.5)
 LINE_WIDTH = um(0.70)
+LINE_SPACE = um(0.50)
 LINE_DROP = um(1.50)
 LINE_REACH = um(1.0)
+JOINT_OFFSET = um(1.0)
+JOINT_REACH = um(0.45)
+JOINT_PITCH = um(1.5)
 PIN_LENGTH = um(5.0)
 
 
@@ -263,14 +267,54 @@ def unit_pins(layout):
 
 
 def placement():
-    """Unit slots from the pair's side, each with its bit."""
-    return [bit for bit in BITS for _ in range(2 ** bit)]
+    """Unit slots from the feed end of the channel, each as (bit, row, column), the largest bit first.
+
+    Both rows of a column are filled before the next column, so that each bit lies as near the feed as the bits
+    above it allow.
+    """
+    bits = [bit for bit in BITS for _ in range(2 ** bit)]
+    places = [(row, column) for column in range(columns()) for row in range(ROWS)]
+    return [(bit, row, column) for bit, (row, column) in zip(bits, places)]
+
+
+def columns():
+    return -(-sum(2 ** bit for bit in BITS) // ROWS)
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    """The bank's frame: unit size, the bars' extents in y, and where the upper row is mirrored to."""
+
+    width: int
+    height: int
+    p_bar: tuple
+    n_bar: tuple
+    channel_top: int
+
+    def trans(self, row, column):
+        """The unit's placement: the lower row as drawn, the upper row mirrored so its P and N face the channel."""
+        flip = column % 2 == 1
+        if row == 0:
+            return db.Trans(2 if flip else 0, flip, (column + flip) * self.width, 0)
+        return db.Trans(2 if flip else 0, not flip, (column + flip) * self.width, self.channel_top + self.height)
+
+    def bar(self, name):
+        return self.p_bar if name == "P" else self.n_bar
+
+
+def floorplan(unit):
+    box = unit.top_cell().bbox()
+    p_bottom = box.height() + BAR_CLEARANCE
+    n_bottom = p_bottom + BAR_WIDTH + BAR_GAP
+    return Floorplan(box.width(), box.height(), (p_bottom, p_bottom + BAR_WIDTH), (n_bottom, n_bottom + BAR_WIDTH),
+                     n_bottom + BAR_WIDTH + BAR_CLEARANCE)
 
 
 def bank(sizes, cell_name="vco10g_coarse"):
-    """Coarse bank: units of COARSE3 to COARSE0 in one row, P and N on TopMetal2 from the left side."""
+    """Coarse bank: units of COARSE3 to COARSE0 in two rows about a channel, P and N on TopMetal2 bars in the
+    channel, fed from its left end."""
     unit = coarse_unit(sizes)
-    width, height = unit.top_cell().bbox().width(), unit.top_cell().bbox().height()
+    plan = floorplan(unit)
     pins = unit_pins(unit)
     for name in ("P", "N", "B", "VDD", "VSS"):
         if name not in pins:
@@ -288,117 +332,197 @@ def bank(sizes, cell_name="vco10g_coarse"):
             continue
         region = db.Region(source.shapes(index))
         target = layout.layer(info.layer, info.datatype)
-        for slot in range(len(slots)):
-            cell.shapes(target).insert(region.moved(slot * width, 0))
+        for _, row, column in slots:
+            cell.shapes(target).insert(region.transformed(plan.trans(row, column)))
 
-    # P and N bars on TopMetal2 above the row, each unit's feed rising to its bar on TopMetal1 and
-    # widening only where its vias land
-    p_bar = db.Box(0, height + BAR_CLEARANCE, 0, height + BAR_CLEARANCE + BAR_WIDTH)
-    n_bar = p_bar.moved(0, BAR_WIDTH + BAR_GAP)
+    # Where two units meet at their left edges, their VSS joints on Metal2 stand 0.2 um apart; one box joins them.
+    joint = db.Region(source.begin_shapes_rec(unit.layer(*LAYERS["Metal2"]))).merged() & db.Region(
+        db.Box(0, 0, JOINT_REACH, plan.height))
+    if joint.is_empty():
+        raise ValueError("the coarse unit has no VSS joint on Metal2 at its left edge")
+    joint = joint.bbox()
+    placed = {(row, column) for _, row, column in slots}
+    for row, column in placed:
+        if column % 2 == 0 and (row, column - 1) in placed:
+            bridge = db.Box(-joint.right, joint.bottom, joint.right, joint.top)
+            canvas.box("Metal2", bridge.transformed(plan.trans(row, column)))
+
+    # P and N bars on TopMetal2 in the channel, each unit's feeds on TopMetal1 from its pins across the channel to
+    # its bar, widening only where their vias land; the lower row's N feeds and the upper row's P feeds pass under
+    # the other bar
     right = {"P": 0, "N": 0}
-    for slot in range(len(slots)):
-        for name, bar in (("P", p_bar), ("N", n_bar)):
-            feed = pins[name][1].moved(slot * width, 0)
-            canvas.box("TopMetal1", db.Box(feed.left, feed.bottom, feed.right, bar.top))
-            landing = db.Box(feed.left - STUB_REACH, bar.bottom, feed.right + STUB_REACH, bar.top)
+    for _, row, column in slots:
+        for name in ("P", "N"):
+            feed = pins[name][1].transformed(plan.trans(row, column))
+            bottom, top = plan.bar(name)
+            if row == 0:
+                canvas.box("TopMetal1", db.Box(feed.left, feed.bottom, feed.right, top))
+            else:
+                canvas.box("TopMetal1", db.Box(feed.left, bottom, feed.right, feed.top))
+            landing = db.Box(feed.left - STUB_REACH, bottom, feed.right + STUB_REACH, top)
             via_stack(canvas, "TopMetal1", "TopMetal2", landing)
-            right[name] = landing.right
-    for name, bar in (("P", p_bar), ("N", n_bar)):
-        canvas.box("TopMetal2", db.Box(0, bar.bottom, right[name], bar.top))
-        pin(canvas, "TopMetal2", db.Box(0, bar.bottom, PIN_LENGTH, bar.top), name)
+            right[name] = max(right[name], landing.right)
+    for name in ("P", "N"):
+        bottom, top = plan.bar(name)
+        canvas.box("TopMetal2", db.Box(0, bottom, right[name], top))
+        pin(canvas, "TopMetal2", db.Box(0, bottom, PIN_LENGTH, top), name)
 
-    # one COARSE line under each bit's units, on Metal2 from their B spines
+    # one COARSE line for each bit on a track of its own outside each row, the tracks of the bits that lie further
+    # from the feed nearer the units, so that no unit's B crosses another bit's line; the lines of a bit in both
+    # rows run to the right end and meet on Metal3
     layer, gate = pins["B"]
-    line_top = -LINE_DROP
-    for bit in BITS:
-        first = slots.index(bit)
-        last = first + 2 ** bit - 1
-        for slot in range(first, last + 1):
-            spine = gate.moved(slot * width, 0)
-            canvas.box(layer, db.Box(spine.left, line_top - LINE_WIDTH, spine.right, spine.top))
-        line = db.Box(gate.left + first * width - LINE_REACH, line_top - LINE_WIDTH,
-                      gate.right + last * width + LINE_REACH, line_top)
-        canvas.box(layer, line)
-        pin(canvas, layer, line, f"COARSE{bit}")
+    end = columns() * plan.width
+    for track, bit in enumerate(sorted(BITS)):
+        spines = {}
+        for slot_bit, row, column in slots:
+            if slot_bit == bit:
+                spines.setdefault(row, []).append(gate.transformed(plan.trans(row, column)))
+        offset = LINE_DROP + track * (LINE_WIDTH + LINE_SPACE)
+        joint = end + JOINT_OFFSET + (len(BITS) + track) * JOINT_PITCH
+        lines = {}
+        for row, boxes in spines.items():
+            if row == 0:
+                bottom = min(box.bottom for box in boxes) - offset - LINE_WIDTH
+            else:
+                bottom = max(box.top for box in boxes) + offset
+            left = min(box.left for box in boxes) - LINE_REACH
+            right = joint + LINE_WIDTH if len(spines) == ROWS else max(box.right for box in boxes) + LINE_REACH
+            lines[row] = canvas.box(layer, db.Box(left, bottom, right, bottom + LINE_WIDTH))
+            for box in boxes:
+                canvas.box(layer, box + db.Box(box.left, lines[row].bottom, box.right, lines[row].top))
+        if len(lines) == ROWS:
+            for line in lines.values():
+                via_stack(canvas, "Metal2", "Metal3", db.Box(joint, line.bottom, joint + LINE_WIDTH, line.top))
+            canvas.box("Metal3", db.Box(joint, lines[0].bottom, joint + LINE_WIDTH, lines[1].top))
+        pin(canvas, layer, lines[min(lines)], f"COARSE{bit}")
 
-    # supplies on the first unit's rails
-    for name in ("VDD", "VSS"):
-        layer, rail = pins[name]
-        pin(canvas, layer, rail, name)
+    # supplies: each row's rails run to the right end, where a Metal2 riser joins the two rows' rails
+    for index, name in enumerate(("VDD", "VSS")):
+        rail_layer, rail = pins[name]
+        x = end + JOINT_OFFSET + index * JOINT_PITCH
+        boxes = [rail.transformed(plan.trans(row, 0)) for row in range(ROWS)]
+        for box in boxes:
+            canvas.box(rail_layer, db.Box(box.left, box.bottom, x + LINE_WIDTH, box.top))
+            via_stack(canvas, rail_layer, "Metal2", db.Box(x, box.bottom, x + LINE_WIDTH, box.top))
+        canvas.box("Metal2", db.Box(x, min(box.bottom for box in boxes), x + LINE_WIDTH,
+                                    max(box.top for box in boxes)))
+        pin(canvas, rail_layer, boxes[0], name)
 
     return layout
 
 
 def row_length(sizes):
-    """Drawn length of the bank's row of units in um: every slot one unit wide, the units abutting."""
+    """Drawn length of the bank's rows of units in um: as many unit slots as a row holds, the units abutting."""
     unit = coarse_unit(sizes)
-    return len(placement()) * unit.top_cell().bbox().width() * unit.dbu
+    return columns() * unit.top_cell().bbox().width() * unit.dbu
 
 
 FEED_LAYERS = ("TopMetal1", "TopVia2", "TopMetal2")
 
 
 def feed_terminals(sizes):
-    """For each bit, from the pair's side, the band of its units' P and N pins in um.
+    """For each bit, from the feed end, the bands of its units' P and N pins in um, one in each row it holds.
 
-    The band is the units' pin boxes at their top edge, where the unit's own
-    feeds end. It holds the P and the N pins of the bit alike; a solve from the
-    bank's P pin reaches only the P net, so only the P pins carry its current.
+    A band is the units' pin boxes at their edge that faces the channel, where the unit's own feeds end. It
+    holds the P and the N pins of the bit alike; a solve from the bank's P pin reaches only the P net, so only
+    the P pins carry its current.
     """
     unit = coarse_unit(sizes)
-    width = unit.top_cell().bbox().width()
+    plan = floorplan(unit)
     pins = unit_pins(unit)
     dbu = unit.dbu
-    bottom = min(pins[name][1].bottom for name in ("P", "N"))
-    top = max(pins[name][1].top for name in ("P", "N"))
-    left = min(pins[name][1].left for name in ("P", "N"))
-    right = max(pins[name][1].right for name in ("P", "N"))
-    slots = placement()
     bands = {}
     for bit in BITS:
-        first = slots.index(bit)
-        last = first + 2 ** bit - 1
-        bands[bit] = ((left + first * width) * dbu, bottom * dbu, (right + last * width) * dbu, top * dbu)
+        rows = {}
+        for slot_bit, row, column in placement():
+            if slot_bit == bit:
+                for name in ("P", "N"):
+                    box = pins[name][1].transformed(plan.trans(row, column))
+                    rows[row] = rows[row] + box if row in rows else box
+        bands[bit] = tuple((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
+                           for _, box in sorted(rows.items()))
     return bands
 
 
 def feed_resistances(cell, sizes, frequency=None):
     """Drawn feed resistance of each bit in ohm: from the bank's P and N pins to its units' pins."""
     rows = []
-    for bit, band in feed_terminals(sizes).items():
+    for bit, bands in feed_terminals(sizes).items():
         sides = {}
         for name in ("P", "N"):
-            terminals = (Terminal(layer="TopMetal2", label=name), Terminal(layer="TopMetal1", box=band))
+            terminals = (Terminal(layer="TopMetal2", label=name), Terminal(layer="TopMetal1", boxes=bands))
             sides[name] = extract_resistance(cell, FEED_LAYERS, terminals, frequency=frequency).resistance
         rows.append((bit, 2 ** bit, sides["P"], sides["N"]))
     return rows
 
 
-def feed_table(rows, source):
+# each bank with the section of the design file that its units are drawn from
+BANKS = {"vco10g_coarse": "coarse_unit", "vco10g_coarse_second": "second.coarse_unit"}
+
+
+def feed_table(banks, source):
+    """The table of make coarse-feeds from {bank: rows of feed_resistances}."""
     lines = [f"generated by ovaltank.layout.coarse from {source}; make coarse-feeds writes it again",
-             "feed resistance from the bank's P and N pins (TopMetal2, left end) to the P and N pins of each bit's",
-             "units (their top edge), through TopMetal1, TopVia2 and TopMetal2, at DC and 27 C",
+             "feed resistance from the bank's P and N pins (TopMetal2, left end of the channel) to the P and N pins",
+             "of each bit's units (their edge that faces the channel), through TopMetal1, TopVia2 and TopMetal2,",
+             "at DC and 27 C",
              "",
-             f"{'bit':<9}{'units':>6}{'R_P ohm':>10}{'R_N ohm':>10}{'R_diff ohm':>12}"]
-    for bit, units, p, n in rows:
-        lines.append(f"{'COARSE' + str(bit):<9}{units:>6}{p:>10.4f}{n:>10.4f}{p + n:>12.4f}")
+             f"{'cell':<22}{'bit':<9}{'units':>6}{'R_P ohm':>10}{'R_N ohm':>10}{'R_diff ohm':>12}"]
+    for name, rows in banks.items():
+        for bit, units, p, n in rows:
+            lines.append(f"{name:<22}{'COARSE' + str(bit):<9}{units:>6}{p:>10.4f}{n:>10.4f}{p + n:>12.4f}")
     return "\n".join(lines) + "\n"
+
+
+def read_feed_table(path):
+    """{bank: [(bit, units, R_P, R_N)]} of a table that feed_table wrote; a line it cannot read fails."""
+    banks = {}
+    header = False
+    for number, line in enumerate(open(path).read().splitlines(), start=1):
+        words = line.split()
+        if words[:2] == ["cell", "bit"]:
+            header = True
+            continue
+        if not header or not words:
+            continue
+        try:
+            name, bit, units, p, n, total = words
+            row = (int(bit.removeprefix("COARSE")), int(units), float(p), float(n))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a row of cell, bit, units and three resistances: {line!r}") \
+                from None
+        if abs(row[2] + row[3] - float(total)) > 1e-4:
+            raise ValueError(f"{path}:{number}: R_diff {total} is not R_P + R_N")
+        banks.setdefault(name, []).append(row)
+    if not banks:
+        raise ValueError(f"{path}: no rows under a cell, bit header")
+    return banks
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ovaltank.layout.coarse",
                                      description="print the drawn feed resistance of each coarse bit")
-    parser.add_argument("--gds", default="build/gds/vco10g_coarse.gds")
+    parser.add_argument("--gds", default="build/gds/{cell}.gds")
     parser.add_argument("--design", default="design/drawn.toml")
     parser.add_argument("--report")
     arguments = parser.parse_args(argv)
-    layout = db.Layout()
-    layout.read(arguments.gds)
-    cell = layout.cell("vco10g_coarse")
-    if cell is None:
-        raise SystemExit(f"{arguments.gds} holds no cell vco10g_coarse")
-    rows = feed_resistances(cell, design_sizes.load(arguments.design)["coarse_unit"])
-    table = feed_table(rows, arguments.gds)
+    design = design_sizes.load(arguments.design)
+    banks, paths = {}, []
+    for name, section in BANKS.items():
+        path = arguments.gds.format(cell=name)
+        paths.append(path)
+        layout = db.Layout()
+        try:
+            layout.read(path)
+        except RuntimeError as error:
+            raise SystemExit(f"cannot read {path}: {error}") from None
+        cell = layout.cell(name)
+        if cell is None:
+            raise SystemExit(f"{path} holds no cell {name}")
+        if section not in design:
+            raise SystemExit(f"{arguments.design}: no [{section}] section for {name}")
+        banks[name] = feed_resistances(cell, design[section])
+    table = feed_table(banks, " and ".join(paths))
     print(table, end="")
     if arguments.report:
         with open(arguments.report, "w") as stream:
