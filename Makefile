@@ -5,6 +5,8 @@ CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varacto
 # the second drawn size of each scalable cell, the other point of the unit-cell table
 CELLS += vco10g_pair_second vco10g_coarse_unit_second vco10g_coarse_second vco10g_fine_second vco10g_varactor_second
 CELLS += vco10g_varactor_b_second
+# the coarse unit's narrow switch, the sizing's other choice of on/off ratio, and its bank
+CELLS += vco10g_coarse_unit_narrow vco10g_coarse_narrow
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing calibrate calibration size-check
@@ -103,6 +105,7 @@ coarse-ac: layout
 # and the pair running on the tail array in a bench tank (ovaltank.running)
 UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor vco10g_fine vco10g_coarse
 UNIT_CELLS += vco10g_coarse_unit_second vco10g_pair_second vco10g_varactor_second vco10g_fine_second vco10g_coarse_second
+UNIT_CELLS += vco10g_coarse_unit_narrow vco10g_coarse_narrow
 
 unit-cell-netlists: layout
 	for cell in $(UNIT_CELLS) vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done

@@ -117,22 +117,31 @@ def bank_entries(cell):
         for state, set_bits, about in states)
 
 
-# the cells of the table at both drawn sizes, the first size's first
+# the cells of the table at both drawn sizes, the first size's first, then the coarse unit's narrow variant and
+# its bank
 KINDS = (("vco10g_coarse_unit", coarse_unit_entries), ("vco10g_pair", pair_entries),
          ("vco10g_varactor", varactor_entries), ("vco10g_fine", fine_entries), ("vco10g_coarse", bank_entries))
-ENTRIES = tuple(entry for suffix in ("", "_second") for cell, entries in KINDS for entry in entries(cell + suffix))
+NARROW = (("vco10g_coarse_unit", coarse_unit_entries), ("vco10g_coarse", bank_entries))
+ENTRIES = tuple(entry for suffix in ("", "_second") for cell, entries in KINDS for entry in entries(cell + suffix)) \
+    + tuple(entry for cell, entries in NARROW for entry in entries(cell + "_narrow"))
 VARACTOR_ENTRIES = varactor_entries("vco10g_varactor")
 # the section of the design file that each cell is drawn from
-SECTIONS = {cell + suffix: ("second." if suffix else "") + section
-            for suffix in ("", "_second")
+SECTIONS = {cell + suffix: variant + section
+            for suffix, variant in (("", ""), ("_second", "second."))
             for cell, section in (("vco10g_coarse_unit", "coarse_unit"), ("vco10g_pair", "pair"),
                                   ("vco10g_varactor", "varactor"), ("vco10g_fine", "fine_unit"),
                                   ("vco10g_coarse", "coarse_unit"))}
+SECTIONS.update({"vco10g_coarse_unit_narrow": "narrow.coarse_unit", "vco10g_coarse_narrow": "narrow.coarse_unit"})
+
+
+def family(cell):
+    """The cell that a drawn variant is a size of: vco10g_pair for vco10g_pair_second."""
+    return cell.removesuffix("_second").removesuffix("_narrow")
 
 
 def drawn_text(cell, drawn, row_um=None):
     """The drawn size of a cell as NAME=VALUE words, from its checked section of the design file in um."""
-    kind = cell.removesuffix("_second")
+    kind = family(cell)
     if kind == "vco10g_pair":
         figures = {"width_um": drawn["finger_width"] * drawn["fingers"]}
     elif kind in ("vco10g_coarse_unit", "vco10g_coarse"):
@@ -172,7 +181,7 @@ def drawn_sizes(design=DESIGN, cells=None):
         if section not in checked:
             raise CharacteriseError(f"{design}: no [{section}] section for {cell}")
         row = None
-        if cell.removesuffix("_second") == "vco10g_coarse":
+        if family(cell) == "vco10g_coarse":
             row = coarse.row_length(loaded[section])
         found[cell] = drawn_text(cell, checked[section], row)
     return found

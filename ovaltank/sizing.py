@@ -241,7 +241,7 @@ def read_drawn(path):
         sizes = drawn_sizes.read(path)
     except ValueError as error:
         raise SizingError(str(error)) from None
-    first = {name: values for name, values in sizes.items() if not name.startswith("second.")}
+    first = {name: values for name, values in sizes.items() if "." not in name}
     overrides = {}
     for section in INTERPOLATED:
         second = sizes.get(f"second.{section}")

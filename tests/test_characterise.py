@@ -414,6 +414,22 @@ def test_second_cell_has_the_states_of_the_first(cell):
     assert [(entry.pins, entry.held) for entry in first] == [(entry.pins, entry.held) for entry in second]
 
 
+@pytest.mark.parametrize("cell", ["vco10g_coarse_unit", "vco10g_coarse"])
+def test_narrow_cell_has_the_states_of_the_first(cell):
+    assert states(f"{cell}_narrow") == states(cell)
+    first = [entry for entry in unit_cells.ENTRIES if entry.cell == cell]
+    narrow = [entry for entry in unit_cells.ENTRIES if entry.cell == f"{cell}_narrow"]
+    assert [(entry.pins, entry.held, entry.nodes) for entry in first] == [
+        (entry.pins, entry.held, entry.nodes) for entry in narrow]
+
+
+def test_narrow_cells_are_drawn_from_their_own_section():
+    drawn = unit_cells.drawn_sizes()
+    assert drawn["vco10g_coarse_unit_narrow"] == "mim_um2=33.64 switch_um=12"
+    assert drawn["vco10g_coarse_narrow"] == "mim_um2=33.64 switch_um=12 row_um=136"
+    assert unit_cells.SECTIONS["vco10g_coarse_narrow"] == "narrow.coarse_unit"
+
+
 def test_bank_states_hold_their_bits():
     assert states("vco10g_coarse") == ["clear", "bit0", "bit1", "bit2", "bit3", "all"]
     held = {entry.state: entry.held for entry in unit_cells.ENTRIES if entry.cell == "vco10g_coarse"}

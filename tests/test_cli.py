@@ -11,8 +11,8 @@ from ovaltank.inputs import runs_folder
 DESIGN = Path("design/drawn.toml")
 CELLS = ("vco10g_pair", "vco10g_coarse_unit", "vco10g_spiral", "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b", "vco10g_tail", "vco10g_coarse",
          "vco10g_pair_second", "vco10g_coarse_unit_second", "vco10g_coarse_second", "vco10g_fine_second",
-         "vco10g_varactor_second", "vco10g_varactor_b_second")
-SYMBOLS = ("vco10g_coarse_unit", "vco10g_coarse_unit_second")
+         "vco10g_varactor_second", "vco10g_varactor_b_second", "vco10g_coarse_unit_narrow", "vco10g_coarse_narrow")
+SYMBOLS = ("vco10g_coarse_unit", "vco10g_coarse_unit_second", "vco10g_coarse_unit_narrow")
 
 
 def contents(folder):
@@ -61,7 +61,8 @@ def test_unknown_cell_leaves_every_view(views, capsys):
     assert schematics(views, design(views, wider_pair()), "vco10g_pair", "bogus") == 1
     assert capsys.readouterr().err == ("ovaltank: no schematic template for bogus; the cells are "
                                        "vco10g_pair, vco10g_coarse_unit, vco10g_spiral, vco10g_fine, vco10g_varactor, vco10g_varactor_b, vco10g_tail, vco10g_coarse, "
-                                       "vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second, vco10g_varactor_second, vco10g_varactor_b_second\n")
+                                       "vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second, vco10g_varactor_second, vco10g_varactor_b_second, "
+                                       "vco10g_coarse_unit_narrow, vco10g_coarse_narrow\n")
     assert_untouched(views)
 
 

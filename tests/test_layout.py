@@ -28,6 +28,7 @@ PORTS = {
 }
 PORTS.update({f"{name}_second": PORTS[name] for name in ("vco10g_pair", "vco10g_coarse_unit", "vco10g_coarse",
                                                          "vco10g_fine", "vco10g_varactor", "vco10g_varactor_b")})
+PORTS.update({f"{name}_narrow": PORTS[name] for name in ("vco10g_coarse_unit", "vco10g_coarse")})
 STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1")
 
@@ -114,7 +115,8 @@ def test_pair_gate_area_follows_the_design(path, name, section):
 
 @pytest.mark.parametrize("path, name, section", [(DESIGN, "vco10g_coarse_unit", "coarse_unit"),
                                                  (CASES / "layout_small.toml", "vco10g_coarse_unit", "coarse_unit"),
-                                                 (DESIGN, "vco10g_coarse_unit_second", "second.coarse_unit")])
+                                                 (DESIGN, "vco10g_coarse_unit_second", "second.coarse_unit"),
+                                                 (DESIGN, "vco10g_coarse_unit_narrow", "narrow.coarse_unit")])
 def test_coarse_unit_devices_follow_the_design(path, name, section):
     unit = sizes.load(path)[section]
     layout = cells.build(name, sizes.load(path))
@@ -131,7 +133,7 @@ def test_coarse_unit_devices_follow_the_design(path, name, section):
     assert [(box.width(), box.height()) for box in mims] == [(unit["mim_width"], unit["mim_length"])] * 2
 
 
-@pytest.mark.parametrize("name", ["vco10g_coarse_unit", "vco10g_coarse_unit_second"])
+@pytest.mark.parametrize("name", ["vco10g_coarse_unit", "vco10g_coarse_unit_second", "vco10g_coarse_unit_narrow"])
 def test_coarse_unit_feeds_reach_the_top(drawn, name):
     layout = drawn[name]
     top = layout.top_cell().bbox().top
@@ -217,7 +219,8 @@ def test_command_names_an_unknown_cell(tmp_path, capsys):
     assert capsys.readouterr().err == ("ovaltank: no layout for bogus; the cells are "
                                        "vco10g_pair, vco10g_coarse_unit, vco10g_coarse, vco10g_spiral, vco10g_fine, vco10g_varactor, vco10g_varactor_b, vco10g_tail, "
                                        "vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second, "
-                                       "vco10g_varactor_second, vco10g_varactor_b_second\n")
+                                       "vco10g_varactor_second, vco10g_varactor_b_second, vco10g_coarse_unit_narrow, "
+                                       "vco10g_coarse_narrow\n")
     assert list(tmp_path.iterdir()) == []
 
 
@@ -331,6 +334,58 @@ def test_bad_second_size_or_trim_current_is_named(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(sizes.SizeError, match=message):
         sizes.read(path)
+
+
+# the narrow coarse unit
+
+NARROW = "[narrow.coarse_unit]\nswitch_fingers = 4"
+
+
+def test_narrow_unit_replaces_only_its_own_keys():
+    checked = sizes.read(DESIGN)
+    assert checked["narrow.coarse_unit"] == {**checked["coarse_unit"], "switch_fingers": 4}
+    narrow, first = checked["narrow.coarse_unit"], checked["coarse_unit"]
+    assert narrow["switch_fingers"] * narrow["switch_finger_width"] < first["switch_fingers"] * first["switch_finger_width"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[narrow.coarse_unit]", "[narrow.pair]\nfingers = 16\n\n[narrow.coarse_unit]",
+     r"\[narrow.pair\] is no cell with a narrow variant; those are coarse_unit"),
+    (NARROW, "[narrow.coarse_unit]\nfingers = 4", r"\[narrow.coarse_unit\] fingers is no size of \[coarse_unit\]"),
+    (NARROW, "[narrow.coarse_unit]\nswitch_fingers = 8",
+     r"\[narrow.coarse_unit\] switch_fingers = 8 equals the first size's; a narrow variant sets only the keys"),
+    (NARROW, "[narrow.coarse_unit]\nswitch_fingers = 0",
+     r"\[narrow.coarse_unit\] switch_fingers must be at least 1, not 0"),
+    (NARROW, "[narrow.coarse_unit]\nswitch_finger_width = 1.502",
+     r"\[narrow.coarse_unit\] switch_finger_width: .* grid"),
+])
+def test_bad_narrow_unit_is_named(tmp_path, old, new, message):
+    text = Path(DESIGN).read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "drawn.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(sizes.SizeError, match=message):
+        sizes.read(path)
+
+
+def test_narrow_that_is_no_section_is_named(tmp_path):
+    text = "narrow = 4\n\n" + Path(DESIGN).read_text().replace(NARROW, "")
+    path = tmp_path / "drawn.toml"
+    path.write_text(text)
+    with pytest.raises(sizes.SizeError, match="narrow is not a section"):
+        sizes.read(path)
+
+
+def test_narrow_bank_holds_fifteen_narrow_units(drawn, design):
+    unit = design["narrow.coarse_unit"]
+    layout = drawn["vco10g_coarse_narrow"]
+    mims = region(layout, "MIM")
+    assert mims.count() == 2 * 15
+    assert {(polygon.bbox().width(), polygon.bbox().height()) for polygon in mims.each()} == {
+        (unit["mim_width"], unit["mim_length"])}
+    switches = [box for box in gates_by_net(layout)["COARSE0"] if box.width() == unit["switch_length"]
+                and box.height() == unit["switch_finger_width"]]
+    assert len(switches) == unit["switch_fingers"]
 
 
 def test_trim_current_is_read():

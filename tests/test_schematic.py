@@ -143,6 +143,27 @@ def test_second_unit_symbol_names_its_own_subcircuit():
     assert symbols["vco10g_coarse_unit_second"] == symbols["vco10g_coarse_unit"]
 
 
+def test_narrow_netlists_carry_their_names_and_sizes():
+    made = schematic.views(DESIGN, ["vco10g_coarse_narrow"])
+    bank = made["vco10g_coarse_narrow"][1]
+    lines = bank.splitlines()
+    assert lines[1].split() == [".subckt", "vco10g_coarse_narrow", "P", "N", "COARSE3", "COARSE2", "COARSE1",
+                                "COARSE0", "VDD", "VSS"]
+    units = [line for line in device_lines(bank).values() if line[0].startswith("XB")]
+    assert len(units) == 15 and {line[-1] for line in units} == {"vco10g_coarse_unit_narrow"}
+    assert not any("m=" in " ".join(line) for line in units)
+    # xschem descends into the narrow unit, whose switch alone differs from the first unit's
+    unit = bank[bank.index(".subckt vco10g_coarse_unit_narrow"):]
+    assert device_lines(unit)["XM0"][5:9] == ["sg13_lv_nmos", "w=12u", "l=0.13u", "ng=4"]
+    assert device_lines(unit)["XC1"][4:6] == ["w=5.8u", "l=5.8u"]
+
+
+def test_design_without_narrow_unit_has_no_narrow_schematic(tmp_path):
+    text = re.sub(r"(?ms)^\[narrow\.coarse_unit\].*", "", open(DESIGN).read())
+    with pytest.raises(SizeError, match=r"no \[narrow.coarse_unit\] section for vco10g_coarse_unit_narrow"):
+        schematic.views(write_design(tmp_path, text), ["vco10g_coarse_unit_narrow"])
+
+
 def test_design_without_second_sizes_has_no_second_schematic(tmp_path):
     text = re.sub(r"(?ms)^\[second\.pair\].*", "", open(DESIGN).read())
     with pytest.raises(SizeError, match=r"no \[second.pair\] section for vco10g_pair_second"):

@@ -122,6 +122,8 @@ CELLS = {
     "vco10g_fine_second": ("second.fine_unit", fine),
     "vco10g_varactor_second": ("second.varactor", partial(varactor.varactor, bank="vco10g_varactor_b_second")),
     "vco10g_varactor_b_second": ("second.varactor", varactor.bank_b),
+    "vco10g_coarse_unit_narrow": ("narrow.coarse_unit", coarse.coarse_unit),
+    "vco10g_coarse_narrow": ("narrow.coarse_unit", coarse.bank),
 }
 
 

@@ -457,7 +457,8 @@ def feed_resistances(cell, sizes, frequency=None):
 
 
 # each bank with the section of the design file that its units are drawn from
-BANKS = {"vco10g_coarse": "coarse_unit", "vco10g_coarse_second": "second.coarse_unit"}
+BANKS = {"vco10g_coarse": "coarse_unit", "vco10g_coarse_second": "second.coarse_unit",
+         "vco10g_coarse_narrow": "narrow.coarse_unit"}
 
 
 def feed_table(banks, source):

@@ -30,6 +30,8 @@ COUNTS = {
 SPIRAL_GEOMETRY = ("turns", "width", "spacing", "outer_diameter")
 # sections with a second drawn size, [second.NAME], whose keys replace the first size's
 SECOND = ("pair", "coarse_unit", "fine_unit", "varactor")
+# drawn variants, [VARIANT.NAME], each of the kinds named here, and what the refusal calls it
+VARIANTS = {"second": ("a second size", SECOND), "narrow": ("a narrow variant", ("coarse_unit",))}
 
 
 class SizeError(ValueError):
@@ -100,17 +102,17 @@ def _checked(section, name, kind, path):
     return values
 
 
-def _second(design, first, path):
-    """{"second.NAME": sizes} of each [second.NAME] section: the first size with its keys replaced."""
-    if "second" not in design:
+def _variants(design, first, path, variant):
+    """{"VARIANT.NAME": sizes} of each [VARIANT.NAME] section: the first size with its keys replaced."""
+    if variant not in design:
         return {}
-    second = _section(design, path, "second")
+    sections = _section(design, path, variant)
+    what, kinds = VARIANTS[variant]
     found = {}
-    for kind, overrides in second.items():
-        name = f"second.{kind}"
-        if kind not in SECOND:
-            raise SizeError(f"{path}: [{name}] is no cell with a second size; those are "
-                            f"{', '.join(SECOND)}")
+    for kind, overrides in sections.items():
+        name = f"{variant}.{kind}"
+        if kind not in kinds:
+            raise SizeError(f"{path}: [{name}] is no cell with {what}; those are {', '.join(kinds)}")
         if not isinstance(overrides, dict):
             raise SizeError(f"{path}: {name} is not a section")
         unknown = [key for key in overrides if key not in LENGTHS[kind] + COUNTS[kind]]
@@ -120,14 +122,14 @@ def _second(design, first, path):
         base = _checked(first[kind], kind, kind, path)
         same = [key for key in overrides if found[name][key] == base[key]]
         if same:
-            raise SizeError(f"{path}: [{name}] {same[0]} = {overrides[same[0]]} equals the first size's; a second "
-                            "size sets only the keys in which it differs")
+            raise SizeError(f"{path}: [{name}] {same[0]} = {overrides[same[0]]} equals the first size's; "
+                            f"{what} sets only the keys in which it differs")
     return found
 
 
 def kind(name):
-    """The cell section whose keys a section of the sizes holds: pair for both pair and second.pair."""
-    return name.removeprefix("second.")
+    """The cell section whose keys a section of the sizes holds: pair for pair and second.pair alike."""
+    return name.rpartition(".")[2]
 
 
 def read(path):
@@ -135,7 +137,8 @@ def read(path):
 
     Both views take their sizes from here, so a key either of them needs is
     checked, and named, before anything is drawn or written. Each [second.NAME]
-    section gives "second.NAME", the first size with that section's keys replaced.
+    section gives "second.NAME", the first size with that section's keys replaced,
+    and [narrow.coarse_unit] gives "narrow.coarse_unit" in the same way.
     """
     path = Path(path)
     try:
@@ -149,7 +152,8 @@ def read(path):
         sizes["tail"]["trim_current_ma"] = _current(design["tail"], "tail", "trim_current_ma", path)
     if "band_offsets" in design["tail"]:
         sizes["tail"]["band_offsets"] = _offsets(design["tail"]["band_offsets"], path)
-    sizes.update(_second(design, {name: design[name] for name in LENGTHS}, path))
+    for variant in VARIANTS:
+        sizes.update(_variants(design, {name: design[name] for name in LENGTHS}, path, variant))
     return sizes
 
 
