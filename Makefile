@@ -79,12 +79,14 @@ voltages: layout
 	        $${other:+build/extracted/$$other.spice} || status=1; \
 	done; exit $$status
 
-# the coarse unit's .ac, schematic and extracted
+# the .ac of the coarse unit and of its narrow variant, schematic and extracted, into doc/
 build/extracted/vco10g_coarse_unit.spice: layout
 	signoff extract signoff/vco10g.toml vco10g_coarse_unit
 
 coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
-	$(PY) benches/coarse_unit/run.py ac
+	signoff extract signoff/vco10g.toml vco10g_coarse_unit_narrow
+	$(PY) benches/coarse_unit/run.py ac --report doc/coarse_unit_ac.txt
+	$(PY) benches/coarse_unit/run.py ac --cell vco10g_coarse_unit_narrow --report doc/coarse_unit_narrow_ac.txt
 
 # the varactor's predicted gain against the .ac resonance of the schematic varactor across a bench tank
 varactor-resonance: install

@@ -47,7 +47,7 @@ def test_on_capacitance_matches_the_drawn_mim_by_hand(tmp_path):
     hand = 1 / (1 / single[0] + 1 / single[1])
 
     # the .ac bench of the committed schematic netlist at tt
-    text = run.run_deck("ac.cir", tmp_path / "ac", run.NETLISTS["schematic"], "tt")
+    text = run.run_deck("ac.cir", tmp_path / "ac", str(run.NETLISTS["schematic"]).format(cell=run.CELL), "tt")
     measured = run.figures(text, ("c_on_ff",))["c_on_ff"] * 1e-15
     assert hand == pytest.approx(25.69e-15, rel=0.01)
     assert measured == pytest.approx(hand, rel=0.05)
@@ -58,3 +58,22 @@ def test_missing_figure_fails():
         run.figures("c_on_ff = 25.6\n", ("c_on_ff", "q_on"))
     with pytest.raises(run.BenchError, match="is nan"):
         run.figures("q_on = nan\n", ("q_on",))
+
+
+def test_deck_takes_the_variant_in_place_of_the_unit(tmp_path):
+    text = run.run_deck("ac.cir", tmp_path / "ac", ROOT / "netlist" / "vco10g_coarse_unit_narrow.spice", "tt",
+                        "vco10g_coarse_unit_narrow")
+    deck = (tmp_path / "ac" / "ac.cir").read_text()
+    instances = [line for line in deck.splitlines() if line.startswith("x")]
+    assert len(instances) == 2 and all(line.endswith(" vco10g_coarse_unit_narrow") for line in instances)
+    figures = run.figures(text, run.AC_FIGURES)
+    assert figures["ratio"] > 5
+
+
+def test_a_deck_without_the_unit_fails(tmp_path, monkeypatch):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "ac.cir").write_text("no instance here\n.end\n")
+    monkeypatch.setattr(run, "HERE", tmp_path / "bench")
+    with pytest.raises(run.BenchError, match="ac.cir has no instance of vco10g_coarse_unit"):
+        run.run_deck("ac.cir", tmp_path / "ac", ROOT / "netlist" / "vco10g_coarse_unit_narrow.spice", "tt",
+                     "vco10g_coarse_unit_narrow")
