@@ -9,7 +9,7 @@ CELLS += vco10g_varactor_b_second
 CELLS += vco10g_coarse_unit_narrow vco10g_coarse_narrow
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing calibrate calibration size-check
+.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac coarse-states pair-running size sizing calibrate calibration size-check
 
 all: signoff
 
@@ -101,6 +101,12 @@ coarse-feeds: layout
 coarse-ac: layout
 	signoff extract signoff/vco10g.toml vco10g_coarse
 	$(PY) benches/coarse/run.py
+
+# the clear and all-set C and Q of each coarse bank at slow_hot, schematic and extracted, from the unit-cell bench,
+# into benches/coarse/states_slow_hot.txt
+coarse-states: layout
+	signoff extract signoff/vco10g.toml vco10g_coarse vco10g_coarse_second vco10g_coarse_narrow
+	$(PY) benches/coarse/states.py --report benches/coarse/states_slow_hot.txt
 
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell and coarse bank alone in ngspice, at both drawn sizes, schematic and extracted, at the locked corners,

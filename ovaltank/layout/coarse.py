@@ -36,6 +36,7 @@ JOINT_OFFSET = um(1.0)
 JOINT_REACH = um(0.45)
 JOINT_PITCH = um(1.5)
 PIN_LENGTH = um(5.0)
+SUPPLIES = ("VDD", "VSS")
 
 
 def feed_landing(strip, end, cuts=None):
@@ -372,13 +373,15 @@ def bank(sizes, cell_name="vco10g_coarse"):
     # rows run to the right end and meet on Metal3
     layer, gate = pins["B"]
     end = columns() * plan.width
+    joined = [bit for bit in sorted(BITS) if len({row for slot_bit, row, _ in slots if slot_bit == bit}) == ROWS]
     for track, bit in enumerate(sorted(BITS)):
         spines = {}
         for slot_bit, row, column in slots:
             if slot_bit == bit:
                 spines.setdefault(row, []).append(gate.transformed(plan.trans(row, column)))
         offset = LINE_DROP + track * (LINE_WIDTH + LINE_SPACE)
-        joint = end + JOINT_OFFSET + (len(BITS) + track) * JOINT_PITCH
+        if bit in joined:
+            joint = end + JOINT_OFFSET + (len(SUPPLIES) + joined.index(bit)) * JOINT_PITCH
         lines = {}
         for row, boxes in spines.items():
             if row == 0:
@@ -386,18 +389,18 @@ def bank(sizes, cell_name="vco10g_coarse"):
             else:
                 bottom = max(box.top for box in boxes) + offset
             left = min(box.left for box in boxes) - LINE_REACH
-            right = joint + LINE_WIDTH if len(spines) == ROWS else max(box.right for box in boxes) + LINE_REACH
+            right = joint + LINE_WIDTH if bit in joined else max(box.right for box in boxes) + LINE_REACH
             lines[row] = canvas.box(layer, db.Box(left, bottom, right, bottom + LINE_WIDTH))
             for box in boxes:
                 canvas.box(layer, box + db.Box(box.left, lines[row].bottom, box.right, lines[row].top))
-        if len(lines) == ROWS:
+        if bit in joined:
             for line in lines.values():
                 via_stack(canvas, "Metal2", "Metal3", db.Box(joint, line.bottom, joint + LINE_WIDTH, line.top))
             canvas.box("Metal3", db.Box(joint, lines[0].bottom, joint + LINE_WIDTH, lines[1].top))
         pin(canvas, layer, lines[min(lines)], f"COARSE{bit}")
 
     # supplies: each row's rails run to the right end, where a Metal2 riser joins the two rows' rails
-    for index, name in enumerate(("VDD", "VSS")):
+    for index, name in enumerate(SUPPLIES):
         rail_layer, rail = pins[name]
         x = end + JOINT_OFFSET + index * JOINT_PITCH
         boxes = [rail.transformed(plan.trans(row, 0)) for row in range(ROWS)]
