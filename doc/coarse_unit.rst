@@ -359,3 +359,212 @@ the first size from the same run.
      - 21.7
      - 13.874
      - 2.75
+
+Narrow variant
+--------------
+
+vco10g_coarse_unit_narrow is the unit with a narrower switch, from the
+[narrow.coarse_unit] section of design/drawn.toml, whose keys replace the
+first size's. It sets only switch_fingers = 4, so M0 is 4 x 3 um / 0.13 um
+(12 um against 24 um) and the MIMs stay 5.8 um by 5.8 um. The cell has the
+first unit's outline, 17 um by 17.5 um, and its ports. It gives the sizing a
+second on/off ratio at the first MIM size, so that it can choose the switch
+against its Q. Its bank is vco10g_coarse_narrow (doc/coarse_bank.rst).
+
+``make coarse-unit-ac`` runs the same differential .ac on both units and
+writes doc/coarse_unit_ac.txt and doc/coarse_unit_narrow_ac.txt. Its figures
+at 8.5 GHz follow.
+
+.. list-table:: First and narrow unit at 8.5 GHz (make coarse-unit-ac)
+   :header-rows: 1
+   :widths: 14 14 12 12 12 12 12
+
+   * - unit
+     - netlist
+     - corner
+     - C on
+     - C off
+     - ratio
+     - Q on
+   * - first
+     - schematic
+     - tt
+     - 25.65 fF
+     - 6.38 fF
+     - 4.02
+     - 27.7
+   * - narrow
+     - schematic
+     - tt
+     - 25.53 fF
+     - 4.33 fF
+     - 5.89
+     - 14.1
+   * - first
+     - schematic
+     - slow_hot
+     - 28.11 fF
+     - 6.53 fF
+     - 4.30
+     - 18.4
+   * - narrow
+     - schematic
+     - slow_hot
+     - 27.83 fF
+     - 4.40 fF
+     - 6.33
+     - 9.4
+   * - first
+     - extracted
+     - tt
+     - 26.48 fF
+     - 10.03 fF
+     - 2.64
+     - 22.7
+   * - narrow
+     - extracted
+     - tt
+     - 26.32 fF
+     - 7.54 fF
+     - 3.49
+     - 12.5
+   * - first
+     - extracted
+     - slow_hot
+     - 28.92 fF
+     - 10.38 fF
+     - 2.78
+     - 15.9
+   * - narrow
+     - extracted
+     - slow_hot
+     - 28.56 fF
+     - 7.74 fF
+     - 3.69
+     - 8.6
+
+The extracted narrow unit reaches the plan's on/off ratio of 3.4 at tt, with
+3.49, at a Q of 12.5 at tt and 8.6 at slow_hot. Halving the switch lowers the
+off capacitance at tt by 2.05 fF on the schematic and by 2.49 fF extracted,
+where the wiring's share falls from 3.65 fF to 3.21 fF. The product of
+(ratio - 1) and Q falls from 37 to 31 at tt, because the wiring's share of the
+off capacitance grows from 36 % to 43 % as the switch shrinks.
+
+The switch was swept before the drawn size was chosen. Each point was drawn
+as vco10g_coarse_unit_narrow from a copy of design/drawn.toml with the keys
+listed, written with ``ovaltank layout`` and ``ovaltank schematics``, extracted
+with ``signoff extract`` and measured with the unit-cell bench of
+ovaltank.characterise on the unit's on and off entries.
+
+.. list-table:: Switch sweep, extracted, 8.5 GHz
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12
+
+   * - switch
+     - C off tt
+     - ratio tt
+     - Q tt
+     - ratio slow_hot
+     - Q slow_hot
+   * - 8 x 3 um (first unit)
+     - 10.03 fF
+     - 2.64
+     - 22.7
+     - 2.78
+     - 15.9
+   * - 6 x 3 um
+     - 8.87 fF
+     - 2.98
+     - 17.8
+     - 3.15
+     - 12.3
+   * - 8 x 2 um
+     - 8.88 fF
+     - 2.97
+     - 15.8
+     - 3.14
+     - 10.9
+   * - 4 x 3.5 um
+     - 8.07 fF
+     - 3.27
+     - 14.3
+     - 3.46
+     - 9.9
+   * - 8 x 1.5 um
+     - 8.39 fF
+     - 3.13
+     - 12.1
+     - 3.31
+     - 8.3
+   * - 5 x 2.5 um
+     - 7.75 fF
+     - 3.40
+     - 12.9
+     - 3.59
+     - 8.8
+   * - 2 x 6 um
+     - 7.74 fF
+     - 3.40
+     - 12.4
+     - 3.59
+     - 8.7
+   * - 3 x 4 um
+     - 7.65 fF
+     - 3.44
+     - 12.5
+     - 3.64
+     - 8.6
+   * - 4 x 3 um (drawn)
+     - 7.54 fF
+     - 3.49
+     - 12.5
+     - 3.69
+     - 8.6
+
+Narrower fingers keep the eight interleaved strips and their coupling between
+BP1 and BP2, so 8 x 1.5 um gives less ratio than 4 x 3 um at the same width.
+Four fingers of 3 um are the widest switch that clears 3.4 at tt with a
+margin, and they change only one key of the first size.
+
+The unit-cell bench on the drawn unit gives, at fast_cold, 23.90 fF on and
+7.37 fF off extracted (ratio 3.24, Q 16.0), and 23.08 fF and 4.32 fF on the
+schematic.
+
+The cell passes signoff's drc, lvs with 15 devices and 5 ports, and pex, with
+22.7 fF of wiring against 24.9 fF for the first unit.
+
+``make voltages`` runs the voltage check on the narrow unit with the unit's
+own decks, benches/voltages/vco10g_coarse_unit_narrow_b0.cir and _bvdd.cir,
+at the fast_cold case swing, and keeps the reports in doc/voltages/.
+
+.. list-table:: make voltages, narrow unit, judged from 40 ns
+   :header-rows: 1
+   :widths: 10 14 38 38
+
+   * - bit
+     - netlist
+     - least margin to 1.6 V
+     - least reverse bias, judged
+   * - off
+     - schematic
+     - +0.3400 V (M3 VGS)
+     - +0.0507 V (M3)
+   * - off
+     - extracted
+     - +0.3388 V (a pull-up VGS)
+     - +0.0957 V (a divider node)
+   * - on
+     - schematic
+     - +0.2890 V (M0 VGD)
+     - +1.2071 V, the plates dip 0.0510 V below VSS, not judged
+   * - on
+     - extracted
+     - +0.2806 V (a pull-up VGS)
+     - +1.1983 V, the plates dip 0.0592 V below VSS, not judged
+
+No device is past its limit and no judged junction is forward-biased. In the
+off state BP1 peaks at 1.2093 V on the schematic netlist and 1.1422 V
+extracted, against 1.1525 V and 1.0735 V in the first unit's reports, because
+the smaller switch holds less of the plate's swing. The least judged reverse
+bias on the schematic netlist falls from 0.0954 V to 0.0507 V, on M3's drain
+at the plate's peak.
