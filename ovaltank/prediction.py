@@ -450,8 +450,9 @@ def voltages(model, design, amplitudes, prediction):
     vdd = condition.vdd
     _, v_tail = model.static(condition, prediction.band_codes["fast_cold"][band], design.capacitors.pair_width,
                              design.capacitors.tail)
-    on = model.cell("coarse_unit", "fast_cold", "on", design.capacitors.coarse_mim, 11.0, condition.temperature)
-    off = model.cell("coarse_unit", "fast_cold", "off", design.capacitors.coarse_mim, 11.0, condition.temperature)
+    capacitors = design.capacitors
+    on, off = (model.coarse_unit(capacitors.coarse_mim, "fast_cold", state, 11.0, condition.temperature,
+                                 capacitors.coarse_switch) for state in ("on", "off"))
     figures = {
         "tank node peak": vdd + amplitude / 2,
         "pair V_GD": amplitude,

@@ -28,7 +28,8 @@ from ovaltank.sizing import (
 )
 from ovaltank.spiral import Spiral
 
-CAPACITOR_CHOICES = ("pair_finger_width_um", "coarse_mim_um", "fine_cap_width_um", "varactor_fingers")
+CAPACITOR_CHOICES = ("pair_finger_width_um", "coarse_mim_um", "coarse_switch_scale", "fine_cap_width_um",
+                     "varactor_fingers")
 SPIRAL_CHOICES = ("spiral_turns", "spiral_width_um", "spiral_spacing_um", "spiral_outer_diameter_um")
 SPIRALS_PER_CHOICE = 2
 # the frequencies at which the screen reads each band's lowest and highest capacitance
@@ -55,7 +56,8 @@ def _bare(model, capacitors, condition, band, fine, tuning, frequency):
     factors = CORNER_FACTORS[condition.cap]
     total = model.targets["tank.feed_ff"] * factors.parasitic_capacitance + model.targets["tank.load_ff_per_side"] / 2
     total += model.pair(capacitors, condition.corner, frequency, temperature).capacitance
-    total += model.coarse(capacitors.coarse_mim, condition.corner, band, frequency, temperature).capacitance
+    total += model.coarse(capacitors.coarse_mim, condition.corner, band, frequency, temperature,
+                          capacitors.coarse_switch).capacitance
     total += model.fine(capacitors.fine_cap, condition.corner, fine, frequency, temperature).capacitance
     total += model.varactor(capacitors.varactor_width, condition.corner, tuning, 0.0, frequency,
                             temperature).capacitance

@@ -54,6 +54,7 @@ CHOICES = {
     "spiral_spacing_um": ("spiral", "spacing", False),
     "spiral_outer_diameter_um": ("spiral", "outer_diameter", False),
     "tail_resistor_length_um": ("tail", "resistor_length", False),
+    "coarse_switch_scale": ("coarse_unit", "switch_scale", False),
     "trim_current_ma": ("tail", "trim_current_ma", False),
 }
 INTERPOLATED = {"pair": "pair", "coarse_unit": "coarse", "fine_unit": "fine", "varactor": "varactor", "tail": "tail"}
@@ -105,6 +106,7 @@ TARGET_KEYS = {
 }
 # every value of a range: the design's lengths and the trim current are positive, the counts at least 1
 CHOICE_BOUNDS = {key: Bound(1, whole=True) if whole else POSITIVE for key, (_, _, whole) in CHOICES.items()}
+CHOICE_BOUNDS["coarse_switch_scale"] = Bound(0.0, 1.0, low_open=True)
 # keys that must not pass another key of the file
 ORDERED = (("coverage.low_ghz", "coverage.high_ghz"), ("current.running_ma", "current.core_ma"),
            ("voltage.fine_low_v", "voltage.max_v"))
@@ -206,6 +208,9 @@ def _attempts(entries, path):
             for key in ("loop_gain", "t90_ns", "amplitude_v"):
                 if key not in entry:
                     raise SizingError(f"{path}: [[attempt]] {number} has no {key}, which an earlier attempt records")
+                # a start-up that never settles records t90_ns = inf, as this run's row prints it
+                if key == "t90_ns" and entry[key] == math.inf:
+                    continue
                 NOT_NEGATIVE.check(entry[key], f"{path}: [[attempt]] {number} {key}")
     return tuple(entries)
 
@@ -235,6 +240,7 @@ class Drawn:
     second: dict
     trim_current_ma: float
     path: str
+    narrow: dict = field(default_factory=dict)
 
 
 def read_drawn(path):
@@ -252,7 +258,10 @@ def read_drawn(path):
         overrides[section] = {key: value for key, value in second.items() if value != first[section][key]}
     if "trim_current_ma" not in first["tail"]:
         raise SizingError(f"{path}: [tail] trim_current_ma is missing")
-    return Drawn(first, overrides, first["tail"]["trim_current_ma"], str(path))
+    narrow = sizes.get("narrow.coarse_unit")
+    narrow = {} if narrow is None else {key: value for key, value in narrow.items()
+                                        if value != first["coarse_unit"][key]}
+    return Drawn(first, overrides, first["tail"]["trim_current_ma"], str(path), narrow)
 
 
 def measure(family, values):
@@ -568,6 +577,7 @@ class Capacitors:
     spiral: Spiral
     extrapolate_pair: bool = False
     tail: float = 0.0
+    coarse_switch: float = 1.0
 
 
 @dataclass(frozen=True)
@@ -576,6 +586,15 @@ class Design:
     sections: dict
     capacitors: Capacitors
     trim_current_ma: float
+
+
+def switch_scale(drawn):
+    """The narrow coarse unit's switch over the first unit's, in gate width; 1 where no narrow unit is drawn."""
+    if not drawn.narrow:
+        return 1.0
+    first, narrow = drawn.first["coarse_unit"], {**drawn.first["coarse_unit"], **drawn.narrow}
+    return (narrow["switch_fingers"] * narrow["switch_finger_width"]
+            / (first["switch_fingers"] * first["switch_finger_width"]))
 
 
 def tail_fraction(drawn, length):
@@ -591,7 +610,7 @@ def design_of(drawn, choice):
     """The sections of design/vco10g.toml and the tank's figures for one choice of the open ranges."""
     sections = {name: dict(values) for name, values in drawn.first.items()}
     for key, (section, name, _) in CHOICES.items():
-        if key not in choice or section == "spiral" or key == "trim_current_ma":
+        if key not in choice or section == "spiral" or key in ("trim_current_ma", "coarse_switch_scale"):
             continue
         if section in INTERPOLATED:
             sections[section] = section_at(drawn, section, name, choice[key])
@@ -599,6 +618,17 @@ def design_of(drawn, choice):
             raise SizingError(f"[ranges] {key} = {choice[key]:g} is not the drawn {drawn.first[section][name]:g}; "
                               f"the table holds one drawn {section} only")
     sections["coarse_unit"]["mim_length"] = sections["coarse_unit"]["mim_width"]
+    scale = choice.get("coarse_switch_scale", 1.0)
+    if scale != 1.0:
+        narrowest = switch_scale(drawn)
+        unrounded = unrounded_fingers(drawn, sections["coarse_unit"]["mim_width"])
+        half_finger = 0.5 / unrounded
+        if not narrowest - half_finger <= scale <= 1.0 + half_finger:
+            raise SizingError(f"coarse_switch_scale = {scale:g} lies outside the drawn switches {narrowest:g} to 1")
+
+        # the drawn switch takes whole fingers, so the model's scale is the rounded one
+        sections["coarse_unit"]["switch_fingers"] = max(1, round(unrounded * scale))
+        scale = sections["coarse_unit"]["switch_fingers"] / unrounded
     for name in ("turns", "width", "spacing", "outer_diameter"):
         key = f"spiral_{name}" if name == "turns" else f"spiral_{name}_um"
         sections["spiral"][name] = choice[key]
@@ -610,7 +640,7 @@ def design_of(drawn, choice):
     sections["tail"]["switch_fingers"] = 2 * round(sections["tail"]["switch_fingers"] / 2)
     capacitors = Capacitors(measure("pair", sections["pair"]), measure("coarse", sections["coarse_unit"]),
                             measure("fine", sections["fine_unit"]), measure("varactor", sections["varactor"]), spiral,
-                            tail=tail_fraction(drawn, sections["tail"]["resistor_length"]))
+                            tail=tail_fraction(drawn, sections["tail"]["resistor_length"]), coarse_switch=scale)
     sections["tail"]["trim_current_ma"] = choice["trim_current_ma"]
     return Design(dict(choice), sections, capacitors, choice["trim_current_ma"])
 
@@ -623,8 +653,19 @@ def read_chosen(path, drawn):
         raise SizingError(str(error)) from None
     if "trim_current_ma" not in sizes["tail"]:
         raise SizingError(f"{path}: [tail] trim_current_ma is missing")
-    choice = {key: sizes[section][name] for key, (section, name, _) in CHOICES.items()}
+    choice = {key: sizes[section][name] for key, (section, name, _) in CHOICES.items() if name in sizes[section]}
+    family = section_at(drawn, "coarse_unit", "mim_width", choice["coarse_mim_um"])["switch_fingers"]
+    choice["coarse_switch_scale"] = 1.0 if family == sizes["coarse_unit"]["switch_fingers"] else \
+        sizes["coarse_unit"]["switch_fingers"] / unrounded_fingers(drawn, choice["coarse_mim_um"])
     return design_of(drawn, choice)
+
+
+def unrounded_fingers(drawn, mim):
+    """The family's switch fingers at a MIM width before they are rounded to a whole count."""
+    first = drawn.first["coarse_unit"]
+    second = {**first, **drawn.second["coarse_unit"]}
+    fraction = (mim - first["mim_width"]) / (second["mim_width"] - first["mim_width"])
+    return first["switch_fingers"] + fraction * (second["switch_fingers"] - first["switch_fingers"])
 
 
 @dataclass(frozen=True)
@@ -766,7 +807,7 @@ class Model:
         per_unit = (extras[0] - per_row.scaled(rows[0])).scaled(1 / 15)
         return per_unit, per_row, sizes, rows
 
-    def coarse(self, mim, corner, code, frequency, temperature):
+    def coarse(self, mim, corner, code, frequency, temperature, switch=1.0):
         per_unit, per_row, sizes, rows = self.coarse_terms(corner, frequency, temperature)
         row = between(mim, sizes[0], sizes[1], rows[0], rows[1])
         off = self.cell("coarse_unit", corner, "off", mim, frequency, temperature)
@@ -775,7 +816,55 @@ class Model:
         for bit in range(BITS_COARSE):
             if code >> bit & 1:
                 value = value + self.coarse_step(mim, corner, bit, frequency, temperature)
+        if switch != 1.0:
+            value = value + self.narrow_delta("coarse", corner, code, frequency, temperature).scaled(
+                self.narrowing(mim, switch))
         return Point(value.capacitance, value.loss * self.levers.coarse_loss)
+
+    def coarse_unit(self, mim, corner, state, frequency, temperature, switch=1.0):
+        """The coarse unit's on or off state at a MIM and a switch scale."""
+        value = self.cell("coarse_unit", corner, state, mim, frequency, temperature)
+        if switch == 1.0:
+            return value
+        return value + self.narrow_delta("coarse_unit", corner, state, frequency, temperature).scaled(
+            self.narrowing(mim, switch))
+
+    def narrowing(self, mim, switch):
+        """How much of the narrow unit's change a switch scale takes at a MIM size.
+
+        Between the family's switch (scale 1) and the narrow unit's, the change is linear in the switch's gate
+        width, and at another MIM it grows with the family's switch, whose fingers move with the MIM.
+        """
+        narrowest = switch_scale(self.drawn)
+        if narrowest == 1.0:
+            raise SizingError(f"{self.drawn.path}: no [narrow.coarse_unit], so the coarse switch has one size")
+        first, second = self.drawn.first["coarse_unit"], {**self.drawn.first["coarse_unit"],
+                                                          **self.drawn.second["coarse_unit"]}
+        family = between(mim, measure("coarse_unit", first), measure("coarse_unit", second),
+                         first["switch_fingers"], second["switch_fingers"])
+        return (1 - switch) / (1 - narrowest) * family / first["switch_fingers"]
+
+    def narrow_delta(self, family, corner, state, frequency, temperature):
+        """The narrow cell less the first drawn one, at the first MIM: a unit's state, or a bank's code composed
+        from its clear and single-bit states."""
+        key = ("narrow_delta", family, corner, state, frequency, temperature)
+        if key not in self.cache:
+            first = FAMILIES[family][0]
+
+            def delta(name):
+                return (self.drawn_cell(f"{first}_narrow", corner, name, frequency, temperature)
+                        - self.drawn_cell(first, corner, name, frequency, temperature))
+
+            if family == "coarse_unit":
+                self.cache[key] = delta(state)
+            else:
+                clear = delta("clear")
+                value = clear
+                for bit in range(BITS_COARSE):
+                    if state >> bit & 1:
+                        value = value + delta(f"bit{bit}") - clear
+                self.cache[key] = value
+        return self.cache[key]
 
     def coarse_step(self, mim, corner, bit, frequency, temperature):
         key = ("coarse_step", mim, corner, bit, frequency, temperature)
@@ -908,7 +997,8 @@ class Model:
         if key not in self.cache:
             self.cache[key] = {
                 "pair": self.pair(capacitors, corner, frequency, temperature),
-                "coarse": self.coarse(capacitors.coarse_mim, corner, code, frequency, temperature),
+                "coarse": self.coarse(capacitors.coarse_mim, corner, code, frequency, temperature,
+                                      capacitors.coarse_switch),
                 "fine": self.fine(capacitors.fine_cap, corner, fine, frequency, temperature),
                 "varactor": self.varactor(capacitors.varactor_width, corner, tuning, amplitude, frequency,
                                           temperature),

@@ -721,3 +721,146 @@ def test_a_calibration_that_moved_past_its_limit_fails(model, fresh, fails):
     used = sizing.Calibration(((50.0, 1.0), (100.0, 1.0)), "used")
     moved = sizing.Calibration(((50.0, fresh), (100.0, fresh)), "fresh")
     assert (sizing.calibration_move(used, moved, 60.0) > model.targets["calibration.max_move_pct"]) == fails
+
+
+# the coarse switch between the family's and the narrow unit's
+
+def narrow_choice(model, scale, mim=None):
+    first = model.drawn.first
+    design = first_sizes(model)
+    choice = dict(design.choice, coarse_switch_scale=scale)
+    if mim is not None:
+        choice["coarse_mim_um"] = mim
+    return sizing.design_of(model.drawn, choice)
+
+
+def test_the_narrow_unit_scale_is_its_gate_width_over_the_first_units(model):
+    first = model.drawn.first["coarse_unit"]
+    narrow = {**first, **model.drawn.narrow}
+    assert sizing.switch_scale(model.drawn) == pytest.approx(
+        narrow["switch_fingers"] * narrow["switch_finger_width"] / (first["switch_fingers"]
+                                                                     * first["switch_finger_width"]))
+
+
+def test_the_narrowest_switch_at_the_first_mim_is_the_drawn_narrow_unit(model):
+    scale = sizing.switch_scale(model.drawn)
+    mim = model.drawn.first["coarse_unit"]["mim_width"]
+    for state in ("on", "off"):
+        row = [float(row["c_diff_ff"]) for row in rows_of("vco10g_coarse_unit_narrow", "slow_hot", state)
+               if float(row["frequency_ghz"]) == 8.5][0]
+        found = model.coarse_unit(model.table.size("vco10g_coarse_unit", "mim_um2"), "slow_hot", state, 8.5, 125.0,
+                                  scale)
+        assert found.capacitance == pytest.approx(row, rel=1e-6), state
+    design = narrow_choice(model, scale)
+    assert design.sections["coarse_unit"]["switch_fingers"] == 4
+    assert design.sections["coarse_unit"]["mim_width"] == mim
+    assert design.capacitors.coarse_switch == pytest.approx(scale)
+
+
+def test_the_narrowest_bank_composes_the_narrow_banks_bits_by_hand(model):
+    """At the first MIM the bank's change is the narrow bank's clear state less the first's, and each set bit adds
+    its own state's change less the clear one's."""
+    scale = sizing.switch_scale(model.drawn)
+    mim = model.table.size("vco10g_coarse_unit", "mim_um2")
+
+    def value(cell, state):
+        return [float(row["c_diff_ff"]) for row in rows_of(cell, "tt", state)
+                if float(row["frequency_ghz"]) == 8.5][0]
+
+    change = {state: value("vco10g_coarse_narrow", state) - value("vco10g_coarse", state)
+              for state in ("clear", "bit0", "bit1", "bit2", "bit3")}
+    for code in (0, 5, 15):
+        by_hand = change["clear"] + sum(change[f"bit{bit}"] - change["clear"] for bit in range(4) if code >> bit & 1)
+        found = (model.coarse(mim, "tt", code, 8.5, 27.0, scale).capacitance
+                 - model.coarse(mim, "tt", code, 8.5, 27.0).capacitance)
+        assert found == pytest.approx(by_hand, rel=1e-6), code
+
+
+def test_the_family_switch_leaves_the_bank_as_it_was(model):
+    mim = model.table.size("vco10g_coarse_unit", "mim_um2")
+    assert model.coarse(mim, "slow_hot", 15, 8.5, 125.0, 1.0) == model.coarse(mim, "slow_hot", 15, 8.5, 125.0)
+    assert narrow_choice(model, 1.0).sections == first_sizes(model).sections
+
+
+def test_half_way_to_the_narrow_switch_takes_half_its_change(model):
+    scale = sizing.switch_scale(model.drawn)
+    mim = model.table.size("vco10g_coarse_unit", "mim_um2")
+    full = model.coarse_unit(mim, "tt", "off", 8.5, 27.0, scale).capacitance
+    half = model.coarse_unit(mim, "tt", "off", 8.5, 27.0, (1 + scale) / 2).capacitance
+    base = model.coarse_unit(mim, "tt", "off", 8.5, 27.0).capacitance
+    assert half - base == pytest.approx((full - base) / 2)
+
+
+@pytest.mark.parametrize("scale, fails", [(0.43, True), (0.5, False), (1.0, False), (1.07, True)])
+def test_a_switch_scale_past_the_drawn_switches_fails(model, scale, fails):
+    """Half a finger of the first unit's eight is 0.0625 of its width, which the rounding to whole fingers allows."""
+    if fails:
+        with pytest.raises(sizing.SizingError, match="lies outside the drawn switches 0.5 to 1"):
+            narrow_choice(model, scale)
+    else:
+        narrow_choice(model, scale)
+
+
+def test_a_narrowed_choice_reads_back_as_written(model, tmp_path):
+    design = narrow_choice(model, 0.75, mim=6.4)
+    path = tmp_path / "vco10g.toml"
+    path.write_text(report.design_text(design, (0,) * 16, sizing.SOURCES))
+    again = sizing.read_chosen(path, model.drawn)
+    assert again.sections["coarse_unit"] == design.sections["coarse_unit"]
+    assert again.capacitors.coarse_switch == pytest.approx(design.capacitors.coarse_switch)
+
+
+def test_without_a_narrow_unit_the_switch_has_one_size(tmp_path, model):
+    text = re.sub(r"(?ms)^# The coarse unit with a narrower switch.*?^switch_fingers = 4\n", "", DRAWN.read_text())
+    path = tmp_path / "drawn.toml"
+    path.write_text(text)
+    drawn = sizing.read_drawn(path)
+    assert sizing.switch_scale(drawn) == 1.0
+    bare = sizing.Model(model.table, model.tail, drawn, model.targets, model.spiral_model, model.corners,
+                        model.calibration, model.levers)
+    with pytest.raises(sizing.SizingError, match=r"no \[narrow.coarse_unit\], so the coarse switch has one size"):
+        bare.coarse_unit(33.64, "tt", "off", 8.5, 27.0, 0.75)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("coarse_switch_scale = [0.0, 1.0, 0.25]", "value is 0, where it must be above 0 and at most 1"),
+    ("coarse_switch_scale = [0.5, 1.25, 0.25]", "value is 1.25, where it must be above 0 and at most 1"),
+])
+def test_a_switch_scale_range_past_its_bounds_fails(tmp_path, line, message):
+    path = tmp_path / "sizing.toml"
+    path.write_text(re.sub(r"(?m)^coarse_switch_scale = .*$", line, SIZING.read_text()))
+    with pytest.raises(sizing.SizingError, match=re.escape(message)):
+        sizing.read_targets(path)
+
+
+# the attempts at start-up
+
+EARLIER = '[[attempt]]\nchange = "the first"\nloop_gain = 0.819\nt90_ns = {t90}\namplitude_v = 0.0\n\n'
+
+
+def with_earlier_attempt(tmp_path, t90="inf", drop=None):
+    entry = EARLIER.format(t90=t90)
+    if drop:
+        entry = re.sub(rf"(?m)^{drop} = .*\n", "", entry)
+    text = SIZING.read_text().replace("[[attempt]]\n", entry + "[[attempt]]\n", 1)
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return path
+
+
+def test_an_earlier_attempt_that_never_started_reads_with_an_infinite_t90(tmp_path):
+    attempts = sizing.read_targets(with_earlier_attempt(tmp_path)).attempts
+    assert attempts[0]["t90_ns"] == math.inf and attempts[0]["change"] == "the first"
+    assert report._time(attempts[0]["t90_ns"]) == "does not start"
+
+
+@pytest.mark.parametrize("t90, message", [("-inf", "t90_ns is not a number"), ("nan", "t90_ns is not a number"),
+                                          ("-0.1", "t90_ns is -0.1, where it must be at least 0")])
+def test_an_earlier_attempt_with_a_bad_t90_fails(tmp_path, t90, message):
+    with pytest.raises(sizing.SizingError, match=re.escape(f"[[attempt]] 1 {message}")):
+        sizing.read_targets(with_earlier_attempt(tmp_path, t90))
+
+
+def test_an_earlier_attempt_without_its_figures_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match=r"\[\[attempt\]\] 1 has no amplitude_v"):
+        sizing.read_targets(with_earlier_attempt(tmp_path, "12.0", drop="amplitude_v"))

@@ -74,6 +74,7 @@ max_move_pct = 3.0
 [ranges]
 pair_finger_width_um = [1.56, 3.11, 0.775]
 coarse_mim_um = [5.8, 7.0, 1.2]
+coarse_switch_scale = [0.5, 1.0, 0.5]
 fine_cap_width_um = [0.6, 1.0, 0.4]
 varactor_fingers = [2, 4, 2]
 spiral_turns = [2, 2, 0]
