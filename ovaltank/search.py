@@ -141,11 +141,13 @@ def candidate(model, drawn, choice, margin):
     point allows.
 
     For each tail the loop gain at the lowest supported code rises with I_trim, and the headroom and the current
-    fall, so the first I_trim from the top that the operating point allows is that tail's best. Where the headroom
-    holds at no tail and I_trim, which the drawn tails alone decide, it is left out of the rule.
+    fall, so the first I_trim from the top that the operating point allows is that tail's best. Each row of the
+    operating point fails from some I_trim up, since the trimmed code does not fall as I_trim rises, so that
+    I_trim is found by bisection. Where the headroom holds at no tail and I_trim, which the drawn tails alone
+    decide, it is left out of the rule.
     """
     ranges = model.targets.ranges
-    trims = sorted(ranges["trim_current_ma"], reverse=True)
+    trims = sorted(ranges["trim_current_ma"])
     tails = [choice[TAIL_CHOICE]] if TAIL_CHOICE in choice else list(ranges[TAIL_CHOICE])
     found = {}
 
@@ -156,18 +158,37 @@ def candidate(model, drawn, choice, margin):
             found[tail, trim] = prediction
         return found[tail, trim]
 
+    def holds(prediction, rows):
+        return not any(row in rows for row, _ in prediction.failures)
+
     for rows in (OPERATING, tuple(row for row in OPERATING if row != "headroom")):
         held = []
         for tail in tails:
-            for trim in trims:
-                prediction = at(tail, trim)
-                if not any(row in rows for row, _ in prediction.failures):
-                    held.append(Candidate(weakest_loop_gain(prediction), margin, prediction))
-                    break
+            low, high = 0, len(trims)
+            while low < high:
+                middle = (low + high) // 2
+                if holds(at(tail, trims[middle]), rows):
+                    low = middle + 1
+                else:
+                    high = middle
+            if low:
+                prediction = at(tail, trims[low - 1])
+                held.append(Candidate(weakest_loop_gain(prediction), margin, prediction))
         if held:
             return ranked(held)[0]
-    last = at(tails[-1], trims[-1])
+    last = at(tails[-1], trims[0])
     return Candidate(weakest_loop_gain(last), margin, last)
+
+
+def candidates_of(model, drawn, targets, screened):
+    """The ranked candidates of the screened choices; each one's tank figures are dropped once it is placed,
+    since no other choice reads them and thousands of them fill gigabytes."""
+    fixed = {key: values[0] for key, values in targets.ranges.items() if len(values) == 1}
+    found = []
+    for margin, choice in screened:
+        found.append(candidate(model, drawn, dict(fixed, **choice), margin))
+        model.forget_designs()
+    return ranked(found)
 
 
 @dataclass
@@ -185,8 +206,7 @@ def search(model, drawn, targets):
     if not screened:
         return Outcome(None, [], [], 0, ["no choice in [ranges] covers the span with its margin and the coarse "
                                          "overlap, before the operating point is counted"])
-    fixed = {key: values[0] for key, values in targets.ranges.items() if len(values) == 1}
-    candidates = ranked(candidate(model, drawn, dict(fixed, **choice), margin) for margin, choice in screened)
+    candidates = candidates_of(model, drawn, targets, screened)
     served = [entry for entry in candidates
               if not any(row in ("trim", "current") for row, _ in entry.prediction.failures)] or candidates
     attempts = [evaluate(model, entry.prediction.design, faults=False) for entry in served[:FINALISTS]]
@@ -225,24 +245,34 @@ LEVERS = (
 def best_candidate(model, drawn, targets, candidates=None):
     """The covering candidate of largest loop gain whose trim and current hold, or None."""
     if candidates is None:
-        fixed = {key: values[0] for key, values in targets.ranges.items() if len(values) == 1}
-        candidates = ranked(candidate(model, drawn, dict(fixed, **choice), margin)
-                            for margin, choice in screen(model, drawn, targets))
+        candidates = candidates_of(model, drawn, targets, screen(model, drawn, targets))
     held = [entry for entry in candidates
             if not any(row in ("trim", "current") for row, _ in entry.prediction.failures)]
     return held[0] if held else None
 
 
+# how many of the search's best choices each lever ranks again
+STUDY_CHOICES = 100
+
+
 def study(model, drawn, targets, outcome):
     """[(lever, its Levers, the best candidate)]: each lever of the plan on its own, then all together.
 
-    Each lever reruns the screen and the ranking on a model with the lever applied, so that the choice can
-    move with it; the first row is the search's own ranking.
+    Each lever ranks again, on a model with the lever applied, the STUDY_CHOICES choices of largest loop gain in
+    the search's own ranking, with their tail and I_trim free, so that the choice can move with it; the first row
+    is the search's own ranking. The screen is not run again, since a full ranking of each lever would take an
+    hour, so a choice that covers only with a lever is not in its row.
     """
+    moving = (TAIL_CHOICE, "trim_current_ma")
+    screened = [(entry.margin, {key: value for key, value in entry.prediction.design.choice.items()
+                                if key not in moving})
+                for entry in outcome.candidates[:STUDY_CHOICES]]
     rows = []
     for label, levers in LEVERS:
         if levers == Levers():
             rows.append((label, levers, best_candidate(model, drawn, targets, outcome.candidates)))
         else:
-            rows.append((label, levers, best_candidate(model.with_levers(levers), drawn, targets)))
+            lever_model = model.with_levers(levers)
+            candidates = candidates_of(lever_model, drawn, targets, screened)
+            rows.append((label, levers, best_candidate(lever_model, drawn, targets, candidates)))
     return rows

@@ -750,6 +750,8 @@ class Model:
         self.spiral_model = spiral_model
         self.corners = corners
         self.cache = {}
+        # tank, group and trim figures of one design, which a search drops after each candidate
+        self.designs = {}
         self.running = {name: self._running(name) for name in corners}
         states = [row_state for (cell, view, _, row_state) in table.entries
                   if cell == FAMILIES["varactor"][0] and view == "extracted"]
@@ -965,10 +967,10 @@ class Model:
         key = (capacitors, condition, code, fine, round(tuning, 4), round(amplitude, 2), kind, temperature,
                None if feeds is None else tuple(sorted((group, tuple(sorted(feed.items())))
                                                        for group, feed in feeds.items())))
-        if key not in self.cache:
-            self.cache[key] = self._tank(capacitors, condition, code, fine, tuning, round(amplitude, 2), kind,
-                                         temperature, feeds or self.targets.feeds)
-        return self.cache[key]
+        if key not in self.designs:
+            self.designs[key] = self._tank(capacitors, condition, code, fine, tuning, round(amplitude, 2), kind,
+                                           temperature, feeds or self.targets.feeds)
+        return self.designs[key]
 
     def groups(self, capacitors, corner, code, fine, tuning, amplitude, temperature, frequency):
         """The capacitor groups at a frequency, linear between their values at the table's frequencies.
@@ -994,8 +996,8 @@ class Model:
 
     def _groups(self, capacitors, corner, code, fine, tuning, amplitude, temperature, frequency):
         key = ("groups", capacitors, corner, code, fine, tuning, amplitude, temperature, frequency)
-        if key not in self.cache:
-            self.cache[key] = {
+        if key not in self.designs:
+            self.designs[key] = {
                 "pair": self.pair(capacitors, corner, frequency, temperature),
                 "coarse": self.coarse(capacitors.coarse_mim, corner, code, frequency, temperature,
                                       capacitors.coarse_switch),
@@ -1003,7 +1005,7 @@ class Model:
                 "varactor": self.varactor(capacitors.varactor_width, corner, tuning, amplitude, frequency,
                                           temperature),
             }
-        return self.cache[key]
+        return self.designs[key]
 
     def _tank(self, capacitors, condition, code, fine, tuning, amplitude, kind, temperature, feeds):
         corner = condition.corner
@@ -1166,14 +1168,18 @@ class Model:
     def trim_currents(self, capacitors, condition, feeds=None):
         """The running current in mA of each code from 0001 up, in the lowest band at the trim's 27 C and 1.2 V."""
         key = ("trim", capacitors, condition, None if feeds is None else repr(sorted(feeds.items())))
-        if key not in self.cache:
+        if key not in self.designs:
             trim = trim_conditions(condition)
             currents = []
             for code in CODES[1:]:
                 static, _ = self.static(trim, code, capacitors.pair_width, capacitors.tail)
                 currents.append(self.settle(capacitors, trim, 15, static, feeds=feeds)[1])
-            self.cache[key] = currents
-        return self.cache[key]
+            self.designs[key] = currents
+        return self.designs[key]
+
+    def forget_designs(self):
+        """Drop the figures of every design evaluated so far, and keep those of the cells."""
+        self.designs.clear()
 
 
 def _feed(feed, temperature, factors):

@@ -3,6 +3,7 @@
 import math
 
 from ovaltank.prediction import BUDGET_GROUPS, KINDS, LOWEST_BAND, METAL1_WIDTHS, greatest
+from ovaltank.search import STUDY_CHOICES
 from ovaltank.sizing import CHOICES, CODES, SizingError, measure
 
 SECTION_ORDER = ("pair", "coarse_unit", "spiral", "fine_unit", "varactor", "tail")
@@ -257,9 +258,11 @@ def doc_text(outcome, model, sources, lever_rows=()):
     # levers
     if lever_rows:
         out.append("\n" + _heading("Lever study", "-"))
-        out.append("Each lever of the plan applied to the model on its own, then all together. For each, the screen "
-                   "and the ranking run again, so that the choice moves with the lever, and the table gives the "
-                   "best choice whose trim and current hold. The loop gain is the weakest corner's, calibrated, at "
+        out.append("Each lever of the plan applied to the model on its own, then all together. For each, the "
+                   f"{STUDY_CHOICES} choices of largest loop gain in the search's ranking are ranked again "
+                   "with their tail and I_trim free, so that the choice moves with the lever, and the table gives "
+                   "the best choice whose trim and current hold. The screen does not run again, so a choice that "
+                   "covers only with a lever is left out. The loop gain is the weakest corner's, calibrated, at "
                    "the lowest supported code in the lowest band. The coarse switch lever narrows the switch to the "
                    "ratio, which takes the unit's off capacitance to its on capacitance over the ratio and raises "
                    "the step's loss by (3.4 - 1) over the drawn ratio less 1, as if all of it were the switch's.\n")

@@ -864,3 +864,42 @@ def test_an_earlier_attempt_with_a_bad_t90_fails(tmp_path, t90, message):
 def test_an_earlier_attempt_without_its_figures_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match=r"\[\[attempt\]\] 1 has no amplitude_v"):
         sizing.read_targets(with_earlier_attempt(tmp_path, "12.0", drop="amplitude_v"))
+
+
+# the candidate's I_trim by bisection
+
+def linear_candidate(model, choice, margin):
+    """The rule of search.candidate by a scan of every I_trim from the top."""
+    ranges = model.targets.ranges
+    for rows in (search.OPERATING, ("trim", "current")):
+        held = []
+        for tail in ranges[search.TAIL_CHOICE]:
+            for trim in sorted(ranges["trim_current_ma"], reverse=True):
+                design = sizing.design_of(model.drawn, dict(choice, **{search.TAIL_CHOICE: tail,
+                                                                       "trim_current_ma": trim}))
+                found = prediction.Prediction(design)
+                prediction.operating_point(model, design, found)
+                if not any(row in rows for row, _ in found.failures):
+                    held.append((prediction.weakest_loop_gain(found), tail, trim))
+                    break
+        if held:
+            return max(held, key=lambda item: item[0])
+    return None
+
+
+@pytest.mark.parametrize("pair, scale", [(1.56, 1.0), (2.64, 0.5), (3.11, 0.75)])
+def test_bisection_finds_the_trim_of_a_scan_from_the_top(model, pair, scale):
+    choice = dict(first_sizes(model).choice, pair_finger_width_um=pair, coarse_switch_scale=scale)
+    choice.pop(search.TAIL_CHOICE)
+    found = search.candidate(model, model.drawn, choice, 1.0)
+    expected = linear_candidate(model, choice, 1.0)
+    assert expected is not None
+    assert found.loop_gain == pytest.approx(expected[0])
+    assert (found.prediction.design.choice[search.TAIL_CHOICE], found.prediction.design.trim_current_ma) == \
+        expected[1:]
+
+
+def test_placing_candidates_keeps_no_tank_figures(model):
+    screened = [(1.0, dict(first_sizes(model).choice, coarse_switch_scale=1.0))]
+    search.candidates_of(model, model.drawn, model.targets, screened)
+    assert model.designs == {}
