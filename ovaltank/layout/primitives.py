@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .tech import CUT_ABOVE, DBU, GRID, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, area_rule, metal_area, metal_width, rule
+from .tech import CUT_ABOVE, DBU, GRID, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE, area_rule, metal_area, metal_width, rule, um
 
 
 class Canvas:
@@ -187,14 +187,17 @@ def head_bar(active_edge, outward):
     return bar, cont
 
 
-def mos(canvas, kind, width, length, fingers, origin=(0, 0), heads=("top",), groups=None, strip_metal=None):
+def mos(canvas, kind, width, length, fingers, origin=(0, 0), heads=("top",), groups=None, strip_metal=None,
+        sides=None):
     """A row of `fingers` gates over one Activ, diffusion strips alternating source and drain.
 
     Adjacent fingers share their diffusion strip. `groups` lists (first, last) finger
     ranges whose gates join in one poly bar with contacts on each side named in `heads`;
     the default joins all fingers. Strips get Metal1 `strip_metal` wide, by default the
     narrowest, which keeps the coupling between source and drain low; `landing` gives
-    room for a Via1 at a strip's end.
+    room for a Via1 at a strip's end. `sides` gives each group its own head sides in
+    place of `heads`; there a finger ends at Gat.c on a side without its group's head,
+    and the heads come in group order.
     """
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"unknown transistor kind {kind!r}")
@@ -204,10 +207,16 @@ def mos(canvas, kind, width, length, fingers, origin=(0, 0), heads=("top",), gro
         raise ValueError(f"gate length {length} dbu is under Gat.a")
     if width < rule("Act.a"):
         raise ValueError(f"finger width {width} dbu is under Act.a")
-    for side in heads:
+    groups = groups or [(0, fingers - 1)]
+    if sides is not None and len(sides) != len(groups):
+        raise ValueError(f"{len(sides)} head sides for {len(groups)} gate groups")
+    for side in [side for own in (sides or [heads]) for side in own]:
         if side not in ("top", "bottom"):
             raise ValueError(f"gate heads go top or bottom, not {side!r}")
-    groups = groups or [(0, fingers - 1)]
+    if sides is None:
+        order = [(side, group) for side in heads for group in groups]
+    else:
+        order = [(side, group) for group, own in zip(groups, sides) for side in own]
 
     x0, y0 = origin
     strip = strip_width()
@@ -218,29 +227,30 @@ def mos(canvas, kind, width, length, fingers, origin=(0, 0), heads=("top",), gro
     # gate contact bars
     bars = {}
     need = rule("Cnt.a") + 2 * rule("Cnt.d")
-    for side in heads:
+    for side, (first, last) in order:
         outward = 1 if side == "top" else -1
         bar, cont = head_bar(active.top if side == "top" else active.bottom, outward)
         bars[side] = (bar, cont)
-        for first, last in groups:
-            left = x0 + strip + first * pitch
-            right = x0 + strip + last * pitch + length
-            if right - left < need:
-                left = centred(left, right, need)
-                right = left + need
-            canvas.box("GatPoly", db.Box(left, bar[0], right, bar[1]))
-            row = db.Box(left + rule("Cnt.d"), cont[0], right - rule("Cnt.d"), cont[1])
-            span = db.Box()
-            for cut in cut_array(canvas, "Cont", row, rule("Cnt.a"), rule("Cnt.b")):
-                span += cut
-            metal = db.Box(min(left, span.left - rule("M1.c1")), cont[0] - rule("M1.c1"),
-                           max(right, span.right + rule("M1.c1")), cont[1] + rule("M1.c1"))
-            device.heads.append(canvas.box("Metal1", lengthened(metal, area_rule("M1.d"), outward)))
+        left = x0 + strip + first * pitch
+        right = x0 + strip + last * pitch + length
+        if right - left < need:
+            left = centred(left, right, need)
+            right = left + need
+        canvas.box("GatPoly", db.Box(left, bar[0], right, bar[1]))
+        row = db.Box(left + rule("Cnt.d"), cont[0], right - rule("Cnt.d"), cont[1])
+        span = db.Box()
+        for cut in cut_array(canvas, "Cont", row, rule("Cnt.a"), rule("Cnt.b")):
+            span += cut
+        metal = db.Box(min(left, span.left - rule("M1.c1")), cont[0] - rule("M1.c1"),
+                       max(right, span.right + rule("M1.c1")), cont[1] + rule("M1.c1"))
+        device.heads.append(canvas.box("Metal1", lengthened(metal, area_rule("M1.d"), outward)))
 
     # gate fingers
-    bottom = bars["bottom"][0][0] if "bottom" in bars else active.bottom - rule("Gat.c")
-    top = bars["top"][0][1] if "top" in bars else active.top + rule("Gat.c")
+    own = {index: group_sides for (first, last), group_sides in zip(groups, sides or []) for index in range(first, last + 1)}
     for index in range(fingers):
+        reach = own.get(index, ()) if sides is not None else bars
+        bottom = bars["bottom"][0][0] if "bottom" in reach else active.bottom - rule("Gat.c")
+        top = bars["top"][0][1] if "top" in reach else active.top + rule("Gat.c")
         left = x0 + strip + index * pitch
         canvas.box("GatPoly", db.Box(left, bottom, left + length, top))
         device.gates.append(db.Box(left, active.bottom, left + length, active.top))
@@ -309,18 +319,41 @@ def ring_region(outer, width):
     return db.Region(outer) - db.Region(outer.enlarged(-width, -width))
 
 
-def guard_ring(canvas, kind, outer, width):
-    """Closed ring of ptap or ntap inside `outer`, `width` wide, with Metal1 over it; gives the inner box."""
+# LU.d and LU.d1 allow a tap's Activ to reach 6 um beyond its nearest contact
+ISLAND_PITCH = um(10.0)
+
+
+def guard_ring(canvas, kind, outer, width, bare=()):
+    """Closed ring of ptap or ntap inside `outer`, `width` wide, with Metal1 over it; gives the inner box.
+
+    The sides named in `bare`, top or bottom, carry Metal1 only over a contact at each end and at least every
+    ISLAND_PITCH between, which the latch-up rules allow, so that wires drawn above them pass over no Metal1.
+    """
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"unknown tap kind {kind!r}")
+    for side in bare:
+        if side not in ("top", "bottom"):
+            raise ValueError(f"a bare side is top or bottom, not {side!r}")
     inner = outer.enlarged(-width, -width)
     if inner.empty() or inner.width() <= 0 or inner.height() <= 0:
         raise ValueError(f"guard ring {outer} is too small for a width of {width}")
     canvas.region("Activ", ring_region(outer, width))
-    canvas.region("Metal1", ring_region(outer, width))
+    sides = {"bottom": db.Box(outer.left, outer.bottom, outer.right, outer.bottom + width),
+             "top": db.Box(outer.left, inner.top, outer.right, outer.top)}
+    metal = ring_region(outer, width)
+    for side in bare:
+        metal -= db.Region(sides[side])
+    canvas.region("Metal1", metal)
     enclosure = rule("Cnt.c")
-    for bottom in (outer.bottom, inner.top):
-        contacts(canvas, db.Box(outer.left, bottom, outer.right, bottom + width), enclosure)
+    for name, strip in sides.items():
+        if name not in bare:
+            contacts(canvas, strip, enclosure)
+            continue
+        count = ceil_div(strip.width() - width, ISLAND_PITCH) + 1
+        for index in range(count):
+            left = strip.left + floor_grid((strip.width() - width) * index // (count - 1))
+            island = canvas.box("Metal1", db.Box(left, strip.bottom, left + width, strip.top))
+            contacts(canvas, island, enclosure)
     for left in (outer.left, inner.right):
         side = db.Box(left, inner.bottom + rule("Cnt.b"), left + width, inner.top - rule("Cnt.b"))
         cut_array(canvas, "Cont", side.enlarged(-enclosure, 0), rule("Cnt.a"), rule("Cnt.b"))
@@ -557,12 +590,13 @@ def rppd(canvas, width, length, origin=(0, 0)):
     return device
 
 
-def isolating_ring(canvas, isolated, head_top, tap_width, ring_width):
+def isolating_ring(canvas, isolated, head_top, tap_width, ring_width, bare=()):
     """NWell ring over nBuLay around the p-well box `isolated`, marked as the kit's isolbox, with an ntap ring
     inside it and a ptap ring on the substrate outside; gives the outer boxes of the ntap and ptap rings and of the
     nBuLay.
 
-    `head_top` is the top of the gate heads inside the well, which sets the gap to the ring above them.
+    `head_top` is the top of the gate heads inside the well, which sets the gap to the ring above them. Both
+    rings leave the sides named in `bare` without Metal1 between their contacts (guard_ring).
     """
     gap = max(rule("nmosi.c"), rule("M1.e") + rule("NW.e"), head_top + rule("M1.b") - rule("NW.e") - isolated.top)
     well_width = max(tap_width + 2 * rule("NW.e"), rule("nmosi.b") - gap, rule("nmosi.d"), ring_width)
@@ -572,9 +606,9 @@ def isolating_ring(canvas, isolated, head_top, tap_width, ring_width):
     canvas.box("nBuLay", well_outer)
     isolbox_marker(canvas, ring, db.Point(well_outer.center().x, well_outer.bottom + well_width // 2))
     ntap_outer = well_inner.enlarged(rule("NW.e") + tap_width, rule("NW.e") + tap_width)
-    guard_ring(canvas, "ntap", ntap_outer, tap_width)
+    guard_ring(canvas, "ntap", ntap_outer, tap_width, bare)
 
     spacing = max(rule("NBL.f"), rule("NW.f"))
     ptap_outer = well_outer.enlarged(spacing + tap_width, spacing + tap_width)
-    guard_ring(canvas, "ptap", ptap_outer, tap_width)
+    guard_ring(canvas, "ptap", ptap_outer, tap_width, bare)
     return ntap_outer, ptap_outer, well_outer
