@@ -59,10 +59,10 @@ junction as l and w alone.
    * - vco10g_pair
      - TAIL
      - VDD
-     - 36.04
-     - 7.175
-     - 172.245
-     - 78.03
+     - 37.42
+     - 7.725
+     - 198.675
+     - 81.89
    * - vco10g_varactor
      - VTUNEP
      - VDD

@@ -7,20 +7,21 @@ import klayout.db as db
 from . import coarse, varactor
 from . import sizes as design_sizes
 from .fine import fine
-from .primitives import LANDING, Canvas, column, isolating_ring, landing, mos, new_cell, pin, tap, via_stack
+from .primitives import LANDING, Canvas, column, floor_grid, isolating_ring, mos, new_cell, pin, tap, via_stack
 from .spiral import spiral
 from .tail import tail_array
 from .tech import rule, um
 
-TRACK = um(1.5)
-TRACK_GAP = um(0.5)
 TAP = um(0.36)
-TIE = um(0.70)
 
-# Straps that carry the tail or a drain current: 4.5 mA at most, against 2 mA/um on Metal3 and Metal4
+# Straps that carry the tail or a drain current: 4.5 mA at most, against 2 mA/um on Metal2 to Metal4
 # (ovaltank.layout.straps), so at least 2.25 um.
 TAIL_STRAP = um(2.50)
-DRAIN_TRACK = um(2.50)
+DRAIN_BUS = um(2.50)
+# Magic's rc netlist gives each via 5 ohm, so the outputs' resistance falls with the cuts of their ports and feet.
+PORT_LENGTH = um(10.0)
+PORT_CLEARANCE = um(0.50)
+FOOT = um(0.70)
 
 # The kit's isolbox model takes the isolated p-well as (l - 2.1 um) by (w - 2.1 um), that is an NWell ring
 # 1.05 um wide, as its PCell draws by default.
@@ -33,74 +34,81 @@ def unit_order(units):
 
 
 def pair(sizes, cell_name="vco10g_pair"):
-    """Cross-coupled pair: MA drain OUTP gate OUTN, MB drain OUTN gate OUTP, both on TAIL."""
+    """Cross-coupled pair: MA drain OUTP gate OUTN, MB drain OUTN gate OUTP, both on TAIL.
+
+    Each output lies on its own side of the row, so that OUTP and OUTN neither cross nor run side by side.
+    A's gates are contacted below the row and its drains leave upwards, B's the other way round, and a
+    Metal2 bus above the row joins A's drains to B's gates (OUTP) as one below joins B's drains to A's
+    gates (OUTN). The buses lie over the rings of the isolated well, whose long sides carry Metal1 only
+    over their contacts. The sources rise at the middle of the row to the TAIL strap over it.
+    """
     layout, cell = new_cell(cell_name)
     canvas = Canvas(layout, cell)
     fingers = sizes["fingers"]
     order = unit_order(fingers)
     row = mos(canvas, "nmos", sizes["finger_width"], sizes["length"], 2 * fingers,
-              heads=("top",), groups=[(2 * unit, 2 * unit + 1) for unit in range(fingers)])
+              groups=[(2 * unit, 2 * unit + 1) for unit in range(fingers)],
+              sides=[("bottom",) if device == "A" else ("top",) for device in order])
     active = row.active
 
-    # isolated p-well tie under the row, on TAIL through stacks of its own
-    tie_top = active.bottom - rule("pSD.j") - rule("pSD.c1")
-    tie = tap(canvas, "ptap", db.Box(active.left, tie_top - TIE, active.right, tie_top))
+    # feet of two Via1 cuts: A's drains and B's gates above the row, B's drains and A's gates below
+    feet = {"top": [], "bottom": []}
+    for device, side in (("A", "top"), ("B", "bottom")):
+        heads = [row.heads[unit] for unit, other in enumerate(order) if other != device]
+        for head in heads:
+            foot = db.Box(head.left, head.bottom, head.right, head.bottom + FOOT) if side == "top" else \
+                db.Box(head.left, head.top - FOOT, head.right, head.top)
+            feet[side].append(via_stack(canvas, "Metal1", "Metal2", foot))
+        edge = heads[0].bottom if side == "top" else heads[0].top
+        for unit in [unit for unit, other in enumerate(order) if other == device]:
+            strip = row.drains[unit]
+            if side == "top":
+                foot = column(strip, edge, edge + FOOT, LANDING[0])
+                canvas.box("Metal1", db.Box(strip.left, strip.top - strip.width(), strip.right, foot.bottom))
+            else:
+                foot = column(strip, edge - FOOT, edge, LANDING[0])
+                canvas.box("Metal1", db.Box(strip.left, foot.top, strip.right, strip.bottom + strip.width()))
+            feet[side].append(via_stack(canvas, "Metal1", "Metal2", foot))
+
+    # isolated p-well tied at both ends of the row
+    space = rule("pSD.j") + rule("pSD.c1")
+    ties = [tap(canvas, "ptap", db.Box(active.left - space - TAP, active.bottom, active.left - space, active.top)),
+            tap(canvas, "ptap", db.Box(active.right + space, active.bottom, active.right + space + TAP, active.top))]
+    inside = active + ties[0] + ties[1]
+    for foot in feet["top"] + feet["bottom"]:
+        inside += foot
+
+    # isolating ring on VDD and substrate ring on VSS, bare on the long sides under the buses
+    ntap_outer, ptap_outer, _ = isolating_ring(canvas, inside, inside.top, TAP, ISOLBOX_RING, ("top", "bottom"))
+
+    # drain buses over the feet and the rings
+    top = min(foot.bottom for foot in feet["top"])
+    bottom = max(foot.top for foot in feet["bottom"])
+    buses = {"OUTP": canvas.box("Metal2", db.Box(active.left, top, active.right, top + DRAIN_BUS)),
+             "OUTN": canvas.box("Metal2", db.Box(active.left, bottom - DRAIN_BUS, active.right, bottom))}
+
+    # TAIL strap over the row, on every source and on both ties
+    middle = active.bottom + floor_grid(active.height() // 2)
+    tail = canvas.box("Metal4", db.Box(ties[0].left, middle - TAIL_STRAP // 2, ties[1].right,
+                                       middle - TAIL_STRAP // 2 + TAIL_STRAP))
     for strip in row.sources:
-        via_stack(canvas, "Metal1", "Metal4", column(strip, tie.bottom, tie.top, LANDING[0]))
+        via_stack(canvas, "Metal1", "Metal4", column(strip, middle - LANDING[1] // 2, middle + LANDING[1] // 2,
+                                                     LANDING[0]))
+    for tie in ties:
+        via_stack(canvas, "Metal1", "Metal4", db.Box(tie.left, tail.bottom, tie.right, tail.top))
 
-    # sources straight up to the TAIL strap, which lies over the tie and the foot of the row
-    for strip in row.sources:
-        via_stack(canvas, "Metal1", "Metal4", landing(strip, "bottom"))
-    tail = canvas.box("Metal4", db.Box(active.left, tie.bottom, active.right, tie.bottom + TAIL_STRAP))
-
-    # isolating ring on VDD and substrate ring on VSS
-    head_top = max(head.top for head in row.heads)
-    ntap_outer, ptap_outer, _ = isolating_ring(canvas, active + tie, head_top, TAP, ISOLBOX_RING)
-
-    # drain and gate tracks: A's near and B's far, so OUTP (DA, GB) and OUTN (DB, GA) match in length
-    near_drain = db.Box(0, tie.bottom - um(0.30) - DRAIN_TRACK, 0, tie.bottom - um(0.30))
-    far_drain = near_drain.moved(0, -(DRAIN_TRACK + TRACK_GAP))
-    near_gate = db.Box(0, head_top + um(0.25), 0, head_top + um(0.25) + TRACK)
-    far_gate = near_gate.moved(0, TRACK + TRACK_GAP)
-    riser = DRAIN_TRACK
-    left = active.left - um(0.50) - riser
-    right = active.right + um(0.50) + riser
-    tracks = {
-        "DA": db.Box(left, near_drain.bottom, active.right, near_drain.top),
-        "DB": db.Box(active.left, far_drain.bottom, right, far_drain.top),
-        "GA": db.Box(active.left, near_gate.bottom, right, near_gate.top),
-        "GB": db.Box(left, far_gate.bottom, active.right, far_gate.top),
-    }
-    for box in tracks.values():
-        canvas.box("Metal3", box)
-
-    for unit, device in enumerate(order):
-        drain = row.drains[unit]
-        head = row.heads[unit]
-        drain_track = tracks["D" + device]
-        gate_track = tracks["G" + device]
-        foot = via_stack(canvas, "Metal1", "Metal2", landing(drain, "bottom"))
-        canvas.box("Metal2", column(foot, drain_track.bottom, foot.top))
-        via_stack(canvas, "Metal2", "Metal3", column(foot, drain_track.bottom, drain_track.top))
-        middle = head.center().x
-        stub = db.Box(middle - um(0.15), head.bottom, middle + um(0.15), head.top)
-        via_stack(canvas, "Metal1", "Metal2", stub)
-        canvas.box("Metal2", column(stub, stub.bottom, gate_track.top))
-        via_stack(canvas, "Metal2", "Metal3", column(stub, gate_track.bottom, gate_track.top))
-
-    # cross-coupling risers at the ends
-    outp = db.Box(left, tracks["DA"].bottom, left + riser, tracks["GB"].top)
-    outn = db.Box(right - riser, tracks["DB"].bottom, right, tracks["GA"].top)
-    for riser_box, track in ((outp, "DA"), (outp, "GB"), (outn, "DB"), (outn, "GA")):
-        box = tracks[track]
-        via_stack(canvas, "Metal3", "Metal4", db.Box(riser_box.left, box.bottom, riser_box.right, box.top))
-
-    # ports
-    pin(canvas, "Metal4", outp, "OUTP")
-    pin(canvas, "Metal4", outn, "OUTN")
+    # output ports on Metal4 at the middle of each bus, kept off the TAIL strap
+    left = active.left + floor_grid((active.width() - PORT_LENGTH) // 2)
+    outp_bottom = max(buses["OUTP"].bottom, tail.top + PORT_CLEARANCE)
+    outn_top = min(buses["OUTN"].top, tail.bottom - PORT_CLEARANCE)
+    ports = {"OUTP": db.Box(left, outp_bottom, left + PORT_LENGTH, outp_bottom + DRAIN_BUS),
+             "OUTN": db.Box(left, outn_top - DRAIN_BUS, left + PORT_LENGTH, outn_top)}
+    for net, box in ports.items():
+        via_stack(canvas, "Metal2", "Metal4", box)
+        pin(canvas, "Metal4", box, net)
     pin(canvas, "Metal4", tail, "TAIL")
-    pin(canvas, "Metal1", db.Box(ntap_outer.left, ntap_outer.bottom, ntap_outer.right, ntap_outer.bottom + TAP), "VDD")
-    pin(canvas, "Metal1", db.Box(ptap_outer.left, ptap_outer.bottom, ptap_outer.right, ptap_outer.bottom + TAP), "VSS")
+    for net, ring in (("VDD", ntap_outer), ("VSS", ptap_outer)):
+        pin(canvas, "Metal1", db.Box(ring.left, ring.bottom + TAP, ring.left + TAP, ring.top - TAP), net)
 
     corner = cell.bbox().p1
     cell.transform(db.Trans(-corner.x, -corner.y))
