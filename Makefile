@@ -7,7 +7,7 @@ CELLS += vco10g_pair_second vco10g_coarse_unit_second vco10g_coarse_second vco10
 CELLS += vco10g_varactor_b_second
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing calibrate calibration size-check
+.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running pair-wiring size sizing calibrate calibration size-check
 
 all: signoff
 
@@ -166,6 +166,13 @@ tail-running:
 # design/drawn.toml, then that code and one below it, extracted and schematic, at the locked corners
 pair-running: tail-netlists
 	$(PY) -m ovaltank.running --runs build/running
+
+# the pairs' wiring capacitance: both drawn pairs in the unit-cell bench's tail_off entry, schematic and
+# extracted, at the locked corners, into benches/pair/wiring.txt; the target fails where a pair's wiring
+# passes 25 fF for each 100 um of device width
+pair-wiring: layout
+	for cell in vco10g_pair vco10g_pair_second; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	$(PY) benches/pair/wiring.py
 
 clean:
 	rm -rf build
