@@ -117,22 +117,31 @@ def bank_entries(cell):
         for state, set_bits, about in states)
 
 
-# the cells of the table at both drawn sizes, the first size's first
+# the cells of the table at both drawn sizes, the first size's first, then the coarse unit's narrow variant and
+# its bank
 KINDS = (("vco10g_coarse_unit", coarse_unit_entries), ("vco10g_pair", pair_entries),
          ("vco10g_varactor", varactor_entries), ("vco10g_fine", fine_entries), ("vco10g_coarse", bank_entries))
-ENTRIES = tuple(entry for suffix in ("", "_second") for cell, entries in KINDS for entry in entries(cell + suffix))
+NARROW = (("vco10g_coarse_unit", coarse_unit_entries), ("vco10g_coarse", bank_entries))
+ENTRIES = tuple(entry for suffix in ("", "_second") for cell, entries in KINDS for entry in entries(cell + suffix)) \
+    + tuple(entry for cell, entries in NARROW for entry in entries(cell + "_narrow"))
 VARACTOR_ENTRIES = varactor_entries("vco10g_varactor")
 # the section of the design file that each cell is drawn from
-SECTIONS = {cell + suffix: ("second." if suffix else "") + section
-            for suffix in ("", "_second")
+SECTIONS = {cell + suffix: variant + section
+            for suffix, variant in (("", ""), ("_second", "second."))
             for cell, section in (("vco10g_coarse_unit", "coarse_unit"), ("vco10g_pair", "pair"),
                                   ("vco10g_varactor", "varactor"), ("vco10g_fine", "fine_unit"),
                                   ("vco10g_coarse", "coarse_unit"))}
+SECTIONS.update({"vco10g_coarse_unit_narrow": "narrow.coarse_unit", "vco10g_coarse_narrow": "narrow.coarse_unit"})
+
+
+def family(cell):
+    """The cell that a drawn variant is a size of: vco10g_pair for vco10g_pair_second."""
+    return cell.removesuffix("_second").removesuffix("_narrow")
 
 
 def drawn_text(cell, drawn, row_um=None):
     """The drawn size of a cell as NAME=VALUE words, from its checked section of the design file in um."""
-    kind = cell.removesuffix("_second")
+    kind = family(cell)
     if kind == "vco10g_pair":
         figures = {"width_um": drawn["finger_width"] * drawn["fingers"]}
     elif kind in ("vco10g_coarse_unit", "vco10g_coarse"):
@@ -156,8 +165,8 @@ def drawn_text(cell, drawn, row_um=None):
 def drawn_sizes(design=DESIGN, cells=None):
     """{cell: drawn text} of every cell of the table, from the design file the cells are drawn from.
 
-    The coarse bank's row_um is the layout code's own geometry: as many unit slots as the bank has units, each
-    as wide as the drawn unit, which abut.
+    The coarse bank's row_um is the layout code's own geometry: as many unit slots as one of its two rows holds,
+    each as wide as the drawn unit, which abut.
     """
     try:
         checked = sizes.read(design)
@@ -172,7 +181,7 @@ def drawn_sizes(design=DESIGN, cells=None):
         if section not in checked:
             raise CharacteriseError(f"{design}: no [{section}] section for {cell}")
         row = None
-        if cell.removesuffix("_second") == "vco10g_coarse":
+        if family(cell) == "vco10g_coarse":
             row = coarse.row_length(loaded[section])
         found[cell] = drawn_text(cell, checked[section], row)
     return found
@@ -414,8 +423,8 @@ def about_text(table, entries, corners, netlists, drawn, design=DESIGN, wells_fi
              f"drawn is the size that the row's cell is drawn at, from {design}: the pair's width_um per device,"
              " the area of one MIM (mim_um2) or fine PMOS capacitor (cap_um2), the switch's total width switch_um,"
              " each varactor bank's width per device and bank B's MIM.",
-             "row_um is the length of the coarse bank's row of units, taken from the layout code's own geometry"
-             " (ovaltank.layout.coarse.row_length): 15 abutting units, each as wide as the drawn unit.",
+             "row_um is the length of each of the coarse bank's two rows of units, taken from the layout code's own"
+             " geometry (ovaltank.layout.coarse.row_length): 8 abutting unit slots, each as wide as the drawn unit.",
              "",
              "views: " + ", ".join(f"{view} {netlists[view]}" for view in VIEWS),
              f"{', '.join(wells.CELLS[:-1])} and {wells.CELLS[-1]} run with their isolated wells from {wells_file}"

@@ -376,14 +376,14 @@ def test_committed_table_holds_the_drawn_size_of_each_cell():
         assert row["drawn"] == drawn[row["cell"]], row["cell"]
 
 
-def test_bank_row_is_fifteen_drawn_units():
+def test_bank_row_is_eight_drawn_units():
     from tests.test_layout import region
 
     design = sizes.load(ROOT / "design" / "drawn.toml")
     for cell, section in (("vco10g_coarse", "coarse_unit"), ("vco10g_coarse_second", "second.coarse_unit")):
         row = unit_cells.parse_drawn(unit_cells.drawn_sizes()[cell], cell)["row_um"]
         unit = cells.build(cell.replace("coarse", "coarse_unit"), design)
-        assert row == pytest.approx(15 * unit.top_cell().bbox().width() / 1000)
+        assert row == pytest.approx(8 * unit.top_cell().bbox().width() / 1000)
         bank = cells.build(cell, design)
         mims = region(bank, "MIM").bbox()
         assert row - unit.top_cell().bbox().width() / 1000 < mims.width() / 1000 < row
@@ -412,6 +412,22 @@ def test_second_cell_has_the_states_of_the_first(cell):
     first = [entry for entry in unit_cells.ENTRIES if entry.cell == cell]
     second = [entry for entry in unit_cells.ENTRIES if entry.cell == f"{cell}_second"]
     assert [(entry.pins, entry.held) for entry in first] == [(entry.pins, entry.held) for entry in second]
+
+
+@pytest.mark.parametrize("cell", ["vco10g_coarse_unit", "vco10g_coarse"])
+def test_narrow_cell_has_the_states_of_the_first(cell):
+    assert states(f"{cell}_narrow") == states(cell)
+    first = [entry for entry in unit_cells.ENTRIES if entry.cell == cell]
+    narrow = [entry for entry in unit_cells.ENTRIES if entry.cell == f"{cell}_narrow"]
+    assert [(entry.pins, entry.held, entry.nodes) for entry in first] == [
+        (entry.pins, entry.held, entry.nodes) for entry in narrow]
+
+
+def test_narrow_cells_are_drawn_from_their_own_section():
+    drawn = unit_cells.drawn_sizes()
+    assert drawn["vco10g_coarse_unit_narrow"] == "mim_um2=33.64 switch_um=12"
+    assert drawn["vco10g_coarse_narrow"] == "mim_um2=33.64 switch_um=12 row_um=136"
+    assert unit_cells.SECTIONS["vco10g_coarse_narrow"] == "narrow.coarse_unit"
 
 
 def test_bank_states_hold_their_bits():
