@@ -184,12 +184,11 @@ cross-coupling:
   schematic has one device of 32 fingers with pre_layout=1. The kit's model
   sets some of a device's capacitances by its finger count, such as the outer
   fringe capacitance cfrw of 0.2 fF divided by the count, and by pre_layout,
-  so the two forms differ. With its wire
-  capacitors left out and its wire resistors shorted, the extracted netlist of
-  the first pair reads 134.5 fF at tt, 15.6 fF above the schematic, and that
-  of the second 67.3 fF, 7.6 fF above (the devices-alone rows of
-  benches/pair/wiring.txt). That is about 15.5 fF for each 100 um before any
-  wire.
+  so the two forms differ. With its wire capacitors left out and its wire
+  resistors shorted, the extracted netlist of the first pair reads 134.5 fF
+  at tt, 15.6 fF above the schematic, and that of the second 67.3 fF, 7.6 fF
+  above (the devices-alone rows of benches/pair/wiring.txt). That is about
+  15.5 fF for each 100 um before any wire.
 * The wire capacitors add 14.1 fF differential on the first pair and 11.7 fF
   on the second. Most of it is each output's capacitance to TAIL, 17.2 fF and
   12.5 fF, which is AC ground here. The part that follows the finger width,
