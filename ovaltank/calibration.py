@@ -201,6 +201,7 @@ class Fit:
     sigma: float
     half_periods: int
     frequency: float
+    end: float = math.inf
 
 
 def crossings(times, signal):
@@ -277,11 +278,30 @@ def loop_gain(times, differential, resistance, capacitance, start=0.0, run="wave
                                f"{halves[0]:.4f} and {halves[1]:.4f}, more than {LINEARITY:g} apart, so the "
                                "envelope is not exponential")
     frequency = count / (2 * float(crossing_times[chosen] - crossing_times[skip]))
-    return Fit(gain, sigma, count, frequency)
+    return Fit(gain, sigma, count, frequency, float(used_times[-1]))
 
 
 def average(times, values):
     return float(np.trapezoid(values, times) / (times[-1] - times[0]))
+
+
+def well_current(times, current, end, run="waveform"):
+    """The mean current in uA through the pair's isolated well up to `end`, the last fitted peak.
+
+    A tank that starts grows past the fit's window to the full swing, where the pair's drains dip below TAIL
+    and the well conducts (signoff/pending, pair_junctions); that says nothing of the operating point, which a
+    false DC solution would show from the first sample, so the mean stops at the fit's end.
+    """
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    kept = times <= end
+    if np.count_nonzero(kept) < 2:
+        raise CalibrationError(f"{run}: fewer than two samples of the well current up to {end * 1e9:g} ns")
+    well = average(times[kept], current[kept]) * 1e6
+    if abs(well) > WELL_CURRENT_LIMIT_UA:
+        raise CalibrationError(f"{run}: {well:.4g} uA on average through the pair's isolated well up to the fit's "
+                               f"last peak, more than {WELL_CURRENT_LIMIT_UA:g} uA; the operating point is a false one")
+    return well
 
 
 @dataclass(frozen=True)
@@ -330,10 +350,7 @@ def one(bench, tank, corner, folder):
     differential = wave["v(outp)"] - wave["v(outn)"]
     differential = differential - differential[0]
     fit = loop_gain(times, differential, tank.total_resistance, tank.total_capacitance, kick_end(), run)
-    well = average(times, wave["i(vwells)"]) * 1e6
-    if abs(well) > WELL_CURRENT_LIMIT_UA:
-        raise CalibrationError(f"{run}: {well:.4g} uA on average through the pair's isolated well, more than "
-                               f"{WELL_CURRENT_LIMIT_UA:g} uA; the operating point is a false one")
+    well = well_current(times, wave["i(vwells)"], fit.end, run)
     return Result(tank, corner.name, fit.loop_gain, fit.sigma, fit.half_periods, fit.frequency, well, seconds)
 
 

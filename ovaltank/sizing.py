@@ -196,6 +196,10 @@ def read_targets(path):
     return Targets(values, feeds, ranges, str(path), _attempts(document.get("attempt"), path))
 
 
+# what an attempt's drawn cells gave each lever of the study, and where the figure was measured
+DELIVERED_KEYS = ("lever", "study", "drawn", "source")
+
+
 def _attempts(entries, path):
     """The [[attempt]] entries: what each attempt at start-up changed, and the figures of each but the last."""
     if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
@@ -212,6 +216,15 @@ def _attempts(entries, path):
                 if key == "t90_ns" and entry[key] == math.inf:
                     continue
                 NOT_NEGATIVE.check(entry[key], f"{path}: [[attempt]] {number} {key}")
+        delivered = entry.get("delivered", [])
+        if not isinstance(delivered, list) or not all(isinstance(item, dict) for item in delivered):
+            raise SizingError(f"{path}: [[attempt]] {number} delivered must be [[attempt.delivered]] tables")
+        for item in delivered:
+            missing = [key for key in DELIVERED_KEYS if not isinstance(item.get(key), str) or not item[key].strip()]
+            unknown = sorted(set(item) - set(DELIVERED_KEYS))
+            if missing or unknown:
+                raise SizingError(f"{path}: [[attempt]] {number} has a delivered lever with "
+                                  + (f"no {', '.join(missing)}" if missing else f"unknown keys {', '.join(unknown)}"))
     return tuple(entries)
 
 

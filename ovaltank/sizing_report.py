@@ -345,6 +345,15 @@ def doc_text(outcome, model, sources, lever_rows=()):
             rows.append((number, attempt["change"], f"{entry.loop_gain:.3f}", _time(entry.t90), _peak(entry.amplitude)))
     out.append(rst_table(("attempt", "change", "loop gain", "t90 ns", "settled V"), rows))
     out.append("")
+    for number, attempt in enumerate(targets.attempts, start=1):
+        delivered = attempt.get("delivered", [])
+        if delivered:
+            out.append(f"The cells of attempt {number} against the lever study of the attempt before, as "
+                       "design/sizing.toml records them from the runs named.\n")
+            out.append(rst_table(("lever", "study", "drawn", "run"),
+                                 [(item["lever"], item["study"], item["drawn"], item["source"])
+                                  for item in delivered]))
+            out.append("")
 
     # the model
     out.append(_heading("Model", "-"))

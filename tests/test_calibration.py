@@ -180,3 +180,42 @@ def test_a_bad_table_fails_naming_the_line(case, message):
 def test_a_missing_table_fails_naming_it():
     with pytest.raises(calibration.CalibrationError, match="no calibration table at .*calibration_missing.csv"):
         calibration.read_table(CASES / "calibration_missing.csv")
+
+
+# the well current at the operating point
+
+def well_wave(within, after):
+    times = np.linspace(0.0, 20e-9, 201)
+    return times, np.where(times <= 10e-9, within, after) * 1e-6
+
+
+@pytest.mark.parametrize("within, fails", [(0.99, False), (1.01, True), (-1.01, True)])
+def test_the_well_current_up_to_the_fit_end_is_held_to_1_ua(within, fails):
+    times, current = well_wave(within, 0.0)
+    if fails:
+        with pytest.raises(calibration.CalibrationError, match="through the pair's isolated well up to the fit's"):
+            calibration.well_current(times, current, 10e-9)
+    else:
+        assert calibration.well_current(times, current, 10e-9) == pytest.approx(within, rel=0.02)
+
+
+def test_the_well_current_of_the_grown_swing_after_the_fit_is_not_judged():
+    times, current = well_wave(0.1, 40.0)
+    assert calibration.well_current(times, current, 10e-9) == pytest.approx(0.1, rel=1e-6)
+    with pytest.raises(calibration.CalibrationError, match="more than 1 uA"):
+        calibration.well_current(times, current, 20e-9)
+
+
+def test_a_fit_ending_before_the_second_sample_fails():
+    times, current = well_wave(0.1, 0.1)
+    with pytest.raises(calibration.CalibrationError, match="fewer than two samples"):
+        calibration.well_current(times, current, 0.05e-9)
+
+
+def test_the_fit_ends_at_its_last_peak():
+    times = np.linspace(0.0, 10e-9, 20001)
+    rate, frequency = 2e8, 8e9
+    wave = 1e-4 * np.exp(rate * times) * np.sin(2 * math.pi * frequency * times)
+    fit = calibration.loop_gain(times, wave, 150.0, 700e-15, floor=1e-6, limit=30e-3)
+    assert times[0] < fit.end <= times[-1]
+    assert 1e-4 * math.exp(rate * fit.end) <= 30e-3

@@ -903,3 +903,30 @@ def test_placing_candidates_keeps_no_tank_figures(model):
     screened = [(1.0, dict(first_sizes(model).choice, coarse_switch_scale=1.0))]
     search.candidates_of(model, model.drawn, model.targets, screened)
     assert model.designs == {}
+
+
+def with_delivered(tmp_path, lines):
+    text = SIZING.read_text()
+    head, tail = text.split("[[attempt.delivered]]", 1)
+    path = tmp_path / "sizing.toml"
+    path.write_text(head + "[[attempt.delivered]]\n" + lines + "\n[[attempt.delivered]]" + tail)
+    return path
+
+
+@pytest.mark.parametrize("lines, message", [
+    ('lever = "x"\nstudy = "y"\ndrawn = "z"\n', "has a delivered lever with no source"),
+    ('lever = "x"\nstudy = "y"\ndrawn = ""\nsource = "w"\n', "has a delivered lever with no drawn"),
+    ('lever = "x"\nstudy = "y"\ndrawn = "z"\nsource = "w"\nfigure = 1.0\n', "unknown keys figure"),
+])
+def test_a_delivered_lever_without_its_words_fails(tmp_path, lines, message):
+    with pytest.raises(sizing.SizingError, match=re.escape(message)):
+        sizing.read_targets(with_delivered(tmp_path, lines))
+
+
+def test_the_committed_attempts_are_in_the_doc():
+    targets = sizing.read_targets(SIZING)
+    text = (ROOT / "doc" / "sizing.rst").read_text()
+    for attempt in targets.attempts:
+        assert attempt["change"] in text
+        for item in attempt.get("delivered", []):
+            assert item["drawn"] in text and item["source"] in text
