@@ -17,9 +17,9 @@ make         # builds every schematic, netlist and layout from source, then runs
 
 signoff's lock check compares signoff/vco10g.limits.toml with its locked original in ../shared/lock, beside the checkout. Without that folder the check is N/A and signoff prints "there is no ../shared/lock, so nothing was compared" (`signoff lock` alone prints "there is no ../shared"). An N/A check does not stop a SIGNOFF PASS, so a run that is to sign off vco10g is made with shared/ beside the checkout.
 
-`make characterise` runs each unit cell and the coarse bank alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. Each scalable cell is drawn at two sizes, the first sizes of design/drawn.toml and the second sizes of its [second.*] sections (vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second and vco10g_varactor_second with its bank B, vco10g_varactor_b_second), and the table's drawn column gives the size of each row, so that `ovaltank size` can interpolate between them. It also runs the pair on the tail array in a bench tank at the trimmed code and one below (ovaltank.running, doc/pair_running.rst) and enters its running state. Its two steps, the extraction of the eleven cells and `ovaltank characterise` with 2 ngspice runs at once, took 5 min 2 s of wall time (8 min 6 s of CPU). It also rewrites design/varactor_gain.txt, the varactor's predicted tuning gain in the highest band (doc/varactor.rst). `make` builds the same three files under build/characterise/, and signoff's rebuilt check holds the committed ones equal to them.
+`make characterise` runs each unit cell and the coarse bank alone in ngspice, schematic and extracted, at tt, slow_hot and fast_cold, and rewrites design/unit_cells.csv, the unit-cell table that the sizing and the tank model read, with its conditions in design/unit_cells.txt. Each scalable cell is drawn at two sizes, the first sizes of design/drawn.toml and the second sizes of its [second.*] sections (vco10g_pair_second, vco10g_coarse_unit_second, vco10g_coarse_second, vco10g_fine_second and vco10g_varactor_second with its bank B, vco10g_varactor_b_second), and the table's drawn column gives the size of each row, so that `ovaltank size` can interpolate between them. The coarse unit is also drawn with a narrower switch from [narrow.coarse_unit], as vco10g_coarse_unit_narrow with its bank vco10g_coarse_narrow, and the sizing chooses the switch between the two. It also runs the pair on the tail array in a bench tank at the trimmed code and one below (ovaltank.running, doc/pair_running.rst) and enters its running state. Its two steps, the extraction of the eleven cells and `ovaltank characterise` with 2 ngspice runs at once, took 5 min 2 s of wall time (8 min 6 s of CPU). It also rewrites design/varactor_gain.txt, the varactor's predicted tuning gain in the highest band (doc/varactor.rst). `make` builds the same three files under build/characterise/, and signoff's rebuilt check holds the committed ones equal to them.
 
-`make tail-currents` runs both tail arrays, vco10g_tail and its second drawn size vco10g_tail_second, with the first pair at every code, schematic and extracted, at tt, slow_hot and fast_cold and at each corner's process at the trim's 27 C and 1.2 V (the corners named CORNER_trim), and rewrites design/tail_currents.txt, whose first column names the tail. With the layout of every cell, the extraction of three and 24 decks of sixteen .op, 2 decks at once, it took 25 s of wall time here. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. The sizing reads only the first tail's rows. doc/tail.rst describes both tails.
+`make tail-currents` runs both tail arrays, vco10g_tail and its second drawn size vco10g_tail_second, with the first pair at every code, schematic and extracted, at tt, slow_hot and fast_cold and at each corner's process at the trim's 27 C and 1.2 V (the corners named CORNER_trim), and rewrites design/tail_currents.txt, whose first column names the tail. With the layout of every cell, the extraction of three and 24 decks of sixteen .op, 2 decks at once, it took 25 s of wall time here. `make` builds the same table under build/tail/, which signoff's rebuilt check holds the committed one to. The sizing interpolates between the two tails in the conductance of their rppd legs. doc/tail.rst describes both tails.
 
 `make tail-running` runs the committed schematic netlists of the pair and the tail array in an ideal tank of the lowest band, 0.3 nH a side near 8.5 GHz with a Q of 7, at tt and fast_cold. It prints the static and running current and the differential peak at codes 1010 and 1111, the figures of the ovaltank:budget:tail_tt_current row of signoff/pending.
 
@@ -29,7 +29,7 @@ signoff's lock check compares signoff/vco10g.limits.toml with its locked origina
 
 `make calibrate` runs `ovaltank calibrate`, the start-up calibration. It runs both drawn pairs, extracted, on the extracted tail at slow_hot in an ideal tank of the L, C and R that the sizing predicts for the lowest band of design/vco10g.toml at its lowest supported code, fits the envelope after a 0.1 fC kick to a loop gain, and writes the ratio of that loop gain to the sizing's estimate (gm - gds) R/2 to design/startup_calibration.csv (ovaltank/calibration.py). Its two transients took 21 s of wall time with both running at once. `make` builds the same table under build/sizing/ for the rebuilt check. After a change of the chosen sizes, `make calibrate` and `make size` are run again, and `make size-check` runs the calibration at the chosen sizes' own tank and fails where the ratio moved by more than the 3 % of design/sizing.toml.
 
-`make pair-running` prints the running bench's figures.
+`make pair-running` prints the running bench's figures. `make pair-wiring` runs both drawn pairs with the tail off, schematic and extracted, and writes their wiring capacitance and Q at the three corners to benches/pair/wiring.txt (doc/pair.rst). `make coarse-states` runs the three coarse banks with every bit clear and every bit set at slow_hot and writes benches/coarse/states_slow_hot.txt (doc/coarse_bank.rst).
 
 `make em` solves the drawn spiral in 3D with gmsh and Palace and writes design/spiral_em.csv, the second simulation of the spiral's L and Q (doc/spiral.rst). It takes about 25 minutes and up to 10 GB on 2 cores, so CI does not run it, and [[rebuilt]] does not cover the table, whose run times and memory vary from run to run. `make test` installs gmsh and palace-solver with the test extra and solves a small strip case.
 
