@@ -526,8 +526,9 @@ def test_headroom_by_hand_from_the_tail_table(model):
     condition = model.corners["slow_hot"]
     trim = sizing.trim_conditions(condition)
     width = design.capacitors.pair_width
+    tail = design.capacitors.tail
     assert prediction.headroom(model, design.capacitors, condition, 12) == pytest.approx(
-        model.static(trim, 15, width)[0] / model.static(trim, 12, width)[0])
+        model.static(trim, 15, width, tail)[0] / model.static(trim, 12, width, tail)[0])
 
 
 @pytest.mark.parametrize("running, holds", [(4.501, False), (4.499, True)])
@@ -620,20 +621,19 @@ def test_whole_evaluation_of_the_committed_design(model):
 
 def test_coarse_switch_voltage_takes_the_unit_at_11_ghz(model):
     """The bit-clear switch's V_DS is the swing times 1 - C_off/C_on, the unit's rows at 11 GHz, between the
-    table's 10 and 11.7 GHz."""
+    table's 10 and 11.7 GHz. The chosen unit has the first MIM and six of the first unit's eight switch fingers,
+    so it lies half way from the first unit to the narrow one of four."""
     design = sizing.read_chosen(CHOSEN, model.drawn)
+    assert design.capacitors.coarse_mim == model.table.size("vco10g_coarse_unit", "mim_um2")
+    assert design.sections["coarse_unit"]["switch_fingers"] == 6
     found = prediction.evaluate(model, design, faults=False)
 
     def at_11(state):
-        rows = {float(row["frequency_ghz"]): float(row["c_diff_ff"]) for row in rows_of("vco10g_coarse_unit",
-                                                                                        "fast_cold", state)}
-        second = {float(row["frequency_ghz"]): float(row["c_diff_ff"]) for row in rows_of(
-            "vco10g_coarse_unit_second", "fast_cold", state)}
-        first_x = model.table.size("vco10g_coarse_unit", "mim_um2")
-        second_x = model.table.size("vco10g_coarse_unit_second", "mim_um2")
-        fraction = (design.capacitors.coarse_mim - first_x) / (second_x - first_x)
-        values = [one[10.0] + (one[11.7] - one[10.0]) * (11.0 - 10.0) / 1.7 for one in (rows, second)]
-        return values[0] + (values[1] - values[0]) * fraction
+        values = []
+        for cell in ("vco10g_coarse_unit", "vco10g_coarse_unit_narrow"):
+            rows = {float(row["frequency_ghz"]): float(row["c_diff_ff"]) for row in rows_of(cell, "fast_cold", state)}
+            values.append(rows[10.0] + (rows[11.7] - rows[10.0]) * (11.0 - 10.0) / 1.7)
+        return values[0] + (values[1] - values[0]) / 2
 
     expected = found.voltages["amplitude"] * (1 - at_11("off") / at_11("on"))
     assert found.voltages["figures"]["coarse switch V_DS, bit clear"] == pytest.approx(expected, rel=1e-6)
