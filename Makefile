@@ -4,10 +4,12 @@ PY := $(VENV)/bin/python
 CELLS := vco10g_pair vco10g_coarse_unit vco10g_spiral vco10g_fine vco10g_varactor vco10g_varactor_b vco10g_tail vco10g_coarse
 # the second drawn size of each scalable cell, the other point of the unit-cell table
 CELLS += vco10g_pair_second vco10g_coarse_unit_second vco10g_coarse_second vco10g_fine_second vco10g_varactor_second
-CELLS += vco10g_varactor_b_second
+CELLS += vco10g_varactor_b_second vco10g_tail_second
+# the coarse unit's narrow switch, the sizing's other choice of on/off ratio, and its bank
+CELLS += vco10g_coarse_unit_narrow vco10g_coarse_narrow
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em em-drawn em-far clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac pair-running size sizing calibrate calibration size-check
+.PHONY: all install test schematics views layout spiral wells build signoff voltages coarse-unit-ac fine-ac unit-cell-netlists characterise unit-cells em em-drawn em-far clean varactor-resonance tail-netlists tail-currents tail-table tail-running coarse-feeds coarse-ac coarse-states pair-running pair-wiring size sizing calibrate calibration size-check
 
 all: signoff
 
@@ -76,6 +78,7 @@ signoff: build
 # An entry DECK:CELL:OTHER also hands the deck the netlist of OTHER.
 VOLTAGE_BENCHES := vco10g_pair:vco10g_pair
 VOLTAGE_BENCHES += vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
+VOLTAGE_BENCHES += vco10g_coarse_unit_narrow_b0:vco10g_coarse_unit_narrow vco10g_coarse_unit_narrow_bvdd:vco10g_coarse_unit_narrow
 VOLTAGE_BENCHES += vco10g_fine_all_set:vco10g_fine vco10g_fine_all_clear:vco10g_fine
 VOLTAGE_BENCHES += vco10g_varactor_low:vco10g_varactor vco10g_varactor_high:vco10g_varactor
 VOLTAGE_BENCHES += vco10g_tail_1111:vco10g_tail:vco10g_pair vco10g_tail_0001:vco10g_tail:vco10g_pair
@@ -92,20 +95,22 @@ voltages: layout
 	        $${other:+build/extracted/$$other.spice} || status=1; \
 	done; exit $$status
 
-# the coarse unit's .ac, schematic and extracted
+# the .ac of the coarse unit and of its narrow variant, schematic and extracted, into doc/
 build/extracted/vco10g_coarse_unit.spice: layout
 	signoff extract signoff/vco10g.toml vco10g_coarse_unit
 
 coarse-unit-ac: build/extracted/vco10g_coarse_unit.spice
-	$(PY) benches/coarse_unit/run.py ac
+	signoff extract signoff/vco10g.toml vco10g_coarse_unit_narrow
+	$(PY) benches/coarse_unit/run.py ac --report doc/coarse_unit_ac.txt
+	$(PY) benches/coarse_unit/run.py ac --cell vco10g_coarse_unit_narrow --report doc/coarse_unit_narrow_ac.txt
 
 # the varactor's predicted gain against the .ac resonance of the schematic varactor across a bench tank
 varactor-resonance: install
 	$(PY) benches/varactor/resonance.py
 
-# the drawn feed resistance of each coarse bit, from the GDS
+# the drawn feed resistance of each coarse bit of each bank, from the GDS
 coarse-feeds: layout
-	$(PY) -m ovaltank.layout.coarse --gds build/gds/vco10g_coarse.gds --report doc/coarse_feeds.txt
+	$(PY) -m ovaltank.layout.coarse --gds 'build/gds/{cell}.gds' --report doc/coarse_feeds.txt
 
 # the coarse bank's differential C at tt with each bit set alone, schematic and extracted, into
 # benches/coarse/ac_tt.txt, which tests/test_coarse_bank.py reads
@@ -113,14 +118,21 @@ coarse-ac: layout
 	signoff extract signoff/vco10g.toml vco10g_coarse
 	$(PY) benches/coarse/run.py
 
+# the clear and all-set C and Q of each coarse bank at slow_hot, schematic and extracted, from the unit-cell bench,
+# into benches/coarse/states_slow_hot.txt
+coarse-states: layout
+	signoff extract signoff/vco10g.toml vco10g_coarse vco10g_coarse_second vco10g_coarse_narrow
+	$(PY) benches/coarse/states.py --report benches/coarse/states_slow_hot.txt
+
 # the unit-cell table design/unit_cells.csv, with its conditions in design/unit_cells.txt: each unit
 # cell and coarse bank alone in ngspice, at both drawn sizes, schematic and extracted, at the locked corners,
 # and the pair running on the tail array in a bench tank (ovaltank.running)
 UNIT_CELLS := vco10g_coarse_unit vco10g_pair vco10g_varactor vco10g_fine vco10g_coarse
 UNIT_CELLS += vco10g_coarse_unit_second vco10g_pair_second vco10g_varactor_second vco10g_fine_second vco10g_coarse_second
+UNIT_CELLS += vco10g_coarse_unit_narrow vco10g_coarse_narrow
 
 unit-cell-netlists: layout
-	for cell in $(UNIT_CELLS) vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	for cell in $(UNIT_CELLS) vco10g_tail vco10g_tail_second; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 characterise: unit-cell-netlists
 	$(PY) -m ovaltank.cli characterise --out design/unit_cells.csv --about design/unit_cells.txt
@@ -156,7 +168,7 @@ size-check: unit-cell-netlists
 # the tail's DC current at every code with the pair on TAIL, schematic and extracted, at the locked corners,
 # written to design/tail_currents.txt; the target fails where a code draws no more than the one below it
 tail-netlists: layout
-	for cell in vco10g_pair vco10g_tail; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	for cell in vco10g_pair vco10g_tail vco10g_tail_second; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
 
 tail-currents: tail-netlists
 	$(PY) benches/tail/run.py --out design/tail_currents.txt
@@ -181,6 +193,13 @@ tail-running:
 # design/drawn.toml, then that code and one below it, extracted and schematic, at the locked corners
 pair-running: tail-netlists
 	$(PY) -m ovaltank.running --runs build/running
+
+# the pairs' wiring capacitance: both drawn pairs in the unit-cell bench's tail_off entry, schematic and
+# extracted, at the locked corners, into benches/pair/wiring.txt; the target fails where a pair's wiring
+# passes 25 fF for each 100 um of device width
+pair-wiring: layout
+	for cell in vco10g_pair vco10g_pair_second; do signoff extract signoff/vco10g.toml $$cell || exit 1; done
+	$(PY) benches/pair/wiring.py
 
 clean:
 	rm -rf build

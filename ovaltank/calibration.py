@@ -12,25 +12,24 @@ time by least squares.
 import csv
 import io
 import math
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from ovaltank import ngspice
 from ovaltank.characterise import fixed, kit_models
 from ovaltank.inputs import runs_folder
 from ovaltank.inputs import text as file_text
+from ovaltank.running import Bench, RunningError, nets, template
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "calibration" / "calibration.cir.j2"
 WELLS = ROOT / "netlist" / "wells"
 CELLS = ("vco10g_pair", "vco10g_pair_second")
-TAIL = "vco10g_tail"
+TAILS = ("vco10g_tail", "vco10g_tail_second")
 CODES = range(1, 16)
 TIMEOUT = 600
 
@@ -59,7 +58,7 @@ LIMIT_V = 20e-3
 
 WELL_CURRENT_LIMIT_UA = 1.0
 WAVEFORM = ("time", "v(outp)", "v(outn)", "i(vwells)")
-COLUMNS = ("cell", "width_um", "corner", "code", "inductance_ph", "capacitance_ff", "resistance_ohm", "frequency_ghz",
+COLUMNS = ("cell", "tail", "width_um", "corner", "code", "inductance_ph", "capacitance_ff", "resistance_ohm", "frequency_ghz",
            "estimate", "transient", "ratio")
 NUMBERS = ("width_um", "inductance_ph", "capacitance_ff", "resistance_ohm", "frequency_ghz", "estimate", "transient",
            "ratio")
@@ -93,10 +92,13 @@ class Tank:
     total_resistance: float
     frequency: float
     estimate: float
+    tail: str = TAILS[0]
 
     def __post_init__(self):
         if self.cell not in CELLS:
             raise CalibrationError(f"tank cell is {self.cell!r}, not one of {', '.join(CELLS)}")
+        if self.tail not in TAILS:
+            raise CalibrationError(f"tank tail is {self.tail!r}, not one of {', '.join(TAILS)}")
         if isinstance(self.code, bool) or not isinstance(self.code, int) or self.code not in CODES:
             raise CalibrationError(f"tank code is {self.code!r}, not a tail code from {CODES[0]} to {CODES[-1]}")
         for name in ("width_um", "inductance", "capacitance", "resistance", "total_capacitance", "total_resistance",
@@ -140,19 +142,6 @@ def kick_charge(points=None):
     return sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
 
 
-def nets(ports, wanted, what):
-    unknown = [port for port in ports if port not in wanted]
-    unused = [port for port in wanted if port not in ports]
-    if unknown or unused:
-        raise CalibrationError(f"{what}: ports {' '.join(ports)}, where the bench has {' '.join(wanted)}")
-    return [wanted[port] for port in ports]
-
-
-def template(path):
-    return jinja2.Template(Path(path).read_text(encoding="utf-8"), trim_blocks=True, lstrip_blocks=True,
-                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-
-
 def deck_text(tank, corner, ports):
     """The calibration deck of one tank; `ports` maps pair, wells and tail to their subcircuit ports."""
     pair_nets = {"OUTP": "outp", "OUTN": "outn", "TAIL": "tail", "VDD": "vdd", "VSS": "0"}
@@ -164,13 +153,17 @@ def deck_text(tank, corner, ports):
     transient = {"step": f"{MAX_STEP:g}", "stop": f"{tank.stop:.6g}", "max_step": f"{MAX_STEP:g}",
                  "max_step_ps": f"{MAX_STEP * 1e12:g}", "periods": PERIODS,
                  "frequency_ghz": f"{tank.frequency / 1e9:.4g}"}
+    try:
+        wired = {"pair_nets": nets(ports["pair"], pair_nets, f"{tank.cell} netlist"),
+                 "wells_nets": nets(ports["wells"], dict(pair_nets, TAIL="tail_wells"), f"{tank.cell}_wells"),
+                 "tail_nets": nets(ports["tail"], tail_nets, f"{tank.tail} netlist")}
+    except RunningError as error:
+        raise CalibrationError(str(error)) from None
     return template(BENCH).render(
-        cell=tank.cell, corner=corner.name, code=f"{tank.code:04b}", tank=tank.values(), kick=kick,
+        cell=tank.cell, tail=tank.tail, corner=corner.name, code=f"{tank.code:04b}", tank=tank.values(), kick=kick,
         tolerance={"vntol": f"{VNTOL:g}", "vntol_nv": f"{VNTOL * 1e9:g}", "floor_uv": f"{FLOOR_V * 1e6:g}"},
         transient=transient,
-        pair_nets=nets(ports["pair"], pair_nets, f"{tank.cell} netlist"),
-        wells_nets=nets(ports["wells"], dict(pair_nets, TAIL="tail_wells"), f"{tank.cell}_wells"),
-        tail_nets=nets(ports["tail"], tail_nets, f"{TAIL} netlist"),
+        **wired,
         bits=[{"index": bit, "set": bool(tank.code >> bit & 1)} for bit in (3, 2, 1, 0)], waveform="waveform.txt")
 
 
@@ -208,6 +201,7 @@ class Fit:
     sigma: float
     half_periods: int
     frequency: float
+    end: float = math.inf
 
 
 def crossings(times, signal):
@@ -284,11 +278,30 @@ def loop_gain(times, differential, resistance, capacitance, start=0.0, run="wave
                                f"{halves[0]:.4f} and {halves[1]:.4f}, more than {LINEARITY:g} apart, so the "
                                "envelope is not exponential")
     frequency = count / (2 * float(crossing_times[chosen] - crossing_times[skip]))
-    return Fit(gain, sigma, count, frequency)
+    return Fit(gain, sigma, count, frequency, float(used_times[-1]))
 
 
 def average(times, values):
     return float(np.trapezoid(values, times) / (times[-1] - times[0]))
+
+
+def well_current(times, current, end, run="waveform"):
+    """The mean current in uA through the pair's isolated well up to `end`, the last fitted peak.
+
+    A tank that starts grows past the fit's window to the full swing, where the pair's drains dip below TAIL
+    and the well conducts (signoff/pending, pair_junctions); that says nothing of the operating point, which a
+    false DC solution would show from the first sample, so the mean stops at the fit's end.
+    """
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    kept = times <= end
+    if np.count_nonzero(kept) < 2:
+        raise CalibrationError(f"{run}: fewer than two samples of the well current up to {end * 1e9:g} ns")
+    well = average(times[kept], current[kept]) * 1e6
+    if abs(well) > WELL_CURRENT_LIMIT_UA:
+        raise CalibrationError(f"{run}: {well:.4g} uA on average through the pair's isolated well up to the fit's "
+                               f"last peak, more than {WELL_CURRENT_LIMIT_UA:g} uA; the operating point is a false one")
+    return well
 
 
 @dataclass(frozen=True)
@@ -303,50 +316,19 @@ class Result:
     seconds: float
 
 
-@dataclass
-class Bench:
-    """The netlists of one run and their subcircuit ports, copied into the run's folder."""
-
-    pair: Path
-    wells: Path
-    tail: Path
-    models: Path
-    cell: str
-
-    def check(self):
-        for name, path in (("pair", self.pair), ("wells", self.wells), ("tail", self.tail)):
-            if not Path(path).is_file():
-                raise CalibrationError(f"{self.cell}: no {name} netlist at {path}")
-        if not (Path(self.models) / ".spiceinit").is_file():
-            raise CalibrationError(f"no kit .spiceinit in {self.models}")
-        try:
-            self.ports = {"pair": ngspice.subcircuit_ports(self.pair, self.cell),
-                          "wells": ngspice.subcircuit_ports(self.wells, f"{self.cell}_wells"),
-                          "tail": ngspice.subcircuit_ports(self.tail, TAIL)}
-        except ngspice.NgspiceError as error:
-            raise CalibrationError(f"{self.cell}: {error}") from None
-        return self
-
-    def prepare(self, folder, corner):
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copy(self.pair, folder / "pair.spice")
-        shutil.copy(self.wells, folder / "wells.spice")
-        shutil.copy(self.tail, folder / "tail.spice")
-        shutil.copy(Path(self.models) / ".spiceinit", folder / ".spiceinit")
-        (folder / "corner.inc").write_text(corner.text())
-
-
 def benches(tanks, netlists, wells=WELLS, models=None):
-    if "tail" not in netlists:
-        raise CalibrationError("no extracted tail netlist; give netlists['tail']")
+    """{(pair, tail): Bench} of every pair and tail that the tanks run, each netlist named by its cell."""
     prepared = {}
-    for cell in sorted({tank.cell for tank in tanks}):
-        if cell not in netlists:
-            raise CalibrationError(f"no extracted pair netlist for {cell}; give netlists[{cell!r}]")
-        prepared[cell] = Bench(Path(netlists[cell]), Path(wells) / f"{cell}.spice", Path(netlists["tail"]),
-                               Path(models or kit_models()), cell).check()
+    for cell, tail in sorted({(tank.cell, tank.tail) for tank in tanks}):
+        for name, what in ((cell, "pair"), (tail, "tail")):
+            if name not in netlists:
+                raise CalibrationError(f"no extracted {what} netlist for {name}; give netlists[{name!r}]")
+        try:
+            prepared[cell, tail] = Bench(cell, Path(netlists[cell]), Path(netlists[tail]),
+                                         Path(wells) / f"{cell}.spice", Path(models or kit_models()), cell,
+                                         tail).check()
+        except RunningError as error:
+            raise CalibrationError(str(error)) from None
     return prepared
 
 
@@ -368,10 +350,7 @@ def one(bench, tank, corner, folder):
     differential = wave["v(outp)"] - wave["v(outn)"]
     differential = differential - differential[0]
     fit = loop_gain(times, differential, tank.total_resistance, tank.total_capacitance, kick_end(), run)
-    well = average(times, wave["i(vwells)"]) * 1e6
-    if abs(well) > WELL_CURRENT_LIMIT_UA:
-        raise CalibrationError(f"{run}: {well:.4g} uA on average through the pair's isolated well, more than "
-                               f"{WELL_CURRENT_LIMIT_UA:g} uA; the operating point is a false one")
+    well = well_current(times, wave["i(vwells)"], fit.end, run)
     return Result(tank, corner.name, fit.loop_gain, fit.sigma, fit.half_periods, fit.frequency, well, seconds)
 
 
@@ -394,7 +373,7 @@ def run(tanks, netlists, corner, runs, jobs=2, wells=WELLS, models=None):
 
     def each(tank):
         try:
-            return one(prepared[tank.cell], tank, corner, Path(runs) / f"{tank.name}-{corner.name}")
+            return one(prepared[tank.cell, tank.tail], tank, corner, Path(runs) / f"{tank.name}-{corner.name}")
         except CalibrationError as error:
             return error
 
@@ -426,7 +405,7 @@ def table_text(results, source):
         ratio = result.transient / tank.estimate
         if not ratio > 0:
             raise CalibrationError(f"{tank.cell}: the transient loop gain is {result.transient:.4f}, not positive")
-        writer.writerow([tank.cell, fixed(tank.width_um, 3), result.corner, f"{tank.code:04b}",
+        writer.writerow([tank.cell, tank.tail, fixed(tank.width_um, 3), result.corner, f"{tank.code:04b}",
                          fixed(tank.inductance * 1e12, 3), fixed(tank.capacitance * 1e15, 3),
                          fixed(tank.resistance, 3), fixed(tank.frequency / 1e9, 4), fixed(tank.estimate, 4),
                          fixed(result.transient, 4), fixed(ratio, 4)])
@@ -454,6 +433,8 @@ def read_table(path):
         row = dict(zip(COLUMNS, fields))
         if row["cell"] not in CELLS:
             raise CalibrationError(f"{where}: cell is {row['cell']!r}, not one of {', '.join(CELLS)}")
+        if row["tail"] not in TAILS:
+            raise CalibrationError(f"{where}: tail is {row['tail']!r}, not one of {', '.join(TAILS)}")
         if not row["corner"]:
             raise CalibrationError(f"{where}: corner is empty")
         code = row["code"]
