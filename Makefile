@@ -61,12 +61,13 @@ signoff: build
 # benches/voltages, written to doc/voltages; the target fails where a device is past its limit
 # or a junction that no bench exempts is forward-biased
 # An entry DECK:CELL:OTHER also hands the deck the netlist of OTHER.
-VOLTAGE_BENCHES := vco10g_pair:vco10g_pair
+VOLTAGE_BENCHES := vco10g_pair:vco10g_pair vco10g_pair_second:vco10g_pair_second
 VOLTAGE_BENCHES += vco10g_coarse_unit_b0:vco10g_coarse_unit vco10g_coarse_unit_bvdd:vco10g_coarse_unit
 VOLTAGE_BENCHES += vco10g_coarse_unit_narrow_b0:vco10g_coarse_unit_narrow vco10g_coarse_unit_narrow_bvdd:vco10g_coarse_unit_narrow
 VOLTAGE_BENCHES += vco10g_fine_all_set:vco10g_fine vco10g_fine_all_clear:vco10g_fine
 VOLTAGE_BENCHES += vco10g_varactor_low:vco10g_varactor vco10g_varactor_high:vco10g_varactor
 VOLTAGE_BENCHES += vco10g_tail_1111:vco10g_tail:vco10g_pair vco10g_tail_0001:vco10g_tail:vco10g_pair
+VOLTAGE_BENCHES += vco10g_tail_second_1111:vco10g_tail_second:vco10g_pair vco10g_tail_second_0001:vco10g_tail_second:vco10g_pair
 VOLTAGE_BENCHES += vco10g_coarse_all_set:vco10g_coarse vco10g_coarse_all_clear:vco10g_coarse
 VOLTAGE_CELLS = $(sort $(foreach bench,$(VOLTAGE_BENCHES),$(wordlist 2,3,$(subst :, ,$(bench)))))
 
