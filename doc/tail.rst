@@ -423,50 +423,93 @@ Voltages
 ``make voltages`` runs benches/voltages/vco10g_tail_1111.cir and
 vco10g_tail_0001.cir, the tail at codes 1111 and 0001 under vco10g_pair at the
 fast_cold case swing of doc/voltages/voltage_check.rst, schematic and
-extracted. They are the pair's bench with the tail array in place of its
-ideal 4.5 mA sink. The reports are doc/voltages/vco10g_tail_*.txt.
+extracted, and vco10g_tail_second_1111.cir and vco10g_tail_second_0001.cir,
+the second tail in the same place. They are the pair's bench with the tail
+array in place of its ideal 4.5 mA sink. The reports are
+doc/voltages/vco10g_tail_*.txt. Each deck also measures the mean tail
+current from 40 to 60 ns, which stands in its run folder's ngspice.log under
+build/voltages.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 14 30 30 16
+   :widths: 16 8 12 22 22 10 10
 
-   * - code
+   * - tail
+     - code
      - netlist
      - worst \|V\| of all pairs
      - least judged reverse bias
+     - mean current, mA
      - result
-   * - 1111
+   * - vco10g_tail
+     - 1111
      - schematic
-     - 1.4008 V, pair VDS
-     - -0.0292 V, pair VDB
+     - 1.3999 V, pair VGS
+     - -0.0314 V, pair VDB
+     - 5.30
      - FAIL
-   * - 1111
+   * - vco10g_tail
+     - 1111
      - extracted
-     - 1.3981 V, pair VDS
-     - -0.0339 V, pair VDB
+     - 1.4014 V, pair VDS
+     - -0.0671 V, pair VDB
+     - 5.17
      - FAIL
-   * - 0001
+   * - vco10g_tail
+     - 0001
      - schematic
      - 1.3880 V, pair VGD
-     - -0.0822 V, pair VDB
+     - -0.0840 V, pair VDB
+     - 0.381
      - FAIL
-   * - 0001
+   * - vco10g_tail
+     - 0001
      - extracted
+     - 1.3872 V, pair VGD
+     - -0.1204 V, pair VDB
+     - 0.377
+     - FAIL
+   * - vco10g_tail_second
+     - 1111
+     - schematic
+     - 1.4133 V, pair VDS
+     - -0.0063 V, pair VDB
+     - 8.26
+     - FAIL
+   * - vco10g_tail_second
+     - 1111
+     - extracted
+     - 1.4203 V, pair VDS
+     - -0.0388 V, pair VDB
+     - 8.00
+     - FAIL
+   * - vco10g_tail_second
+     - 0001
+     - schematic
      - 1.3880 V, pair VGD
-     - -0.0838 V, pair VDB
+     - -0.0780 V, pair VDB
+     - 0.617
+     - FAIL
+   * - vco10g_tail_second
+     - 0001
+     - extracted
+     - 1.3872 V, pair VGD
+     - -0.1160 V, pair VDB
+     - 0.609
      - FAIL
 
-No device is past its limit, and the switches' drain junctions stay
-reverse-biased. The pair's drain junctions to TAIL are still forward-biased
-with the real tail, by 29 mV (schematic) and 34 mV (extracted) at 1111 and by
-82 and 84 mV at 0001, against 38 and 41 mV with the ideal sink. The trough of
-the case swing, 0.566 V, lies below the 0.67 V that the tail holds at 1111 and
-fast_cold in DC, and the tail array, a resistance rather than a sink, lets TAIL
-stay higher still at 0001. The mean tail current under the swing from 40 to
-60 ns is 5.30 mA (schematic) and 5.24 mA (extracted) at 1111, and 0.382 and
-0.377 mA at 0001. The case swing is forced by ideal sources, so a code as low
-as 0001 would not hold it in the core. The rppd resistors have no limits in
-the model card and are listed as not checked.
+No device is past its limit, and the switches' drain junctions of both tails
+stay reverse-biased. The pair's drain junctions to TAIL are still
+forward-biased with either tail, against 40 mV (schematic) and 76 mV
+(extracted) with the ideal sink. The trough of the case swing, 0.566 V, lies
+below the 0.67 V that the first tail holds at 1111 and fast_cold in DC, and
+the tail array, a resistance rather than a sink, lets TAIL stay higher still
+at 0001. The stronger second tail pulls TAIL lower at 1111, which brings the
+junctions closest to 0 V and the pair's VDS closest to its limit. The case
+swing is forced by ideal sources, so a code as low as 0001 would not hold it
+in the core, and neither tail's 1111 current under the swing is a running
+current of the core. The rppd resistors have no limits in the model card and
+are listed as not checked.
 
 Second size
 -----------
@@ -655,6 +698,7 @@ Limitations
 * The tail current's spread over the corners is that of rppd and of the
   pair's gate-source voltage, and no code holds the plan's tt current
   together with its fast_cold limit.
-* The second tail has no running current, voltage check or bench of its own
-  beyond the tail table, and the sizing reads only the first tail's rows.
+* The second tail has no running current or bench of its own beyond the
+  tail table and the voltage check, and the sizing reads only the first
+  tail's rows.
 * Both tails are tabled with the first pair only.
