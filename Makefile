@@ -69,6 +69,7 @@ VOLTAGE_BENCHES += vco10g_varactor_low:vco10g_varactor vco10g_varactor_high:vco1
 VOLTAGE_BENCHES += vco10g_tail_1111:vco10g_tail:vco10g_pair vco10g_tail_0001:vco10g_tail:vco10g_pair
 VOLTAGE_BENCHES += vco10g_tail_second_1111:vco10g_tail_second:vco10g_pair vco10g_tail_second_0001:vco10g_tail_second:vco10g_pair
 VOLTAGE_BENCHES += vco10g_coarse_all_set:vco10g_coarse vco10g_coarse_all_clear:vco10g_coarse
+VOLTAGE_BENCHES += vco10g_coarse_narrow_all_set:vco10g_coarse_narrow vco10g_coarse_narrow_all_clear:vco10g_coarse_narrow
 VOLTAGE_CELLS = $(sort $(foreach bench,$(VOLTAGE_BENCHES),$(wordlist 2,3,$(subst :, ,$(bench)))))
 
 voltages: layout
