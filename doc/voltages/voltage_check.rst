@@ -112,13 +112,13 @@ defines, or a node that the waveform lacks stops the check with an error.
 Benches
 -------
 
-``make voltages`` draws the layouts, runs ``signoff extract`` for both cells
-and runs each bench in benches/voltages on the schematic netlist
-(netlist/CELL.spice) and on the extracted one (build/extracted/CELL.spice),
-which for the pair and the varactor is signoff's Magic rc netlist. The
-benches of those two cells also place the wells of netlist/wells/ beside
-them (doc/wells.rst), and run at a relative tolerance of 1e-5, which rejects
-the false operating point of the kit's isolbox.
+``make voltages`` draws the layouts, runs ``signoff extract`` for every cell
+of its benches and runs each bench in benches/voltages on the schematic
+netlist (netlist/CELL.spice) and on the extracted one
+(build/extracted/CELL.spice), which is signoff's Magic rc netlist. The
+benches of the pairs, the tails and the varactor also place the wells of
+netlist/wells/ beside them (doc/wells.rst), and run at a relative tolerance
+of 1e-5, which rejects the false operating point of the kit's isolbox.
 Each run has its own folder under build/voltages with the kit's .spiceinit
 and one thread. The tables go to doc/voltages/DECK-VIEW.txt. The target
 fails when any table fails, after writing all of them.
@@ -138,11 +138,21 @@ is the tank swing of the 4.5 mA run of the device-voltage study.
    * - vco10g_pair.cir
      - vco10g_pair
      - OUTP and OUTN driven; TAIL drawn by an ideal 4.5 mA sink
+   * - vco10g_pair_second.cir
+     - vco10g_pair_second
+     - OUTP and OUTN driven; TAIL drawn by an ideal 4.5 mA sink
    * - vco10g_coarse_unit_b0.cir
      - vco10g_coarse_unit
      - P and N driven; B at 0 V, the unit off
    * - vco10g_coarse_unit_bvdd.cir
      - vco10g_coarse_unit
+     - P and N driven; B at VDD, the unit on; the on-state junctions to VSS
+       exempt
+   * - vco10g_coarse_unit_narrow_b0.cir
+     - vco10g_coarse_unit_narrow
+     - P and N driven; B at 0 V, the unit off
+   * - vco10g_coarse_unit_narrow_bvdd.cir
+     - vco10g_coarse_unit_narrow
      - P and N driven; B at VDD, the unit on; the on-state junctions to VSS
        exempt
    * - vco10g_coarse_all_set.cir
@@ -151,6 +161,13 @@ is the tank swing of the 4.5 mA run of the device-voltage study.
        exempt
    * - vco10g_coarse_all_clear.cir
      - vco10g_coarse
+     - P and N driven; every COARSE bit at 0 V
+   * - vco10g_coarse_narrow_all_set.cir
+     - vco10g_coarse_narrow
+     - P and N driven; every COARSE bit at VDD; the on-state junctions to VSS
+       exempt
+   * - vco10g_coarse_narrow_all_clear.cir
+     - vco10g_coarse_narrow
      - P and N driven; every COARSE bit at 0 V
    * - vco10g_fine_all_set.cir
      - vco10g_fine
@@ -170,6 +187,12 @@ is the tank swing of the 4.5 mA run of the device-voltage study.
    * - vco10g_tail_0001.cir
      - vco10g_tail under vco10g_pair
      - OUTP and OUTN driven; TAIL held by the tail array at code 0001
+   * - vco10g_tail_second_1111.cir
+     - vco10g_tail_second under vco10g_pair
+     - OUTP and OUTN driven; TAIL held by the second tail array at code 1111
+   * - vco10g_tail_second_0001.cir
+     - vco10g_tail_second under vco10g_pair
+     - OUTP and OUTN driven; TAIL held by the second tail array at code 0001
 
 The tail benches take the pair's netlist as a second one (an entry
 DECK:CELL:OTHER in the Makefile's VOLTAGE_BENCHES), and their results are in
@@ -177,7 +200,9 @@ doc/tail.rst.
 
 The pair's tail sink is the plan's running maximum at fast_cold. Without the
 tail array's capacitance, TAIL follows the conducting side down to its
-deepest trough, which gives the pair its largest VGS and VDS.
+deepest trough, which gives the pair its largest VGS and VDS. The second
+pair's bench is the first one's with the second pair, its own well and the
+same sink. Both tails run under the first pair, as in doc/tail.rst.
 
 The swing reaches its amplitude over a 2 ns ramp, and each run lasts 60 ns
 with a step of at most 0.5 ps. The off unit's bottom plates settle on their
@@ -191,9 +216,9 @@ time, which include the ramp and are not judged.
 In the on state M1 and M2 hold the plates at VSS, and the switch M0 carries
 the swing's current between them, so each plate dips below VSS by the
 channel drop for part of the cycle, and so do the inner nodes of the divider
-legs below the plates. The benches of the coarse unit with B at VDD and of
-the coarse bank with every bit set exempt the junctions of these nets to the
-VSS body with that reason. The extracted bank names them by position only,
+legs below the plates. The benches of both coarse units with B at VDD and of
+both coarse banks with every bit set exempt the junctions of these nets to the
+VSS body with that reason. The extracted banks name them by position only,
 so the exemptions take them by terminal, the plates as the MINUS of a
 cap_cmim (``{cap_cmim.minus}:0``) and the divider nodes as a drain or source
 of an NMOS gated by vdd (``{sg13_lv_nmos.[ds] g=vdd}:0``). The decks drive
@@ -219,9 +244,16 @@ exempt junctions. The command fails when either line says FAIL.
 Results
 -------
 
-The figures below are the last lines of the 22 reports in doc/voltages,
-written by ``make voltages`` on this tree. The coarse bank's extracted runs
-take about 30 minutes each. Device names are those of each netlist.
+The figures below are the last lines of the reports in doc/voltages. Those of
+both pairs, both tails and the narrow bank were written on this tree by
+benches/voltages/run, the recipe of ``make voltages``, one deck at a time,
+after ``signoff extract`` of each cell. ``make voltages`` was not run whole
+on this tree. The other reports are from earlier runs of the same benches
+and were not run again. Their cells have the same schematic netlists as in
+those runs and, extracted again here, the same rc netlists, except the first
+coarse bank, which has been redrawn in two rows since its extracted runs.
+Its extracted rows are those of the one-row bank, and the two-row bank's
+extracted decks are not run yet. Device names are those of each netlist.
 
 .. list-table::
    :header-rows: 1
@@ -234,13 +266,23 @@ take about 30 minutes each. Device names are those of each netlist.
      - result
    * - pair
      - schematic
-     - +0.1976 V, MA VGS
-     - -0.0376 V, MB VDB
+     - +0.1985 V, MA VGS
+     - -0.0399 V, MB VDB
      - FAIL
    * - pair
      - extracted
-     - +0.1999 V, a finger's VSB
-     - -0.0457 V, a finger's VSB
+     - +0.1955 V, a finger's VDS
+     - -0.0757 V, a finger's VDB
+     - FAIL
+   * - second pair
+     - schematic
+     - +0.1798 V, MA VDS
+     - -0.0095 V, MA VDB
+     - FAIL
+   * - second pair
+     - extracted
+     - +0.1745 V, a finger's VDS
+     - -0.0315 V, a finger's VSB
      - FAIL
    * - coarse unit, B at 0
      - schematic
@@ -262,13 +304,33 @@ take about 30 minutes each. Device names are those of each netlist.
      - +0.3074 V
      - +1.2267 V, 32 exempt
      - PASS
+   * - narrow unit, B at 0
+     - schematic
+     - +0.3400 V, M3 VGS
+     - +0.0507 V, M3 VBD
+     - PASS
+   * - narrow unit, B at 0
+     - extracted
+     - +0.3388 V
+     - +0.0957 V
+     - PASS
+   * - narrow unit, B at VDD
+     - schematic
+     - +0.2890 V, M0 VGD
+     - +1.2071 V, M3 VBD, 18 exempt
+     - PASS
+   * - narrow unit, B at VDD
+     - extracted
+     - +0.2806 V
+     - +1.1983 V, 24 exempt
+     - PASS
    * - coarse bank, all set
      - schematic
      - +0.3141 V
      - +1.2336 V, 270 exempt
      - PASS
    * - coarse bank, all set
-     - extracted
+     - extracted, one-row bank
      - +0.3072 V
      - +1.2265 V, 480 exempt
      - PASS
@@ -278,10 +340,30 @@ take about 30 minutes each. Device names are those of each netlist.
      - +0.0954 V
      - PASS
    * - coarse bank, all clear
-     - extracted
+     - extracted, one-row bank
      - +0.3373 V
      - +0.0989 V
      - PASS
+   * - narrow bank, all set
+     - schematic
+     - +0.2890 V, a unit's M0 VGD
+     - +1.2071 V, 270 exempt
+     - PASS
+   * - narrow bank, all set
+     - extracted
+     - +0.2801 V
+     - +1.1977 V, 360 exempt
+     - PASS
+   * - narrow bank, all clear
+     - schematic
+     - +0.3400 V
+     - +0.0507 V
+     - PASS
+   * - narrow bank, all clear
+     - extracted
+     - not run
+     - not run
+     - not run
    * - fine bank, all set
      - schematic
      - +0.1626 V, a bit-0 capacitor VGS
@@ -324,32 +406,62 @@ take about 30 minutes each. Device names are those of each netlist.
      - PASS
    * - tail 1111 with the pair
      - schematic
-     - +0.1992 V, pair VDS
-     - -0.0291 V, pair MB VDB
+     - +0.2001 V, pair VGS
+     - -0.0314 V, pair MB VDB
      - FAIL
    * - tail 1111 with the pair
      - extracted
-     - +0.2029 V
-     - -0.0381 V, pair VSB
+     - +0.1986 V
+     - -0.0671 V, a pair finger's VDB
      - FAIL
    * - tail 0001 with the pair
      - schematic
      - +0.2120 V, pair VGD
-     - -0.0822 V, pair MB VDB
+     - -0.0840 V, pair MA VDB
      - FAIL
    * - tail 0001 with the pair
      - extracted
-     - +0.2098 V
-     - -0.0926 V, pair VSB
+     - +0.2128 V
+     - -0.1204 V
+     - FAIL
+   * - second tail 1111 with the pair
+     - schematic
+     - +0.1867 V, pair VDS
+     - -0.0063 V, pair MB VDB
+     - FAIL
+   * - second tail 1111 with the pair
+     - extracted
+     - +0.1797 V
+     - -0.0388 V, a pair finger's VDB
+     - FAIL
+   * - second tail 0001 with the pair
+     - schematic
+     - +0.2120 V
+     - -0.0780 V, pair MB VDB
+     - FAIL
+   * - second tail 0001 with the pair
+     - extracted
+     - +0.2128 V
+     - -0.1160 V
      - FAIL
 
+The narrow bank's extracted deck with every bit clear was not run. An
+extracted run of a bank takes about 30 minutes on the shared machine, 27
+minutes for the narrow bank with every bit set, and the deck did not fit in
+the time set for these runs. ``make voltages`` runs it.
+
 No device is past its limit. The least margins are those of the varactor at
-its low tuning end. The pair's drains fall below TAIL, their body, for a
-moment on each falling edge, with an ideal sink on TAIL and with the tail
-array alike, and the pair fails its junctions. The drain of the conducting
-device is near TAIL in deep triode, and TAIL, with the isolbox's junction
-capacitance on it, lags the falling drain. No bench exempts the pair, and
-the finding stands in signoff/pending.
+its low tuning end. Both pairs' drains fall below TAIL, their body, for a
+moment on each falling edge, with an ideal sink on TAIL and under either
+tail array alike, and every bench with a pair fails its junctions. The drain
+of the conducting device is near TAIL in deep triode, and TAIL, with the
+isolbox's junction capacitance on it, lags the falling drain. In the
+extracted pairs the fingers' least reverse bias spreads from -0.0203 to
+-0.0757 V on vco10g_pair and from +0.0131 to -0.0315 V on
+vco10g_pair_second. The first
+pair's worst finger, 75.7 mV below TAIL, lies further than the 45.7 mV that
+the same deck gave before the pair's cross-coupling was redrawn. No bench
+exempts the pairs, and the finding stands in signoff/pending.
 
 Limitations
 -----------
@@ -360,6 +472,8 @@ Limitations
 * The benches drive the cells with ideal sources at one swing and one
   corner. The full core at fast_cold in the highest band, over both tuning
   ends, both fine extremes and the off coarse bottom plates, is not run yet.
+* The second pair runs only with the ideal sink, and both tails only under
+  the first pair.
 * Mismatch and start-up are not run. The ramp is a stimulus of the bench and
   not the core's own start-up.
 * Only MOS junctions are judged. The isolbox's diodes, TAIL to VDD and VDD to
