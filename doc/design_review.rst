@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of vco10g was reviewed before any design work, read a second time for device voltages and spiral temperature, and reviewed again when its sizing, isolated wells and tail trim were written. The landed cells were reviewed twice, the first pair and tail were run for start-up and amplitude, a third review tried the commands with bad input and mutated the code of the sizing and the running bench, and the start-up estimate was probed and reviewed. The findings of each review are recorded under the review's own heading in the project's shared design review, except the two cases of the second reading, which are answered in the study of device voltages and spiral temperature. Each table says, for each finding, what failed, what the plan or the code now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
+The plan of vco10g was reviewed before any design work, read a second time for device voltages and spiral temperature, and reviewed again when its sizing, isolated wells and tail trim were written. The landed cells were reviewed twice, the first pair and tail were run for start-up and amplitude, a third review tried the commands with bad input and mutated the code of the sizing and the running bench, and the start-up estimate was probed and reviewed. The findings of each review are recorded under the review's own heading in the project's shared design review, except the two cases of the second reading, which are answered in the study of device voltages and spiral temperature. The findings that came up while the second sizes were drawn and sized are listed last. Each table says, for each finding, what failed, what the plan or the code now does, and which test or run covers it. A finding whose test or run belongs to a part that is not built yet says so, and the part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -434,7 +434,7 @@ Findings of the start-up review
      - The three layout levers give 1.25 before and about 1.14 after calibration; 1.2 would put fast_cold at 5.0 to 5.4 mA. The plan named two outcomes for a miss.
      - high
      - Start-up holds where the t90 of the envelope stays within the margin and the settled peak, the current-limited one times sqrt(1 - 1/G^2), reaches 0.25 V. A miss writes the nearest choice and one own row.
-     - test_a_start_up_that_settles_under_the_floor_fails (0.24 and 0.26 V), test_a_start_up_past_the_margin_fails, test_t90_by_hand and test_t90_against_a_numerical_integral_of_the_envelope. The nearest choice reaches 0.819 at slow_hot (ovaltank:sizing:startup, attempt 1 of 3). The lever study of doc/sizing.rst gives 1.425 with all five levers.
+     - test_a_start_up_that_settles_under_the_floor_fails (0.24 and 0.26 V), test_a_start_up_past_the_margin_fails, test_t90_by_hand and test_t90_against_a_numerical_integral_of_the_envelope. The nearest choice reached 0.819 at slow_hot in attempt 1, and with the second sizes and the EM R it reaches 1.187 and settles at 0.223 V in attempt 2 (ovaltank:sizing:startup, attempt 2 of 3).
      - built, row open
    * - C2
      - A trim for every band multiplies the trim search by 16, about 108 minutes on 2 cores.
@@ -446,17 +446,63 @@ Findings of the start-up review
      - The Metal1 catch was placed at tt, where no width meets it; at slow_hot the same line stops the core.
      - high
      - The sizing gives the faulted loop gain and phase noise at slow_hot at the 10 GHz setting and searches the widest Metal1 feed that keeps a loop gain of 1.15 there while moving the phase noise past -100 dBc/Hz.
-     - doc/sizing.rst, Faults: no width up to 20 um keeps 1.15 at slow_hot (0.959 at 20 um against a clean 1.314), so the fault cannot be caught by phase noise at these sizes (ovaltank:sizing:fault_metal1).
+     - doc/sizing.rst, Faults: in attempt 2 a Metal1 run keeps 1.15 at slow_hot from 9.43 um up, where the phase noise is already -100.4 dBc/Hz, so the fault cannot be caught by phase noise at these sizes (ovaltank:sizing:fault_metal1).
      - estimated, not caught
    * - C4
      - Two codes of headroom cannot re-trim the half-width pair, which needs 1.176 times the current; from 1101 the top code gives 1.127.
      - high
      - Headroom is a current: the top code must give at least 1.25 times the trimmed static current at the slow process at the trim's conditions. The sizing prints the half-width pair's re-trimmed code at each corner.
-     - test_headroom_as_a_current_ratio (1.24 and 1.26), test_headroom_by_hand_from_the_tail_table. The drawn tail gives 1.000 at the chosen I_trim (ovaltank:sizing:headroom).
-     - built, row open
+     - test_headroom_as_a_current_ratio (1.24 and 1.26), test_headroom_by_hand_from_the_tail_table. The drawn tail gave 1.000 at the I_trim of attempt 1, and the second tail gives 1.405 at the I_trim of attempt 2 (doc/sizing.rst, Operating point).
+     - built
    * - C5
      - The phase-noise budget assumed 0.6 to 0.7 V at slow_hot, which needs 4.4 to 5.9 mA; the current cap allows 0.43 to 0.49 V.
      - medium
      - The budget is restated in the plan, and the slow_hot margin at the 10 GHz setting sets the Metal1 study (C3).
      - doc/sizing.rst, Faults: -105.7 dBc/Hz at slow_hot at the 10 GHz setting with a calibrated loop gain of 1.314.
      - predicted
+
+Findings of the second sizes
+----------------------------
+
+These came up while the second sizes were drawn, entered in the unit-cell table and sized, and while the spirals were solved. The severities follow the yardstick of the review of the second landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 26 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - E1
+     - The sizing took every candidate's R as the drawn spiral's EM R scaled by its squares. The EM solve of the spiral of attempt 1 (w 12, s 2, d 110 um) gave 1.974 ohm at 10 GHz against 1.541 ohm scaled, and that of the far spiral (w 20, d 200 um) 2.938 ohm against 1.739 ohm.
+     - high
+     - ``ovaltank em`` solves the drawn, the chosen and the far spiral into three tables that name their spirals, and a candidate's R is its squares times the EM R per square, linear in track width between the solved spirals.
+     - tests/test_em.py holds the tables converged, each naming its design's spiral, and the figures of doc/spiral.rst to them. doc/sizing.rst gives the sizing with the EM R.
+     - built
+   * - E2
+     - With the narrow coarse switch the screen kept 6563 choices, and ``ovaltank size`` passed 8 GB and was on course for over an hour, since each candidate tried every I_trim from the top at each tail and kept its tank figures, and the lever study screened and ranked everything again for each lever.
+     - medium
+     - The I_trim of each tail is found by bisection, which the operating point's rows allow because each fails from some I_trim up. Each candidate's tank figures are dropped once it is placed, and the lever study ranks the search's hundred best choices again.
+     - test_bisection_finds_the_trim_of_a_scan_from_the_top at three choices and test_placing_candidates_keeps_no_tank_figures (tests/test_sizing.py). ``make size`` took 17 minutes with 0.35 GB.
+     - built
+   * - E3
+     - The calibration held the mean current through the pair's isolated well over the whole run to 1 uA. A tank that starts grows to the full swing, where the drains dip below TAIL and the well conducts, and the calibration of the attempt-2 sizes failed with 1.536 uA as a false operating point.
+     - medium
+     - The mean is taken up to the fit's last peak, which a false DC solution would still fail from its first sample.
+     - test_the_well_current_up_to_the_fit_end_is_held_to_1_ua (0.99 and 1.01 uA) and test_the_well_current_of_the_grown_swing_after_the_fit_is_not_judged (tests/test_calibration.py).
+     - built
+   * - E4
+     - The pair's wiring figure, extracted less schematic capacitance, holds about 15.5 fF for each 100 um that is not wiring. Magic lists the pair as 64 one-finger devices where the schematic has two of 32 fingers, and the model gives the two forms different capacitance, so the 25 fF target cannot be met by the drawing alone.
+     - medium
+     - The redrawn cross-coupling lowered the wiring from 52.9 to 29.7 fF on the first pair and from 82.2 to 38.8 fF for each 100 um on the second, at tt. The miss stays open with its figures.
+     - ``make pair-wiring`` (benches/pair/wiring.txt, doc/pair.rst), signoff/pending ovaltank:budget:pair_wiring.
+     - row open
+   * - E5
+     - The sizing with the EM R chooses a spiral 15 um wide and 130 um across, and its EM solve at a 2.5 um mesh gave 125.9 pH at 10 GHz against 518.7 pH in closed form, with a Q of 2.08 and an L that falls from 300.5 pH at 1 GHz. Its layout has the TopMetal2 pieces, the TopMetal1 underpass and leads and the TopVia2 links of the 12 um spirals that solve at their closed form within 5 %.
+     - high
+     - Not found yet. design/spiral_em.csv keeps the solve of the spiral of attempt 1, w 12, d 110 um, and a 15 um candidate takes its R per square and EM L on the line between the 12 and 20 um solves.
+     - signoff/pending, ovaltank:model:spiral_em_chosen, and test_committed_tables_name_the_spiral_of_their_design, a listed miss for design/spiral_em.csv (tests/test_em.py).
+     - open

@@ -276,7 +276,7 @@ spiral    sizes                design file                     run         table
 ========  ===================  ==============================  ==========  ===========================  ===============  ===============
 drawn     w 8, s 3, d 110 um   design/drawn.toml               make        design/spiral_em_drawn.csv   2 um, 529 s,     1.5 um, 937 s,
                                                                em-drawn                                 6.89 GB          9.73 GB
-chosen    w 12, s 2, d 110 um  design/vco10g.toml              make em     design/spiral_em.csv         2 um, 963 s,     1.5 um, 1300 s,
+chosen    w 12, s 2, d 110 um  design/vco10g.toml, attempt 1   make em     design/spiral_em.csv         2 um, 963 s,     1.5 um, 1300 s,
                                                                                                         8.35 GB          12.15 GB
 far       w 20, s 2, d 200 um  tests/cases/em_spiral_far.toml  make        design/spiral_em_far.csv     3 um, 1506 s,    2.5 um, 1967 s,
                                                                em-far                                   10.82 GB         14.95 GB
@@ -345,8 +345,11 @@ it, and a narrow candidate of large diameter takes the figures of a small
 spiral. A table without its spiral line, two tables of one width and a solved
 spiral whose leads differ from the candidates' each fail by name.
 
-design/vco10g.toml and doc/sizing.rst were written by the sizing with the
-scaled R, and ``make size`` has not been run since. With the chosen spiral's
-EM R, 28 % above the scaled one, the sizing finds no trim code at slow_hot for
-design/vco10g.toml, and the tests that evaluate the committed design stay in
-as expected failures until the sizing is run again.
+design/vco10g.toml and doc/sizing.rst are written by the sizing with the EM R
+of the three tables. With it the sizing chooses a spiral 15 um wide and 130 um
+across, where the spiral of attempt 1 in design/spiral_em.csv is 12 um wide
+and 110 um across. The solve of the chosen spiral at a 2.5 um mesh gave an L
+of a quarter of its closed form, for a reason not found yet, so the table
+keeps the spiral of attempt 1, and the chosen spiral takes its R per square
+and its EM L on the line between the 12 and 20 um solves. The row
+ovaltank:model:spiral_em_chosen of signoff/pending holds that run's figures.

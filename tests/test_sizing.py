@@ -22,9 +22,6 @@ EM_FAR = ROOT / "design" / "spiral_em_far.csv"
 LIMITS = ROOT / "signoff" / "vco10g.limits.toml"
 CALIBRATION = ROOT / "design" / "startup_calibration.csv"
 CHOSEN = ROOT / "design" / "vco10g.toml"
-RESIZE = ("design/vco10g.toml was sized with the spiral R scaled by squares from the drawn solve; with the chosen "
-          "spiral's EM R its band offsets and the calibration's loop-gain estimates differ from the committed ones "
-          "until `make size` and `make calibrate` are run with it")
 
 
 @pytest.fixture(scope="module")
@@ -684,7 +681,6 @@ def test_screen_reads_the_bands_at_9_5_and_10_5_ghz(model):
     assert search.SCREEN_GHZ == (9.5, 10.5)
 
 
-@pytest.mark.xfail(strict=True, reason=RESIZE)
 def test_whole_evaluation_of_the_committed_design(model):
     design = sizing.read_chosen(CHOSEN, model.drawn)
     found = prediction.evaluate(model, design)
@@ -791,7 +787,6 @@ def test_missing_calibration_table_fails(tmp_path, model):
         sizing.read_calibration(tmp_path / "nothing.csv", model.table)
 
 
-@pytest.mark.xfail(strict=True, reason=RESIZE)
 def test_calibration_tanks_take_the_pair_out_of_the_predicted_tank(model):
     design = sizing.read_chosen(CHOSEN, model.drawn)
     tanks = prediction.calibration_tanks(model, design)

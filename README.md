@@ -25,13 +25,13 @@ signoff's lock check compares signoff/vco10g.limits.toml with its locked origina
 
 `make coarse-unit-ac` runs the coarse unit's differential .ac at 8.5 GHz, schematic and extracted, at tt and slow_hot. It prints the on and off capacitance, their ratio and the Q of each, the figures of the ovaltank:budget:vco10g_coarse_unit row of signoff/pending, and doc/coarse_unit_ac.txt keeps the table.
 
-`make size` runs `ovaltank size`, which chooses the core's sizes from design/sizing.toml, the committed unit-cell and tail tables, the spiral EM tables and the start-up calibration, and writes design/vco10g.toml and doc/sizing.rst, the prediction at every corner. It ranks the covering choices by the weakest corner's calibrated loop gain at slow_hot, trims the part once in the lowest band and gives every other band a code offset, and reruns its ranking for each lever of the plan's lever study. `make size` took 2 min 48 s of wall time here. The cells are still drawn from design/drawn.toml. `ovaltank size` alone exits non-zero where no choice in the ranges meets coverage and start-up together; `make size` passes `--nearest`, which writes the nearest choice and states the conflict in doc/sizing.rst, as it does today (signoff/pending, ovaltank:sizing:startup). `make` builds both files under build/sizing/ and signoff's rebuilt check holds the committed ones equal to them.
+`make size` runs `ovaltank size`, which chooses the core's sizes from design/sizing.toml, the committed unit-cell and tail tables, the spiral EM tables and the start-up calibration, and writes design/vco10g.toml and doc/sizing.rst, the prediction at every corner. It ranks the covering choices by the weakest corner's calibrated loop gain at slow_hot, trims the part once in the lowest band and gives every other band a code offset, and ranks the hundred best choices again for each lever of the plan's lever study. `make size` took 13 min 32 s of wall time here on 17bc063, with another job on the other core. The cells are still drawn from design/drawn.toml. `ovaltank size` alone exits non-zero where no choice in the ranges meets coverage and start-up together; `make size` passes `--nearest`, which then writes the nearest choice and states the conflict in doc/sizing.rst. `make` builds both files under build/sizing/ and signoff's rebuilt check holds the committed ones equal to them.
 
-`make calibrate` runs `ovaltank calibrate`, the start-up calibration. It runs both drawn pairs, extracted, on the extracted tail at slow_hot in an ideal tank of the L, C and R that the sizing predicts for the lowest band of design/vco10g.toml at its lowest supported code, fits the envelope after a 0.1 fC kick to a loop gain, and writes the ratio of that loop gain to the sizing's estimate (gm - gds) R/2 to design/startup_calibration.csv (ovaltank/calibration.py). Its two transients took 21 s of wall time with both running at once. `make` builds the same table under build/sizing/ for the rebuilt check. After a change of the chosen sizes, `make calibrate` and `make size` are run again, and `make size-check` runs the calibration at the chosen sizes' own tank and fails where the ratio moved by more than the 3 % of design/sizing.toml.
+`make calibrate` runs `ovaltank calibrate`, the start-up calibration. It runs both drawn pairs, extracted, on the extracted tail at slow_hot in an ideal tank of the L, C and R that the sizing predicts for the lowest band of design/vco10g.toml at its lowest supported code, fits the envelope after a 0.1 fC kick to a loop gain, and writes the ratio of that loop gain to the sizing's estimate (gm - gds) R/2 to design/startup_calibration.csv (ovaltank/calibration.py). Its two transients took 60 s of wall time with both running at once, on a machine loaded with other jobs. `make` builds the same table under build/sizing/ for the rebuilt check. After a change of the chosen sizes, `make calibrate` and `make size` are run again, and `make size-check` runs the calibration at the chosen sizes' own tank and fails where the ratio moved by more than the 3 % of design/sizing.toml.
 
 `make pair-running` prints the running bench's figures. `make pair-wiring` runs both drawn pairs with the tail off, schematic and extracted, and writes their wiring capacitance and Q at the three corners to benches/pair/wiring.txt (doc/pair.rst). `make coarse-states` runs the three coarse banks with every bit clear and every bit set at slow_hot and writes benches/coarse/states_slow_hot.txt (doc/coarse_bank.rst).
 
-`make em` solves the chosen spiral of design/vco10g.toml in 3D with gmsh and Palace and writes design/spiral_em.csv, the second simulation of the spiral's L and Q. `make em-drawn` solves the drawn spiral into design/spiral_em_drawn.csv and `make em-far` the spiral at the far end of the sizing's ranges into design/spiral_em_far.csv, and the sizing takes each candidate's R and EM L from the three tables (doc/spiral.rst). The runs here took 39 minutes and 12.15 GB (`make em`) and 59 minutes and 14.95 GB (`make em-far`) on 2 cores shared with other jobs, so they run one at a time and CI runs none of them, and [[rebuilt]] does not cover the tables, whose run times and memory vary from run to run. `make test` installs gmsh and palace-solver with the test extra and solves a small strip case.
+`make em` solves the chosen spiral of design/vco10g.toml in 3D with gmsh and Palace and writes design/spiral_em.csv, the second simulation of the spiral's L and Q. `make em-drawn` solves the drawn spiral into design/spiral_em_drawn.csv and `make em-far` the spiral at the far end of the sizing's ranges into design/spiral_em_far.csv, and the sizing takes each candidate's R and EM L from the three tables (doc/spiral.rst). The committed design/spiral_em.csv holds the spiral of attempt 1, since the solve of the spiral that the sizing now chooses is not understood yet (signoff/pending, ovaltank:model:spiral_em_chosen). The runs here took 39 minutes and 12.15 GB (`make em`) and 59 minutes and 14.95 GB (`make em-far`) on 2 cores shared with other jobs, so they run one at a time and CI runs none of them, and [[rebuilt]] does not cover the tables, whose run times and memory vary from run to run. `make test` installs gmsh and palace-solver with the test extra and solves a small strip case.
 
 `make voltages` runs the project's voltage check, `ovaltank voltages`, on each unit cell and bank at the fast_cold case swing, schematic and extracted, and writes its reports to doc/voltages/. It fails today on the pair's drain junctions to TAIL, which are forward-biased on the falling edge by 29 to 93 mV, both with an ideal sink and with the tail array (the ovaltank:check:device_voltages:pair_junctions row of signoff/pending).
 
