@@ -66,7 +66,7 @@ signoff's LVS refuses the kit's isolbox in a schematic and Magic extracts none, 
 
 CI runs .ci/run on a clean clone. It installs its system packages, runs `make test` with an empty home folder, builds everything from source and runs `signoff run signoff/vco10g.toml` whole.
 
-`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 12 min 7 s of wall time on 7129c37 with the fourteen cells (the eight and the six second sizes), their wells, the unit-cell table with the running pair, the tail table, the start-up calibration, the sizing with its lever study and the shorted-MSB fault, and ended SIGNOFF OPEN. Another `ovaltank size` ran on the other cores of the machine at the same time. The unit tests took 85 s of it, including the EM strip case, and the unit-cell table about 5 minutes; `make size` alone took 2 min 48 s on a free core. That leaves most of the 60 minute CI budget to the core and its benches. `make voltages` and `make em` (about 25 minutes) are not part of CI. `make voltages` takes well over an hour on one thread a run: the pair, varactor and tail decks with the wells took 34 minutes together, and the coarse bank's all-set extracted deck alone 24 minutes.
+`taskset -c 0,1 bash .ci/run` on a clean clone with shared/ beside it took 24 min 29 s of wall time on 056937f with the seventeen cells (the eight, the seven second sizes and the narrow coarse unit with its bank), their wells, the unit-cell table with the running pair, the tail table, the start-up calibration, the sizing with its lever study and the shorted-MSB fault, and ended SIGNOFF OPEN with rebuilt 49 of 49, lvs 34 of 34, and drc and pex 17 of 17 passed. Only a short duplicate scan ran beside it. The unit tests took 2 min 9 s of it, including the EM strip case, and the sizing about 17 minutes, most of the rest. That leaves about half of the 60 minute CI budget to the core and its benches. `make voltages` and `make em` are not part of CI. `make voltages` takes well over an hour on one thread a run: the pair, varactor and tail decks with the wells took 34 minutes together, and each coarse bank's all-set extracted deck alone 24 to 27 minutes.
 
 ### Listed misses
 
