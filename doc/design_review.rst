@@ -506,3 +506,9 @@ These came up while the second sizes were drawn, entered in the unit-cell table 
      - Not found yet. design/spiral_em.csv keeps the solve of the spiral of attempt 1, w 12, d 110 um, and a 15 um candidate takes its R per square and EM L on the line between the 12 and 20 um solves.
      - signoff/pending, ovaltank:model:spiral_em_chosen, and test_committed_tables_name_the_spiral_of_their_design, a listed miss for design/spiral_em.csv (tests/test_em.py).
      - open
+   * - E6
+     - With every bit set the fine level stack fails phase noise. At ss, -40 C, 1.14 V a core of drawn cells leaves a gap between coarse bands.
+     - high
+     - Documented only.
+     - pnoise and tuning benches, not built.
+     - open

@@ -71,9 +71,12 @@ swing), so LOW must stay above 0.354 V there, and the channel side cannot be
 0 V. The bank makes its two levels on chip from one stack shared by all bits,
 with no bias pin. MH and ML are always-on PMOS legs in series from VDD, and
 the diode-connected MG carries their current to VSS. LOW is the diode's
-gate-source voltage, which stays near 0.4 V over the corners because the
-fast and cold corner's lower threshold and the slow and hot corner's higher
-one largely cancel with the temperature. HIGH lies one leg's drop below VDD.
+gate-source voltage. It stays near 0.4 V at the three sign-off corners, where
+the slow corner is hot and the fast corner cold, so that threshold and
+temperature largely cancel. At the crossings they add. LOW rises at slow and
+cold and falls at fast and hot. At ss, -40 C and 1.14 V the bank's range
+shrinks so far that adjacent coarse bands of a core of the drawn cells leave a
+gap, which fails gap-free coverage. HIGH lies one leg's drop below VDD.
 
 HIGH is kept below VDD because the second harmonic of the swing rides on the
 channel node of a clear bit. In a first draft with the channel node at VDD, a
@@ -316,9 +319,10 @@ Limitations
 -----------
 
 * The slope of -98 fF/V of a fully set bank against LOW turns the stack's
-  noise into frequency noise. No noise run of the stack was made, and the
-  phase-noise bench of the plan injects only tank noise, so it would not see
-  this path.
+  noise into frequency noise. Through this slope the stack's own noise fails
+  the specification's phase noise of -100 dBc/Hz at 1 MHz with every bit set,
+  at tt, slow_hot and fast_cold. The phase-noise bench of the plan injects
+  only tank noise, so it would not see this path.
 * The levels settle in several nanoseconds after a code change (table above).
 * The extracted fixed capacitance of 16 fF has not been reduced; narrower
   stacks under the straps are the place to start.

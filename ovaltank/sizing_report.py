@@ -153,7 +153,8 @@ def doc_text(outcome, model, sources, lever_rows=()):
     out.append("\n" + _heading("Coarse overlap", "-"))
     out.append("Overlap of each pair of adjacent coarse bands in percent of the narrower band, with the closed-form "
                f"L (the EM L scales every frequency alike). The target is {targets['overlap.coarse_pct']:g} % plus "
-               f"{targets['overlap.margin_pct']:g} points.\n")
+               f"{targets['overlap.margin_pct']:g} points. These take the fine bank's small-signal capacitance. "
+               "The running band is narrower, most at slow_hot, so the running overlap lies below this table.\n")
     rows = [(f"{code:04b} to {code + 1:04b}",) + tuple(f"{prediction.overlaps[name][code]:.1f}" for name in corners
                                                        if name in prediction.overlaps)
             for code in CODES[:-1]]
